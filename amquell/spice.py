@@ -1,0 +1,80 @@
+import os
+import re
+import shutil
+import string
+import subprocess
+from pathlib import Path
+
+from amquell import AmquellError
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+SOLVER_OPTIONS = "method=gear"
+
+
+class DeckTemplate(string.Template):
+    delimiter = "@"
+    pattern = r"@\{(?P<braced>[a-z_][a-z0-9_]*)\}(?P<named>(?!))?(?P<escaped>(?!))?(?P<invalid>(?!))?"
+
+
+def render(name, **fields):
+    path = DECKS / name
+    if not path.is_file():
+        raise AmquellError(f"deck template {path} does not exist")
+    try:
+        return DeckTemplate(path.read_text()).substitute(fields)
+    except KeyError as missing:
+        raise AmquellError(f"deck {name}: no value for @{{{missing.args[0]}}}") from None
+
+
+def ngspice():
+    found = shutil.which("ngspice")
+    if not found:
+        raise AmquellError("ngspice is not on PATH")
+    return found
+
+
+def prepare(folder, osdi, cell_text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(osdi)
+    if not osdi.is_file():
+        raise AmquellError(f"device models {osdi} do not exist")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / "cell.sp").write_text(cell_text)
+    return folder
+
+
+# ngspice -b exits 0 after many failures, so its output is searched as well
+FATAL = re.compile(r"^(error|.*\berror:|.*could not find|.*unknown (subckt|model|parameter)|.*singular matrix"
+                   r"|.*no such vector|.*doAnalyses: )", re.IGNORECASE)
+
+
+def run(folder, deck_text, name="deck.sp", allow=()):
+    folder = Path(folder)
+    (folder / name).write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice(), "-b", name], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=3600)
+    except subprocess.TimeoutExpired:
+        raise AmquellError(f"ngspice did not finish {folder / name} within an hour") from None
+    output = result.stdout + result.stderr
+    (folder / (Path(name).stem + ".log")).write_text(output)
+    bad = [line for line in output.splitlines()
+           if FATAL.match(line.strip()) and not any(a in line for a in allow)]
+    if result.returncode != 0 or bad:
+        detail = "\n".join(bad[:5]) or output[-600:]
+        raise AmquellError(f"ngspice failed on {folder / name} (exit {result.returncode}):\n{detail}")
+    return output
+
+
+VALUE = re.compile(r"^\s*([\w().#:\[\]@/%-]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+
+
+def values(lines):
+    found = {}
+    for line in lines:
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found

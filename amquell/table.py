@@ -1,0 +1,166 @@
+import math
+from dataclasses import dataclass
+from numbers import Integral, Real
+
+import numpy as np
+
+from amquell import AmquellError
+
+NO_FLIP = "no_flip"
+STATUSES = ("searched", "no_path")
+
+
+class Table2D:
+    """Values on an index_1 x index_2 grid; index_1 runs down the rows."""
+
+    def __init__(self, index_1, index_2, values):
+        self.index_1 = _axis(index_1, "index_1")
+        self.index_2 = _axis(index_2, "index_2")
+        self.values = _numbers(values, "table values")
+
+        shape = (len(self.index_1), len(self.index_2))
+        if self.values.shape != shape:
+            raise AmquellError(f"table values have shape {self.values.shape}, the indices need {shape}")
+        if np.isnan(self.values).any():
+            raise AmquellError("table values hold NaN")
+        if not np.isfinite(self.values).all():
+            raise AmquellError("table values hold an infinity")
+
+    def lookup_linear(self, x, y):
+        i, u = _locate(self.index_1, x, "index_1")
+        j, v = _locate(self.index_2, y, "index_2")
+        return _blend(self.values, i, j, u, v)
+
+    def lookup_loglog(self, x, y):
+        """Interpolate log(value) in log(x) and log(y); exact for k * x^p * y^q."""
+        for name, array in (("index_1", self.index_1), ("index_2", self.index_2), ("values", self.values)):
+            if (array <= 0).any():
+                raise AmquellError(f"log-log lookup needs positive {name}, the least is {array.min():g}")
+
+        # fractions in log space
+        i, _ = _locate(self.index_1, x, "index_1")
+        j, _ = _locate(self.index_2, y, "index_2")
+        u = _fraction(np.log(self.index_1), i, math.log(x))
+        v = _fraction(np.log(self.index_2), j, math.log(y))
+        return math.exp(_blend(np.log(self.values), i, j, u, v))
+
+
+def _numbers(data, name):
+    try:
+        return np.array(data, dtype=float)
+    except (TypeError, ValueError):
+        raise AmquellError(f"{name}: not a regular grid of numbers: {data!r}") from None
+
+
+def _axis(index, name):
+    array = _numbers(index, name)
+    if array.ndim != 1:
+        raise AmquellError(f"{name} must be a flat list of numbers, got shape {array.shape}")
+    if len(array) < 2:
+        raise AmquellError(f"{name} needs at least 2 points, got {len(array)}")
+    if not np.isfinite(array).all():
+        raise AmquellError(f"{name} holds NaN or an infinity: {array.tolist()}")
+    if not (np.diff(array) > 0).all():
+        raise AmquellError(f"{name} must rise strictly: {array.tolist()}")
+    return array
+
+
+def _locate(index, q, name):
+    first, last = index[0], index[-1]
+    if not (isinstance(q, Real) and math.isfinite(q)) or not first <= q <= last:
+        raise AmquellError(f"{name} query {q!r} is outside the table range [{first:g}, {last:g}]")
+
+    # a query on the last point falls in the last interval, not past it
+    i = min(int(np.searchsorted(index, q, side="right")) - 1, len(index) - 2)
+    return i, _fraction(index, i, q)
+
+
+def _fraction(index, i, q):
+    return (q - index[i]) / (index[i + 1] - index[i])
+
+
+def _blend(values, i, j, u, v):
+    low = values[i, j] * (1 - v) + values[i, j + 1] * v
+    high = values[i + 1, j] * (1 - v) + values[i + 1, j + 1] * v
+    return float(low * (1 - u) + high * u)
+
+
+@dataclass(frozen=True)
+class Least:
+    output: str
+    charge_fc: float | None
+    row: object = None
+    point: object = None
+    reason: str | None = None
+
+
+def least_value(rows, output):
+    """Least critical charge of one output pin over the searched rows and their grid points."""
+    best = None
+    seen = searched = 0
+
+    for row in rows:
+        if _field(row, "output") != output:
+            continue
+        seen += 1
+
+        status = _field(row, "status")
+        if status not in STATUSES:
+            raise AmquellError(f"output {output}: row status {status!r} is not one of {', '.join(STATUSES)}")
+        if status == "no_path":
+            continue
+        searched += 1
+
+        for point, charge in _field(row, "charges").items():
+            if charge == NO_FLIP:
+                continue
+            charge = _charge(charge, output, point)
+            if best is None or charge < best.charge_fc:
+                best = Least(output, charge, row, point)
+
+    if best is not None:
+        return best
+
+    # no value, say why
+    if not seen:
+        return Least(output, None, reason="no row for this output")
+    if not searched:
+        return Least(output, None, reason="no path to this output in any row")
+    return Least(output, None, reason="no flipping row")
+
+
+def _field(row, key):
+    try:
+        return row[key] if isinstance(row, dict) else getattr(row, key)
+    except (KeyError, AttributeError):
+        raise AmquellError(f"result row has no '{key}': {row!r}") from None
+
+
+def _charge(charge, output, point):
+    # bool is an int to python, and True would read as 1 fC
+    if isinstance(charge, bool) or not isinstance(charge, Real):
+        raise AmquellError(f"output {output} at {point}: charge {charge!r} is neither a number nor '{NO_FLIP}'")
+    charge = float(charge)
+    if not math.isfinite(charge) or charge <= 0:
+        raise AmquellError(f"output {output} at {point}: charge {charge!r} fC is not a positive finite value")
+    return charge
+
+
+def refine_axis(index, misses):
+    """Add a midpoint to each missed interval i, between index[i] and index[i + 1]."""
+    points = [float(p) for p in index]
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise AmquellError(f"axis to refine must rise strictly: {points}")
+
+    misses = set(misses)
+    for i in misses:
+        if isinstance(i, bool) or not isinstance(i, Integral) or not 0 <= i < len(points) - 1:
+            raise AmquellError(f"interval {i!r} is not in an axis of {len(points)} points")
+
+    # midpoints
+    added = []
+    for i in sorted(misses):
+        a, b = points[i], points[i + 1]
+        added.append(math.sqrt(a * b) if a > 0 and b > 0 else (a + b) / 2)
+
+    return tuple(sorted(points + added))
