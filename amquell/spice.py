@@ -49,7 +49,7 @@ FATAL = re.compile(r"^(error|.*\berror:|.*could not find|.*unknown (subckt|model
                    r"|.*no such vector|.*doAnalyses: )", re.IGNORECASE)
 
 
-def run(folder, deck_text, name="deck.sp", allow=()):
+def run(folder, deck_text, name="deck.sp", allow=(), check=True):
     folder = Path(folder)
     (folder / name).write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -62,9 +62,12 @@ def run(folder, deck_text, name="deck.sp", allow=()):
     (folder / (Path(name).stem + ".log")).write_text(output)
     bad = [line for line in output.splitlines()
            if FATAL.match(line.strip()) and not any(a in line for a in allow)]
-    if result.returncode != 0 or bad:
-        detail = "\n".join(bad[:5]) or output[-600:]
-        raise AmquellError(f"ngspice failed on {folder / name} (exit {result.returncode}):\n{detail}")
+    if result.returncode != 0 and not bad:
+        bad = [f"exit status {result.returncode}"]
+    if not check:
+        return output, bad
+    if bad:
+        raise AmquellError(f"ngspice failed on {folder / name} (exit {result.returncode}):\n" + "\n".join(bad[:5]))
     return output
 
 

@@ -1,0 +1,330 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from amquell import AmquellError, kit, spice
+from amquell.states import label
+from amquell.table import Table2D, refine_axis
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+EDGES = ("rise", "fall")
+THRESHOLD_KEYS = tuple(f"{kind}_{edge}" for kind in ("input_threshold_pct", "output_threshold_pct",
+                                                     "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+                       for edge in EDGES)
+
+# transient window and step
+START_PS = 5.0
+RAMP_STEPS = 20
+STEP_PS = 0.25
+SETTLE_PS = 300.0
+SETTLE_PS_PER_FF = 40.0
+
+# full input ramp of the capacitance runs
+CAP_RAMP_PS = 25.0
+
+MEASURE_ERRORS = ("Error: measure",)
+
+
+@dataclass(frozen=True)
+class Levels:
+    vdd: float
+    input: dict
+    output: dict
+    lower: dict
+    upper: dict
+    derate: float
+
+    def ramp(self, slew, edge):
+        """Full 0-100 % ramp whose trip-point time is the table slew."""
+        span = (self.upper[edge] - self.lower[edge]) / self.vdd
+        return slew * self.derate / span
+
+
+def levels(thresholds, vdd):
+    missing = [key for key in THRESHOLD_KEYS if thresholds.get(key) is None]
+    if missing:
+        raise AmquellError(f"thresholds lack {', '.join(missing)}")
+    volts = {key: vdd * float(thresholds[key]) / 100 for key in THRESHOLD_KEYS}
+    derate = float(thresholds.get("slew_derate_from_library") or 1.0)
+    pick = lambda kind: {edge: volts[f"{kind}_{edge}"] for edge in EDGES}
+    found = Levels(vdd, pick("input_threshold_pct"), pick("output_threshold_pct"),
+                   pick("slew_lower_threshold_pct"), pick("slew_upper_threshold_pct"), derate)
+    for edge in EDGES:
+        if not 0 < found.lower[edge] < found.upper[edge] < vdd:
+            raise AmquellError(f"slew thresholds of the {edge} edge are not inside 0 < lower < upper < 100 %")
+    return found
+
+
+def window(ramp_ps, load_ff):
+    """Time step and stop time of one transient, in ps."""
+    step = min(ramp_ps / RAMP_STEPS, STEP_PS)
+    stop = START_PS + ramp_ps + SETTLE_PS + SETTLE_PS_PER_FF * load_ff
+    return step, stop
+
+
+def flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def output_edge(arc, edge):
+    return edge if arc.sense == "positive_unate" else flip(edge)
+
+
+def describe(netlist, arc):
+    return f"{netlist.cell} arc {arc.input} -> {arc.output} ({arc.when or 'no side inputs'})"
+
+
+def _corner(config, corner):
+    return config.corner(corner) if isinstance(corner, str) else corner
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+# deck pieces
+
+def _sides(side, vdd):
+    return "\n".join(f"vside_{name.lower()} {name.lower()} 0 {vdd * level:g}" for name, level in side.items())
+
+
+def _ramp(edge, start, ramp, vdd):
+    low, high = (0, vdd) if edge == "rise" else (vdd, 0)
+    return f"alter @vin[pwl] = [ 0 {low:g} {_number(start)}p {low:g} {_number(start + ramp)}p {high:g} ]"
+
+
+def _check_side(netlist, pin, side):
+    others = {name for name in netlist.inputs if name != pin}
+    if pin not in netlist.inputs:
+        raise AmquellError(f"{netlist.cell}: {pin} is not an input (inputs: {', '.join(netlist.inputs)})")
+    if set(side) != others:
+        raise AmquellError(f"{netlist.cell}: side inputs of {pin} must be {', '.join(sorted(others)) or 'none'}, "
+                           f"got {', '.join(sorted(side)) or 'none'}")
+
+
+def _render(name, netlist, corner, config, **fields):
+    return spice.render(name, cell=netlist.cell, models=str(kit.model_path(config, corner)),
+                        temp=f"{corner.temp:g}", options=spice.SOLVER_OPTIONS, vdd=f"{corner.vdd:g}",
+                        ports=" ".join(port.lower() for port in netlist.ports), **fields)
+
+
+# measures
+
+def read_measures(output, expected, where):
+    """Values of named measures in ngspice output; expected maps each name to the point it stands for."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0].lower() in expected:
+            found.setdefault(words[0].lower(), words[2])
+
+    values = {}
+    for name, point in expected.items():
+        text = found.get(name)
+        if text is None:
+            said = [line.strip() for line in output.splitlines() if re.search(rf"\b{name}\b", line, re.I)]
+            reason = f"ngspice said: {said[0]}" if said else "no measure line came back"
+            raise AmquellError(f"{where}: {point}: {reason}")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise AmquellError(f"{where}: {point}: measure {name} reads '{text}', not a number")
+        values[name] = value
+    return values
+
+
+# timing runs
+
+@dataclass(frozen=True)
+class Run:
+    number: int
+    slew: float
+    load: float
+    edge: str
+    output_edge: str
+
+    @property
+    def tables(self):
+        return f"cell_{self.output_edge}", f"{self.output_edge}_transition"
+
+    def name(self, table):
+        return f"r{self.number}_{table}"
+
+    def point(self, table):
+        return f"{table}, input {self.edge}, slew {self.slew:g} ps, load {self.load:g} fF"
+
+
+def _measure_lines(run, arc, found):
+    pin, out = arc.input.lower(), arc.output.lower()
+    delay, transition = run.tables
+    edge, other = run.edge, run.output_edge
+    if other == "rise":
+        first, last = found.lower["rise"], found.upper["rise"]
+    else:
+        first, last = found.upper["fall"], found.lower["fall"]
+    return [f"meas tran {run.name(delay)} trig v({pin}) val={found.input[edge]:.6g} {edge}=1 "
+            f"targ v({out}) val={found.output[other]:.6g} {other}=1",
+            f"meas tran {run.name(transition)} trig v({out}) val={first:.6g} {other}=1 "
+            f"targ v({out}) val={last:.6g} {other}=1"]
+
+
+def simulate(netlist, arc, corner, config, folder, points, found):
+    """Both input edges at every (slew, load) point in one ngspice session; values in ps."""
+    _check_side(netlist, arc.input, arc.side)
+    if arc.output not in netlist.outputs:
+        raise AmquellError(f"{netlist.cell}: {arc.output} is not an output")
+
+    runs, lines = [], []
+    for slew, load in points:
+        for edge in EDGES:
+            run = Run(len(runs), slew, load, edge, output_edge(arc, edge))
+            runs.append(run)
+            ramp = found.ramp(slew, edge)
+            step, stop = window(ramp, load)
+            lines += [_ramp(edge, START_PS, ramp, corner.vdd),
+                      f"alter cload = {_number(load)}f",
+                      f"tran {_number(step)}p {_number(stop)}p 0 {_number(step)}p",
+                      *_measure_lines(run, arc, found),
+                      "destroy all"]
+
+    spice.prepare(folder, kit.osdi_path(config), netlist.text)
+    deck = _render("arc.sp", netlist, corner, config, input=arc.input.lower(), output=arc.output.lower(),
+                   when=label(arc.side), sides=_sides(arc.side, corner.vdd), runs="\n".join(lines))
+    output = spice.run(folder, deck, "arc.sp", allow=MEASURE_ERRORS)
+
+    expected = {run.name(table): run.point(table) for run in runs for table in run.tables}
+    measured = read_measures(output, expected, describe(netlist, arc))
+
+    results = {}
+    for run in runs:
+        delay, transition = run.tables
+        values = results.setdefault((run.slew, run.load), {})
+        values[delay] = measured[run.name(delay)] * 1e12
+        values[transition] = measured[run.name(transition)] * 1e12 / found.derate
+        if values[transition] <= 0:
+            raise AmquellError(f"{describe(netlist, arc)}: {run.point(transition)}: "
+                               f"transition {values[transition]:g} ps is not positive")
+    return results
+
+
+def _tables(results, index_1, index_2):
+    return {table: [[results[(slew, load)][table] for load in index_2] for slew in index_1]
+            for table in TABLES}
+
+
+def characterise_arc(netlist, arc, corner, config, folder, index_1, index_2, thresholds):
+    corner = _corner(config, corner)
+    index_1, index_2 = tuple(float(s) for s in index_1), tuple(float(l) for l in index_2)
+    found = levels(thresholds, corner.vdd)
+    points = [(slew, load) for slew in index_1 for load in index_2]
+    results = simulate(netlist, arc, corner, config, Path(folder), points, found)
+    return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2)}
+
+
+# refinement
+
+def middle(low, high):
+    return refine_axis((low, high), [0])[1]
+
+
+def _checks(index_1, index_2):
+    """Points between grid points, each with the intervals it speaks for: (slew, load, i or None, j or None)."""
+    checks = []
+    for i in range(len(index_1) - 1):
+        slew = middle(index_1[i], index_1[i + 1])
+        checks += [(slew, load, i, None) for load in index_2]
+        checks += [(slew, middle(index_2[j], index_2[j + 1]), i, j) for j in range(len(index_2) - 1)]
+    for j in range(len(index_2) - 1):
+        load = middle(index_2[j], index_2[j + 1])
+        checks += [(slew, load, None, j) for slew in index_1]
+    return checks
+
+
+def refine_grid(netlist, arc, corner, config, folder, kit_index_1, kit_index_2, thresholds, settings):
+    corner = _corner(config, corner)
+    folder = Path(folder)
+    found = levels(thresholds, corner.vdd)
+    index_1, index_2 = tuple(float(s) for s in kit_index_1), tuple(float(l) for l in kit_index_2)
+
+    results, passes = {}, []
+    for number in range(settings.refine_passes + 1):
+        checks = _checks(index_1, index_2)
+        points = [(slew, load) for slew in index_1 for load in index_2] + [c[:2] for c in checks]
+        wanted = list(dict.fromkeys(p for p in points if p not in results))
+        if wanted:
+            results.update(simulate(netlist, arc, corner, config, folder / f"pass{number}", wanted, found))
+
+        grid = {table: Table2D(index_1, index_2, values)
+                for table, values in _tables(results, index_1, index_2).items()}
+        worst_pct = worst_ps = None
+        misses_1, misses_2 = set(), set()
+        for slew, load, i, j in checks:
+            for table, values in grid.items():
+                simulated = results[(slew, load)][table]
+                error_ps = abs(values.lookup_linear(slew, load) - simulated)
+                error_pct = 100 * error_ps / abs(simulated) if simulated else math.inf
+                where = {"table": table, "slew": slew, "load": load}
+                if worst_pct is None or error_pct > worst_pct["pct"]:
+                    worst_pct = {"pct": error_pct, "ps": error_ps, **where}
+                if worst_ps is None or error_ps > worst_ps["ps"]:
+                    worst_ps = {"pct": error_pct, "ps": error_ps, **where}
+                if error_pct > settings.refine_pct and error_ps > settings.refine_ps:
+                    misses_1.update([i] if i is not None else [])
+                    misses_2.update([j] if j is not None else [])
+
+        entry = {"pass": number, "grid": (len(index_1), len(index_2)), "checked": len(checks),
+                 "worst_pct": worst_pct, "worst_ps": worst_ps,
+                 "misses": bool(misses_1 or misses_2), "added_index_1": [], "added_index_2": []}
+        passes.append(entry)
+        if not entry["misses"] or number == settings.refine_passes:
+            break
+
+        refined_1, refined_2 = refine_axis(index_1, misses_1), refine_axis(index_2, misses_2)
+        entry["added_index_1"] = sorted(set(refined_1) - set(index_1))
+        entry["added_index_2"] = sorted(set(refined_2) - set(index_2))
+        index_1, index_2 = refined_1, refined_2
+
+    kept = set(float(s) for s in kit_index_1) <= set(index_1) and set(float(l) for l in kit_index_2) <= set(index_2)
+    if not kept:
+        raise AmquellError(f"{describe(netlist, arc)}: refinement lost a kit index point")
+
+    record = {"passes": passes, "misses_left": passes[-1]["misses"], "simulated": len(results),
+              "added_index_1": sorted(set(index_1) - set(map(float, kit_index_1))),
+              "added_index_2": sorted(set(index_2) - set(map(float, kit_index_2)))}
+    return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2),
+            "refinement": record}
+
+
+# pin capacitance
+
+def pin_capacitance(netlist, pin, corner, config, folder, load_ff, side):
+    corner = _corner(config, corner)
+    _check_side(netlist, pin, side)
+    loads = load_ff if isinstance(load_ff, dict) else {output: load_ff for output in netlist.outputs}
+    if set(loads) != set(netlist.outputs):
+        raise AmquellError(f"{netlist.cell}: loads must name every output ({', '.join(netlist.outputs)})")
+
+    step, stop = window(CAP_RAMP_PS, max(loads.values()))
+    lines, expected = [], {}
+    for edge in EDGES:
+        name = f"{edge}_charge"
+        expected[name] = f"charge of input {edge}, ramp {CAP_RAMP_PS:g} ps"
+        lines += [_ramp(edge, START_PS, CAP_RAMP_PS, corner.vdd),
+                  f"tran {_number(step)}p {_number(stop)}p 0 {_number(step)}p",
+                  f"meas tran {name} integ vin#branch from=0 to={_number(stop)}p",
+                  "destroy all"]
+
+    folder = Path(folder)
+    spice.prepare(folder, kit.osdi_path(config), netlist.text)
+    deck = _render("cap.sp", netlist, corner, config, input=pin.lower(), when=label(side),
+                   sides=_sides(side, corner.vdd), runs="\n".join(lines),
+                   loads="\n".join(f"cload_{output.lower()} {output.lower()} 0 {_number(load)}f"
+                                   for output, load in loads.items()))
+    output = spice.run(folder, deck, "cap.sp", allow=MEASURE_ERRORS)
+    charges = read_measures(output, expected, f"{netlist.cell} pin {pin} ({label(side) or 'no side inputs'})")
+
+    rise, fall = (abs(charges[f"{edge}_charge"]) / corner.vdd * 1e15 for edge in EDGES)
+    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
