@@ -9,8 +9,9 @@ from amquell.states import label
 NODE_CAP_FF = 0.3
 LOAD_CAP_FF = 0.5
 
-POINT = re.compile(r"^amquell-point fanout=(\S+) tau=(\S+) result=(flip|no_flip)"
-                   r"(?: qcrit=(\S+) lower=(\S+)| ceiling=(\S+)) runs=(\S+)\s*$")
+NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+POINT = re.compile(rf"^amquell-point fanout={NUMBER} tau={NUMBER} result=(flip|no_flip)"
+                   rf"(?: qcrit={NUMBER} lower={NUMBER}| ceiling={NUMBER}) runs={NUMBER} bisections={NUMBER}\s*$")
 ABORTED = re.compile(r"^amquell-aborted fanout=(\S+) tau=(\S+) q=(\S+) tlast=(\S+)\s*$")
 LIMIT = re.compile(r"^amquell-limit fanout=(\S+) tau=(\S+) reason=(\w+) q=(\S+)\s*$")
 TRANSIENT = re.compile(r"^transient q=(\S+) flip=([01]) tlast=(\S+) tend=(\S+)\s*$")
@@ -37,6 +38,7 @@ class Point:
     lower_fc: float
     ceiling_fc: float
     runs: int
+    bisections: int = 0
 
 
 @dataclass
@@ -99,12 +101,12 @@ def parse(text, sweep, fanouts, taus_ps, ceilings_fc):
             raise AmquellError(f"garbled result line '{line}': {describe(sweep)}")
         if int(float(match.group(1))) != fanout or abs(float(match.group(2)) * 1e12 - tau_ps) > 1e-6 * tau_ps:
             raise AmquellError(f"result line '{line}' is not grid point fanout {fanout}, tau {tau_ps} ps")
-        runs = int(float(match.group(7)))
+        runs, bisections = int(float(match.group(7))), int(float(match.group(8)))
         if match.group(3) == "flip":
             charge, lower = float(match.group(4)) * 1e15, float(match.group(5)) * 1e15
             if not (0 < lower < charge <= ceiling * 1.0001):
                 raise AmquellError(f"result line '{line}' is not a bracket below the ceiling: {describe(sweep)}")
-            result.points.append(Point(fanout, tau_ps, charge, lower, ceiling, runs))
+            result.points.append(Point(fanout, tau_ps, charge, lower, ceiling, runs, bisections))
         else:
             result.points.append(Point(fanout, tau_ps, "no_flip", None, ceiling, runs))
     result.transients = sum(1 for line in lines if TRANSIENT.match(line))
@@ -146,8 +148,23 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
         estimate_node=f"{NODE_CAP_FF * corner.vdd / 2:.4g}e-15",
         estimate_load=f"{LOAD_CAP_FF * corner.vdd / 2:.4g}e-15",
         zeros=" ".join("0" for _ in range(len(fanouts) * len(taus))), extreme="min" if high else "max", watched=sweep.output.lower(),
-        flipped="vext < half" if high else "vext > half")
+        flipped="vext < half" if high else "vext > half",
+        crossing=f"< {corner.vdd / 2:g}" if high else f"> {corner.vdd / 2:g}")
     return deck, ceilings
+
+
+def unexplained_errors(output):
+    """Error lines of ngspice, less the doAnalyses line that a met stop condition prints with a stale message."""
+    bad, previous = [], ""
+    for line in output.splitlines():
+        text = line.strip()
+        if not text:
+            continue
+        stopped = "condition met: stop" in previous and text.startswith("doAnalyses:")
+        if spice.FATAL.match(text) and not stopped:
+            bad.append(text)
+        previous = text
+    return bad
 
 
 def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
@@ -156,8 +173,9 @@ def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts,
         cell_text += load_netlist.text
     spice.prepare(folder, osdi, cell_text)
     deck, ceilings = sweep_deck(sweep, netlist, load_netlist.cell, corner, models, spec, fanouts, limits)
-    output, bad = spice.run(folder, deck, "strike.sp", check=False)
+    output, _ = spice.run(folder, deck, "strike.sp", check=False)
     result = parse(output, sweep, fanouts, list(spec.axis_values), ceilings)
+    bad = unexplained_errors(output)
     if bad:
         raise AmquellError(f"ngspice reported errors: {describe(sweep)}\n" + "\n".join(bad[:5]))
     return result

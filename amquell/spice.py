@@ -55,10 +55,10 @@ def run(folder, deck_text, name="deck.sp", allow=(), check=True):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([ngspice(), "-b", name], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=3600)
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=3600)
     except subprocess.TimeoutExpired:
         raise AmquellError(f"ngspice did not finish {folder / name} within an hour") from None
-    output = result.stdout + result.stderr
+    output = result.stdout
     (folder / (Path(name).stem + ".log")).write_text(output)
     bad = [line for line in output.splitlines()
            if FATAL.match(line.strip()) and not any(a in line for a in allow)]

@@ -16,9 +16,12 @@ x1 @{ports} @{tapped}
 @{pulse}
 
 .control
-compose fanouts values @{fanouts}
-compose taus values @{taus}
-compose ceilings values @{ceilings}
+* every vector ends in a spare 0, because ngspice cannot index a vector of one element
+compose fanouts values @{fanouts} 0
+compose taus values @{taus} 0
+compose ceilings values @{ceilings} 0
+let fanout_count = length(fanouts) - 1
+let tau_count = length(taus) - 1
 let half = @{vdd} / 2
 let floor = @{floor}
 let resolution = @{resolution}
@@ -27,17 +30,21 @@ let bracket_limit = @{bracket_steps}
 let bisection_limit = @{bisection_steps}
 let estimate_node = @{estimate_node}
 let estimate_load = @{estimate_load}
-compose found values @{zeros}
+compose found values @{zeros} 0
 
 let fi = 0
-while fi < length(fanouts)
+while fi < fanout_count
   let ti = 0
-  while ti < length(taus)
+  while ti < tau_count
     let f = fanouts[fi]
     let tau = taus[ti]
     let ceiling = ceilings[ti]
     let tend = @{delay} + 10 * tau + 50e-12
+    * the step never exceeds the rise constant: coarser steps stalled at the pulse onset
     let tstep = tau / 50
+    if tstep > @{tau_rise}
+      let tstep = @{tau_rise}
+    end
     if tstep < 0.2e-12
       let tstep = 0.2e-12
     end
@@ -46,7 +53,7 @@ while fi < length(fanouts)
 
     * phase 0 ceiling, 1 bracket up, 2 bracket down, 3 bisect, 9 done
     * warm start from the neighbouring points: row, column, then both
-    let here = fi * length(taus) + ti
+    let here = fi * tau_count + ti
     let left = 0
     let left2 = 0
     let below = 0
@@ -59,13 +66,13 @@ while fi < length(fanouts)
       let left2 = found[here - 2]
     end
     if fi > 0
-      let below = found[here - length(taus)]
+      let below = found[here - tau_count]
     end
     if fi > 1
-      let below2 = found[here - 2 * length(taus)]
+      let below2 = found[here - 2 * tau_count]
     end
     if (ti > 0) & (fi > 0)
-      let corner = found[here - length(taus) - 1]
+      let corner = found[here - tau_count - 1]
     end
     let guess = estimate_node + f * estimate_load
     if below > 0
@@ -93,7 +100,11 @@ while fi < length(fanouts)
     while phase < 9
       alterparam q = $&qtry
       reset
+
+      * a transient may stop once the output has crossed VDD/2
+      stop when v(@{watched}) @{crossing}
       tran $&tstep $&tend
+      delete all
       meas tran vext @{extreme} v(@{watched})
       let tl = time[length(time) - 1]
       set extreme_value = "$&vext"
@@ -116,10 +127,15 @@ while fi < length(fanouts)
         end
       end
 
+      * flipping is not monotonic in charge where the ideal source drives a node far past a rail,
+      * so a ceiling that does not flip is followed by a scan up from the warm start
       if phase = 0
         if flip = 0
-          echo "amquell-point fanout=$&f tau=$&tau result=no_flip ceiling=$&ceiling runs=$&runs"
-          let phase = 9
+          let phase = 4
+          let qtry = guess
+          if qtry >= ceiling
+            let qtry = ceiling / 2
+          end
         else
           let qtry = guess * (1 + widen)
           let phase = 1
@@ -129,44 +145,59 @@ while fi < length(fanouts)
           end
         end
       else
-        if phase = 1
+        if phase = 4
           let bracketing = bracketing + 1
           if flip = 1
             let high = qtry
-            if low > 0
-              let phase = 3
-              let qtry = sqrt(low * high)
-            else
-              let qtry = guess * (1 - widen)
-              let phase = 2
-            end
+            let qtry = qtry / 2
+            let phase = 2
           else
-            let low = qtry
             let qtry = qtry * 2
-            if qtry >= high
-              let phase = 3
-              let qtry = sqrt(low * high)
+            if qtry >= ceiling
+              echo "amquell-point fanout=$&f tau=$&tau result=no_flip ceiling=$&ceiling runs=$&runs bisections=0"
+              let phase = 9
             end
           end
         else
-          if phase = 2
+          if phase = 1
             let bracketing = bracketing + 1
             if flip = 1
               let high = qtry
-              let qtry = qtry / 2
+              if low > 0
+                let phase = 3
+                let qtry = sqrt(low * high)
+              else
+                let qtry = guess * (1 - widen)
+                let phase = 2
+              end
             else
               let low = qtry
-              let phase = 3
-              let qtry = sqrt(low * high)
+              let qtry = qtry * 2
+              if qtry >= high
+                let phase = 3
+                let qtry = sqrt(low * high)
+              end
             end
           else
-            let bisecting = bisecting + 1
-            if flip = 1
-              let high = qtry
+            if phase = 2
+              let bracketing = bracketing + 1
+              if flip = 1
+                let high = qtry
+                let qtry = qtry / 2
+              else
+                let low = qtry
+                let phase = 3
+                let qtry = sqrt(low * high)
+              end
             else
-              let low = qtry
+              let bisecting = bisecting + 1
+              if flip = 1
+                let high = qtry
+              else
+                let low = qtry
+              end
+              let qtry = sqrt(low * high)
             end
-            let qtry = sqrt(low * high)
           end
         end
         if phase = 2
@@ -181,7 +212,7 @@ while fi < length(fanouts)
         end
         if phase = 3
           if high / low <= resolution
-            echo "amquell-point fanout=$&f tau=$&tau result=flip qcrit=$&high lower=$&low runs=$&runs"
+            echo "amquell-point fanout=$&f tau=$&tau result=flip qcrit=$&high lower=$&low runs=$&runs bisections=$&bisecting"
             let found[here] = high
             let phase = 9
           else

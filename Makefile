@@ -1,0 +1,48 @@
+CONFIG ?= amquell.toml
+PROFILE ?=
+BUILD ?= build
+PYTHON ?= python3
+VENV ?= .venv
+SUBMIT ?=
+JOBS ?= $(shell nproc)
+
+AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),--profile $(PROFILE)) --build $(BUILD)
+
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+.PHONY: all libraries sample test unit signoff signoff-sample clean
+
+all: $(VENV)/.done $(BUILD)/plan.mk
+	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(BUILD)/plan.mk: $(CONFIG) $(VENV)/.done
+	mkdir -p $(BUILD)
+	$(AMQUELL) plan > $@.partial
+	mv $@.partial $@
+
+libraries: $(LIBS) $(BUILD)/qcrit.csv
+
+$(BUILD)/qcrit.csv: $(CELL_CSVS)
+	$(AMQUELL) merge-csv $@ $^
+
+sample:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample all
+
+unit: $(VENV)/.done
+	$(VENV)/bin/python -m pytest -q
+
+signoff-sample: sample
+	signoff run signoff/sample.toml
+
+signoff:
+	signoff run signoff/asap7.toml
+
+test: unit signoff-sample
+
+clean:
+	rm -rf build

@@ -1,0 +1,293 @@
+import argparse
+import datetime
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from amquell import AmquellError, config as configuration, csvout, kit, liberty, netlist, search, states, table, timing
+
+# contacted diffusion length: the 54 nm gate pitch of the kit's device placements less the 20 nm gate
+DIFFUSION_UM = 0.034
+
+
+def run_id(cfg):
+    root = Path(__file__).resolve().parent.parent
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "nogit", ""
+    today = datetime.date.today().isoformat()
+    return f"{today}.{commit}{'+' if dirty else ''}.{cfg.digest}"
+
+
+class Layout:
+    def __init__(self, build, cell, corner):
+        kind, self.flavour = configuration.split_name(cell)
+        self.cell, self.corner = cell, corner
+        self.folder = Path(build) / "cells" / self.flavour / corner
+        self.work = self.folder / cell
+        self.runs = Path(build) / "runs" / self.flavour / corner / cell
+
+    def path(self, name):
+        return self.work / name
+
+    @property
+    def makefile(self):
+        return self.folder / f"{self.cell}.mk"
+
+    @property
+    def result(self):
+        return self.folder / f"{self.cell}.json"
+
+
+def dump(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".partial")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    temporary.replace(path)
+
+
+def fetch(path):
+    if not path.is_file():
+        raise AmquellError(f"{path} is missing: run its make target first")
+    return json.loads(path.read_text())
+
+
+def fin_pitch_um(models_file):
+    match = re.search(r"fpitch\s*=\s*([0-9.eE+-]+)", Path(models_file).read_text())
+    if not match:
+        raise AmquellError(f"{models_file}: no fpitch in the model card")
+    return float(match.group(1)) * 1e6
+
+
+def load_cell(cfg, cell):
+    _, flavour = configuration.split_name(cell)
+    return netlist.read(kit.netlist_path(cfg, flavour), cell)
+
+
+def command_plan(cfg, args):
+    lines = []
+    for corner in cfg.corners:
+        for cell in cfg.cells:
+            layout = Layout(args.build, cell, corner)
+            lines += [f"CELL_MAKEFILES += {layout.makefile}",
+                      f"CELL_LIBS_{layout.flavour}_{corner} += {layout.folder / (cell + '.lib')}",
+                      f"CELL_CSVS += {layout.folder / (cell + '.qcrit.csv')}",
+                      f"{layout.makefile}: $(CONFIG)",
+                      f"\t$(SUBMIT) $(AMQUELL) states {cell} {corner}",
+                      f"-include {layout.makefile}"]
+        for flavour in sorted({configuration.split_name(c)[1] for c in cfg.cells}):
+            merged = Path(args.build) / "lib" / corner / f"{liberty.library_name(flavour, corner)}.lib"
+            lines += [f"LIBS += {merged}",
+                      f"{merged}: $(CELL_LIBS_{flavour}_{corner})",
+                      f"\t$(AMQUELL) merge-lib {merged} $^"]
+    print("\n".join(lines))
+
+
+def command_states(cfg, args):
+    layout = Layout(args.build, args.cell, args.corner)
+    corner = cfg.corner(args.corner)
+    cell = load_cell(cfg, args.cell)
+    models = kit.model_path(cfg, corner)
+    found = states.analyse(cell, corner, models, layout.runs / "op", kit.osdi_path(cfg),
+                           fin_pitch_um(models), DIFFUSION_UM)
+    sweeps = []
+    for strike in found.strikes:
+        vector = found.vectors.index(strike.state)
+        for output in cell.outputs:
+            entry = {"state": strike.state, "net": strike.net, "strike": strike.kind, "device": strike.device,
+                     "node": strike.node, "area_um2": strike.area_um2, "output": output,
+                     "output_level": found.levels[vector][output],
+                     "status": "searched" if output in strike.outputs else "no_path"}
+            for spec in cfg.pulses:
+                sweeps.append(dict(entry, pulse=spec.name))
+    arcs = [{"input": a.input, "output": a.output, "sense": a.sense, "side": a.side, "when": a.when,
+             "sdf_cond": a.sdf_cond} for a in found.arcs]
+    data = {"cell": args.cell, "inputs": cell.inputs, "outputs": cell.outputs, "functions": found.functions,
+            "vectors": found.vectors, "voltages": found.voltages, "levels": found.levels,
+            "cones": {k: sorted(v) for k, v in found.cones.items()}, "arcs": arcs, "sweeps": sweeps}
+    dump(layout.path("states.json"), data)
+
+    parts = [layout.path(f"sweep_{n}.json") for n, s in enumerate(sweeps) if s["status"] == "searched"]
+    parts += [layout.path(f"arc_{n}.json") for n in range(len(arcs))] + [layout.path("pins.json")]
+    rules = []
+    for n, sweep in enumerate(sweeps):
+        if sweep["status"] == "searched":
+            rules += [f"{layout.path(f'sweep_{n}.json')}: {layout.makefile}",
+                      f"\t$(SUBMIT) $(AMQUELL) sweep {args.cell} {args.corner} {n}"]
+    for n in range(len(arcs)):
+        rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile}",
+                  f"\t$(SUBMIT) $(AMQUELL) arc {args.cell} {args.corner} {n}"]
+    rules += [f"{layout.path('pins.json')}: {layout.makefile}",
+              f"\t$(SUBMIT) $(AMQUELL) pins {args.cell} {args.corner}"]
+    outputs = [layout.folder / f"{args.cell}.{suffix}" for suffix in ("json", "lib", "qcrit.csv")]
+    rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",
+              f"\t$(AMQUELL) cell {args.cell} {args.corner}"]
+    layout.makefile.write_text("\n".join(rules) + "\n")
+
+
+def command_sweep(cfg, args):
+    layout = Layout(args.build, args.cell, args.corner)
+    corner = cfg.corner(args.corner)
+    plan = fetch(layout.path("states.json"))
+    if not 0 <= args.number < len(plan["sweeps"]):
+        raise AmquellError(f"{args.cell}: no sweep {args.number}")
+    entry = plan["sweeps"][args.number]
+    cell = load_cell(cfg, args.cell)
+    load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
+    spec = next(p for p in cfg.pulses if p.name == entry["pulse"])
+    sweep = search.Sweep(args.cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"],
+                         entry["output"], entry["output_level"], entry["pulse"])
+    result = search.run_sweep(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg), spec,
+                              cfg.fanouts, cfg.search, layout.runs / f"sweep_{args.number}")
+    points = [{"fanout": p.fanout, "tau_ps": p.tau_ps, "charge_fc": p.charge_fc, "lower_fc": p.lower_fc,
+               "ceiling_fc": p.ceiling_fc, "runs": p.runs} for p in result.points]
+    dump(layout.path(f"sweep_{args.number}.json"),
+         dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg)))
+
+
+def _thresholds(cfg, cell, corner):
+    return kit.shipped_header(cfg, cell, corner)
+
+
+def command_arc(cfg, args):
+    layout = Layout(args.build, args.cell, args.corner)
+    corner = cfg.corner(args.corner)
+    plan = fetch(layout.path("states.json"))
+    if not 0 <= args.number < len(plan["arcs"]):
+        raise AmquellError(f"{args.cell}: no arc {args.number}")
+    entry = plan["arcs"][args.number]
+    arc = states.Arc(entry["input"], entry["output"], entry["sense"], entry["side"])
+    index = kit.shipped_index(cfg, args.cell, args.corner)
+    try:
+        kit_tables = index[entry["output"]][entry["input"]]
+    except KeyError:
+        raise AmquellError(f"{args.cell}: the shipped library has no arc {entry['input']} to {entry['output']}") from None
+    index_1, index_2 = kit_tables["cell_rise"]
+    cell = load_cell(cfg, args.cell)
+    tables, record = timing.refine_grid(cell, arc, corner, cfg, layout.runs / f"arc_{args.number}",
+                                        index_1, index_2, _thresholds(cfg, args.cell, args.corner), cfg.timing)
+    dump(layout.path(f"arc_{args.number}.json"),
+         dict(entry, **tables, kit_index_1=list(index_1), kit_index_2=list(index_2), refinement=record,
+              run=run_id(cfg)))
+
+
+def command_pins(cfg, args):
+    layout = Layout(args.build, args.cell, args.corner)
+    corner = cfg.corner(args.corner)
+    plan = fetch(layout.path("states.json"))
+    cell = load_cell(cfg, args.cell)
+    index = kit.shipped_index(cfg, args.cell, args.corner)
+    pins = {}
+    for pin in cell.inputs:
+        arc = next((a for a in plan["arcs"] if a["input"] == pin), None)
+        side = arc["side"] if arc else {other: 0 for other in cell.inputs if other != pin}
+        output = arc["output"] if arc else cell.outputs[0]
+        loads = index[output][pin]["cell_rise"][1] if arc else next(iter(index[output].values()))["cell_rise"][1]
+        load = loads[len(loads) // 2]
+        pins[pin] = dict(timing.pin_capacitance(cell, pin, corner, cfg, layout.runs / f"pin_{pin}", load, side),
+                         load_ff=load, side=side)
+    dump(layout.path("pins.json"), {"pins": pins, "run": run_id(cfg)})
+
+
+def command_cell(cfg, args):
+    layout = Layout(args.build, args.cell, args.corner)
+    corner = cfg.corner(args.corner)
+    plan = fetch(layout.path("states.json"))
+    rows = []
+    for n, entry in enumerate(plan["sweeps"]):
+        row = {"state": states.label(entry["state"]), "node": entry["net"], "strike": entry["strike"],
+               "device": entry["device"], "output": entry["output"], "pulse": entry["pulse"],
+               "status": entry["status"], "area_um2": entry["area_um2"], "charges": {}}
+        if entry["status"] == "searched":
+            done = fetch(layout.path(f"sweep_{n}.json"))
+            row["charges"] = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in done["points"]}
+            row["runs"] = [p["runs"] for p in done["points"]]
+            row["transients"] = done["transients"]
+        rows.append(row)
+
+    least = {}
+    for output in plan["outputs"]:
+        found = table.least_value(rows, output)
+        least[output] = {"charge_fc": found.charge_fc, "reason": found.reason,
+                         "pulse": found.row["pulse"] if found.row else None,
+                         "state": found.row["state"] if found.row else None,
+                         "node": found.row["node"] if found.row else None, "point": found.point}
+
+    arcs = [fetch(layout.path(f"arc_{n}.json")) for n in range(len(plan["arcs"]))]
+    pins = fetch(layout.path("pins.json"))["pins"]
+    header = _thresholds(cfg, args.cell, args.corner)
+    identifier = run_id(cfg)
+    corner_record = {"name": corner.name, "models": corner.models, "vdd": corner.vdd, "temp": corner.temp,
+                     "extrapolated": corner.extrapolated}
+    result = {"cell": args.cell, "flavour": layout.flavour, "corner": corner_record, "run": identifier,
+              "area_um2": kit.cell_area(cfg, args.cell), "inputs": plan["inputs"], "outputs": plan["outputs"],
+              "functions": plan["functions"], "pins": pins, "arcs": arcs, "rows": rows, "least": least,
+              "header_source": str(header["source"])}
+
+    notes = [f"amquell {identifier}: every table from its own ngspice runs of the kit netlist",
+             f"corner {corner.name}: {corner.models}, {corner.vdd:g} V, {corner.temp:g} C"]
+    if corner.extrapolated:
+        notes.append("extrapolated: temperature outside -40 to 125 C")
+    liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header, notes)
+    shared = {"cell": args.cell, "flavour": layout.flavour, "corner": corner.name, "vdd": f"{corner.vdd:g}",
+              "temp": f"{corner.temp:g}", "extrapolated": "yes" if corner.extrapolated else "no", "run": identifier}
+    csvout.write_cell(layout.folder / f"{args.cell}.qcrit.csv", shared, rows)
+    dump(layout.result, result)
+
+
+def command_merge_lib(cfg, args):
+    target = Path(args.target)
+    name = target.stem
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(liberty.merge(name, [Path(s) for s in args.sources]))
+
+
+def command_merge_csv(cfg, args):
+    target = Path(args.target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(csvout.merge([Path(s) for s in args.sources]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="amquell")
+    parser.add_argument("--config", default="amquell.toml")
+    parser.add_argument("--profile")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("plan")
+    for name in ("states", "pins", "cell"):
+        sub = commands.add_parser(name)
+        sub.add_argument("cell")
+        sub.add_argument("corner")
+    for name in ("sweep", "arc"):
+        sub = commands.add_parser(name)
+        sub.add_argument("cell")
+        sub.add_argument("corner")
+        sub.add_argument("number", type=int)
+    for name in ("merge-lib", "merge-csv"):
+        sub = commands.add_parser(name)
+        sub.add_argument("target")
+        sub.add_argument("sources", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        cfg = configuration.load(args.config, args.profile)
+        if args.command not in ("plan", "merge-lib", "merge-csv"):
+            if args.cell not in cfg.cells:
+                raise AmquellError(f"cell {args.cell} is not in the configuration")
+            cfg.corner(args.corner)
+        handler = globals()["command_" + args.command.replace("-", "_")]
+        handler(cfg, args)
+    except AmquellError as error:
+        print(f"amquell: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

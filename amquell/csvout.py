@@ -1,0 +1,82 @@
+import csv
+import io
+
+from amquell import AmquellError
+
+SIZE_LIMIT = 50 * 1024
+ROW_COLUMNS = ("state", "node", "strike", "device", "output", "pulse", "status")
+SHARED = ("cell", "flavour", "corner", "vdd", "temp", "extrapolated", "run")
+
+
+def point_columns(rows):
+    columns = []
+    for row in rows:
+        for key in row["charges"]:
+            if key not in columns:
+                columns.append(key)
+    return columns
+
+
+def cell_csv(shared, rows):
+    missing = [key for key in SHARED if key not in shared]
+    if missing:
+        raise AmquellError(f"critical-charge CSV: shared fields missing: {', '.join(missing)}")
+    points = point_columns(rows)
+    buffer = io.StringIO()
+    buffer.write("# " + " ".join(f"{key}={shared[key]}" for key in SHARED) + "\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(ROW_COLUMNS + tuple(points))
+    for row in rows:
+        values = []
+        for key in points:
+            value = row["charges"].get(key, "") if row["status"] == "searched" else ""
+            values.append(f"{value:.4g}" if isinstance(value, float) else value)
+        writer.writerow([row[key] for key in ROW_COLUMNS] + values)
+    return buffer.getvalue()
+
+
+def write_cell(path, shared, rows):
+    text = cell_csv(shared, rows)
+    size = len(text.encode())
+    if size >= SIZE_LIMIT:
+        raise AmquellError(f"{shared['cell']}: critical-charge CSV would be {size} bytes, over the 50 KB limit")
+    path.write_text(text)
+    return size
+
+
+def read_cell(path):
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise AmquellError(f"{path}: first line is not the shared-field comment")
+    shared = {}
+    for word in lines[0][2:].split():
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise AmquellError(f"{path}: garbled shared field '{word}'")
+        shared[key] = value
+    missing = [key for key in SHARED if key not in shared]
+    if missing:
+        raise AmquellError(f"{path}: shared fields missing: {', '.join(missing)}")
+    reader = csv.DictReader(lines[1:])
+    if reader.fieldnames is None or list(reader.fieldnames[:len(ROW_COLUMNS)]) != list(ROW_COLUMNS):
+        raise AmquellError(f"{path}: columns are not {', '.join(ROW_COLUMNS)}, ...")
+    return shared, reader.fieldnames[len(ROW_COLUMNS):], list(reader)
+
+
+def merge(sources):
+    """Every row carries its cell, flavour, corner and conditions; grid columns are joined by name."""
+    if not sources:
+        raise AmquellError("no critical-charge CSV files to merge")
+    tables, points = [], []
+    for source in sources:
+        shared, columns, rows = read_cell(source)
+        tables.append((shared, rows))
+        points += [c for c in columns if c not in points]
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(SHARED + ROW_COLUMNS + tuple(points))
+    for shared, rows in tables:
+        for row in rows:
+            writer.writerow([shared[k] for k in SHARED] + [row[k] for k in ROW_COLUMNS]
+                            + [row.get(p, "") for p in points])
+    return buffer.getvalue()

@@ -1,0 +1,79 @@
+import dataclasses
+
+import pytest
+
+from amquell import AmquellError, kit, search
+
+SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
+POINT = "amquell-point fanout=1 tau=5E-12 result=flip qcrit=1.05E-15 lower=1.04E-15 runs=2 bisections=0"
+RUNS = ["transient q=9E-14 flip=1 tlast=6E-12 tend=1.05E-10", "transient q=1.05E-15 flip=1 tlast=9E-12 tend=1.05E-10"]
+
+
+def parse(lines):
+    return search.parse("\n".join(lines), SWEEP, (1,), [5.0], [92.1])
+
+
+def test_parse_point():
+    result = parse(RUNS + [POINT, "amquell-done"])
+    assert result.charges() == {"q_t5_f1": pytest.approx(1.05)}
+    assert result.transients == 2
+
+
+def test_parse_garbled_line():
+    with pytest.raises(AmquellError, match="garbled"):
+        parse(RUNS + [POINT.replace("qcrit=1.05E-15", "qcrit=1.05E-15x"), "amquell-done"])
+
+
+@pytest.mark.parametrize("drop", [POINT, "amquell-done"])
+def test_parse_missing_line(drop):
+    with pytest.raises(AmquellError, match="INVx1_ASAP7_75t_R nmos_drain on net Y"):
+        parse([line for line in RUNS + [POINT, "amquell-done"] if line != drop])
+
+
+def test_parse_aborted_names_node_state_charge():
+    with pytest.raises(AmquellError, match=r"aborted.*net Y.*A=0.*charge 50 fC"):
+        parse(["amquell-aborted fanout=1 tau=3E-12 q=5E-14 tlast=1.1E-11"])
+
+
+def test_parse_limit():
+    with pytest.raises(AmquellError, match="bisection limit"):
+        parse(["amquell-limit fanout=1 tau=5E-12 reason=bisection q=1E-15"])
+
+
+def test_parse_count_mismatch():
+    with pytest.raises(AmquellError, match="transient count"):
+        parse(RUNS[:1] + [POINT, "amquell-done"])
+
+
+def test_met_stop_is_not_an_error():
+    text = "1 : condition met: stop  when v(y) < 0.35\ndoAnalyses: Too many iterations without convergence\n"
+    assert search.unexplained_errors(text) == []
+    assert search.unexplained_errors("doAnalyses: Too many iterations without convergence\n")
+
+
+def run_point(cfg, cells, folder, corner_name, state, level, tau, **limits):
+    corner = cfg.corner(corner_name)
+    spec = dataclasses.replace(cfg.pulses[0], axis_values=(tau,))
+    bounds = dataclasses.replace(cfg.search, **limits)
+    sweep = dataclasses.replace(SWEEP, state=state, output_level=level)
+    inverter = cells("INVx1_ASAP7_75t_R")
+    return search.run_sweep(sweep, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
+                            spec, (1,), bounds, folder)
+
+
+@pytest.mark.ngspice
+def test_aborted_transient_fails_with_node_named(cfg, cells, tmp_path):
+    # 200 fC pulled out of the low output stalls ngspice at ff before the window ends
+    with pytest.raises(AmquellError, match=r"aborted.*net Y \(node N_M0_d\) at A=1.*charge 200 fC"):
+        run_point(cfg, cells, tmp_path, "ff", {"A": 1}, 0, 3.0, charge_ceiling_fc=200.0, current_ceiling_ma=1000.0)
+
+
+@pytest.mark.ngspice
+def test_bisection_limit(cfg, cells, tmp_path):
+    done = run_point(cfg, cells, tmp_path / "free", "tt", {"A": 0}, 1, 5.0)
+    needed = done.points[0].bisections
+    assert needed >= 2
+    exact = run_point(cfg, cells, tmp_path / "exact", "tt", {"A": 0}, 1, 5.0, bisection_steps=needed)
+    assert exact.points[0].charge_fc == done.points[0].charge_fc
+    with pytest.raises(AmquellError, match="bisection limit"):
+        run_point(cfg, cells, tmp_path / "short", "tt", {"A": 0}, 1, 5.0, bisection_steps=needed - 1)
