@@ -78,7 +78,7 @@ def command_plan(cfg, args):
             lines += [f"CELL_MAKEFILES += {layout.makefile}",
                       f"CELL_LIBS_{layout.flavour}_{corner} += {layout.folder / (cell + '.lib')}",
                       f"CELL_CSVS += {layout.folder / (cell + '.qcrit.csv')}",
-                      f"{layout.makefile}: $(CONFIG)",
+                      f"{layout.makefile}: $(CONFIG) decks/op.sp",
                       f"\t$(SUBMIT) $(AMQUELL) states {cell} {corner}",
                       f"-include {layout.makefile}"]
         for flavour in sorted({configuration.split_name(c)[1] for c in cfg.cells}):
@@ -118,12 +118,12 @@ def command_states(cfg, args):
     rules = []
     for n, sweep in enumerate(sweeps):
         if sweep["status"] == "searched":
-            rules += [f"{layout.path(f'sweep_{n}.json')}: {layout.makefile}",
+            rules += [f"{layout.path(f'sweep_{n}.json')}: {layout.makefile} decks/strike.sp",
                       f"\t$(SUBMIT) $(AMQUELL) sweep {args.cell} {args.corner} {n}"]
     for n in range(len(arcs)):
-        rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile}",
+        rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp",
                   f"\t$(SUBMIT) $(AMQUELL) arc {args.cell} {args.corner} {n}"]
-    rules += [f"{layout.path('pins.json')}: {layout.makefile}",
+    rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {args.cell} {args.corner}"]
     outputs = [layout.folder / f"{args.cell}.{suffix}" for suffix in ("json", "lib", "qcrit.csv")]
     rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",

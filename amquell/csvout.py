@@ -45,6 +45,8 @@ def write_cell(path, shared, rows):
 
 
 def read_cell(path):
+    if not path.is_file():
+        raise AmquellError(f"critical-charge CSV {path} does not exist")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# "):
         raise AmquellError(f"{path}: first line is not the shared-field comment")

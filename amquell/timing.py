@@ -5,24 +5,29 @@ from pathlib import Path
 
 from amquell import AmquellError, kit, spice
 from amquell.states import label
-from amquell.table import Table2D, refine_axis
+from amquell.table import Table2D
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = ("rise", "fall")
-THRESHOLD_KEYS = tuple(f"{kind}_{edge}" for kind in ("input_threshold_pct", "output_threshold_pct",
-                                                     "slew_lower_threshold_pct", "slew_upper_threshold_pct")
-                       for edge in EDGES)
+THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
 
 # transient window and step
 START_PS = 5.0
 RAMP_STEPS = 20
 STEP_PS = 0.25
+STEP_PS_PER_FF = 0.05
 SETTLE_PS = 300.0
-SETTLE_PS_PER_FF = 40.0
+
+# the slowest edges seen settle 48 ps/fF after the ramp (NAND2xp33 and FAx1 SN at ss); keep 2.5 times that
+SETTLE_PS_PER_FF = 120.0
 
 # full input ramp of the capacitance runs
 CAP_RAMP_PS = 25.0
 
+# ngspice pads the name to 20 columns, so a longer name runs into its "="
+MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+# spice.run lets a failed measure pass so that read_measures can name its point
 MEASURE_ERRORS = ("Error: measure",)
 
 
@@ -42,14 +47,13 @@ class Levels:
 
 
 def levels(thresholds, vdd):
-    missing = [key for key in THRESHOLD_KEYS if thresholds.get(key) is None]
+    missing = [f"{kind}_{edge}" for kind in THRESHOLDS for edge in EDGES if thresholds.get(f"{kind}_{edge}") is None]
     if missing:
         raise AmquellError(f"thresholds lack {', '.join(missing)}")
-    volts = {key: vdd * float(thresholds[key]) / 100 for key in THRESHOLD_KEYS}
+    volts = {kind: {edge: vdd * float(thresholds[f"{kind}_{edge}"]) / 100 for edge in EDGES} for kind in THRESHOLDS}
     derate = float(thresholds.get("slew_derate_from_library") or 1.0)
-    pick = lambda kind: {edge: volts[f"{kind}_{edge}"] for edge in EDGES}
-    found = Levels(vdd, pick("input_threshold_pct"), pick("output_threshold_pct"),
-                   pick("slew_lower_threshold_pct"), pick("slew_upper_threshold_pct"), derate)
+    found = Levels(vdd, volts["input_threshold_pct"], volts["output_threshold_pct"],
+                   volts["slew_lower_threshold_pct"], volts["slew_upper_threshold_pct"], derate)
     for edge in EDGES:
         if not 0 < found.lower[edge] < found.upper[edge] < vdd:
             raise AmquellError(f"slew thresholds of the {edge} edge are not inside 0 < lower < upper < 100 %")
@@ -58,7 +62,9 @@ def levels(thresholds, vdd):
 
 def window(ramp_ps, load_ff):
     """Time step and stop time of one transient, in ps."""
-    step = min(ramp_ps / RAMP_STEPS, STEP_PS)
+    # gear's step control alone let 25 % errors through where a slow ramp drives a light load,
+    # so the step follows the input ramp and the output edge, which slows with load
+    step = min(ramp_ps / RAMP_STEPS, max(STEP_PS, STEP_PS_PER_FF * load_ff))
     stop = START_PS + ramp_ps + SETTLE_PS + SETTLE_PS_PER_FF * load_ff
     return step, stop
 
@@ -115,16 +121,16 @@ def read_measures(output, expected, where):
     """Values of named measures in ngspice output; expected maps each name to the point it stands for."""
     found = {}
     for line in output.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[1] == "=" and words[0].lower() in expected:
-            found.setdefault(words[0].lower(), words[2])
+        match = MEASURE_LINE.match(line)
+        if match and match.group(1).lower() in expected:
+            found.setdefault(match.group(1).lower(), match.group(2))
 
     values = {}
     for name, point in expected.items():
         text = found.get(name)
         if text is None:
             said = [line.strip() for line in output.splitlines() if re.search(rf"\b{name}\b", line, re.I)]
-            reason = f"ngspice said: {said[0]}" if said else "no measure line came back"
+            reason = f"ngspice said: {' / '.join(said[:2])}" if said else "no measure line came back"
             raise AmquellError(f"{where}: {point}: {reason}")
         try:
             value = float(text)
@@ -171,30 +177,13 @@ def _measure_lines(run, arc, found):
             f"targ v({out}) val={last:.6g} {other}=1"]
 
 
-def simulate(netlist, arc, corner, config, folder, points, found):
-    """Both input edges at every (slew, load) point in one ngspice session; values in ps."""
-    _check_side(netlist, arc.input, arc.side)
-    if arc.output not in netlist.outputs:
-        raise AmquellError(f"{netlist.cell}: {arc.output} is not an output")
+def plan(arc, points):
+    return [Run(2 * number + side, slew, load, edge, output_edge(arc, edge))
+            for number, (slew, load) in enumerate(points) for side, edge in enumerate(EDGES)]
 
-    runs, lines = [], []
-    for slew, load in points:
-        for edge in EDGES:
-            run = Run(len(runs), slew, load, edge, output_edge(arc, edge))
-            runs.append(run)
-            ramp = found.ramp(slew, edge)
-            step, stop = window(ramp, load)
-            lines += [_ramp(edge, START_PS, ramp, corner.vdd),
-                      f"alter cload = {_number(load)}f",
-                      f"tran {_number(step)}p {_number(stop)}p 0 {_number(step)}p",
-                      *_measure_lines(run, arc, found),
-                      "destroy all"]
 
-    spice.prepare(folder, kit.osdi_path(config), netlist.text)
-    deck = _render("arc.sp", netlist, corner, config, input=arc.input.lower(), output=arc.output.lower(),
-                   when=label(arc.side), sides=_sides(arc.side, corner.vdd), runs="\n".join(lines))
-    output = spice.run(folder, deck, "arc.sp", allow=MEASURE_ERRORS)
-
+def collect(output, runs, netlist, arc, found):
+    """Tables at each (slew, load) from the measure lines of one session, in ps."""
     expected = {run.name(table): run.point(table) for run in runs for table in run.tables}
     measured = read_measures(output, expected, describe(netlist, arc))
 
@@ -206,8 +195,31 @@ def simulate(netlist, arc, corner, config, folder, points, found):
         values[transition] = measured[run.name(transition)] * 1e12 / found.derate
         if values[transition] <= 0:
             raise AmquellError(f"{describe(netlist, arc)}: {run.point(transition)}: "
-                               f"transition {values[transition]:g} ps is not positive")
+                               f"transition of {values[transition]:g} ps")
     return results
+
+
+def simulate(netlist, arc, corner, config, folder, points, found):
+    """Both input edges at every (slew, load) point in one ngspice session."""
+    _check_side(netlist, arc.input, arc.side)
+    if arc.output not in netlist.outputs:
+        raise AmquellError(f"{netlist.cell}: {arc.output} is not an output")
+
+    runs, lines = plan(arc, points), []
+    for run in runs:
+        ramp = found.ramp(run.slew, run.edge)
+        step, stop = window(ramp, run.load)
+        lines += [_ramp(run.edge, START_PS, ramp, corner.vdd),
+                  f"alter cload = {_number(run.load)}f",
+                  f"tran {_number(step)}p {_number(stop)}p 0 {_number(step)}p",
+                  *_measure_lines(run, arc, found),
+                  "destroy all"]
+
+    spice.prepare(folder, kit.osdi_path(config), netlist.text)
+    deck = _render("arc.sp", netlist, corner, config, input=arc.input.lower(), output=arc.output.lower(),
+                   when=label(arc.side), sides=_sides(arc.side, corner.vdd), runs="\n".join(lines))
+    output = spice.run(folder, deck, "arc.sp", allow=MEASURE_ERRORS)
+    return collect(output, runs, netlist, arc, found)
 
 
 def _tables(results, index_1, index_2):
@@ -226,8 +238,13 @@ def characterise_arc(netlist, arc, corner, config, folder, index_1, index_2, thr
 
 # refinement
 
+# linear interpolation errs most half way along an interval, so checks and added points sit there
 def middle(low, high):
-    return refine_axis((low, high), [0])[1]
+    return (low + high) / 2
+
+
+def refine(index, misses):
+    return tuple(sorted(set(index) | {middle(index[i], index[i + 1]) for i in misses}))
 
 
 def _checks(index_1, index_2):
@@ -243,59 +260,66 @@ def _checks(index_1, index_2):
     return checks
 
 
+def _errors(results, index_1, index_2, checks, settings):
+    grid = {table: Table2D(index_1, index_2, values)
+            for table, values in _tables(results, index_1, index_2).items()}
+    worst_pct = worst_ps = None
+    misses_1, misses_2 = set(), set()
+    for slew, load, i, j in checks:
+        for table, values in grid.items():
+            simulated = results[(slew, load)][table]
+            error_ps = abs(values.lookup_linear(slew, load) - simulated)
+            error_pct = 100 * error_ps / abs(simulated) if simulated else math.inf
+            error = {"pct": error_pct, "ps": error_ps, "table": table, "slew": slew, "load": load}
+            if worst_pct is None or error_pct > worst_pct["pct"]:
+                worst_pct = error
+            if worst_ps is None or error_ps > worst_ps["ps"]:
+                worst_ps = error
+            if error_pct > settings.refine_pct and error_ps > settings.refine_ps:
+                misses_1.update([] if i is None else [i])
+                misses_2.update([] if j is None else [j])
+    return worst_pct, worst_ps, misses_1, misses_2
+
+
 def refine_grid(netlist, arc, corner, config, folder, kit_index_1, kit_index_2, thresholds, settings):
     corner = _corner(config, corner)
     folder = Path(folder)
     found = levels(thresholds, corner.vdd)
-    index_1, index_2 = tuple(float(s) for s in kit_index_1), tuple(float(l) for l in kit_index_2)
+    kit_1, kit_2 = tuple(float(s) for s in kit_index_1), tuple(float(l) for l in kit_index_2)
+    index_1, index_2 = kit_1, kit_2
 
     results, passes = {}, []
-    for number in range(settings.refine_passes + 1):
+    for number in range(1, settings.refine_passes + 1):
         checks = _checks(index_1, index_2)
-        points = [(slew, load) for slew in index_1 for load in index_2] + [c[:2] for c in checks]
-        wanted = list(dict.fromkeys(p for p in points if p not in results))
+        points = [(slew, load) for slew in index_1 for load in index_2] + [check[:2] for check in checks]
+        wanted = [point for point in dict.fromkeys(points) if point not in results]
         if wanted:
             results.update(simulate(netlist, arc, corner, config, folder / f"pass{number}", wanted, found))
 
-        grid = {table: Table2D(index_1, index_2, values)
-                for table, values in _tables(results, index_1, index_2).items()}
-        worst_pct = worst_ps = None
-        misses_1, misses_2 = set(), set()
-        for slew, load, i, j in checks:
-            for table, values in grid.items():
-                simulated = results[(slew, load)][table]
-                error_ps = abs(values.lookup_linear(slew, load) - simulated)
-                error_pct = 100 * error_ps / abs(simulated) if simulated else math.inf
-                where = {"table": table, "slew": slew, "load": load}
-                if worst_pct is None or error_pct > worst_pct["pct"]:
-                    worst_pct = {"pct": error_pct, "ps": error_ps, **where}
-                if worst_ps is None or error_ps > worst_ps["ps"]:
-                    worst_ps = {"pct": error_pct, "ps": error_ps, **where}
-                if error_pct > settings.refine_pct and error_ps > settings.refine_ps:
-                    misses_1.update([i] if i is not None else [])
-                    misses_2.update([j] if j is not None else [])
-
-        entry = {"pass": number, "grid": (len(index_1), len(index_2)), "checked": len(checks),
-                 "worst_pct": worst_pct, "worst_ps": worst_ps,
-                 "misses": bool(misses_1 or misses_2), "added_index_1": [], "added_index_2": []}
-        passes.append(entry)
-        if not entry["misses"] or number == settings.refine_passes:
+        worst_pct, worst_ps, misses_1, misses_2 = _errors(results, index_1, index_2, checks, settings)
+        refined_1, refined_2 = refine(index_1, misses_1), refine(index_2, misses_2)
+        passes.append({"pass": number, "grid": (len(index_1), len(index_2)), "checked": len(checks),
+                       "worst_pct": worst_pct, "worst_ps": worst_ps, "misses": bool(misses_1 or misses_2),
+                       "added_index_1": sorted(set(refined_1) - set(index_1)),
+                       "added_index_2": sorted(set(refined_2) - set(index_2))})
+        index_1, index_2 = refined_1, refined_2
+        if not passes[-1]["misses"]:
             break
 
-        refined_1, refined_2 = refine_axis(index_1, misses_1), refine_axis(index_2, misses_2)
-        entry["added_index_1"] = sorted(set(refined_1) - set(index_1))
-        entry["added_index_2"] = sorted(set(refined_2) - set(index_2))
-        index_1, index_2 = refined_1, refined_2
+    # points added by the last pass were simulated as its checks; this covers refine_passes = 0
+    wanted = [(slew, load) for slew in index_1 for load in index_2 if (slew, load) not in results]
+    if wanted:
+        results.update(simulate(netlist, arc, corner, config, folder / "grid", wanted, found))
 
-    kept = set(float(s) for s in kit_index_1) <= set(index_1) and set(float(l) for l in kit_index_2) <= set(index_2)
-    if not kept:
-        raise AmquellError(f"{describe(netlist, arc)}: refinement lost a kit index point")
+    if not (set(kit_1) <= set(index_1) and set(kit_2) <= set(index_2)):
+        raise AmquellError(f"{describe(netlist, arc)}: refinement dropped a kit index point")
 
-    record = {"passes": passes, "misses_left": passes[-1]["misses"], "simulated": len(results),
-              "added_index_1": sorted(set(index_1) - set(map(float, kit_index_1))),
-              "added_index_2": sorted(set(index_2) - set(map(float, kit_index_2)))}
-    return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2),
-            "refinement": record}
+    # misses_left: the last pass added points whose intervals no pass has checked
+    record = {"passes": passes, "misses_left": passes[-1]["misses"] if passes else None,
+              "added_index_1": sorted(set(index_1) - set(kit_1)),
+              "added_index_2": sorted(set(index_2) - set(kit_2)),
+              "simulated": len(results)}
+    return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2)}, record
 
 
 # pin capacitance

@@ -107,18 +107,19 @@ while fi < fanout_count
       delete all
       meas tran vext @{extreme} v(@{watched})
       let tl = time[length(time) - 1]
-      set extreme_value = "$&vext"
-      set last_time = "$&tl"
-
-      * bookkeeping lives in the const plot, so the transient plot goes first
-      destroy all
-      let vext = $extreme_value
-      let tlast = $last_time
-      let runs = runs + 1
-      let flip = 0
+      let crossed = 0
       if @{flipped}
-        let flip = 1
+        let crossed = 1
       end
+
+      * bookkeeping lives in the const plot, so the transient plot goes first; the crossing
+      * is decided before, because echoed values keep six digits and the stop lands at VDD/2
+      set last_time = "$&tl"
+      set crossed_value = "$&crossed"
+      destroy all
+      let tlast = $last_time
+      let flip = $crossed_value
+      let runs = runs + 1
       echo "transient q=$&qtry flip=$&flip tlast=$&tlast tend=$&tend"
       if flip = 0
         if tlast < tend * 0.999999

@@ -77,3 +77,19 @@ def test_bisection_limit(cfg, cells, tmp_path):
     assert exact.points[0].charge_fc == done.points[0].charge_fc
     with pytest.raises(AmquellError, match="bisection limit"):
         run_point(cfg, cells, tmp_path / "short", "tt", {"A": 0}, 1, 5.0, bisection_steps=needed - 1)
+
+
+@pytest.mark.ngspice
+def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
+    # at the shortest pulse each added INVx1 costs about its input capacitance times VDD/2
+    from amquell import timing
+
+    corner = cfg.corner("tt")
+    inverter = cells("INVx1_ASAP7_75t_R")
+    spec = dataclasses.replace(cfg.pulses[0], axis_values=(cfg.pulses[0].axis_values[0],))
+    result = search.run_sweep(SWEEP, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
+                              spec, (1, 2), cfg.search, tmp_path / "sweep")
+    first, second = (p.charge_fc for p in result.points)
+    capacitance = timing.pin_capacitance(inverter, "A", corner, cfg, tmp_path / "pin", 5.76, {})["capacitance"]
+    slope = (second - first) / (capacitance * corner.vdd / 2)
+    assert 0.7 <= slope <= 1.3, f"slope {slope:.3f}: {first:.4g} and {second:.4g} fC, C_in {capacitance:.4g} fF"

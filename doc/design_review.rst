@@ -1,0 +1,116 @@
+Design review
+=============
+
+The findings below were raised against the architecture before and during the first build. Each row gives the failing case, the fix that the design took, and the test or run that covers it. A finding whose part is not built yet names the ``signoff/pending`` row that holds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - INVx1 R: every ``x_PM_`` instance starts with ``vss``, so taking each instance's nodes as one net put VSS into A and Y, and the reader stopped on every cell.
+     - The first port of a ``PM_`` instance is left out, VDD and VSS are rails, and a net that still holds a rail is an error. A device node that no ``PM_`` instance holds (``noxref_9`` in AOI22xp5) is a net of its own.
+     - ``tests/test_netlist.py``: INVx1 gives A and Y, NAND2xp33 gives A, B, Y and 6, and a netlist with the first port taken in fails.
+   * - R2
+     - high
+     - The kit tabulates BUFx8 from 5.76 to 368.64 fF and NAND2xp33, XOR2xp5, MAJIxp5 and AOI22xp5 from 0.36 to 23.04 fF, not on the header's 0.72 to 46.08 fF. The SIMPLE RVT ff file is a 2025 file behind a link whose template says 1.44 to 92.16 fF while its tables list their own index.
+     - Each cell's index lines come from its own shipped tables (never a value), the header from the cell's own family file, and ``max_capacitance`` from the tables that are written.
+     - ``tests/test_kit.py`` (NAND2xp33 from 0.36 to 23.04 fF, BUFx8 from 5.76 to 368.64 fF, the linked ff file read without error); the ``reference`` check of ``signoff run signoff/sample.toml``.
+   * - R3
+     - high
+     - The FAx1 critical-charge CSV passed 50 KB in a long layout.
+     - The CSV is wide, one row per node, state, strike, output and pulse, with the shared fields in one comment line. A node outside an output's cone is ``no_path`` and not searched. The writer refuses a file of 50 KB or more.
+     - ``tests/test_csvout.py`` (layout and the size refusal). The FAx1 size test with both pulse specs stands in ``signoff/pending`` as ``asap7:liberty:*/present`` and ``amquell:pulse:three_term``.
+   * - R4
+     - high
+     - INVx1 R tt fanout 1, 100 to 200 ps: linear interpolation in log τ was 0.65 fC high against a 0.61 fC bound.
+     - Critical charge is interpolated as log Qcrit, bilinear in log τ and log fanout, and a query off the grid is an error.
+     - ``tests/test_table.py`` off the grid in both axes and in the last interval. The playback rule stands in ``signoff/pending`` as ``amquell:qa:playback``.
+   * - R5
+     - high
+     - INVx1 R ff fanout 1, τf = 3 ps: pull-down strikes of 50 to 200 fC stopped with "Timestep too small", and the stub read as a run that did not flip.
+     - Every transient prints its last time point, and one that neither crossed VDD/2 nor reached its window end is an error naming node, state and charge. A transient stops at the crossing (``stop when``), and ngspice's step never exceeds the rise constant. In this deck the 50 fC case of the finding crosses VDD/2 at about 6 ps and stops there, so it no longer aborts; a strike of 200 fC that pulls the low output down does abort.
+     - ``tests/test_search.py::test_aborted_transient_fails_with_node_named`` (INVx1 R ff, A=1, 200 fC, τf = 3 ps), and the parser tests on aborted, limit and garbled lines. The ceiling study stands in ``signoff/pending`` as ``amquell:ceiling_study``.
+   * - R6
+     - high
+     - A corner of 7nm_SS at 0.63 V and 150 C was refused by the writer, so its extrapolation mark never existed.
+     - Units and thresholds come from the shipped header, each cell's index from its own tables, and ``nom_*``, ``voltage_map`` and operating conditions from the corner. The writer refuses only when two headers disagree.
+     - ``tests/test_liberty.py``: 125 and 126 C (and −40, −41 C) marks, the CSV mark, and OpenSTA reading a 150 C cell file without a message.
+   * - R7
+     - high
+     - One FAx1 job per corner could not meet the 4-hour goal of the full run.
+     - The unit of work is one node-and-state sweep, scheduled by ``make`` through a generated makefile per cell and corner. Nodes outside a cone are not searched, and the bracket starts from the neighbouring points.
+     - The sample run reports transients per point (``doc/results.rst``). The full-run report is not made yet (``asap7:liberty:*/present``).
+   * - R8
+     - medium
+     - The FAx1 fallback wrote an unconditional positive-unate group where SN falls, and one side state for both edges.
+     - Tables leave out index lines through per-grid templates. The fallback is not built.
+     - ``signoff/pending``: ``amquell:timing:reduced_groups``.
+   * - R9
+     - medium
+     - Dropping one cell from a small CI library left ABC fewer than three cell classes.
+     - The CI timing sample grows to six cells.
+     - Not built: the sample holds INVx1 and NAND2xp33 only, and the mapping rule stands in ``signoff/pending`` as ``amquell:qa:mapping``.
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - NAND2xp33 at A=0, B=1: the NMOS next to Y is on, so the off-device rule struck net 6 only, though Y's n+ drain sits at VDD over a grounded well. The same holds for PMOS stacks.
+     - Junctions are chosen by net level alone: every NMOS diffusion on a high net and every PMOS diffusion on a low net, whatever the gate. The pulse enters at an off device where one exists, else at the device with the most fins, and the drain area sums every such diffusion.
+     - ``tests/test_states.py::test_nand_on_device_drain_is_struck``; the sample run searches Y at A=0, B=1 (``doc/results.rst``).
+   * - 2
+     - A reduced FAx1 group holding only the slowest side state leaves OpenSTA no fast arc for hold.
+     - Not built. The rule stands in the pending row: write the slowest and the fastest side state per input and output.
+     - ``signoff/pending``: ``amquell:timing:reduced_groups``.
+   * - 3
+     - A playback point at fanout 2.83 is simulated with two loads, and a refinement point added at a playback point makes the gate compare it with itself.
+     - Not built. The rule stands in the pending row: whole fanouts for playback, moved inside every new interval and kept apart from refinement points.
+     - ``signoff/pending``: ``amquell:qa:playback``.
+   * - 4
+     - Merging with one header loses each row's cell and corner, and tables lose the templates of other cells.
+     - Merged CSV rows carry cell, flavour, corner, vdd, temp, extrapolated and run, and grid columns are joined by name. Templates are named from their index values, and the merged library keeps every distinct one and refuses two of one name that differ.
+     - ``tests/test_csvout.py::test_merge_tells_corners_apart_and_joins_by_name``, ``tests/test_liberty.py::test_merge_keeps_every_template``.
+   * - 5
+     - One ``max_capacitance`` per cell lets an output be loaded past its own tables.
+     - ``max_capacitance`` of each output pin is the least final load index among that pin's own timing tables.
+     - ``tests/test_liberty.py::test_max_capacitance_is_least_final_load_of_the_pin``, with unequal loads in both orders.
+
+Found in the first build
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - B1
+     - NAND2xp33 R tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps: the ceiling (92 fC) does not flip Y, while 2 fC does. The ideal source drives net 6 to −5 to −7 V, where Y dips less the more charge arrives, so "ceiling first, no flip means no_flip" reported a flipping node as ``no_flip``.
+     - A ceiling that does not flip is followed by a scan up from the warm start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``. The scan can still step over a narrow flipping window.
+     - The sample run of NAND2xp33 (``doc/results.rst``).
+   * - B2
+     - FAx1 ``.op`` with ``reltol=1e-4`` stopped with "Timestep too small" at every vector.
+     - Every deck runs with ``method=gear`` and the default ``reltol``.
+     - ``amquell states`` on all seven kinds in R at tt.

@@ -1,0 +1,60 @@
+import pytest
+
+from amquell import AmquellError, csvout
+
+
+def shared(corner="tt", temp="25", extrapolated="no"):
+    return {"cell": "INVx1_ASAP7_75t_R", "flavour": "R", "corner": corner, "vdd": "0.7", "temp": temp,
+            "extrapolated": extrapolated, "run": "test"}
+
+
+def rows(points):
+    return [{"state": "A=0", "node": "Y", "strike": "nmos_drain", "device": "NM0", "output": "Y", "pulse": "dexp",
+             "status": "searched", "charges": dict(points)},
+            {"state": "A=1", "node": "Y", "strike": "pmos_drain", "device": "NM1", "output": "Y", "pulse": "dexp",
+             "status": "searched", "charges": {key: "no_flip" for key in dict(points)}}]
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "cell.qcrit.csv"
+    csvout.write_cell(path, shared(), rows({"q_t5_f1": 1.0471, "q_t10_f1": 1.53}))
+    found, columns, table = csvout.read_cell(path)
+    assert found["corner"] == "tt" and columns == ["q_t5_f1", "q_t10_f1"]
+    assert table[0]["q_t5_f1"] == "1.047" and table[1]["q_t5_f1"] == "no_flip"
+
+
+@pytest.mark.parametrize("temp, mark", [("125", "no"), ("126", "yes")])
+def test_extrapolated_in_shared_line(tmp_path, temp, mark):
+    path = tmp_path / "cell.qcrit.csv"
+    csvout.write_cell(path, shared(temp=temp, extrapolated=mark), rows({"q_t5_f1": 1.0}))
+    assert path.read_text().splitlines()[0].split()[6] == f"extrapolated={mark}"
+
+
+def test_merge_tells_corners_apart_and_joins_by_name(tmp_path):
+    typical, fast = tmp_path / "tt.csv", tmp_path / "ff.csv"
+    csvout.write_cell(typical, shared(), rows({"q_t5_f1": 1.0, "q_t10_f1": 1.5}))
+    csvout.write_cell(fast, shared("ff", "0"), rows({"q_t5_f1": 0.9, "q_t7_f1": 1.1, "q_t10_f1": 1.3}))
+    lines = csvout.merge([typical, fast]).splitlines()
+    assert lines[0].split(",")[:3] == ["cell", "flavour", "corner"]
+    assert lines[0].endswith("q_t5_f1,q_t10_f1,q_t7_f1")
+    assert lines[1].split(",")[2] == "tt" and lines[3].split(",")[2] == "ff"
+    assert lines[1].endswith("1,1.5,") and lines[3].endswith("0.9,1.3,1.1")
+
+
+def test_size_limit(tmp_path):
+    many = rows({f"q_t{t}_f{f}": 1.0 for t in range(400) for f in range(20)})
+    with pytest.raises(AmquellError, match="50 KB"):
+        csvout.write_cell(tmp_path / "big.csv", shared(), many)
+
+
+@pytest.mark.parametrize("text", ["", "state,node\n", "# cell=INVx1 flavour=R\nstate\n", "# cell INVx1\n"])
+def test_garbled_file(tmp_path, text):
+    path = tmp_path / "bad.csv"
+    path.write_text(text)
+    with pytest.raises(AmquellError):
+        csvout.read_cell(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(AmquellError):
+        csvout.merge([tmp_path / "none.csv"])

@@ -1,0 +1,119 @@
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from amquell import AmquellError, config, liberty
+
+HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_power_unit": "1pW",
+          "pulling_resistance_unit": "1kohm", "time_unit": "1ps", "voltage_unit": "1V",
+          "input_threshold_pct_fall": 50, "input_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+          "output_threshold_pct_rise": 50, "slew_derate_from_library": 1, "slew_lower_threshold_pct_fall": 10,
+          "slew_lower_threshold_pct_rise": 10, "slew_upper_threshold_pct_fall": 90,
+          "slew_upper_threshold_pct_rise": 90}
+
+
+def arc(pin, last_load, side):
+    index_1, index_2 = [5, 20, 80], [0.36, 1.44, last_load]
+    grid = [[10 + i + j for j in range(3)] for i in range(3)]
+    return {"input": pin, "output": "Y", "sense": "negative_unate", "side": side,
+            "when": " & ".join(side), "sdf_cond": "", "index_1": index_1, "index_2": index_2,
+            **{kind: grid for kind in liberty.TABLES}}
+
+
+def result(cell="NAND2xp33_ASAP7_75t_R", temp=25.0, loads=(23.04, 11.52)):
+    return {"cell": cell, "flavour": "R", "corner": {"name": "tt", "vdd": 0.7, "temp": temp},
+            "area_um2": 0.05832, "inputs": ["A", "B"], "outputs": ["Y"], "functions": {"Y": "!(A * B)"},
+            "pins": {p: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.51} for p in "AB"},
+            "arcs": [arc("A", loads[0], {"B": 1}), arc("B", loads[1], {"A": 1})],
+            "least": {"Y": {"charge_fc": 0.782, "pulse": "dexp"}}}
+
+
+def written(tmp_path, data, notes=("test",)):
+    path = tmp_path / f"{data['cell']}.lib"
+    liberty.write_cell(path, data, HEADER, list(notes))
+    return path
+
+
+def pin_attribute(path, name):
+    library = parse_liberty(path.read_text())
+    pin = library.get_groups("cell")[0].get_groups("pin", "Y")[0]
+    return pin[name]
+
+
+def test_max_capacitance_is_least_final_load_of_the_pin(tmp_path):
+    assert pin_attribute(written(tmp_path, result(loads=(23.04, 11.52))), "max_capacitance") == pytest.approx(11.52)
+    assert pin_attribute(written(tmp_path, result(loads=(11.52, 23.04))), "max_capacitance") == pytest.approx(11.52)
+
+
+def test_critical_charge_attribute(tmp_path):
+    path = written(tmp_path, result())
+    assert pin_attribute(path, "critical_charge_min") == pytest.approx(0.782)
+    assert "define (critical_charge_min, pin, float);" in path.read_text()
+
+
+def test_no_attribute_without_flipping_row(tmp_path):
+    data = result()
+    data["least"] = {"Y": {"charge_fc": None, "pulse": None}}
+    assert "critical_charge_min" not in written(tmp_path, data).read_text().split("critical_charge_unit : ")[1]
+
+
+def test_size_limit(tmp_path):
+    data = result()
+    data["arcs"] = data["arcs"] * 60
+    with pytest.raises(AmquellError, match="50 KB"):
+        written(tmp_path, data)
+
+
+def test_merge_keeps_every_template(tmp_path):
+    first = written(tmp_path, result())
+    second = written(tmp_path, result(cell="INVx1_ASAP7_75t_R", loads=(46.08, 46.08)))
+    merged = liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+    library = parse_liberty(merged)
+    names = {str(group.args[0]) for group in library.get_groups("lu_table_template")}
+    assert len(names) == 3
+    assert len(library.get_groups("cell")) == 2
+
+
+def test_merge_refuses_other_conditions(tmp_path):
+    first = written(tmp_path, result())
+    (tmp_path / "hot").mkdir()
+    second = written(tmp_path / "hot", result(cell="INVx1_ASAP7_75t_R", temp=100.0))
+    with pytest.raises(AmquellError, match="differ"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+@pytest.mark.parametrize("temp, marked", [(125.0, False), (126.0, True), (-40.0, False), (-41.0, True)])
+def test_extrapolated_mark(temp, marked):
+    assert config.Corner("hot", "7nm_SS.pm", 0.63, temp).extrapolated is marked
+
+
+def test_condition_name():
+    assert liberty.condition_name(0.7, 25) == "PVT_0P7V_25C"
+    assert liberty.condition_name(0.77, 0) == "PVT_0P77V_0C"
+    assert liberty.condition_name(0.63, -40) == "PVT_0P63V_M40C"
+
+
+def run_sta(path, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs amquell-read-ok\nexit\n")
+    done = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("temp", [25.0, 150.0])
+def test_opensta_reads_cell_file(tmp_path, temp):
+    code, text = run_sta(written(tmp_path, result(temp=temp)), tmp_path)
+    assert code == 0 and "amquell-read-ok" in text
+    assert "Warning" not in text and "Error" not in text, text
+
+
+@pytest.mark.tools
+def test_yosys_reads_cell_file(tmp_path):
+    path = written(tmp_path, result())
+    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Warning" not in done.stdout + done.stderr

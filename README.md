@@ -1,0 +1,32 @@
+# Amquell
+
+Amquell characterises the combinational cells of the ASAP7 7.5-track library for single-event upsets and for timing. For every cell and corner it runs ngspice on the kit's own cell netlist (`asap7sc7p5t_28_<flavour>.sp`, the extracted one, never the `.cdl`), finds the critical charge of every sensitive node in every input state, and measures NLDM delay and slew over each cell's own kit index. Every number in its outputs comes from its own ngspice runs; no table value is copied from a shipped library.
+
+For each cell and corner it writes:
+
+| file | holds |
+|---|---|
+| `build/cells/<flavour>/<corner>/<cell>.lib` | a complete Liberty library of one cell: function, pg_pins, pin capacitance, NLDM delay and slew, and `critical_charge_min` with `critical_charge_pulse` on each output pin |
+| `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC) |
+| `build/cells/<flavour>/<corner>/<cell>.json` | every result with the run that made it |
+
+`make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib` and `build/qcrit.csv`.
+
+## Set-up and use
+
+On a fresh machine of this project's kind (ngspice 45, OpenSTA, Yosys, `signoff`, the asap7 kit under `$PDK_ROOT` and the ORFS platform under `$FLOW_HOME`), two commands do all the set-up:
+
+| command | does |
+|---|---|
+| `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (21 cells at tt, ff and ss) and merges the results |
+| `make test` | unit tests, the fixed CI sample (`make sample`: INVx1 and NAND2xp33 in R at tt) and `signoff run signoff/sample.toml` |
+
+`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder runs again by hand with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sample.toml` judges the CI sample and `make signoff` judges the full run with `signoff/asap7.toml`. Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+
+## Packages
+
+Python 3.11 with numpy, scipy, pandas, matplotlib and liberty-parser, tested with pytest, all from PyPI. The method is in `doc/method.rst`, results with their runs in `doc/results.rst`, and the design review table in `doc/design_review.rst`.
