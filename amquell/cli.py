@@ -131,14 +131,16 @@ def command_states(cfg, args):
     layout.makefile.write_text("\n".join(rules) + "\n")
 
 
-def command_sweep(cfg, args):
+def planned(cfg, args, kind):
     layout = Layout(args.build, args.cell, args.corner)
-    corner = cfg.corner(args.corner)
     plan = fetch(layout.path("states.json"))
-    if not 0 <= args.number < len(plan["sweeps"]):
-        raise AmquellError(f"{args.cell}: no sweep {args.number}")
-    entry = plan["sweeps"][args.number]
-    cell = load_cell(cfg, args.cell)
+    if not 0 <= args.number < len(plan[kind]):
+        raise AmquellError(f"{args.cell}: no {kind[:-1]} {args.number}")
+    return layout, cfg.corner(args.corner), plan[kind][args.number], load_cell(cfg, args.cell)
+
+
+def command_sweep(cfg, args):
+    layout, corner, entry, cell = planned(cfg, args, "sweeps")
     load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
     spec = next(p for p in cfg.pulses if p.name == entry["pulse"])
     sweep = search.Sweep(args.cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"],
@@ -156,12 +158,7 @@ def _thresholds(cfg, cell, corner):
 
 
 def command_arc(cfg, args):
-    layout = Layout(args.build, args.cell, args.corner)
-    corner = cfg.corner(args.corner)
-    plan = fetch(layout.path("states.json"))
-    if not 0 <= args.number < len(plan["arcs"]):
-        raise AmquellError(f"{args.cell}: no arc {args.number}")
-    entry = plan["arcs"][args.number]
+    layout, corner, entry, cell = planned(cfg, args, "arcs")
     arc = states.Arc(entry["input"], entry["output"], entry["sense"], entry["side"])
     index = kit.shipped_index(cfg, args.cell, args.corner)
     try:
@@ -169,7 +166,6 @@ def command_arc(cfg, args):
     except KeyError:
         raise AmquellError(f"{args.cell}: the shipped library has no arc {entry['input']} to {entry['output']}") from None
     index_1, index_2 = kit_tables["cell_rise"]
-    cell = load_cell(cfg, args.cell)
     tables, record = timing.refine_grid(cell, arc, corner, cfg, layout.runs / f"arc_{args.number}",
                                         index_1, index_2, _thresholds(cfg, args.cell, args.corner), cfg.timing)
     dump(layout.path(f"arc_{args.number}.json"),
@@ -230,14 +226,9 @@ def command_cell(cfg, args):
               "functions": plan["functions"], "pins": pins, "arcs": arcs, "rows": rows, "least": least,
               "header_source": str(header["source"])}
 
-    notes = [f"amquell {identifier}: every table from its own ngspice runs of the kit netlist",
-             f"corner {corner.name}: {corner.models}, {corner.vdd:g} V, {corner.temp:g} C"]
-    if corner.extrapolated:
-        notes.append("extrapolated: temperature outside -40 to 125 C")
-    liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header, notes)
-    shared = {"cell": args.cell, "flavour": layout.flavour, "corner": corner.name, "vdd": f"{corner.vdd:g}",
-              "temp": f"{corner.temp:g}", "extrapolated": "yes" if corner.extrapolated else "no", "run": identifier}
-    csvout.write_cell(layout.folder / f"{args.cell}.qcrit.csv", shared, rows)
+    liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header, liberty.notes(corner, identifier))
+    csvout.write_cell(layout.folder / f"{args.cell}.qcrit.csv",
+                      csvout.shared_fields(args.cell, layout.flavour, corner, identifier), rows)
     dump(layout.result, result)
 
 

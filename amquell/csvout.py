@@ -8,6 +8,11 @@ ROW_COLUMNS = ("state", "node", "strike", "device", "output", "pulse", "status")
 SHARED = ("cell", "flavour", "corner", "vdd", "temp", "extrapolated", "run")
 
 
+def shared_fields(cell, flavour, corner, run):
+    return {"cell": cell, "flavour": flavour, "corner": corner.name, "vdd": f"{corner.vdd:g}",
+            "temp": f"{corner.temp:g}", "extrapolated": "yes" if corner.extrapolated else "no", "run": run}
+
+
 def point_columns(rows):
     columns = []
     for row in rows:

@@ -42,6 +42,14 @@ def library_name(flavour, corner):
     return f"amquell_asap7sc7p5t_{flavour}_{corner}"
 
 
+def notes(corner, run):
+    found = [f"amquell {run}: every table from its own ngspice runs of the kit netlist",
+             f"corner {corner.name}: {corner.models}, {corner.vdd:g} V, {corner.temp:g} C"]
+    if corner.extrapolated:
+        found.append("extrapolated: temperature outside -40 to 125 C")
+    return found
+
+
 def header(name, header_units, corner, notes):
     capacitance = header_units["capacitive_load_unit"]
     condition = condition_name(corner["vdd"], corner["temp"])

@@ -33,6 +33,13 @@ def ngspice():
     return found
 
 
+def stdbuf():
+    found = shutil.which("stdbuf")
+    if not found:
+        raise AmquellError("stdbuf (coreutils) is not on PATH")
+    return found
+
+
 def prepare(folder, osdi, cell_text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -54,7 +61,8 @@ def run(folder, deck_text, name="deck.sp", allow=(), check=True):
     (folder / name).write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice(), "-b", name], cwd=folder, env=env,
+        # stdout is line-buffered so that stderr notes cannot land inside a printed value
+        result = subprocess.run([stdbuf(), "-oL", "-eL", ngspice(), "-b", name], cwd=folder, env=env,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=3600)
     except subprocess.TimeoutExpired:
         raise AmquellError(f"ngspice did not finish {folder / name} within an hour") from None

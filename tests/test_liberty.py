@@ -4,7 +4,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from amquell import AmquellError, config, liberty
+from amquell import AmquellError, config, csvout, kit, liberty
 
 HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_power_unit": "1pW",
           "pulling_resistance_unit": "1kohm", "time_unit": "1ps", "voltage_unit": "1V",
@@ -117,3 +117,28 @@ def test_yosys_reads_cell_file(tmp_path):
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "Warning" not in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("temp, marked", [(125.0, False), (126.0, True)])
+def test_corner_marked_in_liberty_and_csv(tmp_path, temp, marked):
+    corner = config.Corner("hot", "7nm_SS.pm", 0.63, temp)
+    data = result(temp=temp)
+    data["corner"] = {"name": "hot", "vdd": 0.63, "temp": temp}
+    text = written(tmp_path, data, liberty.notes(corner, "test")).read_text()
+    assert ("extrapolated" in text) is marked
+    assert f"nom_temperature : {temp:g};" in text
+    shared = csvout.shared_fields(data["cell"], "R", corner, "test")
+    csvout.write_cell(tmp_path / "cell.qcrit.csv", shared, [])
+    assert f"extrapolated={'yes' if marked else 'no'}" in (tmp_path / "cell.qcrit.csv").read_text()
+
+
+def test_nand_written_index_is_the_kits(tmp_path, cfg):
+    index = kit.shipped_index(cfg, "NAND2xp33_ASAP7_75t_R", "tt")["Y"]
+    data = result()
+    for entry in data["arcs"]:
+        entry["index_1"], entry["index_2"] = (list(v) for v in index[entry["input"]]["cell_rise"])
+        entry.update({kind: [[1.0] * len(entry["index_2"])] * len(entry["index_1"]) for kind in liberty.TABLES})
+    library = parse_liberty(written(tmp_path, data).read_text())
+    template = library.get_groups("lu_table_template")[0]
+    assert [float(v) for v in str(template["index_2"][0]).strip('"').split(",")][0] == pytest.approx(0.36)
+    assert pin_attribute(tmp_path / f"{data['cell']}.lib", "max_capacitance") == pytest.approx(23.04)

@@ -1,0 +1,48 @@
+Method
+======
+
+Amquell simulates the kit's own extracted cell netlist, ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<flavour>.sp``, with ngspice 45 and the BSIM-CMG models loaded from ``bsimcmg.osdi``. Every deck runs with ``method=gear`` and ngspice's default tolerances on one thread. With ``reltol=1e-4`` the ``.op`` of FAx1 R at tt stopped with "Timestep too small" at every input vector.
+
+Netlist
+-------
+
+The reader takes the cell's ``.subckt`` and the ``PM_`` subcircuits that it instantiates. Each device ``M<n>`` becomes ``NM<n>``, so that ngspice hands it to the OSDI model, and loses its ``W``, which BSIM-CMG takes from ``nfin``. Resistors under 0.05 Ω are raised to 0.05 Ω.
+
+A logical net is the set of nodes of one ``x_PM_<cell>%<net>`` instance, less its first port, which is the ground of the instance's parasitic capacitors. VDD and VSS are rails. A device node that no ``PM_`` instance holds (``noxref_9`` in AOI22xp5) is a net of its own, and a node held by two nets is an error. Ports that reach a diffusion are outputs, and ports that reach gates only are inputs.
+
+States and sensitive junctions
+------------------------------
+
+One ngspice session runs ``.op`` at every input vector and reads each net through a device terminal. A net above VDD/2 is high. The truth table gives each output's function (the shorter of the sum of products and its complement) and every arc: for each input and output, each side-input vector in which toggling the input toggles the output, with its sense.
+
+A junction is reverse biased by the level of its net alone, so in every state each high net with an NMOS diffusion takes an ``nmos_drain`` strike and each low net with a PMOS diffusion takes a ``pmos_drain`` strike, whatever the gate levels. The pulse enters at the diffusion terminal of an off device where one exists, else at the device with the most fins. The drain area of the junction is the sum over every such diffusion of ``nfin × fpitch × d``. ``fpitch`` (27 nm) is read from the model card. The contacted diffusion length ``d`` is taken as 34 nm, the 54 nm gate pitch of the device placements in the kit netlist less the 20 nm gate length, until it is cited from the kit's design rule manual. A net can flip an output when a chain of channels and gates reaches the output from it. Outside that cone the row is ``no_path`` and is not searched.
+
+Critical-charge search
+----------------------
+
+The double-exponential pulse is the ngspice source ``EXP(0 Q/(τf − τr) td τr td τf)``, whose integral over t ≥ td is Q. An ``nmos_drain`` strike draws the current from the struck node to ground, and a ``pmos_drain`` strike drives it from VDD into the node. The node is reached through an extra port on a copy of the cell's subcircuit. The watched output drives ``fanout`` INVx1 cells of the cell's own flavour, each under ``.if (fanout >= k)``, which ``reset`` re-evaluates after ``alterparam``.
+
+One ngspice session runs one node, state, output and pulse spec over the whole grid of fanouts and pulse constants. At each grid point it runs the following steps.
+
+1. The ceiling is run first. It is the lesser of 200 fC and the charge whose peak current is 10 mA.
+2. The start is predicted from the neighbouring results: from the same row and column where both exist (Q(f, τ−1)·Q(f−1, τ)/Q(f−1, τ−1)), else by extrapolation along the row in log-log or along the column in fanout, else from (C_node + fanout·C_in)·VDD/2 with 0.3 fF and 0.5 fF.
+3. If the ceiling flips, a bracket of ±10 % around the start is tried and widened by factors of 2 until one charge flips and the next lower one does not. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
+4. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
+
+A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end (td + 10·τf + 50 ps) is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is τf/50, but never longer than τr (2 ps) and never shorter than 0.2 ps. With a 4 ps step at τf = 200 ps, NAND2xp33's transient stopped at the pulse onset.
+
+The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. NAND2xp33 R at tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps flips Y at 2 fC, but not at 16 fC or more, where net 6 sits at −5 to −7 V. The scan steps by factors of 2, so a flipping window narrower than that can still be missed.
+
+Timing
+------
+
+Each arc and side state is characterised over the cell's own kit index, read from the index lines of its shipped tables. The input is a straight ramp from an ideal source whose 10 to 90 % time is the index slew, so the whole ramp lasts slew/0.8. The output drives an ideal capacitor at the index load. Delay runs from 50 % of the input to 50 % of the output, and transition from 10 to 90 %, as the shipped header sets. The time step is the lesser of ramp/20 and the greater of 0.25 ps and 0.05 ps per fF of load. A measure that fails is an error naming the arc, edge, slew and load.
+
+The grid is then checked at the midpoint of every interval in each axis and at the centre of every grid cell. Where bilinear interpolation is off by more than 5 % and more than 2 ps, the midpoint joins that axis, for up to two passes. Every kit point stays in the index.
+
+Pin capacitance is the charge delivered by the ideal source over a 25 ps rising and falling edge, divided by VDD, with the side inputs of the pin's first arc and the output loaded at the middle of its load index.
+
+Liberty
+-------
+
+Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row.

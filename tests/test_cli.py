@@ -1,0 +1,31 @@
+from pathlib import Path
+
+import pytest
+
+from amquell import cli
+
+ROOT_CONFIG = str(Path(__file__).resolve().parent.parent / "amquell.toml")
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--config", "none.toml", "plan"], "none.toml does not exist"),
+    (["--config", ROOT_CONFIG, "states", "NOCELL_ASAP7_75t_R", "tt"], "not in the configuration"),
+    (["--config", ROOT_CONFIG, "states", "INVx1_ASAP7_75t_R", "hot"], "corner 'hot' is not in"),
+    (["--config", ROOT_CONFIG, "--profile", "nokit", "plan"], "no [profile.nokit]"),
+])
+def test_bad_input_is_named(argv, message, capsys):
+    assert cli.main(argv) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_sweep_before_states_is_named(capsys, tmp_path):
+    argv = ["--config", ROOT_CONFIG, "--build", str(tmp_path), "sweep", "INVx1_ASAP7_75t_R", "tt", "0"]
+    assert cli.main(argv) == 1
+    assert "states.json is missing" in capsys.readouterr().err
+
+
+def test_plan_lists_every_cell_and_corner(capsys):
+    assert cli.main(["--config", ROOT_CONFIG, "--profile", "sample", "plan"]) == 0
+    text = capsys.readouterr().out
+    assert "INVx1_ASAP7_75t_R.mk" in text and "NAND2xp33_ASAP7_75t_R.mk" in text
+    assert "build/lib/tt/amquell_asap7sc7p5t_R_tt.lib" in text
