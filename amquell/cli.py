@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from amquell import AmquellError, config as configuration, csvout, kit, liberty, netlist, search, states, table, timing
+from amquell import AmquellError, config as configuration, csvout, kit, liberty, netlist, report, search, states, table, timing
 
 # contacted diffusion length: the 54 nm gate pitch of the kit's device placements less the 20 nm gate
 DIFFUSION_UM = 0.034
@@ -245,6 +245,10 @@ def command_merge_csv(cfg, args):
     target.write_text(csvout.merge([Path(s) for s in args.sources]))
 
 
+def command_report(cfg, args):
+    print(report.build(args.build, args.signoff))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="amquell")
     parser.add_argument("--config", default="amquell.toml")
@@ -261,6 +265,8 @@ def main(argv=None):
         sub.add_argument("cell")
         sub.add_argument("corner")
         sub.add_argument("number", type=int)
+    sub = commands.add_parser("report")
+    sub.add_argument("--signoff", help="report.json of a signoff run")
     for name in ("merge-lib", "merge-csv"):
         sub = commands.add_parser(name)
         sub.add_argument("target")
@@ -268,7 +274,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "report"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

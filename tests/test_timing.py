@@ -53,7 +53,7 @@ def _independent_delays(cfg, corner, inverter, folder, slew, load):
     vdd, half = corner.vdd, corner.vdd / 2
     ramp = slew / 0.8
     lines = [
-        "* inverter delay by hand",
+        "* inverter delay from an independent deck",
         f'.include "{kit.model_path(cfg, corner)}"',
         '.include "cell.sp"',
         f".temp {corner.temp:g}",

@@ -1,0 +1,101 @@
+import json
+import statistics
+from pathlib import Path
+
+from amquell import AmquellError
+
+CORNERS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
+
+
+def _table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _charge(value):
+    return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
+def critical_charge(result):
+    rows, runs = [], []
+    taus = sorted({float(k.split("_")[1][1:]) for row in result["rows"] for k in row["charges"]})
+    fanouts = sorted({int(k.split("_")[2][1:]) for row in result["rows"] for k in row["charges"]})
+    picks = [(taus[i], fanouts[j]) for i, j in CORNERS]
+    for row in result["rows"]:
+        if row["status"] != "searched":
+            rows.append([row["state"], row["node"], row["strike"], row["device"], row["output"]]
+                        + ["no_path"] * len(picks) + ["-"])
+            continue
+        runs += row["runs"]
+        values = [_charge(row["charges"][f"q_t{tau:g}_f{fanout}"]) for tau, fanout in picks]
+        rows.append([row["state"], row["node"], row["strike"], row["device"], row["output"]] + values
+                    + [f"{statistics.median(row['runs']):g}"])
+    header = ["state", "node", "strike", "device", "output"] + [f"τ {t:g} ps, FO {f}" for t, f in picks]
+    header.append("transients per point (median)")
+    no_flip = sum(1 for row in result["rows"] for v in row["charges"].values() if v == "no_flip")
+    summary = (f"{len([r for r in result['rows'] if r['status'] == 'searched'])} searched rows, "
+               f"{sum(r.get('transients', 0) for r in result['rows'])} transients, "
+               f"median {statistics.median(runs):g} transients per point, {no_flip} ``no_flip`` points.")
+    return _table(header, rows) + [summary, ""]
+
+
+def least(result):
+    rows = []
+    for output, found in result["least"].items():
+        if found["charge_fc"] is None:
+            rows.append([output, "none", found["reason"], "", ""])
+        else:
+            rows.append([output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["point"]])
+    return _table(["output", "least fC", "state", "node", "grid point"], rows)
+
+
+def timing(result):
+    rows = []
+    for arc in result["arcs"]:
+        record = arc["refinement"]
+        last = record["passes"][-1]
+        rows.append([f"{arc['input']} to {arc['output']}", arc["when"] or "-",
+                     f"{len(arc['index_1'])} × {len(arc['index_2'])}",
+                     f"{last['worst_pct']['pct']:.2f} % ({last['worst_pct']['ps']:.2f} ps)",
+                     f"{last['worst_ps']['ps']:.2f} ps", "yes" if record["misses_left"] else "no"])
+    pins = ", ".join(f"{pin} {values['capacitance']:.4f} fF" for pin, values in result["pins"].items())
+    header = ["arc", "when", "grid", "worst interpolation error", "worst in ps", "misses left"]
+    return _table(header, rows) + [f"Pin capacitance: {pins}.", ""]
+
+
+def signoff(report_path):
+    report = json.loads(Path(report_path).read_text())
+    lines = [f"Verdict: ``{report['verdict']}``.", ""]
+    for name, value in sorted(report.get("figures", {}).items()):
+        lines.append(f"- ``{name}``: {value:.3g}")
+    errors = []
+    for item in report["checks"]["arcs"]["items"]:
+        if "table_ps" in item:
+            simulated = item["ngspice_ps"][0] if isinstance(item["ngspice_ps"], list) else item["ngspice_ps"]
+            errors.append((abs(item["table_ps"] - simulated) / simulated * 100, abs(item["table_ps"] - simulated),
+                           item["name"]))
+    if errors:
+        worst = max(errors)
+        lines.append(f"- arcs: {len(errors)} delay and slew items, worst {worst[0]:.2f} % "
+                     f"({worst[1]:.2f} ps) at ``{worst[2]}``")
+    return lines + [""]
+
+
+def build(build_folder, report_path=None):
+    results = sorted(Path(build_folder).glob("cells/*/*/*.json"))
+    if not results:
+        raise AmquellError(f"{build_folder}: no cell results")
+    lines = []
+    for path in results:
+        result = json.loads(path.read_text())
+        title = f"{result['cell']} at {result['corner']['name']}"
+        lines += [title, "-" * len(title), "", f"Run ``{result['run']}``.", ""]
+        lines += ["Critical charge in fC at the corners of the grid.", ""] + critical_charge(result)
+        lines += ["Least critical charge per output pin.", ""] + least(result)
+        lines += ["Timing arcs after refinement.", ""] + timing(result)
+    if report_path:
+        lines += ["Sign-off", "--------", ""] + signoff(report_path)
+    return "\n".join(lines)

@@ -1,0 +1,19 @@
+Results
+=======
+
+The figures below come from run ``2026-12-19.976e025.4f5e80bb2b``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 976e025, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) with the double-exponential pulse (τr = 2 ps, τf from 5 to 200 ps) at fanouts 1 to 16, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS. The whole CI run took 5 min 26 s of wall time on two cores.
+
+Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge: for INVx1 at A=0, going from fanout 1 to 2 adds 0.224 fC against C_in·VDD/2 = 0.6151 fF × 0.35 V = 0.215 fC, a ratio of 1.04.
+
+In NAND2xp33 the least critical charge of Y (0.541 fC at τf = 5 ps, fanout 1) is at A=1, B=0, where one PMOS holds Y. At A=0, B=1 the drain of the NMOS next to Y, which is on, flips Y at 0.559 fC, below net 6 in the same state (0.568 fC). The rule that struck only off devices would have left this junction out.
+
+Net 6 at A=0, B=1 gives ``no_flip`` at τf of 5 and 10 ps with fanout 8 and at 5 to 20 ps with fanout 16. A probe of the same node at fanout 8 and τf = 5 ps (its sweep deck with fixed charges of 1 to 92 fC, made on 2026-12-19 and not kept) showed why: Y reached its lowest, 0.39 V, at 2 fC, and stayed above VDD/2 from 4 fC up, while net 6 fell to −3.9 V at 4 fC and −6.9 V at 92 fC. The result belongs to the ideal source and not to a real junction, which would clamp near −0.7 V.
+
+Refinement added no point to any timing grid: the worst interpolation error at the midpoints and centres of the kit grid was about 3 %, under the 5 % and 2 ps bound. The ``reference`` check of ``signoff`` found a median error of 2.7 % against the kit's own tt tables.
+
+.. include:: generated/sample.rst
+
+Other cells at tt
+-----------------
+
+A developer run of BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt (``make PROFILE=typical_r BUILD=build/typical_r``) was started on the same code. Its XOR2xp5 sweep of net 5 at A=0, B=0 stopped with an aborted transient at the 200 fC ceiling (fanout 4, τf = 100 ps, at 10.3 ps), so the ceiling study of ``signoff/pending`` (``amquell:ceiling_study``) must come before those cells. No figure of that run is reported here.

@@ -21,7 +21,7 @@ On a fresh machine of this project's kind (ngspice 45, OpenSTA, Yosys, `signoff`
 | `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (21 cells at tt, ff and ss) and merges the results |
 | `make test` | unit tests, the fixed CI sample (`make sample`: INVx1 and NAND2xp33 in R at tt) and `signoff run signoff/sample.toml` |
 
-`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder runs again by hand with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
+`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
 ## Sign-off
 
