@@ -153,29 +153,19 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
     return deck, ceilings
 
 
-def unexplained_errors(output):
-    """Error lines of ngspice, less the doAnalyses line that a met stop condition prints with a stale message."""
-    bad, previous = [], ""
-    for line in output.splitlines():
-        text = line.strip()
-        if not text:
-            continue
-        stopped = "condition met: stop" in previous and text.startswith("doAnalyses:")
-        if spice.FATAL.match(text) and not stopped:
-            bad.append(text)
-        previous = text
-    return bad
-
-
 def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
     cell_text = netlist.text + tapped_subckt(netlist, sweep.node)
     if load_netlist.cell != netlist.cell:
         cell_text += load_netlist.text
     spice.prepare(folder, osdi, cell_text)
     deck, ceilings = sweep_deck(sweep, netlist, load_netlist.cell, corner, models, spec, fanouts, limits)
-    output, _ = spice.run(folder, deck, "strike.sp", check=False)
-    result = parse(output, sweep, fanouts, list(spec.axis_values), ceilings)
-    bad = unexplained_errors(output)
+    output, bad = spice.run(folder, deck, "strike.sp", check=False)
+    try:
+        result = parse(output, sweep, fanouts, list(spec.axis_values), ceilings)
+    except AmquellError as error:
+        if bad:
+            raise AmquellError(f"{error}\nngspice said:\n" + "\n".join(bad[:5])) from None
+        raise
     if bad:
         raise AmquellError(f"ngspice reported errors: {describe(sweep)}\n" + "\n".join(bad[:5]))
     return result

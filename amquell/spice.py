@@ -56,6 +56,20 @@ FATAL = re.compile(r"^(error|.*\berror:|.*could not find|.*unknown (subckt|model
                    r"|.*no such vector|.*doAnalyses: )", re.IGNORECASE)
 
 
+def errors(output):
+    """Error lines, less the doAnalyses line that a met stop condition prints with a stale message."""
+    bad, previous = [], ""
+    for line in output.splitlines():
+        text = line.strip()
+        if not text:
+            continue
+        stopped = "condition met: stop" in previous and text.startswith("doAnalyses:")
+        if FATAL.match(text) and not stopped:
+            bad.append(text)
+        previous = text
+    return bad
+
+
 def run(folder, deck_text, name="deck.sp", allow=(), check=True):
     folder = Path(folder)
     (folder / name).write_text(deck_text)
@@ -68,8 +82,7 @@ def run(folder, deck_text, name="deck.sp", allow=(), check=True):
         raise AmquellError(f"ngspice did not finish {folder / name} within an hour") from None
     output = result.stdout
     (folder / (Path(name).stem + ".log")).write_text(output)
-    bad = [line for line in output.splitlines()
-           if FATAL.match(line.strip()) and not any(a in line for a in allow)]
+    bad = [line for line in errors(output) if not any(a in line for a in allow)]
     if result.returncode != 0 and not bad:
         bad = [f"exit status {result.returncode}"]
     if not check:

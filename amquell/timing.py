@@ -209,9 +209,14 @@ def simulate(netlist, arc, corner, config, folder, points, found):
     for run in runs:
         ramp = found.ramp(run.slew, run.edge)
         step, stop = window(ramp, run.load)
+        last = found.upper["rise"] if run.output_edge == "rise" else found.lower["fall"]
+        sense = ">" if run.output_edge == "rise" else "<"
+        # the run ends once the output has passed its last slew threshold after the input ramp
         lines += [_ramp(run.edge, START_PS, ramp, corner.vdd),
                   f"alter cload = {_number(run.load)}f",
+                  f"stop when v({arc.output.lower()}) {sense} {last:.6g} when time > {_number(START_PS + ramp)}p",
                   f"tran {_number(step)}p {_number(stop)}p 0 {_number(step)}p",
+                  "delete all",
                   *_measure_lines(run, arc, found),
                   "destroy all"]
 

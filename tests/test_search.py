@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from amquell import AmquellError, kit, search
+from amquell import AmquellError, kit, search, spice
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 POINT = "amquell-point fanout=1 tau=5E-12 result=flip qcrit=1.05E-15 lower=1.04E-15 runs=2 bisections=0"
@@ -47,8 +47,8 @@ def test_parse_count_mismatch():
 
 def test_met_stop_is_not_an_error():
     text = "1 : condition met: stop  when v(y) < 0.35\ndoAnalyses: Too many iterations without convergence\n"
-    assert search.unexplained_errors(text) == []
-    assert search.unexplained_errors("doAnalyses: Too many iterations without convergence\n")
+    assert spice.errors(text) == []
+    assert spice.errors("doAnalyses: Too many iterations without convergence\n")
 
 
 def run_point(cfg, cells, folder, corner_name, state, level, tau, **limits):
