@@ -40,10 +40,10 @@ while fi < fanout_count
     let tau = taus[ti]
     let ceiling = ceilings[ti]
     let tend = @{delay} + 10 * tau + 50e-12
-    * the step never exceeds the rise constant: coarser steps stalled at the pulse onset
+    * the step never exceeds half the rise constant: coarser steps stalled at the pulse onset
     let tstep = tau / 50
-    if tstep > @{tau_rise}
-      let tstep = @{tau_rise}
+    if tstep > @{tau_rise} / 2
+      let tstep = @{tau_rise} / 2
     end
     if tstep < 0.2e-12
       let tstep = 0.2e-12

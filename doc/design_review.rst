@@ -38,7 +38,7 @@ First review
    * - R5
      - high
      - INVx1 R ff fanout 1, τf = 3 ps: pull-down strikes of 50 to 200 fC stopped with "Timestep too small", and the stub read as a run that did not flip.
-     - Every transient prints its last time point, and one that neither crossed VDD/2 nor reached its window end is an error naming node, state and charge. A transient stops at the crossing (``stop when``), and ngspice's step never exceeds the rise constant. In this deck the 50 fC case of the finding crosses VDD/2 at about 6 ps and stops there, so it no longer aborts; a strike of 200 fC that pulls the low output down does abort.
+     - Every transient prints its last time point, and one that neither crossed VDD/2 nor reached its window end is an error naming node, state and charge. A transient stops at the crossing (``stop when``), and ngspice's step never exceeds half the rise constant. In this deck the 50 fC case of the finding crosses VDD/2 at about 6 ps and stops there, so it no longer aborts; a strike of 200 fC that pulls the low output down does abort.
      - ``tests/test_search.py::test_aborted_transient_fails_with_node_named`` (INVx1 R ff, A=1, 200 fC, τf = 3 ps), and the parser tests on aborted, limit and garbled lines. The ceiling study stands in ``signoff/pending`` as ``amquell:ceiling_study``.
    * - R6
      - high

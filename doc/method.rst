@@ -29,7 +29,7 @@ One ngspice session runs one node, state, output and pulse spec over the whole g
 3. If the ceiling flips, a bracket of ±10 % around the start is tried and widened by factors of 2 until one charge flips and the next lower one does not. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
 4. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
 
-A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end (td + 10·τf + 50 ps) is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is τf/50, but never longer than τr (2 ps) and never shorter than 0.2 ps. With a 4 ps step at τf = 200 ps, NAND2xp33's transient stopped at the pulse onset.
+A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end (td + 10·τf + 50 ps) is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is τf/50, but never longer than τr/2 (1 ps) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
 
 The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. NAND2xp33 R at tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps flips Y at 2 fC, but not at 16 fC or more, where net 6 sits at −5 to −7 V. The scan steps by factors of 2, so a flipping window narrower than that can still be missed.
 
