@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 from amquell import AmquellError, pulse, spice
 from amquell.states import label
 
+# a met stop condition can leave the last point exactly at VDD/2, so transients stop a little past it
+STOP_MARGIN_V = 0.005
+
 # starting bracket only: the search widens by factors of 2 from here
 NODE_CAP_FF = 0.3
 LOAD_CAP_FF = 0.5
@@ -149,7 +152,7 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
         estimate_load=f"{LOAD_CAP_FF * corner.vdd / 2:.4g}e-15",
         zeros=" ".join("0" for _ in range(len(fanouts) * len(taus))), extreme="min" if high else "max", watched=sweep.output.lower(),
         flipped="vext < half" if high else "vext > half",
-        crossing=f"< {corner.vdd / 2:g}" if high else f"> {corner.vdd / 2:g}")
+        crossing=f"< {corner.vdd / 2 - STOP_MARGIN_V:g}" if high else f"> {corner.vdd / 2 + STOP_MARGIN_V:g}")
     return deck, ceilings
 
 

@@ -21,6 +21,9 @@ SETTLE_PS = 300.0
 # the slowest edges seen settle 48 ps/fF after the ramp (NAND2xp33 and FAx1 SN at ss); keep 2.5 times that
 SETTLE_PS_PER_FF = 120.0
 
+# a run stops 1 % of VDD past the last slew threshold, so that its measure has points on both sides
+STOP_MARGIN = 0.01
+
 # full input ramp of the capacitance runs
 CAP_RAMP_PS = 25.0
 
@@ -209,7 +212,8 @@ def simulate(netlist, arc, corner, config, folder, points, found):
     for run in runs:
         ramp = found.ramp(run.slew, run.edge)
         step, stop = window(ramp, run.load)
-        last = found.upper["rise"] if run.output_edge == "rise" else found.lower["fall"]
+        margin = STOP_MARGIN * corner.vdd
+        last = found.upper["rise"] + margin if run.output_edge == "rise" else found.lower["fall"] - margin
         sense = ">" if run.output_edge == "rise" else "<"
         # the run ends once the output has passed its last slew threshold after the input ramp
         lines += [_ramp(run.edge, START_PS, ramp, corner.vdd),

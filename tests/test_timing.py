@@ -176,7 +176,7 @@ def test_pin_capacitance(cfg, corner, inverter, tmp_path):
     assert set(found) == {"capacitance", "rise_capacitance", "fall_capacitance"}
     assert found["rise_capacitance"] > 0 and found["fall_capacitance"] > 0
     assert found["capacitance"] == pytest.approx((found["rise_capacitance"] + found["fall_capacitance"]) / 2)
-    assert 0.5 < found["capacitance"] / hand < 2, (found, hand)
+    assert 0.8 < found["capacitance"] / hand < 1.25, (found, hand)
 
 
 # refinement
