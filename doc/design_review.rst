@@ -114,3 +114,15 @@ Found in the first build
      - FAx1 ``.op`` with ``reltol=1e-4`` stopped with "Timestep too small" at every vector.
      - Every deck runs with ``method=gear`` and the default ``reltol``.
      - ``amquell states`` on all seven kinds in R at tt.
+   * - B3
+     - At the pulse onset ngspice stalled with "Timestep too small" when the step was long against τr: NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
+     - The strike step is τf/50 but at most τr/2.
+     - The developer run of six cells in R at tt (``doc/results.rst``), which finished every sweep.
+   * - B4
+     - A met stop condition left the last point at VDD/2 to six digits, so a crossing read as a transient that neither crossed nor reached its end (MAJIxp5 R tt, net 10 at A=1, B=0, C=1, fanout 16, τf = 200 ps, 20.4 fC).
+     - A strike transient stops 5 mV past VDD/2 and a timing run 1 % of VDD past its last slew threshold. The crossing is decided in the transient plot before any value is echoed.
+     - The same developer run.
+   * - B5
+     - ngspice's stderr notes landed inside printed values on a merged pipe, so AOI22xp5's ``.op`` lost the voltage of B2 at one vector.
+     - ngspice runs under ``stdbuf -oL -eL``.
+     - The same developer run.

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from run ``2026-12-19.976e025.4f5e80bb2b``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 976e025, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) with the double-exponential pulse (τr = 2 ps, τf from 5 to 200 ps) at fanouts 1 to 16, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS. The whole CI run took 5 min 26 s of wall time on two cores.
+The figures below come from run ``2026-12-19.3fb00f3.2e514217c1``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 3fb00f3, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) with the double-exponential pulse (τr = 2 ps, τf from 5 to 200 ps) at fanouts 1 to 16, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS. The whole CI run took 5 min 40 s of wall time on two cores.
 
 Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge: for INVx1 at A=0, going from fanout 1 to 2 adds 0.224 fC against C_in·VDD/2 = 0.6151 fF × 0.35 V = 0.215 fC, a ratio of 1.04.
 
