@@ -16,4 +16,59 @@ Refinement added no point to any timing grid: the worst interpolation error at t
 Other cells at tt
 -----------------
 
-A developer run of BUFx8, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt (``make PROFILE=typical_r BUILD=build/typical_r``) was started on the same code. Its XOR2xp5 sweep of net 5 at A=0, B=0 stopped with an aborted transient at the 200 fC ceiling (fanout 4, τf = 100 ps, at 10.3 ps), so the ceiling study of ``signoff/pending`` (``amquell:ceiling_study``) must come before those cells. No figure of that run is reported here.
+A developer run characterised six kinds in R at tt with the same grid: ``make PROFILE=typical_r BUILD=build/typical_r_final`` on six cores at commit 54bbed1, run ``2026-12-19.54bbed1.62d0963cc4``. ``signoff run`` on its merged library, with a configuration of the same form as ``signoff/sample.toml`` that lists the six cells, ended in SIGNOFF PASS: 22 liberty, 6 logic and 221 arcs items, a median error of 2.5 % against the kit's tt tables, and a worst table error of 3.1 % (2.35 ps) at the AOI22xp5 A2 to Y slew between grid points. No timing grid gained a point, and the worst interpolation error of any cell was 3.9 % (MAJIxp5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - searched rows
+     - transients
+     - median per point
+     - ``no_flip`` points
+     - least fC (state, node)
+     - arcs
+   * - INVx1
+     - 2
+     - 489
+     - 8
+     - 0
+     - 1.047 (A=0, Y)
+     - 1
+   * - BUFx8
+     - 4
+     - 993
+     - 8
+     - 0
+     - 3.248 (A=0, 4)
+     - 1
+   * - NAND2xp33
+     - 5
+     - 1228
+     - 8
+     - 5
+     - 0.541 (A=1 B=0, Y)
+     - 2
+   * - AOI22xp5
+     - 25
+     - 6207
+     - 8
+     - 18
+     - 0.786 (A1=1 A2=0 B1=1 B2=0, Y)
+     - 12
+   * - XOR2xp5
+     - 11
+     - 2800
+     - 8
+     - 3
+     - 0.830 (A=1 B=0, Y)
+     - 4
+   * - MAJIxp5
+     - 12
+     - 2988
+     - 8
+     - 6
+     - 0.803 (A=1 B=0 C=0, Y)
+     - 6
+
+FAx1 was not run. In a probe of its arc deck at 0.72 fF (2026-12-19), one transient took about 3.5 s, so its 18 arcs on the kit grid are hours of one core.
