@@ -143,6 +143,9 @@ while fi < fanout_count
           if qtry >= ceiling
             let qtry = guess * (1 - widen)
             let phase = 2
+            if qtry >= ceiling
+              let qtry = ceiling * (1 - widen)
+            end
           end
         end
       else
