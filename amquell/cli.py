@@ -27,7 +27,7 @@ def run_id(cfg):
 
 class Layout:
     def __init__(self, build, cell, corner):
-        kind, self.flavour = configuration.split_name(cell)
+        self.flavour = configuration.split_name(cell)[1]
         self.cell, self.corner = cell, corner
         self.folder = Path(build) / "cells" / self.flavour / corner
         self.work = self.folder / cell
@@ -148,7 +148,7 @@ def command_sweep(cfg, args):
     result = search.run_sweep(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg), spec,
                               cfg.fanouts, cfg.search, layout.runs / f"sweep_{args.number}")
     points = [{"fanout": p.fanout, "tau_ps": p.tau_ps, "charge_fc": p.charge_fc, "lower_fc": p.lower_fc,
-               "ceiling_fc": p.ceiling_fc, "runs": p.runs} for p in result.points]
+               "ceiling_fc": p.ceiling_fc, "runs": p.runs, "bisections": p.bisections} for p in result.points]
     dump(layout.path(f"sweep_{args.number}.json"),
          dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg)))
 

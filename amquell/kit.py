@@ -176,21 +176,6 @@ def shipped_header(config, cell, corner_name):
     return header
 
 
-def units_agree(headers):
-    headers = list(headers)
-    keys = UNIT_KEYS + THRESHOLD_KEYS
-    if not headers:
-        return {}
-    first = headers[0]
-    for other in headers[1:]:
-        differing = [key for key in keys if first.get(key) != other.get(key)]
-        if differing:
-            detail = "; ".join(f"{key}: {first.get(key)} vs {other.get(key)}" for key in differing)
-            raise AmquellError(f"shipped liberty {first.get('source')} and {other.get('source')} "
-                               f"disagree on {', '.join(differing)} ({detail})")
-    return {key: first.get(key) for key in keys}
-
-
 def _cell_text(path, cell):
     text = _library_text(path)
     start = _cell_start(text, cell)

@@ -34,12 +34,6 @@ class Netlist:
     nets: dict
     text: str
 
-    def net_of(self, node):
-        for net, nodes in self.nets.items():
-            if node.lower() in nodes:
-                return net
-        return None
-
     def probe(self, net, instance="x1"):
         """A node that stands for the net in .op and transient runs, from outside the instance."""
         if net in self.ports:

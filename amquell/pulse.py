@@ -2,14 +2,6 @@ import math
 
 from amquell import AmquellError
 
-PS = 1e-12
-FC = 1e-15
-
-
-def check_double_exponential(name, tau_rise_ps, tau_fall_ps):
-    if not (tau_rise_ps > 0 and tau_fall_ps > tau_rise_ps):
-        raise AmquellError(f"pulse '{name}': needs 0 < tau_rise < tau_fall, got {tau_rise_ps} and {tau_fall_ps} ps")
-
 
 def peak_fraction(tau_rise_ps, tau_fall_ps):
     """Peak current of the double exponential per unit charge, in 1/ps."""
@@ -26,14 +18,6 @@ def ceiling_fc(tau_rise_ps, tau_fall_ps, charge_ceiling_fc, current_ceiling_ma):
 
 def window_ps(delay_ps, tau_rise_ps, tau_fall_ps):
     return delay_ps + 10 * max(tau_rise_ps, tau_fall_ps) + 50
-
-
-def delivered_fraction(window, delay_ps, tau_rise_ps, tau_fall_ps):
-    t = window - delay_ps
-    if t <= 0:
-        return 0.0
-    tail = (tau_fall_ps * math.exp(-t / tau_fall_ps) - tau_rise_ps * math.exp(-t / tau_rise_ps))
-    return 1 - tail / (tau_fall_ps - tau_rise_ps)
 
 
 def check_window(name, window, delay_ps, tau_rise_ps, tau_fall_ps):

@@ -1,5 +1,4 @@
 import re
-import statistics
 from dataclasses import dataclass, field
 
 from amquell import AmquellError, pulse, spice
@@ -50,14 +49,8 @@ class SweepResult:
     points: list = field(default_factory=list)
     transients: int = 0
 
-    def key(self, point):
-        return f"q_t{point.tau_ps:g}_f{point.fanout}"
-
     def charges(self):
-        return {self.key(p): p.charge_fc for p in self.points}
-
-    def median_runs(self):
-        return statistics.median(p.runs for p in self.points)
+        return {point_key(p.tau_ps, p.fanout): p.charge_fc for p in self.points}
 
 
 def point_key(tau_ps, fanout):
@@ -122,8 +115,9 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
     taus = spec.axis_values
     tau_rise = spec.constants["tau_rise_ps"]
     ceilings = [pulse.ceiling_fc(tau_rise, tau, limits.charge_ceiling_fc, limits.current_ceiling_ma) for tau in taus]
-    for tau in taus:
-        pulse.check_window(spec.name, pulse.window_ps(spec.delay_ps, tau_rise, tau), spec.delay_ps, tau_rise, tau)
+    windows = [pulse.window_ps(spec.delay_ps, tau_rise, tau) for tau in taus]
+    for tau, window in zip(taus, windows):
+        pulse.check_window(spec.name, window, spec.delay_ps, tau_rise, tau)
 
     if sweep.strike == "nmos_drain":
         source = pulse.exp_source("istrike", "strike", "0", "q", "td", "taur", "tauf")
@@ -145,7 +139,8 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
         ports=" ".join(p.lower() for p in netlist.ports) + " strike", tapped=f"{netlist.cell}_tap",
         loads="\n".join(loads), pulse=source,
         fanouts=" ".join(str(f) for f in fanouts), taus=" ".join(f"{t:g}e-12" for t in taus),
-        ceilings=" ".join(f"{c:.6g}e-15" for c in ceilings), floor=f"{limits.floor_fc:g}e-15",
+        ceilings=" ".join(f"{c:.6g}e-15" for c in ceilings), windows=" ".join(f"{w:.9g}e-12" for w in windows),
+        floor=f"{limits.floor_fc:g}e-15",
         resolution=f"{limits.resolution:g}", warm_start=f"{limits.warm_start:g}",
         bracket_steps=str(limits.bracket_steps), bisection_steps=str(limits.bisection_steps),
         estimate_node=f"{NODE_CAP_FF * corner.vdd / 2:.4g}e-15",

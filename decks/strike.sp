@@ -20,6 +20,7 @@ x1 @{ports} @{tapped}
 compose fanouts values @{fanouts} 0
 compose taus values @{taus} 0
 compose ceilings values @{ceilings} 0
+compose windows values @{windows} 0
 let fanout_count = length(fanouts) - 1
 let tau_count = length(taus) - 1
 let half = @{vdd} / 2
@@ -39,7 +40,7 @@ while fi < fanout_count
     let f = fanouts[fi]
     let tau = taus[ti]
     let ceiling = ceilings[ti]
-    let tend = @{delay} + 10 * tau + 50e-12
+    let tend = windows[ti]
     * the step never exceeds half the rise constant: coarser steps stalled at the pulse onset
     let tstep = tau / 50
     if tstep > @{tau_rise} / 2

@@ -90,14 +90,3 @@ def test_two_libraries_one_corner(setup, tmp_path):
     doubled = replace(setup, kit={**setup.kit, "liberty": str(tmp_path)})
     with pytest.raises(AmquellError, match="nldm_1.lib.*nldm_2.lib"):
         kit.shipped_header(doubled, "INVx1_ASAP7_75t_R", "tt")
-
-
-# unit agreement
-
-def test_units_agree(setup):
-    header = kit.shipped_header(setup, "INVx1_ASAP7_75t_R", "tt")
-    assert kit.units_agree([header, dict(header)])["time_unit"] == "1ps"
-    shifted = {**header, "slew_upper_threshold_pct_rise": 80}
-    for pair in ([header, shifted], [shifted, header]):
-        with pytest.raises(AmquellError, match="slew_upper_threshold_pct_rise"):
-            kit.units_agree(pair)
