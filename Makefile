@@ -10,7 +10,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries sample test unit signoff signoff-sample clean
+.PHONY: all libraries sample test unit qa qa-sample node-check signoff signoff-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -33,6 +33,18 @@ $(BUILD)/qcrit.csv: $(CELL_CSVS)
 sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample all
 
+qa: $(VENV)/.done
+	$(AMQUELL) qa
+
+qa-sample:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample qa
+
+# the named node of the planted faults, rerun on its own
+NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain --pulse physerd
+
+node-check: $(VENV)/.done
+	$(AMQUELL) node $(NODE)
+
 unit: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q
 
@@ -42,7 +54,7 @@ signoff-sample: sample
 signoff:
 	signoff run signoff/asap7.toml
 
-test: unit signoff-sample
+test: unit qa-sample signoff-sample
 
 clean:
 	rm -rf build

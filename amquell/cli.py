@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import datetime
 import json
 import re
@@ -6,7 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from amquell import AmquellError, config as configuration, csvout, kit, liberty, netlist, report, search, states, table, timing
+from amquell import (AmquellError, config as configuration, csvout, kit, liberty, netlist, qa, report, search, states,
+                     table, timing)
 
 # contacted diffusion length: the 54 nm gate pitch of the kit's device placements less the 20 nm gate
 DIFFUSION_UM = 0.034
@@ -142,7 +144,7 @@ def planned(cfg, args, kind):
 def command_sweep(cfg, args):
     layout, corner, entry, cell = planned(cfg, args, "sweeps")
     load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
-    spec = next(p for p in cfg.pulses if p.name == entry["pulse"])
+    spec = cfg.pulse(entry["pulse"])
     sweep = search.Sweep(args.cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"],
                          entry["output"], entry["output_level"], entry["pulse"])
     result = search.run_sweep(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg), spec,
@@ -245,6 +247,56 @@ def command_merge_csv(cfg, args):
     target.write_text(csvout.merge([Path(s) for s in args.sources]))
 
 
+def command_qa(cfg, args):
+    findings = []
+    for spec in cfg.pulses:
+        findings += qa.pulse_charge(spec, Path(args.build) / "runs" / "qa" / f"charge_{spec.name}")
+    misses = qa.write_report(Path(args.build) / "qa", findings, run_id(cfg))
+    print((Path(args.build) / "qa" / "summary.txt").read_text(), end="")
+    if misses:
+        raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
+
+
+# the node rerun: the shortest pulse constant at fanouts 1 and 2
+NODE_FANOUTS = (1, 2)
+
+
+def command_node(cfg, args):
+    corner = cfg.corner(args.corner)
+    cell = load_cell(cfg, args.cell)
+    layout = Layout(args.build, args.cell, args.corner)
+    state = states.parse_label(args.state, cell.inputs)
+    spec = cfg.pulse(args.pulse)
+    spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+    name = "_".join([args.net, "".join(f"{k}{v}" for k, v in state.items()), args.strike, spec.name])
+    folder = Path(args.build) / "runs" / "node" / layout.flavour / args.corner / args.cell / name
+    models = kit.model_path(cfg, corner)
+    found = states.analyse(cell, corner, models, folder / "op", kit.osdi_path(cfg), fin_pitch_um(models), DIFFUSION_UM)
+    strike = next((s for s in found.strikes if s.state == state and s.net == args.net and s.kind == args.strike), None)
+    if strike is None:
+        raise AmquellError(f"{args.cell}: net {args.net} takes no {args.strike} strike at {args.state}")
+    if not strike.outputs:
+        raise AmquellError(f"{args.cell}: net {args.net} reaches no output")
+
+    load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
+    vector = found.vectors.index(state)
+    for output in strike.outputs:
+        sweep = search.Sweep(args.cell, state, args.net, args.strike, strike.device, strike.node, output,
+                             found.levels[vector][output], spec.name)
+        result = search.run_sweep(sweep, cell, load, corner, models, kit.osdi_path(cfg), spec, NODE_FANOUTS,
+                                  cfg.search, folder / f"sweep_{output}")
+        for point in result.points:
+            charge = point.charge_fc if point.charge_fc == table.NO_FLIP else f"{point.charge_fc:.4g} fC"
+            print(f"{search.describe(sweep)}: fanout {point.fanout}, {spec.axis} {point.tau_ps:g}: {charge}")
+
+    findings = qa.pulse_charge(spec, folder / "charge")
+    for finding in findings:
+        print(finding.line())
+    misses = [f for f in findings if not f.passed]
+    if misses:
+        raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
+
+
 def command_report(cfg, args):
     print(report.build(args.build, args.signoff))
 
@@ -265,6 +317,14 @@ def main(argv=None):
         sub.add_argument("cell")
         sub.add_argument("corner")
         sub.add_argument("number", type=int)
+    commands.add_parser("qa")
+    sub = commands.add_parser("node")
+    sub.add_argument("cell")
+    sub.add_argument("corner")
+    sub.add_argument("--net", required=True)
+    sub.add_argument("--state", required=True, help="every input, as 'A=0 B=1'")
+    sub.add_argument("--strike", required=True, choices=("nmos_drain", "pmos_drain"))
+    sub.add_argument("--pulse", required=True)
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
     for name in ("merge-lib", "merge-csv"):
@@ -274,7 +334,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv", "report"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "report", "qa"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from amquell import AmquellError
+from amquell import AmquellError, pulse
 
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 TEMP_RANGE_C = (-40.0, 125.0)
@@ -33,6 +33,16 @@ class PulseSpec:
     axis: str
     axis_values: tuple
     delay_ps: float
+    window: float | None = None
+
+    def at(self, value):
+        return dict(self.constants, **{self.axis: float(value)})
+
+    def window_ps(self, value):
+        return self.window if self.window is not None else pulse.window_ps(self.delay_ps, self.form, self.at(value))
+
+    def fastest_ps(self):
+        return min(pulse.fastest_ps(self.form, self.at(value)) for value in self.axis_values)
 
 
 @dataclass(frozen=True)
@@ -73,6 +83,12 @@ class Config:
             raise AmquellError(f"corner '{name}' is not in {self.path} (known: {', '.join(self.corners)})")
         return self.corners[name]
 
+    def pulse(self, name):
+        for spec in self.pulses:
+            if spec.name == name:
+                return spec
+        raise AmquellError(f"pulse '{name}' is not in {self.path} (known: {', '.join(p.name for p in self.pulses)})")
+
     def kit_path(self, key, **fields):
         return Path(expand(self.kit[key], **fields))
 
@@ -105,31 +121,48 @@ def _require(table, key, where):
     return table[key]
 
 
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise AmquellError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
 def _pulse(entry):
     name = _require(entry, "name", "[[pulse]]")
     form = _require(entry, "form", f"pulse '{name}'")
-    delay = float(entry.get("delay_ps", 5.0))
+    shape = pulse.form_of(name, form)
+    delay = _number(entry.get("delay_ps", 5.0), f"pulse '{name}' delay_ps")
+    window = entry.get("window_ps")
+    if window is not None:
+        window = _number(window, f"pulse '{name}' window_ps")
+    if delay < 0:
+        raise AmquellError(f"pulse '{name}': delay_ps must not be negative")
+
     constants, axis, values = {}, None, None
     for key, value in entry.items():
-        if key in ("name", "form", "delay_ps"):
+        if key in ("name", "form", "delay_ps", "window_ps"):
             continue
+        if key not in shape.keys:
+            raise AmquellError(f"pulse '{name}': '{key}' is not a constant of form {form} ({', '.join(shape.keys)})")
         if isinstance(value, list):
             if axis is not None:
                 raise AmquellError(f"pulse '{name}': both '{axis}' and '{key}' are lists; one constant is the table axis")
-            axis, values = key, tuple(float(v) for v in value)
+            axis, values = key, tuple(_number(v, f"pulse '{name}' {key}") for v in value)
         else:
-            constants[key] = float(value)
+            constants[key] = _number(value, f"pulse '{name}' {key}")
     if axis is None:
         raise AmquellError(f"pulse '{name}': no constant is given as a list, so the table has no pulse axis")
-    if form != "double_exponential":
-        raise AmquellError(f"pulse '{name}': form '{form}' is not built (known: double_exponential)")
-    if axis != "tau_fall_ps" or "tau_rise_ps" not in constants:
-        raise AmquellError(f"pulse '{name}': the double exponential takes tau_rise_ps and a list of tau_fall_ps")
-    if any(v <= constants["tau_rise_ps"] for v in values):
-        raise AmquellError(f"pulse '{name}': every tau_fall_ps must exceed tau_rise_ps ({constants['tau_rise_ps']} ps)")
-    if list(values) != sorted(set(values)):
+    if axis not in shape.times:
+        raise AmquellError(f"pulse '{name}': the table axis '{axis}' is not a time constant ({', '.join(shape.times)})")
+    if not values or list(values) != sorted(set(values)):
         raise AmquellError(f"pulse '{name}': the {axis} axis must rise strictly")
-    return PulseSpec(name, form, constants, axis, values, delay)
+
+    spec = PulseSpec(name, form, constants, axis, values, delay, window)
+    for value in values:
+        pulse.check(name, form, spec.at(value))
+        if window is not None:
+            pulse.check_window(name, window, delay, form, spec.at(value))
+    return spec
 
 
 def load(path, profile=None):

@@ -26,14 +26,14 @@ def critical_charge(result):
     picks = [(taus[i], fanouts[j]) for i, j in CORNERS]
     for row in result["rows"]:
         if row["status"] != "searched":
-            rows.append([row["state"], row["node"], row["strike"], row["device"], row["output"]]
+            rows.append([row["state"], row["node"], row["strike"], row["device"], row["output"], row["pulse"]]
                         + ["no_path"] * len(picks) + ["-"])
             continue
         runs += row["runs"]
         values = [_charge(row["charges"][f"q_t{tau:g}_f{fanout}"]) for tau, fanout in picks]
-        rows.append([row["state"], row["node"], row["strike"], row["device"], row["output"]] + values
+        rows.append([row["state"], row["node"], row["strike"], row["device"], row["output"], row["pulse"]] + values
                     + [f"{statistics.median(row['runs']):g}"])
-    header = ["state", "node", "strike", "device", "output"] + [f"τ {t:g} ps, FO {f}" for t, f in picks]
+    header = ["state", "node", "strike", "device", "output", "pulse"] + [f"τ {t:g} ps, FO {f}" for t, f in picks]
     header.append("transients per point (median)")
     no_flip = sum(1 for row in result["rows"] for v in row["charges"].values() if v == "no_flip")
     summary = (f"{len([r for r in result['rows'] if r['status'] == 'searched'])} searched rows, "
@@ -46,10 +46,11 @@ def least(result):
     rows = []
     for output, found in result["least"].items():
         if found["charge_fc"] is None:
-            rows.append([output, "none", found["reason"], "", ""])
+            rows.append([output, "none", found["reason"], "", "", ""])
         else:
-            rows.append([output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["point"]])
-    return _table(["output", "least fC", "state", "node", "grid point"], rows)
+            rows.append([output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
+                         found["point"]])
+    return _table(["output", "least fC", "state", "node", "pulse", "grid point"], rows)
 
 
 def timing(result):
@@ -84,6 +85,16 @@ def signoff(report_path):
     return lines + [""]
 
 
+def quality(build_folder):
+    path = Path(build_folder) / "qa" / "report.json"
+    if not path.is_file():
+        return ["QA was not run on this build.", ""]
+    found = json.loads(path.read_text())
+    rows = [[f["rule"], f["item"], "-" if f["figure"] is None else f"{f['figure']:.6f}", f["bound"],
+             "pass" if f["passed"] else "miss"] for f in found["findings"]]
+    return [f"Run ``{found['run']}``.", ""] + _table(["rule", "item", "figure", "bound", "verdict"], rows)
+
+
 def build(build_folder, report_path=None):
     results = sorted(Path(build_folder).glob("cells/*/*/*.json"))
     if not results:
@@ -96,6 +107,7 @@ def build(build_folder, report_path=None):
         lines += ["Critical charge in fC at the corners of the grid.", ""] + critical_charge(result)
         lines += ["Least critical charge per output pin.", ""] + least(result)
         lines += ["Timing arcs after refinement.", ""] + timing(result)
+    lines += ["QA rules", "--------", ""] + quality(build_folder)
     if report_path:
         lines += ["Sign-off", "--------", ""] + signoff(report_path)
     return "\n".join(lines)

@@ -111,20 +111,22 @@ def parse(text, sweep, fanouts, taus_ps, ceilings_fc):
     return result
 
 
+def strike_source(spec, strike):
+    if strike == "nmos_drain":
+        return pulse.source(spec.form, "strike", "0")
+    if strike == "pmos_drain":
+        return pulse.source(spec.form, "vdd", "strike")
+    raise AmquellError(f"unknown strike '{strike}'")
+
+
 def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits):
     taus = spec.axis_values
-    tau_rise = spec.constants["tau_rise_ps"]
-    ceilings = [pulse.ceiling_fc(tau_rise, tau, limits.charge_ceiling_fc, limits.current_ceiling_ma) for tau in taus]
-    windows = [pulse.window_ps(spec.delay_ps, tau_rise, tau) for tau in taus]
+    ceilings = [pulse.ceiling_fc(spec.form, spec.at(tau), limits.charge_ceiling_fc, limits.current_ceiling_ma)
+                for tau in taus]
+    windows = [spec.window_ps(tau) for tau in taus]
     for tau, window in zip(taus, windows):
-        pulse.check_window(spec.name, window, spec.delay_ps, tau_rise, tau)
-
-    if sweep.strike == "nmos_drain":
-        source = pulse.exp_source("istrike", "strike", "0", "q", "td", "taur", "tauf")
-    elif sweep.strike == "pmos_drain":
-        source = pulse.exp_source("istrike", "vdd", "strike", "q", "td", "taur", "tauf")
-    else:
-        raise AmquellError(f"unknown strike '{sweep.strike}'")
+        pulse.check_window(spec.name, window, spec.delay_ps, spec.form, spec.at(tau))
+    source = strike_source(spec, sweep.strike)
 
     loads = []
     for k in range(1, max(fanouts) + 1):
@@ -133,7 +135,8 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
     deck = spice.render(
         "strike.sp", cell=netlist.cell, strike=sweep.strike, net=sweep.net, state=label(sweep.state),
         output=sweep.output, models=models, temp=f"{corner.temp:g}", options=spice.SOLVER_OPTIONS,
-        tau_rise=f"{tau_rise:g}e-12", tau_fall=f"{taus[0]:g}e-12", delay=f"{spec.delay_ps:g}e-12",
+        shape=pulse.deck_params(spec.form, spec.at(taus[0])), axis=pulse.FORMS[spec.form].params[spec.axis],
+        tau_fast=f"{spec.fastest_ps():g}e-12", delay=f"{spec.delay_ps:g}e-12",
         vdd=f"{corner.vdd:g}",
         sources="\n".join(f"v{i.lower()} {i.lower()} 0 {corner.vdd * sweep.state[i]:g}" for i in netlist.inputs),
         ports=" ".join(p.lower() for p in netlist.ports) + " strike", tapped=f"{netlist.cell}_tap",

@@ -41,13 +41,18 @@ def stdbuf():
 
 
 def prepare(folder, osdi, cell_text):
+    """A run folder with its .spiceinit; osdi and cell_text may be None for a deck without devices."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = Path(osdi)
-    if not osdi.is_file():
-        raise AmquellError(f"device models {osdi} do not exist")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    (folder / "cell.sp").write_text(cell_text)
+    init = ["set num_threads=1"]
+    if osdi is not None:
+        osdi = Path(osdi)
+        if not osdi.is_file():
+            raise AmquellError(f"device models {osdi} do not exist")
+        init.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    if cell_text is not None:
+        (folder / "cell.sp").write_text(cell_text)
     return folder
 
 

@@ -49,6 +49,20 @@ def label(state):
     return " ".join(f"{name}={level}" for name, level in state.items())
 
 
+def parse_label(text, inputs):
+    """An input vector written as label() writes it, naming every input once."""
+    state = {}
+    for word in text.split():
+        name, equals, level = word.partition("=")
+        if not equals or level not in ("0", "1") or name not in inputs or name in state:
+            raise AmquellError(f"state '{text}': '{word}' is not one input of {', '.join(inputs)} set to 0 or 1")
+        state[name] = int(level)
+    missing = [name for name in inputs if name not in state]
+    if missing:
+        raise AmquellError(f"state '{text}' leaves out {', '.join(missing)}")
+    return {name: state[name] for name in inputs}
+
+
 def vectors(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 

@@ -3,7 +3,7 @@
 .include "cell.sp"
 .temp @{temp}
 .option @{options} noinit
-.param fanout=1 q=1e-15 taur=@{tau_rise} tauf=@{tau_fall} td=@{delay}
+.param fanout=1 q=1e-15 td=@{delay} @{shape}
 
 vdd vdd 0 @{vdd}
 vss vss 0 0
@@ -41,16 +41,16 @@ while fi < fanout_count
     let tau = taus[ti]
     let ceiling = ceilings[ti]
     let tend = windows[ti]
-    * the step never exceeds half the rise constant: coarser steps stalled at the pulse onset
+    * the step never exceeds half the fastest constant: coarser steps stalled at the pulse onset
     let tstep = tau / 50
-    if tstep > @{tau_rise} / 2
-      let tstep = @{tau_rise} / 2
+    if tstep > @{tau_fast} / 2
+      let tstep = @{tau_fast} / 2
     end
     if tstep < 0.2e-12
       let tstep = 0.2e-12
     end
     alterparam fanout = $&f
-    alterparam tauf = $&tau
+    alterparam @{axis} = $&tau
 
     * phase 0 ceiling, 1 bracket up, 2 bracket down, 3 bisect, 9 done
     * warm start from the neighbouring points: row, column, then both

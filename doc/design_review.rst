@@ -29,7 +29,7 @@ First review
      - high
      - The FAx1 critical-charge CSV passed 50 KB in a long layout.
      - The CSV is wide, one row per node, state, strike, output and pulse, with the shared fields in one comment line. A node outside an output's cone is ``no_path`` and not searched. The writer refuses a file of 50 KB or more.
-     - ``tests/test_csvout.py`` (layout and the size refusal). The FAx1 size test with both pulse specs stands in ``signoff/pending`` as ``asap7:liberty:*/present`` and ``amquell:pulse:three_term``.
+     - ``tests/test_csvout.py`` (layout and the size refusal). The FAx1 size test with both pulse specs waits for FAx1's critical-charge run and stands in ``signoff/pending`` as ``amquell:size:fax1_csv``.
    * - R4
      - high
      - INVx1 R tt fanout 1, 100 to 200 ps: linear interpolation in log τ was 0.65 fC high against a 0.61 fC bound.

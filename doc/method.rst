@@ -17,19 +17,82 @@ One ngspice session runs ``.op`` at every input vector and reads each net throug
 
 A junction is reverse biased by the level of its net alone, so in every state each high net with an NMOS diffusion takes an ``nmos_drain`` strike and each low net with a PMOS diffusion takes a ``pmos_drain`` strike, whatever the gate levels. The pulse enters at the diffusion terminal of an off device where one exists, else at the device with the most fins. The drain area of the junction is the sum over every such diffusion of ``nfin × fpitch × d``. ``fpitch`` (27 nm) is read from the model card. The contacted diffusion length ``d`` is taken as 34 nm, the 54 nm gate pitch of the device placements in the kit netlist less the 20 nm gate length, until it is cited from the kit's design rule manual. A net can flip an output when a chain of channels and gates reaches the output from it. Outside that cone the row is ``no_path`` and is not searched.
 
+Pulse sources
+-------------
+
+A pulse spec in ``amquell.toml`` names its form, its constants and its delay, and gives exactly one time constant as a list, which is the spec's table axis. Two forms are built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - current for t ≥ td
+     - N
+     - ngspice source
+   * - ``double_exponential``
+     - Q/N · (e^(−t/τf) − e^(−t/τr))
+     - τf − τr
+     - ``EXP(0 {q/(tauf-taur)} {td} {taur} {td} {tauf})``
+   * - ``three_term``
+     - Q/N · (e^(−t/τ1) − e^(−t/τ2) + a·e^(−t/τ3))
+     - τ1 − τ2 + a·τ3
+     - ``B`` source with a ``time > td`` condition
+
+The three-term form is equation 1 of section II of the PHYSERD paper (High-Accuracy Estimation of Soft Error Rate using PHYSERD with Circuit Simulation), which the thesis calls the extended double exponential. N is the integral of the bracket over t ≥ 0, and each e^(−t/τ) integrates to τ, so N = τ1 − τ2 + a·τ3. The paper prints the denominator as τ1 − τ2 − a·τ3, which delivers Q·(τ1 − τ2 + a·τ3)/(τ1 − τ2 − a·τ3) instead of Q. Note that the three-term current steps from 0 to a·Q/N at the strike.
+
+The default spec ``physerd`` is an example shape, with τ2 = 2 ps, τ3 = 20 ps, a = 1 and τ1 as the axis from 5 to 200 ps. Its a·τ3 of 20 ps is at least a tenth of τ1 − τ2 at every τ1. The factor by which the printed form misses Q follows from the constants alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - τ1 (ps)
+     - 5
+     - 10
+     - 20
+     - 50
+     - 100
+     - 200
+   * - N (ps)
+     - 23
+     - 28
+     - 38
+     - 68
+     - 118
+     - 218
+   * - printed-form charge over Q
+     - −1.353
+     - −2.333
+     - −19
+     - 2.429
+     - 1.513
+     - 1.225
+
+Below τ1 = τ2 + a·τ3 = 22 ps the printed denominator is negative, so the printed form would inject charge of the wrong sign.
+
+A spec is refused, with a message that names it, when a time constant is not positive, when N is not positive, or when its current changes sign anywhere on t ≥ 0. The sign is judged from the least value of the bracket over 4001 samples up to ten times the slowest constant, refined by Brent's method next to the least sample, and from the sign of the slowest exponential beyond that span. With τ1 > τ2 the bracket starts at a, so every negative a is refused. Every axis point of a spec is checked.
+
+The simulated window of every strike runs from 0 to td + 10·τslow + 50 ps, where τslow is the slowest constant at that axis point, so the charge that arrives after the window is at most e^(−10) of Q. A spec may set ``window_ps``, and a window shorter than this at any axis point is refused.
+
+Delivered charge
+~~~~~~~~~~~~~~~~
+
+The QA rule "pulse charge" (``amquell qa``) checks every pulse spec at every axis point with ngspice. The deck ``decks/charge.sp`` holds the very source line that the strike deck uses, from a node held at 0 V by a voltage source, with a probe charge of 1 fC. It runs the whole window with a fixed step of τfast/200 (0.01 ps for both default specs), and ``meas tran integ`` integrates the current of the voltage source. The integral divided by Q must lie within 0.5 % of 1. A missing or garbled measure line, a run that ends early, or an ngspice error is a miss. ``tests/test_qa.py`` compares each measured share with the closed-form share that the bracket delivers by the window end, within 3·10⁻⁴.
+
+The measured shares of the CI sample's run are listed under "QA rules" in ``doc/generated/sample.rst``. The double exponential delivers from 0.999964 of Q (τf = 200 ps, the analytic share of the window) to 1.000000. The three-term form delivers up to 1.00015 of Q at τ1 = 5 ps against an analytic 0.999997. This excess belongs to the integration step at the current's jump at the strike: in the same deck run by hand, a step of 0.002 ps brought it to 1.00001 and a step of 0.05 ps raised it to 1.00021.
+
+The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with the three-term spec at τ1 = 5 ps and fanouts 1 and 2, and then the pulse-charge rule on that spec.
+
 Critical-charge search
 ----------------------
 
-The double-exponential pulse is the ngspice source ``EXP(0 Q/(τf − τr) td τr td τf)``, whose integral over t ≥ td is Q. An ``nmos_drain`` strike draws the current from the struck node to ground, and a ``pmos_drain`` strike drives it from VDD into the node. The node is reached through an extra port on a copy of the cell's subcircuit. The watched output drives ``fanout`` INVx1 cells of the cell's own flavour, each under ``.if (fanout >= k)``, which ``reset`` re-evaluates after ``alterparam``.
+One ngspice session runs one node, state, output and pulse spec over the whole grid of fanouts and the spec's axis, which it sets with ``alterparam`` before each ``reset``. At each grid point it runs the following steps.
 
-One ngspice session runs one node, state, output and pulse spec over the whole grid of fanouts and pulse constants. At each grid point it runs the following steps.
-
-1. The ceiling is run first. It is the lesser of 200 fC and the charge whose peak current is 10 mA.
+1. The ceiling is run first. It is the lesser of 200 fC and the charge whose peak current is 10 mA. The peak of the double exponential is taken in closed form, and that of the three-term form from the same samples and Brent's method as its sign.
 2. The start is predicted from the neighbouring results: from the same row and column where both exist (Q(f, τ−1)·Q(f−1, τ)/Q(f−1, τ−1)), else by extrapolation along the row in log-log or along the column in fanout, else from (C_node + fanout·C_in)·VDD/2 with 0.3 fF and 0.5 fF.
 3. If the ceiling flips, a bracket of ±10 % around the start is tried and widened by factors of 2 until one charge flips and the next lower one does not. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
 4. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
 
-A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end (td + 10·τf + 50 ps) is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is τf/50, but never longer than τr/2 (1 ps) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
+A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
 
 The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. NAND2xp33 R at tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps flips Y at 2 fC, but not at 16 fC or more, where net 6 sits at −5 to −7 V. The scan steps by factors of 2, so a flipping window narrower than that can still be missed.
 

@@ -93,3 +93,17 @@ def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
     capacitance = timing.pin_capacitance(inverter, "A", corner, cfg, tmp_path / "pin", 5.76, {})["capacitance"]
     slope = (second - first) / (capacitance * corner.vdd / 2)
     assert 0.7 <= slope <= 1.3, f"slope {slope:.3f}: {first:.4g} and {second:.4g} fC, C_in {capacitance:.4g} fF"
+
+
+def test_three_term_sweep_deck(cfg, cells):
+    corner = cfg.corner("tt")
+    spec = cfg.pulse("physerd")
+    inverter = cells("INVx1_ASAP7_75t_R")
+    sweep = dataclasses.replace(SWEEP, pulse="physerd")
+    deck, ceilings = search.sweep_deck(sweep, inverter, inverter.cell, corner, "models.pm", spec, (1, 2), cfg.search)
+    assert ".param fanout=1 q=1e-15 td=5e-12 tau1=5e-12 tau2=2e-12 tau3=20e-12 a3=1" in deck
+    assert "bstrike strike 0 i = time > td ? q/(tau1-tau2+a3*tau3)" in deck
+    assert "alterparam tau1 = $&tau" in deck
+    # tau3 = 20 ps sets the window up to tau1 = 20 ps: 5 + 10 * 20 + 50 ps
+    assert "compose windows values 255e-12 255e-12 255e-12 555e-12 1055e-12 2055e-12 0" in deck
+    assert ceilings[-1] == 200.0 and ceilings[0] < 200.0

@@ -1,6 +1,6 @@
 import pytest
 
-from amquell import kit, states
+from amquell import AmquellError, kit, states
 
 pytestmark = pytest.mark.ngspice
 
@@ -57,3 +57,17 @@ def test_nand_low_output_pmos(analysed):
 def test_function_string(table, expected):
     inputs = ["A", "B"][:len(table).bit_length() - 1]
     assert states.function_string(inputs, table) == expected
+
+
+def test_parse_label_round_trip():
+    state = {"A": 0, "B": 1}
+    assert states.parse_label(states.label(state), ["A", "B"]) == state
+    assert list(states.parse_label("B=1 A=0", ["A", "B"])) == ["A", "B"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A=0", "leaves out B"), ("A=0 B=2", "'B=2' is not one input"), ("A=0 A=1 B=0", "'A=1' is not one input"),
+    ("A=0 C=1 B=0", "'C=1' is not one input"), ("A0 B=1", "'A0' is not one input")])
+def test_parse_label_refuses(text, message):
+    with pytest.raises(AmquellError, match=message):
+        states.parse_label(text, ["A", "B"])

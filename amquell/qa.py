@@ -1,0 +1,93 @@
+import json
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from amquell import AmquellError, pulse, spice
+
+PULSE_CHARGE_BOUND = 0.005
+
+# the probe charge; the source is linear in q, so any charge serves
+PROBE_CHARGE_FC = 1.0
+
+# samples per fastest constant in the charge run: the step at the onset costs half a step of charge
+CHARGE_STEPS_PER_TAU = 200
+
+NUMBER = r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
+CHARGE_LINE = re.compile(rf"^amquell-charge value=({NUMBER}) delivered=({NUMBER}) tend=({NUMBER})$")
+
+
+@dataclass
+class Finding:
+    rule: str
+    item: str
+    figure: float | None
+    bound: str
+    passed: bool
+    note: str = ""
+
+    def line(self):
+        figure = "-" if self.figure is None else f"{self.figure:.6g}"
+        verdict = "pass" if self.passed else "MISS"
+        return f"{self.rule:<14} {self.item:<40} {figure:>12}  {self.bound:<22} {verdict}  {self.note}".rstrip()
+
+
+def charge_deck(spec, charge_fc):
+    values = spec.axis_values
+    return spice.render(
+        "charge.sp", pulse_name=spec.name, form=spec.form, charge=f"{charge_fc:g}e-15",
+        delay=f"{spec.delay_ps:g}e-12", shape=pulse.deck_params(spec.form, spec.at(values[0])),
+        source=pulse.source(spec.form, "strike", "0"), values=" ".join(f"{v:g}e-12" for v in values),
+        windows=" ".join(f"{spec.window_ps(v):.9g}e-12" for v in values),
+        step=f"{spec.fastest_ps() / CHARGE_STEPS_PER_TAU:.6g}e-12", axis=pulse.FORMS[spec.form].params[spec.axis])
+
+
+def judge_pulse_charge(spec, output, charge_fc, bound=PULSE_CHARGE_BOUND):
+    """One finding per axis point: the integral of the source current over the window, divided by Q."""
+    measured, garbled = {}, []
+    for line in output.splitlines():
+        text = line.strip()
+        if not text.startswith("amquell-charge"):
+            continue
+        match = CHARGE_LINE.match(text)
+        if not match:
+            garbled.append(text)
+            continue
+        measured[round(float(match.group(1)) * 1e12, 9)] = float(match.group(2)) * 1e15
+
+    findings = []
+    for value in spec.axis_values:
+        item = f"{spec.name} {spec.axis} {value:g}"
+        delivered = measured.get(round(value, 9))
+        if delivered is None:
+            note = f"garbled line '{garbled[0]}'" if garbled else "no measured integral"
+            findings.append(Finding("pulse charge", item, None, f"within {bound:.1%} of Q", False, note))
+            continue
+        ratio = delivered / charge_fc
+        findings.append(Finding("pulse charge", item, ratio, f"within {bound:.1%} of Q", abs(ratio - 1) <= bound,
+                                f"{delivered:.6g} fC of {charge_fc:g} fC"))
+    if "amquell-done" not in [line.strip() for line in output.splitlines()]:
+        findings.append(Finding("pulse charge", spec.name, None, "run ends", False, "charge run ended early"))
+    return findings
+
+
+def pulse_charge(spec, folder, charge_fc=PROBE_CHARGE_FC):
+    spice.prepare(folder, None, None)
+    output, bad = spice.run(folder, charge_deck(spec, charge_fc), "charge.sp", check=False)
+    findings = judge_pulse_charge(spec, output, charge_fc)
+    if bad:
+        findings.append(Finding("pulse charge", spec.name, None, "no ngspice error", False, bad[0]))
+    return findings
+
+
+def write_report(folder, findings, run):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not findings:
+        raise AmquellError("QA ran no rule")
+    (folder / "report.json").write_text(json.dumps({"run": run, "findings": [asdict(f) for f in findings]},
+                                                   indent=1) + "\n")
+    misses = [f for f in findings if not f.passed]
+    lines = [f"amquell QA, run {run}: {len(findings)} items, {len(misses)} missed"] + [f.line() for f in findings]
+    (folder / "summary.txt").write_text("\n".join(lines) + "\n")
+    return misses

@@ -19,7 +19,9 @@ On a fresh machine of this project's kind (ngspice 45, OpenSTA, Yosys, `signoff`
 | command | does |
 |---|---|
 | `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (21 cells at tt, ff and ss) and merges the results |
-| `make test` | unit tests, the fixed CI sample (`make sample`: INVx1 and NAND2xp33 in R at tt) and `signoff run signoff/sample.toml` |
+| `make test` | unit tests, the fixed CI sample (`make sample`: INVx1 and NAND2xp33 in R at tt), the QA rules (`make qa-sample`) and `signoff run signoff/sample.toml` |
+
+Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value. `make qa` runs the QA rules that are built (the pulse-charge rule) into `build/qa/`, and `make node-check` reruns the named node of the planted faults on its own.
 
 `make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
