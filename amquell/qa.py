@@ -53,12 +53,13 @@ def judge_pulse_charge(spec, output, charge_fc, bound=PULSE_CHARGE_BOUND):
         if not match:
             garbled.append(text)
             continue
-        measured[round(float(match.group(1)) * 1e12, 9)] = float(match.group(2)) * 1e15
+        measured[float(match.group(1)) * 1e12] = float(match.group(2)) * 1e15
 
     findings = []
     for value in spec.axis_values:
         item = f"{spec.name} {spec.axis} {value:g}"
-        delivered = measured.get(round(value, 9))
+        # ngspice echoes six significant digits
+        delivered = next((q for v, q in measured.items() if abs(v - value) <= 1e-5 * value), None)
         if delivered is None:
             note = f"garbled line '{garbled[0]}'" if garbled else "no measured integral"
             findings.append(Finding("pulse charge", item, None, f"within {bound:.1%} of Q", False, note))

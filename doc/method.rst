@@ -78,9 +78,9 @@ Delivered charge
 
 The QA rule "pulse charge" (``amquell qa``) checks every pulse spec at every axis point with ngspice. The deck ``decks/charge.sp`` holds the very source line that the strike deck uses, from a node held at 0 V by a voltage source, with a probe charge of 1 fC. It runs the whole window with a fixed step of τfast/200 (0.01 ps for both default specs), and ``meas tran integ`` integrates the current of the voltage source. The integral divided by Q must lie within 0.5 % of 1. A missing or garbled measure line, a run that ends early, or an ngspice error is a miss. ``tests/test_qa.py`` compares each measured share with the closed-form share that the bracket delivers by the window end, within 3·10⁻⁴.
 
-The measured shares of the CI sample's run are listed under "QA rules" in ``doc/generated/sample.rst``. The double exponential delivers from 0.999964 of Q (τf = 200 ps, the analytic share of the window) to 1.000000. The three-term form delivers up to 1.00015 of Q at τ1 = 5 ps against an analytic 0.999997. This excess belongs to the integration step at the current's jump at the strike: in the same deck run by hand, a step of 0.002 ps brought it to 1.00001 and a step of 0.05 ps raised it to 1.00021.
+The measured shares of run ``2026-12-20.41367de.c9bbb3bbf5`` (the CI run of commit 41367de) are listed under "QA rules" in ``doc/generated/sample.rst``. The double exponential delivers from 0.999964 of Q (τf = 200 ps, the analytic share of the window) to 1.000000. The three-term form delivers up to 1.00015 of Q at τ1 = 5 ps against an analytic 0.999997. This excess belongs to the integration step at the current's jump at the strike. A deck with the same source line and window and a changed step (runs of 2026-12-20, not kept) gave 1.00001 with a step of 0.002 ps and 1.00021 with 0.05 ps.
 
-The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with the three-term spec at τ1 = 5 ps and fanouts 1 and 2, and then the pulse-charge rule on that spec.
+The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with the three-term spec at τ1 = 5 ps and fanouts 1 and 2, and then the pulse-charge rule on that spec. In run ``2026-12-20.41367de.c9bbb3bbf5`` the planted copy delivered 7.66779 of Q and the command failed with "pulse charge missed: physerd tau1_ps 5", while the clean copy delivered 1.00015.
 
 Critical-charge search
 ----------------------

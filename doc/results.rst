@@ -1,13 +1,17 @@
 Results
 =======
 
-The figures below come from run ``2026-12-19.3fb00f3.2e514217c1``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 3fb00f3, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) with the double-exponential pulse (τr = 2 ps, τf from 5 to 200 ps) at fanouts 1 to 16, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS. The whole CI run took 5 min 40 s of wall time on two cores.
+The figures below come from run ``2026-12-20.41367de.c9bbb3bbf5``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 41367de, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps). The QA rules passed, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the fault ``normalisation_dropped`` caught. The whole CI run took 15 min 36 s of wall time on two cores. Every ``dexp`` value equals that of run ``2026-12-19.3fb00f3.2e514217c1`` of the first build to the printed digit, so the paragraphs on ``dexp`` below hold for both runs.
 
 Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge: for INVx1 at A=0, going from fanout 1 to 2 adds 0.224 fC against C_in·VDD/2 = 0.6151 fF × 0.35 V = 0.215 fC, a ratio of 1.04.
 
 In NAND2xp33 the least critical charge of Y (0.541 fC at τf = 5 ps, fanout 1) is at A=1, B=0, where one PMOS holds Y. At A=0, B=1 the drain of the NMOS next to Y, which is on, flips Y at 0.559 fC, below net 6 in the same state (0.568 fC). The rule that struck only off devices would have left this junction out.
 
 Net 6 at A=0, B=1 gives ``no_flip`` at τf of 5 and 10 ps with fanout 8 and at 5 to 20 ps with fanout 16. A probe of the same node at fanout 8 and τf = 5 ps (its sweep deck with fixed charges of 1 to 92 fC, made on 2026-12-19 and not kept) showed why: Y reached its lowest, 0.39 V, at 2 fC, and stayed above VDD/2 from 4 fC up, while net 6 fell to −3.9 V at 4 fC and −6.9 V at 92 fC. The result belongs to the ideal source and not to a real junction, which would clamp near −0.7 V.
+
+The three-term spec takes more charge to flip a node at short τ1 and less at long τ1 than the double exponential at the same τf. For INVx1 at A=0 and fanout 1 it needs 2.006 fC at τ1 = 5 ps against 1.047 fC, and 11.50 fC at τ1 = 200 ps against 16.93 fC. At τ1 = 5 ps the prompt term carries a·τ3/N = 20/23 of the charge with a 20 ps decay, so the pulse is slower than its τ1 says, and at 200 ps it carries 9 % of the charge early. Its critical charge need not rise with τ1: NAND2xp33 Y at A=1, B=0 needs 0.937 fC at τ1 = 10 ps and fanout 1, less than at 5 ps, and the least value of Y over both specs stays the ``dexp`` one (0.541 fC), so ``critical_charge_pulse`` of Y reads ``dexp``. Net 6 at A=0, B=1 gives ``no_flip`` with ``physerd`` at τ1 of 5 to 20 ps with fanout 16, three grid points against five with ``dexp``.
+
+The pulse-charge rule measured 0.999964 to 1.000000 of Q for ``dexp`` and 0.999983 to 1.00015 for ``physerd`` over the six axis points of each (``doc/method.rst`` gives the closed-form shares). The median search cost stayed at 8 transients per point with either spec: 489 and 506 transients for the two rows of INVx1, 1228 and 1272 for the five rows of NAND2xp33.
 
 Refinement added no point to any timing grid: the worst interpolation error at the midpoints and centres of the kit grid was about 3 %, under the 5 % and 2 ps bound. The ``reference`` check of ``signoff`` found a median error of 2.7 % against the kit's own tt tables.
 

@@ -171,3 +171,9 @@ def test_double_exponential_fall_must_exceed_rise(tmp_path):
     with pytest.raises(AmquellError, match="'dexp'.*tau_fall_ps 2 must exceed tau_rise_ps 2"):
         config.load(write_config(tmp_path, **entry))
     config.load(write_config(tmp_path, **dict(entry, tau_fall_ps=[2.01, 5.0])))
+
+
+@pytest.mark.parametrize("tau3, fastest", [(20.0, 1.0), (0.5, 0.5)])
+def test_fastest_constant_over_the_axis(tmp_path, tau3, fastest):
+    entry = dict(PHYSERD, tau1_ps=50.0, tau2_ps=[1.0, 3.0], tau3_ps=tau3)
+    assert config.load(write_config(tmp_path, **entry)).pulse("physerd").fastest_ps() == fastest

@@ -80,3 +80,11 @@ def test_charge_run_against_hand_calculation(cfg, tmp_path, name):
     assert len(findings) == len(spec.axis_values) and all(f.passed for f in findings)
     for finding, value in zip(findings, spec.axis_values):
         assert finding.figure == pytest.approx(delivered_by_hand(spec, value), abs=3e-4), finding.line()
+
+
+def test_echoed_axis_value_is_matched_to_six_digits(spec):
+    spec = dataclasses.replace(spec, axis_values=(12.345678, 200.0))
+    text = "amquell-charge value=1.23457E-11 delivered=1E-15 tend=1E-10\n" + lines(spec, [1.0, 1.0]).split("\n", 1)[1]
+    assert [f.passed for f in qa.judge_pulse_charge(spec, text, 1.0)] == [True, True]
+    text = text.replace("value=1.23457E-11", "value=1.23E-11")
+    assert [f.passed for f in qa.judge_pulse_charge(spec, text, 1.0)] == [False, True]
