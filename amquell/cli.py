@@ -251,10 +251,9 @@ def command_qa(cfg, args):
     findings = []
     for spec in cfg.pulses:
         findings += qa.pulse_charge(spec, Path(args.build) / "runs" / "qa" / f"charge_{spec.name}")
-    misses = qa.write_report(Path(args.build) / "qa", findings, run_id(cfg))
+    qa.write_report(Path(args.build) / "qa", findings, run_id(cfg))
     print((Path(args.build) / "qa" / "summary.txt").read_text(), end="")
-    if misses:
-        raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
+    qa.refuse_misses(findings)
 
 
 # the node rerun: the shortest pulse constant at fanouts 1 and 2
@@ -292,9 +291,7 @@ def command_node(cfg, args):
     findings = qa.pulse_charge(spec, folder / "charge")
     for finding in findings:
         print(finding.line())
-    misses = [f for f in findings if not f.passed]
-    if misses:
-        raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
+    qa.refuse_misses(findings)
 
 
 def command_report(cfg, args):

@@ -31,20 +31,22 @@ def form_of(name, form):
     return FORMS[form]
 
 
+def terms(form, constants):
+    """The bracket as (weight, time constant) pairs: a sum of weight * exp(-t / tau)."""
+    if form == "double_exponential":
+        return [(1.0, constants["tau_fall_ps"]), (-1.0, constants["tau_rise_ps"])]
+    return [(1.0, constants["tau1_ps"]), (-1.0, constants["tau2_ps"]), (constants["a"], constants["tau3_ps"])]
+
+
 def bracket(form, constants):
     """The current shape before normalisation, as a function of ps after the strike."""
-    if form == "double_exponential":
-        rise, fall = constants["tau_rise_ps"], constants["tau_fall_ps"]
-        return lambda t: np.exp(-t / fall) - np.exp(-t / rise)
-    tau1, tau2, tau3, a = (constants[key] for key in FORMS["three_term"].keys)
-    return lambda t: np.exp(-t / tau1) - np.exp(-t / tau2) + a * np.exp(-t / tau3)
+    pairs = terms(form, constants)
+    return lambda t: sum(weight * np.exp(-t / tau) for weight, tau in pairs)
 
 
 def normalisation_ps(form, constants):
-    """Integral of the bracket over t >= 0, in ps."""
-    if form == "double_exponential":
-        return constants["tau_fall_ps"] - constants["tau_rise_ps"]
-    return constants["tau1_ps"] - constants["tau2_ps"] + constants["a"] * constants["tau3_ps"]
+    """Integral of the bracket over t >= 0, in ps: each exp(-t / tau) integrates to tau."""
+    return sum(weight * tau for weight, tau in terms(form, constants))
 
 
 def printed_factor(constants):
@@ -84,12 +86,8 @@ def least_bracket(form, constants):
 
     # the slowest exponential decides the sign beyond the sampled span
     weights = {}
-    if form == "double_exponential":
-        weights = {constants["tau_fall_ps"]: 1.0}
-        weights[constants["tau_rise_ps"]] = weights.get(constants["tau_rise_ps"], 0.0) - 1.0
-    else:
-        for key, weight in (("tau1_ps", 1.0), ("tau2_ps", -1.0), ("tau3_ps", constants["a"])):
-            weights[constants[key]] = weights.get(constants[key], 0.0) + weight
+    for weight, tau in terms(form, constants):
+        weights[tau] = weights.get(tau, 0.0) + weight
     tail = next((weights[tau] for tau in sorted(weights, reverse=True) if weights[tau] != 0), 0.0)
     return min(least, tail) if tail < 0 else least
 
@@ -102,9 +100,6 @@ def check(name, form, constants):
         raise AmquellError(f"pulse '{name}': form {form} needs {', '.join(missing)}")
     if any(constants[key] <= 0 for key in spec.times):
         raise AmquellError(f"pulse '{name}': every time constant must be positive")
-    if form == "double_exponential" and constants["tau_fall_ps"] <= constants["tau_rise_ps"]:
-        raise AmquellError(f"pulse '{name}': tau_fall_ps {constants['tau_fall_ps']:g} must exceed "
-                           f"tau_rise_ps {constants['tau_rise_ps']:g}")
     shown = ", ".join(f"{key} {constants[key]:g}" for key in spec.keys)
     normalisation = normalisation_ps(form, constants)
     if normalisation <= 0:

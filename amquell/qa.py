@@ -81,6 +81,12 @@ def pulse_charge(spec, folder, charge_fc=PROBE_CHARGE_FC):
     return findings
 
 
+def refuse_misses(findings):
+    misses = [f for f in findings if not f.passed]
+    if misses:
+        raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
+
+
 def write_report(folder, findings, run):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,7 +94,6 @@ def write_report(folder, findings, run):
         raise AmquellError("QA ran no rule")
     (folder / "report.json").write_text(json.dumps({"run": run, "findings": [asdict(f) for f in findings]},
                                                    indent=1) + "\n")
-    misses = [f for f in findings if not f.passed]
-    lines = [f"amquell QA, run {run}: {len(findings)} items, {len(misses)} missed"] + [f.line() for f in findings]
+    missed = sum(1 for f in findings if not f.passed)
+    lines = [f"amquell QA, run {run}: {len(findings)} items, {missed} missed"] + [f.line() for f in findings]
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
-    return misses

@@ -124,8 +124,6 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
     ceilings = [pulse.ceiling_fc(spec.form, spec.at(tau), limits.charge_ceiling_fc, limits.current_ceiling_ma)
                 for tau in taus]
     windows = [spec.window_ps(tau) for tau in taus]
-    for tau, window in zip(taus, windows):
-        pulse.check_window(spec.name, window, spec.delay_ps, spec.form, spec.at(tau))
     source = strike_source(spec, sweep.strike)
 
     loads = []

@@ -167,9 +167,12 @@ def test_bad_spec_is_named(tmp_path, change, message):
 
 
 def test_double_exponential_fall_must_exceed_rise(tmp_path):
+    # tau_fall = tau_rise gives N = 0, and a shorter tau_fall a current of the wrong sign throughout
     entry = {"name": "dexp", "form": "double_exponential", "tau_rise_ps": 2.0, "tau_fall_ps": [2.0, 5.0]}
-    with pytest.raises(AmquellError, match="'dexp'.*tau_fall_ps 2 must exceed tau_rise_ps 2"):
+    with pytest.raises(AmquellError, match="'dexp'.*N = 0 ps is not positive"):
         config.load(write_config(tmp_path, **entry))
+    with pytest.raises(AmquellError, match="'dexp'.*N = -0.5 ps is not positive"):
+        config.load(write_config(tmp_path, **dict(entry, tau_fall_ps=[1.5, 5.0])))
     config.load(write_config(tmp_path, **dict(entry, tau_fall_ps=[2.01, 5.0])))
 
 

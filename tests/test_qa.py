@@ -51,8 +51,10 @@ def test_run_that_ends_early_fails(spec):
 
 def test_report(tmp_path, spec):
     findings = qa.judge_pulse_charge(spec, lines(spec, [1.0, 1.2]), 1.0)
-    misses = qa.write_report(tmp_path, findings, "run0")
-    assert [m.item for m in misses] == ["physerd tau1_ps 200"]
+    qa.write_report(tmp_path, findings, "run0")
+    with pytest.raises(AmquellError, match=r"^pulse charge missed: physerd tau1_ps 200: 1.2 fC of 1 fC$"):
+        qa.refuse_misses(findings)
+    qa.refuse_misses(findings[:1])
     assert json.loads((tmp_path / "report.json").read_text())["findings"][1]["passed"] is False
     assert "2 items, 1 missed" in (tmp_path / "summary.txt").read_text()
     with pytest.raises(AmquellError, match="no rule"):
