@@ -5,6 +5,7 @@ import json
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from amquell import (AmquellError, config as configuration, csvout, kit, liberty, netlist, qa, report, search, states,
@@ -142,6 +143,7 @@ def planned(cfg, args, kind):
 
 
 def command_sweep(cfg, args):
+    started = time.monotonic()
     layout, corner, entry, cell = planned(cfg, args, "sweeps")
     load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
     spec = cfg.pulse(entry["pulse"])
@@ -152,7 +154,8 @@ def command_sweep(cfg, args):
     points = [{"fanout": p.fanout, "tau_ps": p.tau_ps, "charge_fc": p.charge_fc, "lower_fc": p.lower_fc,
                "ceiling_fc": p.ceiling_fc, "runs": p.runs, "bisections": p.bisections} for p in result.points]
     dump(layout.path(f"sweep_{args.number}.json"),
-         dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg)))
+         dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
+              seconds=round(time.monotonic() - started, 1)))
 
 
 def _thresholds(cfg, cell, corner):
@@ -160,6 +163,7 @@ def _thresholds(cfg, cell, corner):
 
 
 def command_arc(cfg, args):
+    started = time.monotonic()
     layout, corner, entry, cell = planned(cfg, args, "arcs")
     arc = states.Arc(entry["input"], entry["output"], entry["sense"], entry["side"])
     index = kit.shipped_index(cfg, args.cell, args.corner)
@@ -172,7 +176,7 @@ def command_arc(cfg, args):
                                         index_1, index_2, _thresholds(cfg, args.cell, args.corner), cfg.timing)
     dump(layout.path(f"arc_{args.number}.json"),
          dict(entry, **tables, kit_index_1=list(index_1), kit_index_2=list(index_2), refinement=record,
-              run=run_id(cfg)))
+              run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
 
 
 def command_pins(cfg, args):
