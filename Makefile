@@ -10,7 +10,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries sample test unit qa qa-sample node-check signoff signoff-sample clean
+.PHONY: all libraries ceilings ceiling-study sample test unit qa qa-sample node-check signoff signoff-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -29,6 +29,16 @@ libraries: $(LIBS) $(BUILD)/qcrit.csv
 
 $(BUILD)/qcrit.csv: $(CELL_CSVS)
 	$(AMQUELL) merge-csv $@ $^
+
+# the ceiling transient of every row at fanout 1 and the shortest constants
+ceilings: $(VENV)/.done $(BUILD)/plan.mk
+	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) $(BUILD)/ceiling.txt
+
+$(BUILD)/ceiling.txt: $(CEILING_FILES)
+	$(AMQUELL) ceiling-report $@ $^
+
+ceiling-study:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=ceiling_ff BUILD=build/ceiling_ff ceilings
 
 sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample all

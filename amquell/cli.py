@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from amquell import (AmquellError, config as configuration, csvout, kit, liberty, netlist, qa, report, search, states,
+from amquell import (AmquellError, ceiling, config as configuration, csvout, kit, liberty, netlist, qa, report, search, states,
                      table, timing)
 
 # contacted diffusion length: the 54 nm gate pitch of the kit's device placements less the 20 nm gate
@@ -84,6 +84,10 @@ def command_plan(cfg, args):
                       f"{layout.makefile}: $(CONFIG) decks/op.sp",
                       f"\t$(SUBMIT) $(AMQUELL) states {cell} {corner}",
                       f"-include {layout.makefile}"]
+            study = ceiling_file(args.build, cell, corner)
+            lines += [f"CEILING_FILES += {study}",
+                      f"{study}: $(CONFIG) decks/strike.sp",
+                      f"\t$(SUBMIT) $(AMQUELL) ceiling {cell} {corner}"]
         for flavour in sorted({configuration.split_name(c)[1] for c in cfg.cells}):
             merged = Path(args.build) / "lib" / corner / f"{liberty.library_name(flavour, corner)}.lib"
             lines += [f"LIBS += {merged}",
@@ -298,6 +302,43 @@ def command_node(cfg, args):
     qa.refuse_misses(findings)
 
 
+def ceiling_file(build, cell, corner):
+    return Path(build) / "ceiling" / corner / f"{cell}.json"
+
+
+def command_ceiling(cfg, args):
+    corner = cfg.corner(args.corner)
+    cell = load_cell(cfg, args.cell)
+    flavour = configuration.split_name(args.cell)[1]
+    load = load_cell(cfg, configuration.full_name("INVx1", flavour))
+    folder = Path(args.build) / "runs" / "ceiling" / flavour / args.corner / args.cell
+    models = kit.model_path(cfg, corner)
+    found = states.analyse(cell, corner, models, folder / "op", kit.osdi_path(cfg), fin_pitch_um(models), DIFFUSION_UM)
+    rows = []
+    for strike in found.strikes:
+        vector = found.vectors.index(strike.state)
+        for output in strike.outputs:
+            for spec in cfg.pulses:
+                sweep = search.Sweep(args.cell, strike.state, strike.net, strike.kind, strike.device, strike.node,
+                                     output, found.levels[vector][output], spec.name)
+                name = f"{len(rows)}_{strike.net}_{output}_{spec.name}"
+                record = ceiling.study_row(sweep, cell, load, corner, models, kit.osdi_path(cfg), spec, cfg.search,
+                                           folder / name)
+                rows.append(dict(record, cell=args.cell, corner=args.corner))
+    dump(ceiling_file(args.build, args.cell, args.corner),
+         {"cell": args.cell, "corner": args.corner, "current_ceiling_ma": cfg.search.current_ceiling_ma,
+          "charge_ceiling_fc": cfg.search.charge_ceiling_fc, "rows": rows, "run": run_id(cfg)})
+
+
+def command_ceiling_report(cfg, args):
+    text = ceiling.summary(ceiling.read(args.sources))
+    target = Path(args.target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"amquell ceiling study, run {run_id(cfg)}, current ceiling {cfg.search.current_ceiling_ma:g} mA, "
+                      f"charge ceiling {cfg.search.charge_ceiling_fc:g} fC\n" + text)
+    print(target.read_text(), end="")
+
+
 def command_report(cfg, args):
     print(report.build(args.build, args.signoff))
 
@@ -309,7 +350,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("plan")
-    for name in ("states", "pins", "cell"):
+    for name in ("states", "pins", "cell", "ceiling"):
         sub = commands.add_parser(name)
         sub.add_argument("cell")
         sub.add_argument("corner")
@@ -328,14 +369,14 @@ def main(argv=None):
     sub.add_argument("--pulse", required=True)
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
-    for name in ("merge-lib", "merge-csv"):
+    for name in ("merge-lib", "merge-csv", "ceiling-report"):
         sub = commands.add_parser(name)
         sub.add_argument("target")
         sub.add_argument("sources", nargs="+")
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv", "report", "qa"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "report", "qa"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

@@ -105,10 +105,39 @@ def parse(text, sweep, fanouts, taus_ps, ceilings_fc):
             result.points.append(Point(fanout, tau_ps, charge, lower, ceiling, runs, bisections))
         else:
             result.points.append(Point(fanout, tau_ps, "no_flip", None, ceiling, runs))
-    result.transients = sum(1 for line in lines if TRANSIENT.match(line))
+    result.transients = len(transients(text))
     if result.transients != sum(p.runs for p in result.points):
         raise AmquellError(f"transient count {result.transients} disagrees with the result lines: {describe(sweep)}")
     return result
+
+
+@dataclass
+class Transient:
+    charge_fc: float
+    flipped: bool
+    last_ps: float
+    end_ps: float
+
+    @property
+    def finished(self):
+        return self.flipped or self.last_ps >= self.end_ps * 0.999999
+
+
+def transients(text):
+    """The search's transients in the order run; a garbled transient line is an error."""
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("transient "):
+            continue
+        match = TRANSIENT.match(line)
+        try:
+            charge, flip, last, end = (float(match.group(1)), match.group(2), float(match.group(3)),
+                                       float(match.group(4)))
+        except (AttributeError, ValueError):
+            raise AmquellError(f"garbled transient line '{line}'") from None
+        found.append(Transient(charge * 1e15, flip == "1", last * 1e12, end * 1e12))
+    return found
 
 
 def strike_source(spec, strike):
@@ -152,13 +181,19 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits)
     return deck, ceilings
 
 
-def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
+def simulate(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
+    """The sweep deck's ngspice output, its error lines and the ceiling of each axis point."""
     cell_text = netlist.text + tapped_subckt(netlist, sweep.node)
     if load_netlist.cell != netlist.cell:
         cell_text += load_netlist.text
     spice.prepare(folder, osdi, cell_text)
     deck, ceilings = sweep_deck(sweep, netlist, load_netlist.cell, corner, models, spec, fanouts, limits)
     output, bad = spice.run(folder, deck, "strike.sp", check=False)
+    return output, bad, ceilings
+
+
+def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
+    output, bad, ceilings = simulate(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder)
     try:
         result = parse(output, sweep, fanouts, list(spec.axis_values), ceilings)
     except AmquellError as error:
