@@ -8,6 +8,9 @@ from amquell.states import label
 # the study point: fanout 1 and each spec's shortest constant
 FANOUTS = (1,)
 
+# a row whose ceiling transient stops early is tried again at half the current ceiling, this many times at most
+HALVINGS = 4
+
 
 def ceiling_transient(text, ceiling_fc):
     """The first transient of a search, which must be the run at the ceiling."""
@@ -20,14 +23,11 @@ def ceiling_transient(text, ceiling_fc):
     return first, len(found)
 
 
-def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
-    spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+def study_point(sweep, cell, load, corner, models, osdi, spec, limits, folder):
     output, bad, ceilings = search.simulate(sweep, cell, load, corner, models, osdi, spec, FANOUTS, limits, folder)
-    record = {"state": label(sweep.state), "net": sweep.net, "strike": sweep.strike, "output": sweep.output,
-              "pulse": spec.name, spec.axis: spec.axis_values[0], "ceiling_fc": ceilings[0]}
     first, runs = ceiling_transient(output, ceilings[0])
-    record.update(flipped=first.flipped, last_ps=first.last_ps, end_ps=first.end_ps, finished=first.finished,
-                  transients=runs)
+    record = {"current_ceiling_ma": limits.current_ceiling_ma, "ceiling_fc": ceilings[0], "flipped": first.flipped,
+              "last_ps": first.last_ps, "end_ps": first.end_ps, "finished": first.finished, "transients": runs}
     try:
         point = search.parse(output, sweep, FANOUTS, list(spec.axis_values), ceilings).points[0]
         record["charge_fc"] = point.charge_fc
@@ -36,6 +36,22 @@ def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
         record["error"] = str(error).splitlines()[0]
     if bad and "error" not in record:
         record["error"] = bad[0]
+    return record
+
+
+def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
+    """The row at the configured current ceiling, then at half of it each time its ceiling transient stops early."""
+    spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+    record = {"state": label(sweep.state), "net": sweep.net, "strike": sweep.strike, "output": sweep.output,
+              "pulse": spec.name, spec.axis: spec.axis_values[0], "tries": []}
+    for step in range(HALVINGS + 1):
+        tried = dataclasses.replace(limits, current_ceiling_ma=limits.current_ceiling_ma / 2 ** step)
+        record["tries"].append(study_point(sweep, cell, load, corner, models, osdi, spec, tried, folder / f"try_{step}"))
+        if record["tries"][-1]["finished"]:
+            break
+    record.update(record["tries"][0])
+    finished = [t["current_ceiling_ma"] for t in record["tries"] if t["finished"]]
+    record["finished_ma"] = finished[0] if finished else None
     return record
 
 
@@ -49,15 +65,22 @@ def summary(records):
         rows = [r for r in records if r["cell"] == cell]
         unfinished = [r for r in rows if not r["finished"]]
         flipped = sum(1 for r in rows if r["flipped"])
-        failed = [r for r in rows if r.get("error")]
+        failed = [r for r in rows if r["finished"] and r.get("error")]
         lines.append(f"{cell} {rows[0]['corner']}: {len(rows)} rows, {len(rows) - len(unfinished)} ceiling transients "
                      f"finished ({flipped} flipped), {len(unfinished)} stopped early, {len(failed)} searches failed")
         for row in unfinished:
+            settled = "none finished" if row["finished_ma"] is None else f"finished at {row['finished_ma']:g} mA"
             lines.append(f"  stopped: {row['net']} at {row['state']}, {row['strike']}, output {row['output']}, "
-                         f"{row['pulse']}, {row['ceiling_fc']:.4g} fC, at {row['last_ps']:.4g} of {row['end_ps']:.4g} ps")
+                         f"{row['pulse']}, {row['ceiling_fc']:.4g} fC, at {row['last_ps']:.4g} of {row['end_ps']:.4g} ps; "
+                         f"{settled}")
         for row in failed:
             lines.append(f"  failed: {row['net']} at {row['state']}, {row['strike']}, output {row['output']}, "
                          f"{row['pulse']}: {row['error']}")
+    settled = [r["finished_ma"] for r in records]
+    if None in settled:
+        lines.append(f"study: {settled.count(None)} rows finished at no current ceiling tried")
+    else:
+        lines.append(f"study: every ceiling transient finishes at a current ceiling of {min(settled):g} mA")
     return "\n".join(lines) + "\n"
 
 
