@@ -43,14 +43,14 @@ ceiling-study:
 sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample all
 
-qa: $(VENV)/.done
+qa: all
 	$(AMQUELL) qa
 
 qa-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample qa
 
 # the named node of the planted faults, rerun on its own
-NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain --pulse physerd
+NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain
 
 node-check: $(VENV)/.done
 	$(AMQUELL) node $(NODE)

@@ -183,28 +183,28 @@ def command_arc(cfg, args):
               run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
 
 
+def measure_pin(cfg, cell, corner, arcs, pin, folder):
+    """Input capacitance with the side inputs of the pin's first arc, the output loaded at the middle of its index."""
+    index = kit.shipped_index(cfg, cell.cell, corner.name)
+    arc = next((a for a in arcs if a["input"] == pin), None)
+    side = arc["side"] if arc else {other: 0 for other in cell.inputs if other != pin}
+    output = arc["output"] if arc else cell.outputs[0]
+    loads = index[output][pin]["cell_rise"][1] if arc else next(iter(index[output].values()))["cell_rise"][1]
+    load = loads[len(loads) // 2]
+    return dict(timing.pin_capacitance(cell, pin, corner, cfg, folder, load, side), load_ff=load, side=side)
+
+
 def command_pins(cfg, args):
     layout = Layout(args.build, args.cell, args.corner)
     corner = cfg.corner(args.corner)
     plan = fetch(layout.path("states.json"))
     cell = load_cell(cfg, args.cell)
-    index = kit.shipped_index(cfg, args.cell, args.corner)
-    pins = {}
-    for pin in cell.inputs:
-        arc = next((a for a in plan["arcs"] if a["input"] == pin), None)
-        side = arc["side"] if arc else {other: 0 for other in cell.inputs if other != pin}
-        output = arc["output"] if arc else cell.outputs[0]
-        loads = index[output][pin]["cell_rise"][1] if arc else next(iter(index[output].values()))["cell_rise"][1]
-        load = loads[len(loads) // 2]
-        pins[pin] = dict(timing.pin_capacitance(cell, pin, corner, cfg, layout.runs / f"pin_{pin}", load, side),
-                         load_ff=load, side=side)
+    pins = {pin: measure_pin(cfg, cell, corner, plan["arcs"], pin, layout.runs / f"pin_{pin}") for pin in cell.inputs}
     dump(layout.path("pins.json"), {"pins": pins, "run": run_id(cfg)})
 
 
-def command_cell(cfg, args):
-    layout = Layout(args.build, args.cell, args.corner)
-    corner = cfg.corner(args.corner)
-    plan = fetch(layout.path("states.json"))
+def cell_rows(layout, plan):
+    """One row per planned sweep, with the charges of every searched one."""
     rows = []
     for n, entry in enumerate(plan["sweeps"]):
         row = {"state": states.label(entry["state"]), "node": entry["net"], "strike": entry["strike"],
@@ -215,8 +215,12 @@ def command_cell(cfg, args):
             row["charges"] = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in done["points"]}
             row["runs"] = [p["runs"] for p in done["points"]]
             row["transients"] = done["transients"]
+            row["seconds"] = done.get("seconds")
         rows.append(row)
+    return rows
 
+
+def least_per_output(plan, rows):
     least = {}
     for output in plan["outputs"]:
         found = table.least_value(rows, output)
@@ -224,6 +228,29 @@ def command_cell(cfg, args):
                          "pulse": found.row["pulse"] if found.row else None,
                          "state": found.row["state"] if found.row else None,
                          "node": found.row["node"] if found.row else None, "point": found.point}
+    return least
+
+
+def command_summary(cfg, args):
+    """The critical-charge summary of every cell and corner of the profile, from the sweeps alone."""
+    cells = []
+    for corner in cfg.corners:
+        for cell in cfg.cells:
+            layout = Layout(args.build, cell, corner)
+            plan = fetch(layout.path("states.json"))
+            rows = cell_rows(layout, plan)
+            cells.append({"cell": cell, "corner": corner, "rows": rows, "least": least_per_output(plan, rows),
+                          "runs": sorted({fetch(layout.path(f"sweep_{n}.json"))["run"]
+                                          for n, s in enumerate(plan["sweeps"]) if s["status"] == "searched"})})
+    print(report.summary(cells))
+
+
+def command_cell(cfg, args):
+    layout = Layout(args.build, args.cell, args.corner)
+    corner = cfg.corner(args.corner)
+    plan = fetch(layout.path("states.json"))
+    rows = cell_rows(layout, plan)
+    least = least_per_output(plan, rows)
 
     arcs = [fetch(layout.path(f"arc_{n}.json")) for n in range(len(plan["arcs"]))]
     pins = fetch(layout.path("pins.json"))["pins"]
@@ -255,16 +282,62 @@ def command_merge_csv(cfg, args):
     target.write_text(csvout.merge([Path(s) for s in args.sources]))
 
 
+def named_findings(cfg, build, cell_name, corner_name):
+    """Flip present on every spec and the fanout slope on the shortest pulse, at the cell's named node."""
+    kind, flavour = configuration.split_name(cell_name)
+    corner = cfg.corner(corner_name)
+    item = f"{cell_name} {corner_name}"
+    named = cfg.named.get(kind)
+    shortest = qa.shortest_pulse(cfg.pulses)
+
+    def refused(note):
+        return [qa.Finding("flip present", item, None, "every point flips", False, note),
+                qa.Finding("fanout slope", item, None, "named node", False, note)]
+
+    if named is None:
+        return refused(f"{cfg.path} names no node for {kind}")
+    layout = Layout(build, cell_name, corner_name)
+    try:
+        plan = fetch(layout.path("states.json"))
+        state = states.parse_label(named.state, plan["inputs"])
+        results = {spec.name: fetch(layout.path(f"sweep_{qa.named_sweep(plan, state, named.net, named.strike, spec.name)}.json"))
+                   for spec in cfg.pulses}
+    except AmquellError as error:
+        return refused(str(error))
+
+    item = f"{cell_name} {corner_name} {named.net} {states.label(state)} {named.strike}"
+    findings = []
+    for spec in cfg.pulses:
+        charges = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in results[spec.name]["points"]}
+        findings.append(qa.judge_flip_present(f"{item} {spec.name}", charges))
+
+    value = shortest.axis_values[0]
+    charges = {(p["fanout"], p["tau_ps"]): p["charge_fc"] for p in results[shortest.name]["points"]}
+    slope_item = f"{item} {shortest.name} {shortest.axis} {value:g}"
+    inverter = Layout(build, configuration.full_name("INVx1", flavour), corner_name)
+    try:
+        capacitance = fetch(inverter.path("pins.json"))["pins"]["A"]["capacitance"]
+    except (AmquellError, KeyError) as error:
+        return findings + [qa.Finding("fanout slope", slope_item, None, "0.7 to 1.3", False,
+                                      f"no input capacitance of INVx1: {error}")]
+    findings.append(qa.judge_fanout_slope(slope_item, charges.get((1, value)), charges.get((2, value)), capacitance,
+                                          corner.vdd))
+    return findings
+
+
 def command_qa(cfg, args):
     findings = []
     for spec in cfg.pulses:
         findings += qa.pulse_charge(spec, Path(args.build) / "runs" / "qa" / f"charge_{spec.name}")
+    for corner in cfg.corners:
+        for cell in cfg.cells:
+            findings += named_findings(cfg, args.build, cell, corner)
     qa.write_report(Path(args.build) / "qa", findings, run_id(cfg))
     print((Path(args.build) / "qa" / "summary.txt").read_text(), end="")
     qa.refuse_misses(findings)
 
 
-# the node rerun: the shortest pulse constant at fanouts 1 and 2
+# the node rerun: the shortest constant of every spec at fanouts 1 and 2
 NODE_FANOUTS = (1, 2)
 
 
@@ -273,9 +346,7 @@ def command_node(cfg, args):
     cell = load_cell(cfg, args.cell)
     layout = Layout(args.build, args.cell, args.corner)
     state = states.parse_label(args.state, cell.inputs)
-    spec = cfg.pulse(args.pulse)
-    spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
-    name = "_".join([args.net, "".join(f"{k}{v}" for k, v in state.items()), args.strike, spec.name])
+    name = "_".join([args.net, "".join(f"{k}{v}" for k, v in state.items()), args.strike])
     folder = Path(args.build) / "runs" / "node" / layout.flavour / args.corner / args.cell / name
     models = kit.model_path(cfg, corner)
     found = states.analyse(cell, corner, models, folder / "op", kit.osdi_path(cfg), fin_pitch_um(models), DIFFUSION_UM)
@@ -287,16 +358,36 @@ def command_node(cfg, args):
 
     load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
     vector = found.vectors.index(state)
-    for output in strike.outputs:
-        sweep = search.Sweep(args.cell, state, args.net, args.strike, strike.device, strike.node, output,
-                             found.levels[vector][output], spec.name)
-        result = search.run_sweep(sweep, cell, load, corner, models, kit.osdi_path(cfg), spec, NODE_FANOUTS,
-                                  cfg.search, folder / f"sweep_{output}")
-        for point in result.points:
-            charge = point.charge_fc if point.charge_fc == table.NO_FLIP else f"{point.charge_fc:.4g} fC"
-            print(f"{search.describe(sweep)}: fanout {point.fanout}, {spec.axis} {point.tau_ps:g}: {charge}")
+    item = f"{args.cell} {args.corner} {args.net} {states.label(state)} {args.strike}"
+    shortest = qa.shortest_pulse(cfg.pulses)
+    findings = []
+    for spec in cfg.pulses:
+        spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+        for output in strike.outputs:
+            sweep = search.Sweep(args.cell, state, args.net, args.strike, strike.device, strike.node, output,
+                                 found.levels[vector][output], spec.name)
+            result = search.run_sweep(sweep, cell, load, corner, models, kit.osdi_path(cfg), spec, NODE_FANOUTS,
+                                      cfg.search, folder / f"sweep_{output}_{spec.name}")
+            for point in result.points:
+                charge = point.charge_fc if point.charge_fc == table.NO_FLIP else f"{point.charge_fc:.4g} fC"
+                print(f"{search.describe(sweep)}: fanout {point.fanout}, {spec.axis} {point.tau_ps:g}: {charge}")
+            if output != args.net:
+                continue
 
-    findings = qa.pulse_charge(spec, folder / "charge")
+            # the named-node rules judge a strike on the output net itself
+            findings.append(qa.judge_flip_present(f"{item} {spec.name}", result.charges()))
+            if spec.name == shortest.name:
+                charges = {p.fanout: p.charge_fc for p in result.points}
+                inverter = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
+                arcs = states.analyse(inverter, corner, models, folder / "inverter_op", kit.osdi_path(cfg),
+                                      fin_pitch_um(models), DIFFUSION_UM).arcs
+                arcs = [{"input": a.input, "output": a.output, "side": a.side} for a in arcs]
+                capacitance = measure_pin(cfg, inverter, corner, arcs, "A", folder / "inverter_pin")["capacitance"]
+                findings.append(qa.judge_fanout_slope(f"{item} {spec.name} {spec.axis} {spec.axis_values[0]:g}",
+                                                      charges.get(1), charges.get(2), capacitance, corner.vdd))
+
+    for spec in cfg.pulses:
+        findings += qa.pulse_charge(spec, folder / f"charge_{spec.name}")
     for finding in findings:
         print(finding.line())
     qa.refuse_misses(findings)
@@ -360,13 +451,13 @@ def main(argv=None):
         sub.add_argument("corner")
         sub.add_argument("number", type=int)
     commands.add_parser("qa")
+    commands.add_parser("summary")
     sub = commands.add_parser("node")
     sub.add_argument("cell")
     sub.add_argument("corner")
     sub.add_argument("--net", required=True)
     sub.add_argument("--state", required=True, help="every input, as 'A=0 B=1'")
     sub.add_argument("--strike", required=True, choices=("nmos_drain", "pmos_drain"))
-    sub.add_argument("--pulse", required=True)
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
     for name in ("merge-lib", "merge-csv", "ceiling-report"):
@@ -376,7 +467,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "report", "qa"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "report", "qa", "summary"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

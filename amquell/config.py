@@ -64,6 +64,13 @@ class TimingSettings:
     refine_passes: int
 
 
+@dataclass(frozen=True)
+class NamedNode:
+    net: str
+    state: str
+    strike: str
+
+
 @dataclass
 class Config:
     path: Path
@@ -75,6 +82,7 @@ class Config:
     search: SearchLimits
     timing: TimingSettings
     ser: dict
+    named: dict = field(default_factory=dict)
     digest: str = ""
     raw: dict = field(default_factory=dict)
 
@@ -199,6 +207,16 @@ def load(path, profile=None):
     search = SearchLimits(**{k: search_table[k] for k in SearchLimits.__dataclass_fields__})
     timing = TimingSettings(**{k: _require(raw, "timing", str(path))[k] for k in TimingSettings.__dataclass_fields__})
 
+    named = {}
+    for kind, entry in raw.get("named", {}).items():
+        where = f"[named] {kind}"
+        if not isinstance(entry, dict):
+            raise AmquellError(f"{where}: give net, state and strike")
+        strike = _require(entry, "strike", where)
+        if strike not in ("nmos_drain", "pmos_drain"):
+            raise AmquellError(f"{where}: strike '{strike}' is not nmos_drain or pmos_drain")
+        named[kind] = NamedNode(str(_require(entry, "net", where)), str(_require(entry, "state", where)), strike)
+
     if profile:
         chosen = raw.get("profile", {}).get(profile)
         if chosen is None:
@@ -213,4 +231,4 @@ def load(path, profile=None):
 
     digest = hashlib.sha256(text + (profile or "").encode()).hexdigest()[:10]
     return Config(path, kit, cells, corners, pulses, fanouts, search, timing,
-                  raw.get("ser", {}), digest, raw)
+                  raw.get("ser", {}), named, digest, raw)

@@ -3,9 +3,10 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from amquell import AmquellError, pulse, spice
+from amquell import AmquellError, pulse, spice, table
 
 PULSE_CHARGE_BOUND = 0.005
+FANOUT_SLOPE_BOUNDS = (0.7, 1.3)
 
 # the probe charge; the source is linear in q, so any charge serves
 PROBE_CHARGE_FC = 1.0
@@ -79,6 +80,57 @@ def pulse_charge(spec, folder, charge_fc=PROBE_CHARGE_FC):
     if bad:
         findings.append(Finding("pulse charge", spec.name, None, "no ngspice error", False, bad[0]))
     return findings
+
+
+def shortest_pulse(specs):
+    """The spec whose first axis point has the least slowest constant, which leaves the restoring device least time."""
+    if not specs:
+        raise AmquellError("no pulse spec to choose the shortest pulse from")
+    return min(specs, key=lambda spec: pulse.slowest_ps(spec.form, spec.at(spec.axis_values[0])))
+
+
+def _is_charge(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+
+
+def judge_fanout_slope(item, first_fc, second_fc, capacitance_ff, vdd, bounds=FANOUT_SLOPE_BOUNDS):
+    """(Q(fanout 2) - Q(fanout 1)) / (C_in(INVx1) * VDD/2): each added inverter costs about its input charge."""
+    low, high = bounds
+    bound = f"{low:g} to {high:g}"
+    if not _is_charge(capacitance_ff):
+        return Finding("fanout slope", item, None, bound, False, f"no input capacitance of INVx1 ({capacitance_ff!r})")
+    for name, charge in (("fanout 1", first_fc), ("fanout 2", second_fc)):
+        if not _is_charge(charge):
+            return Finding("fanout slope", item, None, bound, False, f"{name} gave {charge!r}, not a charge")
+    hand = capacitance_ff * vdd / 2
+    figure = (second_fc - first_fc) / hand
+    return Finding("fanout slope", item, figure, bound, low <= figure <= high,
+                   f"{first_fc:.4g} and {second_fc:.4g} fC, C_in*VDD/2 = {hand:.4g} fC")
+
+
+def judge_flip_present(item, charges):
+    """Every grid point of the named node flips below its ceiling; the figure counts the points that did not."""
+    if not charges:
+        return Finding("flip present", item, None, "every point flips", False, "no grid point")
+    missed = [point for point, charge in charges.items() if charge == table.NO_FLIP]
+    garbled = [point for point, charge in charges.items() if charge != table.NO_FLIP and not _is_charge(charge)]
+    if garbled:
+        return Finding("flip present", item, None, "every point flips", False,
+                       f"{garbled[0]} holds {charges[garbled[0]]!r}, not a charge")
+    note = f"no_flip at {', '.join(missed[:3])}" if missed else f"{len(charges)} points"
+    return Finding("flip present", item, float(len(missed)), "every point flips", not missed, note)
+
+
+def named_sweep(plan, state, net, strike, pulse_name):
+    """Index of the plan's sweep of a named node: the strike on an output net, watched on that output."""
+    for number, sweep in enumerate(plan["sweeps"]):
+        if (sweep["state"] == state and sweep["net"] == net and sweep["strike"] == strike
+                and sweep["output"] == net and sweep["pulse"] == pulse_name):
+            if sweep["status"] != "searched":
+                raise AmquellError(f"{plan['cell']}: the named node {net} is {sweep['status']} for its own output")
+            return number
+    raise AmquellError(f"{plan['cell']}: no {strike} strike on output net {net} at "
+                       f"{' '.join(f'{k}={v}' for k, v in state.items())} with pulse {pulse_name}")
 
 
 def refuse_misses(findings):

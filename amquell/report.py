@@ -95,6 +95,45 @@ def quality(build_folder):
     return [f"Run ``{found['run']}``.", ""] + _table(["rule", "item", "figure", "bound", "verdict"], rows)
 
 
+def _strike_range(rows, strike):
+    values = [v for r in rows if r["strike"] == strike and r["status"] == "searched"
+              for v in r["charges"].values() if v != "no_flip"]
+    return (f"{min(values):.3f}", f"{max(values):.3f}") if values else ("-", "-")
+
+
+def summary(cells):
+    """Per cell and corner: nodes, searches, no_flip points, charge range per strike and search cost."""
+    if not cells:
+        raise AmquellError("no cell to summarise")
+    lines, rows, pins = [], [], []
+    for cell in cells:
+        searched = [r for r in cell["rows"] if r["status"] == "searched"]
+        nodes = {(r["state"], r["node"], r["strike"]) for r in cell["rows"]}
+        no_flip = sum(1 for r in searched for v in r["charges"].values() if v == "no_flip")
+        runs = [n for r in searched for n in r["runs"]]
+        seconds = sum(r["seconds"] for r in searched if r.get("seconds") is not None)
+        kind = cell["cell"].split("_ASAP7")[0]
+        rows.append([kind, cell["corner"], len(nodes), len(searched), len(cell["rows"]) - len(searched), no_flip,
+                     *_strike_range(searched, "nmos_drain"), *_strike_range(searched, "pmos_drain"),
+                     sum(r["transients"] for r in searched), f"{statistics.median(runs):g}" if runs else "-",
+                     f"{seconds / 60:.0f}"])
+        for output, found in cell["least"].items():
+            if found["charge_fc"] is None:
+                pins.append([kind, output, "none", found["reason"], "", "", ""])
+            else:
+                pins.append([kind, output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
+                             found["point"]])
+    header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "no_flip points",
+              "least nmos_drain fC", "greatest nmos_drain fC", "least pmos_drain fC", "greatest pmos_drain fC",
+              "transients", "median per point", "job minutes"]
+    made = sorted({run for cell in cells for run in cell.get("runs", [])})
+    lines += [f"Runs {', '.join(f'``{run}``' for run in made)}.", ""] if made else []
+    lines += _table(header, rows)
+    lines += ["Least critical charge per output pin.", ""]
+    lines += _table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
+    return "\n".join(lines)
+
+
 def build(build_folder, report_path=None):
     results = sorted(Path(build_folder).glob("cells/*/*/*.json"))
     if not results:

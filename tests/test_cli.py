@@ -1,8 +1,10 @@
+import dataclasses
+import json
 from pathlib import Path
 
 import pytest
 
-from amquell import cli
+from amquell import cli, config
 
 ROOT_CONFIG = str(Path(__file__).resolve().parent.parent / "amquell.toml")
 
@@ -32,8 +34,9 @@ def test_plan_lists_every_cell_and_corner(capsys):
 
 
 @pytest.mark.parametrize("extra, message", [
-    (["--state", "A=1", "--pulse", "nokit"], "pulse 'nokit' is not in"),
-    (["--state", "B=1", "--pulse", "physerd"], "'B=1' is not one input of A"),
+    (["--state", "B=1"], "'B=1' is not one input of A"),
+    (["--state", "A=2"], "'A=2' is not one input of A"),
+    (["--state", ""], "leaves out A"),
 ])
 def test_node_bad_input_is_named(extra, message, capsys, tmp_path):
     argv = ["--config", ROOT_CONFIG, "--build", str(tmp_path), "node", "INVx1_ASAP7_75t_R", "tt", "--net", "Y",
@@ -46,6 +49,66 @@ def test_node_bad_input_is_named(extra, message, capsys, tmp_path):
 def test_node_without_that_strike_is_named(capsys, tmp_path):
     # at A=1 the inverter's output is low, so it takes a pmos_drain strike, never an nmos_drain one
     argv = ["--config", ROOT_CONFIG, "--build", str(tmp_path), "node", "INVx1_ASAP7_75t_R", "tt", "--net", "Y",
-            "--state", "A=1", "--strike", "nmos_drain", "--pulse", "physerd"]
+            "--state", "A=1", "--strike", "nmos_drain"]
     assert cli.main(argv) == 1
     assert "net Y takes no nmos_drain strike at A=1" in capsys.readouterr().err
+
+
+def named_build(tmp_path, charges, capacitance=0.6151):
+    """A build folder with the named node of INVx1 R tt: states, both sweeps and the pins file."""
+    folder = tmp_path / "cells" / "R" / "tt" / "INVx1_ASAP7_75t_R"
+    folder.mkdir(parents=True)
+    sweeps = []
+    for pulse in ("dexp", "physerd"):
+        sweeps.append({"state": {"A": 0}, "net": "Y", "strike": "nmos_drain", "output": "Y", "pulse": pulse,
+                       "status": "searched"})
+    (folder / "states.json").write_text(json.dumps({"cell": "INVx1_ASAP7_75t_R", "inputs": ["A"], "sweeps": sweeps}))
+    for number, pulse in enumerate(("dexp", "physerd")):
+        points = [{"fanout": fanout, "tau_ps": 5.0, "charge_fc": charge} for fanout, charge in charges[pulse].items()]
+        (folder / f"sweep_{number}.json").write_text(json.dumps({"points": points}))
+    if capacitance is not None:
+        (folder / "pins.json").write_text(json.dumps({"pins": {"A": {"capacitance": capacitance}}}))
+    return tmp_path
+
+
+GOOD = {"dexp": {1: 1.047, 2: 1.271}, "physerd": {1: 2.006, 2: 2.354}}
+
+
+def findings_of(build):
+    cfg = config.load(ROOT_CONFIG, "sample")
+    return {(f.rule, f.item.split()[-1] if f.rule == "flip present" else "slope"): f
+            for f in cli.named_findings(cfg, str(build), "INVx1_ASAP7_75t_R", "tt")}
+
+
+def test_named_rules_on_the_sample_figures(tmp_path):
+    # run 41367de: 1.047 and 1.271 fC at tau_f 5 ps against 0.6151 fF * 0.35 V = 0.2153 fC
+    found = findings_of(named_build(tmp_path, GOOD))
+    assert all(f.passed for f in found.values())
+    assert found[("fanout slope", "slope")].figure == pytest.approx(0.224 / 0.2153, rel=1e-3)
+    assert "dexp tau_fall_ps 5" in found[("fanout slope", "slope")].item
+
+
+def test_named_rules_catch_no_flip_and_flat_slope(tmp_path):
+    found = findings_of(named_build(tmp_path, {"dexp": {1: 1.047, 2: 1.047}, "physerd": {1: "no_flip", 2: 2.3}}))
+    assert not found[("flip present", "physerd")].passed and found[("flip present", "physerd")].figure == 1
+    assert found[("flip present", "dexp")].passed
+    assert not found[("fanout slope", "slope")].passed and found[("fanout slope", "slope")].figure == 0
+
+
+def test_named_rules_without_capacitance_fail(tmp_path):
+    found = findings_of(named_build(tmp_path, GOOD, capacitance=None))
+    assert not found[("fanout slope", "slope")].passed
+    assert "no input capacitance of INVx1" in found[("fanout slope", "slope")].note
+
+
+def test_named_rules_without_a_build_fail(tmp_path):
+    cfg = config.load(ROOT_CONFIG, "sample")
+    found = cli.named_findings(cfg, str(tmp_path), "NAND2xp33_ASAP7_75t_R", "tt")
+    assert [f.passed for f in found] == [False, False]
+    assert "states.json is missing" in found[0].note
+
+
+def test_named_rules_without_a_named_node_fail(tmp_path):
+    cfg = dataclasses.replace(config.load(ROOT_CONFIG, "sample"), named={})
+    found = cli.named_findings(cfg, str(named_build(tmp_path, GOOD)), "INVx1_ASAP7_75t_R", "tt")
+    assert [f.passed for f in found] == [False, False] and "names no node for INVx1" in found[0].note

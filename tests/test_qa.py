@@ -90,3 +90,69 @@ def test_echoed_axis_value_is_matched_to_six_digits(spec):
     assert [f.passed for f in qa.judge_pulse_charge(spec, text, 1.0)] == [True, True]
     text = text.replace("value=1.23457E-11", "value=1.23E-11")
     assert [f.passed for f in qa.judge_pulse_charge(spec, text, 1.0)] == [False, True]
+
+
+# C_in * VDD/2 = 1 fC, so the slope is the charge difference in fC
+@pytest.mark.parametrize("second, passed", [(1.6999, False), (1.7001, True), (2.2999, True), (2.3001, False)])
+def test_fanout_slope_bounds(second, passed):
+    finding = qa.judge_fanout_slope("node", 1.0, second, 2.0, 1.0)
+    assert finding.passed is passed and finding.figure == pytest.approx(second - 1.0)
+
+
+def test_fanout_slope_hand_calculation():
+    # INVx1 R tt, run 41367de: (1.271 - 1.047) / (0.6151 fF * 0.70 V / 2) = 1.040
+    finding = qa.judge_fanout_slope("node", 1.047, 1.271, 0.6151, 0.70)
+    assert finding.figure == pytest.approx(1.0405, abs=1e-3) and finding.passed
+    # swapped fanouts give the opposite sign, a miss
+    assert not qa.judge_fanout_slope("node", 1.271, 1.047, 0.6151, 0.70).passed
+
+
+@pytest.mark.parametrize("first, second, capacitance, note", [
+    ("no_flip", 1.2, 0.6, "fanout 1 gave 'no_flip'"),
+    (1.0, None, 0.6, "fanout 2 gave None"),
+    (1.0, 1.2, None, "no input capacitance"),
+    (1.0, 1.2, 0.0, "no input capacitance"),
+    (1.0, True, 0.6, "fanout 2 gave True"),
+])
+def test_fanout_slope_without_figures_fails(first, second, capacitance, note):
+    finding = qa.judge_fanout_slope("node", first, second, capacitance, 0.7)
+    assert not finding.passed and finding.figure is None and note in finding.note
+
+
+def test_flip_present():
+    assert qa.judge_flip_present("node", {"q_t5_f1": 1.0, "q_t5_f2": 1.2}).passed
+    missed = qa.judge_flip_present("node", {"q_t5_f1": 1.0, "q_t5_f2": "no_flip"})
+    assert not missed.passed and missed.figure == 1 and "q_t5_f2" in missed.note
+
+
+@pytest.mark.parametrize("charges, note", [({}, "no grid point"), ({"q_t5_f1": "1.0x"}, "not a charge"),
+                                           ({"q_t5_f1": -1.0}, "not a charge")])
+def test_flip_present_without_figures_fails(charges, note):
+    finding = qa.judge_flip_present("node", charges)
+    assert not finding.passed and note in finding.note
+
+
+def test_shortest_pulse_in_either_order(cfg):
+    dexp, physerd = cfg.pulse("dexp"), cfg.pulse("physerd")
+    assert qa.shortest_pulse([dexp, physerd]) is dexp
+    assert qa.shortest_pulse([physerd, dexp]) is dexp
+    # physerd's slowest constant at its first point is tau3 = 20 ps; a dexp from 30 ps is slower
+    slow = dataclasses.replace(dexp, axis_values=(30.0, 40.0))
+    assert qa.shortest_pulse([slow, physerd]) is physerd
+    assert qa.shortest_pulse([physerd, slow]) is physerd
+    with pytest.raises(AmquellError, match="no pulse spec"):
+        qa.shortest_pulse([])
+
+
+def test_named_sweep():
+    plan = {"cell": "NAND2xp33_ASAP7_75t_R", "sweeps": [
+        {"state": {"A": 1, "B": 0}, "net": "Y", "strike": "nmos_drain", "output": "Y", "pulse": "dexp",
+         "status": "searched"},
+        {"state": {"A": 1, "B": 0}, "net": "6", "strike": "pmos_drain", "output": "Y", "pulse": "dexp",
+         "status": "no_path"}]}
+    assert qa.named_sweep(plan, {"A": 1, "B": 0}, "Y", "nmos_drain", "dexp") == 0
+    with pytest.raises(AmquellError, match="no nmos_drain strike on output net Y at A=0 B=0 with pulse dexp"):
+        qa.named_sweep(plan, {"A": 0, "B": 0}, "Y", "nmos_drain", "dexp")
+    plan["sweeps"][0]["status"] = "no_path"
+    with pytest.raises(AmquellError, match="no_path"):
+        qa.named_sweep(plan, {"A": 1, "B": 0}, "Y", "nmos_drain", "dexp")

@@ -106,4 +106,6 @@ def test_three_term_sweep_deck(cfg, cells):
     assert "alterparam tau1 = $&tau" in deck
     # tau3 = 20 ps sets the window up to tau1 = 20 ps: 5 + 10 * 20 + 50 ps
     assert "compose windows values 255e-12 255e-12 255e-12 555e-12 1055e-12 2055e-12 0" in deck
-    assert ceilings[-1] == 200.0 and ceilings[0] < 200.0
+    # the bracket peaks at 1.2076 at tau1 = 5 ps, so 1.25 mA * 23 ps / 1.2076 = 23.81 fC; the 200 fC ceiling never binds
+    assert ceilings[0] == pytest.approx(23.81, rel=1e-3)
+    assert ceilings == sorted(ceilings) and ceilings[-1] < 200.0
