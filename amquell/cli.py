@@ -153,8 +153,15 @@ def command_sweep(cfg, args):
     spec = cfg.pulse(entry["pulse"])
     sweep = search.Sweep(args.cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"],
                          entry["output"], entry["output_level"], entry["pulse"])
-    result = search.run_sweep(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg), spec,
-                              cfg.fanouts, cfg.search, layout.runs / f"sweep_{args.number}")
+    # a failed sweep leaves a record that names its error, so that a summary can list it; the job still fails
+    failed = layout.path(f"sweep_{args.number}.failed.json")
+    failed.unlink(missing_ok=True)
+    try:
+        result = search.run_sweep(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg), spec,
+                                  cfg.fanouts, cfg.search, layout.runs / f"sweep_{args.number}")
+    except AmquellError as error:
+        dump(failed, dict(entry, error=str(error), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
+        raise
     points = [{"fanout": p.fanout, "tau_ps": p.tau_ps, "charge_fc": p.charge_fc, "lower_fc": p.lower_fc,
                "ceiling_fc": p.ceiling_fc, "runs": p.runs, "bisections": p.bisections} for p in result.points]
     dump(layout.path(f"sweep_{args.number}.json"),
@@ -203,13 +210,18 @@ def command_pins(cfg, args):
     dump(layout.path("pins.json"), {"pins": pins, "run": run_id(cfg)})
 
 
-def cell_rows(layout, plan):
-    """One row per planned sweep, with the charges of every searched one."""
+def cell_rows(layout, plan, failures=False):
+    """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error."""
     rows = []
     for n, entry in enumerate(plan["sweeps"]):
         row = {"state": states.label(entry["state"]), "node": entry["net"], "strike": entry["strike"],
                "device": entry["device"], "output": entry["output"], "pulse": entry["pulse"],
                "status": entry["status"], "area_um2": entry["area_um2"], "charges": {}}
+        failed = layout.path(f"sweep_{n}.failed.json")
+        if failures and entry["status"] == "searched" and failed.is_file():
+            record = fetch(failed)
+            rows.append(dict(row, status="failed", error=record["error"].splitlines()[0], run=record["run"]))
+            continue
         if entry["status"] == "searched":
             done = fetch(layout.path(f"sweep_{n}.json"))
             row["charges"] = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in done["points"]}
@@ -238,10 +250,13 @@ def command_summary(cfg, args):
         for cell in cfg.cells:
             layout = Layout(args.build, cell, corner)
             plan = fetch(layout.path("states.json"))
-            rows = cell_rows(layout, plan)
-            cells.append({"cell": cell, "corner": corner, "rows": rows, "least": least_per_output(plan, rows),
-                          "runs": sorted({fetch(layout.path(f"sweep_{n}.json"))["run"]
-                                          for n, s in enumerate(plan["sweeps"]) if s["status"] == "searched"})})
+            rows = cell_rows(layout, plan, failures=True)
+            finished = [row for row in rows if row["status"] != "failed"]
+            runs = sorted({fetch(layout.path(f"sweep_{n}.json"))["run"] for n, row in enumerate(rows)
+                           if row["status"] == "searched"} | {row["run"] for row in rows if row["status"] == "failed"})
+            shared = csvout.shared_fields(cell, layout.flavour, cfg.corner(corner), runs[-1] if runs else "none")
+            cells.append({"cell": cell, "corner": corner, "rows": rows, "least": least_per_output(plan, finished),
+                          "runs": runs, "csv_bytes": len(csvout.cell_csv(shared, rows).encode())})
     print(report.summary(cells))
 
 

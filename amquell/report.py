@@ -105,31 +105,38 @@ def summary(cells):
     """Per cell and corner: nodes, searches, no_flip points, charge range per strike and search cost."""
     if not cells:
         raise AmquellError("no cell to summarise")
-    lines, rows, pins = [], [], []
+    lines, rows, pins, failed = [], [], [], []
     for cell in cells:
+        failed += [[cell["cell"].split("_ASAP7")[0], r["state"], r["node"], r["strike"], r["output"], r["pulse"],
+                    r["error"]] for r in cell["rows"] if r["status"] == "failed"]
         searched = [r for r in cell["rows"] if r["status"] == "searched"]
         nodes = {(r["state"], r["node"], r["strike"]) for r in cell["rows"]}
         no_flip = sum(1 for r in searched for v in r["charges"].values() if v == "no_flip")
         runs = [n for r in searched for n in r["runs"]]
         seconds = sum(r["seconds"] for r in searched if r.get("seconds") is not None)
         kind = cell["cell"].split("_ASAP7")[0]
-        rows.append([kind, cell["corner"], len(nodes), len(searched), len(cell["rows"]) - len(searched), no_flip,
+        no_path = sum(1 for r in cell["rows"] if r["status"] == "no_path")
+        broken = sum(1 for r in cell["rows"] if r["status"] == "failed")
+        rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip,
                      *_strike_range(searched, "nmos_drain"), *_strike_range(searched, "pmos_drain"),
                      sum(r["transients"] for r in searched), f"{statistics.median(runs):g}" if runs else "-",
-                     f"{seconds / 60:.0f}"])
+                     f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}"])
         for output, found in cell["least"].items():
             if found["charge_fc"] is None:
                 pins.append([kind, output, "none", found["reason"], "", "", ""])
             else:
                 pins.append([kind, output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
                              found["point"]])
-    header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "no_flip points",
+    header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "failed rows", "no_flip points",
               "least nmos_drain fC", "greatest nmos_drain fC", "least pmos_drain fC", "greatest pmos_drain fC",
-              "transients", "median per point", "job minutes"]
+              "transients", "median per point", "job minutes", "CSV KB"]
     made = sorted({run for cell in cells for run in cell.get("runs", [])})
     lines += [f"Runs {', '.join(f'``{run}``' for run in made)}.", ""] if made else []
     lines += _table(header, rows)
-    lines += ["Least critical charge per output pin.", ""]
+    if failed:
+        lines += ["Rows whose sweep failed.", ""]
+        lines += _table(["cell", "state", "node", "strike", "output", "pulse", "error"], failed)
+    lines += ["Least critical charge per output pin, over the rows that finished.", ""]
     lines += _table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
     return "\n".join(lines)
 

@@ -82,12 +82,51 @@ The measured shares of run ``2026-12-20.41367de.c9bbb3bbf5`` (the CI run of comm
 
 The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with the three-term spec at τ1 = 5 ps and fanouts 1 and 2, and then the pulse-charge rule on that spec. In run ``2026-12-20.41367de.c9bbb3bbf5`` the planted copy delivered 7.66779 of Q and the command failed with "pulse charge missed: physerd tau1_ps 5", while the clean copy delivered 1.00015.
 
+Named nodes
+~~~~~~~~~~~
+
+Each kind has a named node in ``[named]`` of ``amquell.toml``: an ``nmos_drain`` strike on an output net in a state where that output is high and held by the fewest on devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - net
+     - state
+   * - INVx1
+     - Y
+     - A=0
+   * - BUFx8
+     - Y
+     - A=1
+   * - NAND2xp33
+     - Y
+     - A=1, B=0
+   * - AOI22xp5
+     - Y
+     - A1=1, A2=0, B1=1, B2=0
+   * - XOR2xp5
+     - Y
+     - A=1, B=0
+   * - MAJIxp5
+     - Y
+     - A=1, B=0, C=0
+   * - FAx1
+     - CON
+     - A=1, B=0, CI=0
+
+Two QA rules judge the named node. "Flip present" requires that every grid point of every pulse spec flips below its ceiling, and its figure is the number of ``no_flip`` points. "Fanout slope" is the hand calculation for critical charge, (Q(fanout 2) − Q(fanout 1)) / (C_in·VDD/2), which must lie from 0.7 to 1.3. C_in is the input capacitance of INVx1 A from the project's own pin run of the same flavour and corner. At the shortest pulse the restoring device has little time to act, so each added INVx1 costs about its input charge. The rule therefore takes the pulse spec whose slowest constant at its first axis point is least (``dexp`` at τf = 5 ps, against τ3 = 20 ps for ``physerd``). With ``physerd`` at τ1 = 5 ps INVx1 gave 2.006 and 2.354 fC, a slope of 1.62, because its prompt term lasts 20 ps. A missing file, a missing named row, a ``no_flip`` at either fanout or a missing capacitance is a miss.
+
+``make qa`` runs both rules on every cell of the build. ``make node-check`` (``amquell node``) reruns one node with every spec at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec.
+
+Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. In runs of 2026-12-20 in copies of commit 521df09 with the 1.25 mA ceiling, the clean copy gave 1.047 and 1.271 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.038. ``load_removed`` gave 0.8076 and 0.8065 fC, a slope of −0.005, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively.
+
 Critical-charge search
 ----------------------
 
 One ngspice session runs one node, state, output and pulse spec over the whole grid of fanouts and the spec's axis, which it sets with ``alterparam`` before each ``reset``. At each grid point it runs the following steps.
 
-1. The ceiling is run first. It is the lesser of 200 fC and the charge whose peak current is 10 mA. The peak of the double exponential is taken in closed form, and that of the three-term form from the same samples and Brent's method as its sign.
+1. The ceiling is run first. It is the lesser of 200 fC and the charge whose peak current is 1.25 mA, the current ceiling that the ceiling study below sets. The peak of the double exponential is taken in closed form, and that of the three-term form from the same samples and Brent's method as its sign.
 2. The start is predicted from the neighbouring results: from the same row and column where both exist (Q(f, τ−1)·Q(f−1, τ)/Q(f−1, τ−1)), else by extrapolation along the row in log-log or along the column in fanout, else from (C_node + fanout·C_in)·VDD/2 with 0.3 fF and 0.5 fF.
 3. If the ceiling flips, a bracket of ±10 % around the start is tried and widened by factors of 2 until one charge flips and the next lower one does not. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
 4. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
@@ -95,6 +134,53 @@ One ngspice session runs one node, state, output and pulse spec over the whole g
 A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
 
 The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. NAND2xp33 R at tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps flips Y at 2 fC, but not at 16 fC or more, where net 6 sits at −5 to −7 V. The scan steps by factors of 2, so a flipping window narrower than that can still be missed.
+
+Ceiling study
+~~~~~~~~~~~~~
+
+An ideal current source drives a small node far past a rail within picoseconds, and at some charge ngspice stops with "Timestep too small". The current ceiling is therefore set by a study at ff (7nm_FF.pm, 0.77 V, 0 C), the corner with the fastest devices. ``make ceiling-study`` runs every row of every kind in R at fanout 1 and at the shortest constant of each spec (τf = 5 ps, τ1 = 5 ps), with the solver options of every deck. The search at that point starts with the ceiling transient. Where that transient stops before its window end without a flip, the row is run again at half the current ceiling, at most four times (down to 0.625 mA).
+
+Run ``2026-12-20.521df09.edd7bde0a7`` started from 10 mA, which gives 92.1 fC for ``dexp`` and 190.5 fC for ``physerd`` at the study point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - rows
+     - ceiling transients stopped at 10 mA
+     - current ceiling at which every row finished
+   * - INVx1
+     - 4
+     - 0
+     - 10 mA
+   * - BUFx8
+     - 8
+     - 2
+     - 5 mA
+   * - NAND2xp33
+     - 10
+     - 0
+     - 10 mA
+   * - AOI22xp5
+     - 50
+     - 12
+     - 2.5 mA
+   * - XOR2xp5
+     - 22
+     - 6
+     - 2.5 mA
+   * - MAJIxp5
+     - 24
+     - 4
+     - 1.25 mA
+   * - FAx1
+     - 80
+     - 32
+     - none: 2 rows stopped at every ceiling tried
+
+Outside FAx1 every stop came at the strike onset, between 4.9 and 9.1 ps with the strike at 5 ps. The row that needed the lowest current ceiling was MAJIxp5 net 10 at A=1, B=0, C=1 with ``physerd`` (``pmos_drain``, 1.25 mA). The default current ceiling is therefore 1.25 mA. At the six axis points it gives ceilings of 11.5, 18.7, 32.3, 71.5, 135.4 and 200 fC for ``dexp`` (the charge ceiling binds at τf = 200 ps) and 23.8, 25.4, 31.6, 52.9, 89.4 and 163.0 fC for ``physerd``. A node that needs more than its ceiling is ``no_flip``, which is a lower bound and not a missing value.
+
+In FAx1 strikes on CON and on internal nets watched at SN also stopped later, up to 55 ps, with ngspice naming a gate node that the struck net drives (``x1.n_m0_g`` for CON at A=0, B=0, CI=1). Five FAx1 rows still stop at 1.25 mA: net 14 at A=0, B=1, CI=1 with ``physerd`` and net 13 at A=1, B=0, CI=1 with ``dexp`` (``nmos_drain``, watched at SN) at every ceiling down to 0.625 mA, and nets 16 and 17 at A=0, B=1, CI=0 and net 14 at A=1, B=0, CI=1, which finished at 0.625 mA. In two more rows (CON at A=0, B=0, CI=0, watched at SN) the ceiling finished at 10 mA and a transient below it stopped, at 18.2 fC with ``dexp`` and at 33.4 fC with ``physerd``. FAx1 therefore stands in ``signoff/pending`` with these rows.
 
 Timing
 ------

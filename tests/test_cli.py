@@ -64,8 +64,9 @@ def named_build(tmp_path, charges, capacitance=0.6151):
                        "status": "searched"})
     (folder / "states.json").write_text(json.dumps({"cell": "INVx1_ASAP7_75t_R", "inputs": ["A"], "sweeps": sweeps}))
     for number, pulse in enumerate(("dexp", "physerd")):
-        points = [{"fanout": fanout, "tau_ps": 5.0, "charge_fc": charge} for fanout, charge in charges[pulse].items()]
-        (folder / f"sweep_{number}.json").write_text(json.dumps({"points": points}))
+        points = [{"fanout": fanout, "tau_ps": 5.0, "charge_fc": charge, "runs": 8}
+                  for fanout, charge in charges[pulse].items()]
+        (folder / f"sweep_{number}.json").write_text(json.dumps({"points": points, "transients": 16, "run": "r0"}))
     if capacitance is not None:
         (folder / "pins.json").write_text(json.dumps({"pins": {"A": {"capacitance": capacitance}}}))
     return tmp_path
@@ -112,3 +113,17 @@ def test_named_rules_without_a_named_node_fail(tmp_path):
     cfg = dataclasses.replace(config.load(ROOT_CONFIG, "sample"), named={})
     found = cli.named_findings(cfg, str(named_build(tmp_path, GOOD)), "INVx1_ASAP7_75t_R", "tt")
     assert [f.passed for f in found] == [False, False] and "names no node for INVx1" in found[0].note
+
+
+def test_failed_sweep_is_listed_only_when_asked(tmp_path):
+    build = named_build(tmp_path, GOOD)
+    layout = cli.Layout(build, "INVx1_ASAP7_75t_R", "tt")
+    plan = json.loads(layout.path("states.json").read_text())
+    for sweep in plan["sweeps"]:
+        sweep.update(device="NM0", area_um2=0.0018)
+    layout.path("sweep_1.json").unlink()
+    layout.path("sweep_1.failed.json").write_text(json.dumps({"error": "transient aborted at 9.1 ps\nmore", "run": "r1"}))
+    rows = cli.cell_rows(layout, plan, failures=True)
+    assert [r["status"] for r in rows] == ["searched", "failed"] and rows[1]["error"] == "transient aborted at 9.1 ps"
+    with pytest.raises(cli.AmquellError, match="sweep_1.json is missing"):
+        cli.cell_rows(layout, plan)

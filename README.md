@@ -21,7 +21,14 @@ On a fresh machine of this project's kind (ngspice 45, OpenSTA, Yosys, `signoff`
 | `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (21 cells at tt, ff and ss) and merges the results |
 | `make test` | unit tests, the fixed CI sample (`make sample`: INVx1 and NAND2xp33 in R at tt), the QA rules (`make qa-sample`) and `signoff run signoff/sample.toml` |
 
-Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value. `make qa` runs the QA rules that are built (the pulse-charge rule) into `build/qa/`, and `make node-check` reruns the named node of the planted faults on its own.
+Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
+
+| command | does |
+|---|---|
+| `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, and flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`) |
+| `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
+| `make ceiling-study` | runs the ceiling transient of every row of every kind in R at ff, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling_ff/ceiling.txt` |
+| `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
 
 `make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
