@@ -315,8 +315,8 @@ def named_findings(cfg, build, cell_name, corner_name):
     try:
         plan = fetch(layout.path("states.json"))
         state = states.parse_label(named.state, plan["inputs"])
-        results = {spec.name: fetch(layout.path(f"sweep_{qa.named_sweep(plan, state, named.net, named.strike, spec.name)}.json"))
-                   for spec in cfg.pulses}
+        numbers = {spec.name: qa.named_sweep(plan, state, named.net, named.strike, spec.name) for spec in cfg.pulses}
+        results = {name: fetch(layout.path(f"sweep_{number}.json")) for name, number in numbers.items()}
     except AmquellError as error:
         return refused(str(error))
 
@@ -330,14 +330,13 @@ def named_findings(cfg, build, cell_name, corner_name):
     charges = {(p["fanout"], p["tau_ps"]): p["charge_fc"] for p in results[shortest.name]["points"]}
     slope_item = f"{item} {shortest.name} {shortest.axis} {value:g}"
     inverter = Layout(build, configuration.full_name("INVx1", flavour), corner_name)
+    missing = None
     try:
         capacitance = fetch(inverter.path("pins.json"))["pins"]["A"]["capacitance"]
     except (AmquellError, KeyError) as error:
-        return findings + [qa.Finding("fanout slope", slope_item, None, "0.7 to 1.3", False,
-                                      f"no input capacitance of INVx1: {error}")]
-    findings.append(qa.judge_fanout_slope(slope_item, charges.get((1, value)), charges.get((2, value)), capacitance,
-                                          corner.vdd))
-    return findings
+        capacitance, missing = None, f"no input capacitance of INVx1: {error}"
+    slope = qa.judge_fanout_slope(slope_item, charges.get((1, value)), charges.get((2, value)), capacitance, corner.vdd)
+    return findings + [dataclasses.replace(slope, note=missing) if missing else slope]
 
 
 def command_qa(cfg, args):
@@ -393,11 +392,10 @@ def command_node(cfg, args):
             findings.append(qa.judge_flip_present(f"{item} {spec.name}", result.charges()))
             if spec.name == shortest.name:
                 charges = {p.fanout: p.charge_fc for p in result.points}
-                inverter = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
-                arcs = states.analyse(inverter, corner, models, folder / "inverter_op", kit.osdi_path(cfg),
+                arcs = states.analyse(load, corner, models, folder / "inverter_op", kit.osdi_path(cfg),
                                       fin_pitch_um(models), DIFFUSION_UM).arcs
                 arcs = [{"input": a.input, "output": a.output, "side": a.side} for a in arcs]
-                capacitance = measure_pin(cfg, inverter, corner, arcs, "A", folder / "inverter_pin")["capacitance"]
+                capacitance = measure_pin(cfg, load, corner, arcs, "A", folder / "inverter_pin")["capacitance"]
                 findings.append(qa.judge_fanout_slope(f"{item} {spec.name} {spec.axis} {spec.axis_values[0]:g}",
                                                       charges.get(1), charges.get(2), capacitance, corner.vdd))
 

@@ -1,9 +1,61 @@
 Results
 =======
 
-The figures below come from run ``2026-12-20.41367de.c9bbb3bbf5``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 41367de, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps). The QA rules passed, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the fault ``normalisation_dropped`` caught. The whole CI run took 15 min 36 s of wall time on two cores. Every ``dexp`` value equals that of run ``2026-12-19.3fb00f3.2e514217c1`` of the first build to the printed digit, so the paragraphs on ``dexp`` below hold for both runs.
+The figures below come from run ``2026-12-20.661b988.59183788ec``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 661b988, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 10 min 53 s of wall time on two cores, against 15 min 36 s for run ``2026-12-20.41367de.c9bbb3bbf5`` at 10 mA, because the ceiling transients carry less charge.
 
-Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge: for INVx1 at A=0, going from fanout 1 to 2 adds 0.224 fC against C_in·VDD/2 = 0.6151 fF × 0.35 V = 0.215 fC, a ratio of 1.04.
+Every critical charge of the sample equals that of run ``2026-12-20.41367de.c9bbb3bbf5`` to the printed digit except two. NAND2xp33 net 6 at A=0, B=1, τ = 200 ps and fanout 16 gave 11.952 fC against 11.995 fC with ``dexp`` and 11.514 fC against 11.555 fC with ``physerd``. Both moved by 0.4 %, inside the 1 % resolution of the search, which reached them by another bracket. The paragraphs below hold for both runs.
+
+Sensitive nodes of NAND2xp33
+----------------------------
+
+NAND2xp33 has the NMOS M0 (gate A) from VSS to net 6, the NMOS M1 (gate B) from net 6 to Y, and the PMOS M2 (gate A) and M3 (gate B) from VDD to Y. The thesis strikes only the drain of an off device (its section 8.3 and Figure 8.1). Amquell strikes every reverse-biased junction by net level, so at A=0, B=1 it also strikes Y, where the on device M1 has its drain. The critical charges are those of fanout 1 at the shortest constant of each spec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B
+     - Y
+     - struck junctions
+     - off-device rule
+     - ``dexp`` τf = 5 ps (fC)
+     - ``physerd`` τ1 = 5 ps (fC)
+   * - 0 0
+     - 1
+     - Y, ``nmos_drain`` (M1 off)
+     - Y
+     - 0.782
+     - 1.465
+   * - 0 1
+     - 1
+     - net 6, ``nmos_drain`` (M0 off)
+     - net 6
+     - 0.568
+     - 0.987
+   * - 0 1
+     - 1
+     - Y, ``nmos_drain`` (M1 on)
+     - not struck
+     - 0.559
+     - 0.997
+   * - 1 0
+     - 1
+     - Y, ``nmos_drain`` (M1 off)
+     - Y
+     - 0.541
+     - 0.950
+   * - 1 1
+     - 0
+     - Y, ``pmos_drain`` (M2 and M3 off)
+     - Y
+     - 0.672
+     - 1.225
+
+At A=0, B=0 net 6 lies between two off devices and is low in the ``.op``, so it takes no strike. The cell has five sensitive nodes over its four states, each searched with both specs, and Y is in every state's set.
+
+Critical charge at the sample
+-----------------------------
+
+Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge. The fanout-slope rule on the named nodes gave 1.038 for INVx1 (Y at A=0: 1.047 and 1.271 fC against C_in·VDD/2 = 0.2153 fC) and 0.945 for NAND2xp33 (Y at A=1, B=0: 0.5409 and 0.7443 fC).
 
 In NAND2xp33 the least critical charge of Y (0.541 fC at τf = 5 ps, fanout 1) is at A=1, B=0, where one PMOS holds Y. At A=0, B=1 the drain of the NMOS next to Y, which is on, flips Y at 0.559 fC, below net 6 in the same state (0.568 fC). The rule that struck only off devices would have left this junction out.
 
@@ -11,7 +63,7 @@ Net 6 at A=0, B=1 gives ``no_flip`` at τf of 5 and 10 ps with fanout 8 and at 5
 
 The three-term spec takes more charge to flip a node at short τ1 and less at long τ1 than the double exponential at the same τf. For INVx1 at A=0 and fanout 1 it needs 2.006 fC at τ1 = 5 ps against 1.047 fC, and 11.50 fC at τ1 = 200 ps against 16.93 fC. At τ1 = 5 ps the prompt term carries a·τ3/N = 20/23 of the charge with a 20 ps decay, so the pulse is slower than its τ1 says, and at 200 ps it carries 9 % of the charge early. Its critical charge need not rise with τ1: NAND2xp33 Y at A=1, B=0 needs 0.937 fC at τ1 = 10 ps and fanout 1, less than at 5 ps, and the least value of Y over both specs stays the ``dexp`` one (0.541 fC), so ``critical_charge_pulse`` of Y reads ``dexp``. Net 6 at A=0, B=1 gives ``no_flip`` with ``physerd`` at τ1 of 5 to 20 ps with fanout 16, three grid points against five with ``dexp``.
 
-The pulse-charge rule measured 0.999964 to 1.000000 of Q for ``dexp`` and 0.999983 to 1.00015 for ``physerd`` over the six axis points of each (``doc/method.rst`` gives the closed-form shares). The median search cost stayed at 8 transients per point with either spec: 489 and 506 transients for the two rows of INVx1, 1228 and 1272 for the five rows of NAND2xp33.
+The pulse-charge rule measured 0.999964 to 1.000000 of Q for ``dexp`` and 0.999983 to 1.00015 for ``physerd`` over the six axis points of each (``doc/method.rst`` gives the closed-form shares). The median search cost stayed at 8 transients per point with either spec: 995 transients for the four rows of INVx1 and 2465 for the ten rows of NAND2xp33.
 
 Refinement added no point to any timing grid: the worst interpolation error at the midpoints and centres of the kit grid was about 3 %, under the 5 % and 2 ps bound. The ``reference`` check of ``signoff`` found a median error of 2.7 % against the kit's own tt tables.
 
