@@ -29,7 +29,7 @@ First review
      - high
      - The FAx1 critical-charge CSV passed 50 KB in a long layout.
      - The CSV is wide, one row per node, state, strike, output and pulse, with the shared fields in one comment line. A node outside an output's cone is ``no_path`` and not searched. The writer refuses a file of 50 KB or more.
-     - ``tests/test_csvout.py`` (layout and the size refusal). The FAx1 size test with both pulse specs waits for FAx1's critical-charge run and stands in ``signoff/pending`` as ``amquell:size:fax1_csv``.
+     - ``tests/test_csvout.py`` (layout and the size refusal). ``test_fax1_with_both_pulse_specs_stays_under_the_limit`` writes every FAx1 R tt row of both specs on the default grid (``tests/cases/fax1_r_tt_sweeps.json``), each point as wide as the writer makes one: 26.2 KB. The developer run of seven kinds gives the size of the FAx1 CSV that it wrote (``doc/results.rst``).
    * - R4
      - high
      - INVx1 R tt fanout 1, 100 to 200 ps: linear interpolation in log τ was 0.65 fC high against a 0.61 fC bound.
@@ -39,7 +39,7 @@ First review
      - high
      - INVx1 R ff fanout 1, τf = 3 ps: pull-down strikes of 50 to 200 fC stopped with "Timestep too small", and the stub read as a run that did not flip.
      - Every transient prints its last time point, and one that neither crossed VDD/2 nor reached its window end is an error naming node, state and charge. A transient stops at the crossing (``stop when``), and ngspice's step never exceeds half the rise constant. In this deck the 50 fC case of the finding crosses VDD/2 at about 6 ps and stops there, so it no longer aborts; a strike of 200 fC that pulls the low output down does abort.
-     - ``tests/test_search.py::test_aborted_transient_fails_with_node_named`` (INVx1 R ff, A=1, 200 fC, τf = 3 ps), and the parser tests on aborted, limit and garbled lines. The ceiling study stands in ``signoff/pending`` as ``amquell:ceiling_study``.
+     - ``tests/test_search.py::test_aborted_transient_fails_with_node_named`` (INVx1 R ff, A=1, 200 fC, τf = 3 ps), and the parser tests on aborted, limit and garbled lines. The ceiling study (``make ceiling-study``, run ``2026-12-20.521df09.edd7bde0a7``, ``doc/method.rst``) set the current ceiling to 1.25 mA, and ``tests/test_ceiling.py`` covers its reading of the ceiling transient. FAx1 rows that stop at every ceiling stand in ``signoff/pending`` as ``amquell:ceiling:fax1``.
    * - R6
      - high
      - A corner of 7nm_SS at 0.63 V and 150 C was refused by the writer, so its extrapolation mark never existed.
@@ -49,7 +49,7 @@ First review
      - high
      - One FAx1 job per corner could not meet the 4-hour goal of the full run.
      - The unit of work is one node-and-state sweep, scheduled by ``make`` through a generated makefile per cell and corner. Nodes outside a cone are not searched, and the bracket starts from the neighbouring points.
-     - The sample run reports transients per point (``doc/results.rst``). The full-run report is not made yet (``asap7:liberty:*/present``).
+     - The sample run and the developer run of seven kinds in R at tt report transients per point and job minutes per cell (``doc/results.rst``). The full-run report is not made yet (``asap7:liberty:*/present``).
    * - R8
      - medium
      - The FAx1 fallback wrote an unconditional positive-unate group where SN falls, and one side state for both edges.
@@ -126,3 +126,23 @@ Found in the first build
      - ngspice's stderr notes landed inside printed values on a merged pipe, so AOI22xp5's ``.op`` lost the voltage of B2 at one vector.
      - ngspice runs under ``stdbuf -oL -eL``.
      - The same developer run.
+
+Found in the ceiling study and the seven-kind run
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - B6
+     - At ff with the 10 mA ceiling, 56 of the 198 rows of the seven kinds in R stopped with "Timestep too small" in their ceiling transient (BUFx8 2, AOI22xp5 12, XOR2xp5 6, MAJIxp5 4, FAx1 32), outside FAx1 always at the strike onset.
+     - The ceiling study halves the current ceiling of each such row, and the default became 1.25 mA, the lowest at which every row of the six kinds finished (MAJIxp5 net 10 at A=1, B=0, C=1, ``physerd``).
+     - ``make ceiling-study``, run ``2026-12-20.521df09.edd7bde0a7`` (``doc/method.rst``); ``tests/test_ceiling.py``. FAx1 stands in ``signoff/pending`` as ``amquell:ceiling:fax1``.
+   * - B7
+     - FAx1 R tt, nets 13, 14 and 17 watched at SN: transients stopped with "Timestep too small" at ``x1.n_m0_g`` at charges from 18.7 to 135.4 fC, below their ceilings, so six sweeps failed. A failed sweep used to leave nothing that a report could list.
+     - Not fixed in the method: the ideal source drives the struck net far past a rail (``amquell:search:ideal_source``). A failed sweep now leaves ``sweep_<n>.failed.json`` with its error, still fails its job, and ``amquell summary`` lists it apart from the finished rows.
+     - ``tests/test_cli.py::test_failed_sweep_is_listed_only_when_asked``; the developer run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``); ``signoff/pending``: ``amquell:ceiling:fax1``.

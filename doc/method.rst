@@ -80,7 +80,7 @@ The QA rule "pulse charge" (``amquell qa``) checks every pulse spec at every axi
 
 The measured shares of run ``2026-12-20.41367de.c9bbb3bbf5`` (the CI run of commit 41367de) are listed under "QA rules" in ``doc/generated/sample.rst``. The double exponential delivers from 0.999964 of Q (τf = 200 ps, the analytic share of the window) to 1.000000. The three-term form delivers up to 1.00015 of Q at τ1 = 5 ps against an analytic 0.999997. This excess belongs to the integration step at the current's jump at the strike. A deck with the same source line and window and a changed step (runs of 2026-12-20, not kept) gave 1.00001 with a step of 0.002 ps and 1.00021 with 0.05 ps.
 
-The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with the three-term spec at τ1 = 5 ps and fanouts 1 and 2, and then the pulse-charge rule on that spec. In run ``2026-12-20.41367de.c9bbb3bbf5`` the planted copy delivered 7.66779 of Q and the command failed with "pulse charge missed: physerd tau1_ps 5", while the clean copy delivered 1.00015.
+The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with every spec at its shortest constant and fanouts 1 and 2, and then the pulse-charge rule on every spec. In run ``2026-12-20.41367de.c9bbb3bbf5`` and again in run ``2026-12-20.661b988.59183788ec`` the planted copy delivered 7.66779 of Q and the command failed with "pulse charge missed: physerd tau1_ps 5", while the clean copy delivered 1.00015.
 
 Named nodes
 ~~~~~~~~~~~
@@ -119,7 +119,7 @@ Two QA rules judge the named node. "Flip present" requires that every grid point
 
 ``make qa`` runs both rules on every cell of the build. ``make node-check`` (``amquell node``) reruns one node with every spec at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec.
 
-Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. In runs of 2026-12-20 in copies of commit 521df09 with the 1.25 mA ceiling, the clean copy gave 1.047 and 1.271 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.038. ``load_removed`` gave 0.8076 and 0.8065 fC, a slope of −0.005, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively.
+Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively. In the sign-off of run ``2026-12-20.661b988.59183788ec`` (the CI run of commit 661b988) the clean copy gave 1.047 and 1.271 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.038. ``load_removed`` gave 0.8076 and 0.8065 fC, a slope of −0.005, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs.
 
 Critical-charge search
 ----------------------
@@ -180,7 +180,7 @@ Run ``2026-12-20.521df09.edd7bde0a7`` started from 10 mA, which gives 92.1 fC fo
 
 Outside FAx1 every stop came at the strike onset, between 4.9 and 9.1 ps with the strike at 5 ps. The row that needed the lowest current ceiling was MAJIxp5 net 10 at A=1, B=0, C=1 with ``physerd`` (``pmos_drain``, 1.25 mA). The default current ceiling is therefore 1.25 mA. At the six axis points it gives ceilings of 11.5, 18.7, 32.3, 71.5, 135.4 and 200 fC for ``dexp`` (the charge ceiling binds at τf = 200 ps) and 23.8, 25.4, 31.6, 52.9, 89.4 and 163.0 fC for ``physerd``. A node that needs more than its ceiling is ``no_flip``, which is a lower bound and not a missing value.
 
-In FAx1 strikes on CON and on internal nets watched at SN also stopped later, up to 55 ps, with ngspice naming a gate node that the struck net drives (``x1.n_m0_g`` for CON at A=0, B=0, CI=1). Five FAx1 rows still stop at 1.25 mA: net 14 at A=0, B=1, CI=1 with ``physerd`` and net 13 at A=1, B=0, CI=1 with ``dexp`` (``nmos_drain``, watched at SN) at every ceiling down to 0.625 mA, and nets 16 and 17 at A=0, B=1, CI=0 and net 14 at A=1, B=0, CI=1, which finished at 0.625 mA. In two more rows (CON at A=0, B=0, CI=0, watched at SN) the ceiling finished at 10 mA and a transient below it stopped, at 18.2 fC with ``dexp`` and at 33.4 fC with ``physerd``. FAx1 therefore stands in ``signoff/pending`` with these rows.
+In FAx1 strikes on CON and on internal nets watched at SN also stopped later, up to 55 ps, with ngspice naming a gate node that the struck net drives (``x1.n_m0_g`` for CON at A=0, B=0, CI=1). Five FAx1 rows still stop at 1.25 mA: net 14 at A=0, B=1, CI=1 with ``physerd`` and net 13 at A=1, B=0, CI=1 with ``dexp`` (``nmos_drain``, watched at SN) at every ceiling down to 0.625 mA, and nets 16 and 17 at A=0, B=1, CI=0 and net 14 at A=1, B=0, CI=1, which finished at 0.625 mA. In two more rows (CON at A=0, B=0, CI=0, watched at SN) the ceiling finished at 10 mA and a transient below it stopped, at 18.2 fC with ``dexp`` and at 33.4 fC with ``physerd``. The study runs the shortest constants only. At tt six FAx1 sweeps stopped at constants up to 100 ps as well (``doc/results.rst``). FAx1 therefore stands in ``signoff/pending`` with these rows.
 
 Timing
 ------

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from run ``2026-12-20.661b988.59183788ec``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 661b988, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 10 min 53 s of wall time on two cores, against 15 min 36 s for run ``2026-12-20.41367de.c9bbb3bbf5`` at 10 mA, because the ceiling transients carry less charge.
+The figures below come from run ``2026-12-20.661b988.59183788ec``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 661b988, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 10 min 53 s of wall time on two cores, against 15 min 36 s for run ``2026-12-20.41367de.c9bbb3bbf5`` with the 10 mA ceiling and one fault.
 
 Every critical charge of the sample equals that of run ``2026-12-20.41367de.c9bbb3bbf5`` to the printed digit except two. NAND2xp33 net 6 at A=0, B=1, τ = 200 ps and fanout 16 gave 11.952 fC against 11.995 fC with ``dexp`` and 11.514 fC against 11.555 fC with ``physerd``. Both moved by 0.4 %, inside the 1 % resolution of the search, which reached them by another bracket. The paragraphs below hold for both runs.
 
@@ -69,62 +69,58 @@ Refinement added no point to any timing grid: the worst interpolation error at t
 
 .. include:: generated/sample.rst
 
-Other cells at tt
------------------
+Seven kinds in R at tt
+----------------------
 
-A developer run characterised six kinds in R at tt with the same grid: ``make PROFILE=typical_r BUILD=build/typical_r_final`` on six cores at commit 54bbed1, run ``2026-12-19.54bbed1.62d0963cc4``. ``signoff run`` on its merged library, with a configuration of the same form as ``signoff/sample.toml`` that lists the six cells, ended in SIGNOFF PASS: 22 liberty, 6 logic and 221 arcs items, a median error of 2.5 % against the kit's tt tables, and a worst table error of 3.1 % (2.35 ps) at the AOI22xp5 A2 to Y slew between grid points. No timing grid gained a point, and the worst interpolation error of any cell was 3.9 % (MAJIxp5).
+A developer run searched every sensitive node and state of all seven kinds in R at tt, with both pulse specs on the default grid and the 1.25 mA ceiling. It ran every sweep target of the profile ``typical_r`` (``make -k -f build/typical_r/plan.mk -f Makefile -j 6 PROFILE=typical_r BUILD=build/typical_r`` with the sweep files and the INVx1 pin file as targets) on six cores in a clean clone of commit 661b988, run ``2026-12-20.661b988.63b796d635``. It took 57 min of wall time. Six FAx1 sweeps failed, and each was run again at commit 670cccf (``amquell sweep``, run ``2026-12-20.670cccf.63b796d635``), which failed in the same way and left its error record. Timing arcs were not part of this run. The summary below is ``doc/generated/typical_r.rst``. "Job minutes" is the sum of the wall times of a cell's sweep jobs, each on one core.
+
+.. include:: generated/typical_r.rst
+
+The QA rules passed on all 33 items of this build (``amquell --profile typical_r qa`` at commit 670cccf). Flip present held at every grid point of both specs on each named node, and the fanout slope on the named nodes was:
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
-     - searched rows
-     - transients
-     - median per point
-     - ``no_flip`` points
-     - least fC (state, node)
-     - arcs
+   * - kind
+     - Q(FO1) fC
+     - Q(FO2) fC
+     - slope
    * - INVx1
-     - 2
-     - 489
-     - 8
-     - 0
-     - 1.047 (A=0, Y)
-     - 1
+     - 1.047
+     - 1.271
+     - 1.038
    * - BUFx8
-     - 4
-     - 993
-     - 8
-     - 0
-     - 3.248 (A=0, 4)
-     - 1
+     - 6.932
+     - 7.115
+     - 0.854
    * - NAND2xp33
-     - 5
-     - 1228
-     - 8
-     - 5
-     - 0.541 (A=1 B=0, Y)
-     - 2
+     - 0.5409
+     - 0.7443
+     - 0.945
    * - AOI22xp5
-     - 25
-     - 6207
-     - 8
-     - 18
-     - 0.786 (A1=1 A2=0 B1=1 B2=0, Y)
-     - 12
+     - 0.786
+     - 0.9928
+     - 0.961
    * - XOR2xp5
-     - 11
-     - 2800
-     - 8
-     - 3
-     - 0.830 (A=1 B=0, Y)
-     - 4
+     - 0.8297
+     - 1.038
+     - 0.968
    * - MAJIxp5
-     - 12
-     - 2988
-     - 8
-     - 6
-     - 0.803 (A=1 B=0 C=0, Y)
-     - 6
+     - 0.8032
+     - 1.011
+     - 0.963
+   * - FAx1
+     - 1.094
+     - 1.294
+     - 0.932
 
-FAx1 was not run. In a probe of its arc deck at 0.72 fF (2026-12-19), one transient took about 3.5 s, so its 18 arcs on the kit grid are hours of one core.
+BUFx8 gives the lowest slope, which fits its output stage being the strongest restoring device of the seven. The least critical charge of every single-output kind lies on its output net at the shortest pulse and fanout 1, except BUFx8, where the internal net 4 at A=0 (3.248 fC) is weaker than Y. FAx1 reports its outputs apart: SN at 0.717 fC (A=0, B=0, CI=0) and CON at 1.019 fC (A=0, B=0, CI=1). Its CSV with both specs is 20.0 KB.
+
+Against the six-kind run at 10 mA (run ``2026-12-19.54bbed1.62d0963cc4``, ``dexp`` only) the least value of each kind is unchanged. The lower ceiling made five more ``dexp`` points ``no_flip``, all at τf of 5 or 10 ps with fanout 8 or 16, where the ceiling is 11.5 or 18.7 fC: BUFx8 Y at A=0 (``pmos_drain``), three in XOR2xp5 and one in MAJIxp5. A ``no_flip`` point is a lower bound at its own ceiling.
+
+Six FAx1 sweeps failed, all watched at SN: net 17 at A=0, B=1, CI=0 (``pmos_drain``) with both specs, at its τ = 100 ps ceilings of 135.4 and 89.4 fC, and nets 13 and 14 at A=1, B=0, CI=1 (``nmos_drain``) with both specs, at charges from 18.7 to 32.3 fC. In each ngspice stopped with "Timestep too small" and named ``x1.n_m0_g``, the gate node of M0 on input A, which the struck net couples to through the gate capacitance while the ideal source drives it far past a rail. FAx1 stands in ``signoff/pending`` with these rows, and its Liberty cell is not written.
+
+Timing of six kinds
+~~~~~~~~~~~~~~~~~~~
+
+The latest timing of the kinds other than the sample comes from the earlier developer run of six kinds in R at tt: ``make PROFILE=typical_r BUILD=build/typical_r_final`` on six cores at commit 54bbed1, run ``2026-12-19.54bbed1.62d0963cc4``. ``signoff run`` on its merged library, with a configuration of the same form as ``signoff/sample.toml`` that lists the six cells, ended in SIGNOFF PASS: 22 liberty, 6 logic and 221 arcs items, a median error of 2.5 % against the kit's tt tables, and a worst table error of 3.1 % (2.35 ps) at the AOI22xp5 A2 to Y slew between grid points. No timing grid gained a point, and the worst interpolation error of any cell was 3.9 % (MAJIxp5). FAx1 has no timing run, because in a probe of its arc deck at 0.72 fF (2026-12-19) one transient took about 3.5 s, so its 18 arcs on the kit grid are hours of one core.
