@@ -228,6 +228,7 @@ def cell_rows(layout, plan, failures=False):
             row["runs"] = [p["runs"] for p in done["points"]]
             row["transients"] = done["transients"]
             row["seconds"] = done.get("seconds")
+            row["run"] = done["run"]
         rows.append(row)
     return rows
 
@@ -252,8 +253,7 @@ def command_summary(cfg, args):
             plan = fetch(layout.path("states.json"))
             rows = cell_rows(layout, plan, failures=True)
             finished = [row for row in rows if row["status"] != "failed"]
-            runs = sorted({fetch(layout.path(f"sweep_{n}.json"))["run"] for n, row in enumerate(rows)
-                           if row["status"] == "searched"} | {row["run"] for row in rows if row["status"] == "failed"})
+            runs = sorted({row["run"] for row in rows if "run" in row})
             shared = csvout.shared_fields(cell, layout.flavour, cfg.corner(corner), runs[-1] if runs else "none")
             cells.append({"cell": cell, "corner": corner, "rows": rows, "least": least_per_output(plan, finished),
                           "runs": runs, "csv_bytes": len(csvout.cell_csv(shared, rows).encode())})
@@ -355,33 +355,51 @@ def command_qa(cfg, args):
 NODE_FANOUTS = (1, 2)
 
 
+class Analysed:
+    """A cell, its INVx1 load and its states at one corner, for runs outside the make plan."""
+
+    def __init__(self, cfg, cell_name, corner_name, folder):
+        self.cell_name = cell_name
+        self.corner = cfg.corner(corner_name)
+        self.cell = load_cell(cfg, cell_name)
+        self.load = load_cell(cfg, configuration.full_name("INVx1", configuration.split_name(cell_name)[1]))
+        self.models = kit.model_path(cfg, self.corner)
+        self.osdi = kit.osdi_path(cfg)
+        self.found = states.analyse(self.cell, self.corner, self.models, Path(folder) / "op", self.osdi,
+                                    fin_pitch_um(self.models), DIFFUSION_UM)
+
+    def sweep(self, strike, output, pulse_name):
+        level = self.found.levels[self.found.vectors.index(strike.state)][output]
+        return search.Sweep(self.cell_name, strike.state, strike.net, strike.kind, strike.device, strike.node, output,
+                            level, pulse_name)
+
+    def run(self, sweep, spec, fanouts, limits, folder):
+        return search.run_sweep(sweep, self.cell, self.load, self.corner, self.models, self.osdi, spec, fanouts, limits,
+                                folder)
+
+
 def command_node(cfg, args):
-    corner = cfg.corner(args.corner)
-    cell = load_cell(cfg, args.cell)
-    layout = Layout(args.build, args.cell, args.corner)
-    state = states.parse_label(args.state, cell.inputs)
+    flavour = configuration.split_name(args.cell)[1]
+    state = states.parse_label(args.state, load_cell(cfg, args.cell).inputs)
     name = "_".join([args.net, "".join(f"{k}{v}" for k, v in state.items()), args.strike])
-    folder = Path(args.build) / "runs" / "node" / layout.flavour / args.corner / args.cell / name
-    models = kit.model_path(cfg, corner)
-    found = states.analyse(cell, corner, models, folder / "op", kit.osdi_path(cfg), fin_pitch_um(models), DIFFUSION_UM)
-    strike = next((s for s in found.strikes if s.state == state and s.net == args.net and s.kind == args.strike), None)
+    folder = Path(args.build) / "runs" / "node" / flavour / args.corner / args.cell / name
+    analysed = Analysed(cfg, args.cell, args.corner, folder)
+    corner = analysed.corner
+    strike = next((s for s in analysed.found.strikes
+                   if s.state == state and s.net == args.net and s.kind == args.strike), None)
     if strike is None:
         raise AmquellError(f"{args.cell}: net {args.net} takes no {args.strike} strike at {args.state}")
     if not strike.outputs:
         raise AmquellError(f"{args.cell}: net {args.net} reaches no output")
 
-    load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
-    vector = found.vectors.index(state)
     item = f"{args.cell} {args.corner} {args.net} {states.label(state)} {args.strike}"
     shortest = qa.shortest_pulse(cfg.pulses)
     findings = []
     for spec in cfg.pulses:
         spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
         for output in strike.outputs:
-            sweep = search.Sweep(args.cell, state, args.net, args.strike, strike.device, strike.node, output,
-                                 found.levels[vector][output], spec.name)
-            result = search.run_sweep(sweep, cell, load, corner, models, kit.osdi_path(cfg), spec, NODE_FANOUTS,
-                                      cfg.search, folder / f"sweep_{output}_{spec.name}")
+            sweep = analysed.sweep(strike, output, spec.name)
+            result = analysed.run(sweep, spec, NODE_FANOUTS, cfg.search, folder / f"sweep_{output}_{spec.name}")
             for point in result.points:
                 charge = point.charge_fc if point.charge_fc == table.NO_FLIP else f"{point.charge_fc:.4g} fC"
                 print(f"{search.describe(sweep)}: fanout {point.fanout}, {spec.axis} {point.tau_ps:g}: {charge}")
@@ -392,10 +410,8 @@ def command_node(cfg, args):
             findings.append(qa.judge_flip_present(f"{item} {spec.name}", result.charges()))
             if spec.name == shortest.name:
                 charges = {p.fanout: p.charge_fc for p in result.points}
-                arcs = states.analyse(load, corner, models, folder / "inverter_op", kit.osdi_path(cfg),
-                                      fin_pitch_um(models), DIFFUSION_UM).arcs
-                arcs = [{"input": a.input, "output": a.output, "side": a.side} for a in arcs]
-                capacitance = measure_pin(cfg, load, corner, arcs, "A", folder / "inverter_pin")["capacitance"]
+                # INVx1 has no side input, so its pin is measured as the pins command measures it without an arc list
+                capacitance = measure_pin(cfg, analysed.load, corner, [], "A", folder / "inverter_pin")["capacitance"]
                 findings.append(qa.judge_fanout_slope(f"{item} {spec.name} {spec.axis} {spec.axis_values[0]:g}",
                                                       charges.get(1), charges.get(2), capacitance, corner.vdd))
 
@@ -411,22 +427,16 @@ def ceiling_file(build, cell, corner):
 
 
 def command_ceiling(cfg, args):
-    corner = cfg.corner(args.corner)
-    cell = load_cell(cfg, args.cell)
     flavour = configuration.split_name(args.cell)[1]
-    load = load_cell(cfg, configuration.full_name("INVx1", flavour))
     folder = Path(args.build) / "runs" / "ceiling" / flavour / args.corner / args.cell
-    models = kit.model_path(cfg, corner)
-    found = states.analyse(cell, corner, models, folder / "op", kit.osdi_path(cfg), fin_pitch_um(models), DIFFUSION_UM)
+    analysed = Analysed(cfg, args.cell, args.corner, folder)
     rows = []
-    for strike in found.strikes:
-        vector = found.vectors.index(strike.state)
+    for strike in analysed.found.strikes:
         for output in strike.outputs:
             for spec in cfg.pulses:
-                sweep = search.Sweep(args.cell, strike.state, strike.net, strike.kind, strike.device, strike.node,
-                                     output, found.levels[vector][output], spec.name)
                 name = f"{len(rows)}_{strike.net}_{output}_{spec.name}"
-                record = ceiling.study_row(sweep, cell, load, corner, models, kit.osdi_path(cfg), spec, cfg.search,
+                record = ceiling.study_row(analysed.sweep(strike, output, spec.name), analysed.cell, analysed.load,
+                                           analysed.corner, analysed.models, analysed.osdi, spec, cfg.search,
                                            folder / name)
                 rows.append(dict(record, cell=args.cell, corner=args.corner))
     dump(ceiling_file(args.build, args.cell, args.corner),
