@@ -12,30 +12,21 @@ FANOUTS = (1,)
 HALVINGS = 4
 
 
-def ceiling_transient(text, ceiling_fc):
-    """The first transient of a search, which must be the run at the ceiling."""
-    found = search.transients(text)
-    if not found:
-        raise AmquellError("the search ran no transient")
-    first = found[0]
-    if abs(first.charge_fc - ceiling_fc) > 1e-4 * ceiling_fc:
-        raise AmquellError(f"the first transient ran {first.charge_fc:.6g} fC, not the ceiling {ceiling_fc:.6g} fC")
-    return first, len(found)
-
-
-def study_point(sweep, cell, load, corner, models, osdi, spec, limits, folder):
-    output, bad, ceilings = search.simulate(sweep, cell, load, corner, models, osdi, spec, FANOUTS, limits, folder)
-    first, runs = ceiling_transient(output, ceilings[0])
-    record = {"current_ceiling_ma": limits.current_ceiling_ma, "ceiling_fc": ceilings[0], "flipped": first.flipped,
-              "last_ps": first.last_ps, "end_ps": first.end_ps, "finished": first.finished, "transients": runs}
-    try:
-        point = search.parse(output, sweep, FANOUTS, list(spec.axis_values), ceilings).points[0]
-        record["charge_fc"] = point.charge_fc
-    except AmquellError as error:
-        record["charge_fc"] = None
-        record["error"] = str(error).splitlines()[0]
-    if bad and "error" not in record:
-        record["error"] = bad[0]
+def study_point(strikes, tau_ps, vdd, limits, where):
+    """The ceiling transient of one row at fanout 1, then its search if that transient finished."""
+    ceiling_fc = strikes.ceilings[0]
+    first = strikes(ceiling_fc, FANOUTS[0], tau_ps)
+    record = {"current_ceiling_ma": limits.current_ceiling_ma, "ceiling_fc": ceiling_fc, "flipped": first.flipped,
+              "last_ps": first.last_ps, "end_ps": first.end_ps, "finished": first.finished, "charge_fc": None}
+    if first.errors:
+        record["error"] = first.errors[0]
+    elif first.finished:
+        try:
+            point = search.search_grid(strikes, FANOUTS, [tau_ps], strikes.ceilings, vdd, limits, where)[0]
+            record["charge_fc"] = point.charge_fc
+        except AmquellError as error:
+            record["error"] = str(error).splitlines()[0]
+    record["transients"] = strikes.count
     return record
 
 
@@ -46,7 +37,8 @@ def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
               "pulse": spec.name, spec.axis: spec.axis_values[0], "tries": []}
     for step in range(HALVINGS + 1):
         tried = dataclasses.replace(limits, current_ceiling_ma=limits.current_ceiling_ma / 2 ** step)
-        record["tries"].append(study_point(sweep, cell, load, corner, models, osdi, spec, tried, folder / f"try_{step}"))
+        strikes = search.Strikes(sweep, cell, load, corner, models, osdi, spec, FANOUTS, tried, folder / f"try_{step}")
+        record["tries"].append(study_point(strikes, spec.axis_values[0], corner.vdd, tried, search.describe(sweep)))
         if record["tries"][-1]["finished"]:
             break
     record.update(record["tries"][0])

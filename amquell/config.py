@@ -52,6 +52,8 @@ class SearchLimits:
     floor_fc: float
     resolution: float
     warm_start: float
+    fanout_start: float
+    predicted_start: float
     bracket_steps: int
     bisection_steps: int
     method: str
@@ -204,7 +206,12 @@ def load(path, profile=None):
         raise AmquellError(f"{path}: fanouts must be whole numbers from 1, rising strictly")
 
     search_table = _require(raw, "search", str(path))
-    search = SearchLimits(**{k: search_table[k] for k in SearchLimits.__dataclass_fields__})
+    search = SearchLimits(**{k: _require(search_table, k, "[search]") for k in SearchLimits.__dataclass_fields__})
+    for key in ("warm_start", "fanout_start", "predicted_start"):
+        if not 0 < _number(getattr(search, key), f"[search] {key}") < 1:
+            raise AmquellError(f"{path}: [search] {key} must lie between 0 and 1, as a fraction of the guess")
+    if not _number(search.resolution, "[search] resolution") > 1 or not _number(search.floor_fc, "[search] floor_fc") > 0:
+        raise AmquellError(f"{path}: [search] resolution must exceed 1 and floor_fc must exceed 0")
     timing = TimingSettings(**{k: _require(raw, "timing", str(path))[k] for k in TimingSettings.__dataclass_fields__})
 
     named = {}

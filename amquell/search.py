@@ -1,23 +1,20 @@
-import re
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from amquell import AmquellError, pulse, spice
+from amquell import AmquellError, ngspice, pulse, spice
 from amquell.states import label
 
 # a met stop condition can leave the last point exactly at VDD/2, so transients stop a little past it
 STOP_MARGIN_V = 0.005
 
-# starting bracket only: the search widens by factors of 2 from here
+# first guess of a sweep only: (C_node + fanout * C_load) * VDD/2
 NODE_CAP_FF = 0.3
 LOAD_CAP_FF = 0.5
 
-NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
-POINT = re.compile(rf"^amquell-point fanout={NUMBER} tau={NUMBER} result=(flip|no_flip)"
-                   rf"(?: qcrit={NUMBER} lower={NUMBER}| ceiling={NUMBER}) runs={NUMBER} bisections={NUMBER}\s*$")
-ABORTED = re.compile(r"^amquell-aborted fanout=(\S+) tau=(\S+) q=(\S+) tlast=(\S+)\s*$")
-LIMIT = re.compile(r"^amquell-limit fanout=(\S+) tau=(\S+) reason=(\w+) q=(\S+)\s*$")
-TRANSIENT = re.compile(r"^transient q=(\S+) flip=([01]) tlast=(\S+) tend=(\S+)\s*$")
-
+# the widening step of a bracket grows to this factor and no further, so the scan never steps over a flipping
+# window wider than 2:1
+WIDEST_STEP = 2.0
 
 @dataclass
 class Sweep:
@@ -71,75 +68,6 @@ def describe(sweep):
             f"output {sweep.output}, pulse {sweep.pulse}")
 
 
-def parse(text, sweep, fanouts, taus_ps, ceilings_fc):
-    lines = [line.strip() for line in text.splitlines()]
-    for line in lines:
-        aborted = ABORTED.match(line)
-        if aborted:
-            raise AmquellError(f"transient aborted at {float(aborted.group(4)) * 1e12:.3g} ps before its window end: "
-                               f"{describe(sweep)}, fanout {aborted.group(1)}, tau {float(aborted.group(2)) * 1e12:g} ps, "
-                               f"charge {float(aborted.group(3)) * 1e15:.4g} fC")
-        limit = LIMIT.match(line)
-        if limit:
-            raise AmquellError(f"search hit its {limit.group(3)} limit: {describe(sweep)}, fanout {limit.group(1)}, "
-                               f"tau {float(limit.group(2)) * 1e12:g} ps, charge {float(limit.group(4)) * 1e15:.4g} fC")
-    if "amquell-done" not in lines:
-        raise AmquellError(f"search ended without its closing line: {describe(sweep)}")
-
-    result = SweepResult(sweep)
-    expected = [(f, t) for f in fanouts for t in taus_ps]
-    found = [line for line in lines if line.startswith("amquell-point")]
-    if len(found) != len(expected):
-        raise AmquellError(f"search gave {len(found)} of {len(expected)} grid points: {describe(sweep)}")
-    for line, (fanout, tau_ps), ceiling in zip(found, expected, ceilings_fc * len(fanouts)):
-        match = POINT.match(line)
-        if not match:
-            raise AmquellError(f"garbled result line '{line}': {describe(sweep)}")
-        if int(float(match.group(1))) != fanout or abs(float(match.group(2)) * 1e12 - tau_ps) > 1e-6 * tau_ps:
-            raise AmquellError(f"result line '{line}' is not grid point fanout {fanout}, tau {tau_ps} ps")
-        runs, bisections = int(float(match.group(7))), int(float(match.group(8)))
-        if match.group(3) == "flip":
-            charge, lower = float(match.group(4)) * 1e15, float(match.group(5)) * 1e15
-            if not (0 < lower < charge <= ceiling * 1.0001):
-                raise AmquellError(f"result line '{line}' is not a bracket below the ceiling: {describe(sweep)}")
-            result.points.append(Point(fanout, tau_ps, charge, lower, ceiling, runs, bisections))
-        else:
-            result.points.append(Point(fanout, tau_ps, "no_flip", None, ceiling, runs))
-    result.transients = len(transients(text))
-    if result.transients != sum(p.runs for p in result.points):
-        raise AmquellError(f"transient count {result.transients} disagrees with the result lines: {describe(sweep)}")
-    return result
-
-
-@dataclass
-class Transient:
-    charge_fc: float
-    flipped: bool
-    last_ps: float
-    end_ps: float
-
-    @property
-    def finished(self):
-        return self.flipped or self.last_ps >= self.end_ps * 0.999999
-
-
-def transients(text):
-    """The search's transients in the order run; a garbled transient line is an error."""
-    found = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line.startswith("transient "):
-            continue
-        match = TRANSIENT.match(line)
-        try:
-            charge, flip, last, end = (float(match.group(1)), match.group(2), float(match.group(3)),
-                                       float(match.group(4)))
-        except (AttributeError, ValueError):
-            raise AmquellError(f"garbled transient line '{line}'") from None
-        found.append(Transient(charge * 1e15, flip == "1", last * 1e12, end * 1e12))
-    return found
-
-
 def strike_source(spec, strike):
     if strike == "nmos_drain":
         return pulse.source(spec.form, "strike", "0")
@@ -148,58 +76,242 @@ def strike_source(spec, strike):
     raise AmquellError(f"unknown strike '{strike}'")
 
 
-def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, limits):
-    taus = spec.axis_values
-    ceilings = [pulse.ceiling_fc(spec.form, spec.at(tau), limits.charge_ceiling_fc, limits.current_ceiling_ma)
-                for tau in taus]
-    windows = [spec.window_ps(tau) for tau in taus]
-    source = strike_source(spec, sweep.strike)
 
+
+@dataclass
+class Transient:
+    charge_fc: float
+    flipped: bool
+    last_ps: float
+    end_ps: float
+    errors: tuple = ()
+
+    @property
+    def finished(self):
+        return self.flipped or self.last_ps >= self.end_ps * 0.999999
+
+
+@dataclass
+class Start:
+    guess_fc: float
+    width: float
+    settled: bool
+
+
+def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
+    """One grid point: run(charge_fc) is a Transient; the result flips within limits.resolution above its lower."""
+    tries = []
+    counts = {"bracketing": 0, "bisections": 0}
+
+    def trial(charge, kind):
+        if kind == "bracketing" and charge < limits.floor_fc:
+            raise AmquellError(f"search went below its floor of {limits.floor_fc:g} fC: {where}, fanout {fanout}, "
+                               f"tau {tau_ps:g} ps, charge {charge:.4g} fC")
+        if kind in counts:
+            limit = limits.bracket_steps if kind == "bracketing" else limits.bisection_steps
+            if counts[kind] >= limit:
+                raise AmquellError(f"search hit its {kind} limit of {limit}: {where}, fanout {fanout}, "
+                                   f"tau {tau_ps:g} ps, charge {charge:.4g} fC")
+            counts[kind] += 1
+        result = run(charge)
+        tries.append(result)
+        if not result.finished:
+            raise AmquellError(f"transient stopped at {result.last_ps:.4g} ps before its window end "
+                               f"{result.end_ps:.4g} ps: {where}, fanout {fanout}, tau {tau_ps:g} ps, "
+                               f"charge {charge:.4g} fC" + "".join(f"\n{line}" for line in result.errors[:5]))
+        if result.errors:
+            raise AmquellError(f"ngspice reported errors: {where}, fanout {fanout}, tau {tau_ps:g} ps, "
+                               f"charge {charge:.4g} fC\n" + "\n".join(result.errors[:5]))
+        return result.flipped
+
+    def point(charge, lower):
+        return Point(fanout, tau_ps, charge, lower, ceiling_fc, len(tries), counts["bisections"])
+
+    guess = start.guess_fc
+    step = 1 + start.width
+    low = high = None
+    ceiling_flips = None
+
+    # ceiling first, unless a neighbouring point flipped
+    if not start.settled:
+        ceiling_flips = trial(ceiling_fc, "ceiling")
+        if ceiling_flips:
+            high = ceiling_fc
+        else:
+            # flipping is not monotonic in charge where the ideal source drives a node far past a rail,
+            # so a ceiling that does not flip is followed by a scan up from the guess
+            charge = guess if guess < ceiling_fc else ceiling_fc / 2
+            while charge < ceiling_fc:
+                if trial(charge, "bracketing"):
+                    high = charge
+                    break
+                low = charge
+                charge *= WIDEST_STEP
+            if high is None:
+                return point("no_flip", None)
+
+    # widen around the guess, squaring the step after each try
+    found_high = high is not None and ceiling_flips is False
+    if found_high:
+        charge = None if low is not None else high / step
+    elif guess * step < ceiling_fc:
+        charge = guess * step
+    else:
+        charge = min(guess, ceiling_fc) / step
+    while charge is not None:
+        if trial(charge, "bracketing"):
+            high = charge
+            found_high = True
+        else:
+            low = charge
+            if charge >= ceiling_fc:
+                return point("no_flip", None)
+        step = min(step * step, WIDEST_STEP)
+        if low is None:
+            charge = high / step
+        elif not found_high:
+            charge = low * step
+            if charge >= ceiling_fc:
+                charge = None if ceiling_flips else ceiling_fc
+        else:
+            charge = None
+
+    # geometric bisection
+    while high / low > limits.resolution:
+        charge = math.sqrt(low * high)
+        if trial(charge, "bisections"):
+            high = charge
+        else:
+            low = charge
+    return point(high, low)
+
+
+def warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits):
+    """The guess of grid point (fi, ti) from the points already found: column, row, then both."""
+    def value(f, t):
+        return found.get((f, t)) if f >= 0 and t >= 0 else None
+
+    def along_fanout(t):
+        nearer, further = value(fi - 1, t), value(fi - 2, t)
+        if not (nearer and further):
+            return None
+        return nearer + (nearer - further) * (fanouts[fi] - fanouts[fi - 1]) / (fanouts[fi - 1] - fanouts[fi - 2])
+
+    fanout, tau = fanouts[fi], taus_ps[ti]
+    left, left2 = value(fi, ti - 1), value(fi, ti - 2)
+    below, corner = value(fi - 1, ti), value(fi - 1, ti - 1)
+    width = limits.warm_start
+
+    guess = (NODE_CAP_FF + fanout * LOAD_CAP_FF) * vdd / 2
+    if below:
+        guess = along_fanout(ti) or below + (fanout - fanouts[fi - 1]) * LOAD_CAP_FF * vdd / 2
+        width = limits.fanout_start
+    if left:
+        guess = left * math.sqrt(tau / taus_ps[ti - 1])
+        if left2:
+            guess = left * math.exp(math.log(left / left2) * math.log(tau / taus_ps[ti - 1])
+                                    / math.log(taus_ps[ti - 1] / taus_ps[ti - 2]))
+        if below and corner:
+            guess = left * below / corner
+            width = limits.fanout_start
+
+    # the fanout line of this column, corrected by how far the same line missed in the column before
+    column, previous = along_fanout(ti), along_fanout(ti - 1) if ti > 0 else None
+    if column and previous and left and column > 0 and previous > 0:
+        guess = column * left / previous
+        width = limits.predicted_start
+    return Start(guess, width, settled=bool(left or below))
+
+
+def search_grid(run, fanouts, taus_ps, ceilings_fc, vdd, limits, where):
+    """Every grid point, fanout by fanout; run(charge_fc, fanout, tau_ps) is a Transient."""
+    found, points = {}, []
+    for fi, fanout in enumerate(fanouts):
+        for ti, tau in enumerate(taus_ps):
+            start = warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits)
+            point = find(lambda charge: run(charge, fanout, tau), fanout, tau, ceilings_fc[ti], start, limits, where)
+            if point.charge_fc != "no_flip":
+                found[(fi, ti)] = point.charge_fc
+            points.append(point)
+    return points
+
+
+def step_ps(spec, tau_ps):
+    # the step never exceeds half the fastest constant: coarser steps stalled at the pulse onset
+    return max(min(tau_ps / 50, spec.fastest_ps() / 2), 0.2)
+
+
+def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, charge_fc, cell_file="cell.sp"):
+    """The sweep's circuit at its first grid point, for one charge."""
+    tau = spec.axis_values[0]
     loads = []
     for k in range(1, max(fanouts) + 1):
         loads += [f".if (fanout >= {k})", f"xload{k} vss vdd {sweep.output.lower()} load{k} {load_cell}", ".endif"]
-    high = sweep.output_level == 1
-    deck = spice.render(
-        "strike.sp", cell=netlist.cell, strike=sweep.strike, net=sweep.net, state=label(sweep.state),
+    return spice.render(
+        "strike.sp", cell=netlist.cell, cell_file=cell_file, strike=sweep.strike, net=sweep.net, state=label(sweep.state),
         output=sweep.output, models=models, temp=f"{corner.temp:g}", options=spice.SOLVER_OPTIONS,
-        shape=pulse.deck_params(spec.form, spec.at(taus[0])), axis=pulse.FORMS[spec.form].params[spec.axis],
-        tau_fast=f"{spec.fastest_ps():g}e-12", delay=f"{spec.delay_ps:g}e-12",
+        fanout=str(fanouts[0]), charge=f"{charge_fc:.9g}e-15", delay=f"{spec.delay_ps:g}e-12",
+        shape=pulse.deck_params(spec.form, spec.at(tau)), axis=pulse.FORMS[spec.form].params[spec.axis],
         vdd=f"{corner.vdd:g}",
         sources="\n".join(f"v{i.lower()} {i.lower()} 0 {corner.vdd * sweep.state[i]:g}" for i in netlist.inputs),
         ports=" ".join(p.lower() for p in netlist.ports) + " strike", tapped=f"{netlist.cell}_tap",
-        loads="\n".join(loads), pulse=source,
-        fanouts=" ".join(str(f) for f in fanouts), taus=" ".join(f"{t:g}e-12" for t in taus),
-        ceilings=" ".join(f"{c:.6g}e-15" for c in ceilings), windows=" ".join(f"{w:.9g}e-12" for w in windows),
-        floor=f"{limits.floor_fc:g}e-15",
-        resolution=f"{limits.resolution:g}", warm_start=f"{limits.warm_start:g}",
-        bracket_steps=str(limits.bracket_steps), bisection_steps=str(limits.bisection_steps),
-        estimate_node=f"{NODE_CAP_FF * corner.vdd / 2:.4g}e-15",
-        estimate_load=f"{LOAD_CAP_FF * corner.vdd / 2:.4g}e-15",
-        zeros=" ".join("0" for _ in range(len(fanouts) * len(taus))), extreme="min" if high else "max", watched=sweep.output.lower(),
-        flipped="vext < half" if high else "vext > half",
-        crossing=f"< {corner.vdd / 2 - STOP_MARGIN_V:g}" if high else f"> {corner.vdd / 2 + STOP_MARGIN_V:g}")
-    return deck, ceilings
+        loads="\n".join(loads), pulse=strike_source(spec, sweep.strike),
+        step=f"{step_ps(spec, tau):g}e-12", window=f"{spec.window_ps(tau):.9g}e-12",
+        extreme="min" if sweep.output_level == 1 else "max", watched=sweep.output.lower())
 
 
-def simulate(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
-    """The sweep deck's ngspice output, its error lines and the ceiling of each axis point."""
-    cell_text = netlist.text + tapped_subckt(netlist, sweep.node)
-    if load_netlist.cell != netlist.cell:
-        cell_text += load_netlist.text
-    spice.prepare(folder, osdi, cell_text)
-    deck, ceilings = sweep_deck(sweep, netlist, load_netlist.cell, corner, models, spec, fanouts, limits)
-    output, bad = spice.run(folder, deck, "strike.sp", check=False)
-    return output, bad, ceilings
+class Strikes:
+    """One sweep's deck, loaded once into ngspice; each call runs one transient."""
+
+    def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
+        self.sweep, self.spec, self.vdd = sweep, spec, corner.vdd
+        self.ceilings = [pulse.ceiling_fc(spec.form, spec.at(tau), limits.charge_ceiling_fc, limits.current_ceiling_ma)
+                         for tau in spec.axis_values]
+        cell_text = netlist.text + tapped_subckt(netlist, sweep.node)
+        if load_netlist.cell != netlist.cell:
+            cell_text += load_netlist.text
+        folder = spice.prepare(folder, osdi, cell_text)
+        deck = folder / "strike.sp"
+        # the shared library resolves a relative .include against the first deck it loaded, so the path is whole
+        deck.write_text(sweep_deck(sweep, netlist, load_netlist.cell, corner, models, spec, fanouts, self.ceilings[0],
+                                   (folder / "cell.sp").resolve()))
+        self.simulator = ngspice.simulator()
+        self.simulator.osdi(osdi)
+        self.simulator.load(deck)
+        self.count = 0
+
+    def __call__(self, charge_fc, fanout, tau_ps):
+        spec, watched = self.spec, self.sweep.output.lower()
+        high = self.sweep.output_level == 1
+        end = spec.window_ps(tau_ps)
+        for name, value in (("fanout", f"{fanout}"), (pulse.FORMS[spec.form].params[spec.axis], f"{tau_ps:.9g}e-12"),
+                            ("q", f"{charge_fc:.12g}e-15")):
+            self.simulator.command(f"alterparam {name} = {value}")
+        self.simulator.command("reset")
+
+        # a transient may stop once the output is a little past VDD/2
+        half = self.vdd / 2
+        crossing = f"< {half - STOP_MARGIN_V:g}" if high else f"> {half + STOP_MARGIN_V:g}"
+        self.simulator.command(f"stop when v({watched}) {crossing}")
+        output, status = self.simulator.run(f"tran {step_ps(spec, tau_ps):g}e-12 {end:.9g}e-12")
+        self.simulator.command("delete all")
+        errors = spice.errors("\n".join(output)) + ([f"tran returned status {status}"] if status else [])
+        self.count += 1
+        try:
+            time, values = self.simulator.vector("time"), self.simulator.vector(watched)
+        except AmquellError as error:
+            return Transient(charge_fc, False, 0.0, end, tuple(errors + [str(error)]))
+        finally:
+            self.simulator.command("destroy all")
+        flipped = min(values) < half if high else max(values) > half
+        return Transient(charge_fc, flipped, time[-1] * 1e12, end, tuple(errors))
 
 
 def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
-    output, bad, ceilings = simulate(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder)
-    try:
-        result = parse(output, sweep, fanouts, list(spec.axis_values), ceilings)
-    except AmquellError as error:
-        if bad:
-            raise AmquellError(f"{error}\nngspice said:\n" + "\n".join(bad[:5])) from None
-        raise
-    if bad:
-        raise AmquellError(f"ngspice reported errors: {describe(sweep)}\n" + "\n".join(bad[:5]))
+    strikes = Strikes(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder)
+    points = search_grid(strikes, fanouts, list(spec.axis_values), strikes.ceilings, corner.vdd, limits,
+                         describe(sweep))
+    result = SweepResult(sweep, points, strikes.count)
+    if result.transients != sum(p.runs for p in points):
+        raise AmquellError(f"transient count {result.transients} disagrees with the points: {describe(sweep)}")
     return result

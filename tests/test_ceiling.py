@@ -1,32 +1,45 @@
 import pytest
 
-from amquell import AmquellError, ceiling
+from amquell import AmquellError, ceiling, search
 
 
-def transient(charge_fc, flip, last_ps, end_ps=105.0):
-    return f"transient q={charge_fc:g}E-15 flip={flip} tlast={last_ps:g}E-12 tend={end_ps:g}E-12"
+class Strikes:
+    """A fake sweep: flips from 5 fC, and its ceiling transient ends at last_ps of a 105 ps window."""
+
+    def __init__(self, last_ps=105.0, ceiling_fc=92.1):
+        self.last_ps, self.ceilings, self.count = last_ps, [ceiling_fc], 0
+
+    def __call__(self, charge_fc, fanout, tau_ps):
+        self.count += 1
+        flipped = charge_fc >= 5.0 and charge_fc < 92.1
+        if flipped:
+            return search.Transient(charge_fc, True, 9.0, 105.0)
+        last = self.last_ps if charge_fc == self.ceilings[0] else 105.0
+        return search.Transient(charge_fc, False, last, 105.0)
 
 
 @pytest.mark.parametrize("last_ps, finished", [(105.0, True), (104.9999, True), (104.99, False), (9.14, False)])
-def test_ceiling_transient_end(last_ps, finished):
-    first, runs = ceiling.ceiling_transient("\n".join([transient(92.1, 0, last_ps), transient(5.0, 1, 8.0)]), 92.1)
-    assert first.finished is finished and runs == 2
+def test_ceiling_transient_end(cfg, last_ps, finished):
+    record = ceiling.study_point(Strikes(last_ps), 5.0, 0.77, cfg.search, "INVx1")
+    assert record["finished"] is finished and record["ceiling_fc"] == 92.1 and not record["flipped"]
+    if finished:
+        assert 5.0 <= record["charge_fc"] <= 5.05 and record["transients"] > 2
+    else:
+        assert record["charge_fc"] is None and record["transients"] == 1
 
 
-def test_flipped_ceiling_transient_is_finished():
-    first, _ = ceiling.ceiling_transient(transient(92.1, 1, 9.0), 92.1)
-    assert first.finished and first.flipped
+def test_flipped_ceiling_transient_is_finished(cfg):
+    record = ceiling.study_point(Strikes(ceiling_fc=50.0), 5.0, 0.77, cfg.search, "INVx1")
+    assert record["finished"] and record["flipped"] and record["last_ps"] == 9.0
 
 
-@pytest.mark.parametrize("text, message", [
-    ("", "ran no transient"),
-    (transient(46.0, 1, 9.0), "not the ceiling 92.1 fC"),
-    ("transient q=9.21E-14 flip=2 tlast=1E-11 tend=1E-10", "garbled transient line"),
-    ("transient q=$&qtry flip=1 tlast=1E-11 tend=1E-10", "garbled transient line"),
-])
-def test_ceiling_transient_refuses(text, message):
-    with pytest.raises(AmquellError, match=message):
-        ceiling.ceiling_transient(text, 92.1)
+def test_failed_search_after_a_finished_ceiling_is_recorded(cfg):
+    def stalls(charge_fc, fanout, tau_ps):
+        return search.Transient(charge_fc, False, 105.0 if charge_fc == 92.1 else 20.0, 105.0)
+    stalls.ceilings, stalls.count = [92.1], 0
+    record = ceiling.study_point(stalls, 5.0, 0.77, cfg.search, "INVx1 nmos_drain on net Y")
+    assert record["finished"] and record["charge_fc"] is None
+    assert record["error"].startswith("transient stopped at 20 ps before its window end 105 ps: INVx1")
 
 
 def row(cell, finished_ma, finished=True):

@@ -1,48 +1,211 @@
 import dataclasses
+import statistics
 
 import pytest
 
-from amquell import AmquellError, kit, search, spice
+from amquell import AmquellError, cli, kit, search, spice
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
-POINT = "amquell-point fanout=1 tau=5E-12 result=flip qcrit=1.05E-15 lower=1.04E-15 runs=2 bisections=0"
-RUNS = ["transient q=9E-14 flip=1 tlast=6E-12 tend=1.05E-10", "transient q=1.05E-15 flip=1 tlast=9E-12 tend=1.05E-10"]
+WHERE = search.describe(SWEEP)
 
 
-def parse(lines):
-    return search.parse("\n".join(lines), SWEEP, (1,), [5.0], [92.1])
+class Oracle:
+    """A transient that flips where flips(charge) says, and records each charge it ran."""
+
+    def __init__(self, flips, end_ps=105.0):
+        self.flips, self.end_ps, self.charges = flips, end_ps, []
+
+    def __call__(self, charge):
+        self.charges.append(charge)
+        flipped = self.flips(charge)
+        return search.Transient(charge, flipped, 9.0 if flipped else self.end_ps, self.end_ps)
 
 
-def test_parse_point():
-    result = parse(RUNS + [POINT, "amquell-done"])
-    assert result.charges() == {"q_t5_f1": pytest.approx(1.05)}
-    assert result.transients == 2
+def threshold(value):
+    return Oracle(lambda charge: charge >= value)
 
 
-def test_parse_garbled_line():
-    with pytest.raises(AmquellError, match="garbled"):
-        parse(RUNS + [POINT.replace("qcrit=1.05E-15", "qcrit=1.05E-15x"), "amquell-done"])
+@pytest.fixture
+def find(cfg):
+    def run(oracle, start, ceiling=11.5, **limits):
+        return search.find(oracle, 1, 5.0, ceiling, start, dataclasses.replace(cfg.search, **limits), WHERE)
+    return run
 
 
-@pytest.mark.parametrize("drop", [POINT, "amquell-done"])
-def test_parse_missing_line(drop):
-    with pytest.raises(AmquellError, match="INVx1_ASAP7_75t_R nmos_drain on net Y"):
-        parse([line for line in RUNS + [POINT, "amquell-done"] if line != drop])
+@pytest.fixture
+def resolution(cfg):
+    return cfg.search.resolution
 
 
-def test_parse_aborted_names_node_state_charge():
-    with pytest.raises(AmquellError, match=r"aborted.*net Y.*A=0.*charge 50 fC"):
-        parse(["amquell-aborted fanout=1 tau=3E-12 q=5E-14 tlast=1.1E-11"])
+# search on a threshold
+
+@pytest.mark.parametrize("guess", [0.3, 0.95, 1.05, 4.0])
+@pytest.mark.parametrize("settled", [False, True])
+def test_result_within_resolution_above_threshold(guess, settled, find, resolution):
+    point = find(threshold(1.0), search.Start(guess, 0.1, settled))
+    assert 1.0 <= point.charge_fc <= 1.0 * resolution
+    assert point.lower_fc < 1.0 and point.charge_fc / point.lower_fc <= resolution
 
 
-def test_parse_limit():
-    with pytest.raises(AmquellError, match="bisection limit"):
-        parse(["amquell-limit fanout=1 tau=5E-12 reason=bisection q=1E-15"])
+@pytest.mark.parametrize("settled", [False, True])
+def test_threshold_above_ceiling_is_no_flip(settled, find):
+    oracle = threshold(12.0)
+    point = find(oracle, search.Start(1.0, 0.1, settled))
+    assert point.charge_fc == "no_flip" and point.lower_fc is None
+    # no_flip is decided by a transient at the ceiling and never above it
+    assert 11.5 in oracle.charges and max(oracle.charges) == 11.5
+    assert point.runs == len(oracle.charges)
 
 
-def test_parse_count_mismatch():
-    with pytest.raises(AmquellError, match="transient count"):
-        parse(RUNS[:1] + [POINT, "amquell-done"])
+def test_ceiling_runs_first_only_when_unsettled(find):
+    oracle = threshold(1.0)
+    find(oracle, search.Start(1.0, 0.1, False))
+    assert oracle.charges[0] == 11.5
+    oracle = threshold(1.0)
+    find(oracle, search.Start(1.0, 0.1, True))
+    assert 11.5 not in oracle.charges
+
+
+@pytest.mark.parametrize("settled", [False, True])
+def test_flipping_window_below_a_ceiling_that_does_not_flip(settled, find, resolution):
+    # the ideal source flips the output only between 2 and 3 fC; the scan up from the guess must land inside
+    oracle = Oracle(lambda charge: 2.0 <= charge < 3.0)
+    point = find(oracle, search.Start(0.6, 0.1, settled))
+    assert 2.0 <= point.charge_fc <= 2.0 * resolution
+
+
+def test_start_above_ceiling_is_clamped(find, resolution):
+    # a guess of 50 fC against an 11.5 fC ceiling must try nothing above the ceiling
+    for settled in (False, True):
+        oracle = threshold(3.0)
+        point = find(oracle, search.Start(50.0, 0.1, settled))
+        assert max(oracle.charges) <= 11.5
+        assert 3.0 <= point.charge_fc <= 3.0 * resolution
+
+
+def test_scan_from_a_start_above_a_ceiling_that_does_not_flip(find, resolution):
+    oracle = Oracle(lambda charge: 5.0 <= charge < 7.0)
+    point = find(oracle, search.Start(50.0, 0.1, False))
+    assert oracle.charges[:2] == [11.5, 5.75]
+    assert 5.0 <= point.charge_fc <= 5.0 * resolution
+
+
+def test_tighter_start_costs_fewer_transients(find):
+    wide = find(threshold(1.0), search.Start(1.004, 0.1, True))
+    tight = find(threshold(1.0), search.Start(1.004, 0.01, True))
+    assert tight.runs < wide.runs
+
+
+# limits by count, each just past and exactly at what the search needs
+
+def test_bracketing_limit(find):
+    start = search.Start(0.05, 0.01, True)
+    needed = threshold(3.0)
+    find(needed, start)
+    steps = len(needed.charges) - find(threshold(3.0), start).bisections
+    assert find(threshold(3.0), start, bracket_steps=steps).charge_fc >= 3.0
+    with pytest.raises(AmquellError, match=r"bracketing limit of .*net Y \(node N_M0_d\) at A=0.*charge"):
+        find(threshold(3.0), start, bracket_steps=steps - 1)
+
+
+def test_bisection_limit(find):
+    start = search.Start(1.0, 0.1, True)
+    needed = find(threshold(1.03), start).bisections
+    assert needed >= 2
+    assert find(threshold(1.03), start, bisection_steps=needed).charge_fc >= 1.03
+    with pytest.raises(AmquellError, match="bisections limit"):
+        find(threshold(1.03), start, bisection_steps=needed - 1)
+
+
+def test_floor_limit(find):
+    start = search.Start(0.5, 0.1, True)
+    oracle = threshold(0.02)
+    find(oracle, start)
+    lowest = min(oracle.charges)
+    assert find(threshold(0.02), start, floor_fc=lowest * (1 - 1e-9)).charge_fc >= 0.02
+    with pytest.raises(AmquellError, match=r"below its floor.*net Y.*A=0"):
+        find(threshold(0.02), start, floor_fc=lowest * (1 + 1e-9))
+
+
+# transients that must fail
+
+def test_aborted_transient_names_node_state_and_charge(find):
+    def stalls(charge):
+        return search.Transient(charge, False, 11.0, 105.0, ("doAnalyses: TRAN:  Timestep too small",))
+    with pytest.raises(AmquellError, match=r"stopped at 11 ps.*net Y \(node N_M0_d\) at A=0, output Y.*"
+                                           r"fanout 1, tau 5 ps, charge 11.5 fC\nd.*Timestep too small"):
+        find(stalls, search.Start(1.0, 0.1, False))
+
+
+def test_finished_transient_with_an_error_line_fails(find):
+    def noisy(charge):
+        return search.Transient(charge, charge >= 1.0, 105.0, 105.0, ("Error: singular matrix",))
+    with pytest.raises(AmquellError, match="ngspice reported errors.*charge 11.5 fC\nError: singular matrix"):
+        find(noisy, search.Start(1.0, 0.1, False))
+
+
+@pytest.mark.parametrize("last_ps, finished", [(105.0, True), (104.9999, True), (104.99, False)])
+def test_window_end(last_ps, finished):
+    assert search.Transient(1.0, False, last_ps, 105.0).finished is finished
+    assert search.Transient(1.0, True, 9.0, 105.0).finished
+
+
+# warm start
+
+def test_warm_start_tiers(cfg):
+    fanouts, taus = (1, 2, 4), (5.0, 10.0)
+    found = {(0, 0): 1.0, (1, 0): 1.2, (2, 0): 1.7, (0, 1): 1.5, (1, 1): 1.8}
+    first = search.warm_start({}, fanouts, taus, 0, 0, 0.7, cfg.search)
+    assert first.guess_fc == pytest.approx((0.3 + 0.5) * 0.35) and not first.settled
+    assert first.width == cfg.search.warm_start
+
+    # along the fanout: 1.2 + (1.2 - 1.0) * (4 - 2) / (2 - 1)
+    column = search.warm_start(found, fanouts, taus, 2, 0, 0.7, cfg.search)
+    assert column.guess_fc == pytest.approx(1.6) and column.width == cfg.search.fanout_start and column.settled
+
+    # the fanout line at tau 10 (1.8 + 0.3 * 2 = 2.4) corrected by its miss at tau 5 (1.7 / 1.6)
+    both = search.warm_start(found, fanouts, taus, 2, 1, 0.7, cfg.search)
+    assert both.guess_fc == pytest.approx(2.4 * 1.7 / 1.6) and both.width == cfg.search.predicted_start
+
+    # row and column without a second fanout below: Q(f, t-1) * Q(f-1, t) / Q(f-1, t-1)
+    row = search.warm_start(found, fanouts, taus, 1, 1, 0.7, cfg.search)
+    assert row.guess_fc == pytest.approx(1.2 * 1.5 / 1.0) and row.width == cfg.search.fanout_start
+
+
+def test_no_flip_neighbour_does_not_settle(cfg):
+    start = search.warm_start({}, (1, 2), (5.0, 10.0), 1, 1, 0.7, cfg.search)
+    assert not start.settled
+
+
+def test_grid_on_a_smooth_oracle(cfg):
+    fanouts, taus = cfg.fanouts, (5.0, 10.0, 20.0, 50.0, 100.0, 200.0)
+
+    def truth(fanout, tau):
+        return (0.8 + 0.22 * fanout) * (tau / 5.0) ** 0.6
+
+    def run(charge, fanout, tau):
+        return search.Transient(charge, charge >= truth(fanout, tau), 100.0, 100.0)
+    points = search.search_grid(run, fanouts, taus, [300.0] * len(taus), 0.7, cfg.search, WHERE)
+    assert [(p.fanout, p.tau_ps) for p in points] == [(f, t) for f in fanouts for t in taus]
+    for point in points:
+        assert 1.0 <= point.charge_fc / truth(point.fanout, point.tau_ps) <= cfg.search.resolution
+    assert statistics.median(p.runs for p in points) <= 6
+
+
+# ngspice
+
+def test_three_term_sweep_deck(cfg, cells):
+    corner = cfg.corner("tt")
+    spec = cfg.pulse("physerd")
+    inverter = cells("INVx1_ASAP7_75t_R")
+    sweep = dataclasses.replace(SWEEP, pulse="physerd")
+    deck = search.sweep_deck(sweep, inverter, inverter.cell, corner, "models.pm", spec, (1, 2), 23.81)
+    assert ".param fanout=1 q=23.81e-15 td=5e-12 tau1=5e-12 tau2=2e-12 tau3=20e-12 a3=1" in deck
+    assert "bstrike strike 0 i = time > td ? q/(tau1-tau2+a3*tau3)" in deck
+    assert ".if (fanout >= 2)\nxload2 vss vdd y load2 INVx1_ASAP7_75t_R\n.endif" in deck
+    # tau3 = 20 ps sets the window at tau1 = 5 ps: 5 + 10 * 20 + 50 ps; tau1 / 50 is raised to the 0.2 ps least step
+    assert ".tran 0.2e-12 255e-12" in deck
+    assert ".meas tran extreme min v(y)" in deck and ".control" not in deck
 
 
 def test_met_stop_is_not_an_error():
@@ -51,32 +214,32 @@ def test_met_stop_is_not_an_error():
     assert spice.errors("doAnalyses: Too many iterations without convergence\n")
 
 
-def run_point(cfg, cells, folder, corner_name, state, level, tau, **limits):
+def strikes(cfg, cells, folder, corner_name="tt", state=None, level=1, fanouts=(1,), cell="INVx1_ASAP7_75t_R",
+            sweep=SWEEP, **limits):
     corner = cfg.corner(corner_name)
-    spec = dataclasses.replace(cfg.pulses[0], axis_values=(tau,))
+    spec = dataclasses.replace(cfg.pulses[0], axis_values=cfg.pulses[0].axis_values[:1])
     bounds = dataclasses.replace(cfg.search, **limits)
-    sweep = dataclasses.replace(SWEEP, state=state, output_level=level)
-    inverter = cells("INVx1_ASAP7_75t_R")
-    return search.run_sweep(sweep, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
-                            spec, (1,), bounds, folder)
+    sweep = dataclasses.replace(sweep, state=state or sweep.state, output_level=level)
+    return search.Strikes(sweep, cells(cell), cells("INVx1_ASAP7_75t_R"), corner, kit.model_path(cfg, corner),
+                          kit.osdi_path(cfg), spec, fanouts, bounds, folder)
+
+
+@pytest.mark.ngspice
+def test_sample_point_against_the_table(cfg, cells, tmp_path):
+    # INVx1 R tt, Y at A=0, tau_f 5 ps, fanout 1: 1.047 fC in doc/results.rst
+    oracle = strikes(cfg, cells, tmp_path)
+    point = search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.7, cfg.search, WHERE)[0]
+    print(f"INVx1 R tt Y A=0 tau_f 5 ps fanout 1: {point.charge_fc:.4f} fC in {point.runs} transients")
+    assert point.charge_fc == pytest.approx(1.047, rel=0.01)
+    assert point.runs == oracle.count
 
 
 @pytest.mark.ngspice
 def test_aborted_transient_fails_with_node_named(cfg, cells, tmp_path):
     # 200 fC pulled out of the low output stalls ngspice at ff before the window ends
-    with pytest.raises(AmquellError, match=r"aborted.*net Y \(node N_M0_d\) at A=1.*charge 200 fC"):
-        run_point(cfg, cells, tmp_path, "ff", {"A": 1}, 0, 3.0, charge_ceiling_fc=200.0, current_ceiling_ma=1000.0)
-
-
-@pytest.mark.ngspice
-def test_bisection_limit(cfg, cells, tmp_path):
-    done = run_point(cfg, cells, tmp_path / "free", "tt", {"A": 0}, 1, 5.0)
-    needed = done.points[0].bisections
-    assert needed >= 2
-    exact = run_point(cfg, cells, tmp_path / "exact", "tt", {"A": 0}, 1, 5.0, bisection_steps=needed)
-    assert exact.points[0].charge_fc == done.points[0].charge_fc
-    with pytest.raises(AmquellError, match="bisection limit"):
-        run_point(cfg, cells, tmp_path / "short", "tt", {"A": 0}, 1, 5.0, bisection_steps=needed - 1)
+    oracle = strikes(cfg, cells, tmp_path, "ff", {"A": 1}, 0, charge_ceiling_fc=200.0, current_ceiling_ma=1000.0)
+    with pytest.raises(AmquellError, match=r"stopped at .*net Y \(node N_M0_d\) at A=1.*charge 200 fC"):
+        search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.77, cfg.search, search.describe(oracle.sweep))
 
 
 @pytest.mark.ngspice
@@ -95,17 +258,19 @@ def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
     assert 0.7 <= slope <= 1.3, f"slope {slope:.3f}: {first:.4g} and {second:.4g} fC, C_in {capacitance:.4g} fF"
 
 
-def test_three_term_sweep_deck(cfg, cells):
-    corner = cfg.corner("tt")
-    spec = cfg.pulse("physerd")
-    inverter = cells("INVx1_ASAP7_75t_R")
-    sweep = dataclasses.replace(SWEEP, pulse="physerd")
-    deck, ceilings = search.sweep_deck(sweep, inverter, inverter.cell, corner, "models.pm", spec, (1, 2), cfg.search)
-    assert ".param fanout=1 q=1e-15 td=5e-12 tau1=5e-12 tau2=2e-12 tau3=20e-12 a3=1" in deck
-    assert "bstrike strike 0 i = time > td ? q/(tau1-tau2+a3*tau3)" in deck
-    assert "alterparam tau1 = $&tau" in deck
-    # tau3 = 20 ps sets the window up to tau1 = 20 ps: 5 + 10 * 20 + 50 ps
-    assert "compose windows values 255e-12 255e-12 255e-12 555e-12 1055e-12 2055e-12 0" in deck
-    # the bracket peaks at 1.2076 at tau1 = 5 ps, so 1.25 mA * 23 ps / 1.2076 = 23.81 fC; the 200 fC ceiling never binds
-    assert ceilings[0] == pytest.approx(23.81, rel=1e-3)
-    assert ceilings == sorted(ceilings) and ceilings[-1] < 200.0
+@pytest.mark.ngspice
+def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
+    # NAND2xp33 R tt, net 6 at A=0 B=1, fanout 4, tau_f 5 ps: Y flips at 1.41 and 2 fC and not from 2.83 fC to the
+    # 11.5 fC ceiling, where net 6 is driven far below VSS; this is why a ceiling that does not flip is scanned
+    # an INVx1 deck is loaded first, so that the NAND2xp33 deck must find its own cell.sp
+    strikes(cfg, cells, tmp_path / "inverter")
+    analysed = cli.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
+    strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
+    sweep = analysed.sweep(strike, "Y", "dexp")
+    spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(5.0,))
+    oracle = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
+                            spec, (4,), cfg.search, tmp_path / "sweep")
+    flips = {charge: oracle(charge, 4, 5.0).flipped for charge in (1.41, 2.0, 2.83, oracle.ceilings[0])}
+    assert flips == {1.41: True, 2.0: True, 2.83: False, oracle.ceilings[0]: False}
+    point = search.search_grid(oracle, (4,), [5.0], oracle.ceilings, 0.7, cfg.search, search.describe(sweep))[0]
+    assert point.charge_fc < 1.41

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +7,7 @@ from amquell import AmquellError, kit, spice, timing
 from amquell.config import TimingSettings
 from amquell.states import Arc
 
+CASES = Path(__file__).resolve().parent / "cases"
 CELL = "INVx1_ASAP7_75t_R"
 ARC = Arc("A", "Y", "negative_unate", {})
 SLEWS = (10.0, 40.0)
@@ -50,31 +52,11 @@ def test_grid_shape_and_trends(grid):
 
 def _independent_delays(cfg, corner, inverter, folder, slew, load):
     """Three inverters on pulse sources: input rise, input fall, and a rise whose whole ramp is the slew."""
-    vdd, half = corner.vdd, corner.vdd / 2
-    ramp = slew / 0.8
-    lines = [
-        "* inverter delay from an independent deck",
-        f'.include "{kit.model_path(cfg, corner)}"',
-        '.include "cell.sp"',
-        f".temp {corner.temp:g}",
-        ".option method=gear",
-        f"vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        f"vr ar 0 pulse(0 {vdd} 10p {ramp}p {ramp}p 1n 2n)",
-        f"vf af 0 pulse({vdd} 0 10p {ramp}p {ramp}p 1n 2n)",
-        f"vw aw 0 pulse(0 {vdd} 10p {slew}p {slew}p 1n 2n)",
-    ]
-    for name in ("r", "f", "w"):
-        lines += [f"x{name} vss vdd a{name} y{name} {CELL}", f"c{name} y{name} 0 {load}f"]
-    lines += [
-        ".tran 0.02p 400p",
-        f".meas tran hand_rise trig v(ar) val={half} rise=1 targ v(yr) val={half} fall=1",
-        f".meas tran hand_fall trig v(af) val={half} fall=1 targ v(yf) val={half} rise=1",
-        f".meas tran hand_short trig v(aw) val={half} rise=1 targ v(yw) val={half} fall=1",
-        ".end",
-    ]
+    template = spice.DeckTemplate((CASES / "inverter_hand_delay.sp").read_text())
+    deck = template.substitute(models=kit.model_path(cfg, corner), temp=f"{corner.temp:g}", vdd=corner.vdd,
+                               half=corner.vdd / 2, ramp=slew / 0.8, slew=slew, load=load, cell=CELL)
     spice.prepare(folder, kit.osdi_path(cfg), inverter.text)
-    output = spice.run(folder, "\n".join(lines) + "\n", "hand.sp")
+    output = spice.run(folder, deck, "hand.sp")
     found = dict(re.findall(r"^(hand_\w+)\s*=\s*(\S+)", output, re.M))
     assert set(found) == {"hand_rise", "hand_fall", "hand_short"}, output[-800:]
     return {name: float(value) * 1e12 for name, value in found.items()}
