@@ -11,7 +11,8 @@ from pathlib import Path
 from amquell import (AmquellError, ceiling, config as configuration, csvout, kit, liberty, netlist, qa, report, search, states,
                      table, timing)
 
-# contacted diffusion length: the 54 nm gate pitch of the kit's device placements less the 20 nm gate
+# contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
+# the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
 DIFFUSION_UM = 0.034
 
 
@@ -354,6 +355,9 @@ def command_qa(cfg, args):
 # the node rerun: the shortest constant of every spec at fanouts 1 and 2
 NODE_FANOUTS = (1, 2)
 
+# enough 1 % steps to climb from the 0.01 fC floor past the 200 fC charge ceiling
+LINEAR_STEPS = 1000
+
 
 class Analysed:
     """A cell, its INVx1 load and its states at one corner, for runs outside the make plan."""
@@ -378,19 +382,25 @@ class Analysed:
                                 folder)
 
 
-def command_node(cfg, args):
+def struck_node(cfg, args, purpose):
+    """The cell analysed in a run folder of its own, and the strike that the arguments name."""
     flavour = configuration.split_name(args.cell)[1]
     state = states.parse_label(args.state, load_cell(cfg, args.cell).inputs)
     name = "_".join([args.net, "".join(f"{k}{v}" for k, v in state.items()), args.strike])
-    folder = Path(args.build) / "runs" / "node" / flavour / args.corner / args.cell / name
+    folder = Path(args.build) / "runs" / purpose / flavour / args.corner / args.cell / name
     analysed = Analysed(cfg, args.cell, args.corner, folder)
-    corner = analysed.corner
     strike = next((s for s in analysed.found.strikes
                    if s.state == state and s.net == args.net and s.kind == args.strike), None)
     if strike is None:
         raise AmquellError(f"{args.cell}: net {args.net} takes no {args.strike} strike at {args.state}")
     if not strike.outputs:
         raise AmquellError(f"{args.cell}: net {args.net} reaches no output")
+    return analysed, strike, state, folder
+
+
+def command_node(cfg, args):
+    analysed, strike, state, folder = struck_node(cfg, args, "node")
+    corner = analysed.corner
 
     item = f"{args.cell} {args.corner} {args.net} {states.label(state)} {args.strike}"
     shortest = qa.shortest_pulse(cfg.pulses)
@@ -420,6 +430,72 @@ def command_node(cfg, args):
     for finding in findings:
         print(finding.line())
     qa.refuse_misses(findings)
+
+
+def numbers(text, kind=float):
+    try:
+        values = [kind(v) for v in text.split(",")]
+    except ValueError:
+        raise AmquellError(f"'{text}' is not a comma-separated list of numbers") from None
+    if not values or any(v <= 0 for v in values):
+        raise AmquellError(f"'{text}' must hold positive numbers")
+    return values
+
+
+def fixed_strikes(cfg, args, purpose):
+    analysed, strike, state, folder = struck_node(cfg, args, purpose)
+    output = args.output or (args.net if args.net in strike.outputs else strike.outputs[0])
+    if output not in strike.outputs:
+        raise AmquellError(f"{args.cell}: net {args.net} does not reach output {output}")
+    spec = cfg.pulse(args.pulse) if args.pulse else qa.shortest_pulse(cfg.pulses)
+    taus = numbers(args.taus) if args.taus else list(spec.axis_values)
+    spec = dataclasses.replace(spec, axis_values=tuple(taus))
+    fanouts = numbers(args.fanouts, int) if args.fanouts else list(cfg.fanouts)
+    sweep = analysed.sweep(strike, output, spec.name)
+    strikes = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi, spec,
+                             fanouts, cfg.search, folder / f"{output}_{spec.name}")
+    return strikes, sweep, spec, fanouts
+
+
+def command_charges(cfg, args):
+    strikes, sweep, spec, fanouts = fixed_strikes(cfg, args, "charges")
+    charges = numbers(args.charges)
+    print(f"{search.describe(sweep)}, run {run_id(cfg)}: F flips, . does not")
+    for fanout in fanouts:
+        for tau, ceiling in zip(spec.axis_values, strikes.ceilings):
+            marks = []
+            for charge in charges:
+                if charge > ceiling * 1.0001:
+                    continue
+                transient = strikes(charge, fanout, tau)
+                if not transient.finished or transient.errors:
+                    raise AmquellError(f"fanout {fanout}, {spec.axis} {tau:g}, {charge:g} fC: transient stopped at "
+                                       f"{transient.last_ps:.4g} ps\n" + "\n".join(transient.errors[:5]))
+                marks.append(f"{charge:g}{'F' if transient.flipped else '.'}")
+            print(f"fanout {fanout} {spec.axis} {tau:g} (ceiling {ceiling:.4g} fC): {' '.join(marks)}")
+
+
+def command_linear(cfg, args):
+    """The search against a scan up from the floor in steps of the resolution, at one grid point."""
+    strikes, sweep, spec, fanouts = fixed_strikes(cfg, args, "linear")
+    if len(fanouts) != 1 or len(spec.axis_values) != 1:
+        raise AmquellError("the linear comparison takes one fanout and one pulse constant")
+    fanout, tau, ceiling = fanouts[0], spec.axis_values[0], strikes.ceilings[0]
+    point = search.search_grid(strikes, fanouts, list(spec.axis_values), strikes.ceilings, strikes.vdd,
+                               cfg.search, search.describe(sweep))[0]
+    searched = strikes.count
+    charge, linear = search.linear(lambda q: strikes(q, fanout, tau), ceiling, cfg.search, LINEAR_STEPS,
+                                   search.describe(sweep))
+    print(f"{search.describe(sweep)}, fanout {fanout}, {spec.axis} {tau:g}, run {run_id(cfg)}")
+    print(f"search: {point.charge_fc:.5g} fC in {searched} transients")
+    print(f"linear scan from {cfg.search.floor_fc:g} fC in steps of {cfg.search.resolution:g}: {charge:.5g} fC "
+          f"in {linear} transients")
+    print(f"ratio of transients: {linear / searched:.1f}")
+    # both brackets hold the threshold of a node that flips monotonically, so they must overlap
+    if point.charge_fc == table.NO_FLIP or max(point.lower_fc, charge / cfg.search.resolution) >= min(point.charge_fc,
+                                                                                                      charge):
+        raise AmquellError(f"the search ({point.lower_fc} to {point.charge_fc} fC) and the linear scan "
+                           f"({charge / cfg.search.resolution:.5g} to {charge:.5g} fC) disagree")
 
 
 def ceiling_file(build, cell, corner):
@@ -481,6 +557,19 @@ def main(argv=None):
     sub.add_argument("--net", required=True)
     sub.add_argument("--state", required=True, help="every input, as 'A=0 B=1'")
     sub.add_argument("--strike", required=True, choices=("nmos_drain", "pmos_drain"))
+    for name in ("charges", "linear"):
+        sub = commands.add_parser(name)
+        sub.add_argument("cell")
+        sub.add_argument("corner")
+        sub.add_argument("--net", required=True)
+        sub.add_argument("--state", required=True, help="every input, as 'A=0 B=1'")
+        sub.add_argument("--strike", required=True, choices=("nmos_drain", "pmos_drain"))
+        sub.add_argument("--output", help="the watched output; default the struck net or its first output")
+        sub.add_argument("--pulse", help="pulse spec; default the one whose slowest constant is least")
+        sub.add_argument("--fanouts", help="comma-separated; default the configuration's")
+        sub.add_argument("--taus", help="comma-separated axis values in ps; default the spec's")
+        if name == "charges":
+            sub.add_argument("--charges", required=True, help="comma-separated charges in fC")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
     for name in ("merge-lib", "merge-csv", "ceiling-report"):

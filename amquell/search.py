@@ -186,6 +186,23 @@ def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
     return point(high, low)
 
 
+def linear(run, ceiling_fc, limits, steps, where):
+    """The first flip of a scan up from the floor in steps of the resolution, and the transients it took."""
+    charge, count = limits.floor_fc, 0
+    while charge <= ceiling_fc:
+        if count >= steps:
+            raise AmquellError(f"linear scan took {steps} transients without a flip: {where}, charge {charge:.4g} fC")
+        transient = run(charge)
+        count += 1
+        if not transient.finished or transient.errors:
+            raise AmquellError(f"linear scan: transient stopped at {transient.last_ps:.4g} ps: {where}, "
+                               f"charge {charge:.4g} fC" + "".join(f"\n{line}" for line in transient.errors[:5]))
+        if transient.flipped:
+            return charge, count
+        charge *= limits.resolution
+    raise AmquellError(f"linear scan reached the ceiling {ceiling_fc:.4g} fC without a flip: {where}")
+
+
 def warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits):
     """The guess of grid point (fi, ti) from the points already found: column, row, then both."""
     def value(f, t):

@@ -38,8 +38,8 @@ First review
    * - R5
      - high
      - INVx1 R ff fanout 1, τf = 3 ps: pull-down strikes of 50 to 200 fC stopped with "Timestep too small", and the stub read as a run that did not flip.
-     - Every transient prints its last time point, and one that neither crossed VDD/2 nor reached its window end is an error naming node, state and charge. A transient stops at the crossing (``stop when``), and ngspice's step never exceeds half the rise constant. In this deck the 50 fC case of the finding crosses VDD/2 at about 6 ps and stops there, so it no longer aborts; a strike of 200 fC that pulls the low output down does abort.
-     - ``tests/test_search.py::test_aborted_transient_fails_with_node_named`` (INVx1 R ff, A=1, 200 fC, τf = 3 ps), and the parser tests on aborted, limit and garbled lines. The ceiling study (``make ceiling-study``, run ``2026-12-20.521df09.edd7bde0a7``, ``doc/method.rst``) set the current ceiling to 1.25 mA, and ``tests/test_ceiling.py`` covers its reading of the ceiling transient. FAx1 rows that stop at every ceiling stand in ``signoff/pending`` as ``amquell:ceiling:fax1``.
+     - The last time point of every transient is read back, and one that neither crossed VDD/2 nor reached its window end is an error naming node, state and charge. A transient stops at the crossing (``stop when``), and ngspice's step never exceeds half the rise constant. In this deck the 50 fC case of the finding crosses VDD/2 at about 6 ps and stops there, so it no longer aborts; a strike of 200 fC that pulls the low output down does abort.
+     - ``tests/test_search.py::test_aborted_transient_names_node_state_and_charge`` and ``test_finished_transient_with_an_error_line_fails`` on the fake oracle, ``test_aborted_transient_fails_with_node_named`` in ngspice (INVx1 R ff, A=1, 200 fC, τf = 5 ps), and ``test_bracketing_limit``, ``test_bisection_limit`` and ``test_floor_limit`` one step either side of each limit.
    * - R6
      - high
      - A corner of 7nm_SS at 0.63 V and 150 C was refused by the writer, so its extrapolation mark never existed.
@@ -107,9 +107,9 @@ Found in the first build
      - fix
      - covered by
    * - B1
-     - NAND2xp33 R tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps: the ceiling (92 fC) does not flip Y, while 2 fC does. The ideal source drives net 6 to −5 to −7 V, where Y dips less the more charge arrives, so "ceiling first, no flip means no_flip" reported a flipping node as ``no_flip``.
-     - A ceiling that does not flip is followed by a scan up from the warm start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``. The scan can still step over a narrow flipping window.
-     - The sample run of NAND2xp33 (``doc/results.rst``).
+     - NAND2xp33 R tt, net 6 at A=0, B=1, fanout 4, τf = 5 ps: the ceiling (11.5 fC) does not flip Y, while 1.41 and 2 fC do (``amquell charges``, run RUN_CHARGES, ``doc/method.rst``). The ideal source drives net 6 far below VSS, where Y dips less the more charge arrives, so "ceiling first, no flip means no_flip" reported a flipping node as ``no_flip``. An earlier text of this row gave fanout 8 at 2 fC as the case, which the same run shows does not flip.
+     - A ceiling that does not flip is followed by a scan up from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``. The scan can still step over a narrow flipping window, as at fanout 8 and τf = 10 ps.
+     - ``tests/test_search.py::test_ideal_source_flips_below_a_ceiling_that_does_not`` (this node in ngspice: flips at 1.41 and 2 fC, none at 2.83 fC and at the ceiling, and a search result below 1.41 fC) and ``test_flipping_window_below_a_ceiling_that_does_not_flip`` (a fake oracle that flips only from 2 to 3 fC).
    * - B2
      - FAx1 ``.op`` with ``reltol=1e-4`` stopped with "Timestep too small" at every vector.
      - Every deck runs with ``method=gear`` and the default ``reltol``.
@@ -146,3 +146,23 @@ Found in the ceiling study and the seven-kind run
      - FAx1 R tt, nets 13, 14 and 17 watched at SN: transients stopped with "Timestep too small" at ``x1.n_m0_g`` at charges from 18.7 to 135.4 fC, below their ceilings, so six sweeps failed. A failed sweep used to leave nothing that a report could list.
      - Not fixed in the method: the ideal source drives the struck net far past a rail (``amquell:search:ideal_source``). A failed sweep now leaves ``sweep_<n>.failed.json`` with its error, still fails its job, and ``amquell summary`` lists it apart from the finished rows.
      - ``tests/test_cli.py::test_failed_sweep_is_listed_only_when_asked``; the developer run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``); ``signoff/pending``: ``amquell:ceiling:fax1``.
+
+Found in the move to the shared library
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - B8
+     - In ngspice's shared library a relative ``.include "cell.sp"`` of a second deck was resolved against the folder of the first deck loaded, so a NAND2xp33 sweep deck loaded after an INVx1 deck failed with "unknown subckt".
+     - The sweep deck includes ``cell.sp`` by its whole path.
+     - ``tests/test_search.py::test_ideal_source_flips_below_a_ceiling_that_does_not``, which loads an INVx1 deck first.
+   * - B9
+     - The shared library reads a ``.spiceinit`` of the working folder when it starts, which could load other models or thread settings, and ``ngSpice_nospiceinit`` before ``ngSpice_Init`` crashed ngspice 45 with a segmentation fault.
+     - ``amquell`` refuses to start the library in a folder that holds a ``.spiceinit``, and sets ``num_threads=1`` itself.
+     - ``tests/test_ngspice.py::test_spiceinit_in_working_folder_is_refused``.

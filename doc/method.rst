@@ -15,7 +15,7 @@ States and sensitive junctions
 
 One ngspice session runs ``.op`` at every input vector and reads each net through a device terminal. A net above VDD/2 is high. The truth table gives each output's function (the shorter of the sum of products and its complement) and every arc: for each input and output, each side-input vector in which toggling the input toggles the output, with its sense.
 
-A junction is reverse biased by the level of its net alone, so in every state each high net with an NMOS diffusion takes an ``nmos_drain`` strike and each low net with a PMOS diffusion takes a ``pmos_drain`` strike, whatever the gate levels. The pulse enters at the diffusion terminal of an off device where one exists, else at the device with the most fins. The drain area of the junction is the sum over every such diffusion of ``nfin × fpitch × d``. ``fpitch`` (27 nm) is read from the model card. The contacted diffusion length ``d`` is taken as 34 nm, the 54 nm gate pitch of the device placements in the kit netlist less the 20 nm gate length, until it is cited from the kit's design rule manual. A net can flip an output when a chain of channels and gates reaches the output from it. Outside that cone the row is ``no_path`` and is not searched.
+A junction is reverse biased by the level of its net alone, so in every state each high net with an NMOS diffusion takes an ``nmos_drain`` strike and each low net with a PMOS diffusion takes a ``pmos_drain`` strike, whatever the gate levels. The pulse enters at the diffusion terminal of an off device where one exists, else at the device with the most fins. The drain area of the junction is the sum over every such diffusion of ``nfin × fpitch × d``. ``fpitch`` (27 nm) is read from the model card and equals the fin pitch FIN.S.1 of the ASAP7 PDK Design Rule Manual (Table 3.3.1). The contacted diffusion length ``d`` is 34 nm, the least gate spacing GATE.S.2 of the same manual (Table 3.4.1). It is the gate pitch GATE.S.1 (54 nm) less the gate width GATE.W.1 (20 nm), and the device placements of the kit netlist sit at that 54 nm pitch. A net can flip an output when a chain of channels and gates reaches the output from it. Outside that cone the row is ``no_path`` and is not searched.
 
 Pulse sources
 -------------
@@ -124,21 +124,49 @@ Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (
 Critical-charge search
 ----------------------
 
-One ngspice session runs one node, state, output and pulse spec over the whole grid of fanouts and the spec's axis, which it sets with ``alterparam`` before each ``reset``. At each grid point it runs the following steps.
+One ngspice session runs one node, state, output and pulse spec over the whole grid of fanouts and the spec's axis. It runs in ngspice's shared library, the ``libngspice.so`` installed beside the ``ngspice`` program, which ``amquell/ngspice.py`` drives through ``ctypes``. The library loads the OSDI models and the sweep deck ``decks/strike.sp`` once. Before each transient the search sets the fanout, the axis constant and the charge with ``alterparam`` and runs ``reset``, which also evaluates the ``.if (fanout >= k)`` lines of the INVx1 loads again. The search is the function ``search.find`` over one transient at a time, so its rules are tested on a fake oracle without ngspice. At each grid point it runs the following steps.
 
-1. The ceiling is run first. It is the lesser of 200 fC and the charge whose peak current is 1.25 mA, the current ceiling that the ceiling study below sets. The peak of the double exponential is taken in closed form, and that of the three-term form from the same samples and Brent's method as its sign.
-2. The start is predicted from the neighbouring results: from the same row and column where both exist (Q(f, τ−1)·Q(f−1, τ)/Q(f−1, τ−1)), else by extrapolation along the row in log-log or along the column in fanout, else from (C_node + fanout·C_in)·VDD/2 with 0.3 fF and 0.5 fF.
-3. If the ceiling flips, a bracket of ±10 % around the start is tried and widened by factors of 2 until one charge flips and the next lower one does not. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
-4. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
+1. The start is predicted from the points already found, as the table below gives, with a bracket width for each kind of prediction.
+2. The ceiling is run first, unless a neighbouring point (the same fanout at the constant before, or the fanout below at the same constant) flipped. The ceiling is the lesser of 200 fC and the charge whose peak current is 1.25 mA, the current ceiling that the ceiling study below sets. The peak of the double exponential is taken in closed form, and that of the three-term form from the same samples and Brent's method as its sign.
+3. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
+4. Otherwise the charges start·(1 + w) and start/(1 + w) are tried. The step is squared after each try, up to a factor of 2, until one charge flips and the next lower one does not. A bracket that widens upward to the ceiling runs the ceiling, and if that does not flip the point is ``no_flip``. A start at or above the ceiling is tried from below it.
+5. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
 
-A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. A transient stops once the output crosses VDD/2 (``stop when``). Every transient prints its last time point, and one that neither crossed nor reached its window end is an error naming the cell, node, state, output, fanout, pulse constant and charge. More than 16 bracketing steps, more than 12 bisection steps, or a bracket below the 0.01 fC floor is an error of the same form. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
+.. list-table::
+   :header-rows: 1
 
-The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. NAND2xp33 R at tt, net 6 at A=0, B=1, fanout 8, τf = 5 ps flips Y at 2 fC, but not at 16 fC or more, where net 6 sits at −5 to −7 V. The scan steps by factors of 2, so a flipping window narrower than that can still be missed.
+   * - neighbours found
+     - start
+     - w
+   * - none (the first point of a sweep)
+     - (C_node + fanout·C_in)·VDD/2 with 0.3 fF and 0.5 fF
+     - 10 % (``warm_start``)
+   * - the same fanout at shorter constants only
+     - Q(τ−1)·(τ/τ−1)^½, or the straight line in log Q and log τ through the two constants before
+     - 10 % (``warm_start``)
+   * - lower fanouts at this constant
+     - the straight line in fanout through the two fanouts below, else Q(f−1, τ)·Q(f, τ−1)/Q(f−1, τ−1), else one added C_in·VDD/2 a fanout
+     - 4 % (``fanout_start``)
+   * - two fanouts below at this constant and the one before, and Q(f, τ−1)
+     - the fanout line at τ times Q(f, τ−1) over the fanout line at τ−1
+     - 1 % (``predicted_start``)
+
+The widths come from a replay of the charges of the seven-kind run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``) through ``search.search_grid`` with a threshold at each recorded charge. The script of that replay was a probe and is not kept. In that replay the median error of the start was 0.65 % for the corrected fanout line, 2.1 % for the plain fanout line, 3.0 % for the product of neighbours and 10 % along τ, and the median cost fell from 8 to 5 transients a point with no point decided otherwise. The figures of a real run are in ``doc/results.rst``.
+
+A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. Both are taken from the whole output vector that the library hands back. A transient stops 5 mV past VDD/2 (``stop when``), and a transient that neither crossed nor reached its window end is an error naming the cell, node, state, output, fanout, pulse constant and charge, with ngspice's error lines. A transient that finished but printed an error line is an error of the same form. More than 16 bracketing steps, more than 12 bisection steps, or a bracketing charge below the 0.01 fC floor is an error of the same form. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
+
+The run folder of each sweep holds ``strike.sp``, the circuit at the first grid point with the first fanout and the ceiling charge, its ``.tran`` and a ``.meas`` of the output's extreme. ``ngspice -b strike.sp`` in that folder runs that one charge, and ``q``, ``fanout`` and the axis constant can be changed on its ``.param`` line. The deck includes ``cell.sp`` by its whole path, because the shared library resolved a relative ``.include`` of a later deck against the folder of the first deck it loaded. The library also reads a ``.spiceinit`` of the working folder when it starts, and ``ngSpice_nospiceinit`` crashed ngspice 45, so ``amquell`` refuses to start the library in a folder that holds one.
+
+The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. ``amquell charges`` runs fixed charges on one node. On NAND2xp33 R at tt, net 6 at A=0, B=1 (``nmos_drain``, Y watched, ``dexp``), charges from 0.25 fC up by factors of √2 gave the flips below (run RUN_CHARGES).
+
+FIXED_CHARGES_TABLE
+
+At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2, and the scan can step over them (``amquell:search:ideal_source``).
 
 Ceiling study
 ~~~~~~~~~~~~~
 
-An ideal current source drives a small node far past a rail within picoseconds, and at some charge ngspice stops with "Timestep too small". The current ceiling is therefore set by a study at ff (7nm_FF.pm, 0.77 V, 0 C), the corner with the fastest devices. ``make ceiling-study`` runs every row of every kind in R at fanout 1 and at the shortest constant of each spec (τf = 5 ps, τ1 = 5 ps), with the solver options of every deck. The search at that point starts with the ceiling transient. Where that transient stops before its window end without a flip, the row is run again at half the current ceiling, at most four times (down to 0.625 mA).
+An ideal current source drives a small node far past a rail within picoseconds, and at some charge ngspice stops with "Timestep too small". The current ceiling is therefore set by a study at ff (7nm_FF.pm, 0.77 V, 0 C), the corner with the fastest devices. ``make ceiling-study`` runs every row of every kind in R at fanout 1 and at the shortest constant of each spec (τf = 5 ps, τ1 = 5 ps), with the solver options of every deck. It runs the ceiling transient of the row, and the search of the point when that transient finished. Where that transient stops before its window end without a flip, the row is run again at half the current ceiling, at most four times (down to 0.625 mA).
 
 Run ``2026-12-20.521df09.edd7bde0a7`` started from 10 mA, which gives 92.1 fC for ``dexp`` and 190.5 fC for ``physerd`` at the study point.
 

@@ -54,6 +54,31 @@ def test_node_without_that_strike_is_named(capsys, tmp_path):
     assert "net Y takes no nmos_drain strike at A=1" in capsys.readouterr().err
 
 
+def fixed(tmp_path, command, *extra):
+    argv = ["--config", ROOT_CONFIG, "--build", str(tmp_path), command, "INVx1_ASAP7_75t_R", "tt", "--net", "Y",
+            "--state", "A=0", "--strike", "nmos_drain", "--taus", "5"]
+    return argv + ([] if "--fanouts" in extra else ["--fanouts", "1"]) + list(extra)
+
+
+@pytest.mark.ngspice
+def test_fixed_charges_either_side_of_the_table(capsys, tmp_path):
+    # the table gives 1.047 fC at fanout 1 and tau_f 5 ps; 20 fC lies above the 11.5 fC ceiling and is not run
+    assert cli.main(fixed(tmp_path, "charges", "--charges", "0.9,1.1,20")) == 0
+    assert "fanout 1 tau_fall_ps 5 (ceiling 11.51 fC): 0.9. 1.1F\n" in capsys.readouterr().out
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("command, extra, message", [
+    ("charges", ["--charges", "1,x"], "'1,x' is not a comma-separated list"),
+    ("charges", ["--charges", "0,1"], "must hold positive numbers"),
+    ("linear", ["--fanouts", "1,2"], "takes one fanout and one pulse constant"),
+    ("charges", ["--charges", "1", "--output", "A"], "does not reach output A"),
+])
+def test_fixed_charges_bad_input(command, extra, message, capsys, tmp_path):
+    assert cli.main(fixed(tmp_path, command, *extra)) == 1
+    assert message in capsys.readouterr().err
+
+
 def named_build(tmp_path, charges, capacitance=0.6151):
     """A build folder with the named node of INVx1 R tt: states, both sweeps and the pins file."""
     folder = tmp_path / "cells" / "R" / "tt" / "INVx1_ASAP7_75t_R"

@@ -274,3 +274,21 @@ def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
     assert flips == {1.41: True, 2.0: True, 2.83: False, oracle.ceilings[0]: False}
     point = search.search_grid(oracle, (4,), [5.0], oracle.ceilings, 0.7, cfg.search, search.describe(sweep))[0]
     assert point.charge_fc < 1.41
+
+
+# linear scan of the bench
+
+def test_linear_scan_steps(cfg):
+    # 0.01 fC * 1.01**463 is the first step at or above 1 fC, so the flip comes at the 464th transient
+    charge, count = search.linear(lambda q: threshold(1.0)(q), 11.5, cfg.search, 1000, WHERE)
+    assert count == 464 and 1.0 <= charge <= 1.01
+    assert search.linear(lambda q: threshold(1.0)(q), 11.5, cfg.search, 464, WHERE)[1] == 464
+    with pytest.raises(AmquellError, match="took 463 transients without a flip"):
+        search.linear(lambda q: threshold(1.0)(q), 11.5, cfg.search, 463, WHERE)
+
+
+def test_linear_scan_refuses_no_flip_and_a_stopped_transient(cfg):
+    with pytest.raises(AmquellError, match="reached the ceiling 11.5 fC without a flip"):
+        search.linear(lambda q: threshold(12.0)(q), 11.5, cfg.search, 1000, WHERE)
+    with pytest.raises(AmquellError, match="stopped at 3 ps.*charge 0.01 fC"):
+        search.linear(lambda q: search.Transient(q, False, 3.0, 105.0), 11.5, cfg.search, 1000, WHERE)

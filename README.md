@@ -14,7 +14,7 @@ For each cell and corner it writes:
 
 ## Set-up and use
 
-On a fresh machine of this project's kind (ngspice 45, OpenSTA, Yosys, `signoff`, the asap7 kit under `$PDK_ROOT` and the ORFS platform under `$FLOW_HOME`), two commands do all the set-up:
+On a fresh machine of this project's kind (ngspice 45 with its shared library `libngspice.so` in the `lib` folder beside its `bin`, OpenSTA, Yosys, `signoff`, the asap7 kit under `$PDK_ROOT` and the ORFS platform under `$FLOW_HOME`), two commands do all the set-up:
 
 | command | does |
 |---|---|
@@ -29,8 +29,10 @@ Each pulse spec of the configuration (the double exponential `dexp` and the thre
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make ceiling-study` | runs the ceiling transient of every row of every kind in R at ff, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling_ff/ceiling.txt` |
 | `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
+| `amquell charges CELL CORNER --net N --state S --strike K --charges 1,2,4` | runs fixed charges on one node, at every fanout and constant unless `--fanouts` and `--taus` narrow them, and marks each charge that flips the output |
+| `amquell linear CELL CORNER --net N --state S --strike K --fanouts F --taus T` | searches one grid point, then scans up from the 0.01 fC floor in steps of the 1.01 resolution, and prints both results and their transient counts |
 
-`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
+`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. A critical-charge sweep runs in ngspice's shared library inside its `amquell` process, and `amquell` refuses to start it in a folder that holds a `.spiceinit`, which the library would read. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
 ## Sign-off
 
