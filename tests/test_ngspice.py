@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -75,3 +78,14 @@ def test_one_library_a_process():
 def test_error_line_of_a_command_fails():
     with pytest.raises(AmquellError, match="ngspice failed on 'let x = 1/0'"):
         ngspice.simulator().command("let x = 1/0")
+
+
+@pytest.mark.ngspice
+def test_ngspice_stopping_itself_fails_every_later_command(tmp_path):
+    # a stop ends the library for the process, so it runs in a process of its own
+    root = Path(__file__).resolve().parent.parent
+    result = subprocess.run([sys.executable, str(CASES / "ngspice_stops.py")], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120, env=dict(os.environ, PYTHONPATH=str(root)))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["refused quit ngspice stopped itself with status 0 on 'quit':",
+                                          "refused echo after ngspice stopped itself with status 0:"]
