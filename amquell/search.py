@@ -16,6 +16,7 @@ LOAD_CAP_FF = 0.5
 # window wider than 2:1
 WIDEST_STEP = 2.0
 
+
 @dataclass
 class Sweep:
     cell: str
@@ -212,29 +213,31 @@ def warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits):
         nearer, further = value(fi - 1, t), value(fi - 2, t)
         if not (nearer and further):
             return None
-        return nearer + (nearer - further) * (fanouts[fi] - fanouts[fi - 1]) / (fanouts[fi - 1] - fanouts[fi - 2])
+        line = nearer + (nearer - further) * (fanouts[fi] - fanouts[fi - 1]) / (fanouts[fi - 1] - fanouts[fi - 2])
+        return line if line > 0 else None
 
     fanout, tau = fanouts[fi], taus_ps[ti]
     left, left2 = value(fi, ti - 1), value(fi, ti - 2)
     below, corner = value(fi - 1, ti), value(fi - 1, ti - 1)
-    width = limits.warm_start
+    guess, width = (NODE_CAP_FF + fanout * LOAD_CAP_FF) * vdd / 2, limits.warm_start
 
-    guess = (NODE_CAP_FF + fanout * LOAD_CAP_FF) * vdd / 2
-    if below:
-        guess = along_fanout(ti) or below + (fanout - fanouts[fi - 1]) * LOAD_CAP_FF * vdd / 2
-        width = limits.fanout_start
     if left:
         guess = left * math.sqrt(tau / taus_ps[ti - 1])
         if left2:
             guess = left * math.exp(math.log(left / left2) * math.log(tau / taus_ps[ti - 1])
                                     / math.log(taus_ps[ti - 1] / taus_ps[ti - 2]))
-        if below and corner:
+    if below:
+        width = limits.fanout_start
+        if along_fanout(ti):
+            guess = along_fanout(ti)
+        elif left and corner:
             guess = left * below / corner
-            width = limits.fanout_start
+        else:
+            guess = below + (fanout - fanouts[fi - 1]) * LOAD_CAP_FF * vdd / 2
 
     # the fanout line of this column, corrected by how far the same line missed in the column before
     column, previous = along_fanout(ti), along_fanout(ti - 1) if ti > 0 else None
-    if column and previous and left and column > 0 and previous > 0:
+    if column and previous and left:
         guess = column * left / previous
         width = limits.predicted_start
     return Start(guess, width, settled=bool(left or below))
