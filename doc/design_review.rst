@@ -107,7 +107,7 @@ Found in the first build
      - fix
      - covered by
    * - B1
-     - NAND2xp33 R tt, net 6 at A=0, B=1, fanout 4, τf = 5 ps: the ceiling (11.5 fC) does not flip Y, while 1.41 and 2 fC do (``amquell charges``, run RUN_CHARGES, ``doc/method.rst``). The ideal source drives net 6 far below VSS, where Y dips less the more charge arrives, so "ceiling first, no flip means no_flip" reported a flipping node as ``no_flip``. An earlier text of this row gave fanout 8 at 2 fC as the case, which the same run shows does not flip.
+     - NAND2xp33 R tt, net 6 at A=0, B=1, fanout 4, τf = 5 ps: the ceiling (11.5 fC) does not flip Y, while 1.41 and 2 fC do (``amquell charges``, run ``2026-12-20.df3801c.8fd1576ceb``, ``doc/method.rst``). The ideal source drives net 6 far below VSS, where Y dips less the more charge arrives, so "ceiling first, no flip means no_flip" reported a flipping node as ``no_flip``. An earlier text of this row gave fanout 8 at 2 fC as the case, which the same run shows does not flip.
      - A ceiling that does not flip is followed by a scan up from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``. The scan can still step over a narrow flipping window, as at fanout 8 and τf = 10 ps.
      - ``tests/test_search.py::test_ideal_source_flips_below_a_ceiling_that_does_not`` (this node in ngspice: flips at 1.41 and 2 fC, none at 2.83 fC and at the ceiling, and a search result below 1.41 fC) and ``test_flipping_window_below_a_ceiling_that_does_not_flip`` (a fake oracle that flips only from 2 to 3 fC).
    * - B2

@@ -157,11 +157,37 @@ A flip is a minimum of a high output below VDD/2, or a maximum of a low output a
 
 The run folder of each sweep holds ``strike.sp``, the circuit at the first grid point with the first fanout and the ceiling charge, its ``.tran`` and a ``.meas`` of the output's extreme. ``ngspice -b strike.sp`` in that folder runs that one charge, and ``q``, ``fanout`` and the axis constant can be changed on its ``.param`` line. The deck includes ``cell.sp`` by its whole path, because the shared library resolved a relative ``.include`` of a later deck against the folder of the first deck it loaded. The library also reads a ``.spiceinit`` of the working folder when it starts, and ``ngSpice_nospiceinit`` crashed ngspice 45, so ``amquell`` refuses to start the library in a folder that holds one.
 
-The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. ``amquell charges`` runs fixed charges on one node. On NAND2xp33 R at tt, net 6 at A=0, B=1 (``nmos_drain``, Y watched, ``dexp``), charges from 0.25 fC up by factors of √2 gave the flips below (run RUN_CHARGES).
+The scan of step 3 is there because flipping is not monotonic in charge where the ideal source drives a node far past a rail. ``amquell charges`` runs fixed charges on one node. On NAND2xp33 R at tt, net 6 at A=0, B=1 (``nmos_drain``, Y watched, ``dexp``), charges from 0.25 fC up by factors of √2 to the ceiling gave the flips below (``amquell charges NAND2xp33_ASAP7_75t_R tt --net 6 --state "A=0 B=1" --strike nmos_drain --taus 5,10,20 --charges 0.25,0.354,...,32``, run ``2026-12-20.df3801c.8fd1576ceb``, the same marks as run ``2026-12-20.5168cd9.8fd1576ceb``).
 
-FIXED_CHARGES_TABLE
+.. list-table::
+   :header-rows: 1
 
-At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2, and the scan can step over them (``amquell:search:ideal_source``).
+   * - fanout
+     - τf = 5 ps (ceiling 11.5 fC)
+     - τf = 10 ps (ceiling 18.7 fC)
+     - τf = 20 ps (ceiling 32.3 fC)
+   * - 1
+     - 0.707 to 11.3 fC
+     - 1 to 16 fC
+     - 1.41 to 32 fC
+   * - 2
+     - 1 to 11.3 fC
+     - 1 to 16 fC
+     - 1.41 to 32 fC
+   * - 4
+     - 1.41 and 2 fC
+     - 1.41 to 8 fC
+     - 2 to 32 fC
+   * - 8
+     - none
+     - 2.83 fC
+     - 2.83 to 5.66 fC
+   * - 16
+     - none
+     - none
+     - 5.66 fC
+
+At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2. The search of commit 661b988 stepped over the ones at fanout 8, τf = 10 ps, and fanout 16, τf = 20 ps, and reported ``no_flip`` there, and the present search finds them (``doc/results.rst``). A scan in factors of 2 can still step over such a window (``amquell:search:ideal_source``).
 
 Ceiling study
 ~~~~~~~~~~~~~

@@ -1,9 +1,39 @@
 Results
 =======
 
-The figures below come from run ``2026-12-20.661b988.59183788ec``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 661b988, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 10 min 53 s of wall time on two cores, against 15 min 36 s for run ``2026-12-20.41367de.c9bbb3bbf5`` with the 10 mA ceiling and one fault.
+The figures below come from run ``2026-12-20.df3801c.154020a2e9``: ``bash .ci/run`` with an empty HOME in a clean clone of commit df3801c, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The search ran in ngspice's shared library. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 5 min 21 s of wall time on two cores, against 10 min 53 s for run ``2026-12-20.661b988.59183788ec``, whose search ran in ngspice's control language.
 
-Every critical charge of the sample equals that of run ``2026-12-20.41367de.c9bbb3bbf5`` to the printed digit except two. NAND2xp33 net 6 at A=0, B=1, τ = 200 ps and fanout 16 gave 11.952 fC against 11.995 fC with ``dexp`` and 11.514 fC against 11.555 fC with ``physerd``. Both moved by 0.4 %, inside the 1 % resolution of the search, which reached them by another bracket. The paragraphs below hold for both runs.
+Against run ``2026-12-20.661b988.59183788ec`` 417 of the 420 grid points of the sample agree within 1 %, the largest difference being 0.95 %. At every point that flipped in both runs the two brackets (the highest charge that did not flip and the result) overlap, so both hold the same threshold. The points were compared by a one-off script over the two runs' CSV and sweep files, which is not kept. Three points that were ``no_flip`` now flip, all on NAND2xp33 net 6 at A=0, B=1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse
+     - τ (ps)
+     - fanout
+     - run 661b988
+     - this run (fC)
+     - fixed charges that flip (``doc/method.rst``)
+   * - ``dexp``
+     - 10
+     - 8
+     - ``no_flip``
+     - 2.283
+     - 2.83 fC only
+   * - ``dexp``
+     - 20
+     - 16
+     - ``no_flip``
+     - 4.843
+     - 5.66 fC only
+   * - ``physerd``
+     - 20
+     - 16
+     - ``no_flip``
+     - 4.965
+     - not run
+
+Each of these flips only in a window narrower than a factor of 2 below a ceiling that does not flip. The scan of the earlier search stepped over the window. The present search, which does not run the ceiling first where the fanout below flipped, reached it while widening up from its start.
 
 Sensitive nodes of NAND2xp33
 ----------------------------
@@ -23,49 +53,82 @@ NAND2xp33 has the NMOS M0 (gate A) from VSS to net 6, the NMOS M1 (gate B) from 
      - 1
      - Y, ``nmos_drain`` (M1 off)
      - Y
-     - 0.782
-     - 1.465
+     - 0.780
+     - 1.470
    * - 0 1
      - 1
      - net 6, ``nmos_drain`` (M0 off)
      - net 6
-     - 0.568
-     - 0.987
+     - 0.567
+     - 0.990
    * - 0 1
      - 1
      - Y, ``nmos_drain`` (M1 on)
      - not struck
-     - 0.559
-     - 0.997
+     - 0.561
+     - 0.995
    * - 1 0
      - 1
      - Y, ``nmos_drain`` (M1 off)
      - Y
-     - 0.541
-     - 0.950
+     - 0.539
+     - 0.953
    * - 1 1
      - 0
      - Y, ``pmos_drain`` (M2 and M3 off)
      - Y
-     - 0.672
-     - 1.225
+     - 0.670
+     - 1.223
 
 At A=0, B=0 net 6 lies between two off devices and is low in the ``.op``, so it takes no strike. The cell has five sensitive nodes over its four states, each searched with both specs, and Y is in every state's set.
 
 Critical charge at the sample
 -----------------------------
 
-Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge. The fanout-slope rule on the named nodes gave 1.038 for INVx1 (Y at A=0: 1.047 and 1.271 fC against C_in·VDD/2 = 0.2153 fC) and 0.945 for NAND2xp33 (Y at A=1, B=0: 0.5409 and 0.7443 fC).
+Critical charge rises with fanout and with the pulse constant at every node. At the shortest pulse each added INVx1 costs close to its input charge. The fanout-slope rule on the named nodes gave 1.040 for INVx1 (Y at A=0: 1.045 and 1.269 fC against C_in·VDD/2 = 0.2153 fC) and 0.946 for NAND2xp33 (Y at A=1, B=0: 0.5392 and 0.7427 fC).
 
-In NAND2xp33 the least critical charge of Y (0.541 fC at τf = 5 ps, fanout 1) is at A=1, B=0, where one PMOS holds Y. At A=0, B=1 the drain of the NMOS next to Y, which is on, flips Y at 0.559 fC, below net 6 in the same state (0.568 fC). The rule that struck only off devices would have left this junction out.
+In NAND2xp33 the least critical charge of Y (0.539 fC at τf = 5 ps, fanout 1) is at A=1, B=0, where one PMOS holds Y. At A=0, B=1 the drain of the NMOS next to Y, which is on, flips Y at 0.561 fC, below net 6 in the same state (0.567 fC). The rule that struck only off devices would have left this junction out.
 
-Net 6 at A=0, B=1 gives ``no_flip`` at τf of 5 and 10 ps with fanout 8 and at 5 to 20 ps with fanout 16. A probe of the same node at fanout 8 and τf = 5 ps (its sweep deck with fixed charges of 1 to 92 fC, made on 2026-12-19 and not kept) showed why: Y reached its lowest, 0.39 V, at 2 fC, and stayed above VDD/2 from 4 fC up, while net 6 fell to −3.9 V at 4 fC and −6.9 V at 92 fC. The result belongs to the ideal source and not to a real junction, which would clamp near −0.7 V.
+Net 6 at A=0, B=1 gives ``no_flip`` with ``dexp`` at τf = 5 ps with fanouts 8 and 16 and at 10 ps with fanout 16. The fixed-charge run of ``doc/method.rst`` found no flip at these points either, in steps of √2 from 0.25 fC to the ceiling. There Y dips less the more charge arrives, because the ideal source drives net 6 far below VSS. The result belongs to the ideal source and not to a real junction, which would clamp near −0.7 V.
 
-The three-term spec takes more charge to flip a node at short τ1 and less at long τ1 than the double exponential at the same τf. For INVx1 at A=0 and fanout 1 it needs 2.006 fC at τ1 = 5 ps against 1.047 fC, and 11.50 fC at τ1 = 200 ps against 16.93 fC. At τ1 = 5 ps the prompt term carries a·τ3/N = 20/23 of the charge with a 20 ps decay, so the pulse is slower than its τ1 says, and at 200 ps it carries 9 % of the charge early. Its critical charge need not rise with τ1: NAND2xp33 Y at A=1, B=0 needs 0.937 fC at τ1 = 10 ps and fanout 1, less than at 5 ps, and the least value of Y over both specs stays the ``dexp`` one (0.541 fC), so ``critical_charge_pulse`` of Y reads ``dexp``. Net 6 at A=0, B=1 gives ``no_flip`` with ``physerd`` at τ1 of 5 to 20 ps with fanout 16, three grid points against five with ``dexp``.
+The three-term spec takes more charge to flip a node at short τ1 and less at long τ1 than the double exponential at the same τf. For INVx1 at A=0 and fanout 1 it needs 2.012 fC at τ1 = 5 ps against 1.045 fC, and 11.45 fC at τ1 = 200 ps against 16.87 fC. At τ1 = 5 ps the prompt term carries a·τ3/N = 20/23 of the charge with a 20 ps decay, so the pulse is slower than its τ1 says, and at 200 ps it carries 9 % of the charge early. Its critical charge need not rise with τ1: NAND2xp33 Y at A=1, B=0 needs 0.937 fC at τ1 = 10 ps and fanout 1, less than at 5 ps (0.953 fC), and the least value of Y over both specs stays the ``dexp`` one (0.539 fC), so ``critical_charge_pulse`` of Y reads ``dexp``. Net 6 at A=0, B=1 gives ``no_flip`` with ``physerd`` at τ1 of 5 and 10 ps with fanout 16, two grid points against three with ``dexp``.
 
-The pulse-charge rule measured 0.999964 to 1.000000 of Q for ``dexp`` and 0.999983 to 1.00015 for ``physerd`` over the six axis points of each (``doc/method.rst`` gives the closed-form shares). The median search cost stayed at 8 transients per point with either spec: 995 transients for the four rows of INVx1 and 2465 for the ten rows of NAND2xp33.
+The pulse-charge rule measured 0.999964 to 1.000000 of Q for ``dexp`` and 0.999983 to 1.00015 for ``physerd`` over the six axis points of each (``doc/method.rst`` gives the closed-form shares).
 
 Refinement added no point to any timing grid: the worst interpolation error at the midpoints and centres of the kit grid was about 3 %, under the 5 % and 2 ps bound. The ``reference`` check of ``signoff`` found a median error of 2.7 % against the kit's own tt tables.
+
+Search cost
+-----------
+
+The median search cost is 5 transients per point in both cells with either spec, against 8 in run ``2026-12-20.661b988.59183788ec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - points
+     - transients
+     - median per point
+     - mean per point
+     - sweep seconds (sum)
+     - run 661b988: transients, median
+   * - INVx1
+     - 120
+     - 616
+     - 5
+     - 5.13
+     - 101.5
+     - 995, 8
+   * - NAND2xp33
+     - 300
+     - 1588
+     - 5
+     - 5.29
+     - 335.8
+     - 2465, 8
+
+The sweep seconds are the sum of the one-core sweep jobs, which ran two at a time beside each other on the two CI cores. The first point of each sweep is the dearest, because its start is the capacitance estimate. On INVx1 R tt, Y at A=0, τf = 5 ps, fanout 1, ``amquell linear`` (run ``2026-12-20.df3801c.8fd1576ceb``, one run on one core) found 1.045 fC in 12 transients by the search, and 1.0529 fC in 469 transients by a scan up from the 0.01 fC floor in steps of 1.01. The linear scan thus takes 39 times as many transients at this point, and both brackets hold the same threshold (1.0425 to 1.045 fC). ``tests/test_search.py::test_sample_point_against_the_table`` runs the same point in every CI run and prints its charge and transient count.
+
 
 .. include:: generated/sample.rst
 

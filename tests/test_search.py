@@ -225,11 +225,12 @@ def strikes(cfg, cells, folder, corner_name="tt", state=None, level=1, fanouts=(
 
 
 @pytest.mark.ngspice
-def test_sample_point_against_the_table(cfg, cells, tmp_path):
+def test_sample_point_against_the_table(cfg, cells, tmp_path, capsys):
     # INVx1 R tt, Y at A=0, tau_f 5 ps, fanout 1: 1.047 fC in doc/results.rst
     oracle = strikes(cfg, cells, tmp_path)
     point = search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.7, cfg.search, WHERE)[0]
-    print(f"INVx1 R tt Y A=0 tau_f 5 ps fanout 1: {point.charge_fc:.4f} fC in {point.runs} transients")
+    with capsys.disabled():
+        print(f"\nINVx1 R tt Y A=0 tau_f 5 ps fanout 1: {point.charge_fc:.4f} fC in {point.runs} transients")
     assert point.charge_fc == pytest.approx(1.047, rel=0.01)
     assert point.runs == oracle.count
 
