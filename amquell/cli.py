@@ -484,6 +484,8 @@ def command_linear(cfg, args):
     point = search.search_grid(strikes, fanouts, list(spec.axis_values), strikes.ceilings, strikes.vdd,
                                cfg.search, search.describe(sweep))[0]
     searched = strikes.count
+    if point.charge_fc == table.NO_FLIP:
+        raise AmquellError(f"the search gave no_flip at fanout {fanout}, {spec.axis} {tau:g}: {search.describe(sweep)}")
     charge, linear = search.linear(lambda q: strikes(q, fanout, tau), ceiling, cfg.search, LINEAR_STEPS,
                                    search.describe(sweep))
     print(f"{search.describe(sweep)}, fanout {fanout}, {spec.axis} {tau:g}, run {run_id(cfg)}")
@@ -492,8 +494,7 @@ def command_linear(cfg, args):
           f"in {linear} transients")
     print(f"ratio of transients: {linear / searched:.1f}")
     # both brackets hold the threshold of a node that flips monotonically, so they must overlap
-    if point.charge_fc == table.NO_FLIP or max(point.lower_fc, charge / cfg.search.resolution) >= min(point.charge_fc,
-                                                                                                      charge):
+    if max(point.lower_fc, charge / cfg.search.resolution) >= min(point.charge_fc, charge):
         raise AmquellError(f"the search ({point.lower_fc} to {point.charge_fc} fC) and the linear scan "
                            f"({charge / cfg.search.resolution:.5g} to {charge:.5g} fC) disagree")
 

@@ -210,8 +210,10 @@ def load(path, profile=None):
     for key in ("warm_start", "fanout_start", "predicted_start"):
         if not 0 < _number(getattr(search, key), f"[search] {key}") < 1:
             raise AmquellError(f"{path}: [search] {key} must lie between 0 and 1, as a fraction of the guess")
-    if not _number(search.resolution, "[search] resolution") > 1 or not _number(search.floor_fc, "[search] floor_fc") > 0:
-        raise AmquellError(f"{path}: [search] resolution must exceed 1 and floor_fc must exceed 0")
+    if not _number(search.resolution, "[search] resolution") > 1:
+        raise AmquellError(f"{path}: [search] resolution must exceed 1")
+    if not _number(search.floor_fc, "[search] floor_fc") > 0:
+        raise AmquellError(f"{path}: [search] floor_fc must exceed 0")
     timing = TimingSettings(**{k: _require(raw, "timing", str(path))[k] for k in TimingSettings.__dataclass_fields__})
 
     named = {}

@@ -1,9 +1,13 @@
 import dataclasses
+import re
 import statistics
+from pathlib import Path
 
 import pytest
 
-from amquell import AmquellError, cli, kit, search, spice
+from amquell import AmquellError, cli, config, kit, search, spice
+
+ROOT_CONFIG = Path(__file__).resolve().parent.parent / "amquell.toml"
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 WHERE = search.describe(SWEEP)
@@ -148,6 +152,35 @@ def test_finished_transient_with_an_error_line_fails(find):
 def test_window_end(last_ps, finished):
     assert search.Transient(1.0, False, last_ps, 105.0).finished is finished
     assert search.Transient(1.0, True, 9.0, 105.0).finished
+
+
+# search limits in the configuration
+
+def with_search_line(tmp_path, key, value):
+    text = ROOT_CONFIG.read_text()
+    line = "" if value is None else f"{key} = {value}"
+    path = tmp_path / "search.toml"
+    path.write_text(re.sub(rf"^{key} = .*$", line, text, count=1, flags=re.M))
+    return path
+
+
+@pytest.mark.parametrize("key, value, passed", [
+    ("warm_start", 0.999, True), ("warm_start", 1.0, False), ("fanout_start", 0.001, True),
+    ("fanout_start", 0.0, False), ("predicted_start", -0.01, False), ("resolution", 1.0001, True),
+    ("resolution", 1.0, False), ("floor_fc", 0.0, False), ("floor_fc", 1e-6, True),
+])
+def test_search_limits_of_the_configuration(tmp_path, key, value, passed):
+    path = with_search_line(tmp_path, key, value)
+    if passed:
+        assert getattr(config.load(path).search, key) == value
+    else:
+        with pytest.raises(AmquellError, match=rf"\[search\] {key} must"):
+            config.load(path)
+
+
+def test_missing_search_limit_is_named(tmp_path):
+    with pytest.raises(AmquellError, match=r"\[search\]: missing key 'predicted_start'"):
+        config.load(with_search_line(tmp_path, "predicted_start", None))
 
 
 # warm start
