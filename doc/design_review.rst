@@ -120,7 +120,7 @@ Found in the first build
      - The developer run of six cells in R at tt (``doc/results.rst``), which finished every sweep.
    * - B4
      - A met stop condition left the last point at VDD/2 to six digits, so a crossing read as a transient that neither crossed nor reached its end (MAJIxp5 R tt, net 10 at A=1, B=0, C=1, fanout 16, τf = 200 ps, 20.4 fC).
-     - A strike transient stops 5 mV past VDD/2 and a timing run 1 % of VDD past its last slew threshold. The crossing is decided in the transient plot before any value is echoed.
+     - A strike transient stops 5 mV past VDD/2 and a timing run 1 % of VDD past its last slew threshold. The crossing is decided from the whole output vector, which the shared library hands back in double precision.
      - The same developer run.
    * - B5
      - ngspice's stderr notes landed inside printed values on a merged pipe, so AOI22xp5's ``.op`` lost the voltage of B2 at one vector.
