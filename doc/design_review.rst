@@ -145,7 +145,7 @@ Found in the ceiling study and the seven-kind run
    * - B7
      - FAx1 R tt, nets 13, 14 and 17 watched at SN: transients stopped with "Timestep too small" at ``x1.n_m0_g`` at charges from 18.7 to 135.4 fC, below their ceilings, so six sweeps failed. A failed sweep used to leave nothing that a report could list.
      - Not fixed in the method: the ideal source drives the struck net far past a rail (``amquell:search:ideal_source``). A failed sweep now leaves ``sweep_<n>.failed.json`` with its error, still fails its job, and ``amquell summary`` lists it apart from the finished rows.
-     - ``tests/test_cli.py::test_failed_sweep_is_listed_only_when_asked``; the developer run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``); ``signoff/pending``: ``amquell:ceiling:fax1``.
+     - ``tests/test_cli.py::test_failed_sweep_is_listed_only_when_asked``; the developer run ``2026-12-20.661b988.63b796d635``. With the search in the shared library three of these sweeps still fail, nets 13 and 14 at A=1, B=0, CI=1 (run ``2026-12-20.df3801c.c14d470911``, ``doc/results.rst``); ``signoff/pending``: ``amquell:ceiling:fax1``.
 
 Found in the move to the shared library
 ---------------------------------------

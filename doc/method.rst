@@ -80,7 +80,7 @@ The QA rule "pulse charge" (``amquell qa``) checks every pulse spec at every axi
 
 The measured shares of run ``2026-12-20.41367de.c9bbb3bbf5`` (the CI run of commit 41367de) are listed under "QA rules" in ``doc/generated/sample.rst``. The double exponential delivers from 0.999964 of Q (τf = 200 ps, the analytic share of the window) to 1.000000. The three-term form delivers up to 1.00015 of Q at τ1 = 5 ps against an analytic 0.999997. This excess belongs to the integration step at the current's jump at the strike. A deck with the same source line and window and a changed step (runs of 2026-12-20, not kept) gave 1.00001 with a step of 0.002 ps and 1.00021 with 0.05 ps.
 
-The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with every spec at its shortest constant and fanouts 1 and 2, and then the pulse-charge rule on every spec. In run ``2026-12-20.41367de.c9bbb3bbf5`` and again in run ``2026-12-20.661b988.59183788ec`` the planted copy delivered 7.66779 of Q and the command failed with "pulse charge missed: physerd tau1_ps 5", while the clean copy delivered 1.00015.
+The planted fault ``normalisation_dropped`` (``tests/faults/normalisation_dropped.patch``) sets N = τ1 − τ2 in the three-term source, which delivers (τ1 − τ2 + a·τ3)/(τ1 − τ2) of Q, from 1.101 at τ1 = 200 ps to 7.667 at τ1 = 5 ps. ``signoff`` plants it in a copy of the project and runs ``make node-check``, which reruns INVx1 R at tt, net Y at A=0, ``nmos_drain``, with every spec at its shortest constant and fanouts 1 and 2, and then the pulse-charge rule on every spec. In runs ``2026-12-20.41367de.c9bbb3bbf5``, ``2026-12-20.661b988.59183788ec`` and ``2026-12-20.df3801c.154020a2e9`` the planted copy delivered 7.66779 of Q and the command failed with "pulse charge missed: physerd tau1_ps 5", while the clean copy delivered 1.00015.
 
 Named nodes
 ~~~~~~~~~~~
@@ -115,11 +115,11 @@ Each kind has a named node in ``[named]`` of ``amquell.toml``: an ``nmos_drain``
      - CON
      - A=1, B=0, CI=0
 
-Two QA rules judge the named node. "Flip present" requires that every grid point of every pulse spec flips below its ceiling, and its figure is the number of ``no_flip`` points. "Fanout slope" is the hand calculation for critical charge, (Q(fanout 2) − Q(fanout 1)) / (C_in·VDD/2), which must lie from 0.7 to 1.3. C_in is the input capacitance of INVx1 A from the project's own pin run of the same flavour and corner. At the shortest pulse the restoring device has little time to act, so each added INVx1 costs about its input charge. The rule therefore takes the pulse spec whose slowest constant at its first axis point is least (``dexp`` at τf = 5 ps, against τ3 = 20 ps for ``physerd``). With ``physerd`` at τ1 = 5 ps INVx1 gave 2.006 and 2.354 fC, a slope of 1.62, because its prompt term lasts 20 ps. A missing file, a missing named row, a ``no_flip`` at either fanout or a missing capacitance is a miss.
+Two QA rules judge the named node. "Flip present" requires that every grid point of every pulse spec flips below its ceiling, and its figure is the number of ``no_flip`` points. "Fanout slope" is the hand calculation for critical charge, (Q(fanout 2) − Q(fanout 1)) / (C_in·VDD/2), which must lie from 0.7 to 1.3. C_in is the input capacitance of INVx1 A from the project's own pin run of the same flavour and corner. At the shortest pulse the restoring device has little time to act, so each added INVx1 costs about its input charge. The rule therefore takes the pulse spec whose slowest constant at its first axis point is least (``dexp`` at τf = 5 ps, against τ3 = 20 ps for ``physerd``). With ``physerd`` at τ1 = 5 ps INVx1 gave 2.012 and 2.366 fC in run ``2026-12-20.df3801c.154020a2e9``, a slope of 1.64, because its prompt term lasts 20 ps. A missing file, a missing named row, a ``no_flip`` at either fanout or a missing capacitance is a miss.
 
 ``make qa`` runs both rules on every cell of the build. ``make node-check`` (``amquell node``) reruns one node with every spec at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec.
 
-Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively. In the sign-off of run ``2026-12-20.661b988.59183788ec`` (the CI run of commit 661b988) the clean copy gave 1.047 and 1.271 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.038. ``load_removed`` gave 0.8076 and 0.8065 fC, a slope of −0.005, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs.
+Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively. In the sign-off of run ``2026-12-20.df3801c.154020a2e9`` (the CI run of commit df3801c) the clean copy gave 1.045 and 1.269 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.040. ``load_removed`` gave 0.8058 and 0.8062 fC, a slope of 0.002, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs.
 
 Critical-charge search
 ----------------------
@@ -151,7 +151,7 @@ One ngspice session runs one node, state, output and pulse spec over the whole g
      - the fanout line at τ times Q(f, τ−1) over the fanout line at τ−1
      - 1 % (``predicted_start``)
 
-The widths come from a replay of the charges of the seven-kind run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``) through ``search.search_grid`` with a threshold at each recorded charge. The script of that replay was a probe and is not kept. In that replay the median error of the start was 0.65 % for the corrected fanout line, 2.1 % for the plain fanout line, 3.0 % for the product of neighbours and 10 % along τ, and the median cost fell from 8 to 5 transients a point with no point decided otherwise. The figures of a real run are in ``doc/results.rst``.
+The widths come from a replay of the charges of the seven-kind run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``) through ``search.search_grid`` with a threshold at each recorded charge. The script of that replay was a probe and is not kept. In that replay the median error of the start was 0.65 % for the corrected fanout line, 2.1 % for the plain fanout line, 3.0 % for the product of neighbours and 10 % along τ, and the median cost fell from 8 to 5 transients a point. A threshold flips monotonically, so the replay cannot show a point decided otherwise. The figures of a real run are in ``doc/results.rst``.
 
 A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. Both are taken from the whole output vector that the library hands back. A transient stops 5 mV past VDD/2 (``stop when``), and a transient that neither crossed nor reached its window end is an error naming the cell, node, state, output, fanout, pulse constant and charge, with ngspice's error lines. A transient that finished but printed an error line is an error of the same form. More than 16 bracketing steps, more than 12 bisection steps, or a bracketing charge below the 0.01 fC floor is an error of the same form. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
 

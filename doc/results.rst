@@ -135,11 +135,13 @@ The sweep seconds are the sum of the one-core sweep jobs, which ran two at a tim
 Seven kinds in R at tt
 ----------------------
 
-A developer run searched every sensitive node and state of all seven kinds in R at tt, with both pulse specs on the default grid and the 1.25 mA ceiling. It ran every sweep target of the profile ``typical_r`` (``make -k -f build/typical_r/plan.mk -f Makefile -j 6 PROFILE=typical_r BUILD=build/typical_r`` with the sweep files and the INVx1 pin file as targets) on six cores in a clean clone of commit 661b988, run ``2026-12-20.661b988.63b796d635``. It took 57 min of wall time. Six FAx1 sweeps failed, and each was run again at commit 670cccf (``amquell sweep``, run ``2026-12-20.670cccf.63b796d635``), which failed in the same way and left its error record. Timing arcs were not part of this run. The summary below is ``doc/generated/typical_r.rst``. "Job minutes" is the sum of the wall times of a cell's sweep jobs, each on one core.
+A developer run searched every sensitive node and state of all seven kinds in R at tt, with both pulse specs on the default grid, the 1.25 mA ceiling and the search in ngspice's shared library. It ran every sweep target of the profile ``typical_r`` (``make -k -f build/typical_r/plan.mk -f Makefile -j 6 PROFILE=typical_r BUILD=build/typical_r`` with the sweep files and the INVx1 pin file as targets) on six cores in a clean clone of commit df3801c, run ``2026-12-20.df3801c.c14d470911``. It took 38 min of wall time, against 57 min for the same targets with the control-language search of commit 661b988 (run ``2026-12-20.661b988.63b796d635``). Three FAx1 sweeps failed. Timing arcs were not part of this run. The summary below is ``doc/generated/typical_r.rst``. "Job minutes" is the sum of the wall times of a cell's sweep jobs, each on one core.
 
 .. include:: generated/typical_r.rst
 
-The QA rules passed on all 33 items of this build (``amquell --profile typical_r qa`` at commit 670cccf). Flip present held at every grid point of both specs on each named node, and the fanout slope on the named nodes was:
+The median cost is 5 transients a point in every kind, against 8 in run 661b988, and the transients of the seven kinds fell from 47 900 to 30 657.
+
+The QA rules passed on all 33 items of this build (``amquell --profile typical_r qa`` in the same clone). Flip present held at every grid point of both specs on each named node, and the fanout slope on the named nodes was:
 
 .. list-table::
    :header-rows: 1
@@ -148,40 +150,48 @@ The QA rules passed on all 33 items of this build (``amquell --profile typical_r
      - Q(FO1) fC
      - Q(FO2) fC
      - slope
+     - run 661b988
    * - INVx1
-     - 1.047
-     - 1.271
+     - 1.045
+     - 1.269
+     - 1.040
      - 1.038
    * - BUFx8
-     - 6.932
-     - 7.115
+     - 6.917
+     - 7.162
+     - 1.138
      - 0.854
    * - NAND2xp33
-     - 0.5409
-     - 0.7443
+     - 0.5392
+     - 0.7427
+     - 0.946
      - 0.945
    * - AOI22xp5
-     - 0.786
-     - 0.9928
+     - 0.7843
+     - 0.9977
+     - 0.991
      - 0.961
    * - XOR2xp5
-     - 0.8297
+     - 0.8324
      - 1.038
+     - 0.953
      - 0.968
    * - MAJIxp5
-     - 0.8032
-     - 1.011
+     - 0.8058
+     - 1.020
+     - 0.995
      - 0.963
    * - FAx1
-     - 1.094
-     - 1.294
+     - 1.097
+     - 1.297
+     - 0.930
      - 0.932
 
-BUFx8 gives the lowest slope, which fits its output stage being the strongest restoring device of the seven. The least critical charge of every single-output kind lies on its output net at the shortest pulse and fanout 1, except BUFx8, where the internal net 4 at A=0 (3.248 fC) is weaker than Y. FAx1 reports its outputs apart: SN at 0.717 fC (A=0, B=0, CI=0) and CON at 1.019 fC (A=0, B=0, CI=1). Its CSV with both specs is 20.0 KB.
+Each charge is known only to within the 1 % resolution, so the slope carries an uncertainty of about ±2 % of Q(FO1) over C_in·VDD/2 = 0.2153 fC. That is ±0.1 for INVx1 but ±0.64 for BUFx8, whose slope moved from 0.854 to 1.138 between the two runs while each charge moved by less than 1 %. The BUFx8 slope therefore says nothing about its restoring stage, and the rule can pass or miss BUFx8 by the resolution alone. The least critical charge of every single-output kind lies on its output net at the shortest pulse and fanout 1, except BUFx8, where the internal net 4 at A=0 (3.258 fC) is weaker than Y. FAx1 reports its outputs apart: SN at 0.715 fC (A=0, B=0, CI=0) and CON at 1.023 fC (A=0, B=0, CI=1). Its CSV with both specs is 20.4 KB.
 
-Against the six-kind run at 10 mA (run ``2026-12-19.54bbed1.62d0963cc4``, ``dexp`` only) the least value of each kind is unchanged. The lower ceiling made five more ``dexp`` points ``no_flip``, all at τf of 5 or 10 ps with fanout 8 or 16, where the ceiling is 11.5 or 18.7 fC: BUFx8 Y at A=0 (``pmos_drain``), three in XOR2xp5 and one in MAJIxp5. A ``no_flip`` point is a lower bound at its own ceiling.
+Against run 661b988 the sweep files were compared point by point with the one-off script of the sample (not kept). Every point that flipped in both runs agrees within 1 % with overlapping brackets, except four FAx1 points. There the present search found a lower flipping charge than the old one, with charges between the two that do not flip: net 17 at A=1, B=0, CI=0 (``pmos_drain``, SN, ``physerd``, fanout 16, τ1 = 5 ps) at 6.75 against 9.30 fC, and net 15 at A=1, B=0, CI=1 (``pmos_drain``, CON) at 3.43 against 9.65 fC (``dexp``, fanout 8, τf = 5 ps) and at 7.16 and 6.75 against 10.49 and 10.88 fC (``physerd``, fanout 16, τ1 of 5 and 10 ps). Thirty-four points that were ``no_flip`` now flip (AOI22xp5 17, FAx1 7, XOR2xp5 4, MAJIxp5 3, NAND2xp33 3), each at a charge where a transient flipped below a ceiling that does not, and no point that flipped became ``no_flip``. These are the flipping windows of the ideal source (``doc/method.rst``), which the old scan in factors of 2 from the start stepped over and the present widening from the start reached. A ``no_flip`` point can still hide a narrower window (``amquell:search:ideal_source``).
 
-Six FAx1 sweeps failed, all watched at SN: net 17 at A=0, B=1, CI=0 (``pmos_drain``) with both specs, at its τ = 100 ps ceilings of 135.4 and 89.4 fC, and nets 13 and 14 at A=1, B=0, CI=1 (``nmos_drain``) with both specs, at charges from 18.7 to 32.3 fC. In each ngspice stopped with "Timestep too small" and named ``x1.n_m0_g``, the gate node of M0 on input A, which the struck net couples to through the gate capacitance while the ideal source drives it far past a rail. FAx1 stands in ``signoff/pending`` with these rows, and its Liberty cell is not written.
+Three FAx1 sweeps failed, all watched at SN and all ``nmos_drain`` at A=1, B=0, CI=1: net 13 with ``dexp`` (fanout 16, τf = 10 ps, 16.96 fC) and with ``physerd`` (fanout 1, τ1 = 5 ps, 23.81 fC, its ceiling), and net 14 with ``dexp`` (fanout 16, τf = 5 ps, 11.51 fC, its ceiling). In each ngspice stopped with "Timestep too small" and named ``x1.n_m0_g``, the gate node of M0 on input A, which the struck net couples to through the gate capacitance while the ideal source drives it far past a rail. Net 14 with ``physerd`` and net 17 at A=0, B=1, CI=0 with both specs, which failed in run 661b988, finished, because the present search ran other charges. FAx1 stands in ``signoff/pending`` with these rows, and its Liberty cell is not written.
 
 Timing of six kinds
 ~~~~~~~~~~~~~~~~~~~
