@@ -33,7 +33,7 @@ Against run ``2026-12-20.661b988.59183788ec`` 417 of the 420 grid points of the 
      - 4.965
      - not run
 
-Each of these flips only in a window narrower than a factor of 2 below a ceiling that does not flip. The scan of the earlier search stepped over the window. The present search, which does not run the ceiling first where the fanout below flipped, reached it while widening up from its start.
+Each of these flips only in a window narrower than a factor of 2 below a ceiling that does not flip. The scan of the earlier search stepped over the window, and the present search, from another start and with finer steps near it, reached it.
 
 Sensitive nodes of NAND2xp33
 ----------------------------
@@ -189,7 +189,7 @@ The QA rules passed on all 33 items of this build (``amquell --profile typical_r
 
 Each charge is known only to within the 1 % resolution, so the slope carries an uncertainty of about ±2 % of Q(FO1) over C_in·VDD/2 = 0.2153 fC. That is ±0.1 for INVx1 but ±0.64 for BUFx8, whose slope moved from 0.854 to 1.138 between the two runs while each charge moved by less than 1 %. The BUFx8 slope therefore says nothing about its restoring stage, and the rule can pass or miss BUFx8 by the resolution alone. The least critical charge of every single-output kind lies on its output net at the shortest pulse and fanout 1, except BUFx8, where the internal net 4 at A=0 (3.258 fC) is weaker than Y. FAx1 reports its outputs apart: SN at 0.715 fC (A=0, B=0, CI=0) and CON at 1.023 fC (A=0, B=0, CI=1). Its CSV with both specs is 20.4 KB.
 
-Against run 661b988 the sweep files were compared point by point with the one-off script of the sample (not kept). Every point that flipped in both runs agrees within 1 % with overlapping brackets, except four FAx1 points. There the present search found a lower flipping charge than the old one, with charges between the two that do not flip: net 17 at A=1, B=0, CI=0 (``pmos_drain``, SN, ``physerd``, fanout 16, τ1 = 5 ps) at 6.75 against 9.30 fC, and net 15 at A=1, B=0, CI=1 (``pmos_drain``, CON) at 3.43 against 9.65 fC (``dexp``, fanout 8, τf = 5 ps) and at 7.16 and 6.75 against 10.49 and 10.88 fC (``physerd``, fanout 16, τ1 of 5 and 10 ps). Thirty-four points that were ``no_flip`` now flip (AOI22xp5 17, FAx1 7, XOR2xp5 4, MAJIxp5 3, NAND2xp33 3), each at a charge where a transient flipped below a ceiling that does not, and no point that flipped became ``no_flip``. These are the flipping windows of the ideal source (``doc/method.rst``), which the old scan in factors of 2 from the start stepped over and the present widening from the start reached. A ``no_flip`` point can still hide a narrower window (``amquell:search:ideal_source``).
+Against run 661b988 the sweep files were compared point by point with the one-off script of the sample (not kept). Every point that flipped in both runs agrees within 1 % with overlapping brackets, except four FAx1 points. There the present search found a lower flipping charge than the old one, with charges between the two that do not flip: net 17 at A=1, B=0, CI=0 (``pmos_drain``, SN, ``physerd``, fanout 16, τ1 = 5 ps) at 6.75 against 9.30 fC, and net 15 at A=1, B=0, CI=1 (``pmos_drain``, CON) at 3.43 against 9.65 fC (``dexp``, fanout 8, τf = 5 ps) and at 7.16 and 6.75 against 10.49 and 10.88 fC (``physerd``, fanout 16, τ1 of 5 and 10 ps). Thirty-four points that were ``no_flip`` now flip (AOI22xp5 17, FAx1 7, XOR2xp5 4, MAJIxp5 3, NAND2xp33 3), each at a charge where a transient flipped below a ceiling that does not, and no point that flipped became ``no_flip``. These are the flipping windows of the ideal source (``doc/method.rst``), which the old scan in factors of 2 stepped over and the present search, from other starts and with finer steps near them, reached. A ``no_flip`` point can still hide a narrower window (``amquell:search:ideal_source``).
 
 Three FAx1 sweeps failed, all watched at SN and all ``nmos_drain`` at A=1, B=0, CI=1: net 13 with ``dexp`` (fanout 16, τf = 10 ps, 16.96 fC) and with ``physerd`` (fanout 1, τ1 = 5 ps, 23.81 fC, its ceiling), and net 14 with ``dexp`` (fanout 16, τf = 5 ps, 11.51 fC, its ceiling). In each ngspice stopped with "Timestep too small" and named ``x1.n_m0_g``, the gate node of M0 on input A, which the struck net couples to through the gate capacitance while the ideal source drives it far past a rail. Net 14 with ``physerd`` and net 17 at A=0, B=1, CI=0 with both specs, which failed in run 661b988, finished, because the present search ran other charges. FAx1 stands in ``signoff/pending`` with these rows, and its Liberty cell is not written.
 
