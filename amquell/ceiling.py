@@ -13,20 +13,27 @@ HALVINGS = 4
 
 
 def study_point(strikes, tau_ps, vdd, limits, where):
-    """The ceiling transient of one row at fanout 1, then its search if that transient finished."""
+    """The search of one row at fanout 1, whose first transient is the one at the ceiling."""
+    tried = []
+
+    def run(charge_fc, fanout, tau):
+        tried.append(strikes(charge_fc, fanout, tau))
+        return tried[-1]
+
     ceiling_fc = strikes.ceilings[0]
-    first = strikes(ceiling_fc, FANOUTS[0], tau_ps)
-    record = {"current_ceiling_ma": limits.current_ceiling_ma, "ceiling_fc": ceiling_fc, "flipped": first.flipped,
-              "last_ps": first.last_ps, "end_ps": first.end_ps, "finished": first.finished, "charge_fc": None}
-    if first.errors:
-        record["error"] = first.errors[0]
-    elif first.finished:
-        try:
-            point = search.search_grid(strikes, FANOUTS, [tau_ps], strikes.ceilings, vdd, limits, where)[0]
-            record["charge_fc"] = point.charge_fc
-        except AmquellError as error:
-            record["error"] = str(error).splitlines()[0]
-    record["transients"] = strikes.count
+    record = {"current_ceiling_ma": limits.current_ceiling_ma, "ceiling_fc": ceiling_fc, "charge_fc": None}
+    try:
+        point = search.search_grid(run, FANOUTS, [tau_ps], strikes.ceilings, vdd, limits, where)[0]
+        record["charge_fc"] = point.charge_fc
+    except AmquellError as error:
+        record["error"] = str(error).splitlines()[0]
+    if not tried:
+        raise AmquellError(f"the search of {where} ran no transient: {record.get('error')}")
+    if abs(tried[0].charge_fc - ceiling_fc) > 1e-9 * ceiling_fc:
+        raise AmquellError(f"the search of {where} did not start at its ceiling of {ceiling_fc:.4g} fC")
+    first = tried[0]
+    record.update(flipped=first.flipped, last_ps=first.last_ps, end_ps=first.end_ps, finished=first.finished,
+                  transients=len(tried))
     return record
 
 

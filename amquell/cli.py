@@ -467,10 +467,8 @@ def command_charges(cfg, args):
             for charge in charges:
                 if charge > ceiling * 1.0001:
                     continue
-                transient = strikes(charge, fanout, tau)
-                if not transient.finished or transient.errors:
-                    raise AmquellError(f"fanout {fanout}, {spec.axis} {tau:g}, {charge:g} fC: transient stopped at "
-                                       f"{transient.last_ps:.4g} ps\n" + "\n".join(transient.errors[:5]))
+                transient = search.checked(strikes(charge, fanout, tau),
+                                           f"{search.describe(sweep)}, fanout {fanout}, {spec.axis} {tau:g}")
                 marks.append(f"{charge:g}{'F' if transient.flipped else '.'}")
             print(f"fanout {fanout} {spec.axis} {tau:g} (ceiling {ceiling:.4g} fC): {' '.join(marks)}")
 

@@ -92,6 +92,17 @@ class Transient:
         return self.flipped or self.last_ps >= self.end_ps * 0.999999
 
 
+def checked(transient, where):
+    """The transient, if it crossed VDD/2 or reached its window end and ngspice printed no error line."""
+    lines = "".join(f"\n{line}" for line in transient.errors[:5])
+    if not transient.finished:
+        raise AmquellError(f"transient stopped at {transient.last_ps:.4g} ps before its window end "
+                           f"{transient.end_ps:.4g} ps: {where}, charge {transient.charge_fc:.4g} fC{lines}")
+    if transient.errors:
+        raise AmquellError(f"ngspice reported errors: {where}, charge {transient.charge_fc:.4g} fC{lines}")
+    return transient
+
+
 @dataclass
 class Start:
     guess_fc: float
@@ -114,15 +125,8 @@ def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
                 raise AmquellError(f"search hit its {kind} limit of {limit}: {where}, fanout {fanout}, "
                                    f"tau {tau_ps:g} ps, charge {charge:.4g} fC")
             counts[kind] += 1
-        result = run(charge)
+        result = checked(run(charge), f"{where}, fanout {fanout}, tau {tau_ps:g} ps")
         tries.append(result)
-        if not result.finished:
-            raise AmquellError(f"transient stopped at {result.last_ps:.4g} ps before its window end "
-                               f"{result.end_ps:.4g} ps: {where}, fanout {fanout}, tau {tau_ps:g} ps, "
-                               f"charge {charge:.4g} fC" + "".join(f"\n{line}" for line in result.errors[:5]))
-        if result.errors:
-            raise AmquellError(f"ngspice reported errors: {where}, fanout {fanout}, tau {tau_ps:g} ps, "
-                               f"charge {charge:.4g} fC\n" + "\n".join(result.errors[:5]))
         return result.flipped
 
     def point(charge, lower):
@@ -193,11 +197,8 @@ def linear(run, ceiling_fc, limits, steps, where):
     while charge <= ceiling_fc:
         if count >= steps:
             raise AmquellError(f"linear scan took {steps} transients without a flip: {where}, charge {charge:.4g} fC")
-        transient = run(charge)
+        transient = checked(run(charge), f"{where}, linear scan")
         count += 1
-        if not transient.finished or transient.errors:
-            raise AmquellError(f"linear scan: transient stopped at {transient.last_ps:.4g} ps: {where}, "
-                               f"charge {charge:.4g} fC" + "".join(f"\n{line}" for line in transient.errors[:5]))
         if transient.flipped:
             return charge, count
         charge *= limits.resolution

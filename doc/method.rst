@@ -192,7 +192,7 @@ At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to t
 Ceiling study
 ~~~~~~~~~~~~~
 
-An ideal current source drives a small node far past a rail within picoseconds, and at some charge ngspice stops with "Timestep too small". The current ceiling is therefore set by a study at ff (7nm_FF.pm, 0.77 V, 0 C), the corner with the fastest devices. ``make ceiling-study`` runs every row of every kind in R at fanout 1 and at the shortest constant of each spec (τf = 5 ps, τ1 = 5 ps), with the solver options of every deck. It runs the ceiling transient of the row, and the search of the point when that transient finished. Where that transient stops before its window end without a flip, the row is run again at half the current ceiling, at most four times (down to 0.625 mA).
+An ideal current source drives a small node far past a rail within picoseconds, and at some charge ngspice stops with "Timestep too small". The current ceiling is therefore set by a study at ff (7nm_FF.pm, 0.77 V, 0 C), the corner with the fastest devices. ``make ceiling-study`` runs every row of every kind in R at fanout 1 and at the shortest constant of each spec (τf = 5 ps, τ1 = 5 ps), with the solver options of every deck. It runs the search of each row at that point, whose first transient is the one at the ceiling, because no neighbouring point exists. Where that transient stops before its window end without a flip, the row is run again at half the current ceiling, at most four times (down to 0.625 mA).
 
 Run ``2026-12-20.521df09.edd7bde0a7`` started from 10 mA, which gives 92.1 fC for ``dexp`` and 190.5 fC for ``physerd`` at the study point.
 

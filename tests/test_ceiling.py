@@ -33,10 +33,23 @@ def test_flipped_ceiling_transient_is_finished(cfg):
     assert record["finished"] and record["flipped"] and record["last_ps"] == 9.0
 
 
+def test_stopped_ceiling_keeps_its_error(cfg):
+    record = ceiling.study_point(Strikes(9.14), 5.0, 0.77, cfg.search, "INVx1")
+    assert record["error"].startswith("transient stopped at 9.14 ps before its window end 105 ps: INVx1")
+
+
+def test_search_that_runs_nothing_fails(cfg):
+    def refuses(charge_fc, fanout, tau_ps):
+        raise AmquellError("ngspice refused 'reset'")
+    refuses.ceilings = [92.1]
+    with pytest.raises(AmquellError, match="ran no transient: ngspice refused 'reset'"):
+        ceiling.study_point(refuses, 5.0, 0.77, cfg.search, "INVx1")
+
+
 def test_failed_search_after_a_finished_ceiling_is_recorded(cfg):
     def stalls(charge_fc, fanout, tau_ps):
         return search.Transient(charge_fc, False, 105.0 if charge_fc == 92.1 else 20.0, 105.0)
-    stalls.ceilings, stalls.count = [92.1], 0
+    stalls.ceilings = [92.1]
     record = ceiling.study_point(stalls, 5.0, 0.77, cfg.search, "INVx1 nmos_drain on net Y")
     assert record["finished"] and record["charge_fc"] is None
     assert record["error"].startswith("transient stopped at 20 ps before its window end 105 ps: INVx1")
