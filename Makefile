@@ -56,7 +56,7 @@ node-check: $(VENV)/.done
 	$(AMQUELL) node $(NODE)
 
 unit: $(VENV)/.done
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -rx
 
 signoff-sample: sample
 	signoff run signoff/sample.toml

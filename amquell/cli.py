@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from amquell import (AmquellError, ceiling, config as configuration, csvout, kit, liberty, netlist, qa, report, search, states,
-                     table, timing)
+from amquell import (AmquellError, ceiling, config as configuration, csvout, kit, liberty, netlist, playback, qa, report,
+                     search, states, table, timing)
 
 # contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
 # the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
@@ -39,6 +39,12 @@ class Layout:
 
     def path(self, name):
         return self.work / name
+
+    def playback(self, number, passed):
+        return self.path(f"playback_{number}_{passed}.json")
+
+    def grid(self, passed):
+        return self.path(f"grid_{passed}.json")
 
     @property
     def makefile(self):
@@ -121,22 +127,39 @@ def command_states(cfg, args):
             "cones": {k: sorted(v) for k, v in found.cones.items()}, "arcs": arcs, "sweeps": sweeps}
     dump(layout.path("states.json"), data)
 
-    parts = [layout.path(f"sweep_{n}.json") for n, s in enumerate(sweeps) if s["status"] == "searched"]
+    searched = [n for n, s in enumerate(sweeps) if s["status"] == "searched"]
+    last = cfg.playback.passes
+    parts = [layout.playback(n, last) for n in searched]
     parts += [layout.path(f"arc_{n}.json") for n in range(len(arcs))] + [layout.path("pins.json")]
     rules = []
-    for n, sweep in enumerate(sweeps):
-        if sweep["status"] == "searched":
-            rules += [f"{layout.path(f'sweep_{n}.json')}: {layout.makefile} decks/strike.sp",
-                      f"\t$(SUBMIT) $(AMQUELL) sweep {args.cell} {args.corner} {n}"]
+    for n in searched:
+        rules += [f"{layout.path(f'sweep_{n}.json')}: {layout.makefile} decks/strike.sp",
+                  f"\t$(SUBMIT) $(AMQUELL) sweep {args.cell} {args.corner} {n}"]
+
+    # playback and refinement: pass p plays back every row on grid p, and grid p + 1 answers its misses
+    for passed in range(last + 1):
+        for n in searched:
+            before = (layout.path(f"sweep_{n}.json") if passed == 0
+                      else f"{layout.playback(n, passed - 1)} {layout.grid(passed)}")
+            rules += [f"{layout.playback(n, passed)}: {before} decks/strike.sp",
+                      f"\t$(SUBMIT) $(AMQUELL) playback {args.cell} {args.corner} {n} {passed}"]
+        if passed:
+            rules += [f"{layout.grid(passed)}: {' '.join(str(layout.playback(n, passed - 1)) for n in searched)}",
+                      f"\t$(AMQUELL) grid {args.cell} {args.corner} {passed}"]
     for n in range(len(arcs)):
         rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp",
                   f"\t$(SUBMIT) $(AMQUELL) arc {args.cell} {args.corner} {n}"]
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {args.cell} {args.corner}"]
-    outputs = [layout.folder / f"{args.cell}.{suffix}" for suffix in ("json", "lib", "qcrit.csv")]
+    outputs = [layout.folder / f"{args.cell}.{suffix}" for suffix in ("json", "lib", "qcrit.csv", "playback.csv")]
     rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",
               f"\t$(AMQUELL) cell {args.cell} {args.corner}"]
     layout.makefile.write_text("\n".join(rules) + "\n")
+
+
+def sweep_of(cell, entry):
+    return search.Sweep(cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"],
+                        entry["output"], entry["output_level"], entry["pulse"])
 
 
 def planned(cfg, args, kind):
@@ -152,8 +175,7 @@ def command_sweep(cfg, args):
     layout, corner, entry, cell = planned(cfg, args, "sweeps")
     load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
     spec = cfg.pulse(entry["pulse"])
-    sweep = search.Sweep(args.cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"],
-                         entry["output"], entry["output_level"], entry["pulse"])
+    sweep = sweep_of(args.cell, entry)
     # a failed sweep leaves a record that names its error, so that a summary can list it; the job still fails
     failed = layout.path(f"sweep_{args.number}.failed.json")
     failed.unlink(missing_ok=True)
@@ -168,6 +190,87 @@ def command_sweep(cfg, args):
     dump(layout.path(f"sweep_{args.number}.json"),
          dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
               seconds=round(time.monotonic() - started, 1)))
+
+
+def grid_of(cfg, layout, passed):
+    """The cell's critical-charge grid at a playback pass: the configuration's, then each refinement's."""
+    if passed == 0:
+        return playback.first_grid(cfg.fanouts, cfg.pulses)
+    return fetch(layout.grid(passed))
+
+
+def check_pass(cfg, passed):
+    if not 0 <= passed <= cfg.playback.passes:
+        raise AmquellError(f"playback pass {passed} is not one of 0 to {cfg.playback.passes}")
+
+
+def command_playback(cfg, args):
+    started = time.monotonic()
+    check_pass(cfg, args.passed)
+    layout, corner, entry, cell = planned(cfg, args, "sweeps")
+    if entry["status"] != "searched":
+        raise AmquellError(f"{args.cell}: sweep {args.number} is {entry['status']} and has no table to play back")
+    spec = cfg.pulse(entry["pulse"])
+    grid = grid_of(cfg, layout, args.passed)
+    fanouts, taus = grid["fanouts"], grid["axes"][spec.name]
+    if args.passed == 0:
+        previous = fetch(layout.path(f"sweep_{args.number}.json"))
+        before, spent, seconds = [], {"table": previous["transients"], "playback": 0}, previous["seconds"]
+    else:
+        previous = fetch(layout.playback(args.number, args.passed - 1))
+        before, spent, seconds = previous["playback"], previous["spent"], previous["seconds"]
+
+    sweep = sweep_of(args.cell, entry)
+    where = search.describe(sweep)
+    load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
+    fresh = playback.Fresh(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
+                           playback.replace_axis(spec, taus), fanouts, cfg.search,
+                           layout.runs / f"playback_{args.number}_{args.passed}")
+    points = playback.grow(fresh, previous["points"], fanouts, taus, spec, corner.vdd, cfg.search, where)
+    grown = fresh.count
+    entries = playback.play(fresh, points, fanouts, taus, spec, corner.vdd, cfg.search, cfg.playback, where, before)
+    spent = {"table": spent["table"] + grown, "playback": spent["playback"] + fresh.count - grown}
+    dump(layout.playback(args.number, args.passed),
+         dict(entry, points=points, fanouts=fanouts, axis=taus, playback=entries, spent=spent, passed=args.passed,
+              run=run_id(cfg), seconds=round(seconds + time.monotonic() - started, 1)))
+
+
+def command_grid(cfg, args):
+    if args.passed < 1:
+        raise AmquellError("grid 0 is the configuration's; refinement starts at pass 1")
+    check_pass(cfg, args.passed)
+    layout = Layout(args.build, args.cell, args.corner)
+    plan = fetch(layout.path("states.json"))
+    records = {number: fetch(layout.playback(number, args.passed - 1))
+               for number, entry in enumerate(plan["sweeps"]) if entry["status"] == "searched"}
+    misses = playback.misses_of(records)
+    refined = playback.refine(grid_of(cfg, layout, args.passed - 1), misses, cfg.playback)
+    dump(layout.grid(args.passed), dict(refined, passed=args.passed, run=run_id(cfg),
+                                        misses=[playback.miss_record(miss) for miss in misses]))
+
+
+def command_point(cfg, args):
+    """One row of a built cell played back at a point chosen by hand, against the table of its last pass."""
+    layout, corner, entry, cell = planned(cfg, args, "sweeps")
+    record = fetch(layout.playback(args.number, cfg.playback.passes))
+    spec = cfg.pulse(entry["pulse"])
+    fanouts, taus = record["fanouts"], record["axis"]
+    fanout = int(args.fanout) if args.fanout.is_integer() else args.fanout
+    target = playback.chosen_target(fanout, args.tau, fanouts, taus)
+    sweep = sweep_of(args.cell, entry)
+    where = search.describe(sweep)
+    load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
+    name = f"point_{args.number}_f{fanout}_t{args.tau:g}"
+    fresh = playback.Fresh(sweep, cell, load, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
+                           playback.replace_axis(spec, taus), fanouts, cfg.search, layout.runs / name)
+    found = playback.play_target(fresh, record["points"], fanouts, taus, spec, corner.vdd, cfg.search, target, where)
+    kind = "bound" if found["bound"] else "value"
+    value = found["fresh_fc"] if isinstance(found["fresh_fc"], str) else f"{found['fresh_fc']:.4g} fC"
+    figure = "-" if found["error"] is None else f"{found['error']:.3g}"
+    print(f"{where}, fanout {fanout}, {spec.axis} {args.tau:g}, run {run_id(cfg)}")
+    print(f"table {kind} {found['table_fc']:.4g} fC, fresh {value} (ceiling {found['ceiling_fc']:.4g} fC) "
+          f"in {found['runs']} transients: error {figure}, {'agrees' if found['agrees'] else 'misses'}"
+          + (f" ({found['note']})" if found.get("note") else ""))
 
 
 def _thresholds(cfg, cell, corner):
@@ -211,8 +314,11 @@ def command_pins(cfg, args):
     dump(layout.path("pins.json"), {"pins": pins, "run": run_id(cfg)})
 
 
-def cell_rows(layout, plan, failures=False):
-    """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error."""
+def cell_rows(layout, plan, failures=False, passed=None):
+    """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error.
+
+    With passed, the charges and playback of that pass, else those of the sweep alone.
+    """
     rows = []
     for n, entry in enumerate(plan["sweeps"]):
         row = {"state": states.label(entry["state"]), "node": entry["net"], "strike": entry["strike"],
@@ -224,12 +330,15 @@ def cell_rows(layout, plan, failures=False):
             rows.append(dict(row, status="failed", error=record["error"].splitlines()[0], run=record["run"]))
             continue
         if entry["status"] == "searched":
-            done = fetch(layout.path(f"sweep_{n}.json"))
+            done = fetch(layout.path(f"sweep_{n}.json") if passed is None else layout.playback(n, passed))
             row["charges"] = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in done["points"]}
             row["runs"] = [p["runs"] for p in done["points"]]
-            row["transients"] = done["transients"]
+            row["transients"] = done["transients"] if passed is None else done["spent"]["table"]
             row["seconds"] = done.get("seconds")
             row["run"] = done["run"]
+            if passed is not None:
+                row["playback"] = done["playback"]
+                row["playback_transients"] = done["spent"]["playback"]
         rows.append(row)
     return rows
 
@@ -265,7 +374,7 @@ def command_cell(cfg, args):
     layout = Layout(args.build, args.cell, args.corner)
     corner = cfg.corner(args.corner)
     plan = fetch(layout.path("states.json"))
-    rows = cell_rows(layout, plan)
+    rows = cell_rows(layout, plan, passed=cfg.playback.passes)
     least = least_per_output(plan, rows)
 
     arcs = [fetch(layout.path(f"arc_{n}.json")) for n in range(len(plan["arcs"]))]
@@ -277,25 +386,45 @@ def command_cell(cfg, args):
     result = {"cell": args.cell, "flavour": layout.flavour, "corner": corner_record, "run": identifier,
               "area_um2": kit.cell_area(cfg, args.cell), "inputs": plan["inputs"], "outputs": plan["outputs"],
               "functions": plan["functions"], "pins": pins, "arcs": arcs, "rows": rows, "least": least,
+              "playback": playback.cell_record(args.cell, args.corner, rows, grid_of(cfg, layout, cfg.playback.passes),
+                                               cfg.playback.passes),
               "header_source": str(header["source"])}
 
     liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header, liberty.notes(corner, identifier))
-    csvout.write_cell(layout.folder / f"{args.cell}.qcrit.csv",
-                      csvout.shared_fields(args.cell, layout.flavour, corner, identifier), rows)
+    shared = csvout.shared_fields(args.cell, layout.flavour, corner, identifier)
+    csvout.write_cell(layout.folder / f"{args.cell}.qcrit.csv", shared, rows)
+    csvout.write_cell(layout.folder / f"{args.cell}.playback.csv", shared, playback.fresh_rows(rows))
     dump(layout.result, result)
+
+
+def passed_playback(sources, target):
+    """The cell files whose cell has no playback miss; each one left out is named with its worst miss."""
+    kept = []
+    for source in map(Path, sources):
+        cell = source.name.split(".")[0]
+        result = fetch(source.parent / f"{cell}.json")
+        misses = result["playback"]["misses"]
+        if misses:
+            print(f"amquell: {cell} {result['corner']['name']} is left out of {target}: {len(misses)} playback "
+                  f"misses, worst {playback.miss_text(misses[0])}", file=sys.stderr)
+            continue
+        kept.append(source)
+    if not kept:
+        raise AmquellError(f"{target}: every cell missed playback, so no cell is left to write")
+    return kept
 
 
 def command_merge_lib(cfg, args):
     target = Path(args.target)
     name = target.stem
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(liberty.merge(name, [Path(s) for s in args.sources]))
+    target.write_text(liberty.merge(name, passed_playback(args.sources, target)))
 
 
 def command_merge_csv(cfg, args):
     target = Path(args.target)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(csvout.merge([Path(s) for s in args.sources]))
+    target.write_text(csvout.merge(passed_playback(args.sources, target)))
 
 
 def named_findings(cfg, build, cell_name, corner_name):
@@ -340,13 +469,39 @@ def named_findings(cfg, build, cell_name, corner_name):
     return findings + [dataclasses.replace(slope, note=missing) if missing else slope]
 
 
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
+
+def playback_findings(cfg, build, cell_name, corner_name, pending):
+    """Each searched row's worst playback error; a cell with a miss must be out of its merged library and listed."""
+    layout = Layout(build, cell_name, corner_name)
+    merged = Path(build) / "lib" / corner_name / f"{liberty.library_name(layout.flavour, corner_name)}.lib"
+    try:
+        result = fetch(layout.result)
+        text = merged.read_text() if merged.is_file() else None
+    except AmquellError as error:
+        return [qa.Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False, str(error))]
+    if text is None:
+        return [qa.Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False,
+                           f"{merged} is missing")]
+    written = re.search(rf"^\s*cell \({re.escape(cell_name)}\)", text, re.MULTILINE) is not None
+    listed = f"liberty:{cell_name}/{corner_name}/present" in pending
+    return qa.judge_playback(cell_name, corner_name, result["rows"], written, listed)
+
+
 def command_qa(cfg, args):
     findings = []
     for spec in cfg.pulses:
         findings += qa.pulse_charge(spec, Path(args.build) / "runs" / "qa" / f"charge_{spec.name}")
+    pending = qa.pending_rows(PENDING)
+    # playback is an accuracy gate, which the pending list never holds
+    if any(key.startswith("qa:playback") for key in pending):
+        findings.append(qa.Finding("playback", "signoff/pending", None, "no row", False,
+                                   "the pending list holds a playback row"))
     for corner in cfg.corners:
         for cell in cfg.cells:
             findings += named_findings(cfg, args.build, cell, corner)
+            findings += playback_findings(cfg, args.build, cell, corner, pending)
     qa.write_report(Path(args.build) / "qa", findings, run_id(cfg))
     print((Path(args.build) / "qa" / "summary.txt").read_text(), end="")
     qa.refuse_misses(findings)
@@ -548,6 +703,21 @@ def main(argv=None):
         sub.add_argument("cell")
         sub.add_argument("corner")
         sub.add_argument("number", type=int)
+    sub = commands.add_parser("playback")
+    sub.add_argument("cell")
+    sub.add_argument("corner")
+    sub.add_argument("number", type=int)
+    sub.add_argument("passed", type=int, metavar="pass")
+    sub = commands.add_parser("grid")
+    sub.add_argument("cell")
+    sub.add_argument("corner")
+    sub.add_argument("passed", type=int, metavar="pass")
+    sub = commands.add_parser("point")
+    sub.add_argument("cell")
+    sub.add_argument("corner")
+    sub.add_argument("number", type=int)
+    sub.add_argument("--fanout", type=float, required=True, help="a whole number of INVx1 loads")
+    sub.add_argument("--tau", type=float, required=True, help="pulse axis constant in ps")
     commands.add_parser("qa")
     commands.add_parser("summary")
     sub = commands.add_parser("node")

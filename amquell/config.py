@@ -67,6 +67,13 @@ class TimingSettings:
 
 
 @dataclass(frozen=True)
+class PlaybackSettings:
+    tau_fraction: float
+    fanout_fraction: float
+    passes: int
+
+
+@dataclass(frozen=True)
 class NamedNode:
     net: str
     state: str
@@ -83,6 +90,7 @@ class Config:
     fanouts: tuple
     search: SearchLimits
     timing: TimingSettings
+    playback: PlaybackSettings
     ser: dict
     named: dict = field(default_factory=dict)
     digest: str = ""
@@ -175,6 +183,20 @@ def _pulse(entry):
     return spec
 
 
+def _playback(table):
+    values = {k: _require(table, k, "[playback]") for k in PlaybackSettings.__dataclass_fields__}
+    for key in ("tau_fraction", "fanout_fraction"):
+        if not 0 < _number(values[key], f"[playback] {key}") < 1:
+            raise AmquellError(f"[playback] {key} must lie between 0 and 1, as a share of an interval")
+    # refinement adds the log midpoint of a pulse interval, which must never be a playback point
+    if abs(values["tau_fraction"] - 0.5) < 0.01:
+        raise AmquellError("[playback] tau_fraction must lie more than 0.01 from 0.5, the log midpoint that refinement adds")
+    passes = values["passes"]
+    if isinstance(passes, bool) or not isinstance(passes, int) or passes < 0:
+        raise AmquellError(f"[playback] passes must be a whole count from 0, not {passes!r}")
+    return PlaybackSettings(float(values["tau_fraction"]), float(values["fanout_fraction"]), passes)
+
+
 def load(path, profile=None):
     path = Path(path)
     if not path.is_file():
@@ -215,6 +237,7 @@ def load(path, profile=None):
     if not _number(search.floor_fc, "[search] floor_fc") > 0:
         raise AmquellError(f"{path}: [search] floor_fc must exceed 0")
     timing = TimingSettings(**{k: _require(raw, "timing", str(path))[k] for k in TimingSettings.__dataclass_fields__})
+    playback = _playback(_require(raw, "playback", str(path)))
 
     named = {}
     for kind, entry in raw.get("named", {}).items():
@@ -239,5 +262,5 @@ def load(path, profile=None):
             corners = {name: corners[name] for name in chosen["corners"]}
 
     digest = hashlib.sha256(text + (profile or "").encode()).hexdigest()[:10]
-    return Config(path, kit, cells, corners, pulses, fanouts, search, timing,
+    return Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
                   raw.get("ser", {}), named, digest, raw)

@@ -3,7 +3,7 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from amquell import AmquellError, pulse, spice, table
+from amquell import AmquellError, playback, pulse, spice, table
 
 PULSE_CHARGE_BOUND = 0.005
 FANOUT_SLOPE_BOUNDS = (0.7, 1.3)
@@ -26,10 +26,11 @@ class Finding:
     bound: str
     passed: bool
     note: str = ""
+    listed: bool = False
 
     def line(self):
         figure = "-" if self.figure is None else f"{self.figure:.6g}"
-        verdict = "pass" if self.passed else "MISS"
+        verdict = "pass" if self.passed else "listed MISS" if self.listed else "MISS"
         return f"{self.rule:<14} {self.item:<40} {figure:>12}  {self.bound:<22} {verdict}  {self.note}".rstrip()
 
 
@@ -134,7 +135,7 @@ def named_sweep(plan, state, net, strike, pulse_name):
 
 
 def refuse_misses(findings):
-    misses = [f for f in findings if not f.passed]
+    misses = [f for f in findings if not f.passed and not f.listed]
     if misses:
         raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
 
@@ -147,5 +148,53 @@ def write_report(folder, findings, run):
     (folder / "report.json").write_text(json.dumps({"run": run, "findings": [asdict(f) for f in findings]},
                                                    indent=1) + "\n")
     missed = sum(1 for f in findings if not f.passed)
-    lines = [f"amquell QA, run {run}: {len(findings)} items, {missed} missed"] + [f.line() for f in findings]
+    listed = sum(1 for f in findings if f.listed)
+    lines = [f"amquell QA, run {run}: {len(findings)} items, {missed} missed, {listed} of them listed in signoff/pending"] + [f.line() for f in findings]
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
+
+
+def pending_rows(path):
+    """The keys of the pending list, without their NAME."""
+    path = Path(path)
+    if not path.is_file():
+        raise AmquellError(f"{path} does not exist")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key = line.split()[0]
+        keys.add(key.partition(":")[2])
+    return keys
+
+
+def judge_playback(cell, corner, rows, written, listed):
+    """One finding per searched row: its worst playback error, at most 1.
+
+    A cell that misses must be out of its merged library and named on the pending list; its rows are then listed
+    misses, which fail no gate. A miss in a written cell, or an unlisted one, fails.
+    """
+    findings = []
+    for row in rows:
+        if row["status"] != "searched":
+            continue
+        item = f"{cell} {corner} {row['node']} {row['state']} {row['strike']} {row['output']} {row['pulse']}"
+        entries = row.get("playback")
+        if not entries:
+            findings.append(Finding("playback", item, None, "at most 1", False, "no playback point"))
+            continue
+        found = playback.worst(entries)
+        misses = [e for e in entries if not e["agrees"]]
+        where = f"fanout {found['fanout']}, tau {found['tau_ps']:.4g} ps"
+        note = f"{len(entries)} points, {len(misses)} missed, worst at {where}"
+        if not misses:
+            findings.append(Finding("playback", item, found["error"], "at most 1", True, note))
+            continue
+        if written:
+            note += "; the cell is in its merged library"
+        elif not listed:
+            note += "; the cell is left out of its merged library but not named in signoff/pending"
+        else:
+            note += "; the cell is left out of its merged library and named in signoff/pending"
+        findings.append(Finding("playback", item, found["error"], "at most 1", False, note,
+                                listed=listed and not written))
+    return findings

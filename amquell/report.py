@@ -53,6 +53,22 @@ def least(result):
     return _table(["output", "least fC", "state", "node", "pulse", "grid point"], rows)
 
 
+def playback(result):
+    record = result["playback"]
+    rows = []
+    for row in record["rows"]:
+        figure = "stopped" if row["worst_error"] is None else f"{row['worst_error']:.3f}"
+        rows.append([row["state"], row["node"], row["strike"], row["output"], row["pulse"], row["points"], figure,
+                     f"FO {row['worst_fanout']}, τ {row['worst_tau_ps']:.4g} ps", row["misses"], row["transients"]])
+    header = ["state", "node", "strike", "output", "pulse", "points", "worst error", "at", "misses", "transients"]
+    grid = record["grid"]
+    axes = "; ".join(f"{name} {', '.join(f'{t:.4g}' for t in axis)} ps" for name, axis in grid["axes"].items())
+    lines = _table(header, rows)
+    lines += [f"Grid after {record['passes']} refinement passes at most: fanouts "
+              f"{', '.join(str(f) for f in grid['fanouts'])}; {axes}. {len(record['misses'])} points still miss.", ""]
+    return lines
+
+
 def timing(result):
     rows = []
     for arc in result["arcs"]:
@@ -152,6 +168,7 @@ def build(build_folder, report_path=None):
         lines += [title, "-" * len(title), "", f"Run ``{result['run']}``.", ""]
         lines += ["Critical charge in fC at the corners of the grid.", ""] + critical_charge(result)
         lines += ["Least critical charge per output pin.", ""] + least(result)
+        lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
         lines += ["Timing arcs after refinement.", ""] + timing(result)
     lines += ["QA rules", "--------", ""] + quality(build_folder)
     if report_path:

@@ -92,14 +92,18 @@ class Transient:
         return self.flipped or self.last_ps >= self.end_ps * 0.999999
 
 
+class TransientError(AmquellError):
+    """A transient that stopped early or printed an error line, so it tells nothing about its charge."""
+
+
 def checked(transient, where):
     """The transient, if it crossed VDD/2 or reached its window end and ngspice printed no error line."""
     lines = "".join(f"\n{line}" for line in transient.errors[:5])
     if not transient.finished:
-        raise AmquellError(f"transient stopped at {transient.last_ps:.4g} ps before its window end "
-                           f"{transient.end_ps:.4g} ps: {where}, charge {transient.charge_fc:.4g} fC{lines}")
+        raise TransientError(f"transient stopped at {transient.last_ps:.4g} ps before its window end "
+                             f"{transient.end_ps:.4g} ps: {where}, charge {transient.charge_fc:.4g} fC{lines}")
     if transient.errors:
-        raise AmquellError(f"ngspice reported errors: {where}, charge {transient.charge_fc:.4g} fC{lines}")
+        raise TransientError(f"ngspice reported errors: {where}, charge {transient.charge_fc:.4g} fC{lines}")
     return transient
 
 
@@ -244,11 +248,21 @@ def warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits):
     return Start(guess, width, settled=bool(left or below))
 
 
-def search_grid(run, fanouts, taus_ps, ceilings_fc, vdd, limits, where):
-    """Every grid point, fanout by fanout; run(charge_fc, fanout, tau_ps) is a Transient."""
+def search_grid(run, fanouts, taus_ps, ceilings_fc, vdd, limits, where, known=None):
+    """Every grid point, fanout by fanout; run(charge_fc, fanout, tau_ps) is a Transient.
+
+    known maps (fanout, tau_ps) to a Point found before; those are kept as they are and start their neighbours.
+    """
+    known = known or {}
     found, points = {}, []
     for fi, fanout in enumerate(fanouts):
         for ti, tau in enumerate(taus_ps):
+            before = known.get((fanout, tau))
+            if before is not None:
+                if before.charge_fc != "no_flip":
+                    found[(fi, ti)] = before.charge_fc
+                points.append(before)
+                continue
             start = warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits)
             point = find(lambda charge: run(charge, fanout, tau), fanout, tau, ceilings_fc[ti], start, limits, where)
             if point.charge_fc != "no_flip":

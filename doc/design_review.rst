@@ -34,7 +34,7 @@ First review
      - high
      - INVx1 R tt fanout 1, 100 to 200 ps: linear interpolation in log τ was 0.65 fC high against a 0.61 fC bound.
      - Critical charge is interpolated as log Qcrit, bilinear in log τ and log fanout, and a query off the grid is an error.
-     - ``tests/test_table.py`` off the grid in both axes and in the last interval. The playback rule stands in ``signoff/pending`` as ``amquell:qa:playback``.
+     - ``tests/test_table.py`` off the grid in both axes and in the last interval, and ``tests/test_playback.py::test_table_value_off_the_grid`` through the playback table. The QA rule ``playback`` plays back every searched row of the CI sample off the grid in both axes, the last interval of each among the points, and refines the grid on a miss (``doc/method.rst``, ``doc/results.rst``). ``test_refinement_pass_in_ngspice`` runs a refinement pass of INVx1 R tt on a coarse grid through the commands that ``make`` runs.
    * - R5
      - high
      - INVx1 R ff fanout 1, τf = 3 ps: pull-down strikes of 50 to 200 fC stopped with "Timestep too small", and the stub read as a run that did not flip.
@@ -84,8 +84,8 @@ These cases were found by reading the plan. Each was checked by the shortest run
      - ``signoff/pending``: ``amquell:timing:reduced_groups``.
    * - 3
      - A playback point at fanout 2.83 is simulated with two loads, and a refinement point added at a playback point makes the gate compare it with itself.
-     - Not built. The rule stands in the pending row: whole fanouts for playback, moved inside every new interval and kept apart from refinement points.
-     - ``signoff/pending``: ``amquell:qa:playback``.
+     - Playback fanouts are whole fanouts. The points of every pass are chosen afresh from that pass's grid, inside its intervals, at 0.4 of each log interval in τ, while refinement adds the log midpoint and, in load, a whole fanout other than the playback one. A fanout that is not whole and a point on a grid value are refused.
+     - ``tests/test_playback.py``: ``test_point_on_or_off_the_grid_is_refused`` (2.83 among the cases), ``test_refinement_never_lands_on_a_playback_point`` (two passes of a miss at every point), ``test_refinement_adds_log_midpoint_and_a_fanout_off_the_playback_point``.
    * - 4
      - Merging with one header loses each row's cell and corner, and tables lose the templates of other cells.
      - Merged CSV rows carry cell, flavour, corner, vdd, temp, extrapolated and run, and grid columns are joined by name. Templates are named from their index values, and the merged library keeps every distinct one and refuses two of one name that differ.
@@ -94,6 +94,40 @@ These cases were found by reading the plan. Each was checked by the shortest run
      - One ``max_capacitance`` per cell lets an output be loaded past its own tables.
      - ``max_capacitance`` of each output pin is the least final load index among that pin's own timing tables.
      - ``tests/test_liberty.py::test_max_capacitance_is_least_final_load_of_the_pin``, with unequal loads in both orders.
+
+Third review
+------------
+
+These findings were raised against the plan for playback and for three corners, and checked against the code and the results before the plan changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - NAND2xp33 R tt, net 6 at A=0, B=1 is ``no_flip`` at fanout 8 for τf of 5 ps. A playback point beside it with no table value would score every fresh flip a miss that refinement cannot clear.
+     - A ``no_flip`` value is a lower bound at its own ceiling. A table with a ``no_flip`` corner is a bound, which a fresh flip at or above it (within the tolerance) or a fresh ``no_flip`` meets. A cell is refined only for a miss.
+     - ``tests/test_playback.py``: ``test_no_flip_corner_is_a_bound_at_its_ceiling`` (by hand, both sides), ``test_fresh_no_flip_beside_flipping_corners``, ``test_bound_at_a_grid_fanout_takes_only_the_corners_it_weighs``. On net 6 itself the bound misses where the ideal source flips in a narrow window (``doc/results.rst``), a listed miss: ``test_bound_beside_a_flipping_window`` and ``signoff/pending`` ``amquell:search:ideal_source``.
+   * - P2
+     - On fanouts 1, 2, 4, 8, 16 the interval (1, 2) holds no whole fanout and (2, 4) only the playback fanout 3, so a miss there asked for a grid fanout that does not exist.
+     - An interval without a whole fanout inside is exact and takes no load playback. A miss in an interval whose only whole fanout is the playback fanout takes it into the grid.
+     - ``test_interval_without_a_whole_fanout_takes_no_load_playback``, ``test_interval_whose_only_fanout_is_played_back_takes_it``, ``test_refinement_never_lands_on_a_playback_point``.
+   * - P3
+     - A per-cell playback file of one line per row and point passed 50 KB for FAx1 and AOI22xp5 after one refinement pass.
+     - The file is wide, a line per row and a column per point, and the figures and transient counts go in the cell's JSON.
+     - ``test_widest_playback_file_stays_under_the_limit``: every FAx1 R tt row of both specs at the 20 points of a grid refined at every point on both passes, 19.5 KB.
+   * - P4
+     - Six kinds at three corners with the refinement check points of timing do not fit the 60 minutes of CI on two cores.
+     - CI characterises on a refined index recorded by a full run.
+     - Not built: ``signoff/pending`` ``amquell:ci:sample``.
+   * - P5
+     - The merge kept only header, templates and cells, so a library-level driver waveform would be lost.
+     - The merge carries every library-level group and refuses one it does not know.
+     - Not built with the waveform: ``signoff/pending`` ``amquell:timing:driver_waveform``.
 
 Found in the first build
 ------------------------

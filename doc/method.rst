@@ -236,6 +236,50 @@ Outside FAx1 every stop came at the strike onset, between 4.9 and 9.1 ps with th
 
 In FAx1 strikes on CON and on internal nets watched at SN also stopped later, up to 55 ps, with ngspice naming a gate node that the struck net drives (``x1.n_m0_g`` for CON at A=0, B=0, CI=1). Five FAx1 rows still stop at 1.25 mA: net 14 at A=0, B=1, CI=1 with ``physerd`` and net 13 at A=1, B=0, CI=1 with ``dexp`` (``nmos_drain``, watched at SN) at every ceiling down to 0.625 mA, and nets 16 and 17 at A=0, B=1, CI=0 and net 14 at A=1, B=0, CI=1, which finished at 0.625 mA. In two more rows (CON at A=0, B=0, CI=0, watched at SN) the ceiling finished at 10 mA and a transient below it stopped, at 18.2 fC with ``dexp`` and at 33.4 fC with ``physerd``. The study runs the shortest constants only. At tt six FAx1 sweeps stopped at constants up to 100 ps as well (``doc/results.rst``). FAx1 therefore stands in ``signoff/pending`` with these rows.
 
+Playback and grid refinement
+----------------------------
+
+The critical-charge table is read between its grid points by interpolating log Qcrit bilinearly in log τ and log fanout. The QA rule ``playback`` checks that reading at points off the grid. At each playback point a fresh search, with the same deck, search function and limits as the table, runs in a run folder of its own (``build/runs/.../playback_<n>_<pass>``), and its result is compared with the table. The figure is
+
+    \|Q_fresh − Q_table\| / max(0.05·Q_fresh, 0.1 fC)
+
+and a point agrees when it is at most 1.
+
+Playback points follow a fixed rule of ``[playback]`` in ``amquell.toml``, so they are the same on every run of one grid. In the pulse constant each interval of a spec's axis holds one point, at 0.4 of the interval's length in log τ. That is off the log midpoint that refinement adds, and the configuration refuses a share within 0.01 of 0.5. In load each interval holds the whole fanout nearest its arithmetic middle, which is 3, 6 and 12 on the default fanouts 1, 2, 4, 8 and 16. The deck loads whole INVx1 cells, so a load between two whole fanouts is never simulated and never read from the table. An interval with no whole fanout inside it, such as (1, 2), is therefore exact at every load that the deck can make, and it takes no load playback. Where no load interval of a grid holds a whole fanout, the points take the grid's last fanout. A fanout that is not whole, a point on a grid value and a point outside the grid are refused.
+
+Each searched row is played back at max(T, F) points, where T and F are the numbers of pulse and load intervals that hold a point. Point k takes, in each of the two lists of intervals, the one at the share k/(max(T, F) − 1) along it, rounded half up, so every interval of both axes is reached, and the last point lies in the last interval of both. On the default grid these are fanouts 3, 6, 6, 12 and 12 at τ of 6.60, 13.2, 28.9, 66.0 and 132 ps.
+
+The fresh search at a point whose four surrounding grid points flipped starts from the table value with the 10 % bracket of ``warm_start``, as a grid point starts from a flipping neighbour. Where a surrounding grid point is ``no_flip``, it starts from the capacitance estimate of a first grid point and runs its ceiling first.
+
+A ``no_flip`` value is a lower bound at its own ceiling, in the table and in a fresh search alike. Where a surrounding grid point is ``no_flip``, the table value is interpolated with its ceiling in place of a charge, and the result is a lower bound. The figures then read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - fresh result
+     - figure
+   * - a value
+     - a charge
+     - \|Q_fresh − Q_table\| / max(0.05·Q_fresh, 0.1 fC)
+   * - a bound
+     - a charge
+     - max(0, Q_table − Q_fresh) / max(0.05·Q_fresh, 0.1 fC), so a flip at or above the bound agrees
+   * - a value
+     - ``no_flip`` at ceiling C
+     - max(0, C − Q_table) / max(0.05·C, 0.1 fC), so the table must not lie below the fresh bound
+   * - a bound
+     - ``no_flip``
+     - 0
+
+A fresh search whose transient stops early (``search.TransientError``) gives no value. The point is a miss with ngspice's message, and never a number.
+
+Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back at the points of the new grid, which lie inside the new intervals and never on a grid value. A point whose table value is unchanged from the pass before is the same search, and its result is carried over. A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
+
+``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate.
+
+``make`` runs one job for each searched row and pass (``amquell playback CELL CORNER N PASS``) and one for each refinement of a cell (``amquell grid CELL CORNER PASS``). A pass whose grid did not change carries every point over without loading ngspice. The per-cell file ``<cell>.playback.csv`` holds a line per row and a column per playback point with the fresh value. The table values, figures and transient counts are in the cell's JSON. ``amquell point CELL CORNER N --fanout F --tau T`` plays back one row of a built cell at a point chosen by hand.
+
 Timing
 ------
 

@@ -1,3 +1,5 @@
+import json
+import re
 from pathlib import Path
 
 import pytest
@@ -23,3 +25,27 @@ def cells(cfg):
         return loaded[name]
     return read
 
+
+
+@pytest.fixture
+def config_with(tmp_path):
+    """The default configuration with the first line of one key replaced, or left out where value is None."""
+    def write(key, value):
+        line = "" if value is None else f"{key} = {value}"
+        path = tmp_path / f"{key}.toml"
+        path.write_text(re.sub(rf"^{key} = .*$", line, (ROOT / "amquell.toml").read_text(), count=1, flags=re.M))
+        return path
+    return write
+
+
+@pytest.fixture(scope="session")
+def fax1_rows():
+    """Every FAx1 R tt row of both pulse specs, searched rows holding what fill(number) gives."""
+    plan = json.loads((ROOT / "tests" / "cases" / "fax1_r_tt_sweeps.json").read_text())
+
+    def rows(fill):
+        return [{"state": " ".join(f"{k}={v}" for k, v in sweep["state"].items()), "node": sweep["net"],
+                 "strike": sweep["strike"], "device": sweep["device"], "output": sweep["output"],
+                 "pulse": sweep["pulse"], "status": sweep["status"],
+                 **fill(number, sweep["status"] == "searched")} for number, sweep in enumerate(plan["sweeps"])]
+    return rows

@@ -1,5 +1,3 @@
-import json
-from pathlib import Path
 
 import pytest
 
@@ -63,18 +61,15 @@ def test_missing_file_fails(tmp_path):
         csvout.merge([tmp_path / "none.csv"])
 
 
-def test_fax1_with_both_pulse_specs_stays_under_the_limit(cfg, tmp_path):
+def test_fax1_with_both_pulse_specs_stays_under_the_limit(cfg, tmp_path, fax1_rows):
     # every FAx1 R tt row on the default grid, each point as wide as the writer makes one
-    plan = json.loads((Path(__file__).parent / "cases" / "fax1_r_tt_sweeps.json").read_text())
-    assert {s["pulse"] for s in plan["sweeps"]} == {p.name for p in cfg.pulses}
     keys = [f"q_t{tau:g}_f{fanout}" for fanout in cfg.fanouts for tau in cfg.pulses[0].axis_values]
-    rows = []
-    for number, sweep in enumerate(plan["sweeps"]):
+
+    def fill(number, searched):
         widest = "no_flip" if number % 2 else 0.01234
-        rows.append({"state": " ".join(f"{k}={v}" for k, v in sweep["state"].items()), "node": sweep["net"],
-                     "strike": sweep["strike"], "device": sweep["device"], "output": sweep["output"],
-                     "pulse": sweep["pulse"], "status": sweep["status"],
-                     "charges": {key: widest for key in keys} if sweep["status"] == "searched" else {}})
+        return {"charges": {key: widest for key in keys} if searched else {}}
+    rows = fax1_rows(fill)
+    assert {row["pulse"] for row in rows} == {p.name for p in cfg.pulses}
     shared_line = dict(shared(), cell="FAx1_ASAP7_75t_R", run="2026-12-20.0123456+.0123456789")
     size = csvout.write_cell(tmp_path / "fax1.qcrit.csv", shared_line, rows)
     assert len(rows) == 112 and size < csvout.SIZE_LIMIT

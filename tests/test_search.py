@@ -1,13 +1,9 @@
 import dataclasses
-import re
 import statistics
-from pathlib import Path
 
 import pytest
 
 from amquell import AmquellError, cli, config, kit, search, spice
-
-ROOT_CONFIG = Path(__file__).resolve().parent.parent / "amquell.toml"
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 WHERE = search.describe(SWEEP)
@@ -156,21 +152,13 @@ def test_window_end(last_ps, finished):
 
 # search limits in the configuration
 
-def with_search_line(tmp_path, key, value):
-    text = ROOT_CONFIG.read_text()
-    line = "" if value is None else f"{key} = {value}"
-    path = tmp_path / "search.toml"
-    path.write_text(re.sub(rf"^{key} = .*$", line, text, count=1, flags=re.M))
-    return path
-
-
 @pytest.mark.parametrize("key, value, passed", [
     ("warm_start", 0.999, True), ("warm_start", 1.0, False), ("fanout_start", 0.001, True),
     ("fanout_start", 0.0, False), ("predicted_start", -0.01, False), ("resolution", 1.0001, True),
     ("resolution", 1.0, False), ("floor_fc", 0.0, False), ("floor_fc", 1e-6, True),
 ])
-def test_search_limits_of_the_configuration(tmp_path, key, value, passed):
-    path = with_search_line(tmp_path, key, value)
+def test_search_limits_of_the_configuration(config_with, key, value, passed):
+    path = config_with(key, value)
     if passed:
         assert getattr(config.load(path).search, key) == value
     else:
@@ -178,9 +166,9 @@ def test_search_limits_of_the_configuration(tmp_path, key, value, passed):
             config.load(path)
 
 
-def test_missing_search_limit_is_named(tmp_path):
+def test_missing_search_limit_is_named(config_with):
     with pytest.raises(AmquellError, match=r"\[search\]: missing key 'predicted_start'"):
-        config.load(with_search_line(tmp_path, "predicted_start", None))
+        config.load(config_with("predicted_start", None))
 
 
 # warm start

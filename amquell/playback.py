@@ -1,0 +1,349 @@
+import dataclasses
+import math
+from dataclasses import dataclass
+from numbers import Integral, Real
+
+from amquell import AmquellError, pulse, search
+from amquell.table import NO_FLIP, Table2D, refine_axis
+
+# a fresh value agrees with the table within the larger of these
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND_FC = 0.1
+
+FAILED = "failed"
+
+# a playback constant this close to a grid constant, as a share of it, is on the grid
+SAME_SHARE = 1e-6
+
+
+@dataclass(frozen=True)
+class Target:
+    fanout: int
+    tau_ps: float
+    fanout_interval: int | None
+    tau_interval: int
+
+    @property
+    def key(self):
+        return search.point_key(self.tau_ps, self.fanout)
+
+
+@dataclass(frozen=True)
+class Expected:
+    value_fc: float
+    bound: bool
+
+
+def tau_points(axis, fraction):
+    return [a * (b / a) ** fraction for a, b in zip(axis, axis[1:])]
+
+
+def fanout_points(fanouts, fraction):
+    """The whole fanout nearest a + fraction * (b - a) inside each interval (a, b) that holds one, by interval."""
+    found = {}
+    for i, (a, b) in enumerate(zip(fanouts, fanouts[1:])):
+        inside = range(a + 1, b)
+        if inside:
+            aim = a + fraction * (b - a)
+            found[i] = min(inside, key=lambda f: (abs(f - aim), f))
+    return found
+
+
+def _spread(k, count, size):
+    return 0 if count == 1 else int(k * (size - 1) / (count - 1) + 0.5)
+
+
+def targets(fanouts, taus, settings):
+    """The row's playback points: every interval of both axes that holds one is reached, the last two together."""
+    if len(taus) < 2 or len(fanouts) < 2:
+        raise AmquellError(f"playback needs two grid points on each axis, got fanouts {list(fanouts)} and "
+                           f"constants {list(taus)}")
+    constants = tau_points(taus, settings.tau_fraction)
+
+    # where no load interval holds a whole fanout the load axis is exact, and the points take its last fanout
+    loads = sorted(fanout_points(fanouts, settings.fanout_fraction).items()) or [(None, fanouts[-1])]
+    count = max(len(constants), len(loads))
+    chosen = []
+    for k in range(count):
+        ti = _spread(k, count, len(constants))
+        interval, fanout = loads[_spread(k, count, len(loads))]
+        chosen.append(Target(fanout, constants[ti], interval, ti))
+    for target in chosen:
+        check_target(target.fanout, target.tau_ps, fanouts, taus)
+    return chosen
+
+
+def check_target(fanout, tau_ps, fanouts, taus):
+    """Refuses a point that the deck cannot load or that lies on the grid, where it would be compared with itself."""
+    if isinstance(fanout, bool) or not isinstance(fanout, Integral):
+        raise AmquellError(f"playback fanout {fanout!r} is not a whole number of INVx1 loads")
+    if not fanouts[0] <= fanout <= fanouts[-1]:
+        raise AmquellError(f"playback fanout {fanout} lies outside the grid {list(fanouts)}")
+    exact_load = not fanout_points(fanouts, 0.5)
+    if fanout in fanouts and not exact_load:
+        raise AmquellError(f"playback fanout {fanout} is a grid fanout of {list(fanouts)}")
+    if not (isinstance(tau_ps, Real) and taus[0] < tau_ps < taus[-1]):
+        raise AmquellError(f"playback constant {tau_ps!r} ps lies outside the grid {list(taus)}")
+    near = [t for t in taus if abs(tau_ps - t) <= SAME_SHARE * t]
+    if near:
+        raise AmquellError(f"playback constant {tau_ps:g} ps is the grid constant {near[0]:g} ps")
+
+
+def _weighted(index, value):
+    """The grid positions that carry weight at value: one where it lies on the grid, else its interval's two."""
+    for i, point in enumerate(index):
+        if value == point:
+            return [i]
+    i = max(k for k, point in enumerate(index) if point < value)
+    return [i, i + 1]
+
+
+def _charge(value, where):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+        raise AmquellError(f"{where}: {value!r} is neither a positive charge nor '{NO_FLIP}'")
+    return float(value)
+
+
+def expected(points, fanouts, taus, fanout, tau_ps, where):
+    """The table at a point off the grid: log-log interpolation, each no_flip corner taken at its ceiling as a bound."""
+    by_point = {(p["fanout"], p["tau_ps"]): p for p in points}
+    values, bounds = [], []
+    for f in fanouts:
+        row, marks = [], []
+        for t in taus:
+            point = by_point.get((f, t))
+            if point is None:
+                raise AmquellError(f"{where}: no grid value at fanout {f}, tau {t:g} ps")
+            if point["charge_fc"] == NO_FLIP:
+                row.append(_charge(point["ceiling_fc"], f"{where}, ceiling at fanout {f}, tau {t:g} ps"))
+                marks.append(True)
+            else:
+                row.append(_charge(point["charge_fc"], f"{where}, fanout {f}, tau {t:g} ps"))
+                marks.append(False)
+        values.append(row)
+        bounds.append(marks)
+    value = Table2D(fanouts, taus, values).lookup_loglog(fanout, tau_ps)
+    bound = any(bounds[i][j] for i in _weighted(fanouts, fanout) for j in _weighted(taus, tau_ps))
+    return Expected(value, bound)
+
+
+def tolerance(charge_fc):
+    return max(RELATIVE_BOUND * charge_fc, ABSOLUTE_BOUND_FC)
+
+
+def error(table, fresh_fc, fresh_ceiling_fc, where):
+    """The playback figure, where at most 1 agrees: the distance to the table over the larger of 5 % and 0.1 fC.
+
+    A no_flip, fresh or in the table, is a lower bound at its ceiling, so only a value below a bound counts.
+    """
+    if fresh_fc == NO_FLIP:
+        if table.bound:
+            return 0.0
+        ceiling = _charge(fresh_ceiling_fc, f"{where}, fresh ceiling")
+        return max(0.0, ceiling - table.value_fc) / tolerance(ceiling)
+    fresh = _charge(fresh_fc, f"{where}, fresh value")
+    if table.bound:
+        return max(0.0, table.value_fc - fresh) / tolerance(fresh)
+    return abs(fresh - table.value_fc) / tolerance(fresh)
+
+
+def worst(entries):
+    """The entry of greatest error, a failed fresh search above every figure, the first of equals."""
+    if not entries:
+        raise AmquellError("no playback point to judge")
+
+    def rank(entry):
+        figure = entry.get("error")
+        if figure is None:
+            if entry.get("fresh_fc") != FAILED:
+                raise AmquellError(f"playback point {entry!r} holds neither an error nor a failed search")
+            return math.inf
+        return figure
+
+    ranks = [rank(entry) for entry in entries]
+    return entries[ranks.index(max(ranks))]
+
+
+def refined_fanout(low, high, playback):
+    """A whole fanout inside (low, high) nearest its log midpoint, off the playback fanout where another exists."""
+    inside = [f for f in range(low + 1, high) if f != playback]
+    if not inside:
+        return playback
+    middle = math.sqrt(low * high)
+    return min(inside, key=lambda f: (abs(math.log(f / middle)), f))
+
+
+def refine(grid, misses, settings):
+    """The next grid: each missed point's pulse interval gains its log midpoint, and its load interval a fanout."""
+    fanouts = list(grid["fanouts"])
+    taus = {name: list(axis) for name, axis in grid["axes"].items()}
+    tau_misses = {name: set() for name in taus}
+    added_fanouts = set()
+    for miss in misses:
+        name, target = miss["pulse"], miss["target"]
+        if name not in taus:
+            raise AmquellError(f"playback miss of pulse '{name}', which the grid does not hold")
+        tau_misses[name].add(target.tau_interval)
+        if target.fanout_interval is not None:
+            low, high = fanouts[target.fanout_interval], fanouts[target.fanout_interval + 1]
+            added_fanouts.add(refined_fanout(low, high, target.fanout))
+    axes = {name: list(refine_axis(axis, tau_misses[name])) for name, axis in taus.items()}
+    return {"fanouts": sorted(set(fanouts) | added_fanouts), "axes": axes}
+
+
+def ceiling_at(spec, tau_ps, limits):
+    return pulse.ceiling_fc(spec.form, spec.at(tau_ps), limits.charge_ceiling_fc, limits.current_ceiling_ma)
+
+
+class Fresh:
+    """One row's deck in ngspice, loaded at the first call, so that a row whose points all carry over loads nothing."""
+
+    def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
+        self.arguments = (sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder)
+        self.strikes = None
+
+    def __call__(self, charge_fc, fanout, tau_ps):
+        if self.strikes is None:
+            self.strikes = search.Strikes(*self.arguments)
+        return self.strikes(charge_fc, fanout, tau_ps)
+
+    @property
+    def count(self):
+        return self.strikes.count if self.strikes else 0
+
+
+def point_record(point):
+    return {"fanout": point.fanout, "tau_ps": point.tau_ps, "charge_fc": point.charge_fc, "lower_fc": point.lower_fc,
+            "ceiling_fc": point.ceiling_fc, "runs": point.runs, "bisections": point.bisections}
+
+
+def _as_point(record):
+    return search.Point(record["fanout"], record["tau_ps"], record["charge_fc"], record["lower_fc"],
+                        record["ceiling_fc"], record["runs"], record.get("bisections", 0))
+
+
+def grow(run, points, fanouts, taus, spec, vdd, limits, where):
+    """The row on a refined grid: the points it holds stay, the new ones are searched from their neighbours."""
+    known = {(p["fanout"], p["tau_ps"]): _as_point(p) for p in points}
+    ceilings = [ceiling_at(spec, tau, limits) for tau in taus]
+    found = search.search_grid(run, fanouts, taus, ceilings, vdd, limits, where, known)
+    return [point_record(p) for p in found]
+
+
+def play(run, points, fanouts, taus, spec, vdd, limits, settings, where, before=()):
+    """Every playback point of the row: a fresh search, its table value and its error.
+
+    A point of an earlier pass with the same table value is the same search, and is carried over.
+    """
+    earlier = {(e["fanout"], e["tau_ps"]): e for e in before}
+    entries = []
+    for target in targets(fanouts, taus, settings):
+        old = earlier.get((target.fanout, target.tau_ps))
+        if old:
+            table = expected(points, fanouts, taus, target.fanout, target.tau_ps, where)
+            if old["table_fc"] == table.value_fc and old["bound"] == table.bound:
+                entries.append(dict(old, carried=True))
+                continue
+        entries.append(play_target(run, points, fanouts, taus, spec, vdd, limits, target, where))
+    return entries
+
+
+def play_target(run, points, fanouts, taus, spec, vdd, limits, target, where):
+    """One fresh search at a playback point, judged against the table; run has a count of its transients."""
+    here = f"{where}, playback at fanout {target.fanout}, tau {target.tau_ps:.4g} ps"
+    table = expected(points, fanouts, taus, target.fanout, target.tau_ps, here)
+    ceiling = ceiling_at(spec, target.tau_ps, limits)
+
+    # a table without bounds starts the fresh search, as a flipping neighbour starts a grid point
+    if table.bound:
+        start = search.warm_start({}, [target.fanout], [target.tau_ps], 0, 0, vdd, limits)
+    else:
+        start = search.Start(table.value_fc, limits.warm_start, True)
+    entry = {"fanout": target.fanout, "tau_ps": target.tau_ps, "fanout_interval": target.fanout_interval,
+             "tau_interval": target.tau_interval, "table_fc": table.value_fc, "bound": table.bound,
+             "ceiling_fc": ceiling, "carried": False}
+    count = run.count
+    try:
+        point = search.find(lambda charge: run(charge, target.fanout, target.tau_ps), target.fanout, target.tau_ps,
+                            ceiling, start, limits, where)
+    except search.TransientError as stopped:
+        # a stopped fresh search cannot agree: the point is a miss with ngspice's message, never a value
+        return dict(entry, fresh_fc=FAILED, lower_fc=None, runs=run.count - count, error=None, agrees=False,
+                    note=str(stopped).splitlines()[0])
+    figure = error(table, point.charge_fc, ceiling, here)
+    return dict(entry, fresh_fc=point.charge_fc, lower_fc=point.lower_fc, runs=point.runs, error=figure,
+                agrees=figure <= 1.0)
+
+
+def chosen_target(fanout, tau_ps, fanouts, taus):
+    """A point given by hand, with the intervals that hold it."""
+    check_target(fanout, tau_ps, fanouts, taus)
+    inside = [i for i, (a, b) in enumerate(zip(fanouts, fanouts[1:])) if a < fanout < b]
+    tau_interval = max(i for i, t in enumerate(taus) if t < tau_ps)
+    return Target(fanout, tau_ps, inside[0] if inside else None, tau_interval)
+
+
+def target_of(entry):
+    return Target(entry["fanout"], entry["tau_ps"], entry["fanout_interval"], entry["tau_interval"])
+
+
+def first_grid(fanouts, specs):
+    return {"fanouts": list(fanouts), "axes": {spec.name: list(spec.axis_values) for spec in specs}}
+
+
+def misses_of(records):
+    """Every point that did not agree, from the pass files of a cell by sweep number."""
+    misses = []
+    for number, record in sorted(records.items()):
+        for entry in record["playback"]:
+            if not entry["agrees"]:
+                misses.append({"pulse": record["pulse"], "target": target_of(entry), "sweep": number,
+                               "error": entry["error"]})
+    return misses
+
+
+def miss_record(miss):
+    return {"sweep": miss["sweep"], "pulse": miss["pulse"], "fanout": miss["target"].fanout,
+            "tau_ps": miss["target"].tau_ps, "error": miss["error"]}
+
+
+def replace_axis(spec, taus):
+    return dataclasses.replace(spec, axis_values=tuple(taus))
+
+
+def fresh_rows(rows):
+    """The cell's rows with the fresh value of each playback point in place of the grid's charges."""
+    fresh = []
+    for row in rows:
+        values = {search.point_key(e["tau_ps"], e["fanout"]): e["fresh_fc"] for e in row.get("playback", [])}
+        fresh.append(dict(row, charges=values))
+    return fresh
+
+
+def miss_text(miss):
+    figure = "a stopped search" if miss["error"] is None else f"error {miss['error']:.3g}"
+    return (f"{miss['node']} at {miss['state']}, {miss['strike']}, output {miss['output']}, {miss['pulse']}, "
+            f"fanout {miss['fanout']}, tau {miss['tau_ps']:.4g} ps: {figure}")
+
+
+def cell_record(cell, corner, rows, grid, passes):
+    """The playback of a cell after its last pass: each row's worst point, and every point that still misses."""
+    summary, misses = [], []
+    for row in rows:
+        if row["status"] != "searched":
+            continue
+        entries = row["playback"]
+        found = worst(entries)
+        missed = [e for e in entries if not e["agrees"]]
+        summary.append({"state": row["state"], "node": row["node"], "strike": row["strike"], "output": row["output"],
+                        "pulse": row["pulse"], "points": len(entries), "worst_error": found.get("error"),
+                        "worst_fanout": found["fanout"], "worst_tau_ps": found["tau_ps"], "misses": len(missed),
+                        "transients": row["playback_transients"]})
+        for entry in missed:
+            misses.append({"cell": cell, "corner": corner, "node": row["node"], "state": row["state"],
+                           "strike": row["strike"], "output": row["output"], "pulse": row["pulse"],
+                           "fanout": entry["fanout"], "tau_ps": entry["tau_ps"], "error": entry["error"],
+                           "note": entry.get("note", "")})
+    misses.sort(key=lambda m: -math.inf if m["error"] is None else -m["error"])
+    return {"passes": passes, "grid": {"fanouts": grid["fanouts"], "axes": grid["axes"]}, "rows": summary,
+            "misses": misses}

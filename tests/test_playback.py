@@ -1,0 +1,496 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from amquell import AmquellError, cli, config, csvout, kit, playback, qa, search
+from amquell.config import PlaybackSettings
+
+FANOUTS = [1, 2, 4, 8, 16]
+TAUS = [5.0, 10.0, 20.0, 50.0, 100.0, 200.0]
+SETTINGS = PlaybackSettings(0.4, 0.5, 2)
+SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
+WHERE = search.describe(SWEEP)
+CASES = Path(__file__).parent / "cases"
+
+
+def truth(fanout, tau):
+    return (0.8 + 0.22 * fanout) * (tau / 5.0) ** 0.6
+
+
+def grid_points(value, fanouts=FANOUTS, taus=TAUS, ceiling=300.0):
+    return [{"fanout": f, "tau_ps": t, "charge_fc": value(f, t), "lower_fc": None, "ceiling_fc": ceiling, "runs": 5}
+            for f in fanouts for t in taus]
+
+
+class Oracle:
+    """A transient that flips at or above threshold(fanout, tau), counting every run."""
+
+    def __init__(self, threshold):
+        self.threshold, self.count = threshold, 0
+
+    def __call__(self, charge, fanout, tau):
+        self.count += 1
+        return search.Transient(charge, charge >= self.threshold(fanout, tau), 100.0, 100.0)
+
+
+def exact(value):
+    return playback.Expected(value, False)
+
+
+# the figure: 5 % above 2 fC, 0.1 fC below it, on either side of the table
+
+@pytest.mark.parametrize("fresh, table, agrees", [
+    (4.0, 4.0 * 1.0499, True), (4.0, 4.0 * 1.0501, False), (4.0, 4.0 * 0.9501, True), (4.0, 4.0 * 0.9499, False),
+    (1.0, 1.0999, True), (1.0, 1.1001, False), (1.0, 0.9001, True), (1.0, 0.8999, False),
+])
+def test_bound_either_side(fresh, table, agrees):
+    assert (playback.error(exact(table), fresh, 50.0, WHERE) <= 1.0) is agrees
+
+
+def test_error_by_hand():
+    # 5 % of 3 fC is 0.15 fC, so 3.3 fC against 3 fC is 2.0; 0.1 fC rules at 1 fC, so 1.05 against 1 is 0.5
+    assert playback.error(exact(3.3), 3.0, 50.0, WHERE) == pytest.approx(2.0)
+    assert playback.error(exact(1.05), 1.0, 50.0, WHERE) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("fresh", [None, "abc", -1.0, 0.0, True, math.nan, math.inf])
+def test_garbled_fresh_value_fails(fresh):
+    with pytest.raises(AmquellError, match="neither a positive charge"):
+        playback.error(exact(1.0), fresh, 50.0, WHERE)
+
+
+def test_fresh_no_flip_without_its_ceiling_fails():
+    with pytest.raises(AmquellError, match="fresh ceiling"):
+        playback.error(exact(1.0), "no_flip", None, WHERE)
+
+
+@pytest.mark.parametrize("errors", [[0.2, 0.7, 0.4], [0.7, 0.4, 0.2], [0.4, 0.2, 0.7]])
+def test_worst_of_unequal_errors_in_any_order(errors):
+    entries = [{"error": e, "fresh_fc": 1.0} for e in errors]
+    assert playback.worst(entries)["error"] == 0.7
+
+
+def test_stopped_search_is_worse_than_every_figure():
+    entries = [{"error": 3.0, "fresh_fc": 1.0}, {"error": None, "fresh_fc": "failed"}]
+    assert playback.worst(entries)["fresh_fc"] == "failed"
+    assert playback.worst(entries[::-1])["fresh_fc"] == "failed"
+
+
+@pytest.mark.parametrize("entries", [[], [{"error": None, "fresh_fc": 1.0}], [{"fresh_fc": 1.0}]])
+def test_worst_of_missing_or_garbled_entries_fails(entries):
+    with pytest.raises(AmquellError):
+        playback.worst(entries)
+
+
+# no_flip as a bound
+
+def mixed_points():
+    # fanout 8 and 16 at tau 5 ps do not flip below their 11.5 fC ceiling; every other corner differs
+    points = grid_points(truth)
+    for point in points:
+        if point["tau_ps"] == 5.0 and point["fanout"] in (8, 16):
+            point.update(charge_fc="no_flip", ceiling_fc=11.5)
+    return points
+
+
+def test_no_flip_corner_is_a_bound_at_its_ceiling():
+    table = playback.expected(mixed_points(), FANOUTS, TAUS, 12, 6.6, WHERE)
+    assert table.bound
+    u, v = math.log(12 / 8) / math.log(2), math.log(6.6 / 5) / math.log(2)
+    low, high = math.log(11.5), math.log(11.5)
+    left, right = math.log(truth(8, 10)), math.log(truth(16, 10))
+    by_hand = math.exp((low * (1 - v) + left * v) * (1 - u) + (high * (1 - v) + right * v) * u)
+    assert table.value_fc == pytest.approx(by_hand)
+
+    # a fresh flip at the bound agrees, one below it by more than 5 % misses, a fresh no_flip agrees
+    assert playback.error(table, table.value_fc * 1.2, 20.0, WHERE) == 0.0
+    assert playback.error(table, table.value_fc * 0.96, 20.0, WHERE) <= 1.0
+    assert playback.error(table, table.value_fc * 0.9, 20.0, WHERE) > 1.0
+    assert playback.error(table, "no_flip", 20.0, WHERE) == 0.0
+
+
+def test_flipping_cell_beside_a_no_flip_corner_is_exact():
+    # fanouts 2 to 4 at tau 5 to 10 ps flip, beside the cell of 4 to 8 that holds the no_flip at fanout 8
+    assert not playback.expected(mixed_points(), FANOUTS, TAUS, 3, 6.6, WHERE).bound
+    assert playback.expected(mixed_points(), FANOUTS, TAUS, 6, 6.6, WHERE).bound
+
+
+def test_fresh_no_flip_beside_flipping_corners():
+    # the fresh search says the threshold lies above its ceiling: a ceiling above the table value misses
+    table = exact(3.0)
+    assert playback.error(table, "no_flip", 11.5, WHERE) > 1.0
+    assert playback.error(table, "no_flip", 3.1, WHERE) <= 1.0
+
+
+def test_bound_at_a_grid_fanout_takes_only_the_corners_it_weighs():
+    fanouts = [1, 2, 3]
+    points = grid_points(truth, fanouts, TAUS)
+    for point in points:
+        if point["fanout"] == 2 and point["tau_ps"] == 5.0:
+            point.update(charge_fc="no_flip", ceiling_fc=11.5)
+    assert not playback.expected(points, fanouts, TAUS, 3, 6.6, WHERE).bound
+    assert playback.expected(points, fanouts, TAUS, 2, 6.6, WHERE).bound
+
+
+# interpolation of the table, off the grid in both axes and in the last interval of each
+
+@pytest.mark.parametrize("fanout, tau", [(3, 6.6), (12, 132.0), (6, 28.9)])
+def test_table_value_off_the_grid(fanout, tau):
+    def power(f, t):
+        return 0.7 * f ** 0.3 * t ** 0.8
+    assert playback.expected(grid_points(power), FANOUTS, TAUS, fanout, tau, WHERE).value_fc == \
+        pytest.approx(power(fanout, tau))
+
+
+def test_missing_grid_value_fails():
+    points = grid_points(truth)[1:]
+    with pytest.raises(AmquellError, match="no grid value at fanout 1, tau 5"):
+        playback.expected(points, FANOUTS, TAUS, 3, 6.6, WHERE)
+
+
+# playback points
+
+def test_default_points():
+    chosen = playback.targets(FANOUTS, TAUS, SETTINGS)
+    assert sorted({t.fanout for t in chosen}) == [3, 6, 12]
+    assert sorted({t.tau_interval for t in chosen}) == [0, 1, 2, 3, 4]
+    assert sorted({t.fanout_interval for t in chosen}) == [1, 2, 3]
+    last = chosen[-1]
+    assert (last.fanout_interval, last.tau_interval) == (3, 4)
+    assert chosen[0].tau_ps == pytest.approx(5 * 2 ** 0.4)
+
+
+@pytest.mark.parametrize("fanout, tau, message", [
+    (2.83, 6.6, "not a whole number"),
+    (4, 6.6, "grid fanout"),
+    (3, 10.0, "grid constant 10"),
+    (3, 10.000001, "grid constant 10"),
+    (3, 5.0, "outside the grid"),
+    (17, 6.6, "outside the grid"),
+    (3, 250.0, "outside the grid"),
+])
+def test_point_on_or_off_the_grid_is_refused(fanout, tau, message):
+    with pytest.raises(AmquellError, match=message):
+        playback.check_target(fanout, tau, FANOUTS, TAUS)
+
+
+def test_point_just_off_a_grid_constant_is_taken():
+    playback.check_target(3, 10.0002, FANOUTS, TAUS)
+
+
+def test_interval_without_a_whole_fanout_takes_no_load_playback():
+    assert playback.fanout_points([1, 2, 3, 5], 0.5) == {2: 4}
+    chosen = playback.targets([1, 2, 3], TAUS, SETTINGS)
+    assert {(t.fanout, t.fanout_interval) for t in chosen} == {(3, None)}
+
+
+def test_fewer_than_two_points_an_axis_is_refused():
+    with pytest.raises(AmquellError, match="two grid points"):
+        playback.targets(FANOUTS, [5.0], SETTINGS)
+
+
+# refinement
+
+def miss_everywhere(fanouts, taus):
+    return [{"pulse": "dexp", "target": t} for t in playback.targets(fanouts, taus, SETTINGS)]
+
+
+def test_refinement_never_lands_on_a_playback_point():
+    grid = {"fanouts": FANOUTS, "axes": {"dexp": TAUS}}
+    for _ in range(2):
+        before = playback.targets(grid["fanouts"], grid["axes"]["dexp"], SETTINGS)
+        grid = playback.refine(grid, miss_everywhere(grid["fanouts"], grid["axes"]["dexp"]), SETTINGS)
+        for target in before:
+            assert all(abs(target.tau_ps - t) > 1e-6 * t for t in grid["axes"]["dexp"])
+        # targets() refuses any point on the new grid
+        playback.targets(grid["fanouts"], grid["axes"]["dexp"], SETTINGS)
+
+
+def test_refinement_adds_log_midpoint_and_a_fanout_off_the_playback_point():
+    grid = {"fanouts": FANOUTS, "axes": {"dexp": TAUS, "physerd": TAUS}}
+    target = playback.Target(6, 132.0, 2, 4)
+    refined = playback.refine(grid, [{"pulse": "dexp", "target": target}], SETTINGS)
+    assert refined["fanouts"] == [1, 2, 4, 5, 8, 16]
+    assert refined["axes"]["dexp"] == pytest.approx(TAUS[:5] + [math.sqrt(100 * 200), 200.0])
+    assert refined["axes"]["physerd"] == TAUS
+
+
+def test_interval_whose_only_fanout_is_played_back_takes_it():
+    grid = {"fanouts": FANOUTS, "axes": {"dexp": TAUS}}
+    refined = playback.refine(grid, [{"pulse": "dexp", "target": playback.Target(3, 6.6, 1, 0)}], SETTINGS)
+    assert refined["fanouts"] == [1, 2, 3, 4, 8, 16]
+    assert {t.fanout for t in playback.targets(refined["fanouts"], TAUS, SETTINGS)} == {6, 12}
+
+
+def test_misses_of_the_pass_files():
+    missed = dict(entry(1.4, 6, 13.2), fanout_interval=2, tau_interval=1)
+    kept = dict(entry(0.4), fanout_interval=1, tau_interval=0)
+    records = {4: {"pulse": "physerd", "playback": [kept, missed]}, 1: {"pulse": "dexp", "playback": [kept]}}
+    misses = playback.misses_of(records)
+    assert [playback.miss_record(m) for m in misses] == [
+        {"sweep": 4, "pulse": "physerd", "fanout": 6, "tau_ps": 13.2, "error": 1.4}]
+    assert misses[0]["target"] == playback.Target(6, 13.2, 2, 1)
+
+
+def test_miss_of_an_unknown_pulse_fails():
+    with pytest.raises(AmquellError, match="pulse 'nopulse'"):
+        playback.refine({"fanouts": FANOUTS, "axes": {"dexp": TAUS}},
+                        [{"pulse": "nopulse", "target": playback.Target(3, 6.6, 1, 0)}], SETTINGS)
+
+
+# fresh searches on a fake oracle
+
+@pytest.fixture
+def limits(cfg):
+    return cfg.search
+
+
+def test_play_on_a_smooth_oracle(cfg, limits):
+    oracle = Oracle(truth)
+    entries = playback.play(oracle, grid_points(truth), FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, SETTINGS, WHERE)
+    assert len(entries) == 5 and all(e["agrees"] for e in entries)
+    assert sum(e["runs"] for e in entries) == oracle.count
+
+    # a second pass on the same table carries every point over without a transient
+    again = playback.play(oracle, grid_points(truth), FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, SETTINGS, WHERE,
+                          entries)
+    assert oracle.count == sum(e["runs"] for e in entries) and all(e["carried"] for e in again)
+
+
+def test_play_finds_a_bump_between_grid_points(cfg, limits):
+    def bumped(fanout, tau):
+        return truth(fanout, tau) * (1.3 if fanout == 12 else 1.0)
+    entries = playback.play(Oracle(bumped), grid_points(truth), FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits,
+                            SETTINGS, WHERE)
+    assert [e["fanout"] for e in entries if not e["agrees"]] == [12, 12]
+
+
+def test_stopped_fresh_search_is_a_miss_with_its_message(cfg, limits):
+    class Stops(Oracle):
+        def __call__(self, charge, fanout, tau):
+            self.count += 1
+            return search.Transient(charge, False, 9.0, 100.0)
+    entries = playback.play(Stops(truth), grid_points(truth), FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits,
+                            SETTINGS, WHERE)
+    assert all(e["fresh_fc"] == "failed" and not e["agrees"] and "transient stopped" in e["note"] for e in entries)
+
+
+def test_grow_searches_only_the_new_points(cfg, limits):
+    oracle = Oracle(truth)
+    taus = sorted(TAUS + [math.sqrt(100 * 200)])
+    grown = playback.grow(oracle, grid_points(truth), FANOUTS, taus, cfg.pulse("dexp"), 0.7, limits, WHERE)
+    assert [(p["fanout"], p["tau_ps"]) for p in grown] == [(f, t) for f in FANOUTS for t in taus]
+    new = [p for p in grown if p["tau_ps"] == taus[5]]
+    assert oracle.count == sum(p["runs"] for p in new) and len(new) == 5
+    for point in new:
+        assert 1.0 <= point["charge_fc"] / truth(point["fanout"], point["tau_ps"]) <= limits.resolution
+
+
+# the cell record, its file and the merge
+
+def row_with(entries, node="Y"):
+    return {"state": "A=0", "node": node, "strike": "nmos_drain", "device": "NM0", "output": "Y", "pulse": "dexp",
+            "status": "searched", "charges": {}, "playback": entries, "playback_transients": 12}
+
+
+def entry(error, fanout=3, tau=6.6):
+    return {"fanout": fanout, "tau_ps": tau, "fresh_fc": 1.0, "error": error, "agrees": error <= 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cell_record_lists_the_worst_miss_first(order):
+    rows = [row_with([entry(1.5)], "Y"), row_with([entry(4.0, 12)], "6")][::order]
+    record = playback.cell_record("NAND2xp33_ASAP7_75t_R", "tt", rows, {"fanouts": FANOUTS, "axes": {}}, 2)
+    assert [m["error"] for m in record["misses"]] == [4.0, 1.5]
+    assert "6 at A=0" in playback.miss_text(record["misses"][0])
+
+
+def write_result(folder, cell, misses):
+    (folder / f"{cell}.json").write_text(json.dumps({"corner": {"name": "tt"}, "playback": {"misses": misses}}))
+    (folder / f"{cell}.lib").write_text("")
+    return folder / f"{cell}.lib"
+
+
+def test_merge_leaves_out_a_cell_that_misses(tmp_path, capsys):
+    miss = {"node": "Y", "state": "A=0", "strike": "nmos_drain", "output": "Y", "pulse": "dexp", "fanout": 3,
+            "tau_ps": 6.6, "error": 1.4}
+    kept = write_result(tmp_path, "INVx1_ASAP7_75t_R", [])
+    dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [miss])
+    assert cli.passed_playback([kept, dropped], "merged.lib") == [kept]
+    assert "NAND2xp33_ASAP7_75t_R tt is left out of merged.lib: 1 playback misses" in capsys.readouterr().err
+    with pytest.raises(AmquellError, match="every cell missed playback"):
+        cli.passed_playback([dropped], "merged.lib")
+
+
+def test_merge_without_the_cell_result_fails(tmp_path):
+    (tmp_path / "INVx1_ASAP7_75t_R.lib").write_text("")
+    with pytest.raises(AmquellError, match="INVx1_ASAP7_75t_R.json is missing"):
+        cli.passed_playback([tmp_path / "INVx1_ASAP7_75t_R.lib"], "merged.lib")
+
+
+def test_widest_playback_file_stays_under_the_limit(cfg, tmp_path, fax1_rows):
+    # every FAx1 R tt row of both specs, at the points of a grid refined in every interval on both passes
+    grid = {"fanouts": list(cfg.fanouts), "axes": {"dexp": list(TAUS)}}
+    for _ in range(cfg.playback.passes):
+        grid = playback.refine(grid, miss_everywhere(grid["fanouts"], grid["axes"]["dexp"]), SETTINGS)
+    chosen = playback.targets(grid["fanouts"], grid["axes"]["dexp"], SETTINGS)
+
+    def fill(number, searched):
+        widest = "no_flip" if number % 2 else 0.01234
+        return {"playback": [{"fanout": t.fanout, "tau_ps": t.tau_ps, "fresh_fc": widest} for t in chosen]
+                if searched else []}
+    shared = {"cell": "FAx1_ASAP7_75t_R", "flavour": "R", "corner": "tt", "vdd": "0.7", "temp": "25",
+              "extrapolated": "no", "run": "2026-12-20.0123456+.0123456789"}
+    size = csvout.write_cell(tmp_path / "fax1.playback.csv", shared, playback.fresh_rows(fax1_rows(fill)))
+    assert len(chosen) == 20 and size < csvout.SIZE_LIMIT
+
+
+# the QA rule
+
+def qa_rows(*errors):
+    return [row_with([entry(e)], node) for e, node in zip(errors, ("Y", "6"))]
+
+
+def test_qa_passes_a_cell_without_misses():
+    findings = qa.judge_playback("NAND2xp33_ASAP7_75t_R", "tt", qa_rows(0.3, 0.9), True, False)
+    assert [f.passed for f in findings] == [True, True] and findings[1].figure == 0.9
+
+
+@pytest.mark.parametrize("written, listed, gates", [(True, True, True), (True, False, True), (False, False, True),
+                                                    (False, True, False)])
+def test_qa_miss_gates_unless_left_out_and_listed(written, listed, gates):
+    findings = qa.judge_playback("NAND2xp33_ASAP7_75t_R", "tt", qa_rows(0.3, 1.2), written, listed)
+    assert findings[0].passed and not findings[1].passed
+    assert findings[1].listed is not gates
+    if gates:
+        with pytest.raises(AmquellError, match="playback missed"):
+            qa.refuse_misses(findings)
+    else:
+        qa.refuse_misses(findings)
+
+
+def test_qa_row_without_playback_fails():
+    row = dict(row_with([]), playback=[])
+    assert not qa.judge_playback("INVx1_ASAP7_75t_R", "tt", [row], True, False)[0].passed
+
+
+def test_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# heading\nsample:liberty:NAND2xp33_ASAP7_75t_R/tt/present   playback 1.4 at FO 12\n\n")
+    assert qa.pending_rows(path) == {"liberty:NAND2xp33_ASAP7_75t_R/tt/present"}
+    with pytest.raises(AmquellError, match="does not exist"):
+        qa.pending_rows(tmp_path / "none")
+
+
+# ngspice
+
+@pytest.mark.ngspice
+def test_fresh_value_against_fixed_charges(cfg, cells, tmp_path, capsys):
+    # INVx1 R tt, Y at A=0, dexp: the grid around the first playback point, then fixed charges either side of the
+    # fresh value, which must flip at it and not a resolution step below it
+    corner, spec = cfg.corner("tt"), cfg.pulse("dexp")
+    fanouts, taus = [2, 4], [5.0, 10.0]
+    inverter = cells("INVx1_ASAP7_75t_R")
+    run = playback.Fresh(SWEEP, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
+                         playback.replace_axis(spec, taus), fanouts, cfg.search, tmp_path)
+    points = playback.grow(run, [], fanouts, taus, spec, corner.vdd, cfg.search, WHERE)
+    target = playback.chosen_target(3, 5 * 2 ** 0.4, fanouts, taus)
+    found = playback.play_target(run, points, fanouts, taus, spec, corner.vdd, cfg.search, target, WHERE)
+    with capsys.disabled():
+        print(f"\nINVx1 R tt Y A=0 dexp fanout 3 tau_f {target.tau_ps:.4g} ps: table {found['table_fc']:.4g} fC, "
+              f"fresh {found['fresh_fc']:.4g} fC, error {found['error']:.3f}")
+    assert found["agrees"]
+    assert search.checked(run(found["fresh_fc"], 3, target.tau_ps), WHERE).flipped
+    assert not search.checked(run(found["fresh_fc"] / cfg.search.resolution, 3, target.tau_ps), WHERE).flipped
+
+
+# the configuration
+
+@pytest.mark.parametrize("key, value, passed", [
+    ("tau_fraction", 0.5, False), ("tau_fraction", 0.495, False), ("tau_fraction", 0.485, True),
+    ("tau_fraction", 0.0, False), ("tau_fraction", 0.001, True), ("tau_fraction", 1.0, False),
+    ("fanout_fraction", 0.999, True), ("fanout_fraction", 1.0, False), ("fanout_fraction", 0.0, False),
+    ("passes", 0, True), ("passes", -1, False), ("passes", 1.5, False), ("passes", "true", False),
+])
+def test_playback_settings_of_the_configuration(config_with, key, value, passed):
+    path = config_with(key, value)
+    if passed:
+        assert getattr(config.load(path).playback, key) == value
+    else:
+        with pytest.raises(AmquellError, match=rf"\[playback\] {key} must"):
+            config.load(path)
+
+
+def test_missing_playback_setting_is_named(config_with):
+    with pytest.raises(AmquellError, match=r"\[playback\]: missing key 'passes'"):
+        config.load(config_with("passes", None))
+
+
+@pytest.mark.ngspice
+def test_refinement_pass_in_ngspice(tmp_path, capsys):
+    # INVx1 R tt on a coarse grid (fanouts 1, 4, 16, tau_f 5, 50, 200 ps, dexp alone) misses playback and is
+    # refined once, through the commands that make runs
+    text = (Path(__file__).resolve().parent.parent / "amquell.toml").read_text()
+    text = re.sub(r"^fanouts = .*$", "fanouts = [1, 4, 16]", text, count=1, flags=re.M)
+    text = re.sub(r"^tau_fall_ps = .*$", "tau_fall_ps = [5, 50, 200]", text, count=1, flags=re.M)
+    text = re.sub(r"^passes = .*$", "passes = 1", text, count=1, flags=re.M)
+    text = re.sub(r"# the extended double exponential.*?delay_ps = 5.0\n", "", text, count=1, flags=re.S)
+    path = tmp_path / "coarse.toml"
+    path.write_text(text)
+    base = ["--config", str(path), "--build", str(tmp_path / "build"), "--profile", "sample"]
+    cell = "INVx1_ASAP7_75t_R"
+    steps = [["states", cell, "tt"]]
+    steps += [["sweep", cell, "tt", n] for n in "01"] + [["playback", cell, "tt", n, "0"] for n in "01"]
+    steps += [["grid", cell, "tt", "1"]] + [["playback", cell, "tt", n, "1"] for n in "01"]
+    for step in steps:
+        assert cli.main(base + step) == 0, step
+
+    folder = tmp_path / "build" / "cells" / "R" / "tt" / cell
+    grid = json.loads((folder / "grid_1.json").read_text())
+    first = [json.loads((folder / f"playback_{n}_0.json").read_text()) for n in range(2)]
+    second = [json.loads((folder / f"playback_{n}_1.json").read_text()) for n in range(2)]
+    missed = [e for record in first for e in record["playback"] if not e["agrees"]]
+    taus = ", ".join(f"{t:.4g}" for t in grid["axes"]["dexp"])
+    figures = ", ".join("stopped" if e["error"] is None else f"{e['error']:.2f}"
+                        for record in second for e in record["playback"])
+    with capsys.disabled():
+        print(f"\ncoarse INVx1 R tt: pass 0 missed {len(missed)} of 4 points; grid 1 fanouts {grid['fanouts']}, "
+              f"tau_f {taus} ps; pass 1 figures {figures}")
+    assert missed and len(grid["misses"]) == len(missed)
+    assert len(grid["fanouts"]) > 3 and len(grid["axes"]["dexp"]) > 3
+    for before, after in zip(first, second):
+        assert [(p["fanout"], p["tau_ps"]) for p in after["points"]] == \
+            [(f, t) for f in grid["fanouts"] for t in grid["axes"]["dexp"]]
+        kept = {(p["fanout"], p["tau_ps"]): p for p in after["points"]}
+        assert all(kept[(p["fanout"], p["tau_ps"])] == p for p in before["points"])
+        grown = sum(p["runs"] for p in after["points"]) - sum(p["runs"] for p in before["points"])
+        assert after["spent"]["table"] == before["spent"]["table"] + grown
+        assert after["spent"]["playback"] == before["spent"]["playback"] + \
+            sum(e["runs"] for e in after["playback"] if not e["carried"])
+        for entry in after["playback"]:
+            playback.check_target(entry["fanout"], entry["tau_ps"], grid["fanouts"], grid["axes"]["dexp"])
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending amquell:search:ideal_source: the ideal source "
+                                       "flips Y in a narrow window far below the bound that no_flip corners give")
+def test_bound_beside_a_flipping_window(cfg, cells, tmp_path, capsys):
+    # NAND2xp33 R tt, net 6 at A=0 B=1, dexp: fanout 16 at tau_f 10 ps gives no_flip, and fixed charges flip Y at
+    # fanout 12 and 13.2 ps only from 3.69 to 4.54 fC, so the fresh flip lies far below the bound of the ceilings
+    analysed = cli.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
+    strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
+    sweep = analysed.sweep(strike, "Y", "dexp")
+    spec, fanouts, taus = cfg.pulse("dexp"), [8, 16], [10.0, 20.0]
+    run = playback.Fresh(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
+                         playback.replace_axis(spec, taus), fanouts, cfg.search, tmp_path / "sweep")
+    points = playback.grow(run, [], fanouts, taus, spec, 0.7, cfg.search, search.describe(sweep))
+    target = playback.chosen_target(12, 10 * 2 ** 0.4, fanouts, taus)
+    found = playback.play_target(run, points, fanouts, taus, spec, 0.7, cfg.search, target, search.describe(sweep))
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 dexp fanout 12 tau_f {target.tau_ps:.4g} ps: table "
+              f"{'bound' if found['bound'] else 'value'} {found['table_fc']:.4g} fC, fresh {found['fresh_fc']} fC, "
+              f"error {found['error']}")
+    assert found["agrees"]

@@ -8,9 +8,10 @@ For each cell and corner it writes:
 |---|---|
 | `build/cells/<flavour>/<corner>/<cell>.lib` | a complete Liberty library of one cell: function, pg_pins, pin capacitance, NLDM delay and slew, and `critical_charge_min` with `critical_charge_pulse` on each output pin |
 | `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC) |
-| `build/cells/<flavour>/<corner>/<cell>.json` | every result with the run that made it |
+| `build/cells/<flavour>/<corner>/<cell>.playback.csv` | the fresh critical charge of every searched row at each playback point off the grid, one column per point |
+| `build/cells/<flavour>/<corner>/<cell>.json` | every result with the run that made it, the playback figures and misses among them |
 
-`make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib` and `build/qcrit.csv`.
+`make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib` and `build/qcrit.csv`. Before a cell is merged, each of its rows is searched afresh at points off the grid and compared with the table (playback, `doc/method.rst`). A miss refines the cell's grid, at most `[playback] passes` times, and a cell that still misses is left out of both merged files with a message that names its worst miss.
 
 ## Set-up and use
 
@@ -25,11 +26,12 @@ Each pulse spec of the configuration (the double exponential `dexp` and the thre
 
 | command | does |
 |---|---|
-| `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, and flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`) |
+| `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), and playback on every searched row |
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make ceiling-study` | runs the ceiling transient of every row of every kind in R at ff, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling_ff/ceiling.txt` |
 | `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
 | `amquell charges CELL CORNER --net N --state S --strike K --charges 1,2,4` | runs fixed charges on one node, at every fanout and constant unless `--fanouts` and `--taus` narrow them, and marks each charge that flips the output |
+| `amquell point CELL CORNER N --fanout F --tau T` | plays back row N of a built cell's `states.json` at one point off its grid, and prints the table value, the fresh value and the figure |
 | `amquell linear CELL CORNER --net N --state S --strike K --fanouts F --taus T` | searches one grid point, then scans up from the 0.01 fC floor in steps of the 1.01 resolution, and prints both results and their transient counts |
 
 `make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. A critical-charge sweep runs in ngspice's shared library inside its `amquell` process, and `amquell` refuses to start it in a folder that holds a `.spiceinit`, which the library would read. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
