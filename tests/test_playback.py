@@ -431,15 +431,8 @@ def test_missing_playback_setting_is_named(config_with):
 
 @pytest.mark.ngspice
 def test_refinement_pass_in_ngspice(tmp_path, capsys):
-    # INVx1 R tt on a coarse grid (fanouts 1, 4, 16, tau_f 5, 50, 200 ps, dexp alone) misses playback and is
-    # refined once, through the commands that make runs
-    text = (Path(__file__).resolve().parent.parent / "amquell.toml").read_text()
-    text = re.sub(r"^fanouts = .*$", "fanouts = [1, 4, 16]", text, count=1, flags=re.M)
-    text = re.sub(r"^tau_fall_ps = .*$", "tau_fall_ps = [5, 50, 200]", text, count=1, flags=re.M)
-    text = re.sub(r"^passes = .*$", "passes = 1", text, count=1, flags=re.M)
-    text = re.sub(r"# the extended double exponential.*?delay_ps = 5.0\n", "", text, count=1, flags=re.S)
-    path = tmp_path / "coarse.toml"
-    path.write_text(text)
+    # INVx1 R tt on a coarse grid misses playback and is refined once, through the commands that make runs
+    path = CASES / "coarse_grid.toml"
     base = ["--config", str(path), "--build", str(tmp_path / "build"), "--profile", "sample"]
     cell = "INVx1_ASAP7_75t_R"
     steps = [["states", cell, "tt"]]
