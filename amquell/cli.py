@@ -409,22 +409,27 @@ def passed_playback(sources, target):
                   f"misses, worst {playback.miss_text(misses[0])}", file=sys.stderr)
             continue
         kept.append(source)
-    if not kept:
-        raise AmquellError(f"{target}: every cell missed playback, so no cell is left to write")
     return kept
 
 
-def command_merge_lib(cfg, args):
+def merged(args, merge):
+    """The merge of the cells that passed playback; with none, no file, so that no earlier one stands for it."""
     target = Path(args.target)
-    name = target.stem
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(liberty.merge(name, passed_playback(args.sources, target)))
+    kept = passed_playback(args.sources, target)
+    if not kept:
+        target.unlink(missing_ok=True)
+        print(f"amquell: every cell of {target} missed playback, so it is not written", file=sys.stderr)
+        return
+    target.write_text(merge(target, kept))
+
+
+def command_merge_lib(cfg, args):
+    merged(args, lambda target, kept: liberty.merge(target.stem, kept))
 
 
 def command_merge_csv(cfg, args):
-    target = Path(args.target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(csvout.merge(passed_playback(args.sources, target)))
+    merged(args, lambda target, kept: csvout.merge(kept))
 
 
 def named_findings(cfg, build, cell_name, corner_name):
@@ -478,12 +483,14 @@ def playback_findings(cfg, build, cell_name, corner_name, pending):
     merged = Path(build) / "lib" / corner_name / f"{liberty.library_name(layout.flavour, corner_name)}.lib"
     try:
         result = fetch(layout.result)
-        text = merged.read_text() if merged.is_file() else None
     except AmquellError as error:
         return [qa.Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False, str(error))]
-    if text is None:
+
+    # a library that every cell missed is not written, which only a cell that missed may find
+    if not merged.is_file() and not result["playback"]["misses"]:
         return [qa.Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False,
                            f"{merged} is missing")]
+    text = merged.read_text() if merged.is_file() else ""
     written = re.search(rf"^\s*cell \({re.escape(cell_name)}\)", text, re.MULTILINE) is not None
     listed = f"liberty:{cell_name}/{corner_name}/present" in pending
     return qa.judge_playback(cell_name, corner_name, result["rows"], written, listed)

@@ -276,7 +276,7 @@ A fresh search whose transient stops early (``search.TransientError``) gives no 
 
 Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back at the points of the new grid, which lie inside the new intervals and never on a grid value. A point whose table value is unchanged from the pass before is the same search, and its result is carried over. A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
 
-``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate.
+``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. Where every cell of a merged file misses, that file is not written, and an earlier one is removed. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate.
 
 ``make`` runs one job for each searched row and pass (``amquell playback CELL CORNER N PASS``) and one for each refinement of a cell (``amquell grid CELL CORNER PASS``). A pass whose grid did not change carries every point over without loading ngspice. The per-cell file ``<cell>.playback.csv`` holds a line per row and a column per playback point with the fresh value. The table values, figures and transient counts are in the cell's JSON. ``amquell point CELL CORNER N --fanout F --tau T`` plays back one row of a built cell at a point chosen by hand.
 

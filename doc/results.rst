@@ -130,6 +130,176 @@ The median search cost is 5 transients per point in both cells with either spec,
 The sweep seconds are the sum of the one-core sweep jobs, which ran two at a time beside each other on the two CI cores. The first point of each sweep is the dearest, because its start is the capacitance estimate. On INVx1 R tt, Y at A=0, τf = 5 ps, fanout 1, ``amquell linear`` (run ``2026-12-20.df3801c.8fd1576ceb``, one run on one core) found 1.045 fC in 12 transients by the search, and 1.0529 fC in 469 transients by a scan up from the 0.01 fC floor in steps of 1.01. The linear scan thus takes 39 times as many transients at this point, and both brackets hold the same threshold (1.0425 to 1.045 fC). ``tests/test_search.py::test_sample_point_against_the_table`` runs the same point in every CI run and prints its charge and transient count.
 
 
+``doc/generated/sample.rst`` below comes from the CI run of commit e943edd (run ``2026-12-20.e943edd.e76fa9cf04``). Its critical-charge tables, timing tables, QA figures of the earlier rules and sign-off figures are the same as those of run ``2026-12-20.df3801c.154020a2e9``, line for line. Only the run names and the playback sections differ.
+
+Playback
+--------
+
+In run ``2026-12-20.e943edd.e76fa9cf04`` (``bash .ci/run`` with an empty HOME in a clean clone of commit e943edd, under ``taskset -c 0,1``, 9 min 41 s of wall time) every searched row of the sample was played back at the five points of the default grid (``doc/method.rst``), 70 points in all. No point missed, so no grid was refined, and both cells stand in the merged library. The QA report holds 32 items, none missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - node
+     - state
+     - strike
+     - points (both specs)
+     - worst figure
+     - at
+     - misses
+     - transients
+   * - INVx1
+     - Y
+     - A=0
+     - ``nmos_drain``
+     - 10
+     - 0.976
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+   * - INVx1
+     - Y
+     - A=1
+     - ``pmos_drain``
+     - 10
+     - 0.852
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+   * - NAND2xp33
+     - Y
+     - A=0, B=0
+     - ``nmos_drain``
+     - 10
+     - 0.852
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+   * - NAND2xp33
+     - 6
+     - A=0, B=1
+     - ``nmos_drain``
+     - 10
+     - 0.976
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+   * - NAND2xp33
+     - Y
+     - A=0, B=1
+     - ``nmos_drain``
+     - 10
+     - 0.852
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+   * - NAND2xp33
+     - Y
+     - A=1, B=0
+     - ``nmos_drain``
+     - 10
+     - 0.852
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+   * - NAND2xp33
+     - Y
+     - A=1, B=1
+     - ``pmos_drain``
+     - 10
+     - 0.976
+     - ``physerd``, FO 6, τ1 28.85 ps
+     - 0
+     - 70
+
+Every fresh search took 7 transients. The figures come in few distinct values because the fresh value and the table's grid values are each the top of a bracket of ratio 1.01, so the figure carries about ±0.2 of that resolution alone.
+
+Every fresh value lay below the table value, by 1.8 to 4.9 % (median 2.4 %), and the worst points are those at fanout 6, in the fanout interval from 4 to 8. Critical charge grows about linearly in fanout, so log Qcrit is convex in log fanout, and the log-log interpolation reads a few per cent high between grid fanouts. A high critical charge is on the side of too little SER. A one-off script over the pass files of this run (not kept) interpolated log Qcrit linearly in fanout and in log τ instead, at the 60 points whose four grid points all flip. That gave a median of −0.24 % and a worst of 2.6 %, against 2.4 % and 4.9 % for the log-log form at the same points. The log-log form stands, as the design requires, and the figures of this comparison are reported here only.
+
+A coarse grid is refined
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The default grid gave no miss, so the refinement was run on a coarse grid, ``tests/cases/coarse_grid.toml`` (fanouts 1, 4 and 16, τf of 5, 50 and 200 ps, ``dexp`` alone, two passes). ``make CONFIG=tests/cases/coarse_grid.toml PROFILE=sample BUILD=build/coarse`` ran on three cores in a clean clone of commit 38a5a18, run ``2026-12-20.38a5a18.39b98227f4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pass
+     - grid: fanouts; τf (ps)
+     - points
+     - misses
+     - worst figure
+   * - INVx1
+     - 0
+     - 1, 4, 16; 5, 50, 200
+     - 4
+     - 4
+     - 3.07
+   * - INVx1
+     - 1
+     - 1, 3, 4, 8, 16; 5, 15.8, 50, 100, 200
+     - 8
+     - 1
+     - 1.03
+   * - INVx1
+     - 2
+     - 1, 2, 3, 4, 8, 16; 5, 8.89, 15.8, 50, 100, 200
+     - 10
+     - 0
+     - 0.73
+   * - NAND2xp33
+     - 0
+     - 1, 4, 16; 5, 50, 200
+     - 10
+     - 10
+     - 2.48
+   * - NAND2xp33
+     - 1
+     - 1, 3, 4, 8, 16; 5, 15.8, 50, 100, 200
+     - 20
+     - 0
+     - 0.85
+
+Pass 2 of NAND2xp33 carried every point over without a transient. The miss of INVx1 in pass 1 lay at fanout 2, in the interval (1, 3) whose only whole fanout is the playback one, so the grid took fanout 2. Both cells stand in the merged library of that run. The table searches of INVx1 grew from 135 to 403 transients and those of NAND2xp33 from 332 to 746, and playback took 144 and 220. ``tests/test_playback.py::test_refinement_pass_in_ngspice`` runs pass 0 and pass 1 of INVx1 on this configuration in every CI run.
+
+A bound beside ``no_flip`` corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No playback point of the default grid lies in a cell of the grid with a ``no_flip`` corner. NAND2xp33 net 6 at A=0, B=1 (``nmos_drain``, Y watched) has such cells at fanouts 8 to 16 and τ of 5 to 10 ps (``dexp``: ``no_flip`` at fanout 8 and 5 ps, and at fanout 16 and 5 and 10 ps). Its row was played back by hand at fanout 12 in them (``amquell point``, on the build of run ``2026-12-20.e943edd.e76fa9cf04``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pulse
+     - τ (ps)
+     - bound from the table (fC)
+     - fresh (fC)
+     - figure
+   * - ``dexp``
+     - 6.60
+     - 9.857
+     - ``no_flip`` (ceiling 13.86)
+     - 0, agrees
+   * - ``dexp``
+     - 13.2
+     - 5.871
+     - 3.609
+     - 12.5, misses
+   * - ``physerd``
+     - 6.60
+     - 9.717
+     - 3.915
+     - 29.6, misses
+   * - ``physerd``
+     - 13.2
+     - 6.785
+     - 3.629
+     - 17.4, misses
+
+Fixed charges from 3 to 9.5 fC in steps of 3 % (``amquell charges``, run ``2026-12-20.e943edd.32758c0310``) flip Y at fanout 12 and τf = 13.2 ps only from 3.69 to 4.54 fC, and not at all at fanout 12 with 10 ps or at fanout 16 with 10 and 13.2 ps. The ideal source flips the output in a window far below the bound that the ceilings of the ``no_flip`` corners give, so the bound is no bound there (``amquell:search:ideal_source``). A grid whose playback point fell in such a cell would leave NAND2xp33 out of the merged library. ``tests/test_playback.py::test_bound_beside_a_flipping_window`` plays back the ``dexp`` point at 13.2 ps in every CI run and stands as an expected failure, a listed miss.
+
 .. include:: generated/sample.rst
 
 Seven kinds in R at tt

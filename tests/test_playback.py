@@ -314,15 +314,25 @@ def write_result(folder, cell, misses):
     return folder / f"{cell}.lib"
 
 
+MISS = {"node": "Y", "state": "A=0", "strike": "nmos_drain", "output": "Y", "pulse": "dexp", "fanout": 3,
+        "tau_ps": 6.6, "error": 1.4}
+
+
 def test_merge_leaves_out_a_cell_that_misses(tmp_path, capsys):
-    miss = {"node": "Y", "state": "A=0", "strike": "nmos_drain", "output": "Y", "pulse": "dexp", "fanout": 3,
-            "tau_ps": 6.6, "error": 1.4}
     kept = write_result(tmp_path, "INVx1_ASAP7_75t_R", [])
-    dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [miss])
+    dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [MISS])
     assert cli.passed_playback([kept, dropped], "merged.lib") == [kept]
     assert "NAND2xp33_ASAP7_75t_R tt is left out of merged.lib: 1 playback misses" in capsys.readouterr().err
-    with pytest.raises(AmquellError, match="every cell missed playback"):
-        cli.passed_playback([dropped], "merged.lib")
+
+
+def test_merge_of_cells_that_all_miss_writes_nothing(tmp_path, capsys):
+    dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [MISS])
+    target = tmp_path / "lib" / "merged.csv"
+    target.parent.mkdir()
+    target.write_text("an earlier merge\n")
+    assert cli.main(["--build", str(tmp_path), "merge-csv", str(target), str(dropped)]) == 0
+    assert not target.exists()
+    assert "every cell of" in capsys.readouterr().err
 
 
 def test_merge_without_the_cell_result_fails(tmp_path):
@@ -370,6 +380,33 @@ def test_qa_miss_gates_unless_left_out_and_listed(written, listed, gates):
             qa.refuse_misses(findings)
     else:
         qa.refuse_misses(findings)
+
+
+def built_cell(build, errors, merged_text):
+    folder = build / "cells" / "R" / "tt"
+    folder.mkdir(parents=True)
+    misses = [MISS] if any(e > 1 for e in errors) else []
+    result = {"rows": qa_rows(*errors), "playback": {"misses": misses}}
+    (folder / "NAND2xp33_ASAP7_75t_R.json").write_text(json.dumps(result))
+    if merged_text is not None:
+        (build / "lib" / "tt").mkdir(parents=True)
+        (build / "lib" / "tt" / "amquell_asap7sc7p5t_R_tt.lib").write_text(merged_text)
+
+
+@pytest.mark.parametrize("errors, merged_text, listed, verdict", [
+    ((0.3, 0.9), "library (x) {\n  cell (NAND2xp33_ASAP7_75t_R) {\n", False, "pass"),
+    ((0.3, 0.9), None, False, "MISS"),
+    ((0.3, 1.2), None, True, "listed MISS"),
+    ((0.3, 1.2), "library (x) {\n  cell (INVx1_ASAP7_75t_R) {\n", True, "listed MISS"),
+    ((0.3, 1.2), "library (x) {\n  cell (NAND2xp33_ASAP7_75t_R) {\n", True, "MISS"),
+])
+def test_qa_reads_the_merged_library_and_the_pending_list(cfg, tmp_path, errors, merged_text, listed, verdict):
+    built_cell(tmp_path, errors, merged_text)
+    pending = {"liberty:NAND2xp33_ASAP7_75t_R/tt/present"} if listed else set()
+    findings = cli.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", pending)
+    worst = min(findings, key=lambda f: (f.passed, not f.listed))
+    assert (worst.passed, worst.listed) == {"pass": (True, False), "MISS": (False, False),
+                                            "listed MISS": (False, True)}[verdict]
 
 
 def test_qa_row_without_playback_fails():
