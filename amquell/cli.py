@@ -244,7 +244,7 @@ def command_grid(cfg, args):
     records = {number: fetch(layout.playback(number, args.passed - 1))
                for number, entry in enumerate(plan["sweeps"]) if entry["status"] == "searched"}
     misses = playback.misses_of(records)
-    refined = playback.refine(grid_of(cfg, layout, args.passed - 1), misses, cfg.playback)
+    refined = playback.refine(grid_of(cfg, layout, args.passed - 1), misses)
     dump(layout.grid(args.passed), dict(refined, passed=args.passed, run=run_id(cfg),
                                         misses=[playback.miss_record(miss) for miss in misses]))
 

@@ -23,10 +23,6 @@ class Target:
     fanout_interval: int | None
     tau_interval: int
 
-    @property
-    def key(self):
-        return search.point_key(self.tau_ps, self.fanout)
-
 
 @dataclass(frozen=True)
 class Expected:
@@ -173,7 +169,7 @@ def refined_fanout(low, high, playback):
     return min(inside, key=lambda f: (abs(math.log(f / middle)), f))
 
 
-def refine(grid, misses, settings):
+def refine(grid, misses):
     """The next grid: each missed point's pulse interval gains its log midpoint, and its load interval a fanout."""
     fanouts = list(grid["fanouts"])
     taus = {name: list(axis) for name, axis in grid["axes"].items()}

@@ -202,7 +202,7 @@ def test_refinement_never_lands_on_a_playback_point():
     grid = {"fanouts": FANOUTS, "axes": {"dexp": TAUS}}
     for _ in range(2):
         before = playback.targets(grid["fanouts"], grid["axes"]["dexp"], SETTINGS)
-        grid = playback.refine(grid, miss_everywhere(grid["fanouts"], grid["axes"]["dexp"]), SETTINGS)
+        grid = playback.refine(grid, miss_everywhere(grid["fanouts"], grid["axes"]["dexp"]))
         for target in before:
             assert all(abs(target.tau_ps - t) > 1e-6 * t for t in grid["axes"]["dexp"])
         # targets() refuses any point on the new grid
@@ -212,7 +212,7 @@ def test_refinement_never_lands_on_a_playback_point():
 def test_refinement_adds_log_midpoint_and_a_fanout_off_the_playback_point():
     grid = {"fanouts": FANOUTS, "axes": {"dexp": TAUS, "physerd": TAUS}}
     target = playback.Target(6, 132.0, 2, 4)
-    refined = playback.refine(grid, [{"pulse": "dexp", "target": target}], SETTINGS)
+    refined = playback.refine(grid, [{"pulse": "dexp", "target": target}])
     assert refined["fanouts"] == [1, 2, 4, 5, 8, 16]
     assert refined["axes"]["dexp"] == pytest.approx(TAUS[:5] + [math.sqrt(100 * 200), 200.0])
     assert refined["axes"]["physerd"] == TAUS
@@ -220,7 +220,7 @@ def test_refinement_adds_log_midpoint_and_a_fanout_off_the_playback_point():
 
 def test_interval_whose_only_fanout_is_played_back_takes_it():
     grid = {"fanouts": FANOUTS, "axes": {"dexp": TAUS}}
-    refined = playback.refine(grid, [{"pulse": "dexp", "target": playback.Target(3, 6.6, 1, 0)}], SETTINGS)
+    refined = playback.refine(grid, [{"pulse": "dexp", "target": playback.Target(3, 6.6, 1, 0)}])
     assert refined["fanouts"] == [1, 2, 3, 4, 8, 16]
     assert {t.fanout for t in playback.targets(refined["fanouts"], TAUS, SETTINGS)} == {6, 12}
 
@@ -238,7 +238,7 @@ def test_misses_of_the_pass_files():
 def test_miss_of_an_unknown_pulse_fails():
     with pytest.raises(AmquellError, match="pulse 'nopulse'"):
         playback.refine({"fanouts": FANOUTS, "axes": {"dexp": TAUS}},
-                        [{"pulse": "nopulse", "target": playback.Target(3, 6.6, 1, 0)}], SETTINGS)
+                        [{"pulse": "nopulse", "target": playback.Target(3, 6.6, 1, 0)}])
 
 
 # fresh searches on a fake oracle
@@ -345,7 +345,7 @@ def test_widest_playback_file_stays_under_the_limit(cfg, tmp_path, fax1_rows):
     # every FAx1 R tt row of both specs, at the points of a grid refined in every interval on both passes
     grid = {"fanouts": list(cfg.fanouts), "axes": {"dexp": list(TAUS)}}
     for _ in range(cfg.playback.passes):
-        grid = playback.refine(grid, miss_everywhere(grid["fanouts"], grid["axes"]["dexp"]), SETTINGS)
+        grid = playback.refine(grid, miss_everywhere(grid["fanouts"], grid["axes"]["dexp"]))
     chosen = playback.targets(grid["fanouts"], grid["axes"]["dexp"], SETTINGS)
 
     def fill(number, searched):
