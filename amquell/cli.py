@@ -185,8 +185,7 @@ def command_sweep(cfg, args):
     except AmquellError as error:
         dump(failed, dict(entry, error=str(error), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
         raise
-    points = [{"fanout": p.fanout, "tau_ps": p.tau_ps, "charge_fc": p.charge_fc, "lower_fc": p.lower_fc,
-               "ceiling_fc": p.ceiling_fc, "runs": p.runs, "bisections": p.bisections} for p in result.points]
+    points = [search.point_record(p) for p in result.points]
     dump(layout.path(f"sweep_{args.number}.json"),
          dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
               seconds=round(time.monotonic() - started, 1)))

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from numbers import Integral, Real
 
-from amquell import AmquellError, pulse, search
+from amquell import AmquellError, search
 from amquell.table import NO_FLIP, Table2D, refine_axis
 
 # a fresh value agrees with the table within the larger of these
@@ -187,10 +187,6 @@ def refine(grid, misses):
     return {"fanouts": sorted(set(fanouts) | added_fanouts), "axes": axes}
 
 
-def ceiling_at(spec, tau_ps, limits):
-    return pulse.ceiling_fc(spec.form, spec.at(tau_ps), limits.charge_ceiling_fc, limits.current_ceiling_ma)
-
-
 class Fresh:
     """One row's deck in ngspice, loaded at the first call, so that a row whose points all carry over loads nothing."""
 
@@ -208,22 +204,12 @@ class Fresh:
         return self.strikes.count if self.strikes else 0
 
 
-def point_record(point):
-    return {"fanout": point.fanout, "tau_ps": point.tau_ps, "charge_fc": point.charge_fc, "lower_fc": point.lower_fc,
-            "ceiling_fc": point.ceiling_fc, "runs": point.runs, "bisections": point.bisections}
-
-
-def _as_point(record):
-    return search.Point(record["fanout"], record["tau_ps"], record["charge_fc"], record["lower_fc"],
-                        record["ceiling_fc"], record["runs"], record.get("bisections", 0))
-
-
 def grow(run, points, fanouts, taus, spec, vdd, limits, where):
     """The row on a refined grid: the points it holds stay, the new ones are searched from their neighbours."""
-    known = {(p["fanout"], p["tau_ps"]): _as_point(p) for p in points}
-    ceilings = [ceiling_at(spec, tau, limits) for tau in taus]
+    known = {(p["fanout"], p["tau_ps"]): search.point_of(p) for p in points}
+    ceilings = [search.ceiling_at(spec, tau, limits) for tau in taus]
     found = search.search_grid(run, fanouts, taus, ceilings, vdd, limits, where, known)
-    return [point_record(p) for p in found]
+    return [search.point_record(p) for p in found]
 
 
 def play(run, points, fanouts, taus, spec, vdd, limits, settings, where, before=()):
@@ -248,7 +234,7 @@ def play_target(run, points, fanouts, taus, spec, vdd, limits, target, where):
     """One fresh search at a playback point, judged against the table; run has a count of its transients."""
     here = f"{where}, playback at fanout {target.fanout}, tau {target.tau_ps:.4g} ps"
     table = expected(points, fanouts, taus, target.fanout, target.tau_ps, here)
-    ceiling = ceiling_at(spec, target.tau_ps, limits)
+    ceiling = search.ceiling_at(spec, target.tau_ps, limits)
 
     # a table without bounds starts the fresh search, as a flipping neighbour starts a grid point
     if table.bound:

@@ -149,7 +149,8 @@ def write_report(folder, findings, run):
                                                    indent=1) + "\n")
     missed = sum(1 for f in findings if not f.passed)
     listed = sum(1 for f in findings if f.listed)
-    lines = [f"amquell QA, run {run}: {len(findings)} items, {missed} missed, {listed} of them listed in signoff/pending"] + [f.line() for f in findings]
+    lines = [f"amquell QA, run {run}: {len(findings)} items, {missed} missed, {listed} of them listed in signoff/pending"]
+    lines += [f.line() for f in findings]
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
 
 

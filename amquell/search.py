@@ -41,6 +41,21 @@ class Point:
     bisections: int = 0
 
 
+def point_record(point):
+    return {"fanout": point.fanout, "tau_ps": point.tau_ps, "charge_fc": point.charge_fc, "lower_fc": point.lower_fc,
+            "ceiling_fc": point.ceiling_fc, "runs": point.runs, "bisections": point.bisections}
+
+
+def point_of(record):
+    return Point(record["fanout"], record["tau_ps"], record["charge_fc"], record["lower_fc"], record["ceiling_fc"],
+                 record["runs"], record.get("bisections", 0))
+
+
+def ceiling_at(spec, tau_ps, limits):
+    """The lesser of the charge ceiling and the charge whose peak current is the current ceiling."""
+    return pulse.ceiling_fc(spec.form, spec.at(tau_ps), limits.charge_ceiling_fc, limits.current_ceiling_ma)
+
+
 @dataclass
 class SweepResult:
     sweep: Sweep
@@ -300,8 +315,7 @@ class Strikes:
 
     def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
         self.sweep, self.spec, self.vdd = sweep, spec, corner.vdd
-        self.ceilings = [pulse.ceiling_fc(spec.form, spec.at(tau), limits.charge_ceiling_fc, limits.current_ceiling_ma)
-                         for tau in spec.axis_values]
+        self.ceilings = [ceiling_at(spec, tau, limits) for tau in spec.axis_values]
         cell_text = netlist.text + tapped_subckt(netlist, sweep.node)
         if load_netlist.cell != netlist.cell:
             cell_text += load_netlist.text
