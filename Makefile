@@ -38,7 +38,7 @@ $(BUILD)/ceiling.txt: $(CEILING_FILES)
 	$(AMQUELL) ceiling-report $@ $^
 
 ceiling-study:
-	$(MAKE) CONFIG=$(CONFIG) PROFILE=ceiling_ff BUILD=build/ceiling_ff ceilings
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=ceiling BUILD=build/ceiling ceilings
 
 sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample all
