@@ -7,6 +7,8 @@ import numpy as np
 from amquell import AmquellError
 
 NO_FLIP = "no_flip"
+# a point whose transients stopped before any flip below the stop; never a number
+FAILED = "failed"
 STATUSES = ("searched", "no_path")
 
 
