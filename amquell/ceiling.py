@@ -4,6 +4,7 @@ from pathlib import Path
 
 from amquell import AmquellError, search
 from amquell.states import label
+from amquell.table import FAILED
 
 # the study point: fanout 1 and each spec's shortest constant
 FANOUTS = (1,)
@@ -25,6 +26,8 @@ def study_point(strikes, tau_ps, vdd, limits, where):
     try:
         point = search.search_grid(run, FANOUTS, [tau_ps], strikes.ceilings, vdd, limits, where)[0]
         record["charge_fc"] = point.charge_fc
+        if point.error:
+            record.update(error=point.error.splitlines()[0], lower_fc=point.lower_fc)
     except AmquellError as error:
         record["error"] = str(error).splitlines()[0]
     if not tried:
@@ -54,6 +57,16 @@ def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
     return record
 
 
+def outcome(row):
+    charge = row.get("charge_fc")
+    if isinstance(charge, float):
+        return f"{charge:.4g} fC"
+    if charge == FAILED:
+        bound = row.get("lower_fc")
+        return f"failed, bound {bound:.4g} fC" if bound is not None else "failed, no bound"
+    return str(charge)
+
+
 def summary(records):
     """Per cell: rows, ceiling transients that finished, and the rows whose ceiling did not."""
     lines = []
@@ -71,7 +84,7 @@ def summary(records):
             settled = "none finished" if row["finished_ma"] is None else f"finished at {row['finished_ma']:g} mA"
             lines.append(f"  stopped: {row['net']} at {row['state']}, {row['strike']}, output {row['output']}, "
                          f"{row['pulse']}, {row['ceiling_fc']:.4g} fC, at {row['last_ps']:.4g} of {row['end_ps']:.4g} ps; "
-                         f"{settled}")
+                         f"{settled}; searched under the stop: {outcome(row)}")
         for row in failed:
             lines.append(f"  failed: {row['net']} at {row['state']}, {row['strike']}, output {row['output']}, "
                          f"{row['pulse']}: {row['error']}")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from amquell import AmquellError, ngspice, pulse, spice
 from amquell.states import label
+from amquell.table import FAILED, NO_FLIP
 
 # a met stop condition can leave the last point exactly at VDD/2, so transients stop a little past it
 STOP_MARGIN_V = 0.005
@@ -15,6 +16,9 @@ LOAD_CAP_FF = 0.5
 # the widening step of a bracket grows to this factor and no further, so the scan never steps over a flipping
 # window wider than 2:1
 WIDEST_STEP = 2.0
+
+# the scan below a stopped transient and the confirmation of a no_flip point step up from the floor by this factor
+SCAN_STEP = math.sqrt(2.0)
 
 
 @dataclass
@@ -39,16 +43,27 @@ class Point:
     ceiling_fc: float
     runs: int
     bisections: int = 0
+    error: str | None = None
+    confirmation: str | None = None
+
+    @property
+    def flips(self):
+        return self.charge_fc not in (NO_FLIP, FAILED)
 
 
 def point_record(point):
-    return {"fanout": point.fanout, "tau_ps": point.tau_ps, "charge_fc": point.charge_fc, "lower_fc": point.lower_fc,
-            "ceiling_fc": point.ceiling_fc, "runs": point.runs, "bisections": point.bisections}
+    record = {"fanout": point.fanout, "tau_ps": point.tau_ps, "charge_fc": point.charge_fc,
+              "lower_fc": point.lower_fc, "ceiling_fc": point.ceiling_fc, "runs": point.runs,
+              "bisections": point.bisections}
+    for key in ("error", "confirmation"):
+        if getattr(point, key) is not None:
+            record[key] = getattr(point, key)
+    return record
 
 
 def point_of(record):
     return Point(record["fanout"], record["tau_ps"], record["charge_fc"], record["lower_fc"], record["ceiling_fc"],
-                 record["runs"], record.get("bisections", 0))
+                 record["runs"], record.get("bisections", 0), record.get("error"), record.get("confirmation"))
 
 
 def ceiling_at(spec, tau_ps, limits):
@@ -110,15 +125,21 @@ class Transient:
 class TransientError(AmquellError):
     """A transient that stopped early or printed an error line, so it tells nothing about its charge."""
 
+    def __init__(self, message, charge_fc):
+        super().__init__(message)
+        self.charge_fc = charge_fc
+
 
 def checked(transient, where):
     """The transient, if it crossed VDD/2 or reached its window end and ngspice printed no error line."""
     lines = "".join(f"\n{line}" for line in transient.errors[:5])
     if not transient.finished:
         raise TransientError(f"transient stopped at {transient.last_ps:.4g} ps before its window end "
-                             f"{transient.end_ps:.4g} ps: {where}, charge {transient.charge_fc:.4g} fC{lines}")
+                             f"{transient.end_ps:.4g} ps: {where}, charge {transient.charge_fc:.4g} fC{lines}",
+                             transient.charge_fc)
     if transient.errors:
-        raise TransientError(f"ngspice reported errors: {where}, charge {transient.charge_fc:.4g} fC{lines}")
+        raise TransientError(f"ngspice reported errors: {where}, charge {transient.charge_fc:.4g} fC{lines}",
+                             transient.charge_fc)
     return transient
 
 
@@ -129,85 +150,154 @@ class Start:
     settled: bool
 
 
-def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
-    """One grid point: run(charge_fc) is a Transient; the result flips within limits.resolution above its lower."""
-    tries = []
-    counts = {"bracketing": 0, "bisections": 0}
+def scan_steps(floor_fc, ceiling_fc):
+    """Transients of one scan from the floor to the ceiling in steps of SCAN_STEP."""
+    return math.ceil(math.log(ceiling_fc / floor_fc) / math.log(SCAN_STEP)) + 1
 
-    def trial(charge, kind):
-        if kind == "bracketing" and charge < limits.floor_fc:
-            raise AmquellError(f"search went below its floor of {limits.floor_fc:g} fC: {where}, fanout {fanout}, "
-                               f"tau {tau_ps:g} ps, charge {charge:.4g} fC")
-        if kind in counts:
-            limit = limits.bracket_steps if kind == "bracketing" else limits.bisection_steps
-            if counts[kind] >= limit:
-                raise AmquellError(f"search hit its {kind} limit of {limit}: {where}, fanout {fanout}, "
-                                   f"tau {tau_ps:g} ps, charge {charge:.4g} fC")
-            counts[kind] += 1
-        result = checked(run(charge), f"{where}, fanout {fanout}, tau {tau_ps:g} ps")
-        tries.append(result)
+
+class Finder:
+    """One grid point's search; run(charge_fc) is a Transient."""
+
+    def __init__(self, run, fanout, tau_ps, ceiling_fc, limits, where):
+        self.run, self.fanout, self.tau_ps, self.ceiling_fc = run, fanout, tau_ps, ceiling_fc
+        self.limits, self.where = limits, f"{where}, fanout {fanout}, tau {tau_ps:g} ps"
+        self.finished = []
+        self.ran = 0
+        # a scan below each stop and one confirmation scan, each at most a whole scan from the floor
+        self.limit = {"bracketing": limits.bracket_steps, "bisections": limits.bisection_steps,
+                      "scanning": 2 * scan_steps(limits.floor_fc, ceiling_fc)}
+        self.counts = dict.fromkeys(self.limit, 0)
+
+    def trial(self, charge, kind):
+        """True if the transient at charge flipped; a transient that stopped raises TransientError."""
+        if kind == "bracketing" and charge < self.limits.floor_fc:
+            raise AmquellError(f"search went below its floor of {self.limits.floor_fc:g} fC: {self.where}, "
+                               f"charge {charge:.4g} fC")
+        if kind in self.counts:
+            if self.counts[kind] >= self.limit[kind]:
+                raise AmquellError(f"search hit its {kind} limit of {self.limit[kind]}: {self.where}, "
+                                   f"charge {charge:.4g} fC")
+            self.counts[kind] += 1
+        self.ran += 1
+        result = checked(self.run(charge), self.where)
+        self.finished.append(result)
         return result.flipped
 
-    def point(charge, lower):
-        return Point(fanout, tau_ps, charge, lower, ceiling_fc, len(tries), counts["bisections"])
+    def point(self, charge, lower, **notes):
+        return Point(self.fanout, self.tau_ps, charge, lower, self.ceiling_fc, self.ran, self.counts["bisections"],
+                     **notes)
 
-    guess = start.guess_fc
-    step = 1 + start.width
-    low = high = None
-    ceiling_flips = None
-
-    # ceiling first, unless a neighbouring point flipped
-    if not start.settled:
-        ceiling_flips = trial(ceiling_fc, "ceiling")
-        if ceiling_flips:
-            high = ceiling_fc
-        else:
-            # flipping is not monotonic in charge where the ideal source drives a node far past a rail,
-            # so a ceiling that does not flip is followed by a scan up from the guess
-            charge = guess if guess < ceiling_fc else ceiling_fc / 2
-            while charge < ceiling_fc:
-                if trial(charge, "bracketing"):
-                    high = charge
-                    break
-                low = charge
-                charge *= WIDEST_STEP
-            if high is None:
-                return point("no_flip", None)
-
-    # widen around the guess, squaring the step after each try
-    found_high = high is not None and ceiling_flips is False
-    if found_high:
-        charge = None if low is not None else high / step
-    elif guess * step < ceiling_fc:
-        charge = guess * step
-    else:
-        charge = min(guess, ceiling_fc) / step
-    while charge is not None:
-        if trial(charge, "bracketing"):
-            high = charge
-            found_high = True
-        else:
-            low = charge
-            if charge >= ceiling_fc:
-                return point("no_flip", None)
-        step = min(step * step, WIDEST_STEP)
+    def bisect(self, low, high):
+        """Geometric bisection of a bracket whose low end did not flip and whose high end did."""
         if low is None:
-            charge = high / step
-        elif not found_high:
-            charge = low * step
-            if charge >= ceiling_fc:
-                charge = None if ceiling_flips else ceiling_fc
-        else:
-            charge = None
+            raise AmquellError(f"search flipped at its floor of {self.limits.floor_fc:g} fC: {self.where}")
+        while high / low > self.limits.resolution:
+            charge = math.sqrt(low * high)
+            if self.trial(charge, "bisections"):
+                high = charge
+            else:
+                low = charge
+        return high, low
 
-    # geometric bisection
-    while high / low > limits.resolution:
-        charge = math.sqrt(low * high)
-        if trial(charge, "bisections"):
-            high = charge
-        else:
+    def scan(self, low, top):
+        """Up from low (the floor where None) by SCAN_STEP while below top: the bisected first flip, or None."""
+        charge = self.limits.floor_fc if low is None else low * SCAN_STEP
+        while charge < top * (1 - 1e-9):
+            if self.trial(charge, "scanning"):
+                return self.bisect(low, charge)
             low = charge
-    return point(high, low)
+            charge *= SCAN_STEP
+        return None
+
+    def below(self, stop):
+        """The point under a stopped transient: scanned up to it from the highest charge known not to flip."""
+        while True:
+            try:
+                found = self.scan(self.highest_unflipped(stop.charge_fc), stop.charge_fc)
+            except TransientError as lower:
+                stop = lower
+                continue
+            if found is not None:
+                return self.point(*found)
+            return self.point(FAILED, self.highest_unflipped(stop.charge_fc), error=str(stop))
+
+    def highest_unflipped(self, below_fc):
+        return max((t.charge_fc for t in self.finished if not t.flipped and t.charge_fc < below_fc), default=None)
+
+    def confirm(self, point):
+        """A no_flip point scanned once from the floor to the ceiling; a flip found there is bisected."""
+        found = self.scan(None, self.ceiling_fc)
+        if found is None:
+            return self.point(NO_FLIP, None, confirmation="none found")
+        return self.point(*found, confirmation="flip found")
+
+    def search(self, start):
+        guess = start.guess_fc
+        step = 1 + start.width
+        low = high = None
+        ceiling_flips = None
+        ceiling_fc = self.ceiling_fc
+
+        # ceiling first, unless a neighbouring point flipped
+        if not start.settled:
+            ceiling_flips = self.trial(ceiling_fc, "ceiling")
+            if ceiling_flips:
+                high = ceiling_fc
+            else:
+                # flipping is not monotonic in charge where the ideal source drives a node far past a rail,
+                # so a ceiling that does not flip is followed by a scan up from the guess
+                charge = guess if guess < ceiling_fc else ceiling_fc / 2
+                while charge < ceiling_fc:
+                    if self.trial(charge, "bracketing"):
+                        high = charge
+                        break
+                    low = charge
+                    charge *= WIDEST_STEP
+                if high is None:
+                    return self.point(NO_FLIP, None)
+
+        # widen around the guess, squaring the step after each try
+        found_high = high is not None and ceiling_flips is False
+        if found_high:
+            charge = None if low is not None else high / step
+        elif guess * step < ceiling_fc:
+            charge = guess * step
+        else:
+            charge = min(guess, ceiling_fc) / step
+        while charge is not None:
+            if self.trial(charge, "bracketing"):
+                high = charge
+                found_high = True
+            else:
+                low = charge
+                if charge >= ceiling_fc:
+                    return self.point(NO_FLIP, None)
+            step = min(step * step, WIDEST_STEP)
+            if low is None:
+                charge = high / step
+            elif not found_high:
+                charge = low * step
+                if charge >= ceiling_fc:
+                    charge = None if ceiling_flips else ceiling_fc
+            else:
+                charge = None
+        return self.point(*self.bisect(low, high))
+
+
+def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
+    """One grid point: a charge that flips within limits.resolution above its lower, no_flip or failed.
+
+    A transient that stops tells nothing about its charge, so the search goes on below it; where nothing below
+    flips the point is failed, with the highest finished charge that did not flip as its lower bound.
+    """
+    finder = Finder(run, fanout, tau_ps, ceiling_fc, limits, where)
+    try:
+        point = finder.search(start)
+        if point.charge_fc == NO_FLIP:
+            point = finder.confirm(point)
+    except TransientError as stop:
+        point = finder.below(stop)
+    return point
 
 
 def linear(run, ceiling_fc, limits, steps, where):
@@ -274,13 +364,13 @@ def search_grid(run, fanouts, taus_ps, ceilings_fc, vdd, limits, where, known=No
         for ti, tau in enumerate(taus_ps):
             before = known.get((fanout, tau))
             if before is not None:
-                if before.charge_fc != "no_flip":
+                if before.flips:
                     found[(fi, ti)] = before.charge_fc
                 points.append(before)
                 continue
             start = warm_start(found, fanouts, taus_ps, fi, ti, vdd, limits)
             point = find(lambda charge: run(charge, fanout, tau), fanout, tau, ceilings_fc[ti], start, limits, where)
-            if point.charge_fc != "no_flip":
+            if point.flips:
                 found[(fi, ti)] = point.charge_fc
             points.append(point)
     return points

@@ -20,12 +20,10 @@ class Strikes:
 
 @pytest.mark.parametrize("last_ps, finished", [(105.0, True), (104.9999, True), (104.99, False), (9.14, False)])
 def test_ceiling_transient_end(cfg, last_ps, finished):
+    # a ceiling transient that stops is searched under, and the flip from 5 fC is found either way
     record = ceiling.study_point(Strikes(last_ps), 5.0, 0.77, cfg.search, "INVx1")
     assert record["finished"] is finished and record["ceiling_fc"] == 92.1 and not record["flipped"]
-    if finished:
-        assert 5.0 <= record["charge_fc"] <= 5.05 and record["transients"] > 2
-    else:
-        assert record["charge_fc"] is None and record["transients"] == 1
+    assert 5.0 <= record["charge_fc"] <= 5.05 and record["transients"] > 2 and "error" not in record
 
 
 def test_flipped_ceiling_transient_is_finished(cfg):
@@ -33,8 +31,12 @@ def test_flipped_ceiling_transient_is_finished(cfg):
     assert record["finished"] and record["flipped"] and record["last_ps"] == 9.0
 
 
-def test_stopped_ceiling_keeps_its_error(cfg):
-    record = ceiling.study_point(Strikes(9.14), 5.0, 0.77, cfg.search, "INVx1")
+def test_stopped_ceiling_with_no_flip_below_keeps_its_error(cfg):
+    def stalls(charge_fc, fanout, tau_ps):
+        return search.Transient(charge_fc, False, 9.14 if charge_fc == 92.1 else 105.0, 105.0)
+    stalls.ceilings = [92.1]
+    record = ceiling.study_point(stalls, 5.0, 0.77, cfg.search, "INVx1")
+    assert not record["finished"] and record["charge_fc"] == "failed" and record["lower_fc"] < 92.1
     assert record["error"].startswith("transient stopped at 9.14 ps before its window end 105 ps: INVx1")
 
 
@@ -51,7 +53,7 @@ def test_failed_search_after_a_finished_ceiling_is_recorded(cfg):
         return search.Transient(charge_fc, False, 105.0 if charge_fc == 92.1 else 20.0, 105.0)
     stalls.ceilings = [92.1]
     record = ceiling.study_point(stalls, 5.0, 0.77, cfg.search, "INVx1 nmos_drain on net Y")
-    assert record["finished"] and record["charge_fc"] is None
+    assert record["finished"] and record["charge_fc"] == "failed" and record["lower_fc"] is None
     assert record["error"].startswith("transient stopped at 20 ps before its window end 105 ps: INVx1")
 
 
@@ -79,3 +81,10 @@ def test_summary_and_read_refuse_nothing(tmp_path):
         ceiling.summary([])
     with pytest.raises(AmquellError, match="is missing"):
         ceiling.read([tmp_path / "none.json"])
+
+
+@pytest.mark.parametrize("charge, lower, said", [(3.21, None, "3.21 fC"), ("failed", 2.5, "failed, bound 2.5 fC"),
+                                                 ("failed", None, "failed, no bound"), ("no_flip", None, "no_flip")])
+def test_summary_names_the_search_under_a_stop(charge, lower, said):
+    stopped = dict(row("BUFx8_ASAP7_75t_R", 5.0, finished=False), charge_fc=charge, lower_fc=lower)
+    assert f"searched under the stop: {said}\n" in ceiling.summary([stopped])

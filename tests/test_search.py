@@ -1,4 +1,6 @@
 import dataclasses
+import math
+import re
 import statistics
 
 import pytest
@@ -29,6 +31,7 @@ def threshold(value):
 def find(cfg):
     def run(oracle, start, ceiling=11.5, **limits):
         return search.find(oracle, 1, 5.0, ceiling, start, dataclasses.replace(cfg.search, **limits), WHERE)
+    run.limits = cfg.search
     return run
 
 
@@ -127,21 +130,124 @@ def test_floor_limit(find):
         find(threshold(0.02), start, floor_fc=lowest * (1 + 1e-9))
 
 
-# transients that must fail
+# transients that stop: the search goes on below the stop
 
-def test_aborted_transient_names_node_state_and_charge(find):
-    def stalls(charge):
-        return search.Transient(charge, False, 11.0, 105.0, ("doAnalyses: TRAN:  Timestep too small",))
-    with pytest.raises(AmquellError, match=r"stopped at 11 ps.*net Y \(node N_M0_d\) at A=0, output Y.*"
-                                           r"fanout 1, tau 5 ps, charge 11.5 fC\nd.*Timestep too small"):
-        find(stalls, search.Start(1.0, 0.1, False))
+class Stalling(Oracle):
+    """An oracle whose transient stops early where stops(charge) says."""
+
+    def __init__(self, flips, stops, end_ps=105.0):
+        super().__init__(flips, end_ps)
+        self.stops = stops
+
+    def __call__(self, charge):
+        if self.stops(charge):
+            self.charges.append(charge)
+            return search.Transient(charge, False, 11.0, self.end_ps, ("doAnalyses: TRAN:  Timestep too small",))
+        return super().__call__(charge)
 
 
-def test_finished_transient_with_an_error_line_fails(find):
+def test_stop_at_the_ceiling_with_a_flip_below(find, resolution):
+    oracle = Stalling(lambda charge: charge >= 3.0, lambda charge: charge >= 11.5)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 3.0 <= point.charge_fc <= 3.0 * resolution and point.lower_fc < 3.0
+    assert point.error is None and point.runs == len(oracle.charges)
+
+    # the scan starts at the floor and steps by the square root of 2
+    scan = oracle.charges[1:4]
+    assert scan[0] == pytest.approx(0.01) and scan[1] / scan[0] == pytest.approx(2 ** 0.5)
+
+
+def test_stop_at_the_ceiling_with_no_flip_below_is_failed(find):
+    oracle = Stalling(lambda charge: charge >= 20.0, lambda charge: charge >= 11.5)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    finished = [q for q in oracle.charges if q < 11.5]
+    assert point.charge_fc == "failed" and point.lower_fc == max(finished)
+    assert point.lower_fc < 11.5 <= point.lower_fc * 2 ** 0.5
+    assert re.search(r"stopped at 11 ps.*net Y \(node N_M0_d\) at A=0, output Y.*fanout 1, tau 5 ps, "
+                     r"charge 11.5 fC\nd.*Timestep too small", point.error)
+    assert point.runs == len(oracle.charges)
+
+
+def test_stop_inside_the_bracket(find):
+    # the bisection's first charge between 0.78 and 1.56 fC stops; the scan from 0.78 fC has no step below it
+    oracle = Stalling(lambda charge: charge >= 1.0, lambda charge: 1.05 <= charge < 1.2)
+    point = find(oracle, search.Start(0.2, 0.1, True))
+    stopped = next(q for q in oracle.charges if 1.05 <= q < 1.2)
+    assert point.charge_fc == "failed"
+    assert point.lower_fc == max(q for q in oracle.charges if q < 1.0)
+    assert f"charge {stopped:.4g} fC" in point.error
+
+
+def test_stop_on_the_scan_from_the_guess(find, resolution):
+    # the ceiling does not flip, the scan from 0.2 fC by 2 stops at 1.6 fC, and the scan under it from 0.8 fC
+    # by the square root of 2 flips at 1.13 fC
+    oracle = Stalling(lambda charge: 1.0 <= charge < 11.5, lambda charge: 1.5 <= charge < 3.0)
+    point = find(oracle, search.Start(0.2, 0.1, False))
+    assert oracle.charges[:5] == pytest.approx([11.5, 0.2, 0.4, 0.8, 1.6])
+    assert oracle.charges[5] == pytest.approx(0.8 * 2 ** 0.5)
+    assert 1.0 <= point.charge_fc <= 1.0 * resolution and point.error is None
+
+
+def test_stop_on_the_first_scan_step(find):
+    oracle = Stalling(lambda charge: charge >= 1.0, lambda charge: True)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert oracle.charges == [11.5, 0.01]
+    assert point.charge_fc == "failed" and point.lower_fc is None and "charge 0.01 fC" in point.error
+
+
+def test_finished_transient_with_an_error_line_tells_nothing(find):
     def noisy(charge):
         return search.Transient(charge, charge >= 1.0, 105.0, 105.0, ("Error: singular matrix",))
-    with pytest.raises(AmquellError, match="ngspice reported errors.*charge 11.5 fC\nError: singular matrix"):
-        find(noisy, search.Start(1.0, 0.1, False))
+    point = find(noisy, search.Start(1.0, 0.1, False))
+    assert point.charge_fc == "failed" and point.lower_fc is None
+    assert "ngspice reported errors" in point.error and "Error: singular matrix" in point.error
+
+
+@pytest.mark.parametrize("spare, passed", [(0, True), (-1, False)])
+def test_scan_limit(cfg, spare, passed):
+    # no flip under a stop at the ceiling: a whole scan from the floor, within the limit of two scans
+    needed = search.scan_steps(0.01, 11.5)
+    assert needed == math.ceil(math.log(1150) / math.log(2 ** 0.5)) + 1
+    oracle = Stalling(lambda charge: False, lambda charge: charge >= 11.5)
+    finder = search.Finder(oracle, 1, 5.0, 11.5, cfg.search, WHERE)
+    assert finder.limit["scanning"] == 2 * needed
+    finder.limit["scanning"] = needed - 1 + spare
+    if passed:
+        assert finder.below(search.TransientError("stopped", 11.5)).charge_fc == "failed"
+        assert finder.counts["scanning"] == needed - 1
+    else:
+        with pytest.raises(AmquellError, match=r"scanning limit of \d+: .*net Y"):
+            finder.below(search.TransientError("stopped", 11.5))
+
+
+# no_flip is confirmed by a scan from the floor
+
+def test_confirmation_finds_a_window_that_the_search_steps_over(find, resolution, cfg):
+    # from a guess of 1 fC the search tries 1, 2, 4 and 8 fC under the 11.5 fC ceiling and steps over
+    # a window of 2.2 to 3.9 fC, narrower than 2 and wider than the square root of 2
+    window = lambda charge: 2.2 <= charge < 3.9
+    alone = search.Finder(Oracle(window), 1, 5.0, 11.5, cfg.search, WHERE).search(search.Start(1.0, 0.1, False))
+    assert alone.charge_fc == "no_flip"
+    point = find(Oracle(window), search.Start(1.0, 0.1, False))
+    assert 2.2 <= point.charge_fc <= 2.2 * resolution and point.confirmation == "flip found"
+
+
+def test_confirmed_no_flip(find):
+    oracle = threshold(12.0)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert point.charge_fc == "no_flip" and point.confirmation == "none found"
+    # the scan runs every step from the floor to the last one under the ceiling, and nothing above it
+    scan = oracle.charges[-(search.scan_steps(0.01, 11.5) - 1):]
+    assert scan[0] == pytest.approx(0.01) and scan[-1] < 11.5 <= scan[-1] * 2 ** 0.5
+    assert max(oracle.charges) == 11.5 and point.runs == len(oracle.charges)
+
+
+@pytest.mark.xfail(strict=True, reason="listed limit amquell:search:ideal_source: a window narrower than the "
+                                       "square root of 2 lies between two steps of the confirmation scan")
+def test_window_narrower_than_the_scan_step(find):
+    # 2.6 to 3.5 fC holds no step of the scan (2.56, 3.62 fC) and no charge of the search (1, 2, 4, 8 fC)
+    point = find(Oracle(lambda charge: 2.6 <= charge < 3.5), search.Start(1.0, 0.1, False))
+    assert point.charge_fc != "no_flip"
 
 
 @pytest.mark.parametrize("last_ps, finished", [(105.0, True), (104.9999, True), (104.99, False)])
@@ -257,11 +363,20 @@ def test_sample_point_against_the_table(cfg, cells, tmp_path, capsys):
 
 
 @pytest.mark.ngspice
-def test_aborted_transient_fails_with_node_named(cfg, cells, tmp_path):
-    # 200 fC pulled out of the low output stalls ngspice at ff before the window ends
+def test_stopped_ceiling_with_no_flip_below(cfg, cells, tmp_path):
+    # 200 fC pulled out of the low output stalls ngspice at ff before the window ends, and pulling a low output
+    # lower never flips it, so the scan under the stop ends in a failed point with its lower bound
     oracle = strikes(cfg, cells, tmp_path, "ff", {"A": 1}, 0, charge_ceiling_fc=200.0, current_ceiling_ma=1000.0)
-    with pytest.raises(AmquellError, match=r"stopped at .*net Y \(node N_M0_d\) at A=1.*charge 200 fC"):
-        search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.77, cfg.search, search.describe(oracle.sweep))
+    point = search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.77, cfg.search,
+                               search.describe(oracle.sweep))[0]
+    assert point.charge_fc == "failed" and point.runs == oracle.count
+    assert re.search(r"stopped at .*net Y \(node N_M0_d\) at A=1.*Timestep too small", point.error, re.S)
+    stopped = float(re.search(r"charge (\S+) fC", point.error).group(1))
+    assert point.lower_fc < stopped <= point.lower_fc * 2 ** 0.5 * 1.001
+
+    # the bound is a finished transient that did not flip
+    bound = search.checked(oracle(point.lower_fc, 1, 5.0), "lower bound")
+    assert not bound.flipped
 
 
 @pytest.mark.ngspice
