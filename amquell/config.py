@@ -259,7 +259,16 @@ def load(path, profile=None):
                 raise AmquellError(f"profile {profile}: cells not in [cells]: {', '.join(sorted(unknown))}")
             cells = list(chosen["cells"])
         if "corners" in chosen:
+            unknown = set(chosen["corners"]) - set(corners)
+            if unknown:
+                raise AmquellError(f"profile {profile}: corners not in [corners]: {', '.join(sorted(unknown))}")
             corners = {name: corners[name] for name in chosen["corners"]}
+        if "pulses" in chosen:
+            unknown = set(chosen["pulses"]) - {p.name for p in pulses}
+            if unknown or not chosen["pulses"]:
+                raise AmquellError(f"profile {profile}: pulses must name specs of [[pulse]], not "
+                                   f"{', '.join(sorted(unknown)) or 'none'}")
+            pulses = [p for p in pulses if p.name in chosen["pulses"]]
 
     digest = hashlib.sha256(text + (profile or "").encode()).hexdigest()[:10]
     return Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
