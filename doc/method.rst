@@ -131,6 +131,7 @@ One ngspice session runs one node, state, output and pulse spec over the whole g
 3. If the ceiling does not flip, the charge is scanned upward from the start by factors of 2, and only a scan that reaches the ceiling without a flip gives ``no_flip``.
 4. Otherwise the charges start·(1 + w) and start/(1 + w) are tried. The step is squared after each try, up to a factor of 2, until one charge flips and the next lower one does not. A bracket that widens upward to the ceiling runs the ceiling, and if that does not flip the point is ``no_flip``. A start at or above the ceiling is tried from below it.
 5. The bracket is bisected geometrically until the flipping charge over the highest charge that did not flip is at most 1.01. The flipping charge is the result.
+6. A ``no_flip`` point is confirmed once. Charges from the 0.01 fC floor up to the ceiling in steps of √2 are run, and the first that flips is bisected with the step below it as in step 5. Only a scan without a flip leaves the point ``no_flip``.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +154,7 @@ One ngspice session runs one node, state, output and pulse spec over the whole g
 
 The widths come from a replay of the charges of the seven-kind run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``) through ``search.search_grid`` with a threshold at each recorded charge. The script of that replay was a probe and is not kept. In that replay the median error of the start was 0.65 % for the corrected fanout line, 2.1 % for the plain fanout line, 3.0 % for the product of neighbours and 10 % along τ, and the median cost fell from 8 to 5 transients a point. A threshold flips monotonically, so the replay cannot show a point decided otherwise. The figures of a real run are in ``doc/results.rst``.
 
-A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. Both are taken from the whole output vector that the library hands back. A transient stops 5 mV past VDD/2 (``stop when``), and a transient that neither crossed nor reached its window end is an error naming the cell, node, state, output, fanout, pulse constant and charge, with ngspice's error lines. A transient that finished but printed an error line is an error of the same form. More than 16 bracketing steps, more than 12 bisection steps, or a bracketing charge below the 0.01 fC floor is an error of the same form. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
+A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. Both are taken from the whole output vector that the library hands back. A transient stops 5 mV past VDD/2 (``stop when``). A transient that neither crossed nor reached its window end, or that printed an error line, has stopped, and it tells nothing about its charge. The search then goes on below it. From the highest finished charge under the stop that did not flip, or from the floor where there is none, charges are stepped up by √2 while they stay under the stopped charge, and the first flip is bisected as in step 5. A transient that stops during this scan or its bisection becomes the new stop, and the scan starts again under it. Where nothing under the stop flips, the point is ``failed``. Its lower bound is the highest finished charge that did not flip, and its error names the cell, node, state, output, fanout, pulse constant and charge of the stop, with ngspice's error lines. The search brackets are at most a factor of 2 wide, so a stop inside a bracket leaves no step of √2 under it, and such a point is ``failed`` with the bracket's low end as its bound, although a charge above the stop flipped. A ``failed`` point is never a number. More than 16 bracketing steps, more than 12 bisection steps, more scan steps than two whole scans from the floor to the ceiling, or a bracketing charge below the 0.01 fC floor is an error naming the same, and fails the sweep. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
 
 The run folder of each sweep holds ``strike.sp``, the circuit at the first grid point with the first fanout and the ceiling charge, its ``.tran`` and a ``.meas`` of the output's extreme. ``ngspice -b strike.sp`` in that folder runs that one charge, and ``q``, ``fanout`` and the axis constant can be changed on its ``.param`` line. The deck includes ``cell.sp`` by its whole path, because the shared library resolved a relative ``.include`` of a later deck against the folder of the first deck it loaded. The library also reads a ``.spiceinit`` of the working folder when it starts, and ``ngSpice_nospiceinit`` crashed ngspice 45, so ``amquell`` refuses to start the library in a folder that holds one.
 
@@ -187,7 +188,7 @@ The scan of step 3 is there because flipping is not monotonic in charge where th
      - none
      - 5.66 fC
 
-At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2. The search of commit 661b988 stepped over the ones at fanout 8, τf = 10 ps, and fanout 16, τf = 20 ps, and reported ``no_flip`` there, and the present search finds them (``doc/results.rst``). A scan in factors of 2 can still step over such a window (``amquell:search:ideal_source``).
+At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2. The search of commit 661b988 stepped over the ones at fanout 8, τf = 10 ps, and fanout 16, τf = 20 ps, and reported ``no_flip`` there, and the present search finds them (``doc/results.rst``). The confirmation of step 6 finds every window wider than √2 under a ceiling that does not flip, and a window narrower than √2 can still lie between two of its steps (``amquell:search:ideal_source``).
 
 Ceiling study
 ~~~~~~~~~~~~~
