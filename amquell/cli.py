@@ -176,7 +176,8 @@ def command_sweep(cfg, args):
     load = load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
     spec = cfg.pulse(entry["pulse"])
     sweep = sweep_of(args.cell, entry)
-    # a failed sweep leaves a record that names its error, so that a summary can list it; the job still fails
+    # a sweep that fails leaves a record that names its error, so that a summary can list it, and the job fails;
+    # failed grid points are part of a finished sweep and are only named
     failed = layout.path(f"sweep_{args.number}.failed.json")
     failed.unlink(missing_ok=True)
     try:
@@ -186,6 +187,11 @@ def command_sweep(cfg, args):
         dump(failed, dict(entry, error=str(error), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
         raise
     points = [search.point_record(p) for p in result.points]
+    for point in points:
+        if point["charge_fc"] == table.FAILED:
+            bound = "no lower bound" if point["lower_fc"] is None else f"lower bound {point['lower_fc']:.4g} fC"
+            print(f"amquell: {search.describe(sweep)}, fanout {point['fanout']}, {spec.axis} {point['tau_ps']:g}: "
+                  f"failed, {bound}: {point.get('error')}", file=sys.stderr)
     dump(layout.path(f"sweep_{args.number}.json"),
          dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
               seconds=round(time.monotonic() - started, 1)))
@@ -264,10 +270,11 @@ def command_point(cfg, args):
                            playback.replace_axis(spec, taus), fanouts, cfg.search, layout.runs / name)
     found = playback.play_target(fresh, record["points"], fanouts, taus, spec, corner.vdd, cfg.search, target, where)
     kind = "bound" if found["bound"] else "value"
+    table_value = "none" if found["table_fc"] is None else f"{found['table_fc']:.4g} fC"
     value = found["fresh_fc"] if isinstance(found["fresh_fc"], str) else f"{found['fresh_fc']:.4g} fC"
     figure = "-" if found["error"] is None else f"{found['error']:.3g}"
     print(f"{where}, fanout {fanout}, {spec.axis} {args.tau:g}, run {run_id(cfg)}")
-    print(f"table {kind} {found['table_fc']:.4g} fC, fresh {value} (ceiling {found['ceiling_fc']:.4g} fC) "
+    print(f"table {kind} {table_value}, fresh {value} (ceiling {found['ceiling_fc']:.4g} fC) "
           f"in {found['runs']} transients: error {figure}, {'agrees' if found['agrees'] else 'misses'}"
           + (f" ({found['note']})" if found.get("note") else ""))
 
@@ -316,7 +323,8 @@ def command_pins(cfg, args):
 def cell_rows(layout, plan, failures=False, passed=None):
     """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error.
 
-    With passed, the charges and playback of that pass, else those of the sweep alone.
+    A failed grid point keeps its charge as failed, and its lower bound and error go in the row's failed map. With
+    passed, the charges and playback of that pass, else those of the sweep alone.
     """
     rows = []
     for n, entry in enumerate(plan["sweeps"]):
@@ -331,6 +339,9 @@ def cell_rows(layout, plan, failures=False, passed=None):
         if entry["status"] == "searched":
             done = fetch(layout.path(f"sweep_{n}.json") if passed is None else layout.playback(n, passed))
             row["charges"] = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in done["points"]}
+            row["failed"] = {search.point_key(p["tau_ps"], p["fanout"]): {"lower_fc": p.get("lower_fc"),
+                                                                          "error": p.get("error")}
+                             for p in done["points"] if p["charge_fc"] == table.FAILED}
             row["runs"] = [p["runs"] for p in done["points"]]
             row["transients"] = done["transients"] if passed is None else done["spent"]["table"]
             row["seconds"] = done.get("seconds")
@@ -346,7 +357,7 @@ def least_per_output(plan, rows):
     least = {}
     for output in plan["outputs"]:
         found = table.least_value(rows, output)
-        least[output] = {"charge_fc": found.charge_fc, "reason": found.reason,
+        least[output] = {"charge_fc": found.charge_fc, "reason": found.reason, "refused": found.refused,
                          "pulse": found.row["pulse"] if found.row else None,
                          "state": found.row["state"] if found.row else None,
                          "node": found.row["node"] if found.row else None, "point": found.point}
@@ -397,28 +408,34 @@ def command_cell(cfg, args):
 
 
 def passed_playback(sources, target):
-    """The cell files whose cell has no playback miss; each one left out is named with its worst miss."""
+    """The cell files of cells without a playback miss or a refused least value; each one left out is named with why."""
     kept = []
     for source in map(Path, sources):
         cell = source.name.split(".")[0]
         result = fetch(source.parent / f"{cell}.json")
         misses = result["playback"]["misses"]
+        refused = table.refusals(result.get("least"), f"{source.parent / cell}.json")
+        left_out = f"amquell: {cell} {result['corner']['name']} is left out of {target}"
         if misses:
-            print(f"amquell: {cell} {result['corner']['name']} is left out of {target}: {len(misses)} playback "
-                  f"misses, worst {playback.miss_text(misses[0])}", file=sys.stderr)
-            continue
-        kept.append(source)
+            print(f"{left_out}: {len(misses)} playback misses, worst {playback.miss_text(misses[0])}", file=sys.stderr)
+        for output, reason in refused.items():
+            print(f"{left_out}: no least value of {output}, {reason}", file=sys.stderr)
+        if not misses and not refused:
+            kept.append(source)
     return kept
 
 
 def merged(args, merge):
-    """The merge of the cells that passed playback; with none, no file, so that no earlier one stands for it."""
+    """The merge of the cells that passed playback and hold every least value.
+
+    With none, no file is written and an earlier one is removed, so that it does not stand for this merge.
+    """
     target = Path(args.target)
     target.parent.mkdir(parents=True, exist_ok=True)
     kept = passed_playback(args.sources, target)
     if not kept:
         target.unlink(missing_ok=True)
-        print(f"amquell: every cell of {target} missed playback, so it is not written", file=sys.stderr)
+        print(f"amquell: every cell of {target} is left out, so it is not written", file=sys.stderr)
         return
     target.write_text(merge(target, kept))
 
@@ -477,22 +494,27 @@ PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 
 def playback_findings(cfg, build, cell_name, corner_name, pending):
-    """Each searched row's worst playback error; a cell with a miss must be out of its merged library and listed."""
+    """Each searched row's worst playback error, and each least value refused for a failed point.
+
+    A cell with either must be out of its merged library and listed.
+    """
     layout = Layout(build, cell_name, corner_name)
     merged = Path(build) / "lib" / corner_name / f"{liberty.library_name(layout.flavour, corner_name)}.lib"
     try:
         result = fetch(layout.result)
+        refused = table.refusals(result.get("least"), str(layout.result))
     except AmquellError as error:
         return [qa.Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False, str(error))]
 
-    # a library that every cell missed is not written, which only a cell that missed may find
-    if not merged.is_file() and not result["playback"]["misses"]:
+    # a library that every cell left is not written, which only a cell that is left out may find
+    if not merged.is_file() and not result["playback"]["misses"] and not refused:
         return [qa.Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False,
                            f"{merged} is missing")]
     text = merged.read_text() if merged.is_file() else ""
     written = re.search(rf"^\s*cell \({re.escape(cell_name)}\)", text, re.MULTILINE) is not None
     listed = f"liberty:{cell_name}/{corner_name}/present" in pending
-    return qa.judge_playback(cell_name, corner_name, result["rows"], written, listed)
+    return (qa.judge_playback(cell_name, corner_name, result["rows"], written, listed)
+            + qa.judge_refused(cell_name, corner_name, refused, written, listed))
 
 
 def command_qa(cfg, args):

@@ -1,7 +1,9 @@
 import csv
 import io
+import math
 
 from amquell import AmquellError
+from amquell.table import FAILED, NO_FLIP
 
 SIZE_LIMIT = 50 * 1024
 ROW_COLUMNS = ("state", "node", "strike", "device", "output", "pulse", "status")
@@ -67,7 +69,33 @@ def read_cell(path):
     reader = csv.DictReader(lines[1:])
     if reader.fieldnames is None or list(reader.fieldnames[:len(ROW_COLUMNS)]) != list(ROW_COLUMNS):
         raise AmquellError(f"{path}: columns are not {', '.join(ROW_COLUMNS)}, ...")
-    return shared, reader.fieldnames[len(ROW_COLUMNS):], list(reader)
+    points = reader.fieldnames[len(ROW_COLUMNS):]
+
+    # every charge cell is checked, and kept as the text it was written as
+    rows = []
+    for row in reader:
+        # the reader counts from the column line, one below the shared-field comment
+        where = f"{path} line {reader.line_num + 1}"
+        if None in row or None in row.values():
+            raise AmquellError(f"{where}: {len(reader.fieldnames)} columns expected")
+        for point in points:
+            if row[point]:
+                charge(row[point], f"{where}, {point}")
+        rows.append(row)
+    return shared, points, rows
+
+
+def charge(text, where):
+    """A charge cell read back: a number of fC, or no_flip or failed as they are, never a number."""
+    if text in (NO_FLIP, FAILED):
+        return text
+    try:
+        value = float(text)
+    except ValueError:
+        raise AmquellError(f"{where}: '{text}' is neither a charge nor '{NO_FLIP}' or '{FAILED}'") from None
+    if not math.isfinite(value) or value <= 0:
+        raise AmquellError(f"{where}: '{text}' is not a positive finite charge")
+    return value
 
 
 def merge(sources):

@@ -18,6 +18,11 @@ def numbers(values):
     return ", ".join(number(v) for v in values)
 
 
+def comment(text):
+    # a reason quotes ngspice, which may hold a comment end or a line break
+    return " ".join(str(text).split()).replace("*/", "* /")
+
+
 def template_name(index_1, index_2):
     digest = hashlib.sha1(f"{numbers(index_1)};{numbers(index_2)}".encode()).hexdigest()[:8]
     return f"amquell_delay_{len(index_1)}x{len(index_2)}_{digest}"
@@ -118,6 +123,8 @@ def cell_text(result):
         if least and least.get("charge_fc") is not None:
             lines += [f"      critical_charge_min : {number(least['charge_fc'])};",
                       f"      critical_charge_pulse : \"{least['pulse']}\";"]
+        elif least and least.get("refused"):
+            lines.append(f"      /* no critical_charge_min: {comment(least['reason'])} */")
         single = {}
         for arc in arcs:
             single[arc["input"]] = single.get(arc["input"], 0) + 1

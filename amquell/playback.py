@@ -4,13 +4,11 @@ from dataclasses import dataclass
 from numbers import Integral, Real
 
 from amquell import AmquellError, search
-from amquell.table import NO_FLIP, Table2D, refine_axis
+from amquell.table import FAILED, NO_FLIP, refine_axis
 
 # a fresh value agrees with the table within the larger of these
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND_FC = 0.1
-
-FAILED = "failed"
 
 # a playback constant this close to a grid constant, as a share of it, is on the grid
 SAME_SHARE = 1e-6
@@ -26,8 +24,9 @@ class Target:
 
 @dataclass(frozen=True)
 class Expected:
-    value_fc: float
+    value_fc: float | None
     bound: bool
+    failed: str | None = None
 
 
 def tau_points(axis, fraction):
@@ -85,41 +84,68 @@ def check_target(fanout, tau_ps, fanouts, taus):
         raise AmquellError(f"playback constant {tau_ps:g} ps is the grid constant {near[0]:g} ps")
 
 
-def _weighted(index, value):
-    """The grid positions that carry weight at value: one where it lies on the grid, else its interval's two."""
+def _weights(index, value, name):
+    """The grid positions that carry weight at value, with their weights in log space: one where it lies on the grid."""
+    if any(b <= a for a, b in zip(index, index[1:])):
+        raise AmquellError(f"{name} axis must rise strictly: {list(index)}")
+    if not (isinstance(value, Real) and index[0] <= value <= index[-1]):
+        raise AmquellError(f"{name} {value!r} lies outside the grid [{index[0]:g}, {index[-1]:g}]")
     for i, point in enumerate(index):
         if value == point:
-            return [i]
+            return [(i, 1.0)]
     i = max(k for k, point in enumerate(index) if point < value)
-    return [i, i + 1]
+    share = math.log(value / index[i]) / math.log(index[i + 1] / index[i])
+    return [(i, 1.0 - share), (i + 1, share)]
 
 
 def _charge(value, where):
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-        raise AmquellError(f"{where}: {value!r} is neither a positive charge nor '{NO_FLIP}'")
+        raise AmquellError(f"{where}: {value!r} is neither a positive charge nor '{NO_FLIP}' or '{FAILED}'")
     return float(value)
 
 
+def grid_value(point, where):
+    """One grid point of the table: its charge, its ceiling where no_flip, its lower bound where failed.
+
+    A failed point without a lower bound has no value and carries the first line of its error.
+    """
+    charge = point["charge_fc"]
+    if charge == NO_FLIP:
+        return Expected(_charge(point["ceiling_fc"], f"{where}, ceiling"), True)
+    if charge != FAILED:
+        return Expected(_charge(charge, where), False)
+    error = point.get("error")
+    if not isinstance(error, str) or not error.strip():
+        raise AmquellError(f"{where}: failed point carries no error: {error!r}")
+    error = error.strip().splitlines()[0]
+    if point.get("lower_fc") is None:
+        return Expected(None, True, error)
+    return Expected(_charge(point["lower_fc"], f"{where}, lower bound"), True)
+
+
 def expected(points, fanouts, taus, fanout, tau_ps, where):
-    """The table at a point off the grid: log-log interpolation, each no_flip corner taken at its ceiling as a bound."""
+    """The table at a point off the grid: log Q interpolated bilinearly in log fanout and log tau.
+
+    A no_flip corner enters at its ceiling and a failed one at its lower bound, and either makes the result a lower
+    bound. A failed corner without a lower bound leaves no value.
+    """
     by_point = {(p["fanout"], p["tau_ps"]): p for p in points}
-    values, bounds = [], []
+    grid = {}
     for f in fanouts:
-        row, marks = [], []
         for t in taus:
             point = by_point.get((f, t))
             if point is None:
                 raise AmquellError(f"{where}: no grid value at fanout {f}, tau {t:g} ps")
-            if point["charge_fc"] == NO_FLIP:
-                row.append(_charge(point["ceiling_fc"], f"{where}, ceiling at fanout {f}, tau {t:g} ps"))
-                marks.append(True)
-            else:
-                row.append(_charge(point["charge_fc"], f"{where}, fanout {f}, tau {t:g} ps"))
-                marks.append(False)
-        values.append(row)
-        bounds.append(marks)
-    value = Table2D(fanouts, taus, values).lookup_loglog(fanout, tau_ps)
-    bound = any(bounds[i][j] for i in _weighted(fanouts, fanout) for j in _weighted(taus, tau_ps))
+            grid[(f, t)] = grid_value(point, f"{where}, fanout {f}, tau {t:g} ps")
+
+    weights = [((fanouts[i], taus[j]), a * b)
+               for i, a in _weights(fanouts, fanout, "fanout") for j, b in _weights(taus, tau_ps, "tau")]
+    bound = any(grid[key].bound for key, _ in weights)
+    missing = [f"grid point at fanout {f}, tau {t:g} ps failed with no lower bound: {grid[(f, t)].failed}"
+               for (f, t), _ in weights if grid[(f, t)].value_fc is None]
+    if missing:
+        return Expected(None, bound, missing[0])
+    value = math.exp(sum(weight * math.log(grid[key].value_fc) for key, weight in weights))
     return Expected(value, bound)
 
 
@@ -127,11 +153,20 @@ def tolerance(charge_fc):
     return max(RELATIVE_BOUND * charge_fc, ABSOLUTE_BOUND_FC)
 
 
-def error(table, fresh_fc, fresh_ceiling_fc, where):
+def error(table, fresh_fc, fresh_ceiling_fc, where, fresh_lower_fc=None):
     """The playback figure, where at most 1 agrees: the distance to the table over the larger of 5 % and 0.1 fC.
 
-    A no_flip, fresh or in the table, is a lower bound at its ceiling, so only a value below a bound counts.
+    A no_flip, fresh or in the table, is a lower bound at its ceiling, so only a value below a bound counts. A failed
+    fresh search meets a table bound at its own lower bound. None is no figure, a miss: a table without a value, or
+    a failed fresh search against a table value or without a lower bound.
     """
+    if table.value_fc is None:
+        return None
+    if fresh_fc == FAILED:
+        if not table.bound or fresh_lower_fc is None:
+            return None
+        lower = _charge(fresh_lower_fc, f"{where}, fresh lower bound")
+        return max(0.0, table.value_fc - lower) / tolerance(lower)
     if fresh_fc == NO_FLIP:
         if table.bound:
             return 0.0
@@ -144,15 +179,16 @@ def error(table, fresh_fc, fresh_ceiling_fc, where):
 
 
 def worst(entries):
-    """The entry of greatest error, a failed fresh search above every figure, the first of equals."""
+    """The entry of greatest error, a point without a figure above every figure, the first of equals."""
     if not entries:
         raise AmquellError("no playback point to judge")
 
     def rank(entry):
         figure = entry.get("error")
         if figure is None:
-            if entry.get("fresh_fc") != FAILED:
-                raise AmquellError(f"playback point {entry!r} holds neither an error nor a failed search")
+            failed = entry.get("fresh_fc") == FAILED or ("table_fc" in entry and entry["table_fc"] is None)
+            if not failed:
+                raise AmquellError(f"playback point {entry!r} holds neither an error nor a failed search or table")
             return math.inf
         return figure
 
@@ -206,10 +242,13 @@ class Fresh:
 
 def grow(run, points, fanouts, taus, spec, vdd, limits, where):
     """The row on a refined grid: the points it holds stay, the new ones are searched from their neighbours."""
-    known = {(p["fanout"], p["tau_ps"]): search.point_of(p) for p in points}
+    records = {(p["fanout"], p["tau_ps"]): p for p in points}
+    known = {key: search.point_of(p) for key, p in records.items()}
     ceilings = [search.ceiling_at(spec, tau, limits) for tau in taus]
     found = search.search_grid(run, fanouts, taus, ceilings, vdd, limits, where, known)
-    return [search.point_record(p) for p in found]
+
+    # a kept point keeps its record as it was, with every key the search wrote
+    return [records.get((p.fanout, p.tau_ps)) or search.point_record(p) for p in found]
 
 
 def play(run, points, fanouts, taus, spec, vdd, limits, settings, where, before=()):
@@ -244,6 +283,7 @@ def play_target(run, points, fanouts, taus, spec, vdd, limits, target, where):
     entry = {"fanout": target.fanout, "tau_ps": target.tau_ps, "fanout_interval": target.fanout_interval,
              "tau_interval": target.tau_interval, "table_fc": table.value_fc, "bound": table.bound,
              "ceiling_fc": ceiling, "carried": False}
+    notes = [table.failed] if table.failed else []
     count = run.count
     try:
         point = search.find(lambda charge: run(charge, target.fanout, target.tau_ps), target.fanout, target.tau_ps,
@@ -251,10 +291,16 @@ def play_target(run, points, fanouts, taus, spec, vdd, limits, target, where):
     except search.TransientError as stopped:
         # a stopped fresh search cannot agree: the point is a miss with ngspice's message, never a value
         return dict(entry, fresh_fc=FAILED, lower_fc=None, runs=run.count - count, error=None, agrees=False,
-                    note=str(stopped).splitlines()[0])
-    figure = error(table, point.charge_fc, ceiling, here)
-    return dict(entry, fresh_fc=point.charge_fc, lower_fc=point.lower_fc, runs=point.runs, error=figure,
-                agrees=figure <= 1.0)
+                    note="; ".join(notes + [str(stopped).splitlines()[0]]))
+    if point.charge_fc == FAILED:
+        stopped = search.point_record(point).get("error")
+        if not isinstance(stopped, str) or not stopped.strip():
+            raise AmquellError(f"{here}: the fresh search failed without an error")
+        notes.append(stopped.strip().splitlines()[0])
+    figure = error(table, point.charge_fc, ceiling, here, point.lower_fc)
+    found = dict(entry, fresh_fc=point.charge_fc, lower_fc=point.lower_fc, runs=point.runs, error=figure,
+                 agrees=figure is not None and figure <= 1.0)
+    return dict(found, note="; ".join(notes)) if notes else found
 
 
 def chosen_target(fanout, tau_ps, fanouts, taus):
@@ -303,7 +349,7 @@ def fresh_rows(rows):
 
 
 def miss_text(miss):
-    figure = "a stopped search" if miss["error"] is None else f"error {miss['error']:.3g}"
+    figure = (miss.get("note") or "no figure") if miss["error"] is None else f"error {miss['error']:.3g}"
     return (f"{miss['node']} at {miss['state']}, {miss['strike']}, output {miss['output']}, {miss['pulse']}, "
             f"fanout {miss['fanout']}, tau {miss['tau_ps']:.4g} ps: {figure}")
 

@@ -1,6 +1,6 @@
 import json
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from amquell import AmquellError, playback, pulse, spice, table
@@ -190,12 +190,23 @@ def judge_playback(cell, corner, rows, written, listed):
         if not misses:
             findings.append(Finding("playback", item, found["error"], "at most 1", True, note))
             continue
-        if written:
-            note += "; the cell is in its merged library"
-        elif not listed:
-            note += "; the cell is left out of its merged library but not named in signoff/pending"
-        else:
-            note += "; the cell is left out of its merged library and named in signoff/pending"
-        findings.append(Finding("playback", item, found["error"], "at most 1", False, note,
-                                listed=listed and not written))
+        findings.append(left_out(Finding("playback", item, found["error"], "at most 1", False, note), written, listed))
     return findings
+
+
+def left_out(finding, written, listed):
+    """A miss of a cell, listed only where the cell is out of its merged library and named on the pending list."""
+    if written:
+        note = "the cell is in its merged library"
+    elif not listed:
+        note = "the cell is left out of its merged library but not named in signoff/pending"
+    else:
+        note = "the cell is left out of its merged library and named in signoff/pending"
+    return replace(finding, note=f"{finding.note}; {note}", listed=listed and not written)
+
+
+def judge_refused(cell, corner, refused, written, listed):
+    """One miss per output pin whose least value a failed grid point refused, judged as a playback miss is."""
+    return [left_out(Finding("failed point", f"{cell} {corner} {output}", None, "bounds the least flip", False,
+                             reason), written, listed)
+            for output, reason in refused.items()]

@@ -2,7 +2,7 @@ import json
 import statistics
 from pathlib import Path
 
-from amquell import AmquellError
+from amquell import AmquellError, table
 
 CORNERS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
 
@@ -36,17 +36,32 @@ def critical_charge(result):
     header = ["state", "node", "strike", "device", "output", "pulse"] + [f"τ {t:g} ps, FO {f}" for t, f in picks]
     header.append("transients per point (median)")
     no_flip = sum(1 for row in result["rows"] for v in row["charges"].values() if v == "no_flip")
+    failed = sum(1 for row in result["rows"] for v in row["charges"].values() if v == table.FAILED)
     summary = (f"{len([r for r in result['rows'] if r['status'] == 'searched'])} searched rows, "
                f"{sum(r.get('transients', 0) for r in result['rows'])} transients, "
-               f"median {statistics.median(runs):g} transients per point, {no_flip} ``no_flip`` points.")
+               f"median {statistics.median(runs):g} transients per point, {no_flip} ``no_flip`` points, "
+               f"{failed} ``failed`` points.")
     return _table(header, rows) + [summary, ""]
+
+
+def failed_points(rows, cell=None):
+    """One line per failed grid point, with its lower bound and error."""
+    lines = []
+    for found in table.failed_points(rows):
+        bound = "none" if found["lower_fc"] is None else f"{found['lower_fc']:.3f}"
+        lines.append(([cell] if cell else []) + [found["state"], found["node"], found["strike"], found["output"],
+                                                 found["pulse"], found["point"], bound, found["error"]])
+    return lines
+
+
+FAILED_HEADER = ["state", "node", "strike", "output", "pulse", "grid point", "lower bound fC", "error"]
 
 
 def least(result):
     rows = []
     for output, found in result["least"].items():
         if found["charge_fc"] is None:
-            rows.append([output, "none", found["reason"], "", "", ""])
+            rows.append([output, "refused" if found.get("refused") else "none", found["reason"], "", "", ""])
         else:
             rows.append([output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
                          found["point"]])
@@ -57,7 +72,7 @@ def playback(result):
     record = result["playback"]
     rows = []
     for row in record["rows"]:
-        figure = "stopped" if row["worst_error"] is None else f"{row['worst_error']:.3f}"
+        figure = "failed" if row["worst_error"] is None else f"{row['worst_error']:.3f}"
         rows.append([row["state"], row["node"], row["strike"], row["output"], row["pulse"], row["points"], figure,
                      f"FO {row['worst_fanout']}, τ {row['worst_tau_ps']:.4g} ps", row["misses"], row["transients"]])
     header = ["state", "node", "strike", "output", "pulse", "points", "worst error", "at", "misses", "transients"]
@@ -113,7 +128,7 @@ def quality(build_folder):
 
 def _strike_range(rows, strike):
     values = [v for r in rows if r["strike"] == strike and r["status"] == "searched"
-              for v in r["charges"].values() if v != "no_flip"]
+              for v in r["charges"].values() if v not in ("no_flip", table.FAILED)]
     return (f"{min(values):.3f}", f"{max(values):.3f}") if values else ("-", "-")
 
 
@@ -121,10 +136,12 @@ def summary(cells):
     """Per cell and corner: nodes, searches, no_flip points, charge range per strike and search cost."""
     if not cells:
         raise AmquellError("no cell to summarise")
-    lines, rows, pins, failed = [], [], [], []
+    lines, rows, pins, failed, stopped = [], [], [], [], []
     for cell in cells:
         failed += [[cell["cell"].split("_ASAP7")[0], r["state"], r["node"], r["strike"], r["output"], r["pulse"],
                     r["error"]] for r in cell["rows"] if r["status"] == "failed"]
+        stops = failed_points(cell["rows"], cell["cell"].split("_ASAP7")[0])
+        stopped += stops
         searched = [r for r in cell["rows"] if r["status"] == "searched"]
         nodes = {(r["state"], r["node"], r["strike"]) for r in cell["rows"]}
         no_flip = sum(1 for r in searched for v in r["charges"].values() if v == "no_flip")
@@ -133,17 +150,18 @@ def summary(cells):
         kind = cell["cell"].split("_ASAP7")[0]
         no_path = sum(1 for r in cell["rows"] if r["status"] == "no_path")
         broken = sum(1 for r in cell["rows"] if r["status"] == "failed")
-        rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip,
+        rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip, len(stops),
                      *_strike_range(searched, "nmos_drain"), *_strike_range(searched, "pmos_drain"),
                      sum(r["transients"] for r in searched), f"{statistics.median(runs):g}" if runs else "-",
                      f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}"])
         for output, found in cell["least"].items():
             if found["charge_fc"] is None:
-                pins.append([kind, output, "none", found["reason"], "", "", ""])
+                pins.append([kind, output, "refused" if found.get("refused") else "none", found["reason"], "", "", ""])
             else:
                 pins.append([kind, output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
                              found["point"]])
     header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "failed rows", "no_flip points",
+              "failed points",
               "least nmos_drain fC", "greatest nmos_drain fC", "least pmos_drain fC", "greatest pmos_drain fC",
               "transients", "median per point", "job minutes", "CSV KB"]
     made = sorted({run for cell in cells for run in cell.get("runs", [])})
@@ -152,6 +170,9 @@ def summary(cells):
     if failed:
         lines += ["Rows whose sweep failed.", ""]
         lines += _table(["cell", "state", "node", "strike", "output", "pulse", "error"], failed)
+    if stopped:
+        lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
+        lines += _table(["cell"] + FAILED_HEADER, stopped)
     lines += ["Least critical charge per output pin, over the rows that finished.", ""]
     lines += _table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
     return "\n".join(lines)
@@ -167,6 +188,10 @@ def build(build_folder, report_path=None):
         title = f"{result['cell']} at {result['corner']['name']}"
         lines += [title, "-" * len(title), "", f"Run ``{result['run']}``.", ""]
         lines += ["Critical charge in fC at the corners of the grid.", ""] + critical_charge(result)
+        stopped = failed_points(result["rows"])
+        if stopped:
+            lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
+            lines += _table(FAILED_HEADER, stopped)
         lines += ["Least critical charge per output pin.", ""] + least(result)
         lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
         lines += ["Timing arcs after refinement.", ""] + timing(result)

@@ -94,11 +94,16 @@ class Least:
     row: object = None
     point: object = None
     reason: str | None = None
+    refused: bool = False
 
 
 def least_value(rows, output):
-    """Least critical charge of one output pin over the searched rows and their grid points."""
+    """Least critical charge of one output pin over the searched rows and their grid points.
+
+    A failed point of the pin refuses the value unless its lower bound lies at or above the least flip.
+    """
     best = None
+    failures = []
     seen = searched = 0
 
     for row in rows:
@@ -116,9 +121,24 @@ def least_value(rows, output):
         for point, charge in _field(row, "charges").items():
             if charge == NO_FLIP:
                 continue
+            if charge == FAILED:
+                failures.append((row, point, *failure(row, point)))
+                continue
             charge = _charge(charge, output, point)
             if best is None or charge < best.charge_fc:
                 best = Least(output, charge, row, point)
+
+    # the failed point of least bound, no bound lowest
+    if failures:
+        row, point, lower, error = min(failures, key=lambda found: -math.inf if found[2] is None else found[2])
+        if best is None or lower is None or lower < best.charge_fc:
+            if lower is None:
+                why = "no lower bound"
+            elif best is None:
+                why = f"lower bound {lower:.4g} fC and no flip elsewhere"
+            else:
+                why = f"lower bound {lower:.4g} fC below the least flip {best.charge_fc:.4g} fC at {best.point}"
+            return Least(output, None, row, point, f"failed point {point}{_named(row)}: {why} ({error})", True)
 
     if best is not None:
         return best
@@ -131,6 +151,41 @@ def least_value(rows, output):
     return Least(output, None, reason="no flipping row")
 
 
+def failure(row, point):
+    """The lower bound (None where nothing below the stop finished) and the error of a failed grid point."""
+    entry = (_optional(row, "failed") or {}).get(point)
+    if not isinstance(entry, dict):
+        raise AmquellError(f"failed point {point}{_named(row)} carries no lower bound and error")
+    error = entry.get("error")
+    if not isinstance(error, str) or not error.strip():
+        raise AmquellError(f"failed point {point}{_named(row)} carries no error: {error!r}")
+    lower = entry.get("lower_fc")
+    if lower is not None:
+        lower = _charge(lower, _optional(row, "output"), f"{point}, lower bound of a failed point")
+    return lower, error.strip().splitlines()[0]
+
+
+def failed_points(rows):
+    """Every failed grid point of the searched rows, with its row, lower bound and error."""
+    found = []
+    for row in rows:
+        if row["status"] != "searched":
+            continue
+        for point, charge in row["charges"].items():
+            if charge == FAILED:
+                lower, error = failure(row, point)
+                found.append({**{key: row[key] for key in ("state", "node", "strike", "output", "pulse")},
+                              "point": point, "lower_fc": lower, "error": error})
+    return found
+
+
+def refusals(least, where):
+    """Output pin and reason of each least value refused for a failed point."""
+    if not isinstance(least, dict):
+        raise AmquellError(f"{where}: the cell result holds no least values")
+    return {output: found["reason"] for output, found in least.items() if found.get("refused")}
+
+
 def _field(row, key):
     try:
         return row[key] if isinstance(row, dict) else getattr(row, key)
@@ -138,10 +193,21 @@ def _field(row, key):
         raise AmquellError(f"result row has no '{key}': {row!r}") from None
 
 
+def _optional(row, key):
+    return row.get(key) if isinstance(row, dict) else getattr(row, key, None)
+
+
+def _named(row):
+    parts = [f"{key} {value}" for key in ("node", "state", "strike", "pulse")
+             if (value := _optional(row, key)) is not None]
+    return f" ({', '.join(parts)})" if parts else ""
+
+
 def _charge(charge, output, point):
     # bool is an int to python, and True would read as 1 fC
     if isinstance(charge, bool) or not isinstance(charge, Real):
-        raise AmquellError(f"output {output} at {point}: charge {charge!r} is neither a number nor '{NO_FLIP}'")
+        raise AmquellError(f"output {output} at {point}: charge {charge!r} is neither a number nor "
+                           f"'{NO_FLIP}' or '{FAILED}'")
     charge = float(charge)
     if not math.isfinite(charge) or charge <= 0:
         raise AmquellError(f"output {output} at {point}: charge {charge!r} fC is not a positive finite value")

@@ -189,6 +189,29 @@ The scan of step 3 is there because flipping is not monotonic in charge where th
 
 At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2. The search of commit 661b988 stepped over the ones at fanout 8, τf = 10 ps, and fanout 16, τf = 20 ps, and reported ``no_flip`` there, and the present search finds them (``doc/results.rst``). A scan in factors of 2 can still step over such a window (``amquell:search:ideal_source``).
 
+Failed points
+~~~~~~~~~~~~~
+
+A grid point whose transients stopped early with no flip below the stop is ``failed``. Its record in the sweep file holds the following fields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - value
+   * - ``charge_fc``
+     - ``failed``
+   * - ``lower_fc``
+     - the highest finished charge that did not flip, or null where no charge below the stop finished
+   * - ``ceiling_fc``
+     - the ceiling of the point
+   * - ``error``
+     - the first line of the stop's message, naming the cell, node, state, output, fanout, constant and charge
+
+A sweep with failed points finishes, and its job names each of them on standard error. A limit, the floor or bad input still fails the job, which then leaves ``sweep_<n>.failed.json``. A failed point is never a number. Its column of the critical-charge CSV holds ``failed``, and the reader keeps that text as it keeps ``no_flip``. A charge that is neither a positive finite number, ``no_flip``, ``failed`` nor empty makes the reader fail. Each row of the cell's JSON carries a ``failed`` map from grid point to lower bound and error, and ``amquell summary`` and ``amquell report`` list every failed point with both.
+
+The least value of an output pin is written only where every failed point of that pin has a lower bound at or above the least flipping charge of the pin. Otherwise the value is refused, and the reason names the failed point of least bound with its bound and error. A failed point without a lower bound always refuses, as does a failed point on a pin that flips nowhere, because the point may flip anywhere above its bound. The cell's own Liberty and CSV files are still written. The refused pin carries neither ``critical_charge_min`` nor ``critical_charge_pulse``, and a comment in the pin group gives the reason. ``merge-lib`` and ``merge-csv`` leave the cell out and name it with the reason, as they do for a cell that misses playback.
+
 Ceiling study
 ~~~~~~~~~~~~~
 
@@ -272,11 +295,32 @@ A ``no_flip`` value is a lower bound at its own ceiling, in the table and in a f
      - ``no_flip``
      - 0
 
-A fresh search whose transient stops early (``search.TransientError``) gives no value. The point is a miss with ngspice's message, and never a number.
+A ``failed`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` point is at its ceiling. A failed point without a lower bound gives the table no value at the playback points whose interpolation weighs it. Such a point is a miss, noted with the failed grid point and its error, and the fresh search still runs there so that its result is kept. A fresh search that comes back ``failed`` with a lower bound L meets a table bound as a fresh flip at L would. A fresh search that stops with ``search.TransientError`` counts as ``failed`` without a lower bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - fresh result
+     - figure
+   * - a bound
+     - ``failed`` with lower bound L
+     - max(0, Q_table − L) / max(0.05·L, 0.1 fC)
+   * - a value
+     - ``failed``
+     - none, a miss noted with the fresh error
+   * - any
+     - ``failed`` without a lower bound
+     - none, a miss noted with the fresh error
+   * - none (a weighted ``failed`` corner without a lower bound)
+     - any
+     - none, a miss noted with that corner's error
+
+A point without a figure ranks above every figure and is never a value. Such a miss refines the grid as any other does, although the failed grid point stays in the refined grid.
 
 Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back at the points of the new grid, which lie inside the new intervals and never on a grid value. A point whose table value is unchanged from the pass before is the same search, and its result is carried over. A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
 
-``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. Where every cell of a merged file misses, that file is not written, and an earlier one is removed. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate.
+``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. Where every cell of a merged file is left out, that file is not written, and an earlier one is removed. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate. A cell with a refused least value (Failed points) is judged the same way by the QA rule ``failed point``, one finding per refused pin, which prints the reason with the failed point's error.
 
 ``make`` runs one job for each searched row and pass (``amquell playback CELL CORNER N PASS``) and one for each refinement of a cell (``amquell grid CELL CORNER PASS``). A pass whose grid did not change carries every point over without loading ngspice. The per-cell file ``<cell>.playback.csv`` holds a line per row and a column per playback point with the fresh value. The table values, figures and transient counts are in the cell's JSON. ``amquell point CELL CORNER N --fanout F --tau T`` plays back one row of a built cell at a point chosen by hand.
 
@@ -292,4 +336,4 @@ Pin capacitance is the charge delivered by the ideal source over a 25 ps rising 
 Liberty
 -------
 
-Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row.
+Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row. A pin whose least value a failed point refuses carries neither attribute, and a comment in its pin group gives the reason (Failed points).

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -152,3 +153,76 @@ def test_failed_sweep_is_listed_only_when_asked(tmp_path):
     assert [r["status"] for r in rows] == ["searched", "failed"] and rows[1]["error"] == "transient aborted at 9.1 ps"
     with pytest.raises(cli.AmquellError, match="sweep_1.json is missing"):
         cli.cell_rows(layout, plan)
+
+
+# failed grid points
+
+STOPPED = "transient stopped at 9.1 ps before its window end 155 ps: INVx1_ASAP7_75t_R, charge 11.51 fC"
+FAILED_POINT = {"fanout": 2, "tau_ps": 5.0, "charge_fc": "failed", "lower_fc": 3.2, "ceiling_fc": 11.51, "runs": 17,
+                "bisections": 0, "error": STOPPED, "confirmation": {"runs": 2}}
+
+
+def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
+    build = named_build(tmp_path, GOOD)
+    layout = cli.Layout(build, "INVx1_ASAP7_75t_R", "tt")
+    plan = json.loads(layout.path("states.json").read_text())
+    plan["outputs"] = ["Y"]
+    for sweep in plan["sweeps"]:
+        sweep.update(device="NM0", area_um2=0.0018)
+    record = json.loads(layout.path("sweep_1.json").read_text())
+    record["points"][1] = dict(FAILED_POINT)
+    layout.path("sweep_1.json").write_text(json.dumps(record))
+
+    rows = cli.cell_rows(layout, plan)
+    assert rows[1]["charges"] == {"q_t5_f1": 2.006, "q_t5_f2": "failed"}
+    assert rows[1]["failed"] == {"q_t5_f2": {"lower_fc": 3.2, "error": STOPPED}} and rows[0]["failed"] == {}
+
+    # the bound lies above the least flip of Y, 1.047 fC, so the value stands; without the bound it is refused
+    least = cli.least_per_output(plan, rows)["Y"]
+    assert (least["charge_fc"], least["refused"], least["point"]) == (1.047, False, "q_t5_f1")
+    rows[1]["failed"]["q_t5_f2"]["lower_fc"] = None
+    least = cli.least_per_output(plan, rows)["Y"]
+    assert (least["charge_fc"], least["refused"], least["pulse"], least["point"]) == (None, True, "physerd", "q_t5_f2")
+    assert STOPPED in least["reason"]
+
+
+@pytest.fixture
+def sweep_build(tmp_path, monkeypatch):
+    """A build of INVx1 R tt with one planned sweep, whose search is replaced by what the test gives."""
+    folder = tmp_path / "cells" / "R" / "tt" / "INVx1_ASAP7_75t_R"
+    folder.mkdir(parents=True)
+    entry = {"state": {"A": 0}, "net": "Y", "strike": "nmos_drain", "device": "NM0", "node": "N_M0_d", "output": "Y",
+             "output_level": 1, "pulse": "dexp", "status": "searched"}
+    (folder / "states.json").write_text(json.dumps({"cell": "INVx1_ASAP7_75t_R", "sweeps": [entry]}))
+    monkeypatch.setattr(cli, "load_cell", lambda cfg, cell: None)
+    monkeypatch.setattr(cli.kit, "model_path", lambda cfg, corner: "models")
+    monkeypatch.setattr(cli.kit, "osdi_path", lambda cfg: "osdi")
+    # records stand in for the points of the search, as its point records hold them
+    monkeypatch.setattr(cli.search, "point_record", lambda point: point)
+
+    def searched(outcome):
+        def run_sweep(*arguments):
+            if isinstance(outcome, Exception):
+                raise outcome
+            return SimpleNamespace(points=outcome, transients=sum(p["runs"] for p in outcome))
+        monkeypatch.setattr(cli.search, "run_sweep", run_sweep)
+        return ["--config", ROOT_CONFIG, "--build", str(tmp_path), "sweep", "INVx1_ASAP7_75t_R", "tt", "0"], folder
+    return searched
+
+
+def test_sweep_with_a_failed_point_finishes(sweep_build, capsys):
+    flipped = dict(FAILED_POINT, fanout=1, charge_fc=1.047, lower_fc=1.04, runs=6)
+    del flipped["error"]
+    argv, folder = sweep_build([flipped, FAILED_POINT])
+    assert cli.main(argv) == 0
+    record = json.loads((folder / "sweep_0.json").read_text())
+    assert [p["charge_fc"] for p in record["points"]] == [1.047, "failed"] and record["transients"] == 23
+    assert record["points"][1]["error"] == STOPPED and not (folder / "sweep_0.failed.json").exists()
+    assert f"fanout 2, tau_fall_ps 5: failed, lower bound 3.2 fC: {STOPPED}" in capsys.readouterr().err
+
+
+def test_sweep_that_hits_a_limit_fails_with_its_record(sweep_build, capsys):
+    argv, folder = sweep_build(cli.AmquellError("search hit its bisections limit of 12: INVx1_ASAP7_75t_R"))
+    assert cli.main(argv) == 1
+    assert "bisections limit of 12" in json.loads((folder / "sweep_0.failed.json").read_text())["error"]
+    assert "bisections limit of 12" in capsys.readouterr().err

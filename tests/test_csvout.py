@@ -73,3 +73,35 @@ def test_fax1_with_both_pulse_specs_stays_under_the_limit(cfg, tmp_path, fax1_ro
     shared_line = dict(shared(), cell="FAx1_ASAP7_75t_R", run="2026-12-20.0123456+.0123456789")
     size = csvout.write_cell(tmp_path / "fax1.qcrit.csv", shared_line, rows)
     assert len(rows) == 112 and size < csvout.SIZE_LIMIT
+
+
+def test_failed_point_reads_back_as_text(tmp_path):
+    path = tmp_path / "cell.qcrit.csv"
+    written = rows({"q_t5_f1": 1.0471, "q_t5_f4": "failed"})
+    written[1]["charges"]["q_t5_f4"] = "failed"
+    csvout.write_cell(path, shared(), written)
+    assert path.read_text().splitlines()[2].endswith(",1.047,failed")
+
+    _, columns, table = csvout.read_cell(path)
+    assert [row["q_t5_f4"] for row in table] == ["failed", "failed"]
+    assert [csvout.charge(table[0][c], "test") for c in columns] == [1.047, "failed"]
+    assert csvout.charge("no_flip", "test") == "no_flip"
+    assert csvout.merge([path]).splitlines()[1].endswith(",1.047,failed")
+
+
+@pytest.mark.parametrize("text", ["Failed", "1.2x", "nan", "inf", "-1", "0", "fail"])
+def test_garbled_charge_cell_fails(tmp_path, text):
+    path = tmp_path / "cell.qcrit.csv"
+    csvout.write_cell(path, shared(), rows({"q_t5_f1": 1.0}))
+    path.write_text(path.read_text().replace(",1.0\n", f",{text}\n", 1).replace(",1\n", f",{text}\n", 1))
+    with pytest.raises(AmquellError, match=rf"line 3, q_t5_f1: '{text}' is (neither|not a positive)"):
+        csvout.read_cell(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "cell.qcrit.csv"
+    csvout.write_cell(path, shared(), rows({"q_t5_f1": 1.0, "q_t10_f1": 1.5}))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0]] + lines[3:]) + "\n")
+    with pytest.raises(AmquellError, match="line 3: 9 columns expected"):
+        csvout.read_cell(path)

@@ -142,3 +142,28 @@ def test_nand_written_index_is_the_kits(tmp_path, cfg):
     template = library.get_groups("lu_table_template")[0]
     assert [float(v) for v in str(template["index_2"][0]).strip('"').split(",")][0] == pytest.approx(0.36)
     assert pin_attribute(tmp_path / f"{data['cell']}.lib", "max_capacitance") == pytest.approx(23.04)
+
+
+def test_refused_least_value_is_a_comment(tmp_path):
+    data = result()
+    reason = "failed point q_t5_f1 (node 6): no lower bound (transient stopped at 9.1 ps */ ngspice)"
+    data["least"] = {"Y": {"charge_fc": None, "pulse": "dexp", "refused": True, "reason": reason}}
+    text = written(tmp_path, data).read_text()
+    cell = text.split("critical_charge_unit : ")[1]
+    assert "critical_charge_min :" not in cell and "critical_charge_pulse :" not in cell
+    assert "/* no critical_charge_min: failed point q_t5_f1 (node 6): no lower bound (transient stopped at 9.1 ps * / " \
+           "ngspice) */" in text
+    assert pin_attribute(tmp_path / f"{data['cell']}.lib", "max_capacitance") == pytest.approx(11.52)
+
+
+@pytest.mark.tools
+def test_tools_read_a_refused_pin(tmp_path):
+    data = result()
+    data["least"] = {"Y": {"charge_fc": None, "pulse": "dexp", "refused": True,
+                           "reason": "failed point q_t5_f1: no lower bound (transient stopped at 9.1 ps)"}}
+    path = written(tmp_path, data)
+    code, text = run_sta(path, tmp_path)
+    assert code == 0 and "amquell-read-ok" in text
+    assert "Warning" not in text and "Error" not in text, text
+    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr

@@ -135,6 +135,135 @@ def test_bound_at_a_grid_fanout_takes_only_the_corners_it_weighs():
     assert playback.expected(points, fanouts, TAUS, 2, 6.6, WHERE).bound
 
 
+# failed grid points and failed fresh searches
+
+STOPPED = "transient stopped at 7.3 ps before its window end 105 ps: INVx1_ASAP7_75t_R, charge 11.51 fC"
+
+
+def failed_points(lower):
+    # fanout 4 at tau 5 ps stopped with no flip below the stop; the playback point at fanout 3 and 6.6 ps lies beside it
+    points = grid_points(truth)
+    for point in points:
+        if point["tau_ps"] == 5.0 and point["fanout"] == 4:
+            point.update(charge_fc="failed", lower_fc=lower, ceiling_fc=11.5, error=STOPPED + "\nmore")
+    return points
+
+
+def test_failed_corner_is_a_bound_at_its_lower_bound():
+    table = playback.expected(failed_points(1.5), FANOUTS, TAUS, 6, 6.6, WHERE)
+    assert table.bound and table.failed is None
+    u, v = math.log(6 / 4) / math.log(2), math.log(6.6 / 5) / math.log(2)
+    low = math.log(1.5) * (1 - v) + math.log(truth(4, 10)) * v
+    high = math.log(truth(8, 5)) * (1 - v) + math.log(truth(8, 10)) * v
+    assert table.value_fc == pytest.approx(math.exp(low * (1 - u) + high * u))
+    assert playback.error(table, table.value_fc * 1.2, 20.0, WHERE) == 0.0
+    assert playback.error(table, table.value_fc * 0.9, 20.0, WHERE) > 1.0
+
+
+def test_failed_corner_without_bound_leaves_no_value():
+    table = playback.expected(failed_points(None), FANOUTS, TAUS, 6, 6.6, WHERE)
+    assert table.value_fc is None
+    assert table.failed == f"grid point at fanout 4, tau 5 ps failed with no lower bound: {STOPPED}"
+    for fresh in (3.0, "no_flip", "failed"):
+        assert playback.error(table, fresh, 20.0, WHERE, 2.0) is None
+
+    # a failed point that carries no weight leaves the value as it was
+    assert playback.expected(failed_points(None), FANOUTS, TAUS, 12, 6.6, WHERE) == \
+        playback.expected(grid_points(truth), FANOUTS, TAUS, 12, 6.6, WHERE)
+    fanouts = [1, 2, 3]
+    points = grid_points(truth, fanouts)
+    points[0].update(charge_fc="failed", lower_fc=None, error=STOPPED)
+    assert playback.expected(points, fanouts, TAUS, 2, 6.6, WHERE) == \
+        playback.expected(grid_points(truth, fanouts), fanouts, TAUS, 2, 6.6, WHERE)
+
+
+@pytest.mark.parametrize("change", [{"error": None}, {"error": ""}, {"lower_fc": -1.0}, {"lower_fc": "2.4"}])
+def test_failed_corner_with_a_garbled_record_fails(change):
+    points = failed_points(1.5)
+    next(p for p in points if p["charge_fc"] == "failed").update(change)
+    with pytest.raises(AmquellError, match="fanout 4, tau 5 ps"):
+        playback.expected(points, FANOUTS, TAUS, 6, 6.6, WHERE)
+
+
+@pytest.mark.parametrize("lower, agrees", [(4.0, True), (4.0 / 1.0499, True), (4.0 / 1.0501, False), (None, False)])
+def test_fresh_failed_point_meets_a_bound_at_its_lower_bound(lower, agrees):
+    figure = playback.error(playback.Expected(4.0, True), "failed", 20.0, WHERE, lower)
+    assert (figure is not None and figure <= 1.0) is agrees
+
+
+def test_fresh_failed_point_against_a_value_is_a_miss():
+    assert playback.error(exact(4.0), "failed", 20.0, WHERE, 5.0) is None
+    assert playback.error(exact(4.0), "failed", 20.0, WHERE, 3.0) is None
+
+
+def test_entry_without_figure_is_the_worst_in_either_order():
+    entries = [{"error": 3.0, "fresh_fc": 1.0, "table_fc": 1.0},
+               {"error": None, "fresh_fc": 1.0, "table_fc": None, "agrees": False}]
+    assert playback.worst(entries)["table_fc"] is None
+    assert playback.worst(entries[::-1])["table_fc"] is None
+
+
+def test_play_beside_a_failed_corner_is_a_miss_with_its_error(cfg, limits):
+    oracle = Oracle(truth)
+    entries = playback.play(oracle, failed_points(None), FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, SETTINGS,
+                            WHERE)
+    missed = [e for e in entries if not e["agrees"]]
+    assert [(e["fanout"], e["tau_interval"]) for e in missed] == [(3, 0)]
+    assert missed[0]["table_fc"] is None and missed[0]["error"] is None and STOPPED in missed[0]["note"]
+    assert missed[0]["fresh_fc"] == pytest.approx(truth(6, missed[0]["tau_ps"]), rel=limits.resolution)
+    assert all(e["agrees"] for e in playback.play(Oracle(truth), failed_points(1.5), FANOUTS, TAUS, cfg.pulse("dexp"),
+                                                  0.7, limits, SETTINGS, WHERE))
+
+    record = playback.cell_record("INVx1_ASAP7_75t_R", "tt", [dict(row_with(entries), playback_transients=9)],
+                                  {"fanouts": FANOUTS, "axes": {}}, 2)
+    assert STOPPED in playback.miss_text(record["misses"][0])
+
+
+@pytest.mark.parametrize("bound, lower, agrees", [(True, 3.0, True), (True, 1.0, False), (True, None, False),
+                                                  (False, 3.0, False)])
+def test_play_of_a_fresh_failed_point(cfg, limits, monkeypatch, bound, lower, agrees):
+    # the search gives a failed point at fanout 3, tau 6.6 ps; the table there is a value, or a bound at 2.4 fC
+    def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
+        point = search.Point(fanout, tau_ps, "failed", lower, ceiling_fc, 9)
+        point.error = STOPPED
+        return point
+
+    def record(point):
+        return {"charge_fc": point.charge_fc, "lower_fc": point.lower_fc, "error": point.error}
+    monkeypatch.setattr(search, "find", find)
+    monkeypatch.setattr(search, "point_record", record)
+    points = grid_points(truth)
+    if bound:
+        for point in points:
+            if point["fanout"] in (2, 4) and point["tau_ps"] in (5.0, 10.0):
+                point.update(charge_fc="failed", lower_fc=2.4, error=STOPPED)
+    target = playback.Target(3, 5.0 * 2 ** 0.4, 1, 0)
+    found = playback.play_target(Oracle(truth), points, FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, target, WHERE)
+    assert (found["fresh_fc"], found["lower_fc"], found["agrees"], found["note"]) == ("failed", lower, agrees, STOPPED)
+    assert found["table_fc"] == pytest.approx(2.4 if bound else truth(3, target.tau_ps), rel=0.02)
+
+
+def test_grow_keeps_every_record_as_it_was(cfg, limits):
+    # on the same grid a failed point, and a key that the search may add, stay as they were without a transient
+    def points():
+        found = failed_points(1.5)
+        found[0]["confirmation"] = {"runs": 2}
+        return found
+    oracle = Oracle(truth)
+    assert playback.grow(oracle, points(), FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, WHERE) == points()
+    assert oracle.count == 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending amquell:search:stopped_point: search_grid takes a "
+                                       "failed neighbour for a charge when it starts a new grid point")
+def test_grow_starts_beside_a_failed_point(cfg, limits):
+    taus = sorted(TAUS + [math.sqrt(5 * 10)])
+    grown = playback.grow(Oracle(truth), failed_points(1.5), FANOUTS, taus, cfg.pulse("dexp"), 0.7, limits, WHERE)
+    kept = next(p for p in grown if p["fanout"] == 4 and p["tau_ps"] == 5.0)
+    assert kept == next(p for p in failed_points(1.5) if p["charge_fc"] == "failed")
+    assert all(isinstance(p["charge_fc"], float) for p in grown if p["tau_ps"] == taus[1])
+
+
 # interpolation of the table, off the grid in both axes and in the last interval of each
 
 @pytest.mark.parametrize("fanout, tau", [(3, 6.6), (12, 132.0), (6, 28.9)])
@@ -308,8 +437,9 @@ def test_cell_record_lists_the_worst_miss_first(order):
     assert "6 at A=0" in playback.miss_text(record["misses"][0])
 
 
-def write_result(folder, cell, misses):
-    (folder / f"{cell}.json").write_text(json.dumps({"corner": {"name": "tt"}, "playback": {"misses": misses}}))
+def write_result(folder, cell, misses, least=None):
+    result = {"corner": {"name": "tt"}, "playback": {"misses": misses}, "least": least or {}}
+    (folder / f"{cell}.json").write_text(json.dumps(result))
     (folder / f"{cell}.lib").write_text("")
     return folder / f"{cell}.lib"
 
@@ -333,6 +463,45 @@ def test_merge_of_cells_that_all_miss_writes_nothing(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "merge-csv", str(target), str(dropped)]) == 0
     assert not target.exists()
     assert "every cell of" in capsys.readouterr().err
+
+
+REFUSED = {"Y": {"charge_fc": None, "refused": True, "reason": f"failed point q_t5_f8 (node Y): no lower bound "
+                                                             f"({STOPPED})"}}
+
+
+def test_merge_leaves_out_a_cell_with_a_refused_least_value(tmp_path, capsys):
+    kept = write_result(tmp_path, "INVx1_ASAP7_75t_R", [], {"Y": {"charge_fc": 1.047, "refused": False}})
+    dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [], REFUSED)
+    for order in ([kept, dropped], [dropped, kept]):
+        assert cli.passed_playback(order, "merged.lib") == [kept]
+        assert (f"NAND2xp33_ASAP7_75t_R tt is left out of merged.lib: no least value of Y, failed point q_t5_f8 "
+                f"(node Y): no lower bound ({STOPPED})") in capsys.readouterr().err
+
+    # a cell with both a miss and a refusal is named for each
+    both = write_result(tmp_path, "AOI22xp5_ASAP7_75t_R", [MISS], REFUSED)
+    assert cli.passed_playback([both], "merged.lib") == []
+    assert capsys.readouterr().err.count("AOI22xp5_ASAP7_75t_R tt is left out") == 2
+
+
+def test_merge_csv_without_the_refused_cell(cfg, tmp_path, capsys):
+    shared = csvout.shared_fields("INVx1_ASAP7_75t_R", "R", cfg.corner("tt"), "test")
+    row = {"state": "A=0", "node": "Y", "strike": "nmos_drain", "device": "NM0", "output": "Y", "pulse": "dexp",
+           "status": "searched"}
+    sources = []
+    for cell, least, charge in (("INVx1_ASAP7_75t_R", {}, 1.047), ("NAND2xp33_ASAP7_75t_R", REFUSED, "failed")):
+        write_result(tmp_path, cell, [], least)
+        csvout.write_cell(tmp_path / f"{cell}.qcrit.csv", dict(shared, cell=cell), [dict(row, charges={"q_t5_f8": charge})])
+        sources.append(str(tmp_path / f"{cell}.qcrit.csv"))
+    target = tmp_path / "qcrit.csv"
+    assert cli.main(["--build", str(tmp_path), "merge-csv", str(target)] + sources) == 0
+    assert [line.split(",")[0] for line in target.read_text().splitlines()] == ["cell", "INVx1_ASAP7_75t_R"]
+    assert "NAND2xp33_ASAP7_75t_R tt is left out" in capsys.readouterr().err
+
+
+def test_merge_without_least_values_fails(tmp_path):
+    (tmp_path / "INVx1_ASAP7_75t_R.json").write_text(json.dumps({"corner": {"name": "tt"}, "playback": {"misses": []}}))
+    with pytest.raises(AmquellError, match="holds no least values"):
+        cli.passed_playback([tmp_path / "INVx1_ASAP7_75t_R.lib"], "merged.lib")
 
 
 def test_merge_without_the_cell_result_fails(tmp_path):
@@ -382,11 +551,11 @@ def test_qa_miss_gates_unless_left_out_and_listed(written, listed, gates):
         qa.refuse_misses(findings)
 
 
-def built_cell(build, errors, merged_text):
+def built_cell(build, errors, merged_text, least=None):
     folder = build / "cells" / "R" / "tt"
     folder.mkdir(parents=True)
     misses = [MISS] if any(e > 1 for e in errors) else []
-    result = {"rows": qa_rows(*errors), "playback": {"misses": misses}}
+    result = {"rows": qa_rows(*errors), "playback": {"misses": misses}, "least": least or {}}
     (folder / "NAND2xp33_ASAP7_75t_R.json").write_text(json.dumps(result))
     if merged_text is not None:
         (build / "lib" / "tt").mkdir(parents=True)
@@ -407,6 +576,38 @@ def test_qa_reads_the_merged_library_and_the_pending_list(cfg, tmp_path, errors,
     worst = min(findings, key=lambda f: (f.passed, not f.listed))
     assert (worst.passed, worst.listed) == {"pass": (True, False), "MISS": (False, False),
                                             "listed MISS": (False, True)}[verdict]
+
+
+@pytest.mark.parametrize("merged_text, listed, verdict", [
+    (None, False, "MISS"),
+    (None, True, "listed MISS"),
+    ("library (x) {\n  cell (INVx1_ASAP7_75t_R) {\n", True, "listed MISS"),
+    ("library (x) {\n  cell (NAND2xp33_ASAP7_75t_R) {\n", True, "MISS"),
+    ("library (x) {\n  cell (NAND2xp33_ASAP7_75t_R) {\n", False, "MISS"),
+])
+def test_qa_of_a_refused_least_value(cfg, tmp_path, merged_text, listed, verdict):
+    built_cell(tmp_path, (0.3, 0.9), merged_text, REFUSED)
+    pending = {"liberty:NAND2xp33_ASAP7_75t_R/tt/present"} if listed else set()
+    findings = cli.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", pending)
+    assert [f.passed for f in findings] == [True, True, False]
+    refused = findings[2]
+    assert refused.rule == "failed point" and refused.item == "NAND2xp33_ASAP7_75t_R tt Y"
+    assert f" {verdict}  failed point q_t5_f8 (node Y): no lower bound ({STOPPED}); the cell is" in refused.line()
+    if verdict == "MISS":
+        with pytest.raises(AmquellError, match="failed point missed: NAND2xp33_ASAP7_75t_R tt Y"):
+            qa.refuse_misses(findings)
+    else:
+        qa.refuse_misses(findings)
+
+
+def test_qa_of_a_cell_without_least_values_fails(cfg, tmp_path):
+    built_cell(tmp_path, (0.3, 0.9), "library (x) {\n  cell (NAND2xp33_ASAP7_75t_R) {\n")
+    path = tmp_path / "cells" / "R" / "tt" / "NAND2xp33_ASAP7_75t_R.json"
+    result = json.loads(path.read_text())
+    del result["least"]
+    path.write_text(json.dumps(result))
+    findings = cli.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", set())
+    assert [f.passed for f in findings] == [False] and "holds no least values" in findings[0].note
 
 
 def test_qa_row_without_playback_fails():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from amquell import AmquellError
-from amquell.table import Least, Table2D, least_value, refine_axis
+from amquell.table import Least, Table2D, failed_points, least_value, refine_axis, refusals
 
 SLEW = [0.01, 0.04, 0.1, 0.3]
 LOAD = [1.0, 2.0, 5.0, 10.0]
@@ -185,3 +185,83 @@ def test_refine_arithmetic_through_zero():
 def test_refine_rejects_bad_input(index, misses):
     with pytest.raises(AmquellError):
         refine_axis(index, misses)
+
+
+# failed grid points
+
+STOPPED = "transient stopped at 9.1 ps before its window end 155 ps: FAx1_ASAP7_75t_R, charge 23.81 fC"
+
+
+def failed_row(output, charges, failed, name=""):
+    return dict(row(output, charges, name=name), node="13", state="A=1 B=0 CI=1", pulse="physerd",
+                failed={point: {"lower_fc": lower, "error": STOPPED} for point, lower in failed.items()})
+
+
+@pytest.mark.parametrize("lower, written", [(3.1, True), (3.5, True), (3.0999, False), (1.2, False)])
+def test_failed_point_bound_against_the_least_flip_in_either_order(lower, written):
+    rows = [row("Y", {"t5_f1": 4.2, "t5_f4": 3.1}, name="a"),
+            failed_row("Y", {"t5_f1": 5.0, "t10_f1": "failed"}, {"t10_f1": lower}, name="b")]
+
+    for order in (rows, rows[::-1]):
+        least = least_value(order, "Y")
+        if written:
+            assert (least.charge_fc, least.row["name"], least.point, least.refused) == (3.1, "a", "t5_f4", False)
+        else:
+            assert (least.charge_fc, least.row["name"], least.point, least.refused) == (None, "b", "t10_f1", True)
+            assert f"lower bound {lower:.4g} fC below the least flip 3.1 fC" in least.reason
+            assert "failed point t10_f1 (node 13, state A=1 B=0 CI=1, pulse physerd)" in least.reason
+            assert STOPPED in least.reason
+
+
+def test_failed_point_without_bound_is_refused():
+    rows = [row("Y", {"p": 4.2}), failed_row("Y", {"q": "failed"}, {"q": None})]
+    for order in (rows, rows[::-1]):
+        least = least_value(order, "Y")
+        assert least.charge_fc is None and least.refused and least.point == "q"
+        assert "no lower bound" in least.reason and STOPPED in least.reason
+
+
+def test_failed_point_beside_no_flip_only_is_refused():
+    least = least_value([failed_row("Y", {"p": "no_flip", "q": "failed"}, {"q": 40.0})], "Y")
+    assert least.refused and "lower bound 40 fC and no flip elsewhere" in least.reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refusal_names_the_failed_point_of_least_bound(order):
+    rows = [row("Y", {"p": 3.0}),
+            failed_row("Y", {"q": "failed"}, {"q": 2.0}, name="higher"),
+            failed_row("Y", {"r": "failed"}, {"r": 1.0}, name="lower")][::order]
+    least = least_value(rows, "Y")
+    assert (least.row["name"], least.point) == ("lower", "r")
+
+
+def test_failed_point_of_another_output_or_path_refuses_nothing():
+    rows = [row("Y", {"p": 3.0}), failed_row("CON", {"q": "failed"}, {"q": None})]
+    assert least_value(rows, "Y").charge_fc == 3.0
+    assert least_value(rows, "CON").refused
+
+
+@pytest.mark.parametrize("failed", [{}, {"q": {"lower_fc": 1.0}}, {"q": {"lower_fc": 1.0, "error": " "}},
+                                    {"q": {"lower_fc": -1.0, "error": STOPPED}},
+                                    {"q": {"lower_fc": "1.0", "error": STOPPED}},
+                                    {"q": {"lower_fc": True, "error": STOPPED}},
+                                    {"q": {"lower_fc": math.nan, "error": STOPPED}}])
+def test_failed_point_with_a_missing_or_garbled_record_fails(failed):
+    rows = [row("Y", {"p": 3.0}), dict(row("Y", {"q": "failed"}), failed=failed)]
+    with pytest.raises(AmquellError, match="failed point|lower bound"):
+        least_value(rows, "Y")
+
+
+def test_failed_points_are_listed_with_bound_and_error():
+    rows = [dict(failed_row("Y", {"p": 3.0, "q": "failed"}, {"q": None}), strike="nmos_drain"),
+            dict(row("Y", {}, status="no_path"), failed={})]
+    assert failed_points(rows) == [{"state": "A=1 B=0 CI=1", "node": "13", "strike": "nmos_drain", "output": "Y",
+                                    "pulse": "physerd", "point": "q", "lower_fc": None, "error": STOPPED}]
+
+
+def test_refusals_of_a_result():
+    least = {"Y": {"charge_fc": None, "refused": True, "reason": "failed point q"},
+             "CON": {"charge_fc": None, "reason": "no flipping row"}, "SN": {"charge_fc": 2.0, "refused": False}}
+    assert refusals(least, "FAx1") == {"Y": "failed point q"}
+    with pytest.raises(AmquellError, match="no least values"):
+        refusals(None, "FAx1")

@@ -7,11 +7,11 @@ For each cell and corner it writes:
 | file | holds |
 |---|---|
 | `build/cells/<flavour>/<corner>/<cell>.lib` | a complete Liberty library of one cell: function, pg_pins, pin capacitance, NLDM delay and slew, and `critical_charge_min` with `critical_charge_pulse` on each output pin |
-| `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC) |
+| `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC, or `no_flip` or `failed` where the point has no value) |
 | `build/cells/<flavour>/<corner>/<cell>.playback.csv` | the fresh critical charge of every searched row at each playback point off the grid, one column per point |
 | `build/cells/<flavour>/<corner>/<cell>.json` | every result with the run that made it, the playback figures and misses among them |
 
-`make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib` and `build/qcrit.csv`. Before a cell is merged, each of its rows is searched afresh at points off the grid and compared with the table (playback, `doc/method.rst`). A miss refines the cell's grid, at most `[playback] passes` times, and a cell that still misses is left out of both merged files with a message that names its worst miss.
+`make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib` and `build/qcrit.csv`. Before a cell is merged, each of its rows is searched afresh at points off the grid and compared with the table (playback, `doc/method.rst`). A miss refines the cell's grid, at most `[playback] passes` times, and a cell that still misses is left out of both merged files with a message that names its worst miss. A cell whose least value on a pin is refused, because a grid point whose transients stopped (`failed`) has no lower bound at or above that value, is left out in the same way.
 
 ## Set-up and use
 
