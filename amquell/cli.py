@@ -665,8 +665,9 @@ def command_linear(cfg, args):
     point = search.search_grid(strikes, fanouts, list(spec.axis_values), strikes.ceilings, strikes.vdd,
                                cfg.search, search.describe(sweep))[0]
     searched = strikes.count
-    if point.charge_fc == table.NO_FLIP:
-        raise AmquellError(f"the search gave no_flip at fanout {fanout}, {spec.axis} {tau:g}: {search.describe(sweep)}")
+    if not point.flips:
+        raise AmquellError(f"the search gave {point.charge_fc} at fanout {fanout}, {spec.axis} {tau:g}: "
+                           f"{search.describe(sweep)}" + (f"\n{point.error}" if point.error else ""))
     charge, linear = search.linear(lambda q: strikes(q, fanout, tau), ceiling, cfg.search, LINEAR_STEPS,
                                    search.describe(sweep))
     print(f"{search.describe(sweep)}, fanout {fanout}, {spec.axis} {tau:g}, run {run_id(cfg)}")

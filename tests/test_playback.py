@@ -254,8 +254,6 @@ def test_grow_keeps_every_record_as_it_was(cfg, limits):
     assert oracle.count == 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending amquell:search:stopped_point: search_grid takes a "
-                                       "failed neighbour for a charge when it starts a new grid point")
 def test_grow_starts_beside_a_failed_point(cfg, limits):
     taus = sorted(TAUS + [math.sqrt(5 * 10)])
     grown = playback.grow(Oracle(truth), failed_points(1.5), FANOUTS, taus, cfg.pulse("dexp"), 0.7, limits, WHERE)
