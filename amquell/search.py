@@ -9,6 +9,9 @@ from amquell.table import FAILED, NO_FLIP
 # a met stop condition can leave the last point exactly at VDD/2, so transients stop a little past it
 STOP_MARGIN_V = 0.005
 
+# an output must start within this share of VDD of its level
+START_MARGIN = 0.1
+
 # first guess of a sweep only: (C_node + fanout * C_load) * VDD/2
 NODE_CAP_FF = 0.3
 LOAD_CAP_FF = 0.5
@@ -442,6 +445,11 @@ class Strikes:
             return Transient(charge_fc, False, 0.0, end, tuple(errors + [str(error)]))
         finally:
             self.simulator.command("destroy all")
+        # a wrong operating point is a solver failure, not an output that held
+        start = values[0] if high else self.vdd - values[0]
+        if not self.vdd - START_MARGIN * self.vdd <= start <= self.vdd + START_MARGIN * self.vdd:
+            errors.append(f"output {watched} starts at {values[0]:.4g} V, not at its level of "
+                          f"{self.vdd if high else 0:g} V")
         flipped = min(values) < half if high else max(values) > half
         return Transient(charge_fc, flipped, time[-1] * 1e12, end, tuple(errors))
 

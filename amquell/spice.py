@@ -8,7 +8,9 @@ from pathlib import Path
 from amquell import AmquellError
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
-SOLVER_OPTIONS = "method=gear"
+# the direct Newton step of an operating point converged to a node at -6e15 V without a warning (MAJIxp5 R ss,
+# A=1 B=1 C=0, after an alter), so every operating point starts from gmin stepping
+SOLVER_OPTIONS = "method=gear noopiter"
 
 
 class DeckTemplate(string.Template):

@@ -1,7 +1,7 @@
 Method
 ======
 
-Amquell simulates the kit's own extracted cell netlist, ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<flavour>.sp``, with ngspice 45 and the BSIM-CMG models loaded from ``bsimcmg.osdi``. Every deck runs with ``method=gear`` and ngspice's default tolerances on one thread. With ``reltol=1e-4`` the ``.op`` of FAx1 R at tt stopped with "Timestep too small" at every input vector.
+Amquell simulates the kit's own extracted cell netlist, ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_<flavour>.sp``, with ngspice 45 and the BSIM-CMG models loaded from ``bsimcmg.osdi``. Every deck runs with ``method=gear``, ``noopiter`` and ngspice's default tolerances on one thread. Without ``noopiter`` the direct Newton step of an operating point converged, with no warning, to a node at −6·10¹⁵ V in MAJIxp5 R at ss (A=1, B=1, C=0, the falling-input runs of the B to Y arc after an ``alter`` of the input source), so every operating point starts from gmin stepping. The arc values of that deck at its rising-input points moved by less than 10⁻⁶ with it. A strike transient whose output does not start within 10 % of VDD of its level has stopped, as a transient with an error line has. With ``reltol=1e-4`` the ``.op`` of FAx1 R at tt stopped with "Timestep too small" at every input vector.
 
 Netlist
 -------

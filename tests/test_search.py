@@ -380,6 +380,17 @@ def test_stopped_ceiling_with_no_flip_below(cfg, cells, tmp_path):
 
 
 @pytest.mark.ngspice
+def test_output_away_from_its_level_tells_nothing(cfg, cells, tmp_path):
+    # INVx1 at A=1 holds Y low, so a sweep that expects Y high meets an output that starts 0.7 V from its level
+    oracle = strikes(cfg, cells, tmp_path, "tt", {"A": 1}, 1)
+    transient = oracle(0.5, 1, 5.0)
+    assert re.fullmatch(r"output y starts at \S+ V, not at its level of 0.7 V", transient.errors[-1])
+    with pytest.raises(search.TransientError, match="output y starts at .* not at its level of 0.7 V"):
+        search.checked(transient, "level")
+    assert not strikes(cfg, cells, tmp_path / "right", "tt", {"A": 0}, 1)(0.5, 1, 5.0).errors
+
+
+@pytest.mark.ngspice
 def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
     # at the shortest pulse each added INVx1 costs about its input capacitance times VDD/2
     from amquell import timing
