@@ -70,15 +70,15 @@ def outcome(row):
 def summary(records):
     """Per cell: rows, ceiling transients that finished, and the rows whose ceiling did not."""
     lines = []
-    cells = sorted({r["cell"] for r in records})
-    if not cells:
+    groups = sorted({(r["corner"], r["cell"]) for r in records})
+    if not groups:
         raise AmquellError("the ceiling study holds no row")
-    for cell in cells:
-        rows = [r for r in records if r["cell"] == cell]
+    for corner, cell in groups:
+        rows = [r for r in records if r["cell"] == cell and r["corner"] == corner]
         unfinished = [r for r in rows if not r["finished"]]
         flipped = sum(1 for r in rows if r["flipped"])
         failed = [r for r in rows if r["finished"] and r.get("error")]
-        lines.append(f"{cell} {rows[0]['corner']}: {len(rows)} rows, {len(rows) - len(unfinished)} ceiling transients "
+        lines.append(f"{cell} {corner}: {len(rows)} rows, {len(rows) - len(unfinished)} ceiling transients "
                      f"finished ({flipped} flipped), {len(unfinished)} stopped early, {len(failed)} searches failed")
         for row in unfinished:
             settled = "none finished" if row["finished_ma"] is None else f"finished at {row['finished_ma']:g} mA"

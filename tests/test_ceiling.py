@@ -88,3 +88,13 @@ def test_summary_and_read_refuse_nothing(tmp_path):
 def test_summary_names_the_search_under_a_stop(charge, lower, said):
     stopped = dict(row("BUFx8_ASAP7_75t_R", 5.0, finished=False), charge_fc=charge, lower_fc=lower)
     assert f"searched under the stop: {said}\n" in ceiling.summary([stopped])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_keeps_the_corners_of_a_cell_apart(order):
+    rows = [dict(row("INVx1_ASAP7_75t_R", 1.25), corner="ss"),
+            row("INVx1_ASAP7_75t_R", 5.0, finished=False), row("INVx1_ASAP7_75t_R", 10.0)][::order]
+    lines = ceiling.summary(rows).splitlines()
+    assert lines[0].startswith("INVx1_ASAP7_75t_R ff: 2 rows, 1 ceiling transients finished")
+    assert lines[0].endswith("1 stopped early, 0 searches failed") and lines[1].startswith("  stopped:")
+    assert lines[2].startswith("INVx1_ASAP7_75t_R ss: 1 rows, 1 ceiling transients finished")
