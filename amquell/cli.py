@@ -461,15 +461,22 @@ def named_findings(cfg, build, cell_name, corner_name):
         findings.append(qa.judge_flip_present(f"{item} {spec.name}", charges))
 
     value = shortest.axis_values[0]
-    charges = {(p["fanout"], p["tau_ps"]): p["charge_fc"] for p in results[shortest.name]["points"]}
+    points = {p["fanout"]: p for p in results[shortest.name]["points"] if p["tau_ps"] == value}
     slope_item = f"{item} {shortest.name} {shortest.axis} {value:g}"
-    inverter = Layout(build, configuration.full_name("INVx1", flavour), corner_name)
+    inverter_name = configuration.full_name("INVx1", flavour)
     missing = None
     try:
-        capacitance = fetch(inverter.path("pins.json"))["pins"]["A"]["capacitance"]
+        capacitance = fetch(Layout(build, inverter_name, corner_name).path("pins.json"))["pins"]["A"]["capacitance"]
     except (AmquellError, KeyError) as error:
         capacitance, missing = None, f"no input capacitance of INVx1: {error}"
-    slope = qa.judge_fanout_slope(slope_item, charges.get((1, value)), charges.get((2, value)), capacitance, corner.vdd)
+
+    # the rule bisects the table's brackets in transients of its own
+    def start():
+        return qa.slope_strikes(sweep_of(cell_name, plan["sweeps"][numbers[shortest.name]]), load_cell(cfg, cell_name),
+                                load_cell(cfg, inverter_name), corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
+                                shortest, cfg.search, Path(build) / "runs" / "qa" / "slope" / cell_name / corner_name)
+
+    slope = qa.measured_fanout_slope(slope_item, points, capacitance, corner.vdd, start)
     return findings + [dataclasses.replace(slope, note=missing) if missing else slope]
 
 
@@ -580,11 +587,16 @@ def command_node(cfg, args):
             # the named-node rules judge a strike on the output net itself
             findings.append(qa.judge_flip_present(f"{item} {spec.name}", result.charges()))
             if spec.name == shortest.name:
-                charges = {p.fanout: p.charge_fc for p in result.points}
+                points = {p.fanout: search.point_record(p) for p in result.points}
                 # INVx1 has no side input, so its pin is measured as the pins command measures it without an arc list
                 capacitance = measure_pin(cfg, analysed.load, corner, [], "A", folder / "inverter_pin")["capacitance"]
-                findings.append(qa.judge_fanout_slope(f"{item} {spec.name} {spec.axis} {spec.axis_values[0]:g}",
-                                                      charges.get(1), charges.get(2), capacitance, corner.vdd))
+
+                def start():
+                    return qa.slope_strikes(sweep, analysed.cell, analysed.load, corner, analysed.models,
+                                            analysed.osdi, spec, cfg.search, folder / f"slope_{output}")
+
+                findings.append(qa.measured_fanout_slope(f"{item} {spec.name} {spec.axis} {spec.axis_values[0]:g}",
+                                                         points, capacitance, corner.vdd, start))
 
     for spec in cfg.pulses:
         findings += qa.pulse_charge(spec, folder / f"charge_{spec.name}")

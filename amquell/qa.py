@@ -1,12 +1,21 @@
+import dataclasses
 import json
+import math
 import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from amquell import AmquellError, playback, pulse, spice, table
+from amquell import AmquellError, playback, pulse, search, spice, table
 
 PULSE_CHARGE_BOUND = 0.005
 FANOUT_SLOPE_BOUNDS = (0.7, 1.3)
+
+# the slope rule bisects the table's bracket of each charge to its own resolution: the 1 % of the table moves the
+# slope of BUFx8 by 0.64
+SLOPE_FANOUTS = (1, 2)
+SLOPE_RESOLUTION = 1.001
+# a 1 % bracket takes 4 bisections; 8 narrow a bracket of up to 1.001**256 = 1.29
+SLOPE_BISECTIONS = 8
 
 # the probe charge; the source is linear in q, so any charge serves
 PROBE_CHARGE_FC = 1.0
@@ -91,7 +100,7 @@ def shortest_pulse(specs):
 
 
 def _is_charge(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 < value < math.inf
 
 
 def judge_fanout_slope(item, first_fc, second_fc, capacitance_ff, vdd, bounds=FANOUT_SLOPE_BOUNDS):
@@ -107,6 +116,80 @@ def judge_fanout_slope(item, first_fc, second_fc, capacitance_ff, vdd, bounds=FA
     figure = (second_fc - first_fc) / hand
     return Finding("fanout slope", item, figure, bound, low <= figure <= high,
                    f"{first_fc:.4g} and {second_fc:.4g} fC, C_in*VDD/2 = {hand:.4g} fC")
+
+
+def bracket(record, fanout):
+    """The table's bracket of one point: lower_fc, which did not flip, and charge_fc, which did."""
+    if not isinstance(record, dict):
+        raise AmquellError(f"fanout {fanout} has no table point")
+    lower, upper = record.get("lower_fc"), record.get("charge_fc")
+    if not (_is_charge(lower) and _is_charge(upper) and lower < upper):
+        raise AmquellError(f"fanout {fanout} has no table bracket: lower {lower!r}, charge {upper!r}")
+    return lower, upper
+
+
+def bisect(flips, lower_fc, upper_fc, where, resolution=SLOPE_RESOLUTION, bisections=SLOPE_BISECTIONS):
+    """The least flipping charge of a bracket, within resolution above the greatest one that does not flip.
+
+    Both ends are run first. An end that disagrees with the table is an error and is never searched around,
+    because the table and the rule would then judge different thresholds.
+    """
+    if flips(lower_fc):
+        raise AmquellError(f"{where}: the table's lower end {lower_fc:.6g} fC flips")
+    if not flips(upper_fc):
+        raise AmquellError(f"{where}: the table's charge {upper_fc:.6g} fC does not flip")
+    low, high, count = lower_fc, upper_fc, 0
+    while high / low > resolution:
+        if count >= bisections:
+            raise AmquellError(f"{where}: {bisections} bisections left {low:.6g} to {high:.6g} fC, "
+                               f"wider than {resolution:g}")
+        count += 1
+        middle = math.sqrt(low * high)
+        if flips(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def slope_strikes(sweep, cell, load, corner, models, osdi, spec, limits, folder):
+    """run(charge_fc, fanout) on the named sweep at the first constant of spec, loaded for fanouts 1 and 2."""
+    first = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+    strikes = search.Strikes(sweep, cell, load, corner, models, osdi, first, SLOPE_FANOUTS, limits, folder)
+    return lambda charge, fanout: strikes(charge, fanout, first.axis_values[0])
+
+
+def measured_fanout_slope(item, points, capacitance_ff, vdd, start):
+    """The fanout slope on the rule's own charges, bisected from the table's brackets at fanouts 1 and 2.
+
+    points maps each fanout to its sweep record; start() returns run(charge_fc, fanout), a Transient, and is
+    called only once the inputs are whole.
+    """
+    low, high = FANOUT_SLOPE_BOUNDS
+    bound = f"{low:g} to {high:g}"
+    if not _is_charge(capacitance_ff):
+        return Finding("fanout slope", item, None, bound, False, f"no input capacitance of INVx1 ({capacitance_ff!r})")
+    spent = 0
+
+    def flips(run, fanout):
+        def trial(charge):
+            nonlocal spent
+            spent += 1
+            return search.checked(run(charge, fanout), f"fanout {fanout}").flipped
+        return trial
+
+    try:
+        brackets = {fanout: bracket(points.get(fanout), fanout) for fanout in SLOPE_FANOUTS}
+        run = start()
+        charges = {fanout: bisect(flips(run, fanout), lower, upper, f"fanout {fanout}")[1]
+                   for fanout, (lower, upper) in brackets.items()}
+    except AmquellError as error:
+        return Finding("fanout slope", item, None, bound, False, f"{error} ({spent} transients)")
+
+    finding = judge_fanout_slope(item, charges[1], charges[2], capacitance_ff, vdd)
+    table_charges = " and ".join(f"{upper:.4g}" for _, upper in brackets.values())
+    return dataclasses.replace(finding, note=f"{finding.note}; to {SLOPE_RESOLUTION:g} in {spent} transients, "
+                                             f"table {table_charges} fC")
 
 
 def judge_flip_present(item, charges):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from amquell import cli, config
+from amquell import cli, config, qa, search
 
 ROOT_CONFIG = str(Path(__file__).resolve().parent.parent / "amquell.toml")
 
@@ -85,11 +85,12 @@ def named_build(tmp_path, charges, capacitance=0.6151):
     folder.mkdir(parents=True)
     sweeps = []
     for pulse in ("dexp", "physerd"):
-        sweeps.append({"state": {"A": 0}, "net": "Y", "strike": "nmos_drain", "output": "Y", "pulse": pulse,
-                       "status": "searched"})
+        sweeps.append({"state": {"A": 0}, "net": "Y", "strike": "nmos_drain", "device": "NM0", "node": "N_M0_d",
+                       "output": "Y", "output_level": 1, "pulse": pulse, "status": "searched"})
     (folder / "states.json").write_text(json.dumps({"cell": "INVx1_ASAP7_75t_R", "inputs": ["A"], "sweeps": sweeps}))
     for number, pulse in enumerate(("dexp", "physerd")):
-        points = [{"fanout": fanout, "tau_ps": 5.0, "charge_fc": charge, "runs": 8}
+        points = [{"fanout": fanout, "tau_ps": 5.0, "charge_fc": charge, "runs": 8,
+                   "lower_fc": charge / 1.01 if isinstance(charge, float) else None}
                   for fanout, charge in charges[pulse].items()]
         (folder / f"sweep_{number}.json").write_text(json.dumps({"points": points, "transients": 16, "run": "r0"}))
     if capacitance is not None:
@@ -100,31 +101,61 @@ def named_build(tmp_path, charges, capacitance=0.6151):
 GOOD = {"dexp": {1: 1.047, 2: 1.271}, "physerd": {1: 2.006, 2: 2.354}}
 
 
+class Loads(list):
+    """The slope rule's transients on a node that flips from a charge per fanout; the arguments of each load."""
+
+    def __init__(self, thresholds):
+        super().__init__()
+        self.thresholds = thresholds
+
+    def __call__(self, sweep, cell, inverter, corner, models, osdi, spec, limits, folder):
+        self.append({"sweep": sweep, "cell": cell.cell, "load": inverter.cell, "spec": spec.name, "folder": folder})
+
+        def run(charge, fanout):
+            flipped = charge >= self.thresholds[fanout]
+            return search.Transient(charge, flipped, 9.0 if flipped else 105.0, 105.0)
+        return run
+
+
+@pytest.fixture
+def strikes(monkeypatch):
+    loads = Loads(dict(GOOD["dexp"]))
+    monkeypatch.setattr(qa, "slope_strikes", loads)
+    return loads
+
+
 def findings_of(build):
     cfg = config.load(ROOT_CONFIG, "sample")
     return {(f.rule, f.item.split()[-1] if f.rule == "flip present" else "slope"): f
             for f in cli.named_findings(cfg, str(build), "INVx1_ASAP7_75t_R", "tt")}
 
 
-def test_named_rules_on_the_sample_figures(tmp_path):
+def test_named_rules_on_the_sample_figures(tmp_path, strikes):
     # run 41367de: 1.047 and 1.271 fC at tau_f 5 ps against 0.6151 fF * 0.35 V = 0.2153 fC
     found = findings_of(named_build(tmp_path, GOOD))
     assert all(f.passed for f in found.values())
-    assert found[("fanout slope", "slope")].figure == pytest.approx(0.224 / 0.2153, rel=1e-3)
-    assert "dexp tau_fall_ps 5" in found[("fanout slope", "slope")].item
+    slope = found[("fanout slope", "slope")]
+    assert slope.figure == pytest.approx(0.224 / 0.2153, rel=1e-3)
+    assert "dexp tau_fall_ps 5" in slope.item and "table 1.047 and 1.271 fC" in slope.note
+    # the named sweep at the shortest pulse, in a run folder of the rule's own
+    assert len(strikes) == 1 and strikes[0]["spec"] == "dexp" and strikes[0]["load"] == "INVx1_ASAP7_75t_R"
+    assert strikes[0]["sweep"].net == "Y" and strikes[0]["sweep"].state == {"A": 0}
+    assert strikes[0]["folder"] == tmp_path / "runs" / "qa" / "slope" / "INVx1_ASAP7_75t_R" / "tt"
 
 
-def test_named_rules_catch_no_flip_and_flat_slope(tmp_path):
+def test_named_rules_catch_no_flip_and_flat_slope(tmp_path, strikes):
+    strikes.thresholds[2] = 1.047
     found = findings_of(named_build(tmp_path, {"dexp": {1: 1.047, 2: 1.047}, "physerd": {1: "no_flip", 2: 2.3}}))
     assert not found[("flip present", "physerd")].passed and found[("flip present", "physerd")].figure == 1
     assert found[("flip present", "dexp")].passed
     assert not found[("fanout slope", "slope")].passed and found[("fanout slope", "slope")].figure == 0
 
 
-def test_named_rules_without_capacitance_fail(tmp_path):
+def test_named_rules_without_capacitance_fail(tmp_path, strikes):
     found = findings_of(named_build(tmp_path, GOOD, capacitance=None))
     assert not found[("fanout slope", "slope")].passed
     assert "no input capacitance of INVx1" in found[("fanout slope", "slope")].note
+    assert not strikes
 
 
 def test_named_rules_without_a_build_fail(tmp_path):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from amquell import AmquellError, qa
+from amquell import AmquellError, qa, search
 
 
 def lines(spec, delivered):
@@ -156,3 +156,192 @@ def test_named_sweep():
     plan["sweeps"][0]["status"] = "no_path"
     with pytest.raises(AmquellError, match="no_path"):
         qa.named_sweep(plan, {"A": 1, "B": 0}, "Y", "nmos_drain", "dexp")
+
+
+# the slope rule's own charges
+
+class Thresholds:
+    """run(charge, fanout) of a node that flips from a charge per fanout; each call is recorded."""
+
+    def __init__(self, thresholds, stops=()):
+        self.thresholds, self.stops, self.calls = thresholds, stops, []
+
+    def __call__(self, charge, fanout):
+        self.calls.append((fanout, charge))
+        if charge in self.stops:
+            return search.Transient(charge, False, 3.0, 105.0)
+        flipped = charge >= self.thresholds[fanout]
+        return search.Transient(charge, flipped, 9.0 if flipped else 105.0, 105.0)
+
+
+def flips_at(threshold, calls):
+    def flips(charge):
+        calls.append(charge)
+        return charge >= threshold
+    return flips
+
+
+@pytest.mark.parametrize("threshold", [0.9901, 0.995, 0.9999])
+def test_bisection_to_a_tenth_of_a_percent(threshold):
+    calls = []
+    low, high = qa.bisect(flips_at(threshold, calls), 0.99, 1.0, "fanout 1")
+    assert low < threshold <= high and high / low <= 1.001
+    # both ends, then four bisections of a 1 % bracket
+    assert calls[:2] == [0.99, 1.0] and len(calls) == 6
+
+
+def test_bisection_limit_by_count():
+    # a 1 % bracket needs exactly four bisections
+    assert qa.bisect(flips_at(0.995, []), 0.99, 1.0, "fanout 1", bisections=4)[1] / 0.995 <= 1.001
+    calls = []
+    with pytest.raises(AmquellError, match="fanout 1: 3 bisections left .* wider than 1.001"):
+        qa.bisect(flips_at(0.995, calls), 0.99, 1.0, "fanout 1", bisections=3)
+    assert len(calls) == 5
+
+
+@pytest.mark.parametrize("threshold, message, runs", [
+    (0.98, "fanout 2: the table's lower end 0.99 fC flips", 1),
+    (1.01, "fanout 2: the table's charge 1 fC does not flip", 2),
+])
+def test_bisection_refuses_a_bracket_that_disagrees(threshold, message, runs):
+    calls = []
+    with pytest.raises(AmquellError, match=message):
+        qa.bisect(flips_at(threshold, calls), 0.99, 1.0, "fanout 2")
+    # no search around the table's bracket
+    assert len(calls) == runs
+
+
+def points_of(first, second, width=1.01):
+    return {1: {"fanout": 1, "lower_fc": first / width, "charge_fc": first},
+            2: {"fanout": 2, "lower_fc": second / width, "charge_fc": second}}
+
+
+def measured(points, thresholds, capacitance=2.0, vdd=1.0, stops=()):
+    run = Thresholds(thresholds, stops)
+    return qa.measured_fanout_slope("node", points, capacitance, vdd, lambda: run), run
+
+
+def test_measured_slope_from_the_table_brackets():
+    # INVx1 R tt: thresholds inside the table's 1 % brackets at 1.047 and 1.271 fC
+    finding, run = measured(points_of(1.047, 1.271), {1: 1.0431, 2: 1.2665}, 0.6151, 0.70)
+    first = min(q for f, q in run.calls if f == 1 and q >= 1.0431)
+    second = min(q for f, q in run.calls if f == 2 and q >= 1.2665)
+    assert first / 1.0431 <= 1.001 and second / 1.2665 <= 1.001
+    assert finding.passed and finding.figure == pytest.approx((second - first) / (0.6151 * 0.35))
+    assert finding.note.startswith(f"{first:.4g} and {second:.4g} fC")
+    assert f"in {len(run.calls)} transients" in finding.note and "table 1.047 and 1.271 fC" in finding.note
+    # fanout 1 is measured first, each from its own table ends
+    assert run.calls[0] == (1, 1.047 / 1.01) and run.calls[1] == (1, 1.047)
+    assert len(run.calls) == 12
+
+
+# a bracket narrower than the resolution is only confirmed, so the measured charge is the table's
+@pytest.mark.parametrize("second, passed", [(1.6999, False), (1.7001, True), (2.2999, True), (2.3001, False)])
+def test_measured_slope_band(second, passed):
+    finding, run = measured(points_of(1.0, second, 1.0005), {1: 1.0, 2: second})
+    assert finding.passed is passed and finding.figure == pytest.approx(second - 1.0)
+    assert len(run.calls) == 4
+
+
+def test_measured_slope_in_both_orders():
+    finding, _ = measured(points_of(1.0, 2.0, 1.0005), {1: 1.0, 2: 2.0})
+    assert finding.passed and finding.figure == pytest.approx(1.0)
+    finding, _ = measured(points_of(2.0, 1.0, 1.0005), {1: 2.0, 2: 1.0})
+    assert not finding.passed and finding.figure == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("record, note", [
+    (None, "fanout 2 has no table point"),
+    ({"fanout": 2, "charge_fc": 2.0}, "lower None, charge 2.0"),
+    ({"fanout": 2, "lower_fc": None, "charge_fc": "no_flip"}, "lower None, charge 'no_flip'"),
+    ({"fanout": 2, "lower_fc": 2.0, "charge_fc": 1.99}, "lower 2.0, charge 1.99"),
+    ({"fanout": 2, "lower_fc": "1.98", "charge_fc": 2.0}, "lower '1.98', charge 2.0"),
+    ({"fanout": 2, "lower_fc": True, "charge_fc": 2.0}, "lower True, charge 2.0"),
+    ({"fanout": 2, "lower_fc": -1.0, "charge_fc": 2.0}, "lower -1.0, charge 2.0"),
+    ({"fanout": 2, "lower_fc": float("nan"), "charge_fc": 2.0}, "lower nan, charge 2.0"),
+    ({"fanout": 2, "lower_fc": 1.98, "charge_fc": float("inf")}, "lower 1.98, charge inf"),
+])
+def test_measured_slope_without_a_bracket_fails(record, note):
+    points = points_of(1.0, 2.0)
+    if record is None:
+        del points[2]
+    else:
+        points[2] = record
+    started = []
+    finding = qa.measured_fanout_slope("node", points, 2.0, 1.0, lambda: started.append(1))
+    assert not finding.passed and finding.figure is None and note in finding.note
+    # nothing is loaded or run for an input that is not whole
+    assert not started and finding.note.endswith("(0 transients)")
+
+
+def test_measured_slope_without_capacitance_fails():
+    started = []
+    finding = qa.measured_fanout_slope("node", points_of(1.0, 2.0), None, 1.0, lambda: started.append(1))
+    assert not finding.passed and "no input capacitance of INVx1" in finding.note and not started
+
+
+def test_measured_slope_with_a_bracket_that_disagrees_fails():
+    # fanout 2 flips below the table's lower end
+    finding, run = measured(points_of(1.0, 2.0), {1: 0.995, 2: 1.9})
+    assert not finding.passed and finding.figure is None
+    assert finding.note == f"fanout 2: the table's lower end {2.0 / 1.01:.6g} fC flips ({len(run.calls)} transients)"
+
+
+def test_measured_slope_with_a_stopped_transient_fails():
+    finding, run = measured(points_of(1.0, 2.0), {1: 0.995, 2: 1.99}, stops=(2.0,))
+    assert not finding.passed and finding.figure is None
+    assert finding.note.startswith("transient stopped at 3 ps before its window end 105 ps: fanout 2, charge 2 fC")
+    assert run.calls[-1] == (2, 2.0)
+
+
+def test_measured_slope_that_cannot_load_fails():
+    def start():
+        raise AmquellError("device models nokit.osdi do not exist")
+    finding = qa.measured_fanout_slope("node", points_of(1.0, 2.0), 2.0, 1.0, start)
+    assert not finding.passed and finding.note == "device models nokit.osdi do not exist (0 transients)"
+
+
+@pytest.mark.ngspice
+def test_slope_charges_against_fixed_charges(cfg, tmp_path, capsys):
+    # BUFx8 R tt at its named node, where the 1 % of the table moves the slope by 0.64
+    from amquell import cli, states
+
+    named, spec = cfg.named["BUFx8"], qa.shortest_pulse(cfg.pulses)
+    analysed = cli.Analysed(cfg, "BUFx8_ASAP7_75t_R", "tt", tmp_path / "cell")
+    state = states.parse_label(named.state, analysed.cell.inputs)
+    strike = next(s for s in analysed.found.strikes
+                  if s.state == state and s.net == named.net and s.kind == named.strike)
+    sweep = analysed.sweep(strike, named.net, spec.name)
+    first = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+    table = analysed.run(sweep, first, qa.SLOPE_FANOUTS, cfg.search, tmp_path / "table")
+    points = {p.fanout: search.point_record(p) for p in table.points}
+
+    runs = []
+
+    def start():
+        run = qa.slope_strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
+                               spec, cfg.search, tmp_path / "slope")
+
+        def recorded(charge, fanout):
+            transient = run(charge, fanout)
+            runs.append((fanout, charge, transient.flipped))
+            return transient
+        return recorded
+
+    # C_in of INVx1 R tt, 0.6151 fF, from the pin run of run 41367de; the verdict is not judged here
+    finding = qa.measured_fanout_slope("BUFx8", points, 0.6151, 0.70, start)
+    with capsys.disabled():
+        print(f"\nBUFx8 R tt Y A=1: table {table.transients} transients, {finding.line()}")
+    assert finding.figure is not None, finding.note
+
+    # the second path: the fixed-charge runs of the command line, just below and at each measured charge
+    for fanout in qa.SLOPE_FANOUTS:
+        charge = min(q for f, q, flipped in runs if f == fanout and flipped)
+        assert max(q for f, q, flipped in runs if f == fanout and not flipped) * qa.SLOPE_RESOLUTION >= charge
+        argv = ["--config", str(cfg.path), "--build", str(tmp_path / "fixed"), "charges", "BUFx8_ASAP7_75t_R", "tt",
+                "--net", named.net, "--state", named.state, "--strike", named.strike, "--pulse", spec.name,
+                "--taus", f"{spec.axis_values[0]:g}", "--fanouts", str(fanout),
+                "--charges", f"{charge / qa.SLOPE_RESOLUTION:.12g},{charge:.12g}"]
+        assert cli.main(argv) == 0
+        line = capsys.readouterr().out.splitlines()[-1]
+        assert [mark[-1] for mark in line.split(": ", 1)[1].split()] == [".", "F"], line
