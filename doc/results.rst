@@ -311,7 +311,7 @@ A developer run searched every sensitive node and state of all seven kinds in R 
 
 The median cost is 5 transients a point in every kind, against 8 in run 661b988, and the transients of the seven kinds fell from 47 900 to 30 657.
 
-The QA rules passed on all 33 items of this build (``amquell --profile typical_r qa`` in the same clone). Flip present held at every grid point of both specs on each named node, and the fanout slope on the named nodes was:
+The QA rules passed on all 33 items of this build (``amquell --profile typical_r qa`` in the same clone). Flip present held at every grid point of both specs on each named node. The fanout slope of that run was taken from the table charges. The last two columns give the charges and the slope that the rule measures at 0.1 % since commit c10c38b (``doc/method.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -321,43 +321,63 @@ The QA rules passed on all 33 items of this build (``amquell --profile typical_r
      - Q(FO2) fC
      - slope
      - run 661b988
+     - Q(FO1), Q(FO2) at 0.1 % fC
+     - slope at 0.1 %
    * - INVx1
      - 1.045
      - 1.269
      - 1.040
      - 1.038
+     - 1.044, 1.268
+     - 1.039
    * - BUFx8
      - 6.917
      - 7.162
      - 1.138
      - 0.854
+     - 6.907, 7.105
+     - 0.917
    * - NAND2xp33
      - 0.5392
      - 0.7427
      - 0.946
      - 0.945
+     - 0.5392, 0.7414
+     - 0.939
    * - AOI22xp5
      - 0.7843
      - 0.9977
      - 0.991
      - 0.961
+     - not run
+     - not run
    * - XOR2xp5
      - 0.8324
      - 1.038
      - 0.953
      - 0.968
+     - not run
+     - not run
    * - MAJIxp5
      - 0.8058
      - 1.020
      - 0.995
      - 0.963
+     - not run
+     - not run
    * - FAx1
      - 1.097
      - 1.297
      - 0.930
      - 0.932
+     - not run
+     - not run
 
-Each charge is known only to within the 1 % resolution, so the slope carries an uncertainty of about ±2 % of Q(FO1) over C_in·VDD/2 = 0.2153 fC. That is ±0.1 for INVx1 but ±0.64 for BUFx8, whose slope moved from 0.854 to 1.138 between the two runs while each charge moved by less than 1 %. The BUFx8 slope therefore says nothing about its restoring stage, and the rule can pass or miss BUFx8 by the resolution alone. The least critical charge of every single-output kind lies on its output net at the shortest pulse and fanout 1, except BUFx8, where the internal net 4 at A=0 (3.258 fC) is weaker than Y. FAx1 reports its outputs apart: SN at 0.715 fC (A=0, B=0, CI=0) and CON at 1.023 fC (A=0, B=0, CI=1). Its CSV with both specs is 20.4 KB.
+A table charge is known only to within the 1 % resolution, so a slope from the table carries an uncertainty of about ±2 % of Q(FO1) over C_in·VDD/2 = 0.2153 fC. That is ±0.1 for INVx1 but ±0.64 for BUFx8, whose table slope moved from 0.854 to 1.138 between the two runs while each charge moved by less than 1 %. The rule can pass or miss BUFx8 by the resolution alone, which is why it now bisects the table's brackets to 0.1 %. A measured charge lies at most 0.1 % above its threshold, so the measured slope of BUFx8 is known to about ±0.03.
+
+The figures at 0.1 % come from two builds whose table charges equal those of run df3801c to four digits. INVx1 and NAND2xp33 were judged by ``make qa-sample`` at commit c10c38b, run ``2026-12-20.c10c38b.56a58e9165``, on the sample build of sweep run ``2026-12-20.4f9af77+.56a58e9165`` (commit 4f9af77 with edits of the QA code, which the sweeps do not run). BUFx8 was judged by ``cli.named_findings`` on its two named sweeps and the INVx1 pin file of profile ``typical_r``, built and judged at commit c10c38b, run ``2026-12-20.c10c38b.3d76ddb156``. Each kind took 11 transients of the rule on one core. On BUFx8 the table's fanout-2 charge, 7.162 fC, lies 0.8 % above the measured 7.105 fC, near the top of its 1 % bracket, and the fanout-1 charge lies 0.14 % above, so the table slope read 0.22 high. The other four kinds were not run with the rule at 0.1 %.
+
+The least critical charge of every single-output kind lies on its output net at the shortest pulse and fanout 1, except BUFx8, where the internal net 4 at A=0 (3.258 fC) is weaker than Y. FAx1 reports its outputs apart: SN at 0.715 fC (A=0, B=0, CI=0) and CON at 1.023 fC (A=0, B=0, CI=1). Its CSV with both specs is 20.4 KB.
 
 Against run 661b988 the sweep files were compared point by point with the one-off script of the sample (not kept). Every point that flipped in both runs agrees within 1 % with overlapping brackets, except four FAx1 points. There the present search found a lower flipping charge than the old one, with charges between the two that do not flip: net 17 at A=1, B=0, CI=0 (``pmos_drain``, SN, ``physerd``, fanout 16, τ1 = 5 ps) at 6.75 against 9.30 fC, and net 15 at A=1, B=0, CI=1 (``pmos_drain``, CON) at 3.43 against 9.65 fC (``dexp``, fanout 8, τf = 5 ps) and at 7.16 and 6.75 against 10.49 and 10.88 fC (``physerd``, fanout 16, τ1 of 5 and 10 ps). Thirty-four points that were ``no_flip`` now flip (AOI22xp5 17, FAx1 7, XOR2xp5 4, MAJIxp5 3, NAND2xp33 3), each at a charge where a transient flipped below a ceiling that does not, and no point that flipped became ``no_flip``. These are the flipping windows of the ideal source (``doc/method.rst``), which the old scan in factors of 2 stepped over and the present search, from other starts and with finer steps near them, reached. A ``no_flip`` point can still hide a narrower window (``amquell:search:ideal_source``).
 
