@@ -601,7 +601,7 @@ def command_node(cfg, args):
             sweep = analysed.sweep(strike, output, spec.name)
             result = analysed.run(sweep, spec, NODE_FANOUTS, cfg.search, folder / f"sweep_{output}_{spec.name}")
             for point in result.points:
-                charge = point.charge_fc if point.charge_fc == table.NO_FLIP else f"{point.charge_fc:.4g} fC"
+                charge = f"{point.charge_fc:.4g} fC" if point.flips else point.charge_fc
                 print(f"{search.describe(sweep)}: fanout {point.fanout}, {spec.axis} {point.tau_ps:g}: {charge}")
             if output != args.net:
                 continue
