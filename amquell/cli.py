@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from amquell import (AmquellError, ceiling, config as configuration, csvout, kit, liberty, netlist, playback, qa, report,
-                     search, states, table, timing)
+from amquell import (AmquellError, ceiling, config as configuration, csvout, index, kit, liberty, netlist, playback, qa,
+                     report, search, states, table, timing)
 
 # contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
 # the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
@@ -146,8 +146,9 @@ def command_states(cfg, args):
         if passed:
             rules += [f"{layout.grid(passed)}: {' '.join(str(layout.playback(n, passed - 1)) for n in searched)}",
                       f"\t$(AMQUELL) grid {args.cell} {args.corner} {passed}"]
+    given = f" {cfg.timing_index}" if cfg.timing_index else ""
     for n in range(len(arcs)):
-        rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp",
+        rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp{given}",
                   f"\t$(SUBMIT) $(AMQUELL) arc {args.cell} {args.corner} {n}"]
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {args.cell} {args.corner}"]
@@ -287,14 +288,20 @@ def command_arc(cfg, args):
     started = time.monotonic()
     layout, corner, entry, cell = planned(cfg, args, "arcs")
     arc = states.Arc(entry["input"], entry["output"], entry["sense"], entry["side"])
-    index = kit.shipped_index(cfg, args.cell, args.corner)
+    shipped = kit.shipped_index(cfg, args.cell, args.corner)
     try:
-        kit_tables = index[entry["output"]][entry["input"]]
+        kit_tables = shipped[entry["output"]][entry["input"]]
     except KeyError:
         raise AmquellError(f"{args.cell}: the shipped library has no arc {entry['input']} to {entry['output']}") from None
     index_1, index_2 = kit_tables["cell_rise"]
-    tables, record = timing.refine_grid(cell, arc, corner, cfg, layout.runs / f"arc_{args.number}",
-                                        index_1, index_2, _thresholds(cfg, args.cell, args.corner), cfg.timing)
+    folder, thresholds = layout.runs / f"arc_{args.number}", _thresholds(cfg, args.cell, args.corner)
+    if cfg.timing_index:
+        given_1, given_2, refined_by = index.arc_index(cfg.timing_index, args.cell, args.corner, entry, index_1, index_2)
+        tables, record = timing.given_grid(cell, arc, corner, cfg, folder, given_1, given_2, index_1, index_2,
+                                           thresholds)
+        record["given"] = {"file": str(cfg.timing_index), "run": refined_by}
+    else:
+        tables, record = timing.refine_grid(cell, arc, corner, cfg, folder, index_1, index_2, thresholds, cfg.timing)
     dump(layout.path(f"arc_{args.number}.json"),
          dict(entry, **tables, kit_index_1=list(index_1), kit_index_2=list(index_2), refinement=record,
               run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
@@ -724,6 +731,23 @@ def command_ceiling_report(cfg, args):
     print(target.read_text(), end="")
 
 
+def command_index(cfg, args):
+    arcs = index.collect(args.sources)
+    builds = sorted({str(Path(source).parents[4]) for source in args.sources})
+    target = Path(args.target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(index.text(index.build(arcs, builds)))
+    index.read(target)
+    for corner, counts in index.gained(arcs).items():
+        print(f"{corner}: {len(counts['gained'])} of {counts['arcs']} arcs gained index points, "
+              f"{len(counts['misses_left'])} left misses")
+        for where, (slews, loads) in counts["gained"]:
+            print(f"  {where}: {slews} slews, {loads} loads")
+        for where in counts["misses_left"]:
+            print(f"  {where}: misses left after the last pass")
+    print(f"{target}: {target.stat().st_size} bytes")
+
+
 def command_report(cfg, args):
     print(report.build(args.build, args.signoff))
 
@@ -782,14 +806,14 @@ def main(argv=None):
             sub.add_argument("--charges", required=True, help="comma-separated charges in fC")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
-    for name in ("merge-lib", "merge-csv", "ceiling-report"):
+    for name in ("merge-lib", "merge-csv", "ceiling-report", "index"):
         sub = commands.add_parser(name)
         sub.add_argument("target")
         sub.add_argument("sources", nargs="+")
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "report", "qa", "summary"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "summary"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

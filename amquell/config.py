@@ -95,6 +95,7 @@ class Config:
     named: dict = field(default_factory=dict)
     digest: str = ""
     raw: dict = field(default_factory=dict)
+    timing_index: Path | None = None
 
     def corner(self, name):
         if name not in self.corners:
@@ -197,6 +198,20 @@ def _playback(table):
     return PlaybackSettings(float(values["tau_fraction"]), float(values["fanout_fraction"]), passes)
 
 
+PROFILE_KEYS = ("cells", "corners", "pulses", "timing_index")
+
+
+def _timing_index(value, config_path, where):
+    if not isinstance(value, str) or not value:
+        raise AmquellError(f"{where} timing_index must be the path of an index file")
+    path = Path(value)
+    if not path.is_absolute():
+        path = config_path.parent / path
+    if not path.is_file():
+        raise AmquellError(f"{where} timing_index: {path} does not exist")
+    return path, path.read_bytes()
+
+
 def load(path, profile=None):
     path = Path(path)
     if not path.is_file():
@@ -249,10 +264,16 @@ def load(path, profile=None):
             raise AmquellError(f"{where}: strike '{strike}' is not nmos_drain or pmos_drain")
         named[kind] = NamedNode(str(_require(entry, "net", where)), str(_require(entry, "state", where)), strike)
 
+    timing_index = None
+    index_text = b""
     if profile:
         chosen = raw.get("profile", {}).get(profile)
         if chosen is None:
             raise AmquellError(f"{path}: no [profile.{profile}]")
+        unknown = set(chosen) - set(PROFILE_KEYS)
+        if unknown:
+            raise AmquellError(f"profile {profile}: unknown keys {', '.join(sorted(unknown))} "
+                               f"(known: {', '.join(PROFILE_KEYS)})")
         if "cells" in chosen:
             unknown = set(chosen["cells"]) - set(cells)
             if unknown:
@@ -269,7 +290,10 @@ def load(path, profile=None):
                 raise AmquellError(f"profile {profile}: pulses must name specs of [[pulse]], not "
                                    f"{', '.join(sorted(unknown)) or 'none'}")
             pulses = [p for p in pulses if p.name in chosen["pulses"]]
+        if "timing_index" in chosen:
+            timing_index, index_text = _timing_index(chosen["timing_index"], path, f"profile {profile}")
 
-    digest = hashlib.sha256(text + (profile or "").encode()).hexdigest()[:10]
+    # the index file is part of the run's inputs, so its bytes enter the run id
+    digest = hashlib.sha256(text + (profile or "").encode() + index_text).hexdigest()[:10]
     return Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                  raw.get("ser", {}), named, digest, raw)
+                  raw.get("ser", {}), named, digest, raw, timing_index)

@@ -88,9 +88,14 @@ def timing(result):
     rows = []
     for arc in result["arcs"]:
         record = arc["refinement"]
+        grid = f"{len(arc['index_1'])} × {len(arc['index_2'])}"
+        if not record["passes"]:
+            given = record.get("given") or {}
+            rows.append([f"{arc['input']} to {arc['output']}", arc["when"] or "-", grid,
+                         f"not checked, index of run ``{given.get('run', '?')}``", "-", "-"])
+            continue
         last = record["passes"][-1]
-        rows.append([f"{arc['input']} to {arc['output']}", arc["when"] or "-",
-                     f"{len(arc['index_1'])} × {len(arc['index_2'])}",
+        rows.append([f"{arc['input']} to {arc['output']}", arc["when"] or "-", grid,
                      f"{last['worst_pct']['pct']:.2f} % ({last['worst_pct']['ps']:.2f} ps)",
                      f"{last['worst_ps']['ps']:.2f} ps", "yes" if record["misses_left"] else "no"])
     pins = ", ".join(f"{pin} {values['capacitance']:.4f} fF" for pin, values in result["pins"].items())
@@ -194,7 +199,10 @@ def build(build_folder, report_path=None):
             lines += _table(FAILED_HEADER, stopped)
         lines += ["Least critical charge per output pin.", ""] + least(result)
         lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
-        lines += ["Timing arcs after refinement.", ""] + timing(result)
+        given = [arc["refinement"]["given"]["file"] for arc in result["arcs"] if arc["refinement"].get("given")]
+        title = (f"Timing arcs on the index of ``{given[0]}``, without check points." if given
+                 else "Timing arcs after refinement.")
+        lines += [title, ""] + timing(result)
     lines += ["QA rules", "--------", ""] + quality(build_folder)
     if report_path:
         lines += ["Sign-off", "--------", ""] + signoff(report_path)

@@ -331,6 +331,21 @@ def refine_grid(netlist, arc, corner, config, folder, kit_index_1, kit_index_2, 
     return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2)}, record
 
 
+def given_grid(netlist, arc, corner, config, folder, index_1, index_2, kit_index_1, kit_index_2, thresholds):
+    """Tables on an index refined beforehand: exactly its points, with no check points and no refinement."""
+    index_1, index_2 = tuple(float(s) for s in index_1), tuple(float(l) for l in index_2)
+    kit_1, kit_2 = tuple(float(s) for s in kit_index_1), tuple(float(l) for l in kit_index_2)
+    if not (set(kit_1) <= set(index_1) and set(kit_2) <= set(index_2)):
+        raise AmquellError(f"{describe(netlist, arc)}: the given index leaves out a kit index point")
+
+    tables = characterise_arc(netlist, arc, corner, config, Path(folder) / "grid", index_1, index_2, thresholds)
+    record = {"passes": [], "misses_left": None,
+              "added_index_1": sorted(set(index_1) - set(kit_1)),
+              "added_index_2": sorted(set(index_2) - set(kit_2)),
+              "simulated": len(index_1) * len(index_2)}
+    return tables, record
+
+
 # pin capacitance
 
 def pin_capacitance(netlist, pin, corner, config, folder, load_ff, side):

@@ -49,3 +49,20 @@ def fax1_rows():
                  "pulse": sweep["pulse"], "status": sweep["status"],
                  **fill(number, sweep["status"] == "searched")} for number, sweep in enumerate(plan["sweeps"])]
     return rows
+
+
+@pytest.fixture
+def fake_simulate(monkeypatch):
+    """timing.simulate without ngspice: values linear in slew and load, and every call's points recorded."""
+    from amquell import timing
+
+    calls = []
+
+    def simulate(netlist, arc, corner, config, folder, points, found):
+        calls.append(list(points))
+        return {(slew, load): {"cell_rise": 2 + 0.1 * slew + 3 * load, "cell_fall": 1 + 0.08 * slew + 2 * load,
+                               "rise_transition": 3 + 0.2 * slew + 5 * load, "fall_transition": 2 + 0.15 * slew + 4 * load}
+                for slew, load in points}
+    monkeypatch.setattr(timing, "simulate", simulate)
+    return calls
+

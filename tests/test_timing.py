@@ -190,3 +190,37 @@ def test_loose_refinement_adds_nothing(cfg, corner, inverter, header, tmp_path):
     assert refined["index_1"] == list(SLEWS) and refined["index_2"] == list(LOADS)
     assert record["misses_left"] is False and len(record["passes"]) == 1
     assert record["added_index_1"] == record["added_index_2"] == []
+
+
+# a given index
+
+GIVEN_SLEWS = (10.0, 25.0, 40.0)
+
+
+def test_given_grid_runs_its_points_and_no_check(cfg, corner, inverter, header, tmp_path, fake_simulate):
+    tables, record = timing.given_grid(inverter, ARC, corner, cfg, tmp_path, GIVEN_SLEWS, LOADS, SLEWS, LOADS, header)
+    assert fake_simulate == [[(slew, load) for slew in GIVEN_SLEWS for load in LOADS]]
+    assert tables["index_1"] == list(GIVEN_SLEWS) and len(tables["cell_rise"]) == 3
+    assert record == {"passes": [], "misses_left": None, "added_index_1": [25.0], "added_index_2": [], "simulated": 6}
+
+
+def test_refinement_on_the_same_grid_runs_checks(cfg, corner, inverter, header, tmp_path, fake_simulate):
+    # against the test above: the refinement of the same kit grid runs its check points as well
+    timing.refine_grid(inverter, ARC, corner, cfg, tmp_path, GIVEN_SLEWS, LOADS, header,
+                       TimingSettings(refine_pct=5.0, refine_ps=2.0, refine_passes=2))
+    assert sum(len(points) for points in fake_simulate) == 6 + 9
+
+
+def test_given_grid_refuses_to_drop_a_kit_point(cfg, corner, inverter, header, tmp_path, fake_simulate):
+    with pytest.raises(AmquellError, match=re.escape(f"{CELL} arc A -> Y (no side inputs): the given index leaves out")):
+        timing.given_grid(inverter, ARC, corner, cfg, tmp_path, (10.0, 25.0), LOADS, SLEWS, LOADS, header)
+    assert fake_simulate == []
+
+
+@pytest.mark.ngspice
+def test_given_grid_in_ngspice(cfg, corner, inverter, header, grid, tmp_path):
+    tables, record = timing.given_grid(inverter, ARC, corner, cfg, tmp_path, GIVEN_SLEWS, LOADS, SLEWS, LOADS, header)
+    deck = (tmp_path / "grid" / "arc.sp").read_text()
+    assert len(re.findall(r"^tran ", deck, re.M)) == 2 * 6 and record["simulated"] == 6
+    for table in timing.TABLES:
+        assert [tables[table][0], tables[table][2]] == grid[table]
