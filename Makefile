@@ -25,7 +25,7 @@ $(BUILD)/plan.mk: $(CONFIG) $(VENV)/.done
 	$(AMQUELL) plan > $@.partial
 	mv $@.partial $@
 
-libraries: $(LIBS) $(BUILD)/qcrit.csv
+libraries: $(LIBS) $(QCRIT)
 
 $(BUILD)/qcrit.csv: $(CELL_CSVS)
 	$(AMQUELL) merge-csv $@ $^

@@ -82,15 +82,19 @@ def load_cell(cfg, cell):
 
 def command_plan(cfg, args):
     lines = []
+    if any(cfg.has_charge(cell, corner) for corner in cfg.corners for cell in cfg.cells):
+        lines.append(f"QCRIT = {Path(args.build) / 'qcrit.csv'}")
     for corner in cfg.corners:
         for cell in cfg.cells:
             layout = Layout(args.build, cell, corner)
             lines += [f"CELL_MAKEFILES += {layout.makefile}",
                       f"CELL_LIBS_{layout.flavour}_{corner} += {layout.folder / (cell + '.lib')}",
-                      f"CELL_CSVS += {layout.folder / (cell + '.qcrit.csv')}",
                       f"{layout.makefile}: $(CONFIG) decks/op.sp",
                       f"\t$(SUBMIT) $(AMQUELL) states {cell} {corner}",
                       f"-include {layout.makefile}"]
+            if not cfg.has_charge(cell, corner):
+                continue
+            lines.append(f"CELL_CSVS += {layout.folder / (cell + '.qcrit.csv')}")
             study = ceiling_file(args.build, cell, corner)
             lines += [f"CEILING_FILES += {study}",
                       f"{study}: $(CONFIG) decks/strike.sp",
@@ -110,8 +114,9 @@ def command_states(cfg, args):
     models = kit.model_path(cfg, corner)
     found = states.analyse(cell, corner, models, layout.runs / "op", kit.osdi_path(cfg),
                            fin_pitch_um(models), DIFFUSION_UM)
+    charge = cfg.has_charge(args.cell, args.corner)
     sweeps = []
-    for strike in found.strikes:
+    for strike in found.strikes if charge else []:
         vector = found.vectors.index(strike.state)
         for output in cell.outputs:
             entry = {"state": strike.state, "net": strike.net, "strike": strike.kind, "device": strike.device,
@@ -124,7 +129,7 @@ def command_states(cfg, args):
              "sdf_cond": a.sdf_cond} for a in found.arcs]
     data = {"cell": args.cell, "inputs": cell.inputs, "outputs": cell.outputs, "functions": found.functions,
             "vectors": found.vectors, "voltages": found.voltages, "levels": found.levels,
-            "cones": {k: sorted(v) for k, v in found.cones.items()}, "arcs": arcs, "sweeps": sweeps}
+            "cones": {k: sorted(v) for k, v in found.cones.items()}, "arcs": arcs, "charge": charge, "sweeps": sweeps}
     dump(layout.path("states.json"), data)
 
     searched = [n for n, s in enumerate(sweeps) if s["status"] == "searched"]
@@ -137,7 +142,7 @@ def command_states(cfg, args):
                   f"\t$(SUBMIT) $(AMQUELL) sweep {args.cell} {args.corner} {n}"]
 
     # playback and refinement: pass p plays back every row on grid p, and grid p + 1 answers its misses
-    for passed in range(last + 1):
+    for passed in range(last + 1 if charge else 0):
         for n in searched:
             before = (layout.path(f"sweep_{n}.json") if passed == 0
                       else f"{layout.playback(n, passed - 1)} {layout.grid(passed)}")
@@ -152,7 +157,8 @@ def command_states(cfg, args):
                   f"\t$(SUBMIT) $(AMQUELL) arc {args.cell} {args.corner} {n}"]
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {args.cell} {args.corner}"]
-    outputs = [layout.folder / f"{args.cell}.{suffix}" for suffix in ("json", "lib", "qcrit.csv", "playback.csv")]
+    suffixes = ("json", "lib", "qcrit.csv", "playback.csv") if charge else ("json", "lib")
+    outputs = [layout.folder / f"{args.cell}.{suffix}" for suffix in suffixes]
     rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",
               f"\t$(AMQUELL) cell {args.cell} {args.corner}"]
     layout.makefile.write_text("\n".join(rules) + "\n")
@@ -376,6 +382,8 @@ def command_summary(cfg, args):
     cells = []
     for corner in cfg.corners:
         for cell in cfg.cells:
+            if not cfg.has_charge(cell, corner):
+                continue
             layout = Layout(args.build, cell, corner)
             plan = fetch(layout.path("states.json"))
             rows = cell_rows(layout, plan, failures=True)
@@ -391,8 +399,12 @@ def command_cell(cfg, args):
     layout = Layout(args.build, args.cell, args.corner)
     corner = cfg.corner(args.corner)
     plan = fetch(layout.path("states.json"))
-    rows = cell_rows(layout, plan, passed=cfg.playback.passes)
-    least = least_per_output(plan, rows)
+    charge = cfg.has_charge(args.cell, args.corner)
+    if charge and plan.get("charge") is False:
+        raise AmquellError(f"{args.cell} {args.corner}: {layout.path('states.json')} was planned outside the charge "
+                           f"scope and holds no sweep; run the states command again")
+    rows = cell_rows(layout, plan, passed=cfg.playback.passes) if charge else []
+    least = least_per_output(plan, rows) if charge else {}
 
     arcs = [fetch(layout.path(f"arc_{n}.json")) for n in range(len(plan["arcs"]))]
     pins = fetch(layout.path("pins.json"))["pins"]
@@ -402,15 +414,22 @@ def command_cell(cfg, args):
                      "extrapolated": corner.extrapolated}
     result = {"cell": args.cell, "flavour": layout.flavour, "corner": corner_record, "run": identifier,
               "area_um2": kit.cell_area(cfg, args.cell), "inputs": plan["inputs"], "outputs": plan["outputs"],
-              "functions": plan["functions"], "pins": pins, "arcs": arcs, "rows": rows, "least": least,
-              "playback": playback.cell_record(args.cell, args.corner, rows, grid_of(cfg, layout, cfg.playback.passes),
-                                               cfg.playback.passes),
-              "header_source": str(header["source"])}
+              "functions": plan["functions"], "pins": pins, "arcs": arcs, "charge": charge, "rows": rows, "least": least,
+              "playback": None, "header_source": str(header["source"])}
+    if charge:
+        result["playback"] = playback.cell_record(args.cell, args.corner, rows,
+                                                  grid_of(cfg, layout, cfg.playback.passes), cfg.playback.passes)
 
     liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header, liberty.notes(corner, identifier))
-    shared = csvout.shared_fields(args.cell, layout.flavour, corner, identifier)
-    csvout.write_cell(layout.folder / f"{args.cell}.qcrit.csv", shared, rows)
-    csvout.write_cell(layout.folder / f"{args.cell}.playback.csv", shared, playback.fresh_rows(rows))
+    tables = [layout.folder / f"{args.cell}.qcrit.csv", layout.folder / f"{args.cell}.playback.csv"]
+    if charge:
+        shared = csvout.shared_fields(args.cell, layout.flavour, corner, identifier)
+        csvout.write_cell(tables[0], shared, rows)
+        csvout.write_cell(tables[1], shared, playback.fresh_rows(rows))
+    else:
+        # outside the charge scope the cell has no CSV, so that no file of an earlier scope stands for it
+        for path in tables:
+            path.unlink(missing_ok=True)
     dump(layout.result, result)
 
 
@@ -420,7 +439,7 @@ def passed_playback(sources, target):
     for source in map(Path, sources):
         cell = source.name.split(".")[0]
         result = fetch(source.parent / f"{cell}.json")
-        misses = result["playback"]["misses"]
+        misses = result["playback"]["misses"] if result.get("playback") else []
         refused = table.refusals(result.get("least"), f"{source.parent / cell}.json")
         left_out = f"amquell: {cell} {result['corner']['name']} is left out of {target}"
         if misses:
@@ -540,12 +559,19 @@ def command_qa(cfg, args):
     if any(key.startswith("qa:playback") for key in pending):
         findings.append(qa.Finding("playback", "signoff/pending", None, "no row", False,
                                    "the pending list holds a playback row"))
+    outside = []
     for corner in cfg.corners:
         for cell in cfg.cells:
+            if not cfg.has_charge(cell, corner):
+                outside.append(f"{cell} {corner}")
+                continue
             findings += named_findings(cfg, args.build, cell, corner)
             findings += playback_findings(cfg, args.build, cell, corner, pending)
     qa.write_report(Path(args.build) / "qa", findings, run_id(cfg))
     print((Path(args.build) / "qa" / "summary.txt").read_text(), end="")
+    if outside:
+        print(f"not judged by the named-node and playback rules, outside the charge scope of the profile: "
+              f"{', '.join(outside)}")
     qa.refuse_misses(findings)
 
 

@@ -95,12 +95,19 @@ class Config:
     named: dict = field(default_factory=dict)
     digest: str = ""
     raw: dict = field(default_factory=dict)
+    charge_cells: tuple | None = None
+    charge_corners: tuple | None = None
     timing_index: Path | None = None
 
     def corner(self, name):
         if name not in self.corners:
             raise AmquellError(f"corner '{name}' is not in {self.path} (known: {', '.join(self.corners)})")
         return self.corners[name]
+
+    def has_charge(self, cell, corner):
+        """Whether critical charge is characterised for the cell at the corner; without a charge key, everywhere."""
+        return ((self.charge_cells is None or cell in self.charge_cells)
+                and (self.charge_corners is None or corner in self.charge_corners))
 
     def pulse(self, name):
         for spec in self.pulses:
@@ -198,7 +205,32 @@ def _playback(table):
     return PlaybackSettings(float(values["tau_fraction"]), float(values["fanout_fraction"]), passes)
 
 
-PROFILE_KEYS = ("cells", "corners", "pulses", "timing_index")
+PROFILE_KEYS = ("cells", "corners", "pulses", "charge", "timing_index")
+
+
+def _names(value, where):
+    if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
+        raise AmquellError(f"{where} must be a list of names")
+    return tuple(value)
+
+
+def _charge(table, cells, corners, where):
+    """The cells and corners whose critical charge the profile characterises, each a subset of the profile's."""
+    where = f"{where} charge"
+    if not isinstance(table, dict):
+        raise AmquellError(f"{where}: give cells, corners or both, as charge = {{ cells = [...], corners = [...] }}")
+    unknown = set(table) - {"cells", "corners"}
+    if unknown:
+        raise AmquellError(f"{where}: unknown keys {', '.join(sorted(unknown))} (known: cells, corners)")
+    chosen_cells = _names(table.get("cells", list(cells)), f"{where} cells")
+    chosen_corners = _names(table.get("corners", list(corners)), f"{where} corners")
+    outside = [name for name in chosen_cells if name not in cells]
+    if outside:
+        raise AmquellError(f"{where}: cells not in the profile: {', '.join(outside)}")
+    outside = [name for name in chosen_corners if name not in corners]
+    if outside:
+        raise AmquellError(f"{where}: corners not in the profile: {', '.join(outside)}")
+    return chosen_cells, chosen_corners
 
 
 def _timing_index(value, config_path, where):
@@ -264,7 +296,7 @@ def load(path, profile=None):
             raise AmquellError(f"{where}: strike '{strike}' is not nmos_drain or pmos_drain")
         named[kind] = NamedNode(str(_require(entry, "net", where)), str(_require(entry, "state", where)), strike)
 
-    timing_index = None
+    charge_cells = charge_corners = timing_index = None
     index_text = b""
     if profile:
         chosen = raw.get("profile", {}).get(profile)
@@ -290,10 +322,12 @@ def load(path, profile=None):
                 raise AmquellError(f"profile {profile}: pulses must name specs of [[pulse]], not "
                                    f"{', '.join(sorted(unknown)) or 'none'}")
             pulses = [p for p in pulses if p.name in chosen["pulses"]]
+        if "charge" in chosen:
+            charge_cells, charge_corners = _charge(chosen["charge"], cells, corners, f"profile {profile}")
         if "timing_index" in chosen:
             timing_index, index_text = _timing_index(chosen["timing_index"], path, f"profile {profile}")
 
     # the index file is part of the run's inputs, so its bytes enter the run id
     digest = hashlib.sha256(text + (profile or "").encode() + index_text).hexdigest()[:10]
     return Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                  raw.get("ser", {}), named, digest, raw, timing_index)
+                  raw.get("ser", {}), named, digest, raw, charge_cells, charge_corners, timing_index)

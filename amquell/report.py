@@ -192,13 +192,16 @@ def build(build_folder, report_path=None):
         result = json.loads(path.read_text())
         title = f"{result['cell']} at {result['corner']['name']}"
         lines += [title, "-" * len(title), "", f"Run ``{result['run']}``.", ""]
-        lines += ["Critical charge in fC at the corners of the grid.", ""] + critical_charge(result)
-        stopped = failed_points(result["rows"])
-        if stopped:
-            lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
-            lines += _table(FAILED_HEADER, stopped)
-        lines += ["Least critical charge per output pin.", ""] + least(result)
-        lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
+        if result.get("charge", True):
+            lines += ["Critical charge in fC at the corners of the grid.", ""] + critical_charge(result)
+            stopped = failed_points(result["rows"])
+            if stopped:
+                lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
+                lines += _table(FAILED_HEADER, stopped)
+            lines += ["Least critical charge per output pin.", ""] + least(result)
+            lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
+        else:
+            lines += ["Critical charge is outside the charge scope of the profile and was not run.", ""]
         given = [arc["refinement"]["given"]["file"] for arc in result["arcs"] if arc["refinement"].get("given")]
         title = (f"Timing arcs on the index of ``{given[0]}``, without check points." if given
                  else "Timing arcs after refinement.")
