@@ -1,3 +1,7 @@
+import dataclasses
+import gzip
+import json
+import re
 import shutil
 import subprocess
 
@@ -167,3 +171,59 @@ def test_tools_read_a_refused_pin(tmp_path):
     assert "Warning" not in text and "Error" not in text, text
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
+
+
+# corner headers against the shipped file of the corner
+
+def shipped_groups(path, cell):
+    """The header and the one cell group of a shipped file, parsed without their value tables."""
+    text = gzip.decompress(path.read_bytes()).decode() if path.name.endswith(".gz") else path.read_text()
+    start = re.search(rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)", text).start()
+    depth, end = 0, None
+    for token in re.finditer(r"[{}]", text[start:]):
+        depth += 1 if token.group() == "{" else -1
+        if depth == 0:
+            end = start + token.end()
+            break
+    head = parse_liberty(text[:re.search(r"\bcell\s*\(", text).start()] + "}\n")
+    group = parse_liberty(re.sub(r"\bvalues\s*\([^)]*\)\s*;?", "", text[start:end]))
+    return head, group
+
+
+def axis(group, key):
+    return [float(v) for v in str(group[key][0]).strip('"').replace(",", " ").split()]
+
+
+@pytest.mark.parametrize("corner", ["ff", "ss"])
+def test_corner_header_and_index_against_the_shipped_file(cfg, tmp_path, timing_only_nand, corner):
+    cell = "NAND2xp33_ASAP7_75t_R"
+    outside = dataclasses.replace(cfg, charge_cells=())
+    layout = timing_only_nand(outside, tmp_path, corner)
+    ours = parse_liberty((layout.folder / f"{cell}.lib").read_text())
+    shipped_path = kit.shipped_library(cfg, cell, corner)
+    assert f"SIMPLE_RVT_{corner.upper()}" in shipped_path.name
+    head, shipped = shipped_groups(shipped_path, cell)
+    assert json.loads(layout.result.read_text())["header_source"] == str(shipped_path)
+
+    for key in ("nom_voltage", "nom_temperature"):
+        assert float(ours[key]) == pytest.approx(float(head[key])), key
+    supply = {str(attribute.value[0]): float(attribute.value[1]) for attribute in ours.attributes
+              if attribute.name == "voltage_map"}
+    shipped_supply = {str(attribute.value[0]): float(attribute.value[1]) for attribute in head.attributes
+                      if attribute.name == "voltage_map"}
+    assert supply["VDD"] == pytest.approx(shipped_supply["VDD"]) == pytest.approx(cfg.corner(corner).vdd)
+    conditions, shipped_conditions = ours.get_groups("operating_conditions")[0], head.get_groups("operating_conditions")[0]
+    for key in ("voltage", "temperature"):
+        assert float(conditions[key]) == pytest.approx(float(shipped_conditions[key])), key
+    assert float(conditions["temperature"]) == cfg.corner(corner).temp
+
+    # arc A to Y: the template of our table against the index lines of the shipped table
+    timing_group = next(t for t in ours.get_groups("cell")[0].get_groups("pin", "Y")[0].get_groups("timing")
+                        if str(t["related_pin"]).strip('"') == "A")
+    template_name = str(timing_group.get_groups("cell_rise")[0].args[0])
+    template = next(t for t in ours.get_groups("lu_table_template") if str(t.args[0]) == template_name)
+    kit_timing = next(t for t in shipped.get_groups("pin", "Y")[0].get_groups("timing")
+                      if str(t["related_pin"]).strip('"') == "A")
+    kit_table = kit_timing.get_groups("cell_rise")[0]
+    assert axis(template, "index_1") == axis(kit_table, "index_1")
+    assert axis(template, "index_2") == axis(kit_table, "index_2")
