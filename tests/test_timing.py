@@ -224,3 +224,24 @@ def test_given_grid_in_ngspice(cfg, corner, inverter, header, grid, tmp_path):
     assert len(re.findall(r"^tran ", deck, re.M)) == 2 * 6 and record["simulated"] == 6
     for table in timing.TABLES:
         assert [tables[table][0], tables[table][2]] == grid[table]
+
+
+# the operating point that settled far outside the rails
+
+MAJORITY = "MAJIxp5_ASAP7_75t_R"
+MAJORITY_ARC = Arc("B", "Y", "negative_unate", {"A": 1, "C": 0})
+
+
+@pytest.mark.ngspice
+def test_majority_at_ss_from_a_high_input(cfg, cells, tmp_path):
+    # without noopiter the operating point put Y at -5.9e15 V at A=1 B=1 C=0, so every input fall of this arc failed
+    # its measures and the fall capacitance of B read 5.7e19 fF (run 2026-12-20.a1b6cb4.3702495210)
+    corner = cfg.corner("ss")
+    majority = cells(MAJORITY)
+    header = kit.shipped_header(cfg, MAJORITY, "ss")
+    found = timing.characterise_arc(majority, MAJORITY_ARC, corner, cfg, tmp_path / "arc", [5.0], [0.36], header)
+    assert 5 < found["cell_rise"][0][0] < 100 and 5 < found["rise_transition"][0][0] < 100
+
+    load = kit.shipped_index(cfg, MAJORITY, "ss")["Y"]["B"]["cell_rise"][1][3]
+    pin = timing.pin_capacitance(majority, "B", corner, cfg, tmp_path / "pin", load, {"A": 1, "C": 0})
+    assert 0.5 < pin["fall_capacitance"] / pin["rise_capacitance"] < 2, pin
