@@ -10,7 +10,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries ceilings ceiling-study sample test unit qa qa-sample node-check signoff signoff-sample clean
+.PHONY: all libraries ceilings ceiling-study sample timing-index test unit qa qa-sample node-check signoff signoff-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -42,6 +42,13 @@ ceiling-study:
 
 sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample all
+
+# the refined index of every arc of a profile, to be committed and named by another profile's timing_index
+timing-index: $(VENV)/.done $(BUILD)/plan.mk
+	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) index/$(PROFILE).json
+
+index/$(PROFILE).json: $(ARC_FILES)
+	$(AMQUELL) index $@ $^
 
 qa: all
 	$(AMQUELL) qa

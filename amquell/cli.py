@@ -153,7 +153,8 @@ def command_states(cfg, args):
                       f"\t$(AMQUELL) grid {args.cell} {args.corner} {passed}"]
     given = f" {cfg.timing_index}" if cfg.timing_index else ""
     for n in range(len(arcs)):
-        rules += [f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp{given}",
+        rules += [f"ARC_FILES += {layout.path(f'arc_{n}.json')}",
+                  f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp{given}",
                   f"\t$(SUBMIT) $(AMQUELL) arc {args.cell} {args.corner} {n}"]
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {args.cell} {args.corner}"]

@@ -167,7 +167,7 @@ def read(path):
         raise AmquellError(f"{path}: runs is not a list of run ids")
     if not isinstance(grids, list) or not all(isinstance(grid, dict) for grid in grids):
         raise AmquellError(f"{path}: grids is not a list of index pairs")
-    axes = [(_axis(grid.get("index_1"), f"{path}: grid {n} index_1"), _axis(grid.get("index_2"), f"{path}: grid {n} index_2"))
+    axes = [tuple(_axis(grid.get(key), f"{path}: grid {n} {key}") for key in ("index_1", "index_2"))
             for n, grid in enumerate(grids)]
     if not isinstance(cells, dict):
         raise AmquellError(f"{path}: cells is not a table of cells")

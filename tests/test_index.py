@@ -211,3 +211,14 @@ def test_index_enters_the_run_id(tmp_path):
     before = config.load(path, "given").digest
     target.write_text(target.read_text().replace("320.0", "330.0"))
     assert config.load(path, "given").digest != before
+
+
+@pytest.mark.ngspice
+def test_arc_rules_depend_on_the_index(tmp_path):
+    target = write(tmp_path, build(tmp_path / "made"))
+    cfg = config.load(given_config(tmp_path, target), "given")
+    cli.command_states(cfg, argparse.Namespace(build=str(tmp_path / "build"), cell=CELL, corner="tt"))
+    rules = cli.Layout(tmp_path / "build", CELL, "tt").makefile.read_text()
+    arc = tmp_path / "build" / "cells" / "R" / "tt" / CELL / "arc_1.json"
+    assert f"ARC_FILES += {arc}\n" in rules
+    assert f"{arc}: {cli.Layout(tmp_path / 'build', CELL, 'tt').makefile} decks/arc.sp {target}\n" in rules
