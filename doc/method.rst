@@ -336,6 +336,8 @@ Each arc and side state is characterised over the cell's own kit index, read fro
 
 The grid is then checked at the midpoint of every interval in each axis and at the centre of every grid cell. Where bilinear interpolation is off by more than 5 % and more than 2 ps, the midpoint joins that axis, for up to two passes. Every kit point stays in the index.
 
+The CI sample does not run these checks. A developer run of the profile ``six_r`` refines every arc of the six kinds in R at tt, ff and ss, and ``amquell index`` records the final index of each arc, with the run of its arc file, in ``index/six_r.json``, which is committed. The profile ``sample`` names that file in ``timing_index``, so each arc is characterised on exactly its recorded index, without check points. On the 7 × 7 kit grid this is 49 points, each with both input edges, against 169 with the checks of one pass. An arc that the file does not list, a garbled file and an index without every kit point of the arc are errors that name the arc. The interpolation error of the sample's tables is therefore checked only in the run that recorded the index, and a change to the arc deck, the models or the thresholds needs a new developer run and a new index.
+
 Pin capacitance is the charge delivered by the ideal source over a 25 ps rising and falling edge, divided by VDD, with the side inputs of the pin's first arc and the output loaded at the middle of its load index.
 
 Liberty

@@ -138,3 +138,11 @@ def test_qa_judges_inside_only(tmp_path, monkeypatch, capsys):
     assert not any(f["passed"] for f in report["findings"])
     said = capsys.readouterr().out
     assert f"outside the charge scope of the profile: {NAND} tt, {INVERTER} ff, {NAND} ff" in said
+
+
+def test_sample_charges_two_cells_at_tt():
+    cfg = config.load(ROOT / "amquell.toml", "sample")
+    assert len(cfg.cells) == 6 and list(cfg.corners) == ["tt", "ff", "ss"]
+    charged = {(cell, corner) for cell in cfg.cells for corner in cfg.corners if cfg.has_charge(cell, corner)}
+    assert charged == {(INVERTER, "tt"), (NAND, "tt")}
+    assert cfg.timing_index == ROOT / "index" / "six_r.json"

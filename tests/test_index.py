@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import json
 import shutil
 from pathlib import Path
@@ -45,7 +44,7 @@ def build(folder, corners=("tt",), skip=(), given=None):
     return sources
 
 
-def write(tmp_path, sources, capsys=None):
+def write(tmp_path, sources):
     target = tmp_path / "index" / "nand.json"
     assert cli.main(["--config", str(ROOT / "amquell.toml"), "index", str(target)] + sources) == 0
     return target
@@ -153,6 +152,25 @@ def test_writer_refuses_a_file_outside_a_build(tmp_path):
     path.write_text("{}")
     with pytest.raises(AmquellError, match="not an arc file of a build"):
         index.collect([str(path)])
+
+
+# the index committed from the developer run
+
+def test_committed_index_holds_every_sample_arc():
+    cfg = config.load(ROOT / "amquell.toml", "sample")
+    found = index.read(cfg.timing_index)
+    data = json.loads(cfg.timing_index.read_text())
+    assert data["generator"].startswith("amquell index") and data["runs"]
+    assert cfg.timing_index.stat().st_size < 16 * 1024
+    for corner in cfg.corners:
+        for cell in cfg.cells:
+            entries = data["cells"][cell][corner]
+            shipped = kit.shipped_index(cfg, cell, corner)
+            for entry in entries:
+                arc = dict(entry, side=index.side_of(entry["when"]))
+                slews, loads = shipped[entry["output"]][entry["input"]]["cell_rise"]
+                index.arc_index(cfg.timing_index, cell, corner, arc, slews, loads)
+    assert len(found) == sum(len(corners[c]) for corners in data["cells"].values() for c in corners)
 
 
 # the arc command on a given index

@@ -13,6 +13,8 @@ For each cell and corner it writes:
 
 `make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib` and `build/qcrit.csv`. Before a cell is merged, each of its rows is searched afresh at points off the grid and compared with the table (playback, `doc/method.rst`). A miss refines the cell's grid, at most `[playback] passes` times, and a cell that still misses is left out of both merged files with a message that names its worst miss. A cell whose least value on a pin is refused, because a grid point whose transients stopped (`failed`) has no lower bound at or above that value, is left out in the same way.
 
+A profile may limit critical charge to some of its cells and corners (`charge` below). A cell outside that scope is characterised for timing only. Its Liberty cell has no `critical_charge_min` or `critical_charge_pulse`, it has no `.qcrit.csv` or `.playback.csv` file, and `build/qcrit.csv` holds only the cells and corners inside the scope. A missing row in the merged CSV thus means that the cell was not searched, never that it has no sensitive node.
+
 ## Set-up and use
 
 On a fresh machine of this project's kind (ngspice 45 with its shared library `libngspice.so` in the `lib` folder beside its `bin`, OpenSTA, Yosys, `signoff`, the asap7 kit under `$PDK_ROOT` and the ORFS platform under `$FLOW_HOME`), two commands do all the set-up:
@@ -20,7 +22,7 @@ On a fresh machine of this project's kind (ngspice 45 with its shared library `l
 | command | does |
 |---|---|
 | `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (21 cells at tt, ff and ss) and merges the results |
-| `make test` | unit tests, the fixed CI sample (`make sample`: INVx1 and NAND2xp33 in R at tt), the QA rules (`make qa-sample`) and `signoff run signoff/sample.toml` |
+| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`) and `signoff run signoff/sample.toml` |
 
 Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
 
@@ -28,11 +30,35 @@ Each pulse spec of the configuration (the double exponential `dexp` and the thre
 |---|---|
 | `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), and playback on every searched row |
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
+| `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/six_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
 | `make ceiling-study` | runs the ceiling transient of every row of every kind in R, L and SL at ff and ss, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling/ceiling.txt` |
 | `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
 | `amquell charges CELL CORNER --net N --state S --strike K --charges 1,2,4` | runs fixed charges on one node, at every fanout and constant unless `--fanouts` and `--taus` narrow them, and marks each charge that flips the output |
 | `amquell point CELL CORNER N --fanout F --tau T` | plays back row N of a built cell's `states.json` at one point off its grid, and prints the table value, the fresh value and the figure |
 | `amquell linear CELL CORNER --net N --state S --strike K --fanouts F --taus T` | searches one grid point, then scans up from the 0.01 fC floor in steps of the 1.01 resolution, and prints both results and their transient counts |
+| `amquell index TARGET ARC_FILES...` | writes the refined index of every arc of a build (`build/<profile>/cells/*/*/*/arc_*.json`) into one JSON file, with the runs of the arc files, and prints per corner the arcs that gained points |
+
+## Profiles
+
+`--profile P` (or `make PROFILE=P`) narrows the configuration to `[profile.P]` of `amquell.toml`. A profile takes the keys below, and any other key is an error.
+
+| key | meaning |
+|---|---|
+| `cells` | full cell names, each of them in `[cells]` |
+| `corners` | corner names, each of them in `[corners]` |
+| `pulses` | names of `[[pulse]]` specs, the only specs searched |
+| `charge` | `{ cells = [...], corners = [...] }`: critical charge only for these cells at these corners, each a subset of the profile's own; a missing part means all of the profile's, and a missing key all cells at all corners |
+| `timing_index` | an index file written by `amquell index`, relative to the configuration file: each arc is characterised exactly on its index there, with no check points and no refinement |
+
+| profile | cells and corners | build folder |
+|---|---|---|
+| `sample` | the CI sample: six kinds in R at tt, ff and ss, critical charge of INVx1 and NAND2xp33 at tt, timing on `index/six_r.json` | `build/sample` |
+| `typical_r` | the seven kinds in R at tt | chosen with `BUILD` |
+| `ceiling` | the seven kinds in R, L and SL at ff and ss, for `make ceiling-study` | `build/ceiling` |
+| `six_r` | the six kinds of the sample in R at tt, ff and ss, with refinement, the run that `index/six_r.json` comes from | chosen with `BUILD` |
+| `six_r_dexp` | the critical charge of the six kinds in R at tt, ff and ss, with `dexp` only | chosen with `BUILD` |
+
+The index of the sample comes from a developer run of `six_r`. `make PROFILE=six_r BUILD=build/six_r timing-index` makes every arc of the profile with refinement and then runs `amquell index index/six_r.json` on the arc files, and the new index is committed with its run. The command refuses arc files that do not cover every planned arc of their cell, and arc files that were themselves made on an index file. `amquell arc` refuses an arc that the index file does not list, a garbled file and an index that leaves out a point of the kit's own index, with a message that names the arc. The bytes of the index file enter the run id, so a new index gives new run ids.
 
 `make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. A critical-charge sweep runs in ngspice's shared library inside its `amquell` process, and `amquell` refuses to start it in a folder that holds a `.spiceinit`, which the library would read. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
