@@ -59,7 +59,7 @@ First review
      - medium
      - Dropping one cell from a small CI library left ABC fewer than three cell classes.
      - The CI timing sample grows to six cells.
-     - Not built: the sample holds INVx1 and NAND2xp33 only, and the mapping rule stands in ``signoff/pending`` as ``amquell:qa:mapping``.
+     - The sample times INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss (``signoff/sample.toml``, the CI run in ``doc/results.rst``). The mapping rule, with its test of the sample library with each cell removed in turn, is not built and stands in ``signoff/pending`` as ``amquell:qa:mapping``.
 
 Second review
 -------------
@@ -122,12 +122,34 @@ These findings were raised against the plan for playback and for three corners, 
      - ``test_widest_playback_file_stays_under_the_limit``: every FAx1 R tt row of both specs at the 20 points of a grid refined at every point on both passes, 19.5 KB.
    * - P4
      - Six kinds at three corners with the refinement check points of timing do not fit the 60 minutes of CI on two cores.
-     - CI characterises on a refined index recorded by a full run.
-     - Not built: ``signoff/pending`` ``amquell:ci:sample``.
+     - CI characterises on a refined index recorded by a developer run of the six kinds at the three corners with the check points, and runs no check point itself.
+     - ``index/six_r.json`` (runs ``2026-12-20.a1b6cb4.3702495210`` and ``2026-12-20.d495af5.839125b6f9``), ``tests/test_index.py``, and the CI time on two cores in ``doc/results.rst``.
    * - P5
      - The merge kept only header, templates and cells, so a library-level driver waveform would be lost.
      - The merge carries every library-level group and refuses one it does not know.
      - Not built with the waveform: ``signoff/pending`` ``amquell:timing:driver_waveform``.
+
+Fourth review
+-------------
+
+These findings were raised against the plan for three corners and checked against the project before the plan changed. Only the two that this stage of the build answers are listed. The input edge (F4) and FAx1 (F2, F5) belong to later stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - A stopped strike transient failed its sweep job, ``make`` stopped, and a cell's Liberty and CSV needed every sweep, so one stop at a new flavour-corner removed its whole library. The current ceiling had been studied in R at ff only.
+     - The ceiling study runs every kind in R, L and SL at ff and ss. A stop no longer fails a sweep (F3), and a cell whose least value a failed point cannot bound is left out of the merged library by name.
+     - ``make ceiling-study`` (the table by flavour-corner in ``doc/results.rst``); ``tests/test_cli.py`` (a sweep with a failed point ends normally), ``tests/test_table.py`` and ``tests/test_playback.py`` (least values and the merge with a failed point).
+   * - F3
+     - FAx1 R tt net 13 at A=1, B=0, CI=1 (``physerd``, fanout 1, τ1 = 5 ps) stopped at its ceiling of 23.81 fC in the first transient of its sweep, so no charge under it had run and the least value of SN had no bound.
+     - The search goes on under a stop, from the highest finished charge that did not flip (the floor where there is none) up by √2, and bisects the first flip. With none the point is ``failed``, with that charge as its lower bound, and never a number.
+     - ``tests/test_search.py``: ``test_stop_at_the_ceiling_with_a_flip_below``, ``test_stop_at_the_ceiling_with_no_flip_below_is_failed``, ``test_stop_inside_the_bracket``, ``test_stop_on_the_first_scan_step``, and in ngspice ``test_stopped_ceiling_with_no_flip_below``.
 
 Found in the first build
 ------------------------
@@ -200,3 +222,23 @@ Found in the move to the shared library
      - The shared library reads a ``.spiceinit`` of the working folder when it starts, which could load other models or thread settings, and ``ngSpice_nospiceinit`` before ``ngSpice_Init`` crashed ngspice 45 with a segmentation fault.
      - ``amquell`` refuses to start the library in a folder that holds a ``.spiceinit``, and sets ``num_threads=1`` itself.
      - ``tests/test_ngspice.py::test_spiceinit_in_working_folder_is_refused``.
+
+Found at three corners
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - B10
+     - MAJIxp5 R at ss, A=1, B=1, C=0: the direct Newton step of the operating point converged with no warning to Y at −5.9·10¹⁵ V after an ``alter`` of the input source. Every falling-input measure of the B to Y and A to Y arcs failed, and the pin run gave B a fall capacitance of 5.7·10¹⁹ fF, which nothing refused.
+     - Every deck runs with ``noopiter``, so that each operating point starts from gmin stepping. A strike transient whose output does not start within 10 % of VDD of its level has stopped.
+     - ``tests/test_timing.py::test_majority_at_ss_from_a_high_input`` (that arc and pin at ss), ``tests/test_search.py::test_output_away_from_its_level_tells_nothing``. No check refuses an implausible pin capacitance yet (``doc/results.rst``).
+   * - B11
+     - The ceiling summary grouped rows by cell alone, so a study at two corners printed each cell once, with the rows of both corners under the first.
+     - Rows are grouped by corner and cell.
+     - ``tests/test_ceiling.py::test_summary_keeps_the_corners_of_a_cell_apart``, in both orders.
