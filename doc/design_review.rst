@@ -237,7 +237,7 @@ Found at three corners
    * - B10
      - MAJIxp5 R at ss, A=1, B=1, C=0: the direct Newton step of the operating point converged with no warning to Y at −5.9·10¹⁵ V after an ``alter`` of the input source. Every falling-input measure of the B to Y and A to Y arcs failed, and the pin run gave B a fall capacitance of 5.7·10¹⁹ fF, which nothing refused.
      - Every deck runs with ``noopiter``, so that each operating point starts from gmin stepping. A strike transient whose output does not start within 10 % of VDD of its level has stopped.
-     - ``tests/test_timing.py::test_majority_at_ss_from_a_high_input`` (that arc and pin at ss), ``tests/test_search.py::test_output_away_from_its_level_tells_nothing``. No check refuses an implausible pin capacitance yet (``doc/results.rst``).
+     - ``tests/test_timing.py::test_majority_at_ss_from_a_high_input`` (that arc and pin at ss), ``tests/test_search.py::test_output_away_from_its_level_tells_nothing``. No check refuses an implausible pin capacitance yet (``signoff/pending``: ``amquell:timing:pin_check``).
    * - B11
      - The ceiling summary grouped rows by cell alone, so a study at two corners printed each cell once, with the rows of both corners under the first.
      - Rows are grouped by corner and cell.
