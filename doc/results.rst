@@ -387,3 +387,161 @@ Timing of six kinds
 ~~~~~~~~~~~~~~~~~~~
 
 The latest timing of the kinds other than the sample comes from the earlier developer run of six kinds in R at tt: ``make PROFILE=typical_r BUILD=build/typical_r_final`` on six cores at commit 54bbed1, run ``2026-12-19.54bbed1.62d0963cc4``. ``signoff run`` on its merged library, with a configuration of the same form as ``signoff/sample.toml`` that lists the six cells, ended in SIGNOFF PASS: 22 liberty, 6 logic and 221 arcs items, a median error of 2.5 % against the kit's tt tables, and a worst table error of 3.1 % (2.35 ps) at the AOI22xp5 A2 to Y slew between grid points. No timing grid gained a point, and the worst interpolation error of any cell was 3.9 % (MAJIxp5). FAx1 has no timing run, because in a probe of its arc deck at 0.72 fF (2026-12-19) one transient took about 3.5 s, so its 18 arcs on the kit grid are hours of one core.
+
+Three corners
+-------------
+
+Ceiling study by flavour-corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ceiling-study`` ran the ceiling transient of every row of the seven kinds in R, L and SL at ff and ss, at fanout 1 and the shortest constant of each spec, with the 1.25 mA current ceiling (11.51 fC for ``dexp`` at τf = 5 ps, 23.81 fC for ``physerd`` at τ1 = 5 ps). It ran at commit 086462c on three cores, run ``2026-12-20.086462c.7f55d3a5a2``, with the search under a stop, ``noopiter`` and the start-level check of ``doc/method.rst``. A row whose ceiling transient stopped was also run at half the current ceiling, down to 0.3125 mA, until it finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour-corner
+     - rows
+     - finished at 1.25 mA
+     - stopped
+     - stopped rows by kind
+     - searched under the stop
+     - every row finishes at
+   * - R ff
+     - 198
+     - 187
+     - 11
+     - FAx1 9, XOR2xp5 2
+     - 11 values
+     - 0.3125 mA
+   * - L ff
+     - 198
+     - 184
+     - 14
+     - FAx1 11, XOR2xp5 2, AOI22xp5 1
+     - 13 values, 1 ``failed``
+     - 0.3125 mA
+   * - SL ff
+     - 198
+     - 175
+     - 23
+     - FAx1 13, AOI22xp5 7, XOR2xp5 2, MAJIxp5 1
+     - 23 values
+     - 0.3125 mA
+   * - R, L and SL ss
+     - 198 each
+     - 198 each
+     - 0
+     - none
+     - none
+     - 1.25 mA
+
+At ss no ceiling transient stops. Every stop at ff is a strike on a net that the ideal source drives far past a rail: FAx1 nets 7, 12, 13, 14, 16 and 17 and its output CON, all watched at SN, AOI22xp5 ``noxref_9`` and ``noxref_10``, XOR2xp5 ``noxref_8`` and MAJIxp5 net 9. The 47 values found under a stop agree within 0.47 % with the search of the same row at the halved ceiling where its transient finished, a second search from other charges. The one ``failed`` row is FAx1 L, CON at A=0, B=0, CI=0 watched at SN with ``physerd``: nothing under the stop flips, its lower bound is 20.48 fC, and at 0.625 mA the row is ``no_flip``.
+
+A lower ceiling would end the stops, but it would also turn flipping rows into ``no_flip`` lower bounds. At the study point alone, 0.625 mA would do so for 26 rows and 0.3125 mA for 51 rows over the six flavour-corners, against one ``failed`` row at 1.25 mA. The current ceiling therefore stays at 1.25 mA. The counts come from a one-off script over the study's JSON files, which is not kept.
+
+An earlier study of the same profile at commit 585c468, without ``noopiter`` and the start-level check (run ``2026-12-20.585c468.f0549a3749``), stopped in 44 rows at ff instead of 48 (AOI22xp5 SL 5 against 7, FAx1 R 6 against 9, FAx1 L 12 against 11). Which charge stops depends on the path of the solver, so the counts hold only for the code that made them.
+
+Critical charge of six kinds at three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The profile ``six_r_dexp`` searched every row of INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss with ``dexp`` on the default grid. It ran every sweep target on five cores at commit d495af5, run ``2026-12-20.d495af5.abebde70f9``, in 50 min of wall time. All 177 sweep jobs finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - transients
+     - ``no_flip``
+     - found by the confirmation
+     - ``failed``
+   * - tt
+     - 1770
+     - 9768
+     - 26
+     - 0
+     - 0
+   * - ff
+     - 1770
+     - 10 603
+     - 60
+     - 1
+     - 2
+   * - ss
+     - 1770
+     - 9672
+     - 16
+     - 0
+     - 0
+
+The confirmation scan ran on every ``no_flip`` point and found a flip at one, NAND2xp33 net 6 at A=0, B=1 at ff, fanout 16, τf = 20 ps, at 6.71 fC under a ceiling of 32.3 fC. The two ``failed`` points are XOR2xp5 ``noxref_8`` at A=0, B=1 at ff, fanout 16, τf of 5 and 10 ps, whose transients stopped with nothing flipping under them. Their lower bounds are 6.41 and 7.59 fC, above the least value of Y at ff (1.188 fC), so the least value of XOR2xp5 stands. The least critical charge of each kind with ``dexp`` is, in fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - tt (0.70 V, 25 C)
+     - ff (0.77 V, 0 C)
+     - ss (0.63 V, 100 C)
+   * - INVx1
+     - 1.045
+     - 1.565
+     - 0.676
+   * - BUFx8
+     - 3.258
+     - 4.451
+     - 2.336
+   * - NAND2xp33
+     - 0.539
+     - 0.766
+     - 0.380
+   * - AOI22xp5
+     - 0.784
+     - 1.131
+     - 0.538
+   * - XOR2xp5
+     - 0.832
+     - 1.188
+     - 0.575
+   * - MAJIxp5
+     - 0.806
+     - 1.168
+     - 0.547
+
+Each lies on the output net at fanout 1 and τf = 5 ps, except BUFx8 (net 4 at A=0) and MAJIxp5 at ff (net 9 at A=0, B=1, C=0). The tt values equal those of the seven-kind run ``2026-12-20.df3801c.c14d470911`` to four digits. These figures come from ``cli.cell_rows`` and ``cli.least_per_output`` over the sweep files, called from a one-off script that is not kept. Timing and Liberty were not made in this run.
+
+The fanout-slope rule at 0.1 % was run on the named nodes of this build at commit d75dc46 (run ``2026-12-20.d75dc46.8cccbca208``, with the INVx1 pin runs of the same commit), 11 transients a node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - tt
+     - ff
+     - ss
+   * - INVx1
+     - 1.039
+     - 1.115
+     - 0.970
+   * - BUFx8
+     - 0.917
+     - 0.908
+     - 0.920
+   * - NAND2xp33
+     - 0.939
+     - 1.004
+     - 0.889
+   * - AOI22xp5
+     - 0.960
+     - 1.030
+     - 0.904
+   * - XOR2xp5
+     - 0.948
+     - 1.012
+     - 0.896
+   * - MAJIxp5
+     - 0.967
+     - 1.038
+     - 0.908
+
+Every slope lies inside 0.7 to 1.3. Flip present holds on every named node except BUFx8 at ff, where 8 of 30 points are ``no_flip`` after the confirmation scan: every fanout at τf = 200 ps under the 200 fC charge ceiling, and fanouts 8 and 16 at 5 ps and 16 at 10 ps under the current ceiling (11.5 and 18.7 fC). Its least charge at fanout 1 and 5 ps, 10.23 fC, lies close to that ceiling. This miss stands in ``signoff/pending`` as ``amquell:qa:flip_present``.
