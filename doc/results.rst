@@ -545,3 +545,62 @@ The fanout-slope rule at 0.1 % was run on the named nodes of this build at commi
      - 0.908
 
 Every slope lies inside 0.7 to 1.3. Flip present holds on every named node except BUFx8 at ff, where 8 of 30 points are ``no_flip`` after the confirmation scan: every fanout at τf = 200 ps under the 200 fC charge ceiling, and fanouts 8 and 16 at 5 ps and 16 at 10 ps under the current ceiling (11.5 and 18.7 fC). Its least charge at fanout 1 and 5 ps, 10.23 fC, lies close to that ceiling. This miss stands in ``signoff/pending`` as ``amquell:qa:flip_present``.
+
+The CI sample at three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI sample now times INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss, 26 arcs a corner, on the committed index ``index/six_r.json``. Its critical charge is still that of INVx1 and NAND2xp33 at tt with both pulse specs and playback. The figures below come from run ``2026-12-20.2f6d46b.5c6f7fb1ce``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 2f6d46b under ``taskset -c 0,1``. It took 26 min 34 s of wall time, while other runs loaded the machine's remaining cores during its first half. The unit tests passed (507, with the two expected failures of ``amquell:search:ideal_source``), the QA rules passed on 32 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with 66 liberty, 18 logic, 663 arcs, 3 reference and 3 fault items. Its summary is ``doc/generated/sample.rst``.
+
+The index comes from the developer run of profile ``six_r`` with the check points of ``doc/method.rst``, run ``2026-12-20.a1b6cb4.3702495210`` on three cores in 24 min, and for the two MAJIxp5 ss arcs whose falling-input runs failed there (design review B10) run ``2026-12-20.d495af5.839125b6f9``. No arc at any corner gained a point. The worst interpolation errors at the check points were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst error (its ps)
+     - where
+     - worst in ps
+   * - tt
+     - 3.85 % (0.87 ps)
+     - MAJIxp5 B to Y, ``rise_transition``
+     - 3.46 ps
+   * - ff
+     - 5.11 % (0.62 ps)
+     - MAJIxp5 B to Y, ``fall_transition``, 30 ps and 0.36 fF
+     - 3.27 ps
+   * - ss
+     - 3.13 % (3.08 ps)
+     - INVx1 A to Y, ``cell_rise``
+     - 3.91 ps
+
+A point is refined only where it misses by more than 5 % and by more than 2 ps, so the ff check at 5.11 % and 0.62 ps added nothing.
+
+The ``reference`` check of ``signoff`` compared 5096 delays and slews of the six kinds with the kit's own tables at each corner. The errors below are |own − kit| / kit. The median, the 90th percentile and the worst point come from a one-off script over ``build/signoff/sample/models/reference.<corner>.csv`` of the same run, which is not kept. Its medians equal the figures that ``signoff`` printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median
+     - 90th percentile
+     - worst
+     - median by table (``cell_fall``, ``cell_rise``, ``fall_transition``, ``rise_transition``)
+   * - tt
+     - 2.52 %
+     - 5.75 %
+     - 29.3 % (31.45 against 24.32 ps)
+     - 4.16, 1.97, 3.43, 2.20 %
+   * - ff
+     - 1.89 %
+     - 5.40 %
+     - 48.2 % (14.85 against 10.02 ps)
+     - 2.84, 1.53, 1.92, 1.38 %
+   * - ss
+     - 3.67 %
+     - 7.43 %
+     - 24.9 % (48.36 against 38.72 ps)
+     - 6.44, 2.64, 6.16, 3.44 %
+
+At every corner the worst point is NAND2xp33 A to Y ``cell_fall`` at the largest input slew (320 ps) and the smallest load (0.36 fF), where the shape of the input edge matters most. The kit made its tables with a pre-driver edge and Amquell drives a straight ramp. The input edge is a later stage of the build (``amquell:timing:driver_waveform``).
+
+In the sample's critical-charge sweeps the confirmation scan ran on all 5 ``no_flip`` points of 420 (NAND2xp33 net 6 at A=0, B=1) and found no flip, so no point changed. The sweeps took 2314 transients. Playback passed on every row, with the same worst figure as before (0.976, fanout 6, τ1 = 28.85 ps).
