@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from run ``2026-12-20.df3801c.154020a2e9``: ``bash .ci/run`` with an empty HOME in a clean clone of commit df3801c, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The search ran in ngspice's shared library. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 5 min 21 s of wall time on two cores, against 10 min 53 s for run ``2026-12-20.661b988.59183788ec``, whose search ran in ngspice's control language.
+The figures of the sections before "Three corners" come from the two-cell CI sample of run ``2026-12-20.df3801c.154020a2e9``, and the present six-cell sample is described in "The CI sample at three corners". Run df3801c was ``bash .ci/run`` with an empty HOME in a clean clone of commit df3801c, under ``taskset -c 0,1``. It built the CI sample (INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_R at tt, 0.70 V, 25 C, 7nm_TT.pm) at fanouts 1 to 16 with two pulse specs, the double exponential ``dexp`` (τr = 2 ps, τf from 5 to 200 ps) and the three-term ``physerd`` (τ2 = 2 ps, τ3 = 20 ps, a = 1, τ1 from 5 to 200 ps), with the current ceiling of 1.25 mA. The search ran in ngspice's shared library. The QA rules passed on 18 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with the faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` caught. The whole CI run took 5 min 21 s of wall time on two cores, against 10 min 53 s for run ``2026-12-20.661b988.59183788ec``, whose search ran in ngspice's control language.
 
 Against run ``2026-12-20.661b988.59183788ec`` 417 of the 420 grid points of the sample agree within 1 %, the largest difference being 0.95 %. At every point that flipped in both runs the two brackets (the highest charge that did not flip and the result) overlap, so both hold the same threshold. The points were compared by a one-off script over the two runs' CSV and sweep files, which is not kept. Three points that were ``no_flip`` now flip, all on NAND2xp33 net 6 at A=0, B=1.
 
