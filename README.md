@@ -31,7 +31,7 @@ Each pulse spec of the configuration (the double exponential `dexp` and the thre
 | `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), and playback on every searched row |
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/six_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
-| `make ceiling-study` | runs the ceiling transient of every row of every kind in R, L and SL at ff and ss, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling/ceiling.txt` |
+| `make ceiling-study` | runs the ceiling transient of every row of every kind in R, L and SL at tt, ff and ss, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling/ceiling.txt` |
 | `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
 | `amquell charges CELL CORNER --net N --state S --strike K --charges 1,2,4` | runs fixed charges on one node, at every fanout and constant unless `--fanouts` and `--taus` narrow them, and marks each charge that flips the output |
 | `amquell point CELL CORNER N --fanout F --tau T` | plays back row N of a built cell's `states.json` at one point off its grid, and prints the table value, the fresh value and the figure |
@@ -54,7 +54,7 @@ Each pulse spec of the configuration (the double exponential `dexp` and the thre
 |---|---|---|
 | `sample` | the CI sample: six kinds in R at tt, ff and ss, critical charge of INVx1 and NAND2xp33 at tt, timing on `index/six_r.json` | `build/sample` |
 | `typical_r` | the seven kinds in R at tt | chosen with `BUILD` |
-| `ceiling` | the seven kinds in R, L and SL at ff and ss, for `make ceiling-study` | `build/ceiling` |
+| `ceiling` | the seven kinds in R, L and SL at tt, ff and ss, for `make ceiling-study` | `build/ceiling` |
 | `six_r` | the six kinds of the sample in R at tt, ff and ss, with refinement, the run that `index/six_r.json` comes from | chosen with `BUILD` |
 | `six_r_dexp` | the critical charge of the six kinds in R at tt, ff and ss, with `dexp` only | chosen with `BUILD` |
 
