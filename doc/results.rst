@@ -394,7 +394,7 @@ Three corners
 Ceiling study by flavour-corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make ceiling-study`` ran the ceiling transient of every row of the seven kinds in R, L and SL at ff and ss, at fanout 1 and the shortest constant of each spec, with the 1.25 mA current ceiling (11.51 fC for ``dexp`` at τf = 5 ps, 23.81 fC for ``physerd`` at τ1 = 5 ps). It ran at commit 086462c on three cores, run ``2026-12-20.086462c.7f55d3a5a2``, with the search under a stop, ``noopiter`` and the start-level check of ``doc/method.rst``. A row whose ceiling transient stopped was also run at half the current ceiling, down to 0.3125 mA, until it finished.
+``make ceiling-study`` ran the ceiling transient of every row of the seven kinds in R, L and SL at tt, ff and ss, at fanout 1 and the shortest constant of each spec, with the 1.25 mA current ceiling (11.51 fC for ``dexp`` at τf = 5 ps, 23.81 fC for ``physerd`` at τ1 = 5 ps). The ff and ss rows ran at commit 086462c on three cores, run ``2026-12-20.086462c.7f55d3a5a2``, and the tt rows at commit 82800e1 on five cores in 14 min, run ``2026-12-20.82800e1.c7038242de``. The search code of the two commits is the same, with the search under a stop, ``noopiter`` and the start-level check of ``doc/method.rst``. A row whose ceiling transient stopped was also run at half the current ceiling, down to 0.3125 mA, until it finished.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +406,27 @@ Ceiling study by flavour-corner
      - stopped rows by kind
      - searched under the stop
      - every row finishes at
+   * - R tt
+     - 198
+     - 197
+     - 1
+     - FAx1 1
+     - 1 value
+     - 0.3125 mA
+   * - L tt
+     - 198
+     - 194
+     - 4
+     - FAx1 4
+     - 4 values
+     - 0.3125 mA
+   * - SL tt
+     - 198
+     - 192
+     - 6
+     - FAx1 6
+     - 6 values
+     - 0.3125 mA
    * - R ff
      - 198
      - 187
@@ -435,9 +456,9 @@ Ceiling study by flavour-corner
      - none
      - 1.25 mA
 
-At ss no ceiling transient stops. Every stop at ff is a strike on a net that the ideal source drives far past a rail: FAx1 nets 7, 12, 13, 14, 16 and 17 and its output CON, all watched at SN, AOI22xp5 ``noxref_9`` and ``noxref_10``, XOR2xp5 ``noxref_8`` and MAJIxp5 net 9. The 47 values found under a stop agree within 0.47 % with the search of the same row at the halved ceiling where its transient finished, a second search from other charges. The one ``failed`` row is FAx1 L, CON at A=0, B=0, CI=0 watched at SN with ``physerd``: nothing under the stop flips, its lower bound is 20.48 fC, and at 0.625 mA the row is ``no_flip``.
+At ss no ceiling transient stops, and at tt only FAx1 rows stop (nets 13 and 14 at A=1, B=0, CI=1 and A=0, B=1, CI=1, ``nmos_drain``, watched at SN). Every stop at ff is a strike on a net that the ideal source drives far past a rail: FAx1 nets 7, 12, 13, 14, 16 and 17 and its output CON, all watched at SN, AOI22xp5 ``noxref_9`` and ``noxref_10``, XOR2xp5 ``noxref_8`` and MAJIxp5 net 9. The 58 values found under a stop agree within 0.47 % with the search of the same row at the halved ceiling where its transient finished, a second search from other charges. The one ``failed`` row is FAx1 L, CON at A=0, B=0, CI=0 watched at SN with ``physerd``: nothing under the stop flips, its lower bound is 20.48 fC, and at 0.625 mA the row is ``no_flip``.
 
-A lower ceiling would end the stops, but it would also turn flipping rows into ``no_flip`` lower bounds. At the study point alone, 0.625 mA would do so for 26 rows and 0.3125 mA for 51 rows over the six flavour-corners, against one ``failed`` row at 1.25 mA. The current ceiling therefore stays at 1.25 mA. The counts come from a one-off script over the study's JSON files, which is not kept.
+A lower ceiling would end the stops, but it would also turn flipping rows into ``no_flip`` lower bounds. At the study point alone, 0.625 mA would do so for 49 rows and 0.3125 mA for 83 rows over the nine flavour-corners, against one ``failed`` row at 1.25 mA. The current ceiling therefore stays at 1.25 mA. The counts come from a one-off script over the study's JSON files, which is not kept.
 
 An earlier study of the same profile at commit 585c468, without ``noopiter`` and the start-level check (run ``2026-12-20.585c468.f0549a3749``), stopped in 44 rows at ff instead of 48 (AOI22xp5 SL 5 against 7, FAx1 R 6 against 9, FAx1 L 12 against 11). Which charge stops depends on the path of the solver, so the counts hold only for the code that made them.
 
