@@ -284,19 +284,12 @@ def play_target(run, points, fanouts, taus, spec, vdd, limits, target, where):
              "tau_interval": target.tau_interval, "table_fc": table.value_fc, "bound": table.bound,
              "ceiling_fc": ceiling, "carried": False}
     notes = [table.failed] if table.failed else []
-    count = run.count
-    try:
-        point = search.find(lambda charge: run(charge, target.fanout, target.tau_ps), target.fanout, target.tau_ps,
-                            ceiling, start, limits, where)
-    except search.TransientError as stopped:
-        # a stopped fresh search cannot agree: the point is a miss with ngspice's message, never a value
-        return dict(entry, fresh_fc=FAILED, lower_fc=None, runs=run.count - count, error=None, agrees=False,
-                    note="; ".join(notes + [str(stopped).splitlines()[0]]))
+    point = search.find(lambda charge: run(charge, target.fanout, target.tau_ps), target.fanout, target.tau_ps,
+                        ceiling, start, limits, where)
     if point.charge_fc == FAILED:
-        stopped = search.point_record(point).get("error")
-        if not isinstance(stopped, str) or not stopped.strip():
+        if not point.error or not point.error.strip():
             raise AmquellError(f"{here}: the fresh search failed without an error")
-        notes.append(stopped.strip().splitlines()[0])
+        notes.append(point.error.strip().splitlines()[0])
     figure = error(table, point.charge_fc, ceiling, here, point.lower_fc)
     found = dict(entry, fresh_fc=point.charge_fc, lower_fc=point.lower_fc, runs=point.runs, error=figure,
                  agrees=figure is not None and figure <= 1.0)

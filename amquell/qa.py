@@ -1,4 +1,3 @@
-import dataclasses
 import json
 import math
 import re
@@ -154,7 +153,7 @@ def bisect(flips, lower_fc, upper_fc, where, resolution=SLOPE_RESOLUTION, bisect
 
 def slope_strikes(sweep, cell, load, corner, models, osdi, spec, limits, folder):
     """run(charge_fc, fanout) on the named sweep at the first constant of spec, loaded for fanouts 1 and 2."""
-    first = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
+    first = replace(spec, axis_values=spec.axis_values[:1])
     strikes = search.Strikes(sweep, cell, load, corner, models, osdi, first, SLOPE_FANOUTS, limits, folder)
     return lambda charge, fanout: strikes(charge, fanout, first.axis_values[0])
 
@@ -188,7 +187,7 @@ def measured_fanout_slope(item, points, capacitance_ff, vdd, start):
 
     finding = judge_fanout_slope(item, charges[1], charges[2], capacitance_ff, vdd)
     table_charges = " and ".join(f"{upper:.4g}" for _, upper in brackets.values())
-    return dataclasses.replace(finding, note=f"{finding.note}; to {SLOPE_RESOLUTION:g} in {spent} transients, "
+    return replace(finding, note=f"{finding.note}; to {SLOPE_RESOLUTION:g} in {spent} transients, "
                                              f"table {table_charges} fC")
 
 

@@ -227,7 +227,7 @@ class Finder:
     def highest_unflipped(self, below_fc):
         return max((t.charge_fc for t in self.finished if not t.flipped and t.charge_fc < below_fc), default=None)
 
-    def confirm(self, point):
+    def confirm(self):
         """A no_flip point scanned once from the floor to the ceiling; a flip found there is bisected."""
         found = self.scan(None, self.ceiling_fc)
         if found is None:
@@ -297,7 +297,7 @@ def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
     try:
         point = finder.search(start)
         if point.charge_fc == NO_FLIP:
-            point = finder.confirm(point)
+            point = finder.confirm()
     except TransientError as stop:
         point = finder.below(stop)
     return point

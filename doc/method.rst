@@ -300,7 +300,7 @@ A ``no_flip`` value is a lower bound at its own ceiling, in the table and in a f
      - ``no_flip``
      - 0
 
-A ``failed`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` point is at its ceiling. A failed point without a lower bound gives the table no value at the playback points whose interpolation weighs it. Such a point is a miss, noted with the failed grid point and its error, and the fresh search still runs there so that its result is kept. A fresh search that comes back ``failed`` with a lower bound L meets a table bound as a fresh flip at L would. A fresh search that stops with ``search.TransientError`` counts as ``failed`` without a lower bound.
+A ``failed`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` point is at its ceiling. A failed point without a lower bound gives the table no value at the playback points whose interpolation weighs it. Such a point is a miss, noted with the failed grid point and its error, and the fresh search still runs there so that its result is kept. A fresh search that comes back ``failed`` with a lower bound L meets a table bound as a fresh flip at L would. A fresh search goes on under a stop as a grid point does, so it comes back with a value, ``no_flip`` or ``failed``.
 
 .. list-table::
    :header-rows: 1
