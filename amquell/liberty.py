@@ -1,3 +1,4 @@
+import dataclasses
 import hashlib
 import re
 
@@ -23,15 +24,16 @@ def comment(text):
     return " ".join(str(text).split()).replace("*/", "* /")
 
 
-def template_name(index_1, index_2):
+def template_name(index_1, index_2, kind="delay"):
     digest = hashlib.sha1(f"{numbers(index_1)};{numbers(index_2)}".encode()).hexdigest()[:8]
-    return f"amquell_delay_{len(index_1)}x{len(index_2)}_{digest}"
+    return f"amquell_{kind}_{len(index_1)}x{len(index_2)}_{digest}"
 
 
-def template_text(index_1, index_2):
-    return (f"  lu_table_template ({template_name(index_1, index_2)}) {{\n"
+def template_text(index_1, index_2, kind="delay"):
+    variable = {"delay": "total_output_net_capacitance", "driver": "normalized_voltage"}[kind]
+    return (f"  lu_table_template ({template_name(index_1, index_2, kind)}) {{\n"
             f"    variable_1 : input_net_transition;\n"
-            f"    variable_2 : total_output_net_capacitance;\n"
+            f"    variable_2 : {variable};\n"
             f"    index_1 (\"{numbers(index_1)}\");\n"
             f"    index_2 (\"{numbers(index_2)}\");\n"
             f"  }}\n")
@@ -92,7 +94,7 @@ def table_text(kind, arc):
             f"        }}\n")
 
 
-def cell_text(result):
+def cell_text(result, waves=None):
     lines = [f"  cell ({result['cell']}) {{",
              f"    area : {number(result['area_um2'])};",
              "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : \"VDD\";", "    }",
@@ -100,8 +102,11 @@ def cell_text(result):
     for pin in result["inputs"]:
         capacitance = result["pins"][pin]
         lines += [f"    pin ({pin}) {{",
-                  "      direction : input;",
-                  "      related_power_pin : VDD;",
+                  "      direction : input;"]
+        if waves:
+            lines += [f"      driver_waveform_rise : \"{waves['rise']['name']}\";",
+                      f"      driver_waveform_fall : \"{waves['fall']['name']}\";"]
+        lines += ["      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;",
                   f"      capacitance : {number(capacitance['capacitance'])};",
                   f"      rise_capacitance : {number(capacitance['rise_capacitance'])};",
@@ -150,11 +155,84 @@ def templates_of(result):
     return found
 
 
+WAVE_NAME = re.compile(r"[\w.:+-]+")
+
+
+def printed(where, key, value):
+    try:
+        exact = float(number(value)) == float(value)
+    except (TypeError, ValueError):
+        exact = False
+    if not exact:
+        raise AmquellError(f"{where}: {key} value {value!r} is not a number that prints exactly")
+
+
+def rising(values):
+    return all(after > before for before, after in zip(values, values[1:]))
+
+
+def check_wave(cell, edge, wave):
+    name = wave.get("name") if isinstance(wave, dict) else None
+    if not isinstance(name, str) or not WAVE_NAME.fullmatch(name):
+        raise AmquellError(f"{cell}: the {edge} driver waveform has no usable name ({name!r})")
+    where = f"{cell}: driver waveform {name}"
+    missing = [key for key in ("index_1", "index_2", "values") if key not in wave or len(wave[key]) == 0]
+    if missing:
+        raise AmquellError(f"{where}: no {' or '.join(missing)}")
+    index_1, index_2, values = wave["index_1"], wave["index_2"], wave["values"]
+    for key, found in [("index_1", index_1), ("index_2", index_2)] + [("values", row) for row in values]:
+        for value in found:
+            printed(where, key, value)
+    for key, index in (("index_1", index_1), ("index_2", index_2)):
+        if not rising(index):
+            raise AmquellError(f"{where}: {key} does not rise ({numbers(index)})")
+    if index_2[0] != 0 or index_2[-1] != 1:
+        raise AmquellError(f"{where}: index_2 runs from {number(index_2[0])} to {number(index_2[-1])}, not from 0 to 1")
+    if len(values) != len(index_1):
+        raise AmquellError(f"{where}: {len(values)} rows for {len(index_1)} slews")
+    for slew, row in zip(index_1, values):
+        if len(row) != len(index_2):
+            raise AmquellError(f"{where}: the row at {number(slew)} ps holds {len(row)} times for {len(index_2)} voltages")
+        if row[0] != 0 or not rising(row):
+            raise AmquellError(f"{where}: the row at {number(slew)} ps does not rise from 0 ({numbers(row)})")
+
+
+def waveforms_of(result):
+    waves = result.get("waveforms")
+    if waves is None:
+        return {}
+    cell = result["cell"]
+    if not isinstance(waves, dict) or set(waves) != {"rise", "fall"}:
+        raise AmquellError(f"{cell}: driver waveforms must be given for rise and fall exactly, not {waves!r}")
+    for edge in ("rise", "fall"):
+        check_wave(cell, edge, waves[edge])
+    if waves["rise"]["name"] == waves["fall"]["name"]:
+        raise AmquellError(f"{cell}: rise and fall driver waveforms share the name {waves['rise']['name']}")
+    return {"rise": waves["rise"], "fall": waves["fall"]}
+
+
+def waveform_text(wave):
+    rows = ", \\\n      ".join(f"\"{numbers(row)}\"" for row in wave["values"])
+    return (f"  normalized_driver_waveform ({template_name(wave['index_1'], wave['index_2'], 'driver')}) {{\n"
+            f"    driver_waveform_name : \"{wave['name']}\";\n"
+            f"    index_1 (\"{numbers(wave['index_1'])}\");\n"
+            f"    index_2 (\"{numbers(wave['index_2'])}\");\n"
+            f"    values ( \\\n      {rows} \\\n      );\n"
+            f"  }}\n")
+
+
 def write_cell(path, result, header_units, notes):
     name = library_name(result["flavour"], result["corner"]["name"])
+    waves = waveforms_of(result)
+    templates = templates_of(result)
+    for wave in waves.values():
+        # OpenSTA 3.1.0 looks a waveform's template up among lu_table_template groups only (Warning 1256 otherwise)
+        templates[template_name(wave["index_1"], wave["index_2"], "driver")] = template_text(
+            wave["index_1"], wave["index_2"], "driver")
     text = (header(name, header_units, result["corner"], notes)
-            + "".join(text for _, text in sorted(templates_of(result).items()))
-            + cell_text(result) + "}\n")
+            + "".join(text for _, text in sorted(templates.items()))
+            + "".join(waveform_text(wave) for wave in waves.values())
+            + cell_text(result, waves) + "}\n")
     size = len(text.encode())
     if size >= SIZE_LIMIT:
         raise AmquellError(f"{result['cell']}: Liberty cell file would be {size} bytes, over the 50 KB limit")
@@ -162,42 +240,217 @@ def write_cell(path, result, header_units, notes):
     return size
 
 
-TEMPLATE = re.compile(r"^  lu_table_template \((\w+)\) \{\n.*?^  \}\n", re.MULTILINE | re.DOTALL)
-CELL = re.compile(r"^  cell \(\w+\) \{\n.*?^  \}\n", re.MULTILINE | re.DOTALL)
+TOKEN = re.compile(r'(?P<space>(?:\s|\\\r?\n)+)|(?P<comment>/\*.*?\*/)|(?P<string>"(?:[^"\\]|\\.)*")'
+                   r'|(?P<mark>[{}();:,])|(?P<word>(?:[^\s{}();:,"\\/]|/(?!\*))+)|(?P<bad>.)', re.DOTALL)
+CARRIED = ("operating_conditions", "lu_table_template", "normalized_driver_waveform", "cell")
+
+
+@dataclasses.dataclass
+class Item:
+    kind: str
+    args: str
+    start: int
+    end: int
+    content: tuple
+    items: list | None = None
+
+
+def line_of(text, position):
+    return text.count("\n", 0, position) + 1
+
+
+def parse(text, source):
+    """The top-level items of a Liberty text, every group holding its own items."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        if match.lastgroup == "bad":
+            what = {"\"": "an unterminated string", "/": "an unterminated comment"}.get(match.group(),
+                                                                                       repr(match.group()))
+            raise AmquellError(f"{source}: line {line_of(text, match.start())}: {what}")
+        if match.lastgroup not in ("space", "comment"):
+            tokens.append(match)
+    position = 0
+
+    def fail(message, token=None):
+        where = f"line {line_of(text, token.start())}" if token else "end of file"
+        raise AmquellError(f"{source}: {where}: {message}")
+
+    def take():
+        nonlocal position
+        if position == len(tokens):
+            return None
+        position += 1
+        return tokens[position - 1]
+
+    def until(closing, refused, name):
+        token = take()
+        while token is not None and token.group() != closing:
+            if token.group() in refused:
+                fail(f"{name} is not ended by '{closing}'", token)
+            token = take()
+        if token is None:
+            fail(f"{name} is not ended by '{closing}'")
+        return token
+
+    def item(first):
+        opening = position - 1
+
+        def content():
+            return tuple(token.group() for token in tokens[opening:position])
+
+        if first.lastgroup != "word":
+            fail(f"a name was expected, not {first.group()!r}", first)
+        kind = first.group()
+        mark = take()
+        if mark is None:
+            fail(f"{kind} is not ended")
+        if mark.group() == ":":
+            end = until(";", "{}:(", f"attribute {kind}")
+            return Item(kind, text[mark.end():end.start()].strip(), first.start(), end.end(), content())
+        if mark.group() != "(":
+            fail(f"{kind} is followed by {mark.group()!r}", mark)
+        close = until(")", "{}(;", f"the arguments of {kind}")
+        args = text[mark.end():close.start()].strip()
+        after = take()
+        if after is not None and after.group() == ";":
+            return Item(kind, args, first.start(), after.end(), content())
+        if after is None or after.group() != "{":
+            fail(f"{kind} ({args}) is neither ended by ';' nor opens a group", after)
+        items, end = body(after)
+        return Item(kind, args, first.start(), end, content(), items)
+
+    def body(opening):
+        items = []
+        while True:
+            token = take()
+            if token is None:
+                if opening is not None:
+                    fail(f"the brace opened at line {line_of(text, opening.start())} is not closed")
+                return items, len(text)
+            if token.group() == "}":
+                if opening is None:
+                    fail("a closing brace without its opening one", token)
+                return items, token.end()
+            items.append(item(token))
+
+    return body(None)[0]
+
+
+def unquote(value):
+    return value[1:-1] if len(value) > 1 and value[0] == value[-1] == '"' else value
+
+
+def attributes(group, name):
+    """Every value of a simple attribute of that name in the group and its groups."""
+    for inner in group.items:
+        if inner.items is not None:
+            yield from attributes(inner, name)
+        elif inner.kind == name:
+            yield unquote(inner.args)
+
+
+def used_templates(items):
+    """Every template that a table or driver waveform among the items and their groups names."""
+    for item in items:
+        if item.items is not None:
+            if item.kind in TABLES or item.kind == "normalized_driver_waveform":
+                yield item.args
+            yield from used_templates(item.items)
+
+
+@dataclasses.dataclass
+class CellFile:
+    settings: str
+    compared: tuple
+    notes: list
+    templates: list
+    waveforms: list
+    cells: list
+    rise: set
+    fall: set
+    users: set
 
 
 def split(text, source):
-    """Header, templates and cell groups of a file that write_cell made."""
-    templates = {match.group(1): match.group(0) for match in TEMPLATE.finditer(text)}
-    cells = [match.group(0) for match in CELL.finditer(text)]
-    first = TEMPLATE.search(text)
-    if not cells or first is None:
+    """Header settings, templates, driver waveforms and cells of a library file, each as written and as tokens."""
+    top = parse(text, source)
+    if len(top) != 1 or top[0].kind != "library" or top[0].items is None:
+        raise AmquellError(f"{source}: not one library group")
+    library = top[0]
+    found = CellFile("", (), [], [], [], [], set(), set(), set())
+    for item in library.items:
+        written = f"  {text[item.start:item.end]}\n"
+        if item.items is None and item.kind == "comment":
+            found.notes += unquote(item.args).split("; ")
+        elif item.items is None or item.kind == "operating_conditions":
+            found.settings += written
+            found.compared += item.content
+        elif item.kind not in CARRIED:
+            raise AmquellError(f"{source}: library-level group {item.kind} ({item.args}) is not one the merge carries "
+                               f"(only {', '.join(CARRIED)})")
+        elif item.kind == "lu_table_template":
+            found.templates.append((item.args, item.content, written))
+        elif item.kind == "normalized_driver_waveform":
+            names = list(attributes(item, "driver_waveform_name"))
+            if len(names) != 1:
+                raise AmquellError(f"{source}: line {line_of(text, item.start)}: a normalized_driver_waveform must "
+                                   f"carry exactly one driver_waveform_name, not {len(names)}")
+            found.waveforms.append((names[0], item.args, item.content, written))
+        else:
+            found.cells.append(written)
+            found.rise.update(attributes(item, "driver_waveform_rise"))
+            found.fall.update(attributes(item, "driver_waveform_fall"))
+        found.users.update(used_templates([item]))
+    if not found.cells or not found.templates:
         raise AmquellError(f"{source}: not a Liberty cell file written by amquell")
-    return text[:first.start()], templates, cells
+    return found
 
 
 def merge(name, sources):
-    """One library from per-cell files: every distinct template kept once, the cells concatenated."""
+    """One library from per-cell files: every template and driver waveform kept once, the cells concatenated."""
     if not sources:
         raise AmquellError(f"{name}: no cell files to merge")
-    headers, templates, cells, notes = {}, {}, [], []
+    headers, notes, templates, waveforms, held, cells = {}, [], {}, {}, {}, []
+    rise, fall, users = set(), set(), set()
     for source in sources:
-        head, found, groups = split(source.read_text(), source)
-        settings = "\n".join(line for line in head.splitlines()[1:] if "comment :" not in line)
-        headers[source] = settings
-        comment = re.search(r'comment : "(.*)";', head)
-        for note in (comment.group(1).split("; ") if comment else []):
-            if note not in notes:
-                notes.append(note)
-        for key, text in found.items():
-            if key in templates and templates[key] != text:
-                raise AmquellError(f"{name}: template {key} differs between the cell files")
-            templates[key] = text
-        cells += groups
-    distinct = set(headers.values())
-    if len(distinct) > 1:
+        found = split(source.read_text(), source)
+        headers.setdefault(found.compared, found.settings)
+        notes += [note for note in found.notes if note not in notes]
+        for key, content, written in found.templates:
+            if key in templates and templates[key][0] != content:
+                raise AmquellError(f"{name}: template {key} differs between {templates[key][2]} and {source}")
+            templates.setdefault(key, (content, written, source))
+        for key, template, content, written in found.waveforms:
+            if key in waveforms and waveforms[key][1] != content:
+                raise AmquellError(f"{name}: driver waveform {key} differs between {waveforms[key][3]} and {source}")
+            waveforms.setdefault(key, (template, content, written, source))
+        held[source] = {key for key, _, _, _ in found.waveforms}
+        cells += found.cells
+        rise |= found.rise
+        fall |= found.fall
+        users |= found.users
+
+    # a library whose cells were made with different edges is not written
+    lacking = [(source, key) for source, keys in held.items() for key in sorted(set(waveforms) - keys)]
+    if lacking:
+        source, key = lacking[0]
+        raise AmquellError(f"{name}: {source} lacks driver waveform {key} of {waveforms[key][3]}")
+    unknown = sorted((rise | fall) - set(waveforms))
+    if unknown:
+        raise AmquellError(f"{name}: a pin names driver waveform {unknown[0]}, which no cell file holds")
+    order = sorted(waveforms, key=lambda key: (key not in rise, key))
+    for key in order:
+        template, _, _, source = waveforms[key]
+        if template not in templates:
+            raise AmquellError(f"{name}: driver waveform {key} of {source} uses template {template}, "
+                               f"which no cell file holds")
+    unknown = sorted(users - set(templates))
+    if unknown:
+        raise AmquellError(f"{name}: a table uses template {unknown[0]}, which no cell file holds")
+
+    if len(headers) > 1:
         raise AmquellError(f"{name}: units, thresholds or conditions differ among {', '.join(map(str, sources))}")
-    settings = distinct.pop()
     comment = f"  comment : \"{'; '.join(notes)}; merged from {len(sources)} cell files\";\n"
-    return (f"library ({name}) {{\n" + comment + settings + "\n"
-            + "".join(text for _, text in sorted(templates.items())) + "".join(cells) + "}\n")
+    return (f"library ({name}) {{\n" + comment + "".join(headers.values())
+            + "".join(templates[key][1] for key in sorted(templates))
+            + "".join(waveforms[key][2] for key in order) + "".join(cells) + "}\n")

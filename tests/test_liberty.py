@@ -4,11 +4,14 @@ import json
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, csvout, kit, liberty
+
+CASES = Path(__file__).parent / "cases"
 
 HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_power_unit": "1pW",
           "pulling_resistance_unit": "1kohm", "time_unit": "1ps", "voltage_unit": "1V",
@@ -121,6 +124,377 @@ def test_yosys_reads_cell_file(tmp_path):
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "Warning" not in done.stdout + done.stderr
+
+
+# driver waveforms
+
+SHARES = [0, 0.1, 0.3, 0.5, 0.7, 0.9, 1]
+RISE_STEPS = [0, 0.3, 0.55, 0.75, 0.95, 1.2, 1.5]
+FALL_STEPS = [0, 0.2, 0.45, 0.7, 0.9, 1.1, 1.35]
+
+
+def wave(name, steps, slews=(5, 20, 80), shares=SHARES):
+    return {"name": name, "index_1": list(slews), "index_2": list(shares),
+            "values": [[float(liberty.number(slew * step)) for step in steps] for slew in slews]}
+
+
+def waves():
+    return {"rise": wave("amquell_predriver_tt:rise", RISE_STEPS), "fall": wave("amquell_predriver_tt:fall", FALL_STEPS)}
+
+
+def with_waves(data, given=None):
+    data["waveforms"] = given or waves()
+    return data
+
+
+def waveform_groups(path_or_text):
+    text = path_or_text if isinstance(path_or_text, str) else path_or_text.read_text()
+    library = parse_liberty(text)
+    return library, {str(group["driver_waveform_name"]).strip('"'): group
+                     for group in library.get_groups("normalized_driver_waveform")}
+
+
+def test_no_waveforms_write_the_same_file(tmp_path):
+    # nand2xp33_r_cell.lib is this cell file as written at commit 5547451, before the waveforms
+    expected = (CASES / "nand2xp33_r_cell.lib").read_text()
+    assert written(tmp_path, result()).read_text() == expected
+    data = result()
+    data["waveforms"] = None
+    assert written(tmp_path, data).read_text() == expected
+
+
+def test_waveforms_read_back(tmp_path):
+    given = waves()
+    library, groups = waveform_groups(written(tmp_path, with_waves(result(), given)))
+    assert list(groups) == [given["rise"]["name"], given["fall"]["name"]]
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    for edge in ("rise", "fall"):
+        group = groups[given[edge]["name"]]
+        template = templates[str(group.args[0])]
+        assert str(template["variable_1"]) == "input_net_transition"
+        assert str(template["variable_2"]) == "normalized_voltage"
+        assert str(group.args[0]).startswith("amquell_driver_3x7_")
+        for key in ("index_1", "index_2"):
+            assert group.get_array(key)[0].tolist() == given[edge][key]
+            assert template.get_array(key)[0].tolist() == given[edge][key]
+        assert group.get_array("values").tolist() == given[edge]["values"]
+    rise, fall = groups.values()
+    assert str(rise["driver_waveform_name"]) != str(fall["driver_waveform_name"])
+    assert rise.get_array("values").tolist() != fall.get_array("values").tolist()
+    for pin in ("A", "B"):
+        group = library.get_groups("cell")[0].get_groups("pin", pin)[0]
+        assert str(group["driver_waveform_rise"]).strip('"') == given["rise"]["name"]
+        assert str(group["driver_waveform_fall"]).strip('"') == given["fall"]["name"]
+    assert "driver_waveform" not in str(library.get_groups("cell")[0].get_groups("pin", "Y")[0])
+
+
+def test_waveforms_of_two_grids_have_two_templates(tmp_path):
+    given = waves()
+    given["fall"] = wave("amquell_predriver_tt:fall", [0, 0.5, 1.1, 1.4], shares=[0, 0.2, 0.8, 1])
+    library, groups = waveform_groups(written(tmp_path, with_waves(result(), given)))
+    names = [str(group.args[0]) for group in groups.values()]
+    assert names[0] != names[1]
+    assert set(names) <= {str(group.args[0]) for group in library.get_groups("lu_table_template")}
+
+
+def test_waveform_stands_after_the_templates_and_before_the_cell(tmp_path):
+    text = written(tmp_path, with_waves(result())).read_text()
+    templates = [match.start() for match in re.finditer(r"^  lu_table_template ", text, re.M)]
+    groups = [match.start() for match in re.finditer(r"^  normalized_driver_waveform ", text, re.M)]
+    assert len(templates) == 3 and len(groups) == 2
+    assert max(templates) < min(groups) and max(groups) < text.index("  cell (")
+    assert text.index(":rise\";") < text.index(":fall\";")
+
+
+def short_row(given):
+    given["rise"]["values"][1] = given["rise"]["values"][1][:-1]
+
+
+def long_row(given):
+    given["fall"]["values"][2].append(200.0)
+
+
+def missing_row(given):
+    given["rise"]["values"] = given["rise"]["values"][:-1]
+
+
+def share_past_zero(given):
+    given["rise"]["index_2"][0] = 0.001
+
+
+def share_short_of_one(given):
+    given["fall"]["index_2"][-1] = 0.999
+
+
+def share_past_one(given):
+    given["fall"]["index_2"][-1] = 1.001
+
+
+def slews_not_rising(given):
+    given["rise"]["index_1"] = [5, 20, 20]
+
+
+def slews_falling(given):
+    given["fall"]["index_1"] = [5, 80, 20]
+
+
+def shares_not_rising(given):
+    given["rise"]["index_2"][2] = given["rise"]["index_2"][1]
+
+
+def row_not_from_zero(given):
+    given["rise"]["values"][0][0] = 0.001
+
+
+def row_not_rising(given):
+    row = given["fall"]["values"][1]
+    row[3] = row[2]
+
+
+def value_not_printed(given):
+    given["rise"]["values"][2][3] = 60.00001
+
+
+def value_not_a_number(given):
+    given["fall"]["values"][0][2] = float("nan")
+
+
+def value_garbled(given):
+    given["rise"]["index_1"][0] = "5 ps"
+
+
+def same_names(given):
+    given["fall"]["name"] = given["rise"]["name"]
+
+
+def no_fall(given):
+    del given["fall"]
+
+
+def no_rise_name(given):
+    del given["rise"]["name"]
+
+
+def quoted_name(given):
+    given["rise"]["name"] = 'amquell "rise"'
+
+
+def no_values(given):
+    given["fall"]["values"] = []
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (short_row, "amquell_predriver_tt:rise: the row at 20 ps holds 6 times for 7 voltages"),
+    (long_row, "amquell_predriver_tt:fall: the row at 80 ps holds 8 times"),
+    (missing_row, "amquell_predriver_tt:rise: 2 rows for 3 slews"),
+    (share_past_zero, "amquell_predriver_tt:rise: index_2 runs from 0.001 to 1, not from 0 to 1"),
+    (share_short_of_one, "amquell_predriver_tt:fall: index_2 runs from 0 to 0.999"),
+    (share_past_one, "amquell_predriver_tt:fall: index_2 runs from 0 to 1.001"),
+    (slews_not_rising, "amquell_predriver_tt:rise: index_1 does not rise"),
+    (slews_falling, "amquell_predriver_tt:fall: index_1 does not rise"),
+    (shares_not_rising, "amquell_predriver_tt:rise: index_2 does not rise"),
+    (row_not_from_zero, "amquell_predriver_tt:rise: the row at 5 ps does not rise from 0"),
+    (row_not_rising, "amquell_predriver_tt:fall: the row at 20 ps does not rise from 0"),
+    (value_not_printed, "amquell_predriver_tt:rise: values value 60.00001 is not a number that prints exactly"),
+    (value_not_a_number, "amquell_predriver_tt:fall: values value nan"),
+    (value_garbled, "amquell_predriver_tt:rise: index_1 value '5 ps'"),
+    (same_names, "rise and fall driver waveforms share the name amquell_predriver_tt:rise"),
+    (no_fall, "must be given for rise and fall"),
+    (no_rise_name, "the rise driver waveform has no usable name"),
+    (quoted_name, "the rise driver waveform has no usable name"),
+    (no_values, "amquell_predriver_tt:fall: no values"),
+])
+def test_spoilt_waveform_fails(tmp_path, spoil, message):
+    given = waves()
+    spoil(given)
+    with pytest.raises(AmquellError, match=re.escape(message)):
+        written(tmp_path, with_waves(result(), given))
+    assert not (tmp_path / "NAND2xp33_ASAP7_75t_R.lib").exists()
+
+
+def test_size_limit_counts_the_waveforms(tmp_path):
+    slews = [5, 10, 20, 40, 80, 160, 320]
+    shares = [round(share / 20, 2) for share in range(21)]
+    given = {"rise": wave("amquell_predriver_tt:rise", [share * 1.5 for share in shares], slews, shares),
+             "fall": wave("amquell_predriver_tt:fall", [share * 1.3 for share in shares], slews, shares)}
+    plain = result()
+    for count in range(1, 200):
+        data = result()
+        data["arcs"] = plain["arcs"] * count
+        try:
+            written(tmp_path, with_waves(data, given))
+        except AmquellError as error:
+            assert "over the 50 KB limit" in str(error)
+            data["waveforms"] = None
+            assert written(tmp_path, data).stat().st_size < liberty.SIZE_LIMIT
+            return
+    pytest.fail("no arc count put the waveforms alone over the limit")
+
+
+# merge of library-level groups
+
+def merged_pair(tmp_path, first_waves, second_waves):
+    first = written(tmp_path, with_waves(result(), first_waves) if first_waves else result())
+    second_data = result(cell="INVx1_ASAP7_75t_R", loads=(46.08, 46.08))
+    second = written(tmp_path, with_waves(second_data, second_waves) if second_waves else second_data)
+    return first, second
+
+
+def test_merge_without_waveforms_is_unchanged(tmp_path):
+    # merged_two_cells.lib is the merge of these two cell files as written at commit 5547451, before the waveforms
+    first, second = merged_pair(tmp_path, None, None)
+    expected = (CASES / "merged_two_cells.lib").read_text()
+    assert liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second]) == expected
+
+
+def test_merge_keeps_each_waveform_once(tmp_path):
+    given = waves()
+    first, second = merged_pair(tmp_path, given, waves())
+    merged = liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+    library, groups = waveform_groups(merged)
+    assert list(groups) == [given["rise"]["name"], given["fall"]["name"]]
+    assert len(library.get_groups("normalized_driver_waveform")) == 2
+    for edge in ("rise", "fall"):
+        assert groups[given[edge]["name"]].get_array("values").tolist() == given[edge]["values"]
+    names = [str(group.args[0]) for group in library.get_groups("lu_table_template")]
+    assert len(names) == len(set(names)) == 4
+    templates = [match.start() for match in re.finditer(r"^  lu_table_template ", merged, re.M)]
+    found = [match.start() for match in re.finditer(r"^  normalized_driver_waveform ", merged, re.M)]
+    cells = [match.start() for match in re.finditer(r"^  cell \(", merged, re.M)]
+    assert len(cells) == 2
+    assert max(templates) < min(found) and max(found) < min(cells)
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]) == "input":
+                assert str(pin["driver_waveform_rise"]).strip('"') == given["rise"]["name"]
+
+
+def test_merge_puts_rise_before_fall_whatever_the_names(tmp_path):
+    given = {"rise": wave("amquell_zz:rise", RISE_STEPS), "fall": wave("amquell_aa:fall", FALL_STEPS)}
+    first, second = merged_pair(tmp_path, given, given)
+    merged = liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+    assert merged.index("amquell_zz:rise\";") < merged.index("amquell_aa:fall\";")
+
+
+def test_merge_refuses_a_changed_waveform(tmp_path):
+    changed = waves()
+    changed["fall"]["values"][1][3] = 15.5
+    first, second = merged_pair(tmp_path, waves(), changed)
+    with pytest.raises(AmquellError, match=rf"amquell_predriver_tt:fall differs between .*{first.name} and .*{second.name}"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+@pytest.mark.parametrize("holder", [0, 1])
+def test_merge_refuses_a_file_without_the_waveforms(tmp_path, holder):
+    first, second = merged_pair(tmp_path, *((waves(), None) if holder == 0 else (None, waves())))
+    lacking = second if holder == 0 else first
+    with pytest.raises(AmquellError, match=rf"{lacking.name} lacks driver waveform amquell_predriver_tt:"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+def replaced(path, old, new, count=1):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def drop_group(path, pattern):
+    text = path.read_text()
+    found = re.search(pattern, text, re.M | re.S)
+    assert found
+    path.write_text(text[:found.start()] + text[found.end():])
+    return path
+
+
+def test_merge_refuses_a_changed_template(tmp_path):
+    first, second = merged_pair(tmp_path, waves(), waves())
+    replaced(second, "variable_2 : normalized_voltage;", "variable_2 : total_output_net_capacitance;")
+    with pytest.raises(AmquellError, match=rf"template amquell_driver_3x7_\w+ differs between .*{first.name} and "
+                                           rf".*{second.name}"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+def test_merge_refuses_a_waveform_without_its_template(tmp_path):
+    first, second = merged_pair(tmp_path, waves(), waves())
+    for path in (first, second):
+        drop_group(path, r"^  lu_table_template \(amquell_driver_.*?^  \}\n")
+    with pytest.raises(AmquellError, match=r"driver waveform amquell_predriver_tt:rise of .* uses template "
+                                           r"amquell_driver_3x7_\w+, which no cell file holds"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+def test_merge_refuses_a_table_without_its_template(tmp_path):
+    first, second = merged_pair(tmp_path, None, None)
+    drop_group(first, r"^  lu_table_template \(amquell_delay_3x3_01bb7a4a\).*?^  \}\n")
+    with pytest.raises(AmquellError, match="a table uses template amquell_delay_3x3_01bb7a4a, which no cell file"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+def test_merge_refuses_a_pin_naming_an_absent_waveform(tmp_path):
+    first, second = merged_pair(tmp_path, waves(), waves())
+    replaced(second, 'driver_waveform_fall : "amquell_predriver_tt:fall"', 'driver_waveform_fall : "amquell_other:fall"')
+    with pytest.raises(AmquellError, match="a pin names driver waveform amquell_other:fall"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+def test_merge_refuses_a_waveform_without_a_name(tmp_path):
+    first, second = merged_pair(tmp_path, waves(), waves())
+    replaced(first, '    driver_waveform_name : "amquell_predriver_tt:fall";\n', "")
+    with pytest.raises(AmquellError, match=rf"{first.name}: line \d+: a normalized_driver_waveform must carry exactly one"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+@pytest.mark.parametrize("kind", ["power_lut_template", "wire_load", "bogus_group"])
+def test_merge_refuses_an_unknown_group(tmp_path, kind):
+    first, second = merged_pair(tmp_path, None, None)
+    replaced(second, "  cell (", f"  {kind} (extra) {{\n    index_1 (\"1, 2\");\n  }}\n  cell (")
+    with pytest.raises(AmquellError, match=rf"{second.name}: library-level group {kind} \(extra\)"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+def test_merge_reads_groups_of_any_layout(tmp_path):
+    first, second = merged_pair(tmp_path, waves(), waves())
+    text = second.read_text()
+    text = text.replace("\n  cell (", "\n/* a { brace and \"quote\" in a comment */ cell (", 1)
+    text = text.replace("  normalized_driver_waveform (", "normalized_driver_waveform(")
+    second.write_text(text.replace("direction : input;", "direction : input ; /* } */"))
+    merged = liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+    library, groups = waveform_groups(merged)
+    assert len(groups) == 2 and len(library.get_groups("cell")) == 2
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda text: text[:text.rindex("}")], "the brace opened at line 1 is not closed"),
+    (lambda text: text.replace("    pg_pin (VSS) {", "    pg_pin (VSS) {\n    pg_pin (VBB) {", 1), "is not closed"),
+    (lambda text: text.replace("    pg_pin (VSS) {", "    pg_pin (VSS) {{", 1), "a name was expected, not '{'"),
+    (lambda text: text + "}\n", "a closing brace without its opening one"),
+    (lambda text: text.replace('voltage_unit : "1V";', 'voltage_unit : "1V;', 1), "an unterminated string"),
+    (lambda text: text.replace("nom_process : 1;", "nom_process : 1; /* open", 1), "an unterminated comment"),
+    (lambda text: text.replace("delay_model : table_lookup;", "delay_model : table_lookup", 1),
+     "attribute delay_model is not ended by ';'"),
+    (lambda text: "", "not one library group"),
+    (lambda text: text.split("  lu_table_template")[0] + "}\n", "not a Liberty cell file written by amquell"),
+])
+def test_merge_refuses_a_garbled_file(tmp_path, spoil, message):
+    first, second = merged_pair(tmp_path, None, None)
+    second.write_text(spoil(second.read_text()))
+    with pytest.raises(AmquellError, match=rf"{second.name}: .*{re.escape(message)}"):
+        liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
+
+
+@pytest.mark.tools
+def test_tools_read_waveforms_in_cell_and_merged_files(tmp_path):
+    first, second = merged_pair(tmp_path, waves(), waves())
+    merged = tmp_path / "merged" / "amquell_asap7sc7p5t_R_tt.lib"
+    merged.parent.mkdir()
+    merged.write_text(liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second]))
+    for path in (first, merged):
+        code, text = run_sta(path, tmp_path)
+        assert code == 0 and "amquell-read-ok" in text
+        assert "Warning" not in text and "Error" not in text, text
+        done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+        assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
 
 
 @pytest.mark.parametrize("temp, marked", [(125.0, False), (126.0, True)])
