@@ -10,7 +10,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries ceilings ceiling-study sample timing-index test unit qa qa-sample node-check signoff signoff-sample clean
+.PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check signoff signoff-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -49,6 +49,10 @@ timing-index: $(VENV)/.done $(BUILD)/plan.mk
 
 index/$(PROFILE).json: $(ARC_FILES)
 	$(AMQUELL) index $@ $^
+
+# the pre-driver edges of every corner, to be committed; arcs read them where [timing] edge is "recorded"
+edges: $(VENV)/.done
+	$(AMQUELL) edges
 
 qa: all
 	$(AMQUELL) qa

@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from amquell import (AmquellError, ceiling, config as configuration, csvout, index, kit, liberty, netlist, playback, qa,
-                     report, search, states, table, timing)
+from amquell import (AmquellError, ceiling, config as configuration, csvout, edge, index, kit, liberty, netlist,
+                     playback, qa, report, search, states, table, timing)
 
 # contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
 # the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
@@ -152,6 +152,8 @@ def command_states(cfg, args):
             rules += [f"{layout.grid(passed)}: {' '.join(str(layout.playback(n, passed - 1)) for n in searched)}",
                       f"\t$(AMQUELL) grid {args.cell} {args.corner} {passed}"]
     given = f" {cfg.timing_index}" if cfg.timing_index else ""
+    if cfg.timing.edge == "recorded":
+        given += f" {cfg.edges_path(args.corner)}"
     for n in range(len(arcs)):
         rules += [f"ARC_FILES += {layout.path(f'arc_{n}.json')}",
                   f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp{given}",
@@ -302,16 +304,33 @@ def command_arc(cfg, args):
         raise AmquellError(f"{args.cell}: the shipped library has no arc {entry['input']} to {entry['output']}") from None
     index_1, index_2 = kit_tables["cell_rise"]
     folder, thresholds = layout.runs / f"arc_{args.number}", _thresholds(cfg, args.cell, args.corner)
+    waves = edge.waveforms(cfg, args.cell, corner)
     if cfg.timing_index:
         given_1, given_2, refined_by = index.arc_index(cfg.timing_index, args.cell, args.corner, entry, index_1, index_2)
         tables, record = timing.given_grid(cell, arc, corner, cfg, folder, given_1, given_2, index_1, index_2,
-                                           thresholds)
+                                           thresholds, waves)
         record["given"] = {"file": str(cfg.timing_index), "run": refined_by}
     else:
-        tables, record = timing.refine_grid(cell, arc, corner, cfg, folder, index_1, index_2, thresholds, cfg.timing)
+        tables, record = timing.refine_grid(cell, arc, corner, cfg, folder, index_1, index_2, thresholds, cfg.timing,
+                                            waves)
     dump(layout.path(f"arc_{args.number}.json"),
          dict(entry, **tables, kit_index_1=list(index_1), kit_index_2=list(index_2), refinement=record,
-              run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
+              edge=driven_by(waves), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
+
+
+def driven_by(waves):
+    return {direction: wave.liberty() for direction, wave in waves.items()}
+
+
+def command_edges(cfg, args):
+    driver = load_cell(cfg, edge.PREDRIVER)
+    for name in args.corners or list(cfg.corners):
+        corner = cfg.corner(name)
+        thresholds = _thresholds(cfg, edge.PREDRIVER, name)
+        found = edge.record(driver, corner, cfg, Path(args.build) / "runs" / "edges" / name, thresholds)
+        edge.write(cfg.edges_path(name), found, corner, run_id(cfg), thresholds)
+        print(f"{cfg.edges_path(name)}: 10 to 90 % rise {found.ten_ninety('rise', thresholds):.4g} ps, "
+              f"fall {found.ten_ninety('fall', thresholds):.4g} ps")
 
 
 def measure_pin(cfg, cell, corner, arcs, pin, folder):
@@ -408,6 +427,12 @@ def command_cell(cfg, args):
     least = least_per_output(plan, rows) if charge else {}
 
     arcs = [fetch(layout.path(f"arc_{n}.json")) for n in range(len(plan["arcs"]))]
+    waves = driven_by(edge.waveforms(cfg, args.cell, corner))
+    for n, found in enumerate(arcs):
+        if found.get("edge") != waves:
+            made = ", ".join(wave["name"] for wave in found["edge"].values()) if found.get("edge") else "no edge"
+            raise AmquellError(f"{layout.path(f'arc_{n}.json')} was made with {made}, not the configuration's "
+                               f"{cfg.timing.edge} input edge: run its arc again")
     pins = fetch(layout.path("pins.json"))["pins"]
     header = _thresholds(cfg, args.cell, args.corner)
     identifier = run_id(cfg)
@@ -416,7 +441,8 @@ def command_cell(cfg, args):
     result = {"cell": args.cell, "flavour": layout.flavour, "corner": corner_record, "run": identifier,
               "area_um2": kit.cell_area(cfg, args.cell), "inputs": plan["inputs"], "outputs": plan["outputs"],
               "functions": plan["functions"], "pins": pins, "arcs": arcs, "charge": charge, "rows": rows, "least": least,
-              "playback": None, "header_source": str(header["source"])}
+              "playback": None, "header_source": str(header["source"]),
+              "waveforms": waves}
     if charge:
         result["playback"] = playback.cell_record(args.cell, args.corner, rows,
                                                   grid_of(cfg, layout, cfg.playback.passes), cfg.playback.passes)
@@ -831,6 +857,8 @@ def main(argv=None):
         sub.add_argument("--taus", help="comma-separated axis values in ps; default the spec's")
         if name == "charges":
             sub.add_argument("--charges", required=True, help="comma-separated charges in fC")
+    sub = commands.add_parser("edges")
+    sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
     for name in ("merge-lib", "merge-csv", "ceiling-report", "index"):
@@ -840,7 +868,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "summary"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "summary",
+                                "edges"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

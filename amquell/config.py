@@ -64,6 +64,8 @@ class TimingSettings:
     refine_pct: float
     refine_ps: float
     refine_passes: int
+    edge: str = "ramp"
+    edges: str = "edges/{corner}.csv"
 
 
 @dataclass(frozen=True)
@@ -114,6 +116,10 @@ class Config:
             if spec.name == name:
                 return spec
         raise AmquellError(f"pulse '{name}' is not in {self.path} (known: {', '.join(p.name for p in self.pulses)})")
+
+    def edges_path(self, corner_name):
+        path = Path(self.timing.edges.format(corner=corner_name))
+        return path if path.is_absolute() else self.path.parent / path
 
     def kit_path(self, key, **fields):
         return Path(expand(self.kit[key], **fields))
@@ -205,7 +211,19 @@ def _playback(table):
     return PlaybackSettings(float(values["tau_fraction"]), float(values["fanout_fraction"]), passes)
 
 
-PROFILE_KEYS = ("cells", "corners", "pulses", "charge", "timing_index")
+EDGE_KINDS = ("recorded", "ramp")
+
+
+def _timing(table, where):
+    values = {k: _require(table, k, where) for k in TimingSettings.__dataclass_fields__}
+    if values["edge"] not in EDGE_KINDS:
+        raise AmquellError(f"{where} edge must be one of {', '.join(EDGE_KINDS)}, not {values['edge']!r}")
+    if not isinstance(values["edges"], str) or "{corner}" not in values["edges"]:
+        raise AmquellError(f"{where} edges must be a path that holds {{corner}}")
+    return TimingSettings(**values)
+
+
+PROFILE_KEYS = ("cells", "corners", "pulses", "charge", "timing_index", "edge")
 
 
 def _names(value, where):
@@ -283,7 +301,7 @@ def load(path, profile=None):
         raise AmquellError(f"{path}: [search] resolution must exceed 1")
     if not _number(search.floor_fc, "[search] floor_fc") > 0:
         raise AmquellError(f"{path}: [search] floor_fc must exceed 0")
-    timing = TimingSettings(**{k: _require(raw, "timing", str(path))[k] for k in TimingSettings.__dataclass_fields__})
+    timing = _timing(_require(raw, "timing", str(path)), "[timing]")
     playback = _playback(_require(raw, "playback", str(path)))
 
     named = {}
@@ -326,8 +344,16 @@ def load(path, profile=None):
             charge_cells, charge_corners = _charge(chosen["charge"], cells, corners, f"profile {profile}")
         if "timing_index" in chosen:
             timing_index, index_text = _timing_index(chosen["timing_index"], path, f"profile {profile}")
+        if "edge" in chosen:
+            timing = _timing(dict(_require(raw, "timing", str(path)), edge=chosen["edge"]), f"profile {profile}")
 
-    # the index file is part of the run's inputs, so its bytes enter the run id
-    digest = hashlib.sha256(text + (profile or "").encode() + index_text).hexdigest()[:10]
-    return Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                  raw.get("ser", {}), named, digest, raw, charge_cells, charge_corners, timing_index)
+    # the index file and the recorded edges are inputs of the run, so their bytes enter the run id
+    found = Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
+                   raw.get("ser", {}), named, "", raw, charge_cells, charge_corners, timing_index)
+    edge_text = b""
+    if timing.edge == "recorded":
+        for name in corners:
+            edges = found.edges_path(name)
+            edge_text += edges.read_bytes() if edges.is_file() else b"missing " + str(edges).encode()
+    found.digest = hashlib.sha256(text + (profile or "").encode() + index_text + edge_text).hexdigest()[:10]
+    return found

@@ -176,6 +176,16 @@ def shipped_header(config, cell, corner_name):
     return header
 
 
+def shipped_waveform_slews(config, cell, corner_name):
+    """The slew index of the kit's own driver waveforms; their values are not read."""
+    path = shipped_library(config, cell, corner_name)
+    found = {_axis(group, "index_1") for group in _header_group(path).get_groups("normalized_driver_waveform")}
+    found.discard(None)
+    if len(found) != 1:
+        raise AmquellError(f"{path}: the driver waveforms give {len(found) or 'no'} slew indexes, not one")
+    return found.pop()
+
+
 def _cell_text(path, cell):
     text = _library_text(path)
     start = _cell_start(text, cell)

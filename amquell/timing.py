@@ -42,6 +42,7 @@ class Levels:
     lower: dict
     upper: dict
     derate: float
+    edges: dict | None = None
 
     def ramp(self, slew, edge):
         """Full 0-100 % ramp whose trip-point time is the table slew."""
@@ -49,14 +50,14 @@ class Levels:
         return slew * self.derate / span
 
 
-def levels(thresholds, vdd):
+def levels(thresholds, vdd, edges=None):
     missing = [f"{kind}_{edge}" for kind in THRESHOLDS for edge in EDGES if thresholds.get(f"{kind}_{edge}") is None]
     if missing:
         raise AmquellError(f"thresholds lack {', '.join(missing)}")
     volts = {kind: {edge: vdd * float(thresholds[f"{kind}_{edge}"]) / 100 for edge in EDGES} for kind in THRESHOLDS}
     derate = float(thresholds.get("slew_derate_from_library") or 1.0)
     found = Levels(vdd, volts["input_threshold_pct"], volts["output_threshold_pct"],
-                   volts["slew_lower_threshold_pct"], volts["slew_upper_threshold_pct"], derate)
+                   volts["slew_lower_threshold_pct"], volts["slew_upper_threshold_pct"], derate, edges)
     for edge in EDGES:
         if not 0 < found.lower[edge] < found.upper[edge] < vdd:
             raise AmquellError(f"slew thresholds of the {edge} edge are not inside 0 < lower < upper < 100 %")
@@ -101,6 +102,27 @@ def _sides(side, vdd):
 def _ramp(edge, start, ramp, vdd):
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     return f"alter @vin[pwl] = [ 0 {low:g} {_number(start)}p {low:g} {_number(start + ramp)}p {high:g} ]"
+
+
+def _shaped(edge, start, times, shares, vdd):
+    low, high = (0, vdd) if edge == "rise" else (vdd, 0)
+    points = [f"0 {low:g}"] + [f"{_number(start + time)}p {low + share * (high - low):.6g}"
+                                for time, share in zip(times, shares)]
+    return f"alter @vin[pwl] = [ {' '.join(points)} ]"
+
+
+def source(run, found, vdd):
+    """The input's alter line, the time after which the run may stop, and the length of the edge, in ps."""
+    ramp = found.ramp(run.slew, run.edge)
+    if found.edges is None:
+        return _ramp(run.edge, START_PS, ramp, vdd), START_PS + ramp, ramp
+    wave = found.edges[run.edge]
+    times = wave.at(run.slew)
+
+    # the first table point at or past the input's last slew threshold
+    last = found.upper[run.edge] / vdd if run.edge == "rise" else 1 - found.lower[run.edge] / vdd
+    settled = next(time for time, share in zip(times, wave.shares) if share >= last - 1e-9)
+    return _shaped(run.edge, START_PS, times, wave.shares, vdd), START_PS + settled, times[-1]
 
 
 def _check_side(netlist, pin, side):
@@ -210,15 +232,16 @@ def simulate(netlist, arc, corner, config, folder, points, found):
 
     runs, lines = plan(arc, points), []
     for run in runs:
-        ramp = found.ramp(run.slew, run.edge)
-        step, stop = window(ramp, run.load)
+        alter, settled, length = source(run, found, corner.vdd)
+        step, _ = window(found.ramp(run.slew, run.edge), run.load)
+        _, stop = window(length, run.load)
         margin = STOP_MARGIN * corner.vdd
         last = found.upper["rise"] + margin if run.output_edge == "rise" else found.lower["fall"] - margin
         sense = ">" if run.output_edge == "rise" else "<"
-        # the run ends once the output has passed its last slew threshold after the input ramp
-        lines += [_ramp(run.edge, START_PS, ramp, corner.vdd),
+        # the run ends once the output has passed its last slew threshold after the input has passed its own
+        lines += [alter,
                   f"alter cload = {_number(run.load)}f",
-                  f"stop when v({arc.output.lower()}) {sense} {last:.6g} when time > {_number(START_PS + ramp)}p",
+                  f"stop when v({arc.output.lower()}) {sense} {last:.6g} when time > {_number(settled)}p",
                   f"tran {_number(step)}p {_number(stop)}p 0 {_number(step)}p",
                   "delete all",
                   *_measure_lines(run, arc, found),
@@ -236,10 +259,10 @@ def _tables(results, index_1, index_2):
             for table in TABLES}
 
 
-def characterise_arc(netlist, arc, corner, config, folder, index_1, index_2, thresholds):
+def characterise_arc(netlist, arc, corner, config, folder, index_1, index_2, thresholds, edges=None):
     corner = _corner(config, corner)
     index_1, index_2 = tuple(float(s) for s in index_1), tuple(float(l) for l in index_2)
-    found = levels(thresholds, corner.vdd)
+    found = levels(thresholds, corner.vdd, edges)
     points = [(slew, load) for slew in index_1 for load in index_2]
     results = simulate(netlist, arc, corner, config, Path(folder), points, found)
     return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2)}
@@ -290,10 +313,10 @@ def _errors(results, index_1, index_2, checks, settings):
     return worst_pct, worst_ps, misses_1, misses_2
 
 
-def refine_grid(netlist, arc, corner, config, folder, kit_index_1, kit_index_2, thresholds, settings):
+def refine_grid(netlist, arc, corner, config, folder, kit_index_1, kit_index_2, thresholds, settings, edges=None):
     corner = _corner(config, corner)
     folder = Path(folder)
-    found = levels(thresholds, corner.vdd)
+    found = levels(thresholds, corner.vdd, edges)
     kit_1, kit_2 = tuple(float(s) for s in kit_index_1), tuple(float(l) for l in kit_index_2)
     index_1, index_2 = kit_1, kit_2
 
@@ -331,14 +354,16 @@ def refine_grid(netlist, arc, corner, config, folder, kit_index_1, kit_index_2, 
     return {**_tables(results, index_1, index_2), "index_1": list(index_1), "index_2": list(index_2)}, record
 
 
-def given_grid(netlist, arc, corner, config, folder, index_1, index_2, kit_index_1, kit_index_2, thresholds):
+def given_grid(netlist, arc, corner, config, folder, index_1, index_2, kit_index_1, kit_index_2, thresholds,
+               edges=None):
     """Tables on an index refined beforehand: exactly its points, with no check points and no refinement."""
     index_1, index_2 = tuple(float(s) for s in index_1), tuple(float(l) for l in index_2)
     kit_1, kit_2 = tuple(float(s) for s in kit_index_1), tuple(float(l) for l in kit_index_2)
     if not (set(kit_1) <= set(index_1) and set(kit_2) <= set(index_2)):
         raise AmquellError(f"{describe(netlist, arc)}: the given index leaves out a kit index point")
 
-    tables = characterise_arc(netlist, arc, corner, config, Path(folder) / "grid", index_1, index_2, thresholds)
+    tables = characterise_arc(netlist, arc, corner, config, Path(folder) / "grid", index_1, index_2, thresholds,
+                              edges)
     record = {"passes": [], "misses_left": None,
               "added_index_1": sorted(set(index_1) - set(kit_1)),
               "added_index_2": sorted(set(index_2) - set(kit_2)),

@@ -11,6 +11,11 @@ from amquell import config, kit, netlist
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def standalone(text):
+    """Configuration text that reads the committed pre-driver edges from anywhere it is written."""
+    return text.replace('edges = "edges/', f'edges = "{ROOT}/edges/')
+
+
 @pytest.fixture(scope="session")
 def cfg():
     return config.load(ROOT / "amquell.toml")
@@ -35,7 +40,8 @@ def config_with(tmp_path):
     def write(key, value):
         line = "" if value is None else f"{key} = {value}"
         path = tmp_path / f"{key}.toml"
-        path.write_text(re.sub(rf"^{key} = .*$", line, (ROOT / "amquell.toml").read_text(), count=1, flags=re.M))
+        path.write_text(re.sub(rf"^{key} = .*$", line, standalone((ROOT / "amquell.toml").read_text()),
+                                count=1, flags=re.M))
         return path
     return write
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from amquell import AmquellError, cli, config, qa
+from conftest import standalone
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -14,7 +15,7 @@ NAND = "NAND2xp33_ASAP7_75t_R"
 
 
 def scoped(tmp_path, charge, extra=""):
-    text = (ROOT / "amquell.toml").read_text()
+    text = standalone((ROOT / "amquell.toml").read_text())
     text += (f'\n[profile.scoped]\ncells = ["{INVERTER}", "{NAND}"]\ncorners = ["tt", "ff"]\n'
              + (f"charge = {charge}\n" if charge is not None else "") + extra)
     path = tmp_path / "scoped.toml"
@@ -55,7 +56,7 @@ def test_bad_charge_scope_is_named(tmp_path, charge, extra, message):
 
 def test_profile_corner_must_be_known(tmp_path):
     path = tmp_path / "hot.toml"
-    path.write_text((ROOT / "amquell.toml").read_text() + '\n[profile.hot]\ncorners = ["hot"]\n')
+    path.write_text(standalone((ROOT / "amquell.toml").read_text()) + '\n[profile.hot]\ncorners = ["hot"]\n')
     with pytest.raises(AmquellError, match=r"corners not in \[corners\]: hot"):
         config.load(path, "hot")
 

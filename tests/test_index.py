@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from amquell import AmquellError, cli, config, index, kit
+from conftest import standalone
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -176,7 +177,7 @@ def test_committed_index_holds_every_sample_arc():
 # the arc command on a given index
 
 def given_config(tmp_path, target):
-    text = (ROOT / "amquell.toml").read_text()
+    text = standalone((ROOT / "amquell.toml").read_text())
     text += f'\n[profile.given]\ncells = ["{CELL}"]\ncorners = ["tt"]\ntiming_index = "{target}"\n'
     path = tmp_path / "given.toml"
     path.write_text(text)

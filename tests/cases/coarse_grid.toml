@@ -73,6 +73,8 @@ passes = 2
 refine_pct = 5.0
 refine_ps = 2.0
 refine_passes = 2
+edge = "ramp"
+edges = "edges/{corner}.csv"
 
 # example values only: Qs and flux belong to the user's process and site
 [ser]
