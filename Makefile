@@ -54,6 +54,16 @@ index/$(PROFILE).json: $(ARC_FILES)
 edges: $(VENV)/.done
 	$(AMQUELL) edges
 
+# the CI sample's timing with each input edge, judged by signoff, and the kit error of both side by side
+edge-study: $(VENV)/.done
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=edge_ramp BUILD=build/edge_ramp all
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=edge_recorded BUILD=build/edge_recorded all
+	signoff run signoff/edge_ramp.toml
+	signoff run signoff/edge_recorded.toml
+	$(AMQUELL) edge-study --edge ramp=build/signoff/edge_ramp/models \
+		--edge recorded=build/signoff/edge_recorded/models > build/edge_study.rst.partial
+	mv build/edge_study.rst.partial build/edge_study.rst
+
 qa: all
 	$(AMQUELL) qa
 

@@ -801,6 +801,28 @@ def command_index(cfg, args):
     print(f"{target}: {target.stat().st_size} bytes")
 
 
+# the two points at which the kit's files show the input edge most
+STUDY_POINTS = (("NAND2xp33_ASAP7_75t_R", "A-Y", "cell_fall", "6 0"), ("INVx1_ASAP7_75t_R", "A-Y", "cell_fall", "6 0"))
+
+
+def command_edge_study(cfg, args):
+    folders = {}
+    for given in args.edge:
+        name, _, folder = given.partition("=")
+        if not name or not folder:
+            raise AmquellError(f"--edge takes NAME=FOLDER, not '{given}'")
+        folders[name] = Path(folder)
+
+    def axes(corner, cell, arc):
+        pins = re.fullmatch(r"(\w+)-(\w+)(@.*)?", arc)
+        if not pins:
+            raise AmquellError(f"{cell}: arc '{arc}' is not INPUT-OUTPUT")
+        return kit.shipped_index(cfg, cell, corner)[pins.group(2)][pins.group(1)]["cell_rise"]
+
+    named = {corner: [point for point in STUDY_POINTS if point[0] in cfg.cells] for corner in cfg.corners}
+    print(report.edge_study(folders, list(cfg.corners), axes, named))
+
+
 def command_report(cfg, args):
     print(report.build(args.build, args.signoff))
 
@@ -861,6 +883,8 @@ def main(argv=None):
     sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
+    sub = commands.add_parser("edge-study")
+    sub.add_argument("--edge", action="append", required=True, help="NAME=FOLDER, the models folder of a signoff run")
     for name in ("merge-lib", "merge-csv", "ceiling-report", "index"):
         sub = commands.add_parser(name)
         sub.add_argument("target")
@@ -869,7 +893,7 @@ def main(argv=None):
     try:
         cfg = configuration.load(args.config, args.profile)
         if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "summary",
-                                "edges"):
+                                "edges", "edge-study"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

@@ -1,4 +1,5 @@
 import json
+import math
 import statistics
 from pathlib import Path
 
@@ -209,4 +210,95 @@ def build(build_folder, report_path=None):
     lines += ["QA rules", "--------", ""] + quality(build_folder)
     if report_path:
         lines += ["Sign-off", "--------", ""] + signoff(report_path)
+    return "\n".join(lines)
+
+
+# the input-edge study, from the reference tables of signoff runs
+
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kit_errors(folder, corner):
+    """Error against the kit in percent at every point of one corner's reference table, keyed by point."""
+    path = Path(folder) / f"reference.{corner}.csv"
+    if not path.is_file():
+        raise AmquellError(f"{path} is missing: run signoff on the library first")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split(",")) != REFERENCE_COLUMNS:
+        raise AmquellError(f"{path}: columns must be {','.join(REFERENCE_COLUMNS)}")
+    errors = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            own, kit_value = float(fields[5]), float(fields[6])
+        except (IndexError, ValueError):
+            own = kit_value = None
+        if len(fields) != len(REFERENCE_COLUMNS) or own is None or kit_value == 0 or fields[3] not in TABLE_KINDS:
+            raise AmquellError(f"{path} line {number}: '{line}' is not a reference row")
+        key = (fields[0], fields[1], fields[3], fields[4])
+        if key in errors:
+            raise AmquellError(f"{path} line {number}: {' '.join(key)} appears twice")
+        errors[key] = {"own_ps": own, "kit_ps": kit_value, "pct": 100 * (own - kit_value) / kit_value}
+    if not errors:
+        raise AmquellError(f"{path}: no reference rows")
+    return errors
+
+
+def percentile(values, share):
+    """Nearest rank: the least value with at least share of the values at or below it."""
+    ordered = sorted(values)
+    return ordered[max(0, math.ceil(share * len(ordered)) - 1)]
+
+
+def spread(values):
+    magnitudes = [abs(value) for value in values]
+    return statistics.median(magnitudes), percentile(magnitudes, 0.9), max(magnitudes)
+
+
+def _point(key, slews, loads):
+    cell, arc, kind, index = key
+    i, j = (int(n) for n in index.split())
+    return f"{cell.split('_ASAP7')[0]} {arc} {kind}, {slews[i]:g} ps, {loads[j]:g} fF"
+
+
+def edge_study(folders, corners, axes, named=None, worst=10):
+    """Kit error of each edge per corner and table kind, and its worst points beside the other edges.
+
+    folders maps an edge to the models folder of its signoff run, axes(corner, cell, arc) gives the kit's slews and
+    loads of an arc, and named maps a corner to (cell, arc, table, index) points that must be shown too.
+    """
+    edges, named = list(folders), named or {}
+    lines = []
+    for corner in corners:
+        found = {name: kit_errors(folder, corner) for name, folder in folders.items()}
+        keys = set(found[edges[0]])
+        for name in edges[1:]:
+            if set(found[name]) != keys:
+                raise AmquellError(f"corner {corner}: the reference points of {edges[0]} and {name} differ "
+                                   f"({len(keys ^ set(found[name]))} points in one only)")
+        header = ["table"] + [f"{name} {figure}" for name in edges for figure in ("median", "p90", "worst")]
+        rows = []
+        for kind in TABLE_KINDS + ("all",):
+            chosen = [key for key in keys if kind == "all" or key[2] == kind]
+            if not chosen:
+                rows.append([kind] + ["no points"] * (3 * len(edges)))
+                continue
+            rows.append([kind] + [f"{value:.2f} %" for name in edges
+                                  for value in spread([found[name][key]["pct"] for key in chosen])])
+        lines += [f"Corner {corner}, {len(keys)} points:", ""] + _table(header, rows)
+
+        def labelled(key):
+            return _point(key, *axes(corner, key[0], key[1]))
+
+        ranked = sorted(keys, key=lambda key: (-max(abs(found[name][key]["pct"]) for name in edges), key))
+        shown = ranked[:worst] + [key for key in named.get(corner, []) if key in keys and key not in ranked[:worst]]
+        missing = [key for key in named.get(corner, []) if key not in keys]
+        if missing:
+            raise AmquellError(f"corner {corner}: no reference point {', '.join(' '.join(k) for k in missing)}")
+        header = ["point", "kit ps"] + [f"{name} ps (error)" for name in edges]
+        rows = [[labelled(key), f"{found[edges[0]][key]['kit_ps']:.4g}"]
+                + [f"{found[name][key]['own_ps']:.4g} ({found[name][key]['pct']:+.1f} %)" for name in edges]
+                for key in shown]
+        lines += [f"Worst points at {corner}, by the larger error of the edges:", ""] + _table(header, rows)
     return "\n".join(lines)

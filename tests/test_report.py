@@ -45,3 +45,81 @@ def test_summary_lists_each_failed_point_with_its_error():
     listed = text.split("Grid points whose transients stopped")[1].split("Least critical")[0]
     assert all(word in listed for word in ("13", "q_t5_f1", "0.420", stopped))
     assert "refused" in text.split("Least critical")[1]
+
+
+# the input-edge study
+
+COLUMNS = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+
+
+def reference(folder, corner, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [COLUMNS] + [f"{cell},A-Y,combinational,{kind},{index},{own},{kit}" for cell, kind, index, own, kit in rows]
+    (folder / f"reference.{corner}.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def axes(corner, cell, arc):
+    return (5.0, 320.0), (0.36, 23.04)
+
+
+def test_spread_by_hand():
+    assert report.spread([-10, 1, 2, 3, 4, 5, 6, 7, 8, 9]) == (5.5, 9, 10)
+    assert report.percentile([3, 1, 2], 0.9) == 3
+    assert report.percentile([1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11], 0.9) == 10
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_is_the_larger_error_of_either_edge(tmp_path, order):
+    ramp = [("INV", "cell_fall", "1 0", 130, 100), ("INV", "cell_rise", "0 0", 101, 100),
+            ("INV", "fall_transition", "0 1", 90, 100)]
+    shaped = [("INV", "cell_fall", "1 0", 101, 100), ("INV", "cell_rise", "0 0", 160, 100),
+              ("INV", "fall_transition", "0 1", 100, 100)]
+    folders = {"ramp": reference(tmp_path / "ramp", "tt", ramp[::order]),
+               "shaped": reference(tmp_path / "shaped", "tt", shaped[::order])}
+    text = report.edge_study(folders, ["tt"], axes, worst=2)
+    worst = text.split("Worst points")[1]
+    assert worst.index("INV A-Y cell_rise, 5 ps, 0.36 fF") < worst.index("INV A-Y cell_fall, 320 ps, 0.36 fF")
+    assert "fall_transition" not in worst
+    assert "130 (+30.0 %)" in worst and "160 (+60.0 %)" in worst
+
+    # over all three points, nearest-rank p90: ramp 1, 10, 30 and shaped 0, 1, 60
+    overall = [line for line in text.splitlines() if "- all" in line][0]
+    position = text.splitlines().index(overall)
+    figures = [line.strip().removeprefix("- ") for line in text.splitlines()[position + 1:position + 7]]
+    assert figures == ["10.00 %", "30.00 %", "30.00 %", "1.00 %", "60.00 %", "60.00 %"]
+
+
+def test_named_point_is_shown_beyond_the_worst(tmp_path):
+    rows = [("INV", "cell_fall", "1 0", 130, 100), ("INV", "cell_rise", "0 0", 101, 100)]
+    folders = {"ramp": reference(tmp_path / "ramp", "tt", rows), "shaped": reference(tmp_path / "shaped", "tt", rows)}
+    text = report.edge_study(folders, ["tt"], axes, {"tt": [("INV", "A-Y", "cell_rise", "0 0")]}, worst=1)
+    assert "INV A-Y cell_rise, 5 ps" in text.split("Worst points")[1]
+    with pytest.raises(AmquellError, match="no reference point INV A-Y cell_rise 1 1"):
+        report.edge_study(folders, ["tt"], axes, {"tt": [("INV", "A-Y", "cell_rise", "1 1")]})
+
+
+def test_edges_with_other_points_fail(tmp_path):
+    folders = {"ramp": reference(tmp_path / "ramp", "tt", [("INV", "cell_fall", "1 0", 130, 100)]),
+               "shaped": reference(tmp_path / "shaped", "tt", [("INV", "cell_fall", "1 1", 130, 100)])}
+    with pytest.raises(AmquellError, match="reference points of ramp and shaped differ"):
+        report.edge_study(folders, ["tt"], axes)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "missing"),
+    ("", "columns"),
+    ("cell,arc,table\n", "columns"),
+    (COLUMNS + "\nINV,A-Y,combinational,cell_fall,0 0,12.5\n", "line 2"),
+    (COLUMNS + "\nINV,A-Y,combinational,cell_fall,0 0,12.5,nan?\n", "line 2"),
+    (COLUMNS + "\nINV,A-Y,combinational,cell_fall,0 0,12.5,0\n", "line 2"),
+    (COLUMNS + "\nINV,A-Y,combinational,setup_rising,0 0,12.5,10\n", "line 2"),
+    (COLUMNS + "\nINV,A-Y,combinational,cell_fall,0 0,12.5,10\nINV,A-Y,combinational,cell_fall,0 0,12.5,10\n",
+     "twice"),
+    (COLUMNS + "\n", "no reference rows"),
+])
+def test_garbled_reference_table_fails(tmp_path, text, says):
+    if text is not None:
+        (tmp_path / "reference.tt.csv").write_text(text)
+    with pytest.raises(AmquellError, match=says):
+        report.kit_errors(tmp_path, "tt")
