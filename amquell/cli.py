@@ -323,12 +323,12 @@ def driven_by(waves):
 
 
 def command_edges(cfg, args):
-    driver = load_cell(cfg, edge.PREDRIVER)
+    driver, identifier = load_cell(cfg, edge.PREDRIVER), run_id(cfg)
     for name in args.corners or list(cfg.corners):
         corner = cfg.corner(name)
         thresholds = _thresholds(cfg, edge.PREDRIVER, name)
         found = edge.record(driver, corner, cfg, Path(args.build) / "runs" / "edges" / name, thresholds)
-        edge.write(cfg.edges_path(name), found, corner, run_id(cfg), thresholds)
+        edge.write(cfg.edges_path(name), found, corner, identifier, thresholds)
         print(f"{cfg.edges_path(name)}: 10 to 90 % rise {found.ten_ninety('rise', thresholds):.4g} ps, "
               f"fall {found.ten_ninety('fall', thresholds):.4g} ps")
 
