@@ -127,12 +127,12 @@ These findings were raised against the plan for playback and for three corners, 
    * - P5
      - The merge kept only header, templates and cells, so a library-level driver waveform would be lost.
      - The merge carries every library-level group and refuses one it does not know.
-     - Not built with the waveform: ``signoff/pending`` ``amquell:timing:driver_waveform``.
+     - ``tests/test_liberty.py``: ``test_merge_keeps_each_waveform_once``, ``test_merge_refuses_an_unknown_group`` (``power_lut_template``, ``wire_load`` and a made-up group), ``test_merge_refuses_a_changed_waveform``, ``test_merge_refuses_a_file_without_the_waveforms``, ``test_merge_refuses_a_garbled_file``; ``tests/test_edge.py::test_merged_library_gives_back_the_slew`` (the recorded ss edges through the writer and the merge, read back with liberty-parser and by OpenSTA); and ``signoff run signoff/sample.toml``, whose merged libraries carry the ramp waveforms that its arcs check drives.
 
 Fourth review
 -------------
 
-These findings were raised against the plan for three corners and checked against the project before the plan changed. Only the two that this stage of the build answers are listed. The input edge (F4) and FAx1 (F2, F5) belong to later stages.
+These findings were raised against the plan for three corners and checked against the project before the plan changed. Only the three that the built stages answer are listed. FAx1 (F2, F5) belongs to a later stage.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,10 @@ These findings were raised against the plan for three corners and checked agains
      - FAx1 R tt net 13 at A=1, B=0, CI=1 (``physerd``, fanout 1, τ1 = 5 ps) stopped at its ceiling of 23.81 fC in the first transient of its sweep, so no charge under it had run and the least value of SN had no bound.
      - The search goes on under a stop, from the highest finished charge that did not flip (the floor where there is none) up by √2, and bisects the first flip. With none the point is ``failed``, with that charge as its lower bound, and never a number.
      - ``tests/test_search.py``: ``test_stop_at_the_ceiling_with_a_flip_below``, ``test_stop_at_the_ceiling_with_no_flip_below_is_failed``, ``test_stop_inside_the_bracket``, ``test_stop_on_the_first_scan_step``, and in ngspice ``test_stopped_ceiling_with_no_flip_below``.
+   * - F4
+     - The draft drove falling inputs with their own recorded edge but wrote one default ``normalized_driver_waveform``, so a reader that finds no ``driver_waveform_rise`` or ``driver_waveform_fall`` on a pin would drive the rising shape mirrored, and every falling-input table would be checked with another edge than it was made with.
+     - Two named waveforms, one a direction, on every input pin, and the arc deck drives each edge exactly as the written table gives it, at refined and checked slews too. A recorded edge is normalised to its own slew thresholds and scaled to each slew, because the pre-driver cannot make 5 ps at ss.
+     - ``tests/test_edge.py``: ``test_falling_input_is_driven_by_the_falling_waveform`` (the deck's PWL equals the falling table at 80 ps and changes when rise and fall are swapped in a test copy), ``test_rise_and_fall_differ``, ``test_scaled_edge_spans_the_slew_from_10_to_90_percent``, ``test_merged_library_gives_back_the_slew``; ``tests/test_liberty.py::test_waveforms_read_back``; and ``signoff run`` on the libraries of both edges (``doc/results.rst``, "Input edge").
 
 Found in the first build
 ------------------------

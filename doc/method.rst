@@ -332,15 +332,41 @@ Each miss refines the cell's grid. The pulse interval of the missed point gains 
 Timing
 ------
 
-Each arc and side state is characterised over the cell's own kit index, read from the index lines of its shipped tables. The input is a straight ramp from an ideal source whose 10 to 90 % time is the index slew, so the whole ramp lasts slew/0.8. The output drives an ideal capacitor at the index load. Delay runs from 50 % of the input to 50 % of the output, and transition from 10 to 90 %, as the shipped header sets. The time step is the lesser of ramp/20 and the greater of 0.25 ps and 0.05 ps per fF of load. A measure that fails is an error naming the arc, edge, slew and load.
+Each arc and side state is characterised over the cell's own kit index, read from the index lines of its shipped tables. An ideal source drives the input with the library's own driver waveform of that edge (Input edge), and the output drives an ideal capacitor at the index load. Delay runs from 50 % of the input to 50 % of the output, and transition from 10 to 90 %, as the shipped header sets. The time step is the lesser of ramp/20 and the greater of 0.25 ps and 0.05 ps per fF of load, where ramp is the length of a straight ramp of the same slew (slew/0.8). A run may stop once the input has passed its last slew threshold and the output its own. A measure that fails is an error naming the arc, edge, slew and load.
 
 The grid is then checked at the midpoint of every interval in each axis and at the centre of every grid cell. Where bilinear interpolation is off by more than 5 % and more than 2 ps, the midpoint joins that axis, for up to two passes. Every kit point stays in the index.
 
 The CI sample does not run these checks. A developer run of the profile ``six_r`` refines every arc of the six kinds in R at tt, ff and ss, and ``amquell index`` records the final index of each arc, with the run of its arc file, in ``index/six_r.json``, which is committed. The profile ``sample`` names that file in ``timing_index``, so each arc is characterised on exactly its recorded index, without check points. On the 7 × 7 kit grid this is 49 points, each with both input edges, against 169 with the checks of one pass. An arc that the file does not list, a garbled file and an index without every kit point of the arc are errors that name the arc. The interpolation error of the sample's tables is therefore checked only in the run that recorded the index, and a change to the arc deck, the models or the thresholds needs a new developer run and a new index.
+
+Input edge
+~~~~~~~~~~
+
+Two input edges are built, and ``edge`` in ``[timing]`` of ``amquell.toml`` (or a profile) chooses one. Either is written into the library as two driver waveforms, one for rising and one for falling inputs, and the arc deck drives exactly what the written table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``edge``
+     - waveforms
+     - shape
+   * - ``ramp`` (default)
+     - ``amquell_ramp:rise``, ``amquell_ramp:fall``
+     - a straight ramp, written at the shares 0 and 1 of the swing, whose whole length is the slew over the share between the slew thresholds (slew/0.8)
+   * - ``recorded``
+     - ``amquell_predriver_<corner>:rise``, ``amquell_predriver_<corner>:fall``
+     - the project's own pre-driver edge of that corner and direction, scaled in time to each slew
+
+The pre-driver edges come from ``decks/driver.sp`` (``make edges``, which runs ``amquell edges``). A straight ramp of 20 ps (10 to 90 %) drives a chain of two INVx1 R cells, and the output of the second is recorded. Every inverter of the chain drives four INVx1 inputs, and each of those loads drives four more, two stages deep. The loads carry loads of their own, because loads with open outputs switch so fast that their Miller charge stalls the recorded edge. In a probe with open outputs at tt (run ``2026-12-20.5547451+.9afd923778``, not kept) the rising edge took 4.9 ps to pass from 0.60 to 0.65 of the swing, against 1.9 ps from 0.55 to 0.60. The rising input of the chain gives the rising edge and the falling input the falling one, because the pull-up and the pull-down of the pre-driver differ. Each run measures the first crossing of 23 shares of the swing (0, 0.02, 0.05, every 0.05 from 0.1 to 0.9, 0.95, 0.98 and 1, with the header's thresholds added where they are not among them) with a time step of 0.02 ps. The edge only nears its rails, so shares 0 and 1 stand at its crossings of 0.5 % and 99.5 %. ``edges/<corner>.csv`` holds these times with the run and the corner's model file, supply and temperature, and the reader refuses a table of another corner, a garbled line, shares that do not rise from 0 to 1 and times that do not rise.
+
+The recorded edges are slower than the smallest index slew: their 10 to 90 % times are 29.2 ps rising and 21.9 ps falling at tt, 21.2 and 17.2 ps at ff, and 45.3 and 32.4 ps at ss (run ``2026-12-20.8560384.89441fb8e9``), against 5 ps. Each edge is therefore used as a shape. Its time from share 0 is divided by its own time between the slew thresholds of its direction (10 and 90 % of VDD) and multiplied by the slew times ``slew_derate_from_library``, at each slew of the kit's own waveform index (5 to 320 ps, its index line only), so each row of the table spans exactly its slew between the thresholds. The values are rounded as the library prints them (four significant digits).
+
+The arc deck reads the table back as a timer reads it. At the arc's slew each share's time is interpolated linearly between the two index slews around it, or extrapolated along the last interval beyond the index, and the PWL source runs through those times from the rail that the edge leaves. This holds at the kit's slews and at every refined or checked slew between them. For the ramp the two points give the ramp of earlier runs to the last digit of the deck.
 
 Pin capacitance is the charge delivered by the ideal source over a 25 ps rising and falling edge, divided by VDD, with the side inputs of the pin's first arc and the output loaded at the middle of its load index.
 
 Liberty
 -------
 
-Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row. A pin whose least value a failed point refuses carries neither attribute, and a comment in its pin group gives the reason (Failed points).
+Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. The two driver waveforms of the input edge are ``normalized_driver_waveform`` groups named by ``driver_waveform_name``, and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. Each holds the time at every share of the swing (``normalized_voltage`` from 0 to 1, for a falling edge too) at every slew. Their template is an ``lu_table_template`` with ``input_net_transition`` and ``normalized_voltage``, because OpenSTA 3.1.0 looks a waveform's template up among those and warns of a ``normalized_driver_waveform_template`` group as a template not found.
+
+The merge reads every library-level item of each cell file. The header attributes and the operating conditions must be the same in every file. Each template and each waveform is written once, templates first, then the waveforms (rising before falling), then the cells. Two files holding a template or a waveform of one name with other contents, a file without a waveform that another file holds, a waveform or table whose template no file holds, a pin naming a waveform that no file holds, and any other library-level group are errors that name the group and the files. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row. A pin whose least value a failed point refuses carries neither attribute, and a comment in its pin group gives the reason (Failed points).

@@ -622,6 +622,367 @@ The ``reference`` check of ``signoff`` compared 5096 delays and slews of the six
      - 24.9 % (48.36 against 38.72 ps)
      - 6.44, 2.64, 6.16, 3.44 %
 
-At every corner the worst point is NAND2xp33 A to Y ``cell_fall`` at the largest input slew (320 ps) and the smallest load (0.36 fF), where the shape of the input edge matters most. The kit made its tables with a pre-driver edge and Amquell drives a straight ramp. The input edge is a later stage of the build (``amquell:timing:driver_waveform``).
+At every corner the worst point is NAND2xp33 A to Y ``cell_fall`` at the largest input slew (320 ps) and the smallest load (0.36 fF), where the shape of the input edge matters most. The kit's files name a pre-driver waveform for their inputs, and this run drove a straight ramp. "Input edge" below compares the ramp with the project's own pre-driver edges.
 
 In the sample's critical-charge sweeps the confirmation scan ran on all 5 ``no_flip`` points of 420 (NAND2xp33 net 6 at A=0, B=1) and found no flip, so no point changed. The sweeps took 2314 transients. Playback passed on every row, with the same worst figure as before (0.976, fanout 6, τ1 = 28.85 ps).
+
+Input edge
+----------
+
+``make edge-study`` built the timing of the CI sample's six kinds in R at tt, ff and ss on ``index/six_r.json`` twice, once with each input edge, and judged both with ``signoff``. It ran on six cores in a git worktree of commit e237fd5 with no uncommitted change: run ``2026-12-20.e237fd5.4633ad1480`` (profile ``edge_ramp``) and run ``2026-12-20.e237fd5.319ba81ce2`` (profile ``edge_recorded``, on the edges of run ``2026-12-20.8560384.89441fb8e9``). Both ``signoff run signoff/edge_ramp.toml`` and ``signoff run signoff/edge_recorded.toml`` ended in SIGNOFF PASS with 66 liberty, 18 logic, 663 arcs and 3 reference items, the arcs check driving each library's own driver waveforms. The ramp, now written as two waveforms and driven through its table, gave the tables of the earlier sample run ``2026-12-20.2f6d46b.5c6f7fb1ce`` to the printed digit, so its figures below equal those of "The CI sample at three corners". An earlier pass of the same study on a tree with uncommitted edits of the report code (runs ``2026-12-20.81ea76f+.5594f068cd`` and ``2026-12-20.81ea76f+.1970719531``) printed the same study text.
+
+The error of a point is (own − kit) / kit over the 5096 delays and slews that the ``reference`` check of ``signoff`` compares at each corner (``build/signoff/<name>/models/reference.<corner>.csv``). The 90th percentile is the nearest rank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ramp median
+     - ramp p90
+     - ramp worst
+     - recorded median
+     - recorded p90
+     - recorded worst
+   * - tt
+     - 2.52 %
+     - 5.75 %
+     - 29.34 %
+     - 4.88 %
+     - 9.62 %
+     - 23.94 %
+   * - ff
+     - 1.89 %
+     - 5.40 %
+     - 48.17 %
+     - 3.70 %
+     - 11.48 %
+     - 54.26 %
+   * - ss
+     - 3.67 %
+     - 7.43 %
+     - 24.91 %
+     - 5.67 %
+     - 10.80 %
+     - 24.27 %
+
+The ramp has the lower median at every corner and in every table kind, and the lower 90th percentile over all tables at every corner. The recorded edge has the lower 90th percentile of ``cell_fall`` at tt and ff, and the lower worst point at tt and ss but the higher one at ff, so neither edge has both the lower median and the lower worst error. The ramp stays the default edge, on its median, and the recorded edges stay selectable with ``edge = "recorded"``.
+
+At the two points where the kit's files show the input edge most, ``cell_fall`` at 320 ps and the least load of each cell, the recorded edge comes closer to the kit except at ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - NAND2xp33 A to Y, 0.36 fF: kit, ramp, recorded
+     - INVx1 A to Y, 0.72 fF: kit, ramp, recorded
+   * - tt
+     - 24.32, 31.45 (+29.3 %), 28.35 (+16.6 %) ps
+     - 28.61, 35.31 (+23.4 %), 29.86 (+4.4 %) ps
+   * - ff
+     - 10.02, 14.85 (+48.2 %), 15.46 (+54.3 %) ps
+     - 15.97, 20.63 (+29.2 %), 18.66 (+16.9 %) ps
+   * - ss
+     - 38.72, 48.36 (+24.9 %), 41.74 (+7.8 %) ps
+     - 43.88, 52.54 (+19.7 %), 43.13 (−1.7 %) ps
+
+The recorded edges spend a large share of their time between their slew thresholds in the last part of the swing: from 80 to 90 % the rising edge at tt takes 24 % and the falling edge 17 % of its 10 to 90 % time (``edges/tt.csv``). Scaled to the same slew, their middle is therefore steeper than a ramp's. An output that follows its input, at a slow input and a light load, then switches faster, and its transition comes out short. At ss the ``fall_transition`` of MAJIxp5, NAND2xp33 and AOI22xp5 at 320 ps and 0.36 fF lies 21 to 24 % under the kit with the recorded edge and within 3 % with the ramp, and at tt that of MAJIxp5 B to Y lies 23.9 % under (ramp +1.2 %). Neither edge brings the slow-input, light-load ``cell_fall`` points within 5 % of the kit.
+
+The tables below are the text that ``make edge-study`` printed into ``build/edge_study.rst`` for these runs. Each corner has its figures by table kind and its ten points of largest error under either edge, followed by the two points above where they are not among the ten.
+
+Corner tt, 5096 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - ramp median
+     - ramp p90
+     - ramp worst
+     - recorded median
+     - recorded p90
+     - recorded worst
+   * - cell_rise
+     - 1.97 %
+     - 3.94 %
+     - 14.64 %
+     - 4.18 %
+     - 8.52 %
+     - 11.11 %
+   * - cell_fall
+     - 4.16 %
+     - 10.67 %
+     - 29.34 %
+     - 5.32 %
+     - 8.27 %
+     - 16.59 %
+   * - rise_transition
+     - 2.20 %
+     - 5.55 %
+     - 10.89 %
+     - 3.82 %
+     - 11.87 %
+     - 15.77 %
+   * - fall_transition
+     - 3.43 %
+     - 4.40 %
+     - 9.31 %
+     - 5.74 %
+     - 14.53 %
+     - 23.94 %
+   * - all
+     - 2.52 %
+     - 5.75 %
+     - 29.34 %
+     - 4.88 %
+     - 9.62 %
+     - 23.94 %
+
+Worst points at tt, by the larger error of the edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - kit ps
+     - ramp ps (error)
+     - recorded ps (error)
+   * - NAND2xp33 A-Y cell_fall, 320 ps, 0.36 fF
+     - 24.32
+     - 31.45 (+29.3 %)
+     - 28.35 (+16.6 %)
+   * - AOI22xp5 B1-Y@A1&!A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 24.53
+     - 31.09 (+26.7 %)
+     - 26.86 (+9.5 %)
+   * - MAJIxp5 B-Y@!C&A cell_fall, 320 ps, 0.36 fF
+     - 26.91
+     - 33.89 (+25.9 %)
+     - 30.31 (+12.6 %)
+   * - AOI22xp5 B1-Y@!A1&!A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 25.09
+     - 31.53 (+25.7 %)
+     - 27.02 (+7.7 %)
+   * - NAND2xp33 B-Y cell_fall, 320 ps, 0.36 fF
+     - 28.51
+     - 35.37 (+24.1 %)
+     - 31.3 (+9.8 %)
+   * - MAJIxp5 B-Y@!C&A fall_transition, 320 ps, 0.36 fF
+     - 43.57
+     - 44.1 (+1.2 %)
+     - 33.14 (-23.9 %)
+   * - AOI22xp5 B1-Y@!A1&A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 26.21
+     - 32.46 (+23.9 %)
+     - 27.7 (+5.7 %)
+   * - MAJIxp5 C-Y@!B&A fall_transition, 320 ps, 0.36 fF
+     - 43.88
+     - 44.26 (+0.9 %)
+     - 33.41 (-23.9 %)
+   * - INVx1 A-Y cell_fall, 320 ps, 0.72 fF
+     - 28.61
+     - 35.31 (+23.4 %)
+     - 29.86 (+4.4 %)
+   * - MAJIxp5 C-Y@!B&A cell_fall, 320 ps, 0.36 fF
+     - 31.39
+     - 38.43 (+22.4 %)
+     - 33.7 (+7.3 %)
+
+Corner ff, 5096 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - ramp median
+     - ramp p90
+     - ramp worst
+     - recorded median
+     - recorded p90
+     - recorded worst
+   * - cell_rise
+     - 1.53 %
+     - 4.17 %
+     - 16.32 %
+     - 3.63 %
+     - 10.01 %
+     - 14.37 %
+   * - cell_fall
+     - 2.84 %
+     - 12.33 %
+     - 48.17 %
+     - 3.73 %
+     - 6.78 %
+     - 54.26 %
+   * - rise_transition
+     - 1.38 %
+     - 5.33 %
+     - 9.67 %
+     - 3.06 %
+     - 13.71 %
+     - 17.48 %
+   * - fall_transition
+     - 1.92 %
+     - 4.10 %
+     - 9.28 %
+     - 4.15 %
+     - 15.05 %
+     - 23.57 %
+   * - all
+     - 1.89 %
+     - 5.40 %
+     - 48.17 %
+     - 3.70 %
+     - 11.48 %
+     - 54.26 %
+
+Worst points at ff, by the larger error of the edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - kit ps
+     - ramp ps (error)
+     - recorded ps (error)
+   * - NAND2xp33 A-Y cell_fall, 320 ps, 0.36 fF
+     - 10.02
+     - 14.85 (+48.2 %)
+     - 15.46 (+54.3 %)
+   * - AOI22xp5 B1-Y@A1&!A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 11.95
+     - 16.61 (+39.0 %)
+     - 15.81 (+32.3 %)
+   * - MAJIxp5 B-Y@!C&A cell_fall, 320 ps, 0.36 fF
+     - 12.95
+     - 17.68 (+36.6 %)
+     - 17.29 (+33.6 %)
+   * - AOI22xp5 B1-Y@!A1&!A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 13.07
+     - 17.57 (+34.4 %)
+     - 16.32 (+24.8 %)
+   * - AOI22xp5 B1-Y@!A1&A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 13.63
+     - 18.3 (+34.3 %)
+     - 17.11 (+25.6 %)
+   * - NAND2xp33 B-Y cell_fall, 320 ps, 0.36 fF
+     - 15.15
+     - 19.77 (+30.5 %)
+     - 19.19 (+26.6 %)
+   * - NAND2xp33 A-Y cell_fall, 320 ps, 0.72 fF
+     - 18.26
+     - 23.77 (+30.2 %)
+     - 22.92 (+25.5 %)
+   * - INVx1 A-Y cell_fall, 320 ps, 0.72 fF
+     - 15.97
+     - 20.63 (+29.2 %)
+     - 18.66 (+16.9 %)
+   * - AOI22xp5 B1-Y@A1&!A2&B2 cell_fall, 320 ps, 0.72 fF
+     - 17.56
+     - 22.68 (+29.2 %)
+     - 20.95 (+19.3 %)
+   * - MAJIxp5 B-Y@!C&A cell_fall, 320 ps, 0.72 fF
+     - 18.67
+     - 23.86 (+27.8 %)
+     - 22.51 (+20.6 %)
+
+Corner ss, 5096 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - ramp median
+     - ramp p90
+     - ramp worst
+     - recorded median
+     - recorded p90
+     - recorded worst
+   * - cell_rise
+     - 2.64 %
+     - 4.33 %
+     - 12.63 %
+     - 4.60 %
+     - 6.61 %
+     - 10.71 %
+   * - cell_fall
+     - 6.44 %
+     - 9.13 %
+     - 24.91 %
+     - 7.94 %
+     - 11.19 %
+     - 14.23 %
+   * - rise_transition
+     - 3.44 %
+     - 3.91 %
+     - 10.44 %
+     - 4.02 %
+     - 9.19 %
+     - 13.72 %
+   * - fall_transition
+     - 6.16 %
+     - 7.28 %
+     - 8.93 %
+     - 7.82 %
+     - 13.62 %
+     - 24.27 %
+   * - all
+     - 3.67 %
+     - 7.43 %
+     - 24.91 %
+     - 5.67 %
+     - 10.80 %
+     - 24.27 %
+
+Worst points at ss, by the larger error of the edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - kit ps
+     - ramp ps (error)
+     - recorded ps (error)
+   * - NAND2xp33 A-Y cell_fall, 320 ps, 0.36 fF
+     - 38.72
+     - 48.36 (+24.9 %)
+     - 41.74 (+7.8 %)
+   * - MAJIxp5 C-Y@!B&A fall_transition, 320 ps, 0.36 fF
+     - 55.69
+     - 54.83 (-1.5 %)
+     - 42.17 (-24.3 %)
+   * - MAJIxp5 B-Y@!C&A fall_transition, 320 ps, 0.36 fF
+     - 55.22
+     - 54.76 (-0.8 %)
+     - 41.86 (-24.2 %)
+   * - AOI22xp5 B1-Y@A1&!A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 38.31
+     - 47.15 (+23.1 %)
+     - 39.31 (+2.6 %)
+   * - MAJIxp5 B-Y@!C&A cell_fall, 320 ps, 0.36 fF
+     - 42.41
+     - 51.63 (+21.7 %)
+     - 44.51 (+5.0 %)
+   * - NAND2xp33 A-Y fall_transition, 320 ps, 0.36 fF
+     - 59.23
+     - 60.86 (+2.8 %)
+     - 46.38 (-21.7 %)
+   * - MAJIxp5 C-Y@B&!A fall_transition, 320 ps, 0.36 fF
+     - 60.97
+     - 61.24 (+0.4 %)
+     - 47.86 (-21.5 %)
+   * - AOI22xp5 B1-Y@!A1&!A2&B2 cell_fall, 320 ps, 0.36 fF
+     - 39.22
+     - 47.61 (+21.4 %)
+     - 39.45 (+0.6 %)
+   * - AOI22xp5 B1-Y@A1&!A2&B2 fall_transition, 320 ps, 0.36 fF
+     - 56.24
+     - 57.39 (+2.0 %)
+     - 44.21 (-21.4 %)
+   * - MAJIxp5 C-Y@!B&A fall_transition, 320 ps, 0.72 fF
+     - 65.03
+     - 63.77 (-1.9 %)
+     - 51.17 (-21.3 %)
+   * - INVx1 A-Y cell_fall, 320 ps, 0.72 fF
+     - 43.88
+     - 52.54 (+19.7 %)
+     - 43.13 (-1.7 %)

@@ -293,3 +293,17 @@ def test_ramp_gives_the_sample_values_of_5547451_to_the_printed_digit(cfg, cells
         for i, j in picked:
             ours = grid[table][0 if i == 0 else 1][0 if j == 0 else 1]
             assert liberty.number(ours) == values[i][j], (table, slews[i], loads[j])
+
+
+def test_waveform_lookup_by_hand_off_the_grid_in_both_axes():
+    wave = edge.Waveform("made_up:rise", (10.0, 20.0, 40.0), (0.0, 0.5, 1.0),
+                         ((0.0, 3.0, 11.0), (0.0, 7.0, 19.0), (0.0, 13.0, 41.0)))
+
+    # slew 30 lies in the last interval, half way: shares at 0, 10 and 30 ps
+    assert wave.at(30.0) == pytest.approx([0.0, 10.0, 30.0])
+
+    # share 0.25 lies half way to 10 ps, share 0.75 half way from 10 to 30 ps
+    assert wave.between(30.0, 0.25, 0.75) == pytest.approx(20.0 - 5.0)
+    assert wave.between(15.0, 0.0, 1.0) == pytest.approx(15.0)
+    with pytest.raises(AmquellError, match="outside 0 to 1"):
+        wave.between(15.0, 0.0, 1.5)
