@@ -9,19 +9,13 @@ from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, edge, kit, liberty, spice, timing
 from amquell.states import Arc
-from conftest import standalone
+from conftest import HEADER, standalone
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL = "INVx1_ASAP7_75t_R"
 ARC = Arc("A", "Y", "negative_unate", {})
 SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
-HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_power_unit": "1pW",
-          "pulling_resistance_unit": "1kohm", "time_unit": "1ps", "voltage_unit": "1V",
-          "input_threshold_pct_fall": 50, "input_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-          "output_threshold_pct_rise": 50, "slew_derate_from_library": 1, "slew_lower_threshold_pct_fall": 10,
-          "slew_lower_threshold_pct_rise": 10, "slew_upper_threshold_pct_fall": 90,
-          "slew_upper_threshold_pct_rise": 90}
 
 
 @pytest.fixture(scope="module")
@@ -307,3 +301,27 @@ def test_waveform_lookup_by_hand_off_the_grid_in_both_axes():
     assert wave.between(15.0, 0.0, 1.0) == pytest.approx(15.0)
     with pytest.raises(AmquellError, match="outside 0 to 1"):
         wave.between(15.0, 0.0, 1.5)
+
+
+def test_recorded_shares_out_of_order_fail(monkeypatch, cfg, cells, header_of, tmp_path):
+    shares = edge.shares_for(header_of("tt"))
+    times = {"rise": [10.0 + k for k in range(len(shares))], "fall": [10.0 + k for k in range(len(shares))]}
+    times["fall"][5], times["fall"][6] = times["fall"][6], times["fall"][5]
+    said = "\n".join(f"{direction}_{k} = {value * 1e-12:.6e}" for direction, values in times.items()
+                     for k, value in enumerate(values))
+    monkeypatch.setattr(spice, "run", lambda folder, deck, name, allow=(), check=True: said)
+    with pytest.raises(AmquellError, match="the fall edge does not pass its shares in order"):
+        edge.record(cells(CELL), cfg.corner("tt"), cfg, tmp_path, header_of("tt"))
+
+    times["fall"][5], times["fall"][6] = times["fall"][6], times["fall"][5]
+    said = "\n".join(f"{direction}_{k} = {value * 1e-12:.6e}" for direction, values in times.items()
+                     for k, value in enumerate(values))
+    monkeypatch.setattr(spice, "run", lambda folder, deck, name, allow=(), check=True: said)
+    found = edge.record(cells(CELL), cfg.corner("tt"), cfg, tmp_path, header_of("tt")).times
+    assert all(found[direction] == pytest.approx(times[direction]) for direction in timing.EDGES)
+
+
+def test_thresholds_off_the_recorded_shares_fail(cfg, header_of):
+    edges = edge.read(ROOT / "edges" / "tt.csv", cfg.corner("tt"))
+    with pytest.raises(AmquellError, match="no share 0.12"):
+        edges.ten_ninety("rise", dict(header_of("tt"), slew_lower_threshold_pct_rise=12))

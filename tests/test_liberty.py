@@ -10,15 +10,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, csvout, kit, liberty
+from conftest import HEADER
 
 CASES = Path(__file__).parent / "cases"
-
-HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_power_unit": "1pW",
-          "pulling_resistance_unit": "1kohm", "time_unit": "1ps", "voltage_unit": "1V",
-          "input_threshold_pct_fall": 50, "input_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-          "output_threshold_pct_rise": 50, "slew_derate_from_library": 1, "slew_lower_threshold_pct_fall": 10,
-          "slew_lower_threshold_pct_rise": 10, "slew_upper_threshold_pct_fall": 90,
-          "slew_upper_threshold_pct_rise": 90}
 
 
 def arc(pin, last_load, side):
