@@ -447,7 +447,8 @@ def command_cell(cfg, args):
         result["playback"] = playback.cell_record(args.cell, args.corner, rows,
                                                   grid_of(cfg, layout, cfg.playback.passes), cfg.playback.passes)
 
-    liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header, liberty.notes(corner, identifier))
+    liberty.write_cell(layout.folder / f"{args.cell}.lib", result, header,
+                       liberty.notes(corner, identifier) + [edge.note(cfg, corner.name)])
     tables = [layout.folder / f"{args.cell}.qcrit.csv", layout.folder / f"{args.cell}.playback.csv"]
     if charge:
         shared = csvout.shared_fields(args.cell, layout.flavour, corner, identifier)
