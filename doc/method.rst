@@ -367,6 +367,6 @@ Pin capacitance is the charge delivered by the ideal source over a 25 ps rising 
 Liberty
 -------
 
-Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. The two driver waveforms of the input edge are ``normalized_driver_waveform`` groups named by ``driver_waveform_name``, and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. Each holds the time at every share of the swing (``normalized_voltage`` from 0 to 1, for a falling edge too) at every slew. The library's comment names the edge too, and for recorded edges the table and the run that recorded them. Their template is an ``lu_table_template`` with ``input_net_transition`` and ``normalized_voltage``, because OpenSTA 3.1.0 looks a waveform's template up among those and warns of a ``normalized_driver_waveform_template`` group as a template not found.
+Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. The two driver waveforms of the input edge are ``normalized_driver_waveform`` groups named by ``driver_waveform_name``, and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. Each holds the time at every share of the swing (``normalized_voltage`` from 0 to 1, for a falling edge too) at every slew. The waveforms' template is an ``lu_table_template`` with ``input_net_transition`` and ``normalized_voltage``, because OpenSTA 3.1.0 looks a waveform's template up among those and warns of a ``normalized_driver_waveform_template`` group as a template not found. The library's comment names the edge too, and for recorded edges the table and the run that recorded them.
 
 The merge reads every library-level item of each cell file. The header attributes and the operating conditions must be the same in every file. Each template and each waveform is written once, templates first, then the waveforms (rising before falling), then the cells. Two files holding a template or a waveform of one name with other contents, a file without a waveform that another file holds, a waveform or table whose template no file holds, a pin naming a waveform that no file holds, and any other library-level group are errors that name the group and the files. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row. A pin whose least value a failed point refuses carries neither attribute, and a comment in its pin group gives the reason (Failed points).
