@@ -50,14 +50,17 @@ class Levels:
         return slew * self.derate / span
 
 
+def derate(thresholds):
+    return float(thresholds.get("slew_derate_from_library") or 1.0)
+
+
 def levels(thresholds, vdd, edges=None):
     missing = [f"{kind}_{edge}" for kind in THRESHOLDS for edge in EDGES if thresholds.get(f"{kind}_{edge}") is None]
     if missing:
         raise AmquellError(f"thresholds lack {', '.join(missing)}")
     volts = {kind: {edge: vdd * float(thresholds[f"{kind}_{edge}"]) / 100 for edge in EDGES} for kind in THRESHOLDS}
-    derate = float(thresholds.get("slew_derate_from_library") or 1.0)
     found = Levels(vdd, volts["input_threshold_pct"], volts["output_threshold_pct"],
-                   volts["slew_lower_threshold_pct"], volts["slew_upper_threshold_pct"], derate, edges)
+                   volts["slew_lower_threshold_pct"], volts["slew_upper_threshold_pct"], derate(thresholds), edges)
     for edge in EDGES:
         if not 0 < found.lower[edge] < found.upper[edge] < vdd:
             raise AmquellError(f"slew thresholds of the {edge} edge are not inside 0 < lower < upper < 100 %")
