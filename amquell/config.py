@@ -76,6 +76,14 @@ class PlaybackSettings:
 
 
 @dataclass(frozen=True)
+class PathSettings:
+    design: Path
+    top: str
+    input_transition_ps: float
+    output_load_ff: float
+
+
+@dataclass(frozen=True)
 class NamedNode:
     net: str
     state: str
@@ -100,6 +108,7 @@ class Config:
     charge_cells: tuple | None = None
     charge_corners: tuple | None = None
     timing_index: Path | None = None
+    paths: PathSettings | None = None
 
     def corner(self, name):
         if name not in self.corners:
@@ -223,6 +232,29 @@ def _timing(table, where):
     return TimingSettings(**values)
 
 
+def _paths(table, config_path):
+    where = "[paths]"
+    if not isinstance(table, dict):
+        raise AmquellError(f"{where} must be a table")
+    unknown = set(table) - set(PathSettings.__dataclass_fields__)
+    if unknown:
+        raise AmquellError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    design = Path(str(_require(table, "design", where)))
+    if not design.is_absolute():
+        design = config_path.parent / design
+    if not design.is_file():
+        raise AmquellError(f"{where} design: {design} does not exist")
+    top = _require(table, "top", where)
+    if not isinstance(top, str) or not re.fullmatch(r"[A-Za-z_]\w*", top):
+        raise AmquellError(f"{where} top: {top!r} is not a module name")
+    values = {}
+    for key in ("input_transition_ps", "output_load_ff"):
+        values[key] = _number(_require(table, key, where), f"{where} {key}")
+        if not values[key] > 0:
+            raise AmquellError(f"{where} {key} must be positive, not {values[key]:g}")
+    return PathSettings(design, top, **values)
+
+
 PROFILE_KEYS = ("cells", "corners", "pulses", "charge", "timing_index", "edge")
 
 
@@ -314,6 +346,8 @@ def load(path, profile=None):
             raise AmquellError(f"{where}: strike '{strike}' is not nmos_drain or pmos_drain")
         named[kind] = NamedNode(str(_require(entry, "net", where)), str(_require(entry, "state", where)), strike)
 
+    paths = _paths(raw["paths"], path) if "paths" in raw else None
+
     charge_cells = charge_corners = timing_index = None
     index_text = b""
     if profile:
@@ -349,7 +383,7 @@ def load(path, profile=None):
 
     # the index file and the recorded edges are inputs of the run, so their bytes enter the run id
     found = Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                   raw.get("ser", {}), named, "", raw, charge_cells, charge_corners, timing_index)
+                   raw.get("ser", {}), named, "", raw, charge_cells, charge_corners, timing_index, paths)
     edge_text = b""
     if timing.edge == "recorded":
         for name in corners:
