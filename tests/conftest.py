@@ -20,8 +20,9 @@ HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_pow
 
 
 def standalone(text):
-    """Configuration text that reads the committed pre-driver edges from anywhere it is written."""
-    return text.replace('edges = "edges/', f'edges = "{ROOT}/edges/')
+    """Configuration text that reads the committed pre-driver edges and design from anywhere it is written."""
+    return (text.replace('edges = "edges/', f'edges = "{ROOT}/edges/')
+            .replace('design = "tests/', f'design = "{ROOT}/tests/'))
 
 
 @pytest.fixture(scope="session")

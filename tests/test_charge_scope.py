@@ -143,7 +143,7 @@ def test_qa_judges_inside_only(tmp_path, monkeypatch, capsys):
 
 def test_sample_charges_two_cells_at_tt():
     cfg = config.load(ROOT / "amquell.toml", "sample")
-    assert len(cfg.cells) == 6 and list(cfg.corners) == ["tt", "ff", "ss"]
+    assert len(cfg.cells) == 7 and list(cfg.corners) == ["tt", "ff", "ss"]
     charged = {(cell, corner) for cell in cfg.cells for corner in cfg.corners if cfg.has_charge(cell, corner)}
     assert charged == {(INVERTER, "tt"), (NAND, "tt")}
-    assert cfg.timing_index == ROOT / "index" / "six_r.json"
+    assert cfg.timing_index == ROOT / "index" / "seven_r.json"

@@ -1,6 +1,7 @@
 import pytest
 
 from amquell import AmquellError, config
+from conftest import ROOT, standalone
 
 PROFILE = """
 [profile.chosen]
@@ -12,7 +13,7 @@ pulses = {pulses}
 
 def profiled(tmp_path, corners='["ff"]', pulses='["dexp"]'):
     path = tmp_path / "profiled.toml"
-    path.write_text(open("amquell.toml").read() + PROFILE.format(corners=corners, pulses=pulses))
+    path.write_text(standalone((ROOT / "amquell.toml").read_text()) + PROFILE.format(corners=corners, pulses=pulses))
     return config.load(path, "chosen")
 
 
@@ -30,3 +31,42 @@ def test_profile_chooses_corners_and_pulses(tmp_path):
 def test_profile_refuses_unknown_corners_and_pulses(tmp_path, corners, pulses, said):
     with pytest.raises(AmquellError, match=said):
         profiled(tmp_path, corners, pulses)
+
+
+PATHS = """
+[paths]
+design = "{design}"
+top = "{top}"
+input_transition_ps = {transition}
+output_load_ff = {load}
+"""
+
+
+def with_paths(tmp_path, design=f"{ROOT}/tests/cases/designs/adder8.v", top="adder8", transition="20.0", load="2.88"):
+    text = standalone((ROOT / "amquell.toml").read_text())
+    text = text[:text.index("[paths]")] + text[text.index("# example values only"):]
+    path = tmp_path / "paths.toml"
+    path.write_text(text + PATHS.format(design=design, top=top, transition=transition, load=load))
+    return config.load(path)
+
+
+def test_paths_are_read():
+    settings = config.load(ROOT / "amquell.toml").paths
+    assert settings.design == ROOT / "tests/cases/designs/adder8.v"
+    assert (settings.top, settings.input_transition_ps, settings.output_load_ff) == ("adder8", 20.0, 2.88)
+
+
+def test_paths_take_a_transition_just_past_zero(tmp_path):
+    assert with_paths(tmp_path, transition="1e-9").paths.input_transition_ps == 1e-9
+
+
+@pytest.mark.parametrize("field, said", [
+    ({"transition": "0.0"}, "input_transition_ps must be positive"),
+    ({"load": "-1e-9"}, "output_load_ff must be positive"),
+    ({"load": '"2.88"'}, "is not a number"),
+    ({"design": "nowhere/adder8.v"}, "does not exist"),
+    ({"top": "8bit"}, "is not a module name"),
+])
+def test_paths_refuse_bad_settings(tmp_path, field, said):
+    with pytest.raises(AmquellError, match=said):
+        with_paths(tmp_path, **field)

@@ -6,6 +6,7 @@ import pytest
 from scipy.integrate import quad
 
 from amquell import AmquellError, config, pulse
+from conftest import standalone
 
 ROOT_CONFIG = Path(__file__).resolve().parent.parent / "amquell.toml"
 DEXP = {"tau_rise_ps": 2.0, "tau_fall_ps": 5.0}
@@ -128,7 +129,7 @@ def test_bracket_sign_by_hand():
 
 def write_config(tmp_path, **entry):
     """The default configuration with its pulse specs replaced by one."""
-    text = ROOT_CONFIG.read_text()
+    text = standalone(ROOT_CONFIG.read_text())
     lines = [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
     path = tmp_path / "pulse.toml"
     path.write_text(text.split("[[pulse]]")[0] + "[[pulse]]\n" + "\n".join(lines) + "\n\n[load]" + text.split("[load]")[1])
