@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from amquell import (AmquellError, ceiling, config as configuration, csvout, edge, index, kit, liberty, netlist,
+from amquell import (AmquellError, ceiling, config as configuration, csvout, edge, index, kit, liberty, netlist, paths,
                      playback, qa, report, search, states, table, timing)
 
 # contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
@@ -824,6 +824,11 @@ def command_edge_study(cfg, args):
     print(report.edge_study(folders, list(cfg.corners), axes, named))
 
 
+def command_paths(cfg, args):
+    paths.run(cfg, args.build, run_id(cfg))
+    print((Path(args.build) / "paths" / "summary.txt").read_text(), end="")
+
+
 def command_report(cfg, args):
     print(report.build(args.build, args.signoff))
 
@@ -860,6 +865,7 @@ def main(argv=None):
     sub.add_argument("--fanout", type=float, required=True, help="a whole number of INVx1 loads")
     sub.add_argument("--tau", type=float, required=True, help="pulse axis constant in ps")
     commands.add_parser("qa")
+    commands.add_parser("paths")
     commands.add_parser("summary")
     sub = commands.add_parser("node")
     sub.add_argument("cell")
@@ -894,7 +900,7 @@ def main(argv=None):
     try:
         cfg = configuration.load(args.config, args.profile)
         if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "summary",
-                                "edges", "edge-study"):
+                                "edges", "edge-study", "paths"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)

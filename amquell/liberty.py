@@ -3,6 +3,7 @@ import hashlib
 import re
 
 from amquell import AmquellError
+from amquell.table import Table2D
 
 SIZE_LIMIT = 50 * 1024
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -454,3 +455,229 @@ def merge(name, sources):
     return (f"library ({name}) {{\n" + comment + "".join(headers.values())
             + "".join(templates[key][1] for key in sorted(templates))
             + "".join(waveforms[key][2] for key in order) + "".join(cells) + "}\n")
+
+
+# a written library read back as a timer reads it
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    output: str
+    related: str
+    sense: str
+    when: str
+    tables: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class LibraryCell:
+    name: str
+    area: float
+    inputs: dict
+    outputs: list
+    functions: dict
+    timings: list
+
+    def arcs(self, related, output):
+        return [timing for timing in self.timings if timing.related == related and timing.output == output]
+
+
+@dataclasses.dataclass(frozen=True)
+class Library:
+    name: str
+    source: str
+    settings: dict
+    cells: dict
+    waveforms: dict
+    drivers: dict
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise AmquellError(f"{self.source}: library {self.name} has no cell {name}")
+        return self.cells[name]
+
+
+def _simple(group):
+    return {inner.kind: unquote(inner.args) for inner in group.items if inner.items is None}
+
+
+def _groups(group, kind):
+    return [inner for inner in group.items if inner.items is not None and inner.kind == kind]
+
+
+def _row_numbers(args, where):
+    rows = re.findall(r'"([^"]*)"', args)
+    if not rows:
+        raise AmquellError(f"{where}: no quoted numbers in ({args[:60]})")
+    try:
+        return [[float(word) for word in row.replace(",", " ").split()] for row in rows]
+    except ValueError:
+        raise AmquellError(f"{where}: not a list of numbers: ({args[:60]})") from None
+
+
+def _index(group, name, template, where):
+    own = [inner for inner in group.items if inner.kind == name and inner.items is None]
+    found = own or [inner for inner in template.items if inner.kind == name and inner.items is None]
+    if len(found) != 1:
+        raise AmquellError(f"{where}: no single {name}")
+    values = _row_numbers(found[0].args, where)
+    if len(values) != 1:
+        raise AmquellError(f"{where}: {name} must be one row")
+    return values[0]
+
+
+def _table(group, templates, where):
+    if group.args not in templates:
+        raise AmquellError(f"{where}: template {group.args} is not in the library")
+    template = templates[group.args]
+    variables = _simple(template)
+    if (variables.get("variable_1"), variables.get("variable_2")) != ("input_net_transition",
+                                                                      "total_output_net_capacitance"):
+        raise AmquellError(f"{where}: template {group.args} is not input_net_transition by "
+                           f"total_output_net_capacitance")
+    values = [inner for inner in group.items if inner.kind == "values"]
+    if len(values) != 1:
+        raise AmquellError(f"{where}: no single values")
+    return Table2D(_index(group, "index_1", template, where), _index(group, "index_2", template, where),
+                   _row_numbers(values[0].args, where))
+
+
+def _cell(group, templates, source):
+    where = f"{source}: cell {group.args}"
+    simple = _simple(group)
+    inputs, outputs, functions, timings = {}, [], {}, []
+    for pin in _groups(group, "pin"):
+        attributes_of = _simple(pin)
+        direction = attributes_of.get("direction")
+        if direction == "input":
+            if "capacitance" not in attributes_of:
+                raise AmquellError(f"{where}: input pin {pin.args} has no capacitance")
+            inputs[pin.args] = float(attributes_of["capacitance"])
+        elif direction == "output":
+            outputs.append(pin.args)
+            if "function" not in attributes_of:
+                raise AmquellError(f"{where}: output pin {pin.args} has no function")
+            functions[pin.args] = attributes_of["function"]
+            for timing in _groups(pin, "timing"):
+                timing_attributes = _simple(timing)
+                here = f"{where}: pin {pin.args} timing of {timing_attributes.get('related_pin')}"
+                tables = {table.kind: _table(table, templates, f"{here} {table.kind}")
+                          for table in timing.items if table.items is not None and table.kind in TABLES}
+                timings.append(Timing(pin.args, timing_attributes.get("related_pin", ""),
+                                      timing_attributes.get("timing_sense", "non_unate"),
+                                      timing_attributes.get("when", ""), tables))
+        else:
+            raise AmquellError(f"{where}: pin {pin.args} has direction {direction}")
+    try:
+        area = float(simple["area"])
+    except (KeyError, ValueError):
+        raise AmquellError(f"{where}: no area") from None
+    return LibraryCell(group.args, area, inputs, outputs, functions, timings)
+
+
+def read_library(path):
+    """Settings, cells with their timing groups, and driver waveforms of a Liberty file."""
+    if not path.is_file():
+        raise AmquellError(f"library {path} does not exist")
+    top = parse(path.read_text(), path)
+    if len(top) != 1 or top[0].kind != "library" or top[0].items is None:
+        raise AmquellError(f"{path}: not one library group")
+    library = top[0]
+    templates = {group.args: group for group in _groups(library, "lu_table_template")}
+    cells = {group.args: _cell(group, templates, path) for group in _groups(library, "cell")}
+
+    waveforms = {}
+    for group in _groups(library, "normalized_driver_waveform"):
+        name = _simple(group).get("driver_waveform_name")
+        where = f"{path}: normalized_driver_waveform {name}"
+        template = templates.get(group.args)
+        if name is None or template is None:
+            raise AmquellError(f"{where}: no driver_waveform_name or no template {group.args}")
+        values = [inner for inner in group.items if inner.kind == "values"]
+        if len(values) != 1:
+            raise AmquellError(f"{where}: no single values")
+        waveforms[name] = {"name": name, "index_1": _index(group, "index_1", template, where),
+                           "index_2": _index(group, "index_2", template, where),
+                           "values": _row_numbers(values[0].args, where)}
+
+    drivers = {}
+    for group in _groups(library, "cell"):
+        for pin in _groups(group, "pin"):
+            named = _simple(pin)
+            for edge in ("rise", "fall"):
+                if f"driver_waveform_{edge}" in named:
+                    drivers.setdefault(edge, set()).add(named[f"driver_waveform_{edge}"])
+    return Library(library.args, str(path), _simple(library), cells, waveforms, drivers)
+
+
+# pin functions
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*|[01])|([!'*&+|^()]))")
+
+
+def function_value(text, levels):
+    """The level of a Liberty function at the given input levels; ! and ' invert, ^ before * and &, before + and |."""
+    tokens, position = [], 0
+    while position < len(text.rstrip()):
+        match = FUNCTION_TOKEN.match(text, position)
+        if not match:
+            raise AmquellError(f"function \"{text}\": cannot read '{text[position:].strip()}'")
+        tokens.append(match.group(1) or match.group(2))
+        position = match.end()
+    at = 0
+
+    def peek():
+        return tokens[at] if at < len(tokens) else None
+
+    def take():
+        nonlocal at
+        at += 1
+        return tokens[at - 1]
+
+    def operand():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return 1 - operand()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise AmquellError(f"function \"{text}\": a parenthesis is not closed")
+            take()
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token is not None and re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                raise AmquellError(f"function \"{text}\": no level for {token}")
+            value = int(levels[token])
+        else:
+            raise AmquellError(f"function \"{text}\": an operand was expected, not {token!r}")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def exclusive():
+        value = operand()
+        while peek() == "^":
+            take()
+            value ^= operand()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() is not None and peek() not in ("+", "|", ")"):
+            if peek() in ("*", "&"):
+                take()
+            value &= exclusive()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("+", "|"):
+            take()
+            value |= both()
+        return value
+
+    value = either()
+    if peek() is not None:
+        raise AmquellError(f"function \"{text}\": '{peek()}' is left over")
+    return value

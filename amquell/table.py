@@ -33,6 +33,13 @@ class Table2D:
         j, v = _locate(self.index_2, y, "index_2")
         return _blend(self.values, i, j, u, v)
 
+    def lookup_timer(self, x, y):
+        """Bilinear in the interval that holds each query, carried on linearly past either end, as OpenSTA reads
+        a table."""
+        i, u = _reach(self.index_1, x, "index_1")
+        j, v = _reach(self.index_2, y, "index_2")
+        return _blend(self.values, i, j, u, v)
+
     def lookup_loglog(self, x, y):
         """Interpolate log(value) in log(x) and log(y); exact for k * x^p * y^q."""
         for name, array in (("index_1", self.index_1), ("index_2", self.index_2), ("values", self.values)):
@@ -74,6 +81,13 @@ def _locate(index, q, name):
 
     # a query on the last point falls in the last interval, not past it
     i = min(int(np.searchsorted(index, q, side="right")) - 1, len(index) - 2)
+    return i, _fraction(index, i, q)
+
+
+def _reach(index, q, name):
+    if not (isinstance(q, Real) and math.isfinite(q)):
+        raise AmquellError(f"{name} query {q!r} is not a number")
+    i = min(max(int(np.searchsorted(index, q, side="right")) - 1, 0), len(index) - 2)
     return i, _fraction(index, i, q)
 
 

@@ -46,6 +46,40 @@ def test_linear_by_hand():
     assert table.lookup_linear(2.5, 35) == pytest.approx(low * 0.75 + high * 0.25)
 
 
+# timer lookup: inside, as the linear one; outside, carried on from the end intervals
+
+def test_timer_by_hand_inside_and_last_interval():
+    table = Table2D([1, 2, 4], [10, 20, 40], [[1, 3, 7], [2, 5, 11], [6, 13, 29]])
+    for x, y in [(1.25, 12.5), (2.5, 35), (4, 40), (1, 10)]:
+        assert table.lookup_timer(x, y) == pytest.approx(table.lookup_linear(x, y))
+
+
+def test_timer_extrapolates_both_axes_by_hand():
+    table = Table2D([1, 2, 4], [10, 20, 40], [[1, 3, 7], [2, 5, 11], [6, 13, 29]])
+
+    # below both first points: half an interval before index_1 and before index_2
+    low = 1 * 1.5 + 3 * -0.5
+    high = 2 * 1.5 + 5 * -0.5
+    assert table.lookup_timer(0.5, 5) == pytest.approx(low * 1.5 + high * -0.5)
+
+    # past both last points: a quarter of the last interval past each
+    low = 5 * -0.25 + 11 * 1.25
+    high = 13 * -0.25 + 29 * 1.25
+    assert table.lookup_timer(4.5, 45) == pytest.approx(low * -0.25 + high * 1.25)
+
+
+def test_timer_reproduces_bilinear_surface_outside():
+    table = grid(bilinear, SLEW, LOAD)
+    for x, y in [(0.005, 0.5), (0.5, 20.0), (0.005, 20.0), (0.5, 0.5)]:
+        assert table.lookup_timer(x, y) == pytest.approx(bilinear(x, y))
+
+
+@pytest.mark.parametrize("x, y", [(math.nan, 1.5), (0.02, math.inf), ("0.02", 1.5)])
+def test_timer_refuses_a_garbled_query(x, y):
+    with pytest.raises(AmquellError, match="not a number"):
+        grid(bilinear, SLEW, LOAD).lookup_timer(x, y)
+
+
 # log-log lookup
 
 @pytest.mark.parametrize("x, y", [(3.3, 1.7), (50.0, 6.0), (9.0, 8.0), (80.0, 3.0)])

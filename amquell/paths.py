@@ -1,0 +1,538 @@
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+from amquell import AmquellError, edge, kit, liberty, netlist, spice, verilog
+from amquell.config import split_name
+from amquell.index import side_of
+from amquell.timing import EDGES, MEASURE_ERRORS, START_PS, levels, read_measures
+
+STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
+
+# the gate: whole-path delay of STA against ngspice, and the least length of the long path
+PATH_BOUND = 0.10
+LEAST_STAGES = 5
+SHORT_STAGES = 3
+
+# STA prints 4 decimals; a load rounded by 5e-5 fF moves a delay by well under 0.01 ps
+DELAY_MATCH_PS = 0.01
+DELAY_MATCH_SHARE = 1e-3
+
+# transient of a path deck
+STEP_PS = 0.25
+RAMP_STEPS = 20
+SETTLE_PS = 300.0
+
+
+@dataclass(frozen=True)
+class Stage:
+    instance: str
+    cell: str
+    input: str
+    output: str
+    input_edge: str
+    output_edge: str
+    slew: float
+    load: float
+    delay: float
+    arrival: float
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    start: str
+    end: str
+    edge: str
+    transition: float
+    stages: tuple
+    arrival: float
+
+    def label(self):
+        return f"{self.start} ({self.edge}) to {self.end}, {len(self.stages)} stages"
+
+
+# the STA report
+
+ROW = re.compile(r"^\s*((?:-?\d+(?:\.\d+)?\s+)*-?\d+(?:\.\d+)?)?\s*([\^v](?=\s))?\s*(.*?)\s*$")
+SKIPPED = (re.compile(r"^clock \S+ \((rise|fall) edge\)$"), re.compile(r"^clock network delay \(ideal\)$"),
+           re.compile(r"^input external delay$"))
+EDGE_MARK = {"^": "rise", "v": "fall"}
+# the time column is printed to 4 decimals, so one sum may be off by one unit in the last two places
+ARRIVAL_SLACK = 2e-4
+
+
+def _row(line, where):
+    match = ROW.match(line)
+    words = (match.group(1) or "").split()
+    return [float(word) for word in words], EDGE_MARK.get(match.group(2)), match.group(3)
+
+
+def _path_block(lines, where):
+    """Rows of one path from its table head to its data arrival time."""
+    head = next((k for k, line in enumerate(lines) if line.split()[:2] == ["Fanout", "Cap"]), None)
+    if head is None or head + 1 >= len(lines) or not set(lines[head + 1].strip()) <= {"-"}:
+        raise AmquellError(f"{where}: no table head 'Fanout Cap Slew Delay Time Description'")
+    rows = []
+    for line in lines[head + 2:]:
+        numbers, mark, text = _row(line, where)
+        if text == "data arrival time":
+            return rows, numbers
+        rows.append((numbers, mark, text, line))
+    raise AmquellError(f"{where}: the path has no 'data arrival time'")
+
+
+def _pin_row(numbers, mark, line, where):
+    if mark is None or len(numbers) not in (3, 5) or (len(numbers) == 5 and not numbers[0].is_integer()):
+        raise AmquellError(f"{where}: garbled pin line '{line.strip()}'")
+    fanout_cap = numbers[:2] if len(numbers) == 5 else (None, None)
+    slew, delay, time = numbers[-3:]
+    return fanout_cap[1], slew, delay, time
+
+
+def parse_path(text, where, library):
+    """One path of report_checks -fields {input_pin slew cap fanout}, its stages in order."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    fields = {}
+    for line in lines:
+        key, colon, value = line.partition(":")
+        if colon and key in ("Startpoint", "Endpoint"):
+            fields[key] = value.split()[0] if value.split() else ""
+    if set(fields) != {"Startpoint", "Endpoint"} or not all(fields.values()):
+        raise AmquellError(f"{where}: no Startpoint and Endpoint lines")
+    rows, arrival_numbers = _path_block(lines, where)
+    if len(arrival_numbers) != 1:
+        raise AmquellError(f"{where}: garbled data arrival time")
+
+    start = end = start_edge = transition = None
+    pending, stages, time = None, [], 0.0
+    for numbers, mark, text, line in rows:
+        if any(pattern.match(text) for pattern in SKIPPED):
+            continue
+        described = re.fullmatch(r"(\S+) \((\S+)\)", text)
+        if not described:
+            raise AmquellError(f"{where}: garbled line '{line.strip()}'")
+        name, kind = described.groups()
+        if kind == "net":
+            if numbers or mark:
+                raise AmquellError(f"{where}: garbled net line '{line.strip()}'")
+            continue
+        _, slew, delay, arrived = _pin_row(numbers, mark, line, where)
+        if abs(time + delay - arrived) > ARRIVAL_SLACK:
+            raise AmquellError(f"{where}: '{line.strip()}' arrives at {arrived:g}, not {time:g} + {delay:g}")
+        time = arrived
+        if kind == "in":
+            if start is not None or stages:
+                raise AmquellError(f"{where}: a second input port {name}")
+            start, start_edge, transition = name, mark, slew
+            continue
+        if kind == "out":
+            if pending is not None or start is None:
+                raise AmquellError(f"{where}: the output port {name} ends a stage that is not whole")
+            end = name
+            continue
+        if end is not None or start is None:
+            raise AmquellError(f"{where}: pin line '{line.strip()}' outside the path from an input to an output")
+        instance, slash, pin = name.rpartition("/")
+        if not slash:
+            raise AmquellError(f"{where}: '{name}' is not instance/pin")
+        cell = library.cell(kind)
+        if pending is None:
+            if pin not in cell.inputs:
+                raise AmquellError(f"{where}: {name} should be an input of {kind}, which has "
+                                   f"{', '.join(cell.inputs)}")
+            pending = (instance, kind, pin, mark, slew, delay)
+            continue
+        if instance != pending[0] or pin not in cell.outputs:
+            raise AmquellError(f"{where}: {pending[0]}/{pending[2]} is followed by {name}, not an output of "
+                               f"{pending[0]}")
+        load, _, delay, _ = _pin_row(numbers, mark, line, where)
+        if load is None:
+            raise AmquellError(f"{where}: no load on '{line.strip()}'")
+        stages.append(Stage(instance, kind, pending[2], pin, pending[3], mark, pending[4], load, delay, arrived))
+        pending = None
+    if start is None or end is None or not stages:
+        raise AmquellError(f"{where}: no path from an input port through a cell to an output port")
+    if abs(arrival_numbers[0] - time) > ARRIVAL_SLACK:
+        raise AmquellError(f"{where}: data arrival time {arrival_numbers[0]:g} is not the end's {time:g}")
+    return TimedPath(fields["Startpoint"], fields["Endpoint"], start_edge, transition, tuple(stages), time)
+
+
+def parse_report(text, source, library):
+    """Every path of an STA report, in the order STA printed them."""
+    if "amquell-sta-end" not in text:
+        raise AmquellError(f"{source}: the STA report did not run to its end")
+    blocks = re.split(r"(?m)^(?=Startpoint: )", text)
+    paths = [parse_path(block, f"{source}: path {number}", library)
+             for number, block in enumerate((b for b in blocks if b.startswith("Startpoint: ")), 1)]
+    if not paths:
+        raise AmquellError(f"{source}: no path in the STA report")
+    return paths
+
+
+def check_connected(path, design):
+    """Each stage's input on the net that the previous stage drives: a stage missing from a report breaks it."""
+    if path.start not in design.inputs or path.end not in design.outputs:
+        raise AmquellError(f"{design.source}: path {path.label()} does not run from an input to an output port")
+    net, driver = design.net(path.start), path.start
+    for stage in path.stages:
+        instance = design.instance(stage.instance)
+        if instance.cell != stage.cell:
+            raise AmquellError(f"{design.source}: {stage.instance} is a {instance.cell}, the report says {stage.cell}")
+        if design.pin_net(stage.instance, stage.input) != net:
+            raise AmquellError(f"{design.source}: {stage.instance}/{stage.input} is not driven by {driver}: "
+                               f"a stage is missing between them")
+        net, driver = design.pin_net(stage.instance, stage.output), f"{stage.instance}/{stage.output}"
+    if design.net(path.end) != net:
+        raise AmquellError(f"{design.source}: the output port {path.end} is not driven by {driver}")
+
+
+# side inputs
+
+def sensitizing(cell, pin, output, sense):
+    """Every level of the other inputs at which the pin turns the output with that sense."""
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        low = liberty.function_value(cell.functions[output], {**side, pin: 0})
+        high = liberty.function_value(cell.functions[output], {**side, pin: 1})
+        if low != high and sense in ("non_unate", "positive_unate" if high else "negative_unate"):
+            found.append(side)
+    return found
+
+
+def side_levels(cell, timing):
+    """The side levels of a timing group: its when, or the one level that sensitizes an arc written without one."""
+    if timing.when:
+        side = side_of(timing.when)
+        if set(side) != set(cell.inputs) - {timing.related}:
+            raise AmquellError(f"{cell.name}: when \"{timing.when}\" of {timing.related} does not name every other "
+                               f"input")
+        return side
+    found = sensitizing(cell, timing.related, timing.output, timing.sense)
+    if len(found) != 1:
+        raise AmquellError(f"{cell.name}: the timing group of {timing.related} to {timing.output} has no when, and "
+                           f"{len(found)} side levels sensitize it")
+    return found[0]
+
+
+def _sense_allows(sense, input_edge, output_edge):
+    if sense == "positive_unate":
+        return input_edge == output_edge
+    if sense == "negative_unate":
+        return input_edge != output_edge
+    return True
+
+
+def chosen_group(cell, stage):
+    """The timing group whose delay at the stage's slew and load is the one STA reported, and that delay."""
+    found = []
+    for timing in cell.arcs(stage.input, stage.output):
+        table = timing.tables.get(f"cell_{stage.output_edge}")
+        if table is not None and _sense_allows(timing.sense, stage.input_edge, stage.output_edge):
+            value = table.lookup_timer(stage.slew, stage.load)
+            found.append((abs(value - stage.delay), value, timing))
+    where = (f"{stage.instance} ({cell.name}) {stage.input} {stage.input_edge} to {stage.output} "
+             f"{stage.output_edge} at {stage.slew:g} ps, {stage.load:g} fF")
+    if not found:
+        raise AmquellError(f"{where}: no timing group gives this arc")
+    miss, value, timing = min(found, key=lambda item: item[0])
+    if miss > DELAY_MATCH_PS + DELAY_MATCH_SHARE * abs(stage.delay):
+        raise AmquellError(f"{where}: no timing group gives STA's delay of {stage.delay:g} ps (nearest "
+                           f"{value:g} ps)")
+    return timing, value
+
+
+def load_levels(cell, pin):
+    """Side levels of a load cell: those of its pin's first timing group, as its capacitance was measured."""
+    first = next((timing for timing in cell.timings if timing.related == pin), None)
+    if first is None:
+        return {other: 0 for other in cell.inputs if other != pin}
+    return side_levels(cell, first)
+
+
+# the path deck
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+@dataclass
+class Circuit:
+    instances: list
+    loads: list
+    cells: set
+
+
+def _ports(kit_cell, nodes, where):
+    ports = []
+    for port in kit_cell.ports:
+        if port.upper() in netlist.RAILS:
+            ports.append(port.lower())
+        elif port in nodes:
+            ports.append(nodes[port])
+        else:
+            raise AmquellError(f"{where}: no node for pin {port} of {kit_cell.cell}")
+    return " ".join(ports)
+
+
+def circuit(path, design, library, kit_cells, sides, end_load_ff):
+    """Instance lines of the path's stages and of every cell that a stage output drives, and the end load."""
+    instances, loads, used = [], [], set()
+    path_nets = [design.net(path.start)] + [design.pin_net(s.instance, s.output) for s in path.stages]
+    nodes_of_net = {net: f"p{number}" for number, net in enumerate(path_nets)}
+    level = {0: "vss", 1: "vdd"}
+    on_path = {(s.instance, s.input) for s in path.stages}
+
+    for number, stage in enumerate(path.stages, 1):
+        cell, kit_cell = library.cell(stage.cell), kit_cells[stage.cell]
+        used.add(stage.cell)
+        nodes = {stage.input: f"p{number - 1}"}
+        for pin, value in sides[number - 1].items():
+            if design.pin_net(stage.instance, pin) in nodes_of_net:
+                raise AmquellError(f"{stage.instance} ({stage.cell}): side input {pin} lies on the path itself")
+            nodes[pin] = level[value]
+        for output in cell.outputs:
+            net = design.pin_net(stage.instance, output) if output in design.instance(stage.instance).pins else None
+            nodes[output] = f"p{number}" if output == stage.output else f"open_{number}_{output.lower()}"
+            if net is None or output == stage.output:
+                continue
+            # a second output of a path stage drives its own readers, as in the netlist
+            loads += _readers(design, library, kit_cells, net, nodes[output], on_path, used, f"s{number}{output}")
+        instances.append(f"xs{number} {_ports(kit_cell, nodes, stage.instance)} {stage.cell}")
+
+    for number, net in enumerate(path_nets[1:], 1):
+        loads += _readers(design, library, kit_cells, net, f"p{number}", on_path, used, f"p{number}")
+    loads.append(f"cend p{len(path.stages)} 0 {_number(end_load_ff)}f")
+    return Circuit(instances, loads, used)
+
+
+def _readers(design, library, kit_cells, net, node, on_path, used, tag):
+    lines = []
+    by_instance = {}
+    for instance, pin in design.readers(net, lambda cell: library.cell(cell).inputs):
+        if (instance.name, pin) not in on_path:
+            by_instance.setdefault(instance.name, (instance, []))[1].append(pin)
+    for count, (instance, pins) in enumerate(by_instance.values()):
+        cell, kit_cell = library.cell(instance.cell), kit_cells[instance.cell]
+        used.add(instance.cell)
+        held = load_levels(cell, pins[0])
+        nodes = {pin: node for pin in pins}
+        nodes.update({pin: "vdd" if value else "vss" for pin, value in held.items() if pin not in nodes})
+        nodes.update({output: f"open_{tag}_{count}_{output.lower()}" for output in cell.outputs})
+        lines.append(f"* {instance.name}/{','.join(pins)}\nxl_{tag}_{count} {_ports(kit_cell, nodes, instance.name)} "
+                     f"{instance.cell}")
+    return lines
+
+
+def source(path, library, vdd):
+    """The input's PWL points: the library's driver waveform of the start edge at the path's input slew."""
+    names = library.drivers.get(path.edge, set())
+    if len(names) != 1:
+        raise AmquellError(f"{library.source}: the input pins name {len(names)} driver waveforms for {path.edge}, "
+                           f"not one")
+    name = next(iter(names))
+    if name not in library.waveforms:
+        raise AmquellError(f"{library.source}: no normalized_driver_waveform {name}")
+    data = library.waveforms[name]
+    wave = edge.Waveform(name, tuple(data["index_1"]), tuple(data["index_2"]), tuple(map(tuple, data["values"])))
+    times = wave.at(path.transition)
+    low, high = (0.0, vdd) if path.edge == "rise" else (vdd, 0.0)
+    points = [f"0 {low:g}"] + [f"{_number(START_PS + time)}p {low + share * (high - low):.6g}"
+                                for time, share in zip(times, wave.shares)]
+    return " ".join(points), times[-1]
+
+
+def thresholds_of(library):
+    settings = library.settings
+    wanted = [f"{kind}_{edge_name}" for kind in ("input_threshold_pct", "output_threshold_pct",
+                                                  "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+              for edge_name in EDGES]
+    missing = [key for key in wanted if key not in settings]
+    if missing:
+        raise AmquellError(f"{library.source}: no {', '.join(missing)}")
+    return {key: settings[key] for key in wanted + ["slew_derate_from_library"] if key in settings}
+
+
+def deck(path, design, library, kit_cells, corner, config, sides, end_load_ff, title):
+    found = levels(thresholds_of(library), corner.vdd)
+    built = circuit(path, design, library, kit_cells, sides, end_load_ff)
+    points, length = source(path, library, corner.vdd)
+    step = min(STEP_PS, length / RAMP_STEPS)
+    stop = START_PS + length + 2 * path.arrival + SETTLE_PS
+
+    measures = [f"meas tran t0 when v(p0)={found.input[path.edge]:.6g} {path.edge}=1"]
+    for number, stage in enumerate(path.stages, 1):
+        measures.append(f"meas tran t{number} when v(p{number})={found.output[stage.output_edge]:.6g} "
+                        f"{stage.output_edge}=1")
+    text = spice.render("path.sp", title=title, models=str(kit.model_path(config, corner)), temp=f"{corner.temp:g}",
+                        options=spice.SOLVER_OPTIONS, vdd=f"{corner.vdd:g}", source=points,
+                        stages="\n".join(built.instances), loads="\n".join(built.loads),
+                        step=_number(step), stop=_number(stop), measures="\n".join(measures))
+    cells = "".join(kit_cells[name].text for name in sorted(built.cells))
+    return text, cells
+
+
+def simulate(path, design, library, kit_cells, corner, config, sides, end_load_ff, folder, title):
+    """Times at which the input and each stage output cross their thresholds, in ps."""
+    text, cells = deck(path, design, library, kit_cells, corner, config, sides, end_load_ff, title)
+    spice.prepare(folder, kit.osdi_path(config), cells)
+    output = spice.run(folder, text, "path.sp", allow=MEASURE_ERRORS)
+    expected = {f"t{number}": "the input" if number == 0 else f"stage {number} ({path.stages[number - 1].instance})"
+                for number in range(len(path.stages) + 1)}
+    measured = read_measures(output, expected, f"{folder / 'path.sp'} ({path.label()})")
+    return [measured[f"t{number}"] * 1e12 for number in range(len(path.stages) + 1)]
+
+
+# comparison and the gate
+
+def error(sta, spice_value):
+    if spice_value <= 0:
+        raise AmquellError(f"ngspice delay of {spice_value:g} ps is not positive")
+    return (sta - spice_value) / spice_value
+
+
+def judge(whole_sta, whole_spice, bound=PATH_BOUND):
+    """The path error and whether it lies within the bound."""
+    found = error(whole_sta, whole_spice)
+    return found, abs(found) <= bound
+
+
+def compared(path, sides, times, groups):
+    rows = []
+    for number, stage in enumerate(path.stages, 1):
+        measured = times[number] - times[number - 1]
+        rows.append({**asdict(stage), "side": sides[number - 1], "when": groups[number - 1].when,
+                     "spice_delay": measured, "error": error(stage.delay, measured)})
+    whole = times[-1] - times[0]
+    found, passed = judge(path.arrival, whole)
+    return {"start": path.start, "end": path.end, "edge": path.edge, "transition": path.transition,
+            "sta_delay": path.arrival, "spice_delay": whole, "error": found, "passed": passed, "stages": rows}
+
+
+def table_text(result):
+    lines = [f"  {'stage':<6}{'instance':<10}{'cell':<24}{'arc':<14}{'slew ps':>9}{'load fF':>9}"
+             f"{'STA ps':>9}{'ngspice ps':>12}{'error':>9}  side"]
+    for number, row in enumerate(result["stages"], 1):
+        arc = f"{row['input']}{'^' if row['input_edge'] == 'rise' else 'v'}>{row['output']}" \
+              f"{'^' if row['output_edge'] == 'rise' else 'v'}"
+        side = " ".join(f"{pin}={value}" for pin, value in row["side"].items()) or "-"
+        lines.append(f"  {number:<6}{row['instance']:<10}{row['cell']:<24}{arc:<14}{row['slew']:>9.3f}"
+                     f"{row['load']:>9.3f}{row['delay']:>9.3f}{row['spice_delay']:>12.3f}{row['error']:>+9.2%}  {side}")
+    lines.append(f"  whole path{'':<58}{result['sta_delay']:>9.3f}{result['spice_delay']:>12.3f}"
+                 f"{result['error']:>+9.2%}")
+    return "\n".join(lines)
+
+
+# one corner and library
+
+def run_sta(library_path, netlist_path, top, settings, endpoints, folder):
+    found = shutil.which("sta")
+    if not found:
+        raise AmquellError("OpenSTA (sta) is not on PATH")
+    if not STA_SCRIPT.is_file():
+        raise AmquellError(f"STA script {STA_SCRIPT} does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "paths.tcl"
+    script.write_text(f"set library {{{library_path}}}\nset netlist {{{netlist_path}}}\nset top {top}\n"
+                      f"set transition {settings.input_transition_ps:g}\nset load {settings.output_load_ff:g}\n"
+                      f"set endpoints {endpoints}\nsource {{{STA_SCRIPT}}}\n")
+    result = subprocess.run([found, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                            capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    text = result.stdout + result.stderr
+    (folder / "sta.txt").write_text(text)
+    said = [line for line in text.splitlines() if re.match(r"^(Error|Warning)\b", line)]
+    if result.returncode != 0 or said:
+        raise AmquellError(f"OpenSTA on {netlist_path} with {library_path} (exit {result.returncode}): "
+                           + (" / ".join(said[:3]) or "no message"))
+    return text
+
+
+def pick(paths, where):
+    """The longest path, which must have at least LEAST_STAGES stages, and the longest of SHORT_STAGES stages."""
+    longest = max(paths, key=lambda path: path.arrival)
+    if len(longest.stages) < LEAST_STAGES:
+        raise AmquellError(f"{where}: the longest path, {longest.label()}, has fewer than {LEAST_STAGES} stages")
+    short = [path for path in paths if len(path.stages) == SHORT_STAGES]
+    if not short:
+        raise AmquellError(f"{where}: no endpoint's worst path has {SHORT_STAGES} stages")
+    return longest, max(short, key=lambda path: path.arrival)
+
+
+def corner_paths(config, corner_name, library_path, build):
+    settings = config.paths
+    corner = config.corner(corner_name)
+    stem = library_path.stem
+    netlist_path = Path(build) / "mapping" / corner_name / stem / f"{settings.top}.v"
+    folder = Path(build) / "runs" / "paths" / corner_name / stem
+    library = liberty.read_library(library_path)
+    design = verilog.read(netlist_path, settings.top)
+    text = run_sta(library_path.resolve(), netlist_path.resolve(), settings.top, settings, len(design.outputs),
+                   folder / "sta")
+    paths = parse_report(text, folder / "sta" / "sta.txt", library)
+    for path in paths:
+        check_connected(path, design)
+    longest, short = pick(paths, f"{stem} at {corner_name}")
+
+    flavours = {split_name(cell)[1] for cell in library.cells}
+    if len(flavours) != 1:
+        raise AmquellError(f"{library_path}: cells of flavours {', '.join(sorted(flavours))} in one library")
+    kit_path = kit.netlist_path(config, flavours.pop())
+    kit_cells = {name: netlist.read(kit_path, name) for name in library.cells}
+
+    results = {}
+    for name, path in (("long", longest), ("three", short)):
+        groups = [chosen_group(library.cell(stage.cell), stage)[0] for stage in path.stages]
+        sides = [side_levels(library.cell(stage.cell), group) for stage, group in zip(path.stages, groups)]
+        title = f"amquell timed path of {settings.top} at {corner_name}: {path.label()}"
+        times = simulate(path, design, library, kit_cells, corner, config, sides, settings.output_load_ff,
+                         folder / name, title)
+        results[name] = compared(path, sides, times, groups)
+    return {"corner": corner_name, "library": stem, "design": settings.top, **results}
+
+
+def run(config, build, run_id):
+    if config.paths is None:
+        raise AmquellError(f"{config.path} has no [paths]")
+    build = Path(build)
+    found = []
+    for corner_name in config.corners:
+        libraries = sorted((build / "lib" / corner_name).glob("*.lib"))
+        if not libraries:
+            raise AmquellError(f"no library in {build / 'lib' / corner_name}: run make first")
+        found += [corner_paths(config, corner_name, library_path, build) for library_path in libraries]
+    write(build / "paths", found, run_id)
+    gate(found)
+    return found
+
+
+def gate(results):
+    misses = [result for result in results if not result["long"]["passed"]]
+    if misses:
+        raise AmquellError(f"timed path missed the {PATH_BOUND:.0%} bound:\n" + "\n".join(
+            f"{result['library']} at {result['corner']}: {describe(result['long'])}\n{table_text(result['long'])}"
+            for result in misses))
+
+
+def describe(result):
+    return (f"{result['start']} ({result['edge']}) to {result['end']}, {len(result['stages'])} stages: "
+            f"STA {result['sta_delay']:.3f} ps, ngspice {result['spice_delay']:.3f} ps, error {result['error']:+.2%}")
+
+
+def write(folder, results, run_id):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"run": run_id, "bound": PATH_BOUND, "paths": results},
+                                                   indent=1) + "\n")
+    lines = [f"amquell timed paths, run {run_id}: the long path's whole delay, STA against ngspice, within "
+             f"{PATH_BOUND:.0%}"]
+    for result in results:
+        verdict = "pass" if result["long"]["passed"] else "MISS"
+        lines += ["", f"{result['design']} with {result['library']} at {result['corner']}",
+                  f"long path {verdict}: {describe(result['long'])}", table_text(result["long"]),
+                  f"three-stage path (a figure): {describe(result['three'])}", table_text(result["three"])]
+    (folder / "summary.txt").write_text("\n".join(lines) + "\n")
