@@ -299,20 +299,33 @@ def circuit(path, design, library, kit_cells, sides, end_load_ff):
             nodes[pin] = level[value]
         for output in cell.outputs:
             net = design.pin_net(stage.instance, output) if output in design.instance(stage.instance).pins else None
-            nodes[output] = f"p{number}" if output == stage.output else f"open_{number}_{output.lower()}"
+            nodes[output] = f"p{number}" if output == stage.output else f"out_s{number}_{output.lower()}"
             if net is None or output == stage.output:
                 continue
             # a second output of a path stage drives its own readers, as in the netlist
-            loads += _readers(design, library, kit_cells, net, nodes[output], on_path, used, f"s{number}{output}")
+            loads += _readers(design, library, kit_cells, net, nodes[output], on_path, used, f"s{number}{output}",
+                              end_load_ff)
+            loads.append(f"cnet_s{number}{output.lower()} {nodes[output]} 0 "
+                         f"{_number(net_load(design, library, net, end_load_ff))}f")
         instances.append(f"xs{number} {_ports(kit_cell, nodes, stage.instance)} {stage.cell}")
 
     for number, net in enumerate(path_nets[1:], 1):
-        loads += _readers(design, library, kit_cells, net, f"p{number}", on_path, used, f"p{number}")
-    loads.append(f"cend p{len(path.stages)} 0 {_number(end_load_ff)}f")
+        loads += _readers(design, library, kit_cells, net, f"p{number}", on_path, used, f"p{number}", end_load_ff)
+        if any(design.net(port) == net for port in design.outputs):
+            loads.append(f"cport_p{number} p{number} 0 {_number(end_load_ff)}f")
     return Circuit(instances, loads, used)
 
 
-def _readers(design, library, kit_cells, net, node, on_path, used, tag):
+def net_load(design, library, net, port_load_ff):
+    """The load that STA puts on a net: the capacitance of every input pin on it, and the port load at an output."""
+    pins = sum(library.cell(instance.cell).inputs[pin]
+               for instance, pin in design.readers(net, lambda cell: library.cell(cell).inputs))
+    port = port_load_ff if any(design.net(name) == design.net(net) for name in design.outputs) else 0.0
+    return pins + port
+
+
+def _readers(design, library, kit_cells, net, node, on_path, used, tag, port_load_ff):
+    """Every reader of the net off the path as a whole kit cell, its outputs loaded as STA loads their nets."""
     lines = []
     by_instance = {}
     for instance, pin in design.readers(net, lambda cell: library.cell(cell).inputs):
@@ -324,9 +337,13 @@ def _readers(design, library, kit_cells, net, node, on_path, used, tag):
         held = load_levels(cell, pins[0])
         nodes = {pin: node for pin in pins}
         nodes.update({pin: "vdd" if value else "vss" for pin, value in held.items() if pin not in nodes})
-        nodes.update({output: f"open_{tag}_{count}_{output.lower()}" for output in cell.outputs})
+        nodes.update({output: f"out_{tag}_{count}_{output.lower()}" for output in cell.outputs})
         lines.append(f"* {instance.name}/{','.join(pins)}\nxl_{tag}_{count} {_ports(kit_cell, nodes, instance.name)} "
                      f"{instance.cell}")
+        for output in cell.outputs:
+            load = net_load(design, library, instance.pins[output], port_load_ff) if output in instance.pins else 0
+            if load > 0:
+                lines.append(f"cl_{tag}_{count}_{output.lower()} {nodes[output]} 0 {_number(load)}f")
     return lines
 
 

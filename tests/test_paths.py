@@ -266,6 +266,7 @@ def test_deck_loads_every_reader_and_holds_the_sides(cfg, library, tmp_path):
     """A netlist where the inverter also drives a second NAND2 on its B pin, which the path does not take."""
     text = DESIGN.read_text().replace("endmodule", "  NAND2xp33_ASAP7_75t_R u3 (\n    .A(b),\n    .B(n1),\n"
                                                    "    .Y(z)\n  );\nendmodule")
+    text = text.replace("module inv_nand (a, b, y);\n", "module inv_nand (a, b, y, z);\n  output z;\n")
     (tmp_path / "fanout.v").write_text(text)
     design = verilog.read(tmp_path / "fanout.v", "inv_nand")
     stages = (paths.Stage("u1", "INVx1_ASAP7_75t_R", "A", "Y", "fall", "rise", 20.0, 0.9, 10.0, 10.0),
@@ -275,9 +276,12 @@ def test_deck_loads_every_reader_and_holds_the_sides(cfg, library, tmp_path):
                                                           *library.cell(name).outputs]) for name in library.cells}
     built = paths.circuit(path, design, library, kit_cells, [{}, {"B": 1}], 2.88)
     assert built.instances == ["xs1 vss vdd p0 p1 INVx1_ASAP7_75t_R", "xs2 vss vdd p1 vdd p2 NAND2xp33_ASAP7_75t_R"]
-    readers = [line for text in built.loads for line in text.splitlines() if line.startswith("xl_")]
-    assert readers == ["xl_p1_0 vss vdd vdd p1 open_p1_0_y NAND2xp33_ASAP7_75t_R"]
-    assert built.loads[-1] == "cend p2 0 2.88f"
+    lines = [line for text in built.loads for line in text.splitlines() if not line.startswith("*")]
+    # u3 reads n1 on B with A held at the level of B's only timing group, and its output z is a port
+    assert lines == ["xl_p1_0 vss vdd vdd p1 out_p1_0_y NAND2xp33_ASAP7_75t_R", "cl_p1_0_y out_p1_0_y 0 2.88f",
+                     "cport_p2 p2 0 2.88f"]
+    assert paths.net_load(design, library, "n1", 2.88) == pytest.approx(0.43 + 0.47)
+    assert paths.net_load(design, library, "z", 2.88) == pytest.approx(2.88)
 
 
 def test_side_input_on_the_path_fails(library, tmp_path):
