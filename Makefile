@@ -10,7 +10,8 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check signoff signoff-sample clean
+.PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check \
+	mapping signoff signoff-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -69,6 +70,10 @@ qa: all
 
 qa-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample qa
+
+# the adder mapped with every written library, and with each of its cells left out in turn
+mapping: all
+	$(AMQUELL) map
 
 # the named node of the planted faults, rerun on its own
 NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain

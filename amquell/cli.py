@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from amquell import (AmquellError, ceiling, config as configuration, csvout, edge, index, kit, liberty, netlist,
-                     playback, qa, report, search, states, table, timing)
+from amquell import (AmquellError, ceiling, config as configuration, csvout, edge, index, kit, liberty, mapping,
+                     netlist, playback, qa, report, search, states, table, timing)
 
 # contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
 # the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
@@ -824,6 +824,10 @@ def command_edge_study(cfg, args):
     print(report.edge_study(folders, list(cfg.corners), axes, named))
 
 
+def command_map(cfg, args):
+    mapping.run(args.build, list(cfg.corners), cfg.paths, run_id(cfg), qa.pending_rows(PENDING))
+
+
 def command_report(cfg, args):
     print(report.build(args.build, args.signoff))
 
@@ -860,6 +864,7 @@ def main(argv=None):
     sub.add_argument("--fanout", type=float, required=True, help="a whole number of INVx1 loads")
     sub.add_argument("--tau", type=float, required=True, help="pulse axis constant in ps")
     commands.add_parser("qa")
+    commands.add_parser("map")
     commands.add_parser("summary")
     sub = commands.add_parser("node")
     sub.add_argument("cell")
@@ -893,8 +898,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cfg = configuration.load(args.config, args.profile)
-        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "summary",
-                                "edges", "edge-study"):
+        if args.command not in ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "map",
+                                "summary", "edges", "edge-study"):
             if args.cell not in cfg.cells:
                 raise AmquellError(f"cell {args.cell} is not in the configuration")
             cfg.corner(args.corner)
