@@ -10,7 +10,8 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check signoff signoff-sample clean
+.PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check \
+	mapping paths paths-sample signoff signoff-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -70,6 +71,17 @@ qa: all
 qa-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample qa
 
+# the adder mapped with every written library, and with each of its cells left out in turn
+mapping: all
+	$(AMQUELL) map
+
+# the longest mapped path of each corner, timed by OpenSTA and simulated by ngspice
+paths: mapping
+	$(AMQUELL) paths
+
+paths-sample:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample paths
+
 # the named node of the planted faults, rerun on its own
 NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain
 
@@ -85,7 +97,7 @@ signoff-sample: sample
 signoff:
 	signoff run signoff/asap7.toml
 
-test: unit qa-sample signoff-sample
+test: unit qa-sample paths-sample signoff-sample
 
 clean:
 	rm -rf build
