@@ -9,6 +9,7 @@ from pathlib import Path
 from amquell import AmquellError, liberty, qa, spice
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
+STAND_IN = "amquell_inverter_stand_in"
 
 # stat prints the area to six decimals, so the printed figure is within 5e-7 um^2 of the sum of the cells
 AREA_TOLERANCE_UM2 = 1e-6
@@ -32,6 +33,7 @@ class Mapped:
     area_um2: float
     counts: dict
     netlist: Path
+    stand_in: str | None = None
 
 
 def yosys():
@@ -187,6 +189,38 @@ def equivalent(design, top, library, netlist, folder):
         raise AmquellError(f"{netlist}: no '{SAT_PASSED}' in {Path(folder) / 'equiv.log'}")
 
 
+def _inverts(cell, output, tied):
+    return all(liberty.function_value(cell.functions[output], {pin: level for pin in tied}) == 1 - level
+               for level in (0, 1))
+
+
+def inverter_stand_in(library):
+    """The least two-input cell that inverts with its inputs tied together, where the library has no inverter."""
+    cells = liberty.read_library(Path(library)).cells.values()
+    if any(len(cell.inputs) == 1 and len(cell.outputs) == 1 and _inverts(cell, cell.outputs[0], cell.inputs)
+           for cell in cells):
+        return None
+    found = [cell for cell in cells
+             if len(cell.inputs) == 2 and len(cell.outputs) == 1 and _inverts(cell, cell.outputs[0], cell.inputs)]
+    return min(found, key=lambda cell: (cell.area, cell.name)) if found else None
+
+
+def stand_in_files(library, cell, folder):
+    """A copy of the library with a one-input inverter of the cell's area, and the techmap back to the cell."""
+    text = Path(library).read_text()
+    end = text.rstrip().rfind("}")
+    pins = list(cell.inputs)
+    group = (f"  cell ({STAND_IN}) {{\n    area : {cell.area:g};\n"
+             f"    pin (A) {{\n      direction : input;\n      capacitance : {sum(cell.inputs.values()):g};\n    }}\n"
+             f"    pin (Y) {{\n      direction : output;\n      function : \"!A\";\n    }}\n  }}\n")
+    abc_library = folder / f"{Path(library).stem}_abc.lib"
+    abc_library.write_text(text[:end] + group + text[end:])
+    techmap = folder / "stand_in.v"
+    techmap.write_text(spice.DeckTemplate((SCRIPTS / "stand_in.v").read_text()).substitute(
+        stand_in=STAND_IN, cell=cell.name, first=pins[0], second=pins[1], output=cell.outputs[0]))
+    return abc_library, techmap
+
+
 def map_design(design, top, library, folder):
     """Maps the design with the library in the folder, checks the netlist and gives its area and cell counts."""
     design, library, folder = Path(design), Path(library), Path(folder)
@@ -197,7 +231,15 @@ def map_design(design, top, library, folder):
     netlist = folder / f"{top}.v"
     for old in (netlist, folder / "map.log", folder / "equiv.log"):
         old.unlink(missing_ok=True)
-    fields = {"design": design.resolve(), "top": top, "liberty": library.resolve(), "netlist": netlist.resolve()}
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {"design": design.resolve(), "top": top, "liberty": library.resolve(), "netlist": netlist.resolve(),
+              "abc_liberty": library.resolve(), "stand_in": ""}
+
+    # ABC's mappers need an inverter: without one, a two-input cell with its inputs tied stands in for it
+    stand_in = inverter_stand_in(library)
+    if stand_in is not None:
+        abc_library, techmap = stand_in_files(library, stand_in, folder)
+        fields.update(abc_liberty=abc_library.resolve(), stand_in=f'techmap -map "{techmap.resolve()}"')
     try:
         log = run_yosys("map.ys", fields, folder, "map")
     except AmquellError as error:
@@ -215,7 +257,7 @@ def map_design(design, top, library, folder):
         warned = list(dict.fromkeys(line.strip() for line in log.splitlines()
                                     if WARNED.match(line) and "combinational" not in line))
         raise AmquellError(f"{error}" + (f"; ABC warned: {' | '.join(warned)}" if warned else "")) from None
-    return Mapped(area, counts, netlist)
+    return Mapped(area, counts, netlist, stand_in.name if stand_in else None)
 
 
 def listed_miss(finding, key, pending):
@@ -234,8 +276,9 @@ def removals(design, top, library, corner, folder, pending):
         copy.write_text(without(text, library, cell))
         try:
             found = map_design(design, top, copy, run)
+            stood = f", {found.stand_in} with its inputs tied as the inverter" if found.stand_in else ""
             finding = qa.Finding("mapping_removal", item, found.area_um2, "maps without the cell", True,
-                                 f"{sum(found.counts.values())} cells")
+                                 f"{sum(found.counts.values())} cells{stood}")
         except AmquellError as error:
             finding = qa.Finding("mapping_removal", item, None, "maps without the cell", False, str(error))
         findings.append(listed_miss(finding, key, pending))

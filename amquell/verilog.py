@@ -9,7 +9,8 @@ BIT = rf"{IDENTIFIER}(?:\s*\[\s*\d+\s*\])?"
 CONSTANT = re.compile(r"^1'b([01])$")
 
 DECLARATION = re.compile(rf"^(input|output|inout|wire)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?({IDENTIFIER}(?:\s*,\s*{IDENTIFIER})*)$")
-ASSIGN = re.compile(rf"^assign\s+({BIT})\s*=\s*({BIT}|1'b[01])$")
+ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+)$")
+SELECT = re.compile(rf"^({IDENTIFIER})(?:\[(\d+)(?::(\d+))?\])?$")
 INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
 CONNECTION = re.compile(rf"^\.({IDENTIFIER})\s*\(\s*({BIT}|1'b[01])?\s*\)$")
 
@@ -75,6 +76,27 @@ def _bit(text):
     return re.sub(r"\s+", "", text)
 
 
+def _side(text, widths, where):
+    """The bits of one side of an assign: a name, a bit or part select, or a concatenation of them."""
+    text = _bit(text)
+    parts = text[1:-1].split(",") if text.startswith("{") and text.endswith("}") else [text]
+    bits = []
+    for part in parts:
+        if CONSTANT.match(part) or re.match(r"^\d*'[bhdo]", part):
+            raise AmquellError(f"{where}: tied to {part}; a constant net has no path")
+        match = SELECT.match(part)
+        if not match:
+            raise AmquellError(f"{where}: '{part}' is not a net, a select or a concatenation of them")
+        name, high, low = match.groups()
+        if high is None:
+            bits += widths.get(name, [name])
+        elif low is None:
+            bits.append(f"{name}[{high}]")
+        else:
+            bits += _bits(name, high, low)
+    return bits
+
+
 def read(path, top):
     """The module top of a netlist that Yosys wrote with write_verilog -noattr."""
     path = Path(path)
@@ -85,7 +107,7 @@ def read(path, top):
     if start is None:
         raise AmquellError(f"{path}: no module {top}")
 
-    design = Design(top, str(path), [], [], [])
+    design, widths = Design(top, str(path), [], [], []), {}
     for number, statement in enumerate(statements[start + 1:], start + 1):
         statement = statement.strip()
         if statement.startswith("endmodule"):
@@ -95,16 +117,18 @@ def read(path, top):
         if match := DECLARATION.match(statement):
             kind, high, low, names = match.groups()
             for name in (n.strip() for n in names.split(",")):
+                widths[name] = _bits(name, high, low)
                 if kind == "inout":
                     raise AmquellError(f"{path}: inout port {name} of {top} is not a combinational port")
                 if kind in ("input", "output"):
                     getattr(design, kind + "s").extend(_bits(name, high, low))
             continue
         if match := ASSIGN.match(statement):
-            target, value = _bit(match.group(1)), _bit(match.group(2))
-            if CONSTANT.match(value):
-                raise AmquellError(f"{path}: {target} is tied to {value}; a constant net has no path")
-            design.aliases[target] = value
+            where = f"{path}: '{statement[:80]}'"
+            targets, values = _side(match.group(1), widths, where), _side(match.group(2), widths, where)
+            if len(targets) != len(values):
+                raise AmquellError(f"{where}: {len(targets)} bits are given {len(values)}")
+            design.aliases.update(zip(targets, values))
             continue
         if match := INSTANCE.match(statement):
             cell, name, body = match.groups()

@@ -370,3 +370,41 @@ Liberty
 Units and thresholds come from the shipped header of the cell's family, flavour and corner (INVBUF, SIMPLE or AO), and ``nom_*``, ``voltage_map`` and the operating conditions from the corner. Each distinct index pair has its own ``lu_table_template``, named from a digest of its values, and tables leave their index lines out. The two driver waveforms of the input edge are ``normalized_driver_waveform`` groups named by ``driver_waveform_name``, and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. Each holds the time at every share of the swing (``normalized_voltage`` from 0 to 1, for a falling edge too) at every slew. The waveforms' template is an ``lu_table_template`` with ``input_net_transition`` and ``normalized_voltage``, because OpenSTA 3.1.0 looks a waveform's template up among those and warns of a ``normalized_driver_waveform_template`` group as a template not found. The library's comment names the edge too, and for recorded edges the table and the run that recorded them.
 
 The merge reads every library-level item of each cell file. The header attributes and the operating conditions must be the same in every file. Each template and each waveform is written once, templates first, then the waveforms (rising before falling), then the cells. Two files holding a template or a waveform of one name with other contents, a file without a waveform that another file holds, a waveform or table whose template no file holds, a pin naming a waveform that no file holds, and any other library-level group are errors that name the group and the files. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row. A pin whose least value a failed point refuses carries neither attribute, and a comment in its pin group gives the reason (Failed points).
+
+Mapping
+-------
+
+A written library must map a design. ``amquell map`` (``make mapping``) synthesises the design of ``[paths]`` in ``amquell.toml``, the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, with ``sta/map.ys`` onto each merged library of each corner: ``synth``, then ``abc -liberty`` with an explicit script, ``opt_clean``, ``check -assert``, ``stat -liberty`` and ``write_verilog -noattr -noexpr``. The mapped netlist goes to ``build/mapping/<corner>/<library>/adder8.v``. The run fails where Yosys or ABC stops, with their message and the design and library named, and where the netlist holds a cell that is not in the library, an internal Yosys cell or logic left in an ``assign``. The area that ``stat -liberty`` prints must equal the sum of the areas of the netlist's cells within 1e-6 µm², and ``sta/equiv.ys`` must prove the netlist equal to the design in a SAT miter that reads each cell as the function that the library gives it. The same is then done with each cell of the library left out in turn, as the design review (R9) asks. Each mapping is a finding in ``build/mapping/summary.txt``.
+
+Yosys 0.69's own ABC script ends in the ``&nf`` mapper. On this machine it mapped the whole libraries, but it stopped with "ABC failed with status B" (a segmentation fault) on the ff library of the six kinds without BUFx8 and without INVx1, and with "ABC failed with status 6" (a failed assertion in ``giaNf.c``) without NAND2xp33. ``sta/map.ys`` therefore gives ABC the script ``strash; &get -n; &fraig -x; &put; scorr; dc2; dretime; strash; dch -f; map``, which ends in the supergate mapper ``map``. That mapper stops with "Please make sure that the supergate library has equivalents of AND2 or NAND2" on a library with no two-input AND, NAND, OR or NOR, and it cannot use AOI22xp5 or MAJIxp5 for them. On a library without an inverter it warns that it "cannot detect the invertor gate" and writes a netlist that is not the design, which the miter finds (a 28-cell netlist of the seven kinds without INVx1, ``tests/cases/mapping/adder8_without_inverter.v``). Such a library is therefore given to ABC with a stand-in inverter of one input, ``amquell_inverter_stand_in``, which has the area of the least two-input cell that inverts when its inputs are tied together (NAND2xp33 or NOR2xp33). After ABC, ``techmap`` with ``sta/stand_in.v`` replaces each stand-in by that cell with both inputs on its net, so the netlist holds only cells of the library, and the area check and the miter run on it as on any other. ABC also refuses a library of fewer than three cells. A map with ``TERM`` and ``TMPDIR`` both unset and no terminal ran to its end, so neither is needed. ABC keeps its scratch files and a cache of converted libraries under ``TMPDIR``, and the cache failed once when two runs shared ``/tmp`` ("failed to rename ... falling back to liberty format"), so every run is given a ``TMPDIR`` of its own inside its run folder.
+
+Timed paths
+-----------
+
+A library is judged by a timer over whole paths as well as arc by arc. ``amquell paths`` (``make paths``) times the mapped design of ``[paths]`` with OpenSTA at each corner and simulates the same path in ngspice from the kit's cell netlists. The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, mapped as described under Mapping.
+
+OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the worst path to each endpoint with the slew and load of every pin. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. The longest path must have at least five stages, and the longest path of exactly three stages is reported beside it.
+
+The path deck (``decks/path.sp``) is written from the report and the netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - in the deck
+   * - stage
+     - the kit cell of the mapped instance, its input on the previous stage's output
+   * - side inputs of a stage
+     - tied to VDD or VSS at the levels of the timing group that STA took
+   * - readers of a stage output
+     - every other input pin on that net in the mapped netlist, as a whole kit cell whose other inputs are tied at the levels of that pin's first timing group, the levels of its capacitance run, and whose output drives a capacitor of the load that STA gives its net (the library capacitance of every pin on it, and ``output_load_ff`` at a port)
+   * - end of the path, and any path net that is also a port
+     - a capacitor of ``output_load_ff``
+   * - input
+     - the library's ``normalized_driver_waveform`` of the start edge at the input transition, read as the arc deck reads it
+   * - measures
+     - the time at which the input and each stage output cross their thresholds (``input_threshold_pct`` and ``output_threshold_pct``, 50 %)
+
+OpenSTA takes the greatest delay over the timing groups of an arc that give the stage's edges, and it does not report which group that was. The deck must hold the side inputs of that group, so each group whose sense allows the two edges is looked up at the stage's slew and load, bilinearly in its interval and carried on linearly past the table's ends as OpenSTA does, and the group whose delay equals STA's is taken. The match must be within 0.01 ps and 0.1 % of the delay, because STA prints four decimals. A group written without ``when`` has one set of side levels that sensitizes it, found from the pin's function. Where the nearest group misses by more, or where a group without ``when`` has more than one such set, the run fails.
+
+The gate compares the whole delay of the longest path, STA against ngspice, (STA − ngspice)/ngspice, and fails beyond ±10 % with the path, each stage and both figures. The error of each stage and the three-stage path are figures beside it. The input source is ideal, so readers of the start net are left out. A side input on the path itself, the start net included, fails.

@@ -208,24 +208,58 @@ def test_removal_gives_a_pass_and_misses(tmp_path):
     assert not nand.passed and nand.figure is None and not nand.listed
     assert SUPERGATE in nand.note and "removal_without_NAND2xp33_ASAP7_75t_R.lib" in nand.note
     inverter = findings["tt without INVx1_ASAP7_75t_R"]
-    assert not inverter.passed and "is not equivalent" in inverter.note
-    assert "cannot detect the invertor gate" in inverter.note
+    assert inverter.passed and "NAND2xp33_ASAP7_75t_R with its inputs tied as the inverter" in inverter.note
     assert "NAND2xp33" not in (tmp_path / "without_NAND2xp33_ASAP7_75t_R"
                                / "removal_without_NAND2xp33_ASAP7_75t_R.lib").read_text()
 
 
-LEFT_OUT = [pytest.param(cell, marks=pytest.mark.xfail(
-    strict=True, reason="without INVx1 ABC warns that it finds no inverter and writes 28 cells (3.00348 um^2) that "
-                        "differ from adder8 in the SAT miter")) if cell == "INVx1_ASAP7_75t_R" else cell for cell in AREAS]
-
-
 @pytest.mark.tools
-@pytest.mark.parametrize("cell", LEFT_OUT)
+@pytest.mark.parametrize("cell", AREAS)
 def test_seven_kinds_map_with_each_cell_left_out(tmp_path, cell):
     library = tmp_path / "left.lib"
     library.write_text(mapping.without(SEVEN.read_text(), SEVEN, cell))
     found = mapping.map_design(DESIGN, "adder8", library, tmp_path / "run")
     assert cell not in found.counts
+    assert (found.stand_in is not None) == (cell == "INVx1_ASAP7_75t_R")
+
+
+# the stand-in inverter
+
+def test_no_stand_in_where_the_library_has_an_inverter():
+    assert mapping.inverter_stand_in(SEVEN) is None
+
+
+@pytest.mark.parametrize("nand, nor, chosen", [(0.05, 0.06, "NAND2xp33_ASAP7_75t_R"),
+                                               (0.06, 0.05, "NOR2xp33_ASAP7_75t_R")])
+def test_stand_in_is_the_least_two_input_inverting_cell(tmp_path, nand, nor, chosen):
+    text = mapping.without(SEVEN.read_text(), SEVEN, "INVx1_ASAP7_75t_R")
+    text = text.replace("cell (NAND2xp33_ASAP7_75t_R) {\n    area : 0.05832;",
+                        f"cell (NAND2xp33_ASAP7_75t_R) {{\n    area : {nand};")
+    text = text.replace("cell (NOR2xp33_ASAP7_75t_R) {\n    area : 0.05832;",
+                        f"cell (NOR2xp33_ASAP7_75t_R) {{\n    area : {nor};")
+    library = tmp_path / "areas.lib"
+    library.write_text(text)
+    assert mapping.inverter_stand_in(library).name == chosen
+
+
+def test_no_stand_in_without_a_two_input_nand_or_nor(tmp_path):
+    library = tmp_path / "none.lib"
+    text = mapping.without(SEVEN.read_text(), SEVEN, "INVx1_ASAP7_75t_R")
+    for cell in ("NAND2xp33_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"):
+        library.write_text(text)
+        text = mapping.without(text, library, cell)
+    library.write_text(text)
+    assert mapping.inverter_stand_in(library) is None
+
+
+@pytest.mark.tools
+def test_stand_in_netlist_ties_the_inputs(tmp_path):
+    library = tmp_path / "left.lib"
+    library.write_text(mapping.without(SEVEN.read_text(), SEVEN, "INVx1_ASAP7_75t_R"))
+    found = mapping.map_design(DESIGN, "adder8", library, tmp_path / "run")
+    tied = re.findall(r"NAND2xp33_ASAP7_75t_R \S+ \(\s*\.A\(([^)]*)\),\s*\.B\(([^)]*)\)", found.netlist.read_text())
+    assert any(first == second for first, second in tied)
+    assert mapping.STAND_IN not in found.netlist.read_text()
 
 
 def build_with(tmp_path, library):
@@ -239,13 +273,17 @@ def build_with(tmp_path, library):
 def test_run_reports_and_refuses_an_unlisted_miss(tmp_path, cfg, capsys):
     build = build_with(tmp_path, CASES / "removal.lib")
     with pytest.raises(AmquellError) as error:
-        mapping.run(build, ["tt"], cfg.paths, "test", {"qa:mapping_removal/tt/INVx1_ASAP7_75t_R"})
+        mapping.run(build, ["tt"], cfg.paths, "test", {"qa:mapping_removal/tt/AOI22xp5_ASAP7_75t_R"})
     assert "mapping_removal missed: tt without NAND2xp33_ASAP7_75t_R" in str(error.value)
-    assert "INVx1" not in str(error.value)
     report = json.loads((build / "mapping" / "report.json").read_text())
     found = {f["item"]: f for f in report["findings"]}
     assert found["tt removal"]["rule"] == "mapping" and found["tt removal"]["passed"]
-    assert found["tt without INVx1_ASAP7_75t_R"]["listed"]
+    assert found["tt without INVx1_ASAP7_75t_R"]["passed"]
+
+    # a listed miss is reported and does not stop the run
+    mapping.run(build, ["tt"], cfg.paths, "test", {"qa:mapping_removal/tt/NAND2xp33_ASAP7_75t_R"})
+    report = json.loads((build / "mapping" / "report.json").read_text())
+    assert {f["item"]: f for f in report["findings"]}["tt without NAND2xp33_ASAP7_75t_R"]["listed"]
     assert (build / "mapping" / "tt" / "removal" / "adder8.v").is_file()
     assert (build / "mapping" / "tt" / "removal" / "map.log").is_file()
     assert "5 mappings in" in capsys.readouterr().out

@@ -338,6 +338,22 @@ def test_netlist_follows_assigns(tmp_path):
     assert design.net("y") == design.pin_net("u2", "Y") == "n2"
 
 
+def test_netlist_follows_a_concatenated_assign(tmp_path):
+    text = DESIGN.read_text().replace(".Y(y)", ".Y(n2[1])").replace(
+        "  wire n1;", "  wire n1;\n  wire [1:0] n2;\n  assign { y, n2[0] } = { n2[1], a };")
+    (tmp_path / "concatenated.v").write_text(text)
+    design = verilog.read(tmp_path / "concatenated.v", "inv_nand")
+    assert design.net("y") == "n2[1]" and design.net("n2[0]") == "a"
+
+
+def test_netlist_refuses_an_assign_of_unequal_widths(tmp_path):
+    text = DESIGN.read_text().replace("  wire n1;", "  wire n1;\n  wire [1:0] n2;\n  assign { y, n2[0] } = n2;\n"
+                                                   "  assign n2 = { a, b, n1 };")
+    (tmp_path / "widths.v").write_text(text)
+    with pytest.raises(AmquellError, match="2 bits are given 3"):
+        verilog.read(tmp_path / "widths.v", "inv_nand")
+
+
 # Liberty functions
 
 @pytest.mark.parametrize("text, levels, value", [
