@@ -58,8 +58,8 @@ First review
    * - R9
      - medium
      - Dropping one cell from a small CI library left ABC fewer than three cell classes.
-     - The CI timing sample grows to six cells.
-     - The sample times INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss (``signoff/sample.toml``, the CI run in ``doc/results.rst``). The mapping rule, with its test of the sample library with each cell removed in turn, is not built and stands in ``signoff/pending`` as ``amquell:qa:mapping``.
+     - The CI timing sample grows to seven cells. ``amquell map`` maps the 8-bit adder with each merged library and again with each cell left out in turn. A library without an inverter is given a stand-in that ``techmap`` puts back as NAND2xp33 or NOR2xp33 with tied inputs, because ABC's mappers write a wrong netlist without one.
+     - ``make paths-sample`` in every CI run: 24 mappings at tt, ff and ss, each proved equal to the design (``doc/results.rst``, "Mapping and timed paths"). ``tests/test_mapping.py::test_seven_kinds_map_with_each_cell_left_out`` and ``test_removal_gives_a_pass_and_misses``.
 
 Second review
 -------------
@@ -246,3 +246,25 @@ Found at three corners
      - The ceiling summary grouped rows by cell alone, so a study at two corners printed each cell once, with the rows of both corners under the first.
      - Rows are grouped by corner and cell.
      - ``tests/test_ceiling.py::test_summary_keeps_the_corners_of_a_cell_apart``, in both orders.
+
+Fifth review
+------------
+
+These findings were raised against the plan for mapping and timed paths, relative SER, the datasheet and the full run. Only the two that the mapping and path stages answer are listed. G3 (the SER bound), G4 and G5 (the full run) belong to later stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - Mapped on the sample's cells, a 4-bit ripple-carry adder has a longest path of four stages, so a gate that asks for five could never pass.
+     - The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``. A report whose longest path has fewer than five stages fails.
+     - ``make paths-sample`` in every CI run: the longest path has nine stages at tt, ff and ss (``doc/results.rst``, "Mapping and timed paths"). ``tests/test_paths.py::test_pick_four_stages_fails`` and ``test_pick_five_stages_is_enough``.
+   * - G2
+     - With NAND2xp33 left out, ABC stopped with "Please make sure that the supergate library has equivalents of AND2 or NAND2", because AOI22xp5 and MAJIxp5 do not count, so one critical-charge miss of NAND2xp33 would leave the tt library unmappable.
+     - NOR2xp33 joins the sample's timing at tt, ff and ss on the committed index ``index/seven_r.json``.
+     - ``make paths-sample`` in every CI run (the library without NAND2xp33 maps at every corner). ``tests/test_mapping.py::test_removal_gives_a_pass_and_misses`` (a library without NAND2 or NOR2 fails with ABC's message) and ``test_no_two_input_gate_fails_with_abc_message``.

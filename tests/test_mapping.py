@@ -88,15 +88,21 @@ def test_committed_netlist_holds_library_cells_only():
     assert counts == {cell: count for cell, count in hand_count(CASES / "adder8_seven_r.v").items() if count}
 
 
-@pytest.mark.parametrize("netlist, message", [
-    ("adder8_foreign_cell.v", r"adder8.v \(adder8\) mapped on .*seven_r.lib: cell INVx2_ASAP7_75t_R of instance "
-                              r"_30_ is not in the library"),
-    ("adder8_internal_gate.v", r"adder8.v \(adder8\) mapped on .*seven_r.lib: internal cell \$_NAND_ is left"),
-    ("adder8_expression.v", r"adder8.v \(adder8\) mapped on .*seven_r.lib: unmapped logic .*'assign _00_ = ~b\[7\]'"),
+@pytest.mark.parametrize("old, new, message", [
+    ("  INVx1_ASAP7_75t_R _30_ (", "  INVx2_ASAP7_75t_R _30_ (",
+     r"adder8.v \(adder8\) mapped on .*seven_r.lib: cell INVx2_ASAP7_75t_R of instance _30_ is not in the library"),
+    ("  NAND2xp33_ASAP7_75t_R _63_ (", "  \\$_NAND_  _63_ (",
+     r"adder8.v \(adder8\) mapped on .*seven_r.lib: internal cell \$_NAND_ is left"),
+    ("  INVx1_ASAP7_75t_R _30_ (\n    .A(b[7]),\n    .Y(_00_)\n  );", "  assign _00_ = ~b[7];",
+     r"adder8.v \(adder8\) mapped on .*seven_r.lib: unmapped logic .*'assign _00_ = ~b\[7\]'"),
 ])
-def test_netlist_with_a_cell_outside_the_library_fails(netlist, message):
+def test_netlist_with_a_cell_outside_the_library_fails(tmp_path, old, new, message):
+    text = (CASES / "adder8_seven_r.v").read_text()
+    assert old in text
+    netlist = tmp_path / "adder8.v"
+    netlist.write_text(text.replace(old, new))
     with pytest.raises(AmquellError, match=message):
-        mapping.check_netlist(CASES / netlist, AREAS, "adder8", DESIGN, SEVEN)
+        mapping.check_netlist(netlist, AREAS, "adder8", DESIGN, SEVEN)
 
 
 def test_netlist_of_another_module_or_none_fails(tmp_path):

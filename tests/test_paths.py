@@ -262,19 +262,29 @@ def test_generated_deck_matches_hand_deck(cfg, cells, library, design, path, tmp
     assert times[1] - times[0] == pytest.approx(hand["hand_first"], rel=0.005)
 
 
+TWO_STAGES = paths.TimedPath("a", "y", "fall", 20.0, (
+    paths.Stage("u1", "INVx1_ASAP7_75t_R", "A", "Y", "fall", "rise", 20.0, 0.9, 10.0, 10.0),
+    paths.Stage("u2", "NAND2xp33_ASAP7_75t_R", "A", "Y", "rise", "fall", 12.0, 2.88, 20.0, 30.0)), 30.0)
+
+
+def _written(folder, text):
+    (folder / "design.v").write_text(text)
+    return folder / "design.v"
+
+
+def _ports_of(library):
+    """Kit cells that carry only their port order, VSS and VDD first as in the kit netlist."""
+    return {name: SimpleNamespace(cell=name, ports=["VSS", "VDD", *library.cell(name).inputs,
+                                                    *library.cell(name).outputs]) for name in library.cells}
+
+
 def test_deck_loads_every_reader_and_holds_the_sides(cfg, library, tmp_path):
     """A netlist where the inverter also drives a second NAND2 on its B pin, which the path does not take."""
     text = DESIGN.read_text().replace("endmodule", "  NAND2xp33_ASAP7_75t_R u3 (\n    .A(b),\n    .B(n1),\n"
                                                    "    .Y(z)\n  );\nendmodule")
     text = text.replace("module inv_nand (a, b, y);\n", "module inv_nand (a, b, y, z);\n  output z;\n")
-    (tmp_path / "fanout.v").write_text(text)
-    design = verilog.read(tmp_path / "fanout.v", "inv_nand")
-    stages = (paths.Stage("u1", "INVx1_ASAP7_75t_R", "A", "Y", "fall", "rise", 20.0, 0.9, 10.0, 10.0),
-              paths.Stage("u2", "NAND2xp33_ASAP7_75t_R", "A", "Y", "rise", "fall", 12.0, 2.88, 20.0, 30.0))
-    path = paths.TimedPath("a", "y", "fall", 20.0, stages, 30.0)
-    kit_cells = {name: SimpleNamespace(cell=name, ports=["VSS", "VDD", *library.cell(name).inputs,
-                                                          *library.cell(name).outputs]) for name in library.cells}
-    built = paths.circuit(path, design, library, kit_cells, [{}, {"B": 1}], 2.88)
+    design = verilog.read(_written(tmp_path, text), "inv_nand")
+    built = paths.circuit(TWO_STAGES, design, library, _ports_of(library), [{}, {"B": 1}], 2.88)
     assert built.instances == ["xs1 vss vdd p0 p1 INVx1_ASAP7_75t_R", "xs2 vss vdd p1 vdd p2 NAND2xp33_ASAP7_75t_R"]
     lines = [line for text in built.loads for line in text.splitlines() if not line.startswith("*")]
     # u3 reads n1 on B with A held at the level of B's only timing group, and its output z is a port
@@ -285,16 +295,9 @@ def test_deck_loads_every_reader_and_holds_the_sides(cfg, library, tmp_path):
 
 
 def test_side_input_on_the_path_fails(library, tmp_path):
-    text = DESIGN.read_text().replace(".B(b)", ".B(n1)")
-    (tmp_path / "loop.v").write_text(text)
-    design = verilog.read(tmp_path / "loop.v", "inv_nand")
-    stages = (paths.Stage("u1", "INVx1_ASAP7_75t_R", "A", "Y", "fall", "rise", 20.0, 0.9, 10.0, 10.0),
-              paths.Stage("u2", "NAND2xp33_ASAP7_75t_R", "A", "Y", "rise", "fall", 12.0, 2.88, 20.0, 30.0))
-    path = paths.TimedPath("a", "y", "fall", 20.0, stages, 30.0)
-    kit_cells = {name: SimpleNamespace(cell=name, ports=["VSS", "VDD", *library.cell(name).inputs,
-                                                          *library.cell(name).outputs]) for name in library.cells}
+    design = verilog.read(_written(tmp_path, DESIGN.read_text().replace(".B(b)", ".B(n1)")), "inv_nand")
     with pytest.raises(AmquellError, match="side input B lies on the path"):
-        paths.circuit(path, design, library, kit_cells, [{}, {"B": 1}], 2.88)
+        paths.circuit(TWO_STAGES, design, library, _ports_of(library), [{}, {"B": 1}], 2.88)
 
 
 def test_source_is_the_library_waveform(library):

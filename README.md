@@ -21,18 +21,20 @@ On a fresh machine of this project's kind (ngspice 45 with its shared library `l
 
 | command | does |
 |---|---|
-| `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (21 cells at tt, ff and ss) and merges the results |
-| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`) and `signoff run signoff/sample.toml` |
+| `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (24 cells at tt, ff and ss) and merges the results |
+| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`), mapping and the timed paths on the sample (`make paths-sample`) and `signoff run signoff/sample.toml` |
 
 Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
 
 | command | does |
 |---|---|
 | `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), and playback on every searched row |
+| `make mapping` | builds the configuration, then maps the design of `[paths]` (by default the 8-bit ripple-carry adder `tests/cases/designs/adder8.v`) with Yosys and ABC onto each merged library, and again with each of its cells left out in turn, into `build/mapping/` |
+| `make paths` | after `make mapping`, times the mapped design with OpenSTA at each corner, simulates its longest path and its longest three-stage path in ngspice from the kit netlists, and fails where the longest path's delay from OpenSTA is more than 10 % off ngspice's; the report is `build/paths/summary.txt` (`doc/method.rst`, "Timed paths") |
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
-| `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/six_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
+| `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/seven_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
 | `make edges` | records the pre-driver edges of every corner with ngspice into `edges/<corner>.csv`, which are committed |
-| `make edge-study` | builds the timing of the CI sample with each input edge (profiles `edge_ramp` and `edge_recorded`), runs `signoff` on both (`signoff/edge_ramp.toml`, `signoff/edge_recorded.toml`) and writes the kit error of both side by side to `build/edge_study.rst` |
+| `make edge-study` | builds the timing of six kinds of the CI sample (all but NOR2xp33) with each input edge (profiles `edge_ramp` and `edge_recorded`), runs `signoff` on both (`signoff/edge_ramp.toml`, `signoff/edge_recorded.toml`) and writes the kit error of both side by side to `build/edge_study.rst` |
 | `make ceiling-study` | runs the ceiling transient of every row of every kind in R, L and SL at tt, ff and ss, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling/ceiling.txt` |
 | `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
 | `amquell charges CELL CORNER --net N --state S --strike K --charges 1,2,4` | runs fixed charges on one node, at every fanout and constant unless `--fanouts` and `--taus` narrow them, and marks each charge that flips the output |
@@ -55,16 +57,17 @@ Each pulse spec of the configuration (the double exponential `dexp` and the thre
 
 | profile | cells and corners | build folder |
 |---|---|---|
-| `sample` | the CI sample: six kinds in R at tt, ff and ss, critical charge of INVx1 and NAND2xp33 at tt, timing on `index/six_r.json` | `build/sample` |
+| `sample` | the CI sample: seven kinds in R at tt, ff and ss, critical charge of INVx1 and NAND2xp33 at tt, timing on `index/seven_r.json` | `build/sample` |
 | `typical_r` | the seven kinds in R at tt | chosen with `BUILD` |
 | `ceiling` | the seven kinds in R, L and SL at tt, ff and ss, for `make ceiling-study` | `build/ceiling` |
-| `six_r` | the six kinds of the sample in R at tt, ff and ss, with refinement, the run that `index/six_r.json` comes from | chosen with `BUILD` |
+| `seven_r` | the seven kinds of the sample in R at tt, ff and ss, with refinement, the run that `index/seven_r.json` comes from | chosen with `BUILD` |
+| `six_r` | the six kinds of the input-edge study in R at tt, ff and ss, with refinement, the run that `index/six_r.json` comes from | chosen with `BUILD` |
 | `six_r_dexp` | the critical charge of the six kinds in R at tt, ff and ss, with `dexp` only | chosen with `BUILD` |
-| `edge_ramp`, `edge_recorded` | the timing of the sample's six kinds at tt, ff and ss with each input edge, no critical charge, for `make edge-study` | `build/edge_ramp`, `build/edge_recorded` |
+| `edge_ramp`, `edge_recorded` | the timing of six kinds (the sample's less NOR2xp33) at tt, ff and ss with each input edge, no critical charge, for `make edge-study` | `build/edge_ramp`, `build/edge_recorded` |
 
 The input edge is a straight ramp unless `edge` in `[timing]` says `recorded`. Either edge is written into each library as two `normalized_driver_waveform` groups that every input pin names, and the arc deck drives the edge exactly as that table gives it (`doc/method.rst`, "Input edge"). The recorded edges are read from `edges/<corner>.csv`, whose bytes then enter the run id. The ramp is the default because its median error against the kit's tables is the lower at every corner (`doc/results.rst`, "Input edge").
 
-The index of the sample comes from a developer run of `six_r`. `make PROFILE=six_r BUILD=build/six_r timing-index` makes every arc of the profile with refinement and then runs `amquell index index/six_r.json` on the arc files, and the new index is committed with its run. The command refuses arc files that do not cover every planned arc of their cell, and arc files that were themselves made on an index file. `amquell arc` refuses an arc that the index file does not list, a garbled file and an index that leaves out a point of the kit's own index, with a message that names the arc. The bytes of the index file enter the run id, so a new index gives new run ids.
+The index of the sample comes from a developer run of `seven_r`. `make PROFILE=seven_r BUILD=build/seven_r timing-index` makes every arc of the profile with refinement and then runs `amquell index index/seven_r.json` on the arc files, and the new index is committed with its run. The command refuses arc files that do not cover every planned arc of their cell, and arc files that were themselves made on an index file. `amquell arc` refuses an arc that the index file does not list, a garbled file and an index that leaves out a point of the kit's own index, with a message that names the arc. The bytes of the index file enter the run id, so a new index gives new run ids.
 
 `make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. A critical-charge sweep runs in ngspice's shared library inside its `amquell` process, and `amquell` refuses to start it in a folder that holds a `.spiceinit`, which the library would read. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
