@@ -6,7 +6,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from amquell import AmquellError, liberty, qa, spice
+from amquell import AmquellError, liberty, qa, spice, verilog
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
 STAND_IN = "amquell_inverter_stand_in"
@@ -16,12 +16,6 @@ AREA_TOLERANCE_UM2 = 1e-6
 
 NUMBER = r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
 CHIP_AREA = re.compile(r"^\s*Chip area for module '\\?([^']+)': (.*?)\s*$")
-IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
-DECLARATION = re.compile(r"^(input|output|inout|wire)\b")
-CONSTANT = r"[0-9]*'[bhdo][0-9a-fA-FxXzZ_]+"
-RANGE = r"\[\s*\d+\s*(?::\s*\d+\s*)?\]"
-OPERATOR = re.compile(r"[~!&|^?:+\-*/%<>=]")
 WARNED = re.compile(r"^ABC: Warnings?:")
 SAT_PASSED = "SAT proof finished - no model found: SUCCESS!"
 # lines of a Yosys log that say why a run stopped
@@ -93,15 +87,6 @@ def chip_area(log, top, source):
     return areas[0]
 
 
-def statements(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    body = re.search(r"\bmodule\s+(\S+?)\s*\(.*?\);(.*)\bendmodule\b", text, re.S)
-    if not body:
-        raise AmquellError("no module ... endmodule")
-    return body.group(1), [part.strip() for part in body.group(2).split(";") if part.strip()]
-
-
 def check_netlist(path, cells, top, design, library):
     """Instance counts of a mapped netlist whose every instance is a cell of the library."""
     path = Path(path)
@@ -109,32 +94,17 @@ def check_netlist(path, cells, top, design, library):
     if not path.is_file():
         raise AmquellError(f"{where}: no netlist {path}")
     try:
-        module, parts = statements(path.read_text())
+        found = verilog.read(path, top)
     except AmquellError as error:
-        raise AmquellError(f"{path}: {error}") from None
-    if module != top:
-        raise AmquellError(f"{path}: module {module}, not {top}")
+        raise AmquellError(f"{where}: {error}") from None
 
     counts = {}
-    for part in parts:
-        if DECLARATION.match(part):
-            continue
-        if part.startswith("assign"):
-            # escaped names may hold any character, so they go before constants, ranges and operators
-            plain = re.sub(r"\\\S+", "net", part.partition("=")[2])
-            plain = re.sub(RANGE, "", re.sub(CONSTANT, "0", plain))
-            if "=" not in part or OPERATOR.search(plain):
-                raise AmquellError(f"{where}: unmapped logic in {path}: '{' '.join(part.split())}'")
-            continue
-        match = INSTANCE.match(part)
-        if not match:
-            raise AmquellError(f"{path}: unparsed statement '{' '.join(part.split())[:80]}'")
-        cell = match.group(1).lstrip("\\")
-        if cell.startswith("$"):
-            raise AmquellError(f"{where}: internal cell {cell} is left in {path} (instance {match.group(2)})")
-        if cell not in cells:
-            raise AmquellError(f"{where}: cell {cell} of instance {match.group(2)} is not in the library")
-        counts[cell] = counts.get(cell, 0) + 1
+    for instance in found.instances:
+        if instance.cell.startswith("$"):
+            raise AmquellError(f"{where}: internal cell {instance.cell} is left in {path} (instance {instance.name})")
+        if instance.cell not in cells:
+            raise AmquellError(f"{where}: cell {instance.cell} of instance {instance.name} is not in the library")
+        counts[instance.cell] = counts.get(instance.cell, 0) + 1
     if not counts:
         raise AmquellError(f"{where}: {path} holds no cell")
     return counts

@@ -6,13 +6,12 @@ from amquell import AmquellError
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 BIT = rf"{IDENTIFIER}(?:\s*\[\s*\d+\s*\])?"
-CONSTANT = re.compile(r"^1'b([01])$")
 
 DECLARATION = re.compile(rf"^(input|output|inout|wire)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?({IDENTIFIER}(?:\s*,\s*{IDENTIFIER})*)$")
 ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+)$")
 SELECT = re.compile(rf"^({IDENTIFIER})(?:\[(\d+)(?::(\d+))?\])?$")
 INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
-CONNECTION = re.compile(rf"^\.({IDENTIFIER})\s*\(\s*({BIT}|1'b[01])?\s*\)$")
+CONNECTION = re.compile(rf"^\.({IDENTIFIER})\s*\(\s*({BIT}|\d*'[bhdo][0-9a-fA-F_]+)?\s*\)$")
 
 
 @dataclass
@@ -82,11 +81,16 @@ def _side(text, widths, where):
     parts = text[1:-1].split(",") if text.startswith("{") and text.endswith("}") else [text]
     bits = []
     for part in parts:
-        if CONSTANT.match(part) or re.match(r"^\d*'[bhdo]", part):
-            raise AmquellError(f"{where}: tied to {part}; a constant net has no path")
+        constant = re.match(r"^(\d*)'([bhdo])([0-9a-fA-FxXzZ_]+)$", part)
+        if constant:
+            width, base, digits = constant.groups()
+            value = int(digits.replace("_", ""), {"b": 2, "o": 8, "d": 10, "h": 16}[base])
+            width = int(width) if width else 32
+            bits += [f"1'b{(value >> bit) & 1}" for bit in range(width - 1, -1, -1)]
+            continue
         match = SELECT.match(part)
         if not match:
-            raise AmquellError(f"{where}: '{part}' is not a net, a select or a concatenation of them")
+            raise AmquellError(f"{where}: '{part}' is not a net, a select, a constant or a concatenation of them")
         name, high, low = match.groups()
         if high is None:
             bits += widths.get(name, [name])
@@ -132,6 +136,7 @@ def read(path, top):
             continue
         if match := INSTANCE.match(statement):
             cell, name, body = match.groups()
+            cell = cell.lstrip("\\")
             pins = {}
             for part in (p.strip() for p in body.split(",")):
                 connection = CONNECTION.match(part)

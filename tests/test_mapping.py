@@ -94,7 +94,7 @@ def test_committed_netlist_holds_library_cells_only():
     ("  NAND2xp33_ASAP7_75t_R _63_ (", "  \\$_NAND_  _63_ (",
      r"adder8.v \(adder8\) mapped on .*seven_r.lib: internal cell \$_NAND_ is left"),
     ("  INVx1_ASAP7_75t_R _30_ (\n    .A(b[7]),\n    .Y(_00_)\n  );", "  assign _00_ = ~b[7];",
-     r"adder8.v \(adder8\) mapped on .*seven_r.lib: unmapped logic .*'assign _00_ = ~b\[7\]'"),
+     r"adder8.v \(adder8\) mapped on .*seven_r.lib: .*'assign _00_ = ~b\[7\]': '~b\[7\]' is not a net"),
 ])
 def test_netlist_with_a_cell_outside_the_library_fails(tmp_path, old, new, message):
     text = (CASES / "adder8_seven_r.v").read_text()
@@ -106,13 +106,13 @@ def test_netlist_with_a_cell_outside_the_library_fails(tmp_path, old, new, messa
 
 
 def test_netlist_of_another_module_or_none_fails(tmp_path):
-    with pytest.raises(AmquellError, match="module adder8, not adder4"):
+    with pytest.raises(AmquellError, match="no module adder4"):
         mapping.check_netlist(CASES / "adder8_seven_r.v", AREAS, "adder4", DESIGN, SEVEN)
     with pytest.raises(AmquellError, match="no netlist"):
         mapping.check_netlist(tmp_path / "adder8.v", AREAS, "adder8", DESIGN, SEVEN)
     garbled = tmp_path / "garbled.v"
     garbled.write_text((CASES / "adder8_seven_r.v").read_text().replace("  wire _00_;", "  _00_ wire;"))
-    with pytest.raises(AmquellError, match="unparsed statement '_00_ wire'"):
+    with pytest.raises(AmquellError, match="not understood: '_00_ wire'"):
         mapping.check_netlist(garbled, AREAS, "adder8", DESIGN, SEVEN)
     empty = tmp_path / "empty.v"
     empty.write_text("module adder8(a);\n  input a;\n  wire a;\nendmodule\n")

@@ -317,7 +317,6 @@ def test_netlist_reads_ports_and_instances(design):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace(".B(b)", ".B b"), "named connection"),
-    (lambda text: text.replace("  wire n1;", "  assign y = 1'b0;"), "constant"),
     (lambda text: text.replace("  wire n1;", "  always @(a) n1 = a;"), "not understood"),
     (lambda text: text.replace("endmodule", ""), "no endmodule"),
     (lambda text: text.replace("module inv_nand", "module other"), "no module inv_nand"),
@@ -326,6 +325,15 @@ def test_netlist_refuses_what_it_cannot_read(tmp_path, change, message):
     (tmp_path / "bad.v").write_text(change(DESIGN.read_text()))
     with pytest.raises(AmquellError, match=message):
         verilog.read(tmp_path / "bad.v", "inv_nand")
+
+
+def test_netlist_takes_constants(tmp_path):
+    text = DESIGN.read_text().replace("  wire n1;", "  wire n1;\n  wire [2:0] t;\n  assign t = 3'h5;").replace(
+        ".B(b)", ".B(1'b1)")
+    (tmp_path / "tied.v").write_text(text)
+    design = verilog.read(tmp_path / "tied.v", "inv_nand")
+    assert [design.net(f"t[{bit}]") for bit in (2, 1, 0)] == ["1'b1", "1'b0", "1'b1"]
+    assert design.pin_net("u2", "B") == "1'b1"
 
 
 def test_netlist_missing_fails(tmp_path):
