@@ -130,7 +130,7 @@ The median search cost is 5 transients per point in both cells with either spec,
 The sweep seconds are the sum of the one-core sweep jobs, which ran two at a time beside each other on the two CI cores. The first point of each sweep is the dearest, because its start is the capacitance estimate. On INVx1 R tt, Y at A=0, τf = 5 ps, fanout 1, ``amquell linear`` (run ``2026-12-20.df3801c.8fd1576ceb``, one run on one core) found 1.045 fC in 12 transients by the search, and 1.0529 fC in 469 transients by a scan up from the 0.01 fC floor in steps of 1.01. The linear scan thus takes 39 times as many transients at this point, and both brackets hold the same threshold (1.0425 to 1.045 fC). ``tests/test_search.py::test_sample_point_against_the_table`` runs the same point in every CI run and prints its charge and transient count.
 
 
-``doc/generated/sample.rst`` below comes from the CI run of commit e943edd (run ``2026-12-20.e943edd.e76fa9cf04``). Its critical-charge tables, timing tables, QA figures of the earlier rules and sign-off figures are the same as those of run ``2026-12-20.df3801c.154020a2e9``, line for line. Only the run names and the playback sections differ.
+``doc/generated/sample.rst`` below comes from the CI run of commit ec94c9e (run ``2026-12-20.ec94c9e.5265b06727``). Against the file of run ``2026-12-20.2f6d46b.5c6f7fb1ce`` that it replaces, ``git diff`` shows only the NOR2xp33 sections, the run and index names, the tt kit median (2.54 % against 2.52 %) and the count of arc items (672 against 624).
 
 Playback
 --------
@@ -570,7 +570,7 @@ Every slope lies inside 0.7 to 1.3. Flip present holds on every named node excep
 The CI sample at three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The CI sample now times INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss, 26 arcs a corner, on the committed index ``index/six_r.json``. Its critical charge is still that of INVx1 and NAND2xp33 at tt with both pulse specs and playback. The figures below come from run ``2026-12-20.2f6d46b.5c6f7fb1ce``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 2f6d46b under ``taskset -c 0,1``. It took 26 min 34 s of wall time, while other runs loaded the machine's remaining cores during its first half. The unit tests passed (507, with the two expected failures of ``amquell:search:ideal_source``), the QA rules passed on 32 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with 66 liberty, 18 logic, 663 arcs, 3 reference and 3 fault items. Its summary is ``doc/generated/sample.rst``.
+Before commit c444af6 the CI sample timed INVx1, BUFx8, NAND2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss, 26 arcs a corner, on the committed index ``index/six_r.json``, and this section gives the figures of that sample. From commit c444af6 it times NOR2xp33 too, on ``index/seven_r.json`` ("Mapping and timed paths" below). Its critical charge is still that of INVx1 and NAND2xp33 at tt with both pulse specs and playback. The figures below come from run ``2026-12-20.2f6d46b.5c6f7fb1ce``: ``bash .ci/run`` with an empty HOME in a clean clone of commit 2f6d46b under ``taskset -c 0,1``. It took 26 min 34 s of wall time, while other runs loaded the machine's remaining cores during its first half. The unit tests passed (507, with the two expected failures of ``amquell:search:ideal_source``), the QA rules passed on 32 items, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with 66 liberty, 18 logic, 663 arcs, 3 reference and 3 fault items. Its summary was ``doc/generated/sample.rst``, which now holds that of run ``2026-12-20.ec94c9e.5265b06727``.
 
 The index comes from the developer run of profile ``six_r`` with the check points of ``doc/method.rst``, run ``2026-12-20.a1b6cb4.3702495210`` on three cores in 24 min, and for the two MAJIxp5 ss arcs whose falling-input runs failed there (design review B10) run ``2026-12-20.d495af5.839125b6f9``. No arc at any corner gained a point. The worst interpolation errors at the check points were:
 
@@ -986,3 +986,87 @@ Worst points at ss, by the larger error of the edges:
      - 43.88
      - 52.54 (+19.7 %)
      - 43.13 (-1.7 %)
+
+Mapping and timed paths
+-----------------------
+
+The figures below come from the CI run of commit ec94c9e (run ``2026-12-20.ec94c9e.5265b06727``): ``bash .ci/run`` with an empty HOME in a clean clone under ``taskset -c 0,1``, with no other run on those cores. It took 33 min 24 s of wall time. The unit tests passed (725, with the two expected failures of ``amquell:search:ideal_source``), the QA rules passed on 32 items, mapping passed on 24 items, the timed-path gate passed at every corner, and ``signoff run signoff/sample.toml`` ended in SIGNOFF PASS with 75 liberty, 21 logic, 717 arcs, 3 reference and 3 fault items. Its sample summary is ``doc/generated/sample.rst``, and the path report, every stage of both paths at each corner, is ``doc/generated/paths.txt``.
+
+NOR2xp33 adds 2 arcs a corner on ``index/seven_r.json``. Its six arc jobs took 47 s of one core in that run, mapping took 16 s (24 Yosys runs of the map and the miter each), and the six path decks with STA took 95 s. The index comes from the developer run of profile ``seven_r`` with the check points of ``doc/method.rst``, run ``2026-12-20.ba61823.4db1b02709`` on four cores in 23 min. No arc at any corner gained a point. The worst interpolation errors at the check points were those of ``index/six_r.json`` (3.85 % at tt, 5.11 % at ff and 3.13 % at ss, none of them both past 5 % and past 2 ps, which a refinement needs) except the worst in ps at tt, which is now NOR2xp33 B to Y ``rise_transition``, 3.54 ps (0.78 %) at 240 ps and 17.28 fF. With NOR2xp33 the kit median error of the sample is 2.54 % at tt, 1.89 % at ff and 3.67 % at ss.
+
+Mapping
+~~~~~~~
+
+The adder maps onto 37 cells at every corner (1 AOI22xp5, 11 INVx1, 8 MAJIxp5, 2 NAND2xp33, 1 NOR2xp33 and 14 XOR2xp5), 3.39718 µm², and the miter proves each netlist equal to the design. With each cell left out in turn it still maps at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - left out
+     - cells
+     - area (µm²)
+   * - INVx1
+     - 39 (NAND2xp33 with tied inputs as the inverter)
+     - 3.64504
+   * - BUFx8
+     - 37
+     - 3.39718
+   * - NAND2xp33
+     - 39
+     - 3.48466
+   * - NOR2xp33
+     - 40
+     - 3.5284
+   * - AOI22xp5
+     - 38
+     - 3.44092
+   * - XOR2xp5
+     - 69
+     - 4.18478
+   * - MAJIxp5
+     - 72
+     - 4.33016
+
+Timed paths
+~~~~~~~~~~~
+
+At every corner the longest path runs from ``cin``, falling, through seven MAJIxp5 and two XOR2xp5 to ``sum[7]``, nine stages, and the three-stage path from ``cin`` through one MAJIxp5 and two XOR2xp5 to ``sum[1]``. The error is (STA − ngspice)/ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - long path, STA (ps)
+     - ngspice (ps)
+     - error
+     - stage errors, first to ninth (%)
+     - three-stage path, STA / ngspice (ps)
+     - error
+   * - tt
+     - 258.901
+     - 251.930
+     - +2.77 %
+     - +9.40, +3.83, +2.62, +4.93, +2.57, +4.69, +2.40, +0.86, −2.37
+     - 107.293 / 105.544
+     - +1.66 %
+   * - ff
+     - 186.153
+     - 180.365
+     - +3.21 %
+     - +7.59, +6.37, +2.99, +6.18, +2.51, +5.89, +2.36, +0.21, −1.71
+     - 75.380 / 74.103
+     - +1.72 %
+   * - ss
+     - 393.769
+     - 385.875
+     - +2.05 %
+     - +10.84, +1.33, +2.48, +2.66, +2.80, +2.33, +2.59, +0.28, −2.60
+     - 166.247 / 163.881
+     - +1.44 %
+
+STA is slower than ngspice on every MAJIxp5 stage and most of all on the first, whose load is the largest (1.83 to 2.18 fF over three input pins). A one-off deck (not kept), built from the tt path deck of a development build of commit 74566e6 whose path figures agree with this run's within 0.002 ps, drove the first stage alone. Into a capacitor of STA's load, 1.968 fF, it gave 30.92 ps against STA's 30.87 ps, so the table itself agrees. Into the next MAJIxp5 alone (its A pin, B=0 and C=1, output loaded with 1.404 fF) it gave 17.63 ps, which the same stage gives into a capacitor of about 0.42 fF (17.63 ps lies between 16.6 ps at 0.3 fF and 19.2 ps at 0.586 fF), against the 0.5862 fF that the library gives the pin. A likely cause, not tested further: the library's pin capacitance is the charge of a whole 25 ps edge, which includes the charge that flows after the reader's own output has switched, while the delay at 50 % sees only what flows before it. The per-stage errors are figures, and the gate is the whole path.
+
+Every stage of both paths at each corner, with its arc, slew, load, side levels and both delays, is in the path report of that run:
+
+.. literalinclude:: generated/paths.txt
+   :language: none
