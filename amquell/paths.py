@@ -66,7 +66,7 @@ EDGE_MARK = {"^": "rise", "v": "fall"}
 ARRIVAL_SLACK = 2e-4
 
 
-def _row(line, where):
+def _row(line):
     match = ROW.match(line)
     words = (match.group(1) or "").split()
     return [float(word) for word in words], EDGE_MARK.get(match.group(2)), match.group(3)
@@ -79,7 +79,7 @@ def _path_block(lines, where):
         raise AmquellError(f"{where}: no table head 'Fanout Cap Slew Delay Time Description'")
     rows = []
     for line in lines[head + 2:]:
-        numbers, mark, text = _row(line, where)
+        numbers, mark, text = _row(line)
         if text == "data arrival time":
             return rows, numbers
         rows.append((numbers, mark, text, line))
@@ -157,6 +157,9 @@ def parse_path(text, where, library):
         pending = None
     if start is None or end is None or not stages:
         raise AmquellError(f"{where}: no path from an input port through a cell to an output port")
+    if (start, end) != (fields["Startpoint"], fields["Endpoint"]):
+        raise AmquellError(f"{where}: the table runs from {start} to {end}, the head names {fields['Startpoint']} "
+                           f"and {fields['Endpoint']}")
     if abs(arrival_numbers[0] - time) > ARRIVAL_SLACK:
         raise AmquellError(f"{where}: data arrival time {arrival_numbers[0]:g} is not the end's {time:g}")
     return TimedPath(fields["Startpoint"], fields["Endpoint"], start_edge, transition, tuple(stages), time)

@@ -77,6 +77,7 @@ def _cut(report, start, count):
     (lambda text: "amquell-sta-end\n", "no path"),
     (lambda text: text.replace("amquell-sta-end", ""), "did not run to its end"),
     (lambda text: _cut(text, "Fanout", 1), "no table head"),
+    (lambda text: text.replace("Endpoint: y (output", "Endpoint: z (output"), "the head names a and z"),
 ])
 def test_bad_report_fails(report, library, change, message):
     with pytest.raises(AmquellError, match=message):
