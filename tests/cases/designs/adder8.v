@@ -11,7 +11,7 @@ module adder8 (
 
     genvar i;
     generate
-        for (i = 0; i < 8; i = i + 1) begin : bit
+        for (i = 0; i < 8; i = i + 1) begin : slice
             assign sum[i] = a[i] ^ b[i] ^ carry[i];
             assign carry[i + 1] = (a[i] & b[i]) | (a[i] & carry[i]) | (b[i] & carry[i]);
         end
