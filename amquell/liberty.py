@@ -567,10 +567,11 @@ def _cell(group, templates, source):
                                       timing_attributes.get("when", ""), tables))
         else:
             raise AmquellError(f"{where}: pin {pin.args} has direction {direction}")
+    areas = [inner.args for inner in group.items if inner.kind == "area" and inner.items is None]
     try:
-        area = float(simple["area"])
-    except (KeyError, ValueError):
-        raise AmquellError(f"{where}: no area") from None
+        (area,) = (float(value) for value in areas)
+    except ValueError:
+        raise AmquellError(f"{where} has no single area in um^2 ({', '.join(areas) or 'none'})") from None
     return LibraryCell(group.args, area, inputs, outputs, functions, timings)
 
 

@@ -39,24 +39,10 @@ def yosys():
 
 def library_cells(path):
     """Each cell of a Liberty library with its area."""
-    path = Path(path)
-    if not path.is_file():
-        raise AmquellError(f"library {path} does not exist")
-    top = liberty.parse(path.read_text(), path)
-    if len(top) != 1 or top[0].kind != "library" or top[0].items is None:
-        raise AmquellError(f"{path}: not one library group")
-    cells = {}
-    for item in top[0].items:
-        if item.kind != "cell" or item.items is None:
-            continue
-        name = liberty.unquote(item.args)
-        areas = [inner.args for inner in item.items if inner.kind == "area" and inner.items is None]
-        if len(areas) != 1 or not re.fullmatch(NUMBER, areas[0]):
-            raise AmquellError(f"{path}: cell {name} has no single area in um^2 ({', '.join(areas) or 'none'})")
-        cells[name] = float(areas[0])
+    cells = liberty.read_library(Path(path)).cells
     if not cells:
         raise AmquellError(f"{path}: no cell")
-    return cells
+    return {name: cell.area for name, cell in cells.items()}
 
 
 def without(text, source, cell):
@@ -167,6 +153,8 @@ def _inverts(cell, output, tied):
 def inverter_stand_in(library):
     """The least two-input cell that inverts with its inputs tied together, where the library has no inverter."""
     cells = liberty.read_library(Path(library)).cells.values()
+    if not cells:
+        raise AmquellError(f"{library}: no cell")
     if any(len(cell.inputs) == 1 and len(cell.outputs) == 1 and _inverts(cell, cell.outputs[0], cell.inputs)
            for cell in cells):
         return None
