@@ -2,7 +2,9 @@ import dataclasses
 import json
 from pathlib import Path
 
-from amquell import AmquellError, search
+from amquell import AmquellError, config as configuration, search
+from amquell.layout import dump, run_id
+from amquell.probe import Analysed
 from amquell.states import label
 from amquell.table import FAILED
 
@@ -104,3 +106,34 @@ def read(paths):
             raise AmquellError(f"{path} is missing: run its ceiling target first")
         records += json.loads(path.read_text())["rows"]
     return records
+
+
+def study_file(build, cell, corner):
+    return Path(build) / "ceiling" / corner / f"{cell}.json"
+
+
+def study(cfg, build, cell_name, corner_name):
+    """The ceiling transient and the search under it of every row of the cell, at fanout 1 and the shortest constants."""
+    flavour = configuration.split_name(cell_name)[1]
+    folder = Path(build) / "runs" / "ceiling" / flavour / corner_name / cell_name
+    analysed = Analysed(cfg, cell_name, corner_name, folder)
+    rows = []
+    for strike in analysed.found.strikes:
+        for output in strike.outputs:
+            for spec in cfg.pulses:
+                name = f"{len(rows)}_{strike.net}_{output}_{spec.name}"
+                record = study_row(analysed.sweep(strike, output, spec.name), analysed.cell, analysed.load,
+                                   analysed.corner, analysed.models, analysed.osdi, spec, cfg.search, folder / name)
+                rows.append(dict(record, cell=cell_name, corner=corner_name))
+    dump(study_file(build, cell_name, corner_name),
+         {"cell": cell_name, "corner": corner_name, "current_ceiling_ma": cfg.search.current_ceiling_ma,
+          "charge_ceiling_fc": cfg.search.charge_ceiling_fc, "rows": rows, "run": run_id(cfg)})
+
+
+def write_report(cfg, target, sources):
+    text = summary(read(sources))
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"amquell ceiling study, run {run_id(cfg)}, current ceiling {cfg.search.current_ceiling_ma:g} mA, "
+                      f"charge ceiling {cfg.search.charge_ceiling_fc:g} fC\n" + text)
+    print(target.read_text(), end="")

@@ -219,3 +219,21 @@ def arc_index(path, cell, corner, arc, kit_index_1, kit_index_2):
             raise AmquellError(f"{where}: {name} of {path} leaves out the kit points "
                                f"{', '.join(f'{p:g}' for p in left_out)}")
     return list(index_1), list(index_2), run
+
+
+def write(target, sources):
+    """The refined index of the arc files, written and read back, with the arcs that gained points."""
+    arcs = collect(sources)
+    builds = sorted({str(Path(source).parents[4]) for source in sources})
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text(build(arcs, builds)))
+    read(target)
+    for corner, counts in gained(arcs).items():
+        print(f"{corner}: {len(counts['gained'])} of {counts['arcs']} arcs gained index points, "
+              f"{len(counts['misses_left'])} left misses")
+        for where, (slews, loads) in counts["gained"]:
+            print(f"  {where}: {slews} slews, {loads} loads")
+        for where in counts["misses_left"]:
+            print(f"  {where}: misses left after the last pass")
+    print(f"{target}: {target.stat().st_size} bytes")

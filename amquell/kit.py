@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from amquell import AmquellError
+from amquell import AmquellError, netlist
 from amquell.config import FLAVOURS, split_name
 
 KIT = "asap7"
@@ -56,6 +56,17 @@ def model_path(config, corner):
 
 def osdi_path(config):
     return _existing(config, "osdi", "BSIM-CMG OSDI module")
+
+
+def load_cell(config, cell):
+    return netlist.read(netlist_path(config, split_name(cell)[1]), cell)
+
+
+def fin_pitch_um(models_file):
+    match = re.search(r"fpitch\s*=\s*([0-9.eE+-]+)", Path(models_file).read_text())
+    if not match:
+        raise AmquellError(f"{models_file}: no fpitch in the model card")
+    return float(match.group(1)) * 1e6
 
 
 # cell area from the LEF

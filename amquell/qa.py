@@ -4,7 +4,10 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from amquell import AmquellError, playback, pulse, search, spice, table
+from amquell import AmquellError, config as configuration, kit, playback, pulse, search, spice, states, table
+from amquell.layout import Layout, fetch, merged_library, run_id
+
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 PULSE_CHARGE_BOUND = 0.005
 FANOUT_SLOPE_BOUNDS = (0.7, 1.3)
@@ -292,3 +295,102 @@ def judge_refused(cell, corner, refused, written, listed):
     return [left_out(Finding("failed point", f"{cell} {corner} {output}", None, "bounds the least flip", False,
                              reason), written, listed)
             for output, reason in refused.items()]
+
+
+def named_findings(cfg, build, cell_name, corner_name):
+    """Flip present on every spec and the fanout slope on the shortest pulse, at the cell's named node."""
+    kind, flavour = configuration.split_name(cell_name)
+    corner = cfg.corner(corner_name)
+    item = f"{cell_name} {corner_name}"
+    named = cfg.named.get(kind)
+    shortest = shortest_pulse(cfg.pulses)
+
+    def refused(note):
+        return [Finding("flip present", item, None, "every point flips", False, note),
+                Finding("fanout slope", item, None, "named node", False, note)]
+
+    if named is None:
+        return refused(f"{cfg.path} names no node for {kind}")
+    layout = Layout(build, cell_name, corner_name)
+    try:
+        plan = fetch(layout.path("states.json"))
+        state = states.parse_label(named.state, plan["inputs"])
+        numbers = {spec.name: named_sweep(plan, state, named.net, named.strike, spec.name) for spec in cfg.pulses}
+        results = {name: fetch(layout.path(f"sweep_{number}.json")) for name, number in numbers.items()}
+    except AmquellError as error:
+        return refused(str(error))
+
+    item = f"{cell_name} {corner_name} {named.net} {states.label(state)} {named.strike}"
+    findings = []
+    for spec in cfg.pulses:
+        charges = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in results[spec.name]["points"]}
+        findings.append(judge_flip_present(f"{item} {spec.name}", charges))
+
+    value = shortest.axis_values[0]
+    points = {p["fanout"]: p for p in results[shortest.name]["points"] if p["tau_ps"] == value}
+    slope_item = f"{item} {shortest.name} {shortest.axis} {value:g}"
+    inverter_name = configuration.full_name("INVx1", flavour)
+    missing = None
+    try:
+        capacitance = fetch(Layout(build, inverter_name, corner_name).path("pins.json"))["pins"]["A"]["capacitance"]
+    except (AmquellError, KeyError) as error:
+        capacitance, missing = None, f"no input capacitance of INVx1: {error}"
+
+    # the rule bisects the table's brackets in transients of its own
+    def start():
+        return slope_strikes(search.planned_sweep(cell_name, plan["sweeps"][numbers[shortest.name]]),
+                             kit.load_cell(cfg, cell_name), kit.load_cell(cfg, inverter_name), corner,
+                             kit.model_path(cfg, corner), kit.osdi_path(cfg), shortest, cfg.search,
+                             Path(build) / "runs" / "qa" / "slope" / cell_name / corner_name)
+
+    slope = measured_fanout_slope(slope_item, points, capacitance, corner.vdd, start)
+    return findings + [replace(slope, note=missing) if missing else slope]
+
+
+def playback_findings(cfg, build, cell_name, corner_name, pending):
+    """Each searched row's worst playback error, and each least value refused for a failed point.
+
+    A cell with either must be out of its merged library and listed.
+    """
+    layout = Layout(build, cell_name, corner_name)
+    merged = merged_library(build, layout.flavour, corner_name)
+    try:
+        result = fetch(layout.result)
+        refused = table.refusals(result.get("least"), str(layout.result))
+    except AmquellError as error:
+        return [Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False, str(error))]
+
+    # a library that every cell left is not written, which only a cell that is left out may find
+    if not merged.is_file() and not result["playback"]["misses"] and not refused:
+        return [Finding("playback", f"{cell_name} {corner_name}", None, "at most 1", False, f"{merged} is missing")]
+    text = merged.read_text() if merged.is_file() else ""
+    written = re.search(rf"^\s*cell \({re.escape(cell_name)}\)", text, re.MULTILINE) is not None
+    listed = f"liberty:{cell_name}/{corner_name}/present" in pending
+    return (judge_playback(cell_name, corner_name, result["rows"], written, listed)
+            + judge_refused(cell_name, corner_name, refused, written, listed))
+
+
+def run(cfg, build):
+    """Every rule of the profile's build, written to build/qa and printed; a miss fails the run."""
+    findings = []
+    for spec in cfg.pulses:
+        findings += pulse_charge(spec, Path(build) / "runs" / "qa" / f"charge_{spec.name}")
+    pending = pending_rows(PENDING)
+    # playback is an accuracy gate, which the pending list never holds
+    if any(key.startswith("qa:playback") for key in pending):
+        findings.append(Finding("playback", "signoff/pending", None, "no row", False,
+                                "the pending list holds a playback row"))
+    outside = []
+    for corner in cfg.corners:
+        for cell in cfg.cells:
+            if not cfg.has_charge(cell, corner):
+                outside.append(f"{cell} {corner}")
+                continue
+            findings += named_findings(cfg, build, cell, corner)
+            findings += playback_findings(cfg, build, cell, corner, pending)
+    write_report(Path(build) / "qa", findings, run_id(cfg))
+    print((Path(build) / "qa" / "summary.txt").read_text(), end="")
+    if outside:
+        print(f"not judged by the named-node and playback rules, outside the charge scope of the profile: "
+              f"{', '.join(outside)}")
+    refuse_misses(findings)

@@ -1,9 +1,10 @@
 import json
 import math
+import re
 import statistics
 from pathlib import Path
 
-from amquell import AmquellError, table
+from amquell import AmquellError, kit, table
 
 CORNERS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
 
@@ -302,3 +303,19 @@ def edge_study(folders, corners, axes, named=None, worst=10):
                 for key in shown]
         lines += [f"Worst points at {corner}, by the larger error of the edges:", ""] + _table(header, rows)
     return "\n".join(lines)
+
+
+# the two points at which the kit's files show the input edge most
+STUDY_POINTS = (("NAND2xp33_ASAP7_75t_R", "A-Y", "cell_fall", "6 0"), ("INVx1_ASAP7_75t_R", "A-Y", "cell_fall", "6 0"))
+
+
+def edge_study_of(cfg, folders):
+    """The edge study of the configuration's corners, with the study points of its cells."""
+    def axes(corner, cell, arc):
+        pins = re.fullmatch(r"(\w+)-(\w+)(@.*)?", arc)
+        if not pins:
+            raise AmquellError(f"{cell}: arc '{arc}' is not INPUT-OUTPUT")
+        return kit.shipped_index(cfg, cell, corner)[pins.group(2)][pins.group(1)]["cell_rise"]
+
+    named = {corner: [point for point in STUDY_POINTS if point[0] in cfg.cells] for corner in cfg.corners}
+    return edge_study(folders, list(cfg.corners), axes, named)

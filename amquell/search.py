@@ -462,3 +462,9 @@ def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts,
     if result.transients != sum(p.runs for p in points):
         raise AmquellError(f"transient count {result.transients} disagrees with the points: {describe(sweep)}")
     return result
+
+
+def planned_sweep(cell, entry):
+    """The sweep of one entry of a cell's states.json."""
+    return Sweep(cell, entry["state"], entry["net"], entry["strike"], entry["device"], entry["node"], entry["output"],
+                 entry["output_level"], entry["pulse"])

@@ -3,6 +3,10 @@ from dataclasses import dataclass, field
 
 from amquell import AmquellError, spice
 
+# contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
+# the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
+DIFFUSION_UM = 0.034
+
 
 @dataclass
 class Arc:

@@ -1,4 +1,3 @@
-import argparse
 import json
 import re
 import shutil
@@ -87,17 +86,17 @@ def fake_simulate(monkeypatch):
 @pytest.fixture
 def timing_only_nand(fake_simulate):
     """NAND2xp33 R built through the arc and cell commands on the fake simulator, with pins of placeholder values."""
-    from amquell import cli
+    from amquell import arcs, cell as assembly, layout as layouts
 
     def build(cfg, folder, corner):
         cell = "NAND2xp33_ASAP7_75t_R"
-        layout = cli.Layout(folder, cell, corner)
+        layout = layouts.Layout(folder, cell, corner)
         layout.work.mkdir(parents=True)
         shutil.copy(ROOT / "tests" / "cases" / "nand2xp33_r_states.json", layout.path("states.json"))
         pins = {pin: {"capacitance": 0.5, "rise_capacitance": 0.49, "fall_capacitance": 0.51} for pin in "AB"}
         layout.path("pins.json").write_text(json.dumps({"pins": pins, "run": "test"}))
         for number in range(2):
-            cli.command_arc(cfg, argparse.Namespace(build=str(folder), cell=cell, corner=corner, number=number))
-        cli.command_cell(cfg, argparse.Namespace(build=str(folder), cell=cell, corner=corner))
+            arcs.arc(cfg, folder, cell, corner, number)
+        assembly.assemble(cfg, folder, cell, corner)
         return layout
     return build

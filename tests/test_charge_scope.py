@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import json
 from pathlib import Path
@@ -6,6 +5,8 @@ from pathlib import Path
 import pytest
 
 from amquell import AmquellError, cli, config, qa
+from amquell.plan import cell_plan
+from amquell.layout import Layout
 from conftest import standalone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,15 +88,15 @@ def test_plan_of_a_timing_only_profile_has_no_csv(tmp_path, capsys):
 def test_states_outside_plan_no_sweep(tmp_path):
     cfg = config.load(scoped(tmp_path, f'{{ cells = ["{NAND}"] }}'), "scoped")
     for cell in (INVERTER, NAND):
-        cli.command_states(cfg, argparse.Namespace(build=str(tmp_path / "build"), cell=cell, corner="tt"))
-    inverter = cli.Layout(tmp_path / "build", INVERTER, "tt")
+        cell_plan(cfg, tmp_path / "build", cell, "tt")
+    inverter = Layout(tmp_path / "build", INVERTER, "tt")
     plan = json.loads(inverter.path("states.json").read_text())
     rules = inverter.makefile.read_text()
     assert plan["sweeps"] == [] and plan["charge"] is False and len(plan["arcs"]) == 1
     assert " sweep " not in rules and " playback " not in rules and " grid " not in rules
     assert "qcrit.csv" not in rules and f"{INVERTER}.lib &:" in rules
 
-    nand = cli.Layout(tmp_path / "build", NAND, "tt")
+    nand = Layout(tmp_path / "build", NAND, "tt")
     plan = json.loads(nand.path("states.json").read_text())
     assert plan["charge"] is True and any(sweep["status"] == "searched" for sweep in plan["sweeps"])
     assert " sweep " in nand.makefile.read_text() and "qcrit.csv" in nand.makefile.read_text()
@@ -131,7 +132,7 @@ def test_qa_judges_inside_only(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(qa, "pulse_charge", lambda spec, folder: [])
     cfg = config.load(scoped(tmp_path, f'{{ cells = ["{INVERTER}"], corners = ["tt"] }}'), "scoped")
     with pytest.raises(AmquellError, match="flip present missed"):
-        cli.command_qa(cfg, argparse.Namespace(build=str(tmp_path / "build")))
+        qa.run(cfg, tmp_path / "build")
     report = json.loads((tmp_path / "build" / "qa" / "report.json").read_text())
     items = {(f["rule"], f["item"]) for f in report["findings"]}
     assert items == {("flip present", f"{INVERTER} tt"), ("fanout slope", f"{INVERTER} tt"),

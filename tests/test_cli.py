@@ -5,7 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from amquell import cli, config, qa, search
+from amquell import AmquellError, cell, cli, config, kit, qa, search
+from amquell.layout import Layout
 
 ROOT_CONFIG = str(Path(__file__).resolve().parent.parent / "amquell.toml")
 
@@ -128,7 +129,7 @@ def strikes(monkeypatch):
 def findings_of(build):
     cfg = config.load(ROOT_CONFIG, "sample")
     return {(f.rule, f.item.split()[-1] if f.rule == "flip present" else "slope"): f
-            for f in cli.named_findings(cfg, str(build), "INVx1_ASAP7_75t_R", "tt")}
+            for f in qa.named_findings(cfg, str(build), "INVx1_ASAP7_75t_R", "tt")}
 
 
 def test_named_rules_on_the_sample_figures(tmp_path, strikes):
@@ -161,29 +162,29 @@ def test_named_rules_without_capacitance_fail(tmp_path, strikes):
 
 def test_named_rules_without_a_build_fail(tmp_path):
     cfg = config.load(ROOT_CONFIG, "sample")
-    found = cli.named_findings(cfg, str(tmp_path), "NAND2xp33_ASAP7_75t_R", "tt")
+    found = qa.named_findings(cfg, str(tmp_path), "NAND2xp33_ASAP7_75t_R", "tt")
     assert [f.passed for f in found] == [False, False]
     assert "states.json is missing" in found[0].note
 
 
 def test_named_rules_without_a_named_node_fail(tmp_path):
     cfg = dataclasses.replace(config.load(ROOT_CONFIG, "sample"), named={})
-    found = cli.named_findings(cfg, str(named_build(tmp_path, GOOD)), "INVx1_ASAP7_75t_R", "tt")
+    found = qa.named_findings(cfg, str(named_build(tmp_path, GOOD)), "INVx1_ASAP7_75t_R", "tt")
     assert [f.passed for f in found] == [False, False] and "names no node for INVx1" in found[0].note
 
 
 def test_failed_sweep_is_listed_only_when_asked(tmp_path):
     build = named_build(tmp_path, GOOD)
-    layout = cli.Layout(build, "INVx1_ASAP7_75t_R", "tt")
+    layout = Layout(build, "INVx1_ASAP7_75t_R", "tt")
     plan = json.loads(layout.path("states.json").read_text())
     for sweep in plan["sweeps"]:
         sweep.update(device="NM0", area_um2=0.0018)
     layout.path("sweep_1.json").unlink()
     layout.path("sweep_1.failed.json").write_text(json.dumps({"error": "transient aborted at 9.1 ps\nmore", "run": "r1"}))
-    rows = cli.cell_rows(layout, plan, failures=True)
+    rows = cell.cell_rows(layout, plan, failures=True)
     assert [r["status"] for r in rows] == ["searched", "failed"] and rows[1]["error"] == "transient aborted at 9.1 ps"
-    with pytest.raises(cli.AmquellError, match="sweep_1.json is missing"):
-        cli.cell_rows(layout, plan)
+    with pytest.raises(AmquellError, match="sweep_1.json is missing"):
+        cell.cell_rows(layout, plan)
 
 
 # failed grid points
@@ -195,7 +196,7 @@ FAILED_POINT = {"fanout": 2, "tau_ps": 5.0, "charge_fc": "failed", "lower_fc": 3
 
 def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
     build = named_build(tmp_path, GOOD)
-    layout = cli.Layout(build, "INVx1_ASAP7_75t_R", "tt")
+    layout = Layout(build, "INVx1_ASAP7_75t_R", "tt")
     plan = json.loads(layout.path("states.json").read_text())
     plan["outputs"] = ["Y"]
     for sweep in plan["sweeps"]:
@@ -204,15 +205,15 @@ def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
     record["points"][1] = dict(FAILED_POINT)
     layout.path("sweep_1.json").write_text(json.dumps(record))
 
-    rows = cli.cell_rows(layout, plan)
+    rows = cell.cell_rows(layout, plan)
     assert rows[1]["charges"] == {"q_t5_f1": 2.006, "q_t5_f2": "failed"}
     assert rows[1]["failed"] == {"q_t5_f2": {"lower_fc": 3.2, "error": STOPPED}} and rows[0]["failed"] == {}
 
     # the bound lies above the least flip of Y, 1.047 fC, so the value stands; without the bound it is refused
-    least = cli.least_per_output(plan, rows)["Y"]
+    least = cell.least_per_output(plan, rows)["Y"]
     assert (least["charge_fc"], least["refused"], least["point"]) == (1.047, False, "q_t5_f1")
     rows[1]["failed"]["q_t5_f2"]["lower_fc"] = None
-    least = cli.least_per_output(plan, rows)["Y"]
+    least = cell.least_per_output(plan, rows)["Y"]
     assert (least["charge_fc"], least["refused"], least["pulse"], least["point"]) == (None, True, "physerd", "q_t5_f2")
     assert STOPPED in least["reason"]
 
@@ -225,18 +226,18 @@ def sweep_build(tmp_path, monkeypatch):
     entry = {"state": {"A": 0}, "net": "Y", "strike": "nmos_drain", "device": "NM0", "node": "N_M0_d", "output": "Y",
              "output_level": 1, "pulse": "dexp", "status": "searched"}
     (folder / "states.json").write_text(json.dumps({"cell": "INVx1_ASAP7_75t_R", "sweeps": [entry]}))
-    monkeypatch.setattr(cli, "load_cell", lambda cfg, cell: None)
-    monkeypatch.setattr(cli.kit, "model_path", lambda cfg, corner: "models")
-    monkeypatch.setattr(cli.kit, "osdi_path", lambda cfg: "osdi")
+    monkeypatch.setattr(kit, "load_cell", lambda cfg, cell: None)
+    monkeypatch.setattr(kit, "model_path", lambda cfg, corner: "models")
+    monkeypatch.setattr(kit, "osdi_path", lambda cfg: "osdi")
     # records stand in for the points of the search, as its point records hold them
-    monkeypatch.setattr(cli.search, "point_record", lambda point: point)
+    monkeypatch.setattr(search, "point_record", lambda point: point)
 
     def searched(outcome):
         def run_sweep(*arguments):
             if isinstance(outcome, Exception):
                 raise outcome
             return SimpleNamespace(points=outcome, transients=sum(p["runs"] for p in outcome))
-        monkeypatch.setattr(cli.search, "run_sweep", run_sweep)
+        monkeypatch.setattr(search, "run_sweep", run_sweep)
         return ["--config", ROOT_CONFIG, "--build", str(tmp_path), "sweep", "INVx1_ASAP7_75t_R", "tt", "0"], folder
     return searched
 
@@ -253,7 +254,7 @@ def test_sweep_with_a_failed_point_finishes(sweep_build, capsys):
 
 
 def test_sweep_that_hits_a_limit_fails_with_its_record(sweep_build, capsys):
-    argv, folder = sweep_build(cli.AmquellError("search hit its bisections limit of 12: INVx1_ASAP7_75t_R"))
+    argv, folder = sweep_build(AmquellError("search hit its bisections limit of 12: INVx1_ASAP7_75t_R"))
     assert cli.main(argv) == 1
     assert "bisections limit of 12" in json.loads((folder / "sweep_0.failed.json").read_text())["error"]
     assert "bisections limit of 12" in capsys.readouterr().err

@@ -1,11 +1,12 @@
-import argparse
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from amquell import AmquellError, cli, config, index, kit
+from amquell import AmquellError, arcs, cli, config, index, kit
+from amquell.plan import cell_plan
+from amquell.layout import Layout
 from conftest import standalone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -192,8 +193,7 @@ def test_arc_on_a_given_index_runs_its_points_only(tmp_path, fake_simulate):
     folder = tmp_path / "build" / "cells" / "R" / "tt" / CELL
     folder.mkdir(parents=True)
     shutil.copy(CASES / "nand2xp33_r_states.json", folder / "states.json")
-    args = argparse.Namespace(build=str(tmp_path / "build"), cell=CELL, corner="tt", number=0)
-    cli.command_arc(cfg, args)
+    arcs.arc(cfg, tmp_path / "build", CELL, "tt", 0)
 
     record = json.loads((folder / "arc_0.json").read_text())
     assert len(fake_simulate) == 1 and len(fake_simulate[0]) == 8 * 7
@@ -236,8 +236,8 @@ def test_index_enters_the_run_id(tmp_path):
 def test_arc_rules_depend_on_the_index(tmp_path):
     target = write(tmp_path, build(tmp_path / "made"))
     cfg = config.load(given_config(tmp_path, target), "given")
-    cli.command_states(cfg, argparse.Namespace(build=str(tmp_path / "build"), cell=CELL, corner="tt"))
-    rules = cli.Layout(tmp_path / "build", CELL, "tt").makefile.read_text()
+    cell_plan(cfg, tmp_path / "build", CELL, "tt")
+    rules = Layout(tmp_path / "build", CELL, "tt").makefile.read_text()
     arc = tmp_path / "build" / "cells" / "R" / "tt" / CELL / "arc_1.json"
     assert f"ARC_FILES += {arc}\n" in rules
-    assert f"{arc}: {cli.Layout(tmp_path / 'build', CELL, 'tt').makefile} decks/arc.sp {target}\n" in rules
+    assert f"{arc}: {Layout(tmp_path / 'build', CELL, 'tt').makefile} decks/arc.sp {target}\n" in rules

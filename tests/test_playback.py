@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from amquell import AmquellError, cli, config, csvout, kit, playback, qa, search
+from amquell import AmquellError, cell, cli, config, csvout, kit, playback, qa, search
 from amquell.config import PlaybackSettings
 
 FANOUTS = [1, 2, 4, 8, 16]
@@ -449,7 +449,7 @@ MISS = {"node": "Y", "state": "A=0", "strike": "nmos_drain", "output": "Y", "pul
 def test_merge_leaves_out_a_cell_that_misses(tmp_path, capsys):
     kept = write_result(tmp_path, "INVx1_ASAP7_75t_R", [])
     dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [MISS])
-    assert cli.passed_playback([kept, dropped], "merged.lib") == [kept]
+    assert cell.passed_playback([kept, dropped], "merged.lib") == [kept]
     assert "NAND2xp33_ASAP7_75t_R tt is left out of merged.lib: 1 playback misses" in capsys.readouterr().err
 
 
@@ -471,13 +471,13 @@ def test_merge_leaves_out_a_cell_with_a_refused_least_value(tmp_path, capsys):
     kept = write_result(tmp_path, "INVx1_ASAP7_75t_R", [], {"Y": {"charge_fc": 1.047, "refused": False}})
     dropped = write_result(tmp_path, "NAND2xp33_ASAP7_75t_R", [], REFUSED)
     for order in ([kept, dropped], [dropped, kept]):
-        assert cli.passed_playback(order, "merged.lib") == [kept]
+        assert cell.passed_playback(order, "merged.lib") == [kept]
         assert (f"NAND2xp33_ASAP7_75t_R tt is left out of merged.lib: no least value of Y, failed point q_t5_f8 "
                 f"(node Y): no lower bound ({STOPPED})") in capsys.readouterr().err
 
     # a cell with both a miss and a refusal is named for each
     both = write_result(tmp_path, "AOI22xp5_ASAP7_75t_R", [MISS], REFUSED)
-    assert cli.passed_playback([both], "merged.lib") == []
+    assert cell.passed_playback([both], "merged.lib") == []
     assert capsys.readouterr().err.count("AOI22xp5_ASAP7_75t_R tt is left out") == 2
 
 
@@ -499,13 +499,13 @@ def test_merge_csv_without_the_refused_cell(cfg, tmp_path, capsys):
 def test_merge_without_least_values_fails(tmp_path):
     (tmp_path / "INVx1_ASAP7_75t_R.json").write_text(json.dumps({"corner": {"name": "tt"}, "playback": {"misses": []}}))
     with pytest.raises(AmquellError, match="holds no least values"):
-        cli.passed_playback([tmp_path / "INVx1_ASAP7_75t_R.lib"], "merged.lib")
+        cell.passed_playback([tmp_path / "INVx1_ASAP7_75t_R.lib"], "merged.lib")
 
 
 def test_merge_without_the_cell_result_fails(tmp_path):
     (tmp_path / "INVx1_ASAP7_75t_R.lib").write_text("")
     with pytest.raises(AmquellError, match="INVx1_ASAP7_75t_R.json is missing"):
-        cli.passed_playback([tmp_path / "INVx1_ASAP7_75t_R.lib"], "merged.lib")
+        cell.passed_playback([tmp_path / "INVx1_ASAP7_75t_R.lib"], "merged.lib")
 
 
 def test_widest_playback_file_stays_under_the_limit(cfg, tmp_path, fax1_rows):
@@ -570,7 +570,7 @@ def built_cell(build, errors, merged_text, least=None):
 def test_qa_reads_the_merged_library_and_the_pending_list(cfg, tmp_path, errors, merged_text, listed, verdict):
     built_cell(tmp_path, errors, merged_text)
     pending = {"liberty:NAND2xp33_ASAP7_75t_R/tt/present"} if listed else set()
-    findings = cli.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", pending)
+    findings = qa.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", pending)
     worst = min(findings, key=lambda f: (f.passed, not f.listed))
     assert (worst.passed, worst.listed) == {"pass": (True, False), "MISS": (False, False),
                                             "listed MISS": (False, True)}[verdict]
@@ -586,7 +586,7 @@ def test_qa_reads_the_merged_library_and_the_pending_list(cfg, tmp_path, errors,
 def test_qa_of_a_refused_least_value(cfg, tmp_path, merged_text, listed, verdict):
     built_cell(tmp_path, (0.3, 0.9), merged_text, REFUSED)
     pending = {"liberty:NAND2xp33_ASAP7_75t_R/tt/present"} if listed else set()
-    findings = cli.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", pending)
+    findings = qa.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", pending)
     assert [f.passed for f in findings] == [True, True, False]
     refused = findings[2]
     assert refused.rule == "failed point" and refused.item == "NAND2xp33_ASAP7_75t_R tt Y"
@@ -604,7 +604,7 @@ def test_qa_of_a_cell_without_least_values_fails(cfg, tmp_path):
     result = json.loads(path.read_text())
     del result["least"]
     path.write_text(json.dumps(result))
-    findings = cli.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", set())
+    findings = qa.playback_findings(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt", set())
     assert [f.passed for f in findings] == [False] and "holds no least values" in findings[0].note
 
 
@@ -709,7 +709,7 @@ def test_refinement_pass_in_ngspice(tmp_path, capsys):
 def test_bound_beside_a_flipping_window(cfg, cells, tmp_path, capsys):
     # NAND2xp33 R tt, net 6 at A=0 B=1, dexp: fanout 16 at tau_f 10 ps gives no_flip, and fixed charges flip Y at
     # fanout 12 and 13.2 ps only from 3.69 to 4.54 fC, so the fresh flip lies far below the bound of the ceilings
-    analysed = cli.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
+    analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
     strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
     sweep = analysed.sweep(strike, "Y", "dexp")
     spec, fanouts, taus = cfg.pulse("dexp"), [8, 16], [10.0, 20.0]

@@ -304,10 +304,10 @@ def test_measured_slope_that_cannot_load_fails():
 @pytest.mark.ngspice
 def test_slope_charges_against_fixed_charges(cfg, tmp_path, capsys):
     # BUFx8 R tt at its named node, where the 1 % of the table moves the slope by 0.64
-    from amquell import cli, states
+    from amquell import cli, probe, states
 
     named, spec = cfg.named["BUFx8"], qa.shortest_pulse(cfg.pulses)
-    analysed = cli.Analysed(cfg, "BUFx8_ASAP7_75t_R", "tt", tmp_path / "cell")
+    analysed = probe.Analysed(cfg, "BUFx8_ASAP7_75t_R", "tt", tmp_path / "cell")
     state = states.parse_label(named.state, analysed.cell.inputs)
     strike = next(s for s in analysed.found.strikes
                   if s.state == state and s.net == named.net and s.kind == named.strike)

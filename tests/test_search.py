@@ -5,7 +5,7 @@ import statistics
 
 import pytest
 
-from amquell import AmquellError, cli, config, kit, search, spice
+from amquell import AmquellError, config, kit, probe, search, spice
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 WHERE = search.describe(SWEEP)
@@ -412,7 +412,7 @@ def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
     # 11.5 fC ceiling, where net 6 is driven far below VSS; this is why a ceiling that does not flip is scanned
     # an INVx1 deck is loaded first, so that the NAND2xp33 deck must find its own cell.sp
     strikes(cfg, cells, tmp_path / "inverter")
-    analysed = cli.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
+    analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
     strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
     sweep = analysed.sweep(strike, "Y", "dexp")
     spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(5.0,))

@@ -1,0 +1,117 @@
+import sys
+import time
+
+from amquell import AmquellError, config as configuration, kit, playback, search, table
+from amquell.layout import Layout, dump, fetch, planned, run_id
+
+
+def inverter(cfg, layout):
+    return kit.load_cell(cfg, configuration.full_name("INVx1", layout.flavour))
+
+
+def sweep(cfg, build, cell_name, corner_name, number):
+    started = time.monotonic()
+    layout, corner, entry, cell = planned(cfg, build, cell_name, corner_name, "sweeps", number)
+    load = inverter(cfg, layout)
+    spec = cfg.pulse(entry["pulse"])
+    planned_sweep = search.planned_sweep(cell_name, entry)
+    # a sweep that fails leaves a record that names its error, so that a summary can list it, and the job fails;
+    # failed grid points are part of a finished sweep and are only named
+    failed = layout.path(f"sweep_{number}.failed.json")
+    failed.unlink(missing_ok=True)
+    try:
+        result = search.run_sweep(planned_sweep, cell, load, corner, kit.model_path(cfg, corner),
+                                  kit.osdi_path(cfg), spec, cfg.fanouts, cfg.search, layout.runs / f"sweep_{number}")
+    except AmquellError as error:
+        dump(failed, dict(entry, error=str(error), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
+        raise
+    points = [search.point_record(p) for p in result.points]
+    for point in points:
+        if point["charge_fc"] == table.FAILED:
+            bound = "no lower bound" if point["lower_fc"] is None else f"lower bound {point['lower_fc']:.4g} fC"
+            print(f"amquell: {search.describe(planned_sweep)}, fanout {point['fanout']}, {spec.axis} "
+                  f"{point['tau_ps']:g}: failed, {bound}: {point.get('error')}", file=sys.stderr)
+    dump(layout.path(f"sweep_{number}.json"),
+         dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
+              seconds=round(time.monotonic() - started, 1)))
+
+
+def grid_of(cfg, layout, passed):
+    """The cell's critical-charge grid at a playback pass: the configuration's, then each refinement's."""
+    if passed == 0:
+        return playback.first_grid(cfg.fanouts, cfg.pulses)
+    return fetch(layout.grid(passed))
+
+
+def check_pass(cfg, passed):
+    if not 0 <= passed <= cfg.playback.passes:
+        raise AmquellError(f"playback pass {passed} is not one of 0 to {cfg.playback.passes}")
+
+
+def play(cfg, build, cell_name, corner_name, number, passed):
+    started = time.monotonic()
+    check_pass(cfg, passed)
+    layout, corner, entry, cell = planned(cfg, build, cell_name, corner_name, "sweeps", number)
+    if entry["status"] != "searched":
+        raise AmquellError(f"{cell_name}: sweep {number} is {entry['status']} and has no table to play back")
+    spec = cfg.pulse(entry["pulse"])
+    grid = grid_of(cfg, layout, passed)
+    fanouts, taus = grid["fanouts"], grid["axes"][spec.name]
+    if passed == 0:
+        previous = fetch(layout.path(f"sweep_{number}.json"))
+        before, spent, seconds = [], {"table": previous["transients"], "playback": 0}, previous["seconds"]
+    else:
+        previous = fetch(layout.playback(number, passed - 1))
+        before, spent, seconds = previous["playback"], previous["spent"], previous["seconds"]
+
+    planned_sweep = search.planned_sweep(cell_name, entry)
+    where = search.describe(planned_sweep)
+    fresh = playback.Fresh(planned_sweep, cell, inverter(cfg, layout), corner, kit.model_path(cfg, corner),
+                           kit.osdi_path(cfg), playback.replace_axis(spec, taus), fanouts, cfg.search,
+                           layout.runs / f"playback_{number}_{passed}")
+    points = playback.grow(fresh, previous["points"], fanouts, taus, spec, corner.vdd, cfg.search, where)
+    grown = fresh.count
+    entries = playback.play(fresh, points, fanouts, taus, spec, corner.vdd, cfg.search, cfg.playback, where, before)
+    spent = {"table": spent["table"] + grown, "playback": spent["playback"] + fresh.count - grown}
+    dump(layout.playback(number, passed),
+         dict(entry, points=points, fanouts=fanouts, axis=taus, playback=entries, spent=spent, passed=passed,
+              run=run_id(cfg), seconds=round(seconds + time.monotonic() - started, 1)))
+
+
+def grid(cfg, build, cell_name, corner_name, passed):
+    if passed < 1:
+        raise AmquellError("grid 0 is the configuration's; refinement starts at pass 1")
+    check_pass(cfg, passed)
+    layout = Layout(build, cell_name, corner_name)
+    plan = fetch(layout.path("states.json"))
+    records = {number: fetch(layout.playback(number, passed - 1))
+               for number, entry in enumerate(plan["sweeps"]) if entry["status"] == "searched"}
+    misses = playback.misses_of(records)
+    refined = playback.refine(grid_of(cfg, layout, passed - 1), misses)
+    dump(layout.grid(passed), dict(refined, passed=passed, run=run_id(cfg),
+                                   misses=[playback.miss_record(miss) for miss in misses]))
+
+
+def point(cfg, build, cell_name, corner_name, number, fanout, tau):
+    """One row of a built cell played back at a point chosen by hand, against the table of its last pass."""
+    layout, corner, entry, cell = planned(cfg, build, cell_name, corner_name, "sweeps", number)
+    record = fetch(layout.playback(number, cfg.playback.passes))
+    spec = cfg.pulse(entry["pulse"])
+    fanouts, taus = record["fanouts"], record["axis"]
+    fanout = int(fanout) if fanout.is_integer() else fanout
+    target = playback.chosen_target(fanout, tau, fanouts, taus)
+    planned_sweep = search.planned_sweep(cell_name, entry)
+    where = search.describe(planned_sweep)
+    name = f"point_{number}_f{fanout}_t{tau:g}"
+    fresh = playback.Fresh(planned_sweep, cell, inverter(cfg, layout), corner, kit.model_path(cfg, corner),
+                           kit.osdi_path(cfg), playback.replace_axis(spec, taus), fanouts, cfg.search,
+                           layout.runs / name)
+    found = playback.play_target(fresh, record["points"], fanouts, taus, spec, corner.vdd, cfg.search, target, where)
+    kind = "bound" if found["bound"] else "value"
+    table_value = "none" if found["table_fc"] is None else f"{found['table_fc']:.4g} fC"
+    value = found["fresh_fc"] if isinstance(found["fresh_fc"], str) else f"{found['fresh_fc']:.4g} fC"
+    figure = "-" if found["error"] is None else f"{found['error']:.3g}"
+    print(f"{where}, fanout {fanout}, {spec.axis} {tau:g}, run {run_id(cfg)}")
+    print(f"table {kind} {table_value}, fresh {value} (ceiling {found['ceiling_fc']:.4g} fC) "
+          f"in {found['runs']} transients: error {figure}, {'agrees' if found['agrees'] else 'misses'}"
+          + (f" ({found['note']})" if found.get("note") else ""))
