@@ -682,3 +682,14 @@ def function_value(text, levels):
     if peek() is not None:
         raise AmquellError(f"function \"{text}\": '{peek()}' is left over")
     return value
+
+
+def pin_attributes(path):
+    """The simple attributes of the library, and those of every pin of every cell, as written."""
+    if not path.is_file():
+        raise AmquellError(f"library {path} does not exist")
+    top = parse(path.read_text(), path)
+    if len(top) != 1 or top[0].kind != "library" or top[0].items is None:
+        raise AmquellError(f"{path}: not one library group")
+    cells = {cell.args: {pin.args: _simple(pin) for pin in _groups(cell, "pin")} for cell in _groups(top[0], "cell")}
+    return _simple(top[0]), cells

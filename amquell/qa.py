@@ -4,7 +4,8 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from amquell import AmquellError, config as configuration, kit, playback, pulse, search, spice, states, table
+from amquell import (AmquellError, config as configuration, csvout, kit, liberty, playback, pulse, search, spice,
+                     states, table)
 from amquell.layout import Layout, fetch, merged_library, run_id
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
@@ -383,6 +384,7 @@ def run(cfg, build):
     outside = []
     for corner in cfg.corners:
         for cell in cfg.cells:
+            findings += cell_file_findings(cfg, build, cell, corner, pending)
             if not cfg.has_charge(cell, corner):
                 outside.append(f"{cell} {corner}")
                 continue
@@ -391,6 +393,124 @@ def run(cfg, build):
     write_report(Path(build) / "qa", findings, run_id(cfg))
     print((Path(build) / "qa" / "summary.txt").read_text(), end="")
     if outside:
-        print(f"not judged by the named-node and playback rules, outside the charge scope of the profile: "
+        print(f"not judged by the named-node, playback and least-value rules, outside the charge scope of the profile: "
               f"{', '.join(outside)}")
     refuse_misses(findings)
+
+
+# rules on the written cell files
+
+FILE_SIZE_LIMIT = 50 * 1024
+
+# the written files of a cell with critical charge
+CHARGE_FILES = ("lib", "qcrit.csv", "playback.csv", "ser.csv")
+
+
+def judge_least_value(item, written, charges):
+    """The Liberty critical_charge_min of a pin against the least charge of its CSV rows, both as the CSV prints it.
+
+    written is the attribute's text or None, charges every charge cell of the pin's searched rows as written.
+    """
+    bound = "Liberty = CSV least"
+    values = []
+    for text in charges:
+        if text in (table.NO_FLIP, table.FAILED, ""):
+            continue
+        try:
+            values.append((float(text), text))
+        except ValueError:
+            return Finding("least value", item, None, bound, False, f"CSV charge {text!r} is not a number")
+    if not values:
+        return Finding("least value", item, None, bound, False, "no charge in the CSV")
+    least, printed = min(values)
+    if written is None:
+        return Finding("least value", item, least, bound, False, f"no critical_charge_min, CSV least {printed} fC")
+    try:
+        attribute = float(written)
+    except ValueError:
+        return Finding("least value", item, least, bound, False, f"critical_charge_min {written!r} is not a number")
+    shown = f"{attribute:.4g}"
+    passed = shown == f"{least:.4g}"
+    return Finding("least value", item, attribute, bound, passed, f"Liberty {written} ({shown}), CSV least {printed}")
+
+
+def judge_file_size(path, limit=FILE_SIZE_LIMIT):
+    path = Path(path)
+    bound = f"under {limit} bytes"
+    if not path.is_file():
+        return Finding("file size", path.name, None, bound, False, f"{path} is missing")
+    size = path.stat().st_size
+    return Finding("file size", path.name, float(size), bound, size < limit)
+
+
+def judge_temperature(item, temp_c, marked):
+    """A file of a corner outside -40 to 125 C must say extrapolated, and one inside must not."""
+    low, high = configuration.TEMP_RANGE_C
+    outside = not low <= temp_c <= high
+    said = "says extrapolated" if marked else "says nothing of extrapolation"
+    return Finding("temperature", item, float(temp_c), f"{low:g} to {high:g} C", marked == outside, said)
+
+
+def written_temperature(path):
+    """The temperature that a written cell file gives, and whether it says extrapolated."""
+    path = Path(path)
+    if path.suffix == ".lib":
+        settings, _ = liberty.pin_attributes(path)
+        if "nom_temperature" not in settings:
+            raise AmquellError(f"{path}: no nom_temperature")
+        temp, marked = settings["nom_temperature"], "extrapolated" in settings.get("comment", "")
+    else:
+        if not path.is_file():
+            raise AmquellError(f"{path} is missing")
+        shared = csvout.read_comment(path.read_text().partition("\n")[0], path)
+        if shared["extrapolated"] not in ("yes", "no"):
+            raise AmquellError(f"{path}: extrapolated={shared['extrapolated']} is neither yes nor no")
+        temp, marked = shared["temp"], shared["extrapolated"] == "yes"
+    try:
+        return float(temp), marked
+    except ValueError:
+        raise AmquellError(f"{path}: temperature {temp!r} is not a number") from None
+
+
+def least_value_findings(cell_name, corner_name, library, table_path, listed):
+    """The least-value rule on every output pin of a written cell; a cell on the pending list is a listed miss."""
+    item = f"{cell_name} {corner_name}"
+    try:
+        _, cells = liberty.pin_attributes(library)
+        if cell_name not in cells:
+            raise AmquellError(f"{library} has no cell {cell_name}")
+        _, points, rows = csvout.read_cell(table_path)
+    except AmquellError as error:
+        return [Finding("least value", item, None, "Liberty = CSV least", False, str(error))]
+    findings = []
+    for pin, attributes in cells[cell_name].items():
+        if attributes.get("direction") != "output":
+            continue
+        charges = [row[point] for row in rows if row["output"] == pin and row["status"] == "searched"
+                   for point in points]
+        found = judge_least_value(f"{item} {pin}", attributes.get("critical_charge_min"), charges)
+        findings.append(replace(found, listed=listed and not found.passed))
+    if not findings:
+        findings.append(Finding("least value", item, None, "Liberty = CSV least", False, f"{library}: no output pin"))
+    return findings
+
+
+def cell_file_findings(cfg, build, cell_name, corner_name, pending):
+    """File size and temperature of every written file of the cell, and the least value where it has charge."""
+    layout = Layout(build, cell_name, corner_name)
+    charge = cfg.has_charge(cell_name, corner_name)
+    suffixes = CHARGE_FILES if charge else ("lib",)
+    findings = [judge_file_size(layout.output(suffix)) for suffix in suffixes]
+    for suffix in suffixes:
+        item = f"{cell_name} {corner_name} {suffix}"
+        try:
+            temp, marked = written_temperature(layout.output(suffix))
+        except AmquellError as error:
+            findings.append(Finding("temperature", item, None, "-40 to 125 C", False, str(error)))
+            continue
+        findings.append(judge_temperature(item, temp, marked))
+    if charge:
+        listed = f"liberty:{cell_name}/{corner_name}/present" in pending
+        findings += least_value_findings(cell_name, corner_name, layout.output("lib"), layout.output("qcrit.csv"),
+                                         listed)
+    return findings

@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -345,3 +346,118 @@ def test_slope_charges_against_fixed_charges(cfg, tmp_path, capsys):
         assert cli.main(argv) == 0
         line = capsys.readouterr().out.splitlines()[-1]
         assert [mark[-1] for mark in line.split(": ", 1)[1].split()] == [".", "F"], line
+
+
+# the rules on the written cell files
+
+@pytest.mark.parametrize("written, charges, passed", [
+    ("1.045", ["1.045", "1.532", "no_flip"], True),
+    ("1.04493", ["1.532", "1.045"], True),
+    ("1.045", ["1.532", "1.044"], False),
+    ("1.045", ["1.044", "1.532"], False),
+    ("1.044", ["1.045", "1.532"], False),
+    ("1.532", ["1.045", "1.532"], False),
+])
+def test_least_value(written, charges, passed):
+    found = qa.judge_least_value("INVx1_ASAP7_75t_R tt Y", written, charges)
+    assert found.passed is passed
+
+
+@pytest.mark.parametrize("written, charges, note", [
+    (None, ["1.045"], "no critical_charge_min"),
+    ("1.045", ["no_flip", "failed"], "no charge in the CSV"),
+    ("1.045", ["1.o45"], "is not a number"),
+    ("one", ["1.045"], "is not a number"),
+])
+def test_least_value_without_figures_fails(written, charges, note):
+    found = qa.judge_least_value("INVx1_ASAP7_75t_R tt Y", written, charges)
+    assert not found.passed and note in found.note
+
+
+@pytest.mark.parametrize("size, passed", [(51200, False), (51199, True)])
+def test_file_size_at_the_writers_limit(tmp_path, size, passed):
+    path = tmp_path / "INVx1_ASAP7_75t_R.qcrit.csv"
+    path.write_bytes(b"x" * size)
+    found = qa.judge_file_size(path)
+    assert qa.FILE_SIZE_LIMIT == 50 * 1024 and found.passed is passed and found.figure == size
+
+
+def test_missing_file_fails_with_its_name(tmp_path):
+    found = qa.judge_file_size(tmp_path / "INVx1_ASAP7_75t_R.ser.csv")
+    assert not found.passed and "INVx1_ASAP7_75t_R.ser.csv is missing" in found.note
+
+
+@pytest.mark.parametrize("temp, marked, passed", [
+    (125, False, True), (126, False, False), (-41, False, False), (-40, False, True),
+    (126, True, True), (-41, True, True), (25, True, False),
+])
+def test_temperature(temp, marked, passed):
+    assert qa.judge_temperature("INVx1_ASAP7_75t_R hot lib", temp, marked).passed is passed
+
+
+EXPECTED = Path(__file__).resolve().parent / "cases" / "cell_inv1_r_tt" / "expected"
+CELL = "INVx1_ASAP7_75t_R"
+
+
+def written_case(tmp_path, lib=lambda text: text, table=lambda text: text):
+    library, charges = tmp_path / f"{CELL}.lib", tmp_path / f"{CELL}.qcrit.csv"
+    library.write_text(lib((EXPECTED / f"{CELL}.lib").read_text()))
+    charges.write_text(table((EXPECTED / f"{CELL}.qcrit.csv").read_text()))
+    return library, charges
+
+
+def test_least_value_of_the_written_case(tmp_path):
+    found = qa.least_value_findings(CELL, "tt", *written_case(tmp_path), listed=False)
+    assert [(f.item, f.passed) for f in found] == [(f"{CELL} tt Y", True)]
+
+
+def test_least_value_one_digit_lower_in_the_csv(tmp_path):
+    library, charges = written_case(tmp_path, table=lambda text: text.replace(",1.532,", ",1.044,", 1))
+    (found,) = qa.least_value_findings(CELL, "tt", library, charges, listed=False)
+    assert not found.passed and not found.listed and "CSV least 1.044" in found.note
+    (found,) = qa.least_value_findings(CELL, "tt", library, charges, listed=True)
+    assert not found.passed and found.listed
+
+
+@pytest.mark.parametrize("edit, note", [
+    (lambda text: text.replace("critical_charge_min : 1.045;", ""), "no critical_charge_min"),
+    (lambda text: text.replace("cell (INVx1_ASAP7_75t_R)", "cell (BUFx8_ASAP7_75t_R)"), "has no cell"),
+    (lambda text: text[:len(text) // 2], "end of file"),
+])
+def test_least_value_of_a_garbled_library_fails(tmp_path, edit, note):
+    (found,) = qa.least_value_findings(CELL, "tt", *written_case(tmp_path, lib=edit), listed=False)
+    assert not found.passed and note in found.note
+
+
+def test_least_value_without_a_csv_fails(tmp_path):
+    library, charges = written_case(tmp_path)
+    charges.unlink()
+    (found,) = qa.least_value_findings(CELL, "tt", library, charges, listed=False)
+    assert not found.passed and "does not exist" in found.note
+
+
+@pytest.mark.parametrize("temp, extrapolated", [("25", "no"), ("126", "yes")])
+def test_written_temperature_of_a_csv(tmp_path, temp, extrapolated):
+    _, charges = written_case(tmp_path, table=lambda text: text.replace(
+        "temp=25 extrapolated=no", f"temp={temp} extrapolated={extrapolated}"))
+    assert qa.written_temperature(charges) == (float(temp), extrapolated == "yes")
+
+
+def test_written_temperature_of_a_library(tmp_path):
+    library, _ = written_case(tmp_path)
+    assert qa.written_temperature(library) == (25.0, False)
+    library, _ = written_case(tmp_path, lib=lambda text: text.replace(
+        "nom_temperature : 25;", "nom_temperature : 150;").replace(
+        "25 C;", "150 C; extrapolated: temperature outside -40 to 125 C;"))
+    assert qa.written_temperature(library) == (150.0, True)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("extrapolated=no", "extrapolated=maybe"), "neither yes nor no"),
+    (lambda text: text.replace("temp=25", "temp=warm"), "is not a number"),
+    (lambda text: text.replace("temp=25 ", ""), "shared fields missing: temp"),
+])
+def test_written_temperature_of_a_garbled_csv_fails(tmp_path, edit, message):
+    _, charges = written_case(tmp_path, table=edit)
+    with pytest.raises(AmquellError, match=message):
+        qa.written_temperature(charges)
