@@ -1,4 +1,5 @@
 import hashlib
+import math
 import os
 import re
 import string
@@ -90,6 +91,16 @@ class NamedNode:
     strike: str
 
 
+@dataclass(frozen=True)
+class SerSettings:
+    example: bool
+    qs_fc: dict
+    relative_flux: float
+
+
+STRIKES = ("nmos_drain", "pmos_drain")
+
+
 @dataclass
 class Config:
     path: Path
@@ -101,7 +112,7 @@ class Config:
     search: SearchLimits
     timing: TimingSettings
     playback: PlaybackSettings
-    ser: dict
+    ser: SerSettings
     named: dict = field(default_factory=dict)
     digest: str = ""
     raw: dict = field(default_factory=dict)
@@ -166,6 +177,45 @@ def _number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise AmquellError(f"{where}: {value!r} is not a number")
     return float(value)
+
+
+def _positive(value, where):
+    value = _number(value, where)
+    if not (math.isfinite(value) and value > 0):
+        raise AmquellError(f"{where} must be a positive finite number, not {value:g}")
+    return value
+
+
+def _corner(name, entry, path):
+    where = f"corner {name}"
+    vdd = _number(_require(entry, "vdd", where), f"{where} vdd")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise AmquellError(f"{path}: {where}: vdd must be a positive supply in volts, not {vdd:g}")
+    return Corner(name, _require(entry, "models", where), vdd, _number(_require(entry, "temp", where), f"{where} temp"))
+
+
+def _ser(raw, path):
+    table = _require(raw, "ser", str(path))
+    where = "[ser]"
+    if not isinstance(table, dict):
+        raise AmquellError(f"{path}: {where} must be a table")
+    unknown = set(table) - set(SerSettings.__dataclass_fields__)
+    if unknown:
+        raise AmquellError(f"{path}: {where}: unknown keys {', '.join(sorted(unknown))}")
+    example = _require(table, "example", where)
+    if not isinstance(example, bool):
+        raise AmquellError(f"{path}: {where} example must be true or false, not {example!r}")
+    given = _require(table, "qs_fc", where)
+    if not isinstance(given, dict):
+        raise AmquellError(f"{path}: {where} qs_fc must be a table of {' and '.join(STRIKES)}")
+    missing = [kind for kind in STRIKES if kind not in given]
+    unknown = [kind for kind in given if kind not in STRIKES]
+    if missing or unknown:
+        raise AmquellError(f"{path}: {where} qs_fc must give exactly {' and '.join(STRIKES)} "
+                           f"(missing: {', '.join(missing) or 'none'}; unknown: {', '.join(unknown) or 'none'})")
+    qs_fc = {kind: _positive(given[kind], f"{path}: {where} qs_fc.{kind}") for kind in STRIKES}
+    flux = _positive(_require(table, "relative_flux", where), f"{path}: {where} relative_flux")
+    return SerSettings(example, qs_fc, flux)
 
 
 def _pulse(entry):
@@ -310,11 +360,7 @@ def load(path, profile=None):
              for flavour in _require(cells_table, "flavours", "[cells]")
              for kind in _require(cells_table, "kinds", "[cells]")]
 
-    corners = {}
-    for name, entry in _require(raw, "corners", str(path)).items():
-        corners[name] = Corner(name, _require(entry, "models", f"corner {name}"),
-                               float(_require(entry, "vdd", f"corner {name}")),
-                               float(_require(entry, "temp", f"corner {name}")))
+    corners = {name: _corner(name, entry, path) for name, entry in _require(raw, "corners", str(path)).items()}
 
     pulses = [_pulse(entry) for entry in _require(raw, "pulse", str(path))]
     if len({p.name for p in pulses}) != len(pulses):
@@ -342,11 +388,12 @@ def load(path, profile=None):
         if not isinstance(entry, dict):
             raise AmquellError(f"{where}: give net, state and strike")
         strike = _require(entry, "strike", where)
-        if strike not in ("nmos_drain", "pmos_drain"):
+        if strike not in STRIKES:
             raise AmquellError(f"{where}: strike '{strike}' is not nmos_drain or pmos_drain")
         named[kind] = NamedNode(str(_require(entry, "net", where)), str(_require(entry, "state", where)), strike)
 
     paths = _paths(raw["paths"], path) if "paths" in raw else None
+    ser = _ser(raw, path)
 
     charge_cells = charge_corners = timing_index = None
     index_text = b""
@@ -383,7 +430,7 @@ def load(path, profile=None):
 
     # the index file and the recorded edges are inputs of the run, so their bytes enter the run id
     found = Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                   raw.get("ser", {}), named, "", raw, charge_cells, charge_corners, timing_index, paths)
+                   ser, named, "", raw, charge_cells, charge_corners, timing_index, paths)
     edge_text = b""
     if timing.edge == "recorded":
         for name in corners:
