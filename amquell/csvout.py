@@ -15,6 +15,31 @@ def shared_fields(cell, flavour, corner, run):
             "temp": f"{corner.temp:g}", "extrapolated": "yes" if corner.extrapolated else "no", "run": run}
 
 
+def comment_line(fields, keys=SHARED):
+    """The first line of a per-cell CSV: each field as key=value, so no value may hold a space."""
+    for key in keys:
+        if key not in fields:
+            raise AmquellError(f"shared field {key} is missing")
+        if len(str(fields[key]).split()) != 1:
+            raise AmquellError(f"shared field {key}: {fields[key]!r} cannot be written as one key=value word")
+    return "# " + " ".join(f"{key}={fields[key]}" for key in keys) + "\n"
+
+
+def read_comment(line, source, keys=SHARED):
+    if not line.startswith("# "):
+        raise AmquellError(f"{source}: first line is not the shared-field comment")
+    fields = {}
+    for word in line[2:].split():
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise AmquellError(f"{source}: garbled shared field '{word}'")
+        fields[key] = value
+    missing = [key for key in keys if key not in fields]
+    if missing:
+        raise AmquellError(f"{source}: shared fields missing: {', '.join(missing)}")
+    return fields
+
+
 def point_columns(rows):
     columns = []
     for row in rows:
@@ -30,7 +55,7 @@ def cell_csv(shared, rows):
         raise AmquellError(f"critical-charge CSV: shared fields missing: {', '.join(missing)}")
     points = point_columns(rows)
     buffer = io.StringIO()
-    buffer.write("# " + " ".join(f"{key}={shared[key]}" for key in SHARED) + "\n")
+    buffer.write(comment_line(shared))
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(ROW_COLUMNS + tuple(points))
     for row in rows:
@@ -55,17 +80,7 @@ def read_cell(path):
     if not path.is_file():
         raise AmquellError(f"critical-charge CSV {path} does not exist")
     lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("# "):
-        raise AmquellError(f"{path}: first line is not the shared-field comment")
-    shared = {}
-    for word in lines[0][2:].split():
-        key, equals, value = word.partition("=")
-        if not equals:
-            raise AmquellError(f"{path}: garbled shared field '{word}'")
-        shared[key] = value
-    missing = [key for key in SHARED if key not in shared]
-    if missing:
-        raise AmquellError(f"{path}: shared fields missing: {', '.join(missing)}")
+    shared = read_comment(lines[0] if lines else "", path)
     reader = csv.DictReader(lines[1:])
     if reader.fieldnames is None or list(reader.fieldnames[:len(ROW_COLUMNS)]) != list(ROW_COLUMNS):
         raise AmquellError(f"{path}: columns are not {', '.join(ROW_COLUMNS)}, ...")
