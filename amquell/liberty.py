@@ -87,6 +87,55 @@ def header(name, header_units, corner, notes):
     return "\n".join(lines) + "\n"
 
 
+SER_NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+def ser_figures(result):
+    """The relative SER figures of a cell result, checked; None for a cell without them."""
+    ser = result.get("ser")
+    if ser is None:
+        return None
+    cell = result["cell"]
+    missing = [key for key in ("unit", "example", "qs_fc", "relative_flux", "figures") if key not in ser]
+    if missing or not ser["figures"]:
+        raise AmquellError(f"{cell}: the relative SER holds no {', '.join(missing) or 'figures'}")
+    for spec, figure in ser["figures"].items():
+        if not SER_NAME.fullmatch(spec):
+            raise AmquellError(f"{cell}: pulse spec {spec!r} cannot name a Liberty attribute")
+        for key in ("total", "bound", "tau_ps"):
+            value = figure.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < float("inf"):
+                raise AmquellError(f"{cell}: relative SER {key} of {spec} is {value!r}, not a finite value from 0")
+        count = figure.get("bounded_nodes")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+            raise AmquellError(f"{cell}: relative SER bounded_nodes of {spec} is {count!r}, not a whole count")
+    return ser
+
+
+def ser_header(ser):
+    basis = ", ".join(f"{spec} {figure['tau_ps']:g} ps" for spec, figure in ser["figures"].items())
+    qs = ", ".join(f"{kind} {value:g} fC" for kind, value in ser["qs_fc"].items())
+    example = "; example values" if ser["example"] else ""
+    lines = ["  define (relative_ser_unit, library, string);",
+             "  define (relative_ser_basis, library, string);"]
+    lines += [f"  define (relative_ser_{spec}, cell, float);" for spec in ser["figures"]]
+    lines += [f"  relative_ser_unit : \"{ser['unit']}\";",
+              f"  relative_ser_basis : \"fanout 1 at {basis}; Qs {qs}; relative flux {ser['relative_flux']:g}"
+              f"{example}\";"]
+    return "\n".join(lines) + "\n"
+
+
+def ser_lines(ser):
+    lines = []
+    for spec, figure in ser["figures"].items():
+        lines.append(f"    relative_ser_{spec} : {number(figure['total'])};")
+        if figure["bounded_nodes"]:
+            nodes = "node" if figure["bounded_nodes"] == 1 else "nodes"
+            lines.append(f"    /* relative_ser_{spec} bound {number(figure['bound'])}, with {figure['bounded_nodes']} "
+                         f"{nodes} at the search floor */")
+    return lines
+
+
 def table_text(kind, arc):
     rows = ", \\\n          ".join(f"\"{numbers(row)}\"" for row in arc[kind])
     name = template_name(arc["index_1"], arc["index_2"])
@@ -96,10 +145,13 @@ def table_text(kind, arc):
 
 
 def cell_text(result, waves=None):
+    ser = ser_figures(result)
     lines = [f"  cell ({result['cell']}) {{",
-             f"    area : {number(result['area_um2'])};",
-             "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : \"VDD\";", "    }",
-             "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : \"VSS\";", "    }"]
+             f"    area : {number(result['area_um2'])};"]
+    lines += ser_lines(ser) if ser else []
+    lines += [
+        "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : \"VDD\";", "    }",
+        "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : \"VSS\";", "    }"]
     for pin in result["inputs"]:
         capacitance = result["pins"][pin]
         lines += [f"    pin ({pin}) {{",
@@ -230,7 +282,8 @@ def write_cell(path, result, header_units, notes):
         # OpenSTA 3.1.0 looks a waveform's template up among lu_table_template groups only (Warning 1256 otherwise)
         templates[template_name(wave["index_1"], wave["index_2"], "driver")] = template_text(
             wave["index_1"], wave["index_2"], "driver")
-    text = (header(name, header_units, result["corner"], notes)
+    ser = ser_figures(result)
+    text = (header(name, header_units, result["corner"], notes) + (ser_header(ser) if ser else "")
             + "".join(text for _, text in sorted(templates.items()))
             + "".join(waveform_text(wave) for wave in waves.values())
             + cell_text(result, waves) + "}\n")
@@ -370,6 +423,14 @@ class CellFile:
     rise: set
     fall: set
     users: set
+    ser: list = dataclasses.field(default_factory=list)
+
+
+def ser_item(item):
+    """A define or library attribute of the relative SER, which only cells in the charge scope carry."""
+    if item.kind == "define":
+        return item.args.startswith("relative_ser_")
+    return item.kind.startswith("relative_ser_")
 
 
 def split(text, source):
@@ -383,6 +444,9 @@ def split(text, source):
         written = f"  {text[item.start:item.end]}\n"
         if item.items is None and item.kind == "comment":
             found.notes += unquote(item.args).split("; ")
+        elif item.items is None and ser_item(item):
+            key = ("define", item.args.split(",")[0].strip()) if item.kind == "define" else ("attribute", item.kind)
+            found.ser.append((key, item.content, written))
         elif item.items is None or item.kind == "operating_conditions":
             found.settings += written
             found.compared += item.content
@@ -411,7 +475,7 @@ def merge(name, sources):
     """One library from per-cell files: every template and driver waveform kept once, the cells concatenated."""
     if not sources:
         raise AmquellError(f"{name}: no cell files to merge")
-    headers, notes, templates, waveforms, held, cells = {}, [], {}, {}, {}, []
+    headers, notes, templates, waveforms, held, cells, ser = {}, [], {}, {}, {}, [], {}
     rise, fall, users = set(), set(), set()
     for source in sources:
         found = split(source.read_text(), source)
@@ -425,6 +489,11 @@ def merge(name, sources):
             if key in waveforms and waveforms[key][1] != content:
                 raise AmquellError(f"{name}: driver waveform {key} differs between {waveforms[key][3]} and {source}")
             waveforms.setdefault(key, (template, content, written, source))
+        # cells with and without the relative SER merge, but two cells must not give it on different terms
+        for key, content, written in found.ser:
+            if key in ser and ser[key][0] != content:
+                raise AmquellError(f"{name}: {key[1]} differs between {ser[key][2]} and {source}")
+            ser.setdefault(key, (content, written, source))
         held[source] = {key for key, _, _, _ in found.waveforms}
         cells += found.cells
         rise |= found.rise
@@ -452,7 +521,8 @@ def merge(name, sources):
     if len(headers) > 1:
         raise AmquellError(f"{name}: units, thresholds or conditions differ among {', '.join(map(str, sources))}")
     comment = f"  comment : \"{'; '.join(notes)}; merged from {len(sources)} cell files\";\n"
-    return (f"library ({name}) {{\n" + comment + "".join(headers.values())
+    ser_text = "".join(ser[key][1] for key in sorted(ser, key=lambda key: key[0] != "define"))
+    return (f"library ({name}) {{\n" + comment + "".join(headers.values()) + ser_text
             + "".join(templates[key][1] for key in sorted(templates))
             + "".join(waveforms[key][2] for key in order) + "".join(cells) + "}\n")
 
@@ -476,6 +546,7 @@ class LibraryCell:
     outputs: list
     functions: dict
     timings: list
+    attributes: dict = dataclasses.field(default_factory=dict)
 
     def arcs(self, related, output):
         return [timing for timing in self.timings if timing.related == related and timing.output == output]
@@ -572,7 +643,7 @@ def _cell(group, templates, source):
         (area,) = (float(value) for value in areas)
     except ValueError:
         raise AmquellError(f"{where} has no single area in um^2 ({', '.join(areas) or 'none'})") from None
-    return LibraryCell(group.args, area, inputs, outputs, functions, timings)
+    return LibraryCell(group.args, area, inputs, outputs, functions, timings, simple)
 
 
 def read_library(path):
