@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from amquell import AmquellError, csvout, edge, kit, liberty, playback, report, search, states, table
+from amquell import AmquellError, csvout, edge, kit, liberty, playback, report, search, ser, states, table
 from amquell.arcs import driven_by
 from amquell.charge import grid_of
 from amquell.layout import Layout, dump, fetch, run_id
@@ -101,14 +101,17 @@ def assemble(cfg, build, cell_name, corner_name):
     if charge:
         result["playback"] = playback.cell_record(cell_name, corner_name, rows,
                                                   grid_of(cfg, layout, cfg.playback.passes), cfg.playback.passes)
+        rates = ser.cell_ser(cell_name, rows, len(plan["vectors"]), cfg.ser, cfg.search.floor_fc)
+        result["ser"] = ser.liberty_figure(rates)
 
     liberty.write_cell(layout.output("lib"), result, header,
                        liberty.notes(corner, identifier) + [edge.note(cfg, corner.name)])
-    tables = [layout.output("qcrit.csv"), layout.output("playback.csv")]
+    tables = [layout.output("qcrit.csv"), layout.output("playback.csv"), layout.output("ser.csv")]
     if charge:
         shared = csvout.shared_fields(cell_name, layout.flavour, corner, identifier)
         csvout.write_cell(tables[0], shared, rows)
         csvout.write_cell(tables[1], shared, playback.fresh_rows(rows))
+        ser.write_cell(tables[2], shared, rates)
     else:
         # outside the charge scope the cell has no CSV, so that no file of an earlier scope stands for it
         for path in tables:
@@ -155,3 +158,7 @@ def merge_libraries(target, sources):
 
 def merge_tables(target, sources):
     merged(target, sources, lambda path, kept: csvout.merge(kept))
+
+
+def merge_rates(target, sources):
+    merged(target, sources, lambda path, kept: ser.merge(kept))

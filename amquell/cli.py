@@ -7,8 +7,8 @@ from amquell import (AmquellError, arcs, cell, ceiling, charge, config as config
 from amquell.layout import run_id
 
 # commands that take no cell and corner
-WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "ceiling-report", "index", "report", "qa", "map", "paths", "summary",
-               "edges", "edge-study")
+WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
+               "paths", "summary", "edges", "edge-study")
 
 
 def numbers(text, kind=float):
@@ -61,6 +61,7 @@ COMMANDS = {
     "summary": lambda cfg, args: print(cell.summary(cfg, args.build)),
     "merge-lib": lambda cfg, args: cell.merge_libraries(args.target, args.sources),
     "merge-csv": lambda cfg, args: cell.merge_tables(args.target, args.sources),
+    "merge-ser": lambda cfg, args: cell.merge_rates(args.target, args.sources),
     "qa": lambda cfg, args: qa.run(cfg, args.build),
     "node": lambda cfg, args: probe.node(cfg, args.build, node_of(args)),
     "charges": lambda cfg, args: probe.charges(cfg, args.build, node_of(args), numbers(args.charges), **chosen(args)),
@@ -136,7 +137,7 @@ def parser_of():
     sub.add_argument("--signoff", help="report.json of a signoff run")
     sub = commands.add_parser("edge-study")
     sub.add_argument("--edge", action="append", required=True, help="NAME=FOLDER, the models folder of a signoff run")
-    for name in ("merge-lib", "merge-csv", "ceiling-report", "index"):
+    for name in ("merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index"):
         sub = commands.add_parser(name)
         sub.add_argument("target")
         sub.add_argument("sources", nargs="+")

@@ -9,6 +9,7 @@ def build_plan(cfg, build):
     lines = []
     if any(cfg.has_charge(cell, corner) for corner in cfg.corners for cell in cfg.cells):
         lines.append(f"QCRIT = {Path(build) / 'qcrit.csv'}")
+        lines.append(f"SER = {Path(build) / 'ser.csv'}")
     for corner in cfg.corners:
         for cell in cfg.cells:
             layout = Layout(build, cell, corner)
@@ -20,6 +21,7 @@ def build_plan(cfg, build):
             if not cfg.has_charge(cell, corner):
                 continue
             lines.append(f"CELL_CSVS += {layout.output('qcrit.csv')}")
+            lines.append(f"CELL_SERS += {layout.output('ser.csv')}")
             study = ceiling.study_file(build, cell, corner)
             lines += [f"CEILING_FILES += {study}",
                       f"{study}: $(CONFIG) decks/strike.sp",
@@ -91,7 +93,7 @@ def cell_plan(cfg, build, cell_name, corner_name):
                   f"\t$(SUBMIT) $(AMQUELL) arc {cell_name} {corner_name} {n}"]
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {cell_name} {corner_name}"]
-    suffixes = ("json", "lib", "qcrit.csv", "playback.csv") if charge else ("json", "lib")
+    suffixes = ("json", "lib", "qcrit.csv", "playback.csv", "ser.csv") if charge else ("json", "lib")
     outputs = [layout.output(suffix) for suffix in suffixes]
     rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",
               f"\t$(AMQUELL) cell {cell_name} {corner_name}"]

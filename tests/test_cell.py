@@ -11,13 +11,14 @@ from conftest import ROOT, standalone
 CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt"
 CELL = "INVx1_ASAP7_75t_R"
 
-# the build files of the case, each as the commands of commit 2489449 wrote it, with the run id and the machine's
-# folders replaced; regenerate with tests/cases/cell_inv1_r_tt/expected/regenerate.py when an output changes on purpose
+# the build files of the case, with the run id and the machine's folders replaced: as the commands of commit 2489449
+# wrote them, and since the relative SER with its CSV and Liberty attribute; regenerate with
+# tests/cases/cell_inv1_r_tt/expected/regenerate.py when an output changes on purpose
 OUTPUTS = {"plan.txt": None, "summary.txt": None,
            f"{CELL}.json": f"cells/R/tt/{CELL}.json", f"{CELL}.lib": f"cells/R/tt/{CELL}.lib",
            f"{CELL}.qcrit.csv": f"cells/R/tt/{CELL}.qcrit.csv",
-           f"{CELL}.playback.csv": f"cells/R/tt/{CELL}.playback.csv",
-           "merged.lib": "lib/tt/amquell_asap7sc7p5t_R_tt.lib", "qcrit.csv": "qcrit.csv"}
+           f"{CELL}.playback.csv": f"cells/R/tt/{CELL}.playback.csv", f"{CELL}.ser.csv": f"cells/R/tt/{CELL}.ser.csv",
+           "merged.lib": "lib/tt/amquell_asap7sc7p5t_R_tt.lib", "qcrit.csv": "qcrit.csv", "ser.csv": "ser.csv"}
 
 
 def built(tmp_path, capsys):
@@ -37,6 +38,7 @@ def built(tmp_path, capsys):
     for name, argv in (("plan.txt", ["plan"]), (None, ["cell", CELL, "tt"]),
                        (None, ["merge-lib", str(build / OUTPUTS["merged.lib"]), str(folder / f"{CELL}.lib")]),
                        (None, ["merge-csv", str(build / "qcrit.csv"), str(folder / f"{CELL}.qcrit.csv")]),
+                       (None, ["merge-ser", str(build / "ser.csv"), str(folder / f"{CELL}.ser.csv")]),
                        ("summary.txt", ["summary"])):
         assert cli.main(base + argv) == 0, capsys.readouterr().err
         text = capsys.readouterr().out

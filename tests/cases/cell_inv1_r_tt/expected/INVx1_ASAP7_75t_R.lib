@@ -31,6 +31,12 @@ library (amquell_asap7sc7p5t_R_tt) {
   define (critical_charge_min, pin, float);
   define (critical_charge_pulse, pin, string);
   critical_charge_unit : "1fC";
+  define (relative_ser_unit, library, string);
+  define (relative_ser_basis, library, string);
+  define (relative_ser_dexp, cell, float);
+  define (relative_ser_physerd, cell, float);
+  relative_ser_unit : "relative (um2 x relative flux)";
+  relative_ser_basis : "fanout 1 at dexp 5 ps, physerd 5 ps; Qs nmos_drain 1 fC, pmos_drain 1.2 fC; relative flux 1; example values";
   lu_table_template (amquell_delay_7x7_d164f023) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -73,6 +79,8 @@ library (amquell_asap7sc7p5t_R_tt) {
   }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
+    relative_ser_dexp : 0.0009731;
+    relative_ser_physerd : 0.0003675;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
