@@ -418,7 +418,9 @@ def write(path, result):
 def test_cell_without_ser_is_written_as_before(tmp_path):
     result = case_result()
     del result["ser"]
-    assert write(tmp_path / "plain.lib", result).read_text() == (CASE / "expected" / f"{CELL}.lib").read_text()
+    expected = (CASE / "expected" / f"{CELL}.lib").read_text().splitlines()
+    written = write(tmp_path / "plain.lib", result).read_text().splitlines()
+    assert written == [line for line in expected if "relative_ser" not in line] and len(written) < len(expected)
 
 
 def test_liberty_attribute_and_header(tmp_path):
@@ -436,8 +438,7 @@ def test_liberty_attribute_and_header(tmp_path):
             "    relative_ser_dexp : 0.0009731;\n"
             "    relative_ser_physerd : 0.0003675;\n"
             "    pg_pin (VDD) {\n") in text
-    plain = (CASE / "expected" / f"{CELL}.lib").read_text()
-    assert [line for line in text.splitlines() if "relative_ser" not in line] == plain.splitlines()
+    assert text == (CASE / "expected" / f"{CELL}.lib").read_text()
 
 
 def test_liberty_attribute_read_back(tmp_path):
