@@ -434,13 +434,13 @@ def judge_least_value(item, written, charges):
     return Finding("least value", item, attribute, bound, passed, f"Liberty {written} ({shown}), CSV least {printed}")
 
 
-def judge_file_size(path, limit=FILE_SIZE_LIMIT):
+def judge_file_size(item, path, limit=FILE_SIZE_LIMIT):
     path = Path(path)
     bound = f"under {limit} bytes"
     if not path.is_file():
-        return Finding("file size", path.name, None, bound, False, f"{path} is missing")
+        return Finding("file size", item, None, bound, False, f"{path} is missing")
     size = path.stat().st_size
-    return Finding("file size", path.name, float(size), bound, size < limit)
+    return Finding("file size", item, float(size), bound, size < limit)
 
 
 def judge_temperature(item, temp_c, marked):
@@ -500,7 +500,7 @@ def cell_file_findings(cfg, build, cell_name, corner_name, pending):
     layout = Layout(build, cell_name, corner_name)
     charge = cfg.has_charge(cell_name, corner_name)
     suffixes = CHARGE_FILES if charge else ("lib",)
-    findings = [judge_file_size(layout.output(suffix)) for suffix in suffixes]
+    findings = [judge_file_size(f"{cell_name} {corner_name} {suffix}", layout.output(suffix)) for suffix in suffixes]
     for suffix in suffixes:
         item = f"{cell_name} {corner_name} {suffix}"
         try:

@@ -250,7 +250,7 @@ Found at three corners
 Fifth review
 ------------
 
-These findings were raised against the plan for mapping and timed paths, relative SER, the datasheet and the full run. Only the two that the mapping and path stages answer are listed. G3 (the SER bound), G4 and G5 (the full run) belong to later stages.
+These findings were raised against the plan for mapping and timed paths, relative SER, the datasheet and the full run. Only the three that the mapping, path and SER stages answer are listed. G4 and G5 (the full run) belong to a later stage.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +268,7 @@ These findings were raised against the plan for mapping and timed paths, relativ
      - With NAND2xp33 left out, ABC stopped with "Please make sure that the supergate library has equivalents of AND2 or NAND2", because AOI22xp5 and MAJIxp5 do not count, so one critical-charge miss of NAND2xp33 would leave the tt library unmappable.
      - NOR2xp33 joins the sample's timing at tt, ff and ss on the committed index ``index/seven_r.json``.
      - ``make paths-sample`` in every CI run (the library without NAND2xp33 maps at every corner). ``tests/test_mapping.py::test_removal_gives_a_pass_and_misses`` (a library without NAND2 or NOR2 fails with ABC's message) and ``test_no_two_input_gate_fails_with_abc_message``.
+   * - G3
+     - NAND2xp33 R tt net 6 at A=0, B=1 (``dexp``, τf = 10 ps, fanout 8) was ``no_flip`` in an earlier search and flips at 2.283 fC in the present one. Taken at its 18.7 fC ceiling with Qs = 1 fC, its SER term was 7.6·10⁻⁹·A against a true 0.10·A, so a bound at the ceiling understated it by seven orders of magnitude. The √2 confirmation scan can still step over a window narrower than √2.
+     - A ``no_flip`` or ``failed`` point never enters the SER sum. The bound beside the sum takes its node at A·exp(−floor/Qs), and the number of such nodes is printed with it (``doc/method.rst``, "Relative SER").
+     - ``tests/test_ser.py::test_no_flip_and_failed_go_into_the_bound_only`` (a ``no_flip`` and a ``failed`` point, one on each of INVx1's two nodes, go into the bound at the floor and never into the sum, and the count says two). In every CI run the SER CSV of NAND2xp33 R tt bounds net 6 at A=0, B=1 at its three ``dexp`` and two ``physerd`` ``no_flip`` points (``doc/results.rst``, "Relative SER").

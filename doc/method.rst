@@ -371,6 +371,58 @@ Units and thresholds come from the shipped header of the cell's family, flavour 
 
 The merge reads every library-level item of each cell file. The header attributes and the operating conditions must be the same in every file. Each template and each waveform is written once, templates first, then the waveforms (rising before falling), then the cells. Two files holding a template or a waveform of one name with other contents, a file without a waveform that another file holds, a waveform or table whose template no file holds, a pin naming a waveform that no file holds, and any other library-level group are errors that name the group and the files. ``max_capacitance`` of an output is the least final load among its own tables. ``critical_charge_min`` is the least critical charge over every flipping row of the pin, and ``critical_charge_pulse`` names the pulse spec of that row. A pin whose least value a failed point refuses carries neither attribute, and a comment in its pin group gives the reason (Failed points).
 
+Relative SER
+------------
+
+Each cell with critical charge gets a relative soft-error rate in the Hazucha and Svensson form, mapped from critical charge and summed over the sensitive nodes as the UPC thesis does (Analysis of Soft Error Rates for future technologies, sections 5.3 and 5.6):
+
+N = F · Σ_states w · Σ_nodes A · exp(−Qcrit / Qs)
+
+The figure is computed by ``amquell/ser.py`` at every pulse spec, pulse constant and fanout of the cell's last playback grid. The thesis's constant (2.2·10⁻⁵) is left out, so the unit is µm² of drain area times the relative flux, and every output calls the figure relative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value
+   * - F
+     - ``relative_flux`` of ``[ser]``
+   * - w
+     - 1 / the number of input states of the cell, the same for every state
+   * - node
+     - one strike of the CSV rows: input state, net and strike kind
+   * - A
+     - the drain area of the struck junction, as the strike rows carry it ("States and sensitive junctions")
+   * - Qcrit
+     - the node's critical charge at that grid point; a node that two outputs watch counts once, at the lesser of its charges
+   * - Qs
+     - ``qs_fc.nmos_drain`` for an ``nmos_drain`` strike, ``qs_fc.pmos_drain`` for a ``pmos_drain`` strike
+
+The NMOS-drain and PMOS-drain parts are reported apart and summed. A ``no_flip`` or ``failed`` point never enters the sum. Because the ideal source can flip a node in a window narrower than the √2 steps of the confirmation scan (``amquell:search:ideal_source``), such a point bounds its node only at the search floor. The bound printed beside the sum takes each node with a ``no_flip`` or ``failed`` point at A · exp(−floor / Qs) and every other node as in the sum, and the number of nodes so taken is printed with it. With the 0.01 fC floor such a node counts at nearly its whole weighted area, so the bound is loose wherever it differs from the sum.
+
+Qs and F belong to the user's process and site. ``[ser]`` of ``amquell.toml`` holds example values (Qs of 1.0 fC for NMOS and 1.2 fC for PMOS drains, F = 1) with ``example = true``, and a run on them says so in the SER CSV and in the Liberty header. The configuration refuses a missing ``[ser]``, a Qs that is not a positive number, a missing or unknown strike kind and a flux that is not positive, each by its key.
+
+The SER CSV of a cell (``<cell>.ser.csv``) opens with the shared fields of the critical-charge CSV, the two Qs, the flux and the example flag, then a unit line. Each row gives the pulse spec, the constant, the fanout, the NMOS and PMOS parts, the total, the bound and the number of bounded nodes, to four significant figures. ``make`` merges the files of the cells that stand in the merged library into ``build/ser.csv`` and refuses files whose Qs, flux or example flag differ. The Liberty cell carries ``relative_ser_<spec>``, the total at fanout 1 and the shortest constant of each spec, declared with ``define`` beside ``critical_charge_min``. The library strings ``relative_ser_unit`` and ``relative_ser_basis`` give the unit and the point, Qs and flux of the figures.
+
+Rules on the written files
+--------------------------
+
+``make qa`` reads back every written cell file of the build (Liberty, critical-charge CSV, playback CSV and SER CSV, the Liberty file alone outside the charge scope):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - passes when
+   * - least value
+     - ``critical_charge_min`` of each output pin, printed to four significant figures, equals the least charge of that pin's searched rows in the CSV as written
+   * - file size
+     - the file exists and is under 51 200 bytes (50 × 1024), the writers' own limit
+   * - temperature
+     - a file of a corner outside −40 to 125 C says ``extrapolated`` (the Liberty comment, ``extrapolated=yes`` in a CSV), and a file inside says nothing of the kind
+
+A pin without ``critical_charge_min`` misses the least-value rule. Where its cell is left out of the merged library for a refused least value and named in ``signoff/pending``, the miss is listed and fails no gate, as for playback.
+
 Mapping
 -------
 

@@ -378,12 +378,12 @@ def test_least_value_without_figures_fails(written, charges, note):
 def test_file_size_at_the_writers_limit(tmp_path, size, passed):
     path = tmp_path / "INVx1_ASAP7_75t_R.qcrit.csv"
     path.write_bytes(b"x" * size)
-    found = qa.judge_file_size(path)
+    found = qa.judge_file_size("INVx1_ASAP7_75t_R tt qcrit.csv", path)
     assert qa.FILE_SIZE_LIMIT == 50 * 1024 and found.passed is passed and found.figure == size
 
 
 def test_missing_file_fails_with_its_name(tmp_path):
-    found = qa.judge_file_size(tmp_path / "INVx1_ASAP7_75t_R.ser.csv")
+    found = qa.judge_file_size("INVx1_ASAP7_75t_R tt ser.csv", tmp_path / "INVx1_ASAP7_75t_R.ser.csv")
     assert not found.passed and "INVx1_ASAP7_75t_R.ser.csv is missing" in found.note
 
 
@@ -461,3 +461,17 @@ def test_written_temperature_of_a_garbled_csv_fails(tmp_path, edit, message):
     _, charges = written_case(tmp_path, table=edit)
     with pytest.raises(AmquellError, match=message):
         qa.written_temperature(charges)
+
+
+def test_cell_files_of_the_case(cfg, tmp_path):
+    folder = tmp_path / "cells" / "R" / "tt"
+    folder.mkdir(parents=True)
+    for suffix in qa.CHARGE_FILES:
+        (folder / f"{CELL}.{suffix}").write_text((EXPECTED / f"{CELL}.{suffix}").read_text())
+    found = qa.cell_file_findings(cfg, tmp_path, CELL, "tt", set())
+    assert [(f.rule, f.passed) for f in found] == [("file size", True)] * 4 + [("temperature", True)] * 4 + [
+        ("least value", True)]
+
+    (folder / f"{CELL}.ser.csv").unlink()
+    missed = {(f.rule, f.item) for f in qa.cell_file_findings(cfg, tmp_path, CELL, "tt", set()) if not f.passed}
+    assert missed == {("file size", f"{CELL} tt ser.csv"), ("temperature", f"{CELL} tt ser.csv")}
