@@ -194,14 +194,19 @@ def _corner(name, entry, path):
     return Corner(name, _require(entry, "models", where), vdd, _number(_require(entry, "temp", where), f"{where} temp"))
 
 
-def _ser(raw, path):
-    table = _require(raw, "ser", str(path))
-    where = "[ser]"
+def _known_table(table, settings, where):
+    """A table whose keys are all fields of the settings class."""
     if not isinstance(table, dict):
-        raise AmquellError(f"{path}: {where} must be a table")
-    unknown = set(table) - set(SerSettings.__dataclass_fields__)
+        raise AmquellError(f"{where} must be a table")
+    unknown = set(table) - set(settings.__dataclass_fields__)
     if unknown:
-        raise AmquellError(f"{path}: {where}: unknown keys {', '.join(sorted(unknown))}")
+        raise AmquellError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    return table
+
+
+def _ser(raw, path):
+    where = "[ser]"
+    table = _known_table(_require(raw, "ser", str(path)), SerSettings, f"{path}: {where}")
     example = _require(table, "example", where)
     if not isinstance(example, bool):
         raise AmquellError(f"{path}: {where} example must be true or false, not {example!r}")
@@ -284,11 +289,7 @@ def _timing(table, where):
 
 def _paths(table, config_path):
     where = "[paths]"
-    if not isinstance(table, dict):
-        raise AmquellError(f"{where} must be a table")
-    unknown = set(table) - set(PathSettings.__dataclass_fields__)
-    if unknown:
-        raise AmquellError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    _known_table(table, PathSettings, where)
     design = Path(str(_require(table, "design", where)))
     if not design.is_absolute():
         design = config_path.parent / design

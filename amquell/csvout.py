@@ -67,13 +67,17 @@ def cell_csv(shared, rows):
     return buffer.getvalue()
 
 
-def write_cell(path, shared, rows):
-    text = cell_csv(shared, rows)
+def write_limited(path, text, what):
+    """A per-cell file, refused whole at or over the 50 KB limit."""
     size = len(text.encode())
     if size >= SIZE_LIMIT:
-        raise AmquellError(f"{shared['cell']}: critical-charge CSV would be {size} bytes, over the 50 KB limit")
+        raise AmquellError(f"{what} would be {size} bytes, over the 50 KB limit")
     path.write_text(text)
     return size
+
+
+def write_cell(path, shared, rows):
+    return write_limited(path, cell_csv(shared, rows), f"{shared['cell']}: critical-charge CSV")
 
 
 def read_cell(path):

@@ -646,14 +646,18 @@ def _cell(group, templates, source):
     return LibraryCell(group.args, area, inputs, outputs, functions, timings, simple)
 
 
-def read_library(path):
-    """Settings, cells with their timing groups, and driver waveforms of a Liberty file."""
+def library_group(path):
     if not path.is_file():
         raise AmquellError(f"library {path} does not exist")
     top = parse(path.read_text(), path)
     if len(top) != 1 or top[0].kind != "library" or top[0].items is None:
         raise AmquellError(f"{path}: not one library group")
-    library = top[0]
+    return top[0]
+
+
+def read_library(path):
+    """Settings, cells with their timing groups, and driver waveforms of a Liberty file."""
+    library = library_group(path)
     templates = {group.args: group for group in _groups(library, "lu_table_template")}
     cells = {group.args: _cell(group, templates, path) for group in _groups(library, "cell")}
 
@@ -757,10 +761,6 @@ def function_value(text, levels):
 
 def pin_attributes(path):
     """The simple attributes of the library, and those of every pin of every cell, as written."""
-    if not path.is_file():
-        raise AmquellError(f"library {path} does not exist")
-    top = parse(path.read_text(), path)
-    if len(top) != 1 or top[0].kind != "library" or top[0].items is None:
-        raise AmquellError(f"{path}: not one library group")
-    cells = {cell.args: {pin.args: _simple(pin) for pin in _groups(cell, "pin")} for cell in _groups(top[0], "cell")}
-    return _simple(top[0]), cells
+    library = library_group(path)
+    cells = {cell.args: {pin.args: _simple(pin) for pin in _groups(cell, "pin")} for cell in _groups(library, "cell")}
+    return _simple(library), cells

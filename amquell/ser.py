@@ -200,12 +200,7 @@ def cell_csv(shared, found):
 
 
 def write_cell(path, shared, found):
-    text = cell_csv(shared, found)
-    size = len(text.encode())
-    if size >= SIZE_LIMIT:
-        raise AmquellError(f"{found.cell}: SER CSV would be {size} bytes, over the 50 KB limit")
-    path.write_text(text)
-    return size
+    return csvout.write_limited(path, cell_csv(shared, found), f"{found.cell}: SER CSV")
 
 
 def _value(text, kind, where):

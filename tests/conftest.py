@@ -1,6 +1,7 @@
 import json
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,15 @@ HEADER = {"capacitive_load_unit": (1, "ff"), "current_unit": "1mA", "leakage_pow
           "output_threshold_pct_rise": 50, "slew_derate_from_library": 1, "slew_lower_threshold_pct_fall": 10,
           "slew_lower_threshold_pct_rise": 10, "slew_upper_threshold_pct_fall": 90,
           "slew_upper_threshold_pct_rise": 90}
+
+
+def run_sta(path, tmp_path):
+    """OpenSTA reading one library, with its exit code and everything it printed."""
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs amquell-read-ok\nexit\n")
+    done = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
 
 
 def standalone(text):

@@ -2,7 +2,6 @@ import dataclasses
 import gzip
 import json
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, csvout, kit, liberty
-from conftest import HEADER
+from conftest import HEADER, run_sta
 
 CASES = Path(__file__).parent / "cases"
 
@@ -94,14 +93,6 @@ def test_condition_name():
     assert liberty.condition_name(0.7, 25) == "PVT_0P7V_25C"
     assert liberty.condition_name(0.77, 0) == "PVT_0P77V_0C"
     assert liberty.condition_name(0.63, -40) == "PVT_0P63V_M40C"
-
-
-def run_sta(path, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs amquell-read-ok\nexit\n")
-    done = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True)
-    return done.returncode, done.stdout + done.stderr
 
 
 @pytest.mark.tools

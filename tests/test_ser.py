@@ -1,7 +1,6 @@
 import json
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, csvout, liberty, search, ser, states
-from conftest import HEADER, ROOT
+from conftest import HEADER, ROOT, run_sta
 
 CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt"
 CELL = "INVx1_ASAP7_75t_R"
@@ -519,14 +518,6 @@ def test_merge_refuses_other_ser_terms(tmp_path):
     first, second = merged_pair(tmp_path, other)
     with pytest.raises(AmquellError, match=r"relative_ser_basis differs between .*one.* and .*two"):
         liberty.merge("amquell_asap7sc7p5t_R_tt", [first, second])
-
-
-def run_sta(path, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs amquell-read-ok\nexit\n")
-    done = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True)
-    return done.returncode, done.stdout + done.stderr
 
 
 @pytest.mark.tools
