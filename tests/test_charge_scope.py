@@ -134,10 +134,17 @@ def test_qa_judges_inside_only(tmp_path, monkeypatch, capsys):
     with pytest.raises(AmquellError, match="flip present missed"):
         qa.run(cfg, tmp_path / "build")
     report = json.loads((tmp_path / "build" / "qa" / "report.json").read_text())
-    items = {(f["rule"], f["item"]) for f in report["findings"]}
+    items = {(f["rule"], f["item"]) for f in report["findings"] if f["rule"] not in ("file size", "temperature")}
     assert items == {("flip present", f"{INVERTER} tt"), ("fanout slope", f"{INVERTER} tt"),
-                     ("playback", f"{INVERTER} tt")}
+                     ("playback", f"{INVERTER} tt"), ("least value", f"{INVERTER} tt")}
     assert not any(f["passed"] for f in report["findings"])
+
+    # the file rules read every cell, inside or outside, and the build holds no file
+    files = {(f["rule"], f["item"]) for f in report["findings"] if f["rule"] in ("file size", "temperature")}
+    outside = {(rule, f"{cell} {corner} lib") for rule in ("file size", "temperature")
+               for cell, corner in ((NAND, "tt"), (INVERTER, "ff"), (NAND, "ff"))}
+    inside = {(rule, f"{INVERTER} tt {suffix}") for rule in ("file size", "temperature") for suffix in qa.CHARGE_FILES}
+    assert files == outside | inside
     said = capsys.readouterr().out
     assert f"outside the charge scope of the profile: {NAND} tt, {INVERTER} ff, {NAND} ff" in said
 
