@@ -1070,3 +1070,55 @@ Every stage of both paths at each corner, with its arc, slew, load, side levels 
 
 .. literalinclude:: generated/paths.txt
    :language: none
+
+Relative SER
+------------
+
+The CI run of commit c6bd773 (run ``2026-12-20.c6bd773.5265b06727``, ``bash .ci/run`` with an empty HOME in a clean clone under ``taskset -c 0,1``, 35 min 39 s of wall time) wrote the SER CSV of both critical-charge cells of the sample with the example values of ``[ser]``: Qs of 1.0 fC for NMOS drains and 1.2 fC for PMOS drains, and a relative flux of 1. The table gives fanout 1 at the shortest constant of each spec (τf = 5 ps for ``dexp``, τ1 = 5 ps for ``physerd``), the figures that the Liberty cells carry as ``relative_ser_dexp`` and ``relative_ser_physerd``. The unit is µm² of drain area times the relative flux.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - spec
+     - NMOS drain
+     - PMOS drain
+     - total
+     - bound
+     - bounded nodes
+   * - INVx1
+     - ``dexp``
+     - 4.843·10⁻⁴
+     - 4.888·10⁻⁴
+     - 9.731·10⁻⁴
+     - 9.731·10⁻⁴
+     - 0
+   * - INVx1
+     - ``physerd``
+     - 1.841·10⁻⁴
+     - 1.834·10⁻⁴
+     - 3.675·10⁻⁴
+     - 3.675·10⁻⁴
+     - 0
+   * - NAND2xp33
+     - ``dexp``
+     - 1.261·10⁻³
+     - 2.626·10⁻⁴
+     - 1.524·10⁻³
+     - 1.524·10⁻³
+     - 0
+   * - NAND2xp33
+     - ``physerd``
+     - 7.933·10⁻⁴
+     - 1.657·10⁻⁴
+     - 9.590·10⁻⁴
+     - 9.590·10⁻⁴
+     - 0
+
+INVx1 has two input states, each with one sensitive node on Y, of drain area 0.002754 µm² (three fins of 27 nm pitch by 34 nm). From the CSV's charges at that point, 1.045 fC for the ``nmos_drain`` strike at A=0 and 1.243 fC for the ``pmos_drain`` strike at A=1, the hand figure is 0.5 · 0.002754 · (e^(−1.045/1.0) + e^(−1.243/1.2)) = 0.5 · 0.002754 · (0.35169 + 0.35493) = 9.730·10⁻⁴, against 9.731·10⁻⁴ from the module, which reads the charges before they are rounded to four figures (``tests/test_ser.py::test_inverter_by_hand`` and ``test_inverter_with_unrounded_charges``). Exchanging the two Qs raises the NMOS part by a factor of 1.1903 and lowers the PMOS part to 0.8129 of its value, but moves the total by only 0.07 %, because the two charges are close (``test_exchanged_qs_changes_the_figure_by_hand``).
+
+The NMOS part of NAND2xp33 is about five times its PMOS part at both specs. Four of its five sensitive nodes take an ``nmos_drain`` strike: Y in the three states where it is high, and net 6 at A=0, B=1, whose drain area (0.003672 µm²) is twice that of Y. Only Y at A=1, B=1 takes a ``pmos_drain`` strike.
+
+The bound equals the sum wherever every node flips. NAND2xp33 net 6 at A=0, B=1 is ``no_flip`` at ``dexp`` τf = 5 ps with fanouts 8 and 16, at 10 ps with fanout 16, and at ``physerd`` τ1 of 5 and 10 ps with fanout 16. At these five points the bound takes that node at the 0.01 fC floor and is 4 to 42 times the sum (at ``dexp`` 5 ps and fanout 8, a sum of 2.729·10⁻⁴ against a bound of 1.182·10⁻³). The bound is this loose because a node at the floor counts at nearly its whole weighted area. No point of the sample is ``failed``.
+
+The QA report of that run holds 88 items, none missed, among them the new rules on the written files: least value on Y of both cells (1.045 and 0.5392 fC in Liberty and CSV alike), and file size and temperature on every Liberty file of the 21 cells and corners and on the three CSVs of each critical-charge cell. The largest file is the AOI22xp5 Liberty file at ff, 32 017 bytes. Every corner of the sample lies inside −40 to 125 C, so the temperature rule met no extrapolated file in a real run; ``tests/test_qa.py`` holds the cases at 125, 126, −40 and −41 C.
