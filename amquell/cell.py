@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from amquell import AmquellError, csvout, edge, kit, liberty, playback, report, search, ser, states, table
+from amquell import AmquellError, csvout, edge, kit, liberty, playback, report, search, ser, states, supply, table
 from amquell.arcs import driven_by
 from amquell.charge import grid_of
 from amquell.layout import Layout, dump, fetch, run_id
@@ -47,7 +47,8 @@ def least_per_output(plan, rows):
         least[output] = {"charge_fc": found.charge_fc, "reason": found.reason, "refused": found.refused,
                          "pulse": found.row["pulse"] if found.row else None,
                          "state": found.row["state"] if found.row else None,
-                         "node": found.row["node"] if found.row else None, "point": found.point}
+                         "node": found.row["node"] if found.row else None,
+                         "strike": found.row["strike"] if found.row else None, "point": found.point}
     return least
 
 
@@ -80,6 +81,8 @@ def assemble(cfg, build, cell_name, corner_name):
                            f"scope and holds no sweep; run the states command again")
     rows = cell_rows(layout, plan, passed=cfg.playback.passes) if charge else []
     least = least_per_output(plan, rows) if charge else {}
+    supplied = cfg.has_supply(cell_name, corner_name)
+    sweeps = supply.agreed(layout.path("supply.json"), cfg, corner_name, least) if supplied else None
 
     arcs = [fetch(layout.path(f"arc_{n}.json")) for n in range(len(plan["arcs"]))]
     waves = driven_by(edge.waveforms(cfg, cell_name, corner))
@@ -97,7 +100,7 @@ def assemble(cfg, build, cell_name, corner_name):
               "area_um2": kit.cell_area(cfg, cell_name), "inputs": plan["inputs"], "outputs": plan["outputs"],
               "functions": plan["functions"], "pins": pins, "arcs": arcs, "charge": charge, "rows": rows, "least": least,
               "playback": None, "header_source": str(header["source"]),
-              "waveforms": waves}
+              "waveforms": waves, "supply": sweeps}
     if charge:
         result["playback"] = playback.cell_record(cell_name, corner_name, rows,
                                                   grid_of(cfg, layout, cfg.playback.passes), cfg.playback.passes)
@@ -116,6 +119,13 @@ def assemble(cfg, build, cell_name, corner_name):
         # outside the charge scope the cell has no CSV, so that no file of an earlier scope stands for it
         for path in tables:
             path.unlink(missing_ok=True)
+    if supplied:
+        supply.write_table(layout.output("supply.csv"), supply.shared_fields(cell_name, layout.flavour, corner, sweeps),
+                           sweeps)
+    else:
+        # outside the datasheet corner or the charge scope an earlier supply sweep must not stand for the cell
+        layout.output("supply.csv").unlink(missing_ok=True)
+        layout.path("supply.json").unlink(missing_ok=True)
     dump(layout.result, result)
 
 

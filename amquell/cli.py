@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, index, mapping, paths, plan,
-                     probe, qa, report)
+                     probe, qa, report, supply)
 from amquell.layout import run_id
 
 # commands that take no cell and corner
@@ -57,6 +57,7 @@ COMMANDS = {
     "arc": lambda cfg, args: arcs.arc(cfg, args.build, args.cell, args.corner, args.number),
     "pins": lambda cfg, args: arcs.pins(cfg, args.build, args.cell, args.corner),
     "edges": lambda cfg, args: arcs.edges(cfg, args.build, args.corners),
+    "supply": lambda cfg, args: supply.run(cfg, args.build, args.cell, args.corner),
     "cell": lambda cfg, args: cell.assemble(cfg, args.build, args.cell, args.corner),
     "summary": lambda cfg, args: print(cell.summary(cfg, args.build)),
     "merge-lib": lambda cfg, args: cell.merge_libraries(args.target, args.sources),
@@ -84,7 +85,7 @@ def parser_of():
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("plan")
-    for name in ("states", "pins", "cell", "ceiling"):
+    for name in ("states", "pins", "supply", "cell", "ceiling"):
         sub = commands.add_parser(name)
         sub.add_argument("cell")
         sub.add_argument("corner")

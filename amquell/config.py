@@ -98,6 +98,13 @@ class SerSettings:
     relative_flux: float
 
 
+@dataclass(frozen=True)
+class DatasheetSettings:
+    corner: str
+    supplies_v: tuple
+    fanout: int
+
+
 STRIKES = ("nmos_drain", "pmos_drain")
 
 
@@ -120,6 +127,7 @@ class Config:
     charge_corners: tuple | None = None
     timing_index: Path | None = None
     paths: PathSettings | None = None
+    datasheet: DatasheetSettings | None = None
 
     def corner(self, name):
         if name not in self.corners:
@@ -130,6 +138,11 @@ class Config:
         """Whether critical charge is characterised for the cell at the corner; without a charge key, everywhere."""
         return ((self.charge_cells is None or cell in self.charge_cells)
                 and (self.charge_corners is None or corner in self.charge_corners))
+
+    def has_supply(self, cell, corner):
+        """Whether the cell has a supply sweep: critical charge at the datasheet corner of the profile."""
+        return (self.datasheet is not None and corner == self.datasheet.corner and corner in self.corners
+                and self.has_charge(cell, corner))
 
     def pulse(self, name):
         for spec in self.pulses:
@@ -221,6 +234,24 @@ def _ser(raw, path):
     qs_fc = {kind: _positive(given[kind], f"{path}: {where} qs_fc.{kind}") for kind in STRIKES}
     flux = _positive(_require(table, "relative_flux", where), f"{path}: {where} relative_flux")
     return SerSettings(example, qs_fc, flux)
+
+
+def _datasheet(table, corners, path):
+    where = f"{path}: [datasheet]"
+    _known_table(table, DatasheetSettings, where)
+    corner = _require(table, "corner", where)
+    if corner not in corners:
+        raise AmquellError(f"{where} corner {corner!r} is not in [corners] (known: {', '.join(corners)})")
+    supplies = _require(table, "supplies_v", where)
+    if not isinstance(supplies, list) or not supplies:
+        raise AmquellError(f"{where} supplies_v must be a list of supplies in volts")
+    supplies = tuple(_positive(value, f"{where} supplies_v") for value in supplies)
+    if any(high <= low for low, high in zip(supplies, supplies[1:])):
+        raise AmquellError(f"{where} supplies_v must rise strictly: {', '.join(f'{v:g}' for v in supplies)}")
+    fanout = _require(table, "fanout", where)
+    if isinstance(fanout, bool) or not isinstance(fanout, int) or fanout < 1:
+        raise AmquellError(f"{where} fanout must be a whole number from 1, not {fanout!r}")
+    return DatasheetSettings(corner, supplies, fanout)
 
 
 def _pulse(entry):
@@ -362,6 +393,7 @@ def load(path, profile=None):
              for kind in _require(cells_table, "kinds", "[cells]")]
 
     corners = {name: _corner(name, entry, path) for name, entry in _require(raw, "corners", str(path)).items()}
+    datasheet = _datasheet(raw["datasheet"], corners, path) if "datasheet" in raw else None
 
     pulses = [_pulse(entry) for entry in _require(raw, "pulse", str(path))]
     if len({p.name for p in pulses}) != len(pulses):
@@ -431,7 +463,7 @@ def load(path, profile=None):
 
     # the index file and the recorded edges are inputs of the run, so their bytes enter the run id
     found = Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                   ser, named, "", raw, charge_cells, charge_corners, timing_index, paths)
+                   ser, named, "", raw, charge_cells, charge_corners, timing_index, paths, datasheet)
     edge_text = b""
     if timing.edge == "recorded":
         for name in corners:

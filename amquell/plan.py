@@ -94,6 +94,14 @@ def cell_plan(cfg, build, cell_name, corner_name):
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
               f"\t$(SUBMIT) $(AMQUELL) pins {cell_name} {corner_name}"]
     suffixes = ("json", "lib", "qcrit.csv", "playback.csv", "ser.csv") if charge else ("json", "lib")
+
+    # the datasheet's supply sweep of each output's least node, from the last playback pass
+    if cfg.has_supply(cell_name, corner_name):
+        record = layout.path("supply.json")
+        rules += [f"{record}: {' '.join(str(layout.playback(n, last)) for n in searched)} decks/strike.sp",
+                  f"\t$(SUBMIT) $(AMQUELL) supply {cell_name} {corner_name}"]
+        parts.append(record)
+        suffixes += ("supply.csv",)
     outputs = [layout.output(suffix) for suffix in suffixes]
     rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",
               f"\t$(AMQUELL) cell {cell_name} {corner_name}"]
