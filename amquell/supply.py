@@ -190,10 +190,10 @@ def agreed(path, cfg, corner_name, least):
     """The cell's supply record, made with the configuration's datasheet settings on the cell's least nodes."""
     record = read(path)
     settings = cfg.datasheet
-    made = (record["corner"], record["fanout"], tuple(record["supplies_v"]))
-    if made != (corner_name, settings.fanout, settings.supplies_v):
-        raise AmquellError(f"{path} was made at {made[0]}, fanout {made[1]}, supplies {list(made[2])}, not with the "
-                           f"[datasheet] settings: run its supply job again")
+    made = (record["corner"], record["temp"], record["fanout"], tuple(record["supplies_v"]))
+    if made != (corner_name, cfg.corner(corner_name).temp, settings.fanout, settings.supplies_v):
+        raise AmquellError(f"{path} was made at {made[0]} and {made[1]:g} C, fanout {made[2]}, supplies "
+                           f"{list(made[3])}, not with the [datasheet] settings: run its supply job again")
     pulses = sorted(spec.name for spec in cfg.pulses)
     for output, found in least.items():
         if found["charge_fc"] is None:

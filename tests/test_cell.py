@@ -12,12 +12,14 @@ CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt"
 CELL = "INVx1_ASAP7_75t_R"
 
 # the build files of the case, with the run id and the machine's folders replaced: as the commands of commit 2489449
-# wrote them, and since the relative SER with its CSV and Liberty attribute; regenerate with
+# wrote them, since the relative SER with its CSV and Liberty attribute, and since the supply sweep of the datasheet
+# (the case's supply.json is the INVx1 R tt record of run 2026-12-20.dcf71de.382c99dfc8); regenerate with
 # tests/cases/cell_inv1_r_tt/expected/regenerate.py when an output changes on purpose
 OUTPUTS = {"plan.txt": None, "summary.txt": None,
            f"{CELL}.json": f"cells/R/tt/{CELL}.json", f"{CELL}.lib": f"cells/R/tt/{CELL}.lib",
            f"{CELL}.qcrit.csv": f"cells/R/tt/{CELL}.qcrit.csv",
            f"{CELL}.playback.csv": f"cells/R/tt/{CELL}.playback.csv", f"{CELL}.ser.csv": f"cells/R/tt/{CELL}.ser.csv",
+           f"{CELL}.supply.csv": f"cells/R/tt/{CELL}.supply.csv",
            "merged.lib": "lib/tt/amquell_asap7sc7p5t_R_tt.lib", "qcrit.csv": "qcrit.csv", "ser.csv": "ser.csv"}
 
 
