@@ -45,7 +45,7 @@ def run(cfg, build, cell_name, corner_name):
     """The least node of every output swept at each datasheet supply, with every pulse spec at one fanout."""
     started = time.monotonic()
     if not cfg.has_supply(cell_name, corner_name):
-        at = f"the [datasheet] corner {cfg.datasheet.corner}" if cfg.datasheet else "a [datasheet] corner, which is not set"
+        at = f"the [datasheet] corner {cfg.datasheet.corner}" if cfg.datasheet else "a [datasheet] corner (none is set)"
         raise AmquellError(f"{cell_name} {corner_name}: a supply sweep is made only for a cell with critical charge "
                            f"at {at}")
     layout = Layout(build, cell_name, corner_name)
@@ -96,7 +96,7 @@ def run(cfg, build, cell_name, corner_name):
         raise AmquellError(f"{cell_name} {corner_name}: {len(errors)} supply sweeps failed, so {written} is not "
                            f"written ({failed} holds the rest):\n" + "\n".join(errors))
     dump(written, record)
-    print(f"{cell_name} {corner_name}: {len(found)} supply sweeps at {len(settings.supplies_v)} supplies, "
+    print(f"{cell_name} {corner_name}: {len(found)} rows at {len(settings.supplies_v)} supplies each, "
           f"{transients} transients in {record['seconds']:g} s")
 
 
@@ -206,8 +206,9 @@ def agreed(path, cfg, corner_name, least):
             raise AmquellError(f"{path}: output {output} was swept on another node than its least value "
                                f"({node[1]} at {node[0]}, {node[2]}): run its supply job again")
         if sorted(row["pulse"] for row in rows) != pulses:
-            raise AmquellError(f"{path}: output {output} has sweeps of {', '.join(row['pulse'] for row in rows) or 'no'} "
-                               f"pulse, not one of each of {', '.join(pulses)}")
+            swept = ", ".join(row["pulse"] for row in rows) or "no"
+            raise AmquellError(f"{path}: output {output} has sweeps of {swept} pulse, not one of each of "
+                               f"{', '.join(pulses)}")
     return record
 
 

@@ -213,7 +213,7 @@ def test_record_and_table_read_back(adder, monkeypatch, tmp_path):
     assert fields == shared and fields["axes"] == "dexp:tau_fall_ps,physerd:tau1_ps" and fields["fanout"] == "4"
     assert len(rows) == 2 * 6 * len(SUPPLIES)
     written = [(row["pulse"], row["vdd"], row["tau_ps"], row["charge_fc"]) for row in rows]
-    assert written[0] == ("dexp", 0.5, 5.0, 1.0) and written[1] == ("dexp", 0.5, 10.0, float(f"{2 * 0.5 * 2 ** 0.5:.4g}"))
+    assert written[0] == ("dexp", 0.5, 5.0, 1.0) and written[1] == ("dexp", 0.5, 10.0, 1.414)
     assert ("physerd", 0.5, 5.0, "no_flip") in written and ("physerd", 0.5, 10.0, "failed") in written
     assert table.read_text().splitlines()[1] == "output,state,node,strike,pulse,vdd,tau_ps,charge_fc"
 
