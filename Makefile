@@ -11,7 +11,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 .PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check \
-	mapping paths paths-sample signoff signoff-sample clean
+	mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -74,6 +74,13 @@ qa: all
 qa-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample qa
 
+# a page of plots and tables per cell of the profile, and the book of them all, in $(BUILD)/datasheet
+datasheet: all
+	$(AMQUELL) datasheet
+
+datasheet-sample:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample datasheet
+
 # the adder mapped with every written library, and with each of its cells left out in turn
 mapping: all
 	$(AMQUELL) map
@@ -100,7 +107,7 @@ signoff-sample: sample
 signoff:
 	signoff run signoff/asap7.toml
 
-test: unit qa-sample paths-sample signoff-sample
+test: unit qa-sample datasheet-sample paths-sample signoff-sample
 
 clean:
 	rm -rf build

@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, index, mapping, paths, plan,
-                     probe, qa, report)
+from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, index, mapping,
+                     paths, plan, probe, qa, report)
 from amquell.layout import run_id
 
 # commands that take no cell and corner
 WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
-               "paths", "summary", "edges", "edge-study")
+               "paths", "summary", "edges", "edge-study", "datasheet")
 
 
 def numbers(text, kind=float):
@@ -63,6 +63,7 @@ COMMANDS = {
     "merge-csv": lambda cfg, args: cell.merge_tables(args.target, args.sources),
     "merge-ser": lambda cfg, args: cell.merge_rates(args.target, args.sources),
     "qa": lambda cfg, args: qa.run(cfg, args.build),
+    "datasheet": lambda cfg, args: datasheet.run(cfg, args.build),
     "node": lambda cfg, args: probe.node(cfg, args.build, node_of(args)),
     "charges": lambda cfg, args: probe.charges(cfg, args.build, node_of(args), numbers(args.charges), **chosen(args)),
     "linear": lambda cfg, args: probe.linear(cfg, args.build, node_of(args), **chosen(args)),
@@ -109,6 +110,7 @@ def parser_of():
     sub.add_argument("--fanout", type=float, required=True, help="a whole number of INVx1 loads")
     sub.add_argument("--tau", type=float, required=True, help="pulse axis constant in ps")
     commands.add_parser("qa")
+    commands.add_parser("datasheet")
     commands.add_parser("map")
     commands.add_parser("paths")
     commands.add_parser("summary")

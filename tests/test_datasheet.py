@@ -1,0 +1,159 @@
+import json
+import shutil
+
+import pytest
+
+from amquell import AmquellError, cli, config, csvout, datasheet
+from amquell.layout import Layout
+from conftest import ROOT, standalone
+
+CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt" / "expected"
+CELL = "INVx1_ASAP7_75t_R"
+
+
+def profile(tmp_path, corners, extra=""):
+    path = tmp_path / "sheet.toml"
+    path.write_text(standalone((ROOT / "amquell.toml").read_text()) + extra
+                    + f'\n[profile.sheet]\ncells = ["{CELL}"]\ncorners = {json.dumps(corners)}\n')
+    return config.load(path, "sheet")
+
+
+def row(state, strike, charges):
+    return {"state": state, "node": "Y", "strike": strike, "device": "NM0", "output": "Y", "pulse": "dexp",
+            "status": "searched", "charges": charges}
+
+
+def write_csv(cfg, build, corner, rows):
+    layout = Layout(build, CELL, corner)
+    layout.folder.mkdir(parents=True, exist_ok=True)
+    csvout.write_cell(layout.output("qcrit.csv"), csvout.shared_fields(CELL, "R", cfg.corner(corner), "RUN"), rows)
+
+
+# the corner table
+
+def test_corner_table_is_the_least_greatest_and_mean_of_the_csv(tmp_path):
+    cfg = profile(tmp_path, ["tt", "ff"])
+    # the least comes first at tt and last at ff
+    write_csv(cfg, tmp_path, "tt", [row("A=0", "nmos_drain", {"q_t5_f1": 1.5, "q_t5_f2": 3.0}),
+                                    row("A=1", "pmos_drain", {"q_t5_f1": 2.25, "q_t5_f2": "no_flip"})])
+    write_csv(cfg, tmp_path, "ff", [row("A=0", "nmos_drain", {"q_t5_f1": 4.0, "q_t5_f2": 2.5}),
+                                    row("A=1", "pmos_drain", {"q_t5_f1": 3.5, "q_t5_f2": 0.75})])
+    rows = datasheet.corner_table(cfg, tmp_path, CELL)
+    assert rows == [["tt", "0.7", "25", "1.5", "3", "2.25", "3", "1", "0", ""],
+                    ["ff", "0.77", "0", "0.75", "4", "2.688", "4", "0", "0", ""],
+                    ["ss", "0.63", "100", "no value", "no value", "no value", "-", "-", "-", "not in the profile"]]
+
+
+def test_corner_missing_from_the_build_is_named(tmp_path):
+    cfg = profile(tmp_path, ["tt", "ff"])
+    write_csv(cfg, tmp_path, "tt", [row("A=0", "nmos_drain", {"q_t5_f1": 1.5})])
+    rows = datasheet.corner_table(cfg, tmp_path, CELL)
+    assert rows[1] == ["ff", "0.77", "0", "no value", "no value", "no value", "-", "-", "-", "not in the build"]
+    outside = config.load(tmp_path / "sheet.toml")
+    outside.charge_corners = ("tt",)
+    assert datasheet.corner_table(outside, tmp_path, CELL)[1][-1] == "outside the charge scope"
+
+
+def test_corner_without_a_number_says_no_flip(tmp_path):
+    cfg = profile(tmp_path, ["tt"])
+    write_csv(cfg, tmp_path, "tt", [row("A=0", "nmos_drain", {"q_t5_f1": "no_flip", "q_t5_f2": "no_flip"})])
+    assert datasheet.corner_table(cfg, tmp_path, CELL)[0] == ["tt", "0.7", "25", "no_flip", "no_flip", "no_flip", "0",
+                                                              "2", "0", "no numeric charge"]
+
+
+@pytest.mark.parametrize("edit, message", [(("1.5", "abc"), "'abc' is neither a charge"),
+                                           ((",1.5", ","), "has no value at q_t5_f1")])
+def test_garbled_csv_is_refused_by_name(tmp_path, edit, message):
+    cfg = profile(tmp_path, ["tt"])
+    write_csv(cfg, tmp_path, "tt", [row("A=0", "nmos_drain", {"q_t5_f1": 1.5})])
+    path = Layout(tmp_path, CELL, "tt").output("qcrit.csv")
+    path.write_text(path.read_text().replace(*edit))
+    with pytest.raises(AmquellError, match=f"{CELL}.qcrit.csv.*{message}"):
+        datasheet.corner_table(cfg, tmp_path, CELL)
+
+
+# the plots' data
+
+def test_supply_points_without_a_charge_stay_marks():
+    record = {"rows": [{"output": "Y", "state": "A=0", "node": "Y", "strike": "nmos_drain", "pulse": "dexp",
+                        "axis": "tau_fall_ps", "points": [{"vdd": 0.6, "tau_ps": 5.0, "charge_fc": 1.2},
+                                                          {"vdd": 0.5, "tau_ps": 5.0, "charge_fc": "no_flip"}]}],
+              "refused": {"Z": "failed point q_t5_f1"}}
+    series, refused = datasheet.supply_series(record, "case.json")
+    assert series[0]["points"] == [(0.5, "no_flip"), (0.6, 1.2)] and refused == {"Z": "failed point q_t5_f1"}
+    record["rows"][0]["points"][0]["charge_fc"] = "none"
+    with pytest.raises(AmquellError, match=r"case.json supply row 0, 0.6 V: charge 'none' is neither"):
+        datasheet.supply_series(record, "case.json")
+
+
+def test_least_rows_take_the_least_in_either_order():
+    rows = [row("A=0", "nmos_drain", {"q_t5_f1": 1.5}), row("A=1", "pmos_drain", {"q_t5_f1": 1.2})]
+    for ordered in (rows, rows[::-1]):
+        result = {"cell": CELL, "outputs": ["Y"], "rows": ordered,
+                  "least": {"Y": {"charge_fc": 1.2, "state": "A=1", "node": "Y", "pulse": "dexp", "point": "q_t5_f1"}}}
+        assert datasheet.least_rows(result)["Y"]["strike"] == "pmos_drain"
+        assert datasheet.strike_rows(result, "case.json") == [["Y", "NMOS drain", "1.5", "A=0", "Y", "dexp 5 ps", "1"],
+                                                 ["Y", "PMOS drain", "1.2", "A=1", "Y", "dexp 5 ps", "1"]]
+
+
+# writing
+
+def test_page_at_the_limit_is_refused(tmp_path):
+    path = tmp_path / "page.pdf"
+    assert datasheet.write_page(path, b"x" * 99, "page", limit=100) == 99
+    with pytest.raises(AmquellError, match="page would be 100 bytes, over the 100-byte limit"):
+        datasheet.write_page(path, b"x" * 100, "page", limit=100)
+    assert not path.exists()
+
+
+def case_build(tmp_path):
+    folder = tmp_path / "build" / "cells" / "R" / "tt"
+    folder.mkdir(parents=True)
+    for suffix in ("json", "qcrit.csv", "ser.csv"):
+        shutil.copy(CASE / f"{CELL}.{suffix}", folder)
+    return tmp_path / "build"
+
+
+def test_page_of_the_case_says_what_is_missing(tmp_path):
+    cfg = profile(tmp_path, ["tt"])
+    page = datasheet.page_of(cfg, case_build(tmp_path), CELL)
+    assert [panel.note for panel in page.supply] == ["The cell JSON at tt has no supply record."]
+    assert [row[0] for row in page.corners] == ["tt", "ff", "ss"]
+    assert [row[-1] for row in page.corners] == ["", "not in the profile", "not in the profile"]
+    assert page.corners[0][3] == "1.045" and page.rates_caption.endswith("example Qs and flux values.")
+    assert "has no [datasheet] table, so the pulse and supply plots are drawn at tt" in " ".join(page.notes)
+    assert page.pulse[0].title == "Y, least row: A=0, node Y, NMOS drain"
+    assert {curve.colour for curve in page.pulse[0].curves} == {"1", "2", "4", "8", "16"}
+
+
+def test_datasheet_corner_outside_the_profile_is_named(tmp_path):
+    cfg = profile(tmp_path, ["tt"], '\n[datasheet]\ncorner = "ff"\n')
+    page = datasheet.page_of(cfg, case_build(tmp_path), CELL)
+    assert page.pulse == [] and page.supply == [] and page.strikes == []
+    assert "No pulse, supply or strike figures: ff is not in the profile." in page.notes
+    assert [row[-1] for row in page.corners] == ["", "not in the profile", "not in the profile"]
+
+
+def test_case_page_and_book_are_drawn_under_the_limit(tmp_path, capsys):
+    build = case_build(tmp_path)
+    profile(tmp_path, ["tt"])
+    assert cli.main(["--config", str(tmp_path / "sheet.toml"), "--profile", "sheet", "--build", str(build),
+                     "datasheet"]) == 0, capsys.readouterr().err
+    page = build / "datasheet" / f"{CELL}.pdf"
+    assert page.read_bytes().startswith(b"%PDF") and page.stat().st_size < datasheet.PAGE_LIMIT
+    assert (build / "datasheet" / "book.pdf").is_file()
+    print(f"case page {page.stat().st_size} bytes")
+
+
+def test_garbled_cell_leaves_no_page_or_book(tmp_path, capsys):
+    build = case_build(tmp_path)
+    profile(tmp_path, ["tt"])
+    argv = ["--config", str(tmp_path / "sheet.toml"), "--profile", "sheet", "--build", str(build), "datasheet"]
+    assert cli.main(argv) == 0
+    result = build / "cells" / "R" / "tt" / f"{CELL}.json"
+    record = json.loads(result.read_text())
+    record["rows"][0]["charges"]["q_t5_f1"] = True
+    result.write_text(json.dumps(record))
+    assert cli.main(argv) == 1
+    assert f"{CELL}: {result} row 0, q_t5_f1: charge True" in capsys.readouterr().err
+    assert not (build / "datasheet" / f"{CELL}.pdf").exists() and not (build / "datasheet" / "book.pdf").exists()
