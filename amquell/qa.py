@@ -4,8 +4,8 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from amquell import (AmquellError, config as configuration, csvout, kit, liberty, playback, pulse, search, spice,
-                     states, table)
+from amquell import (AmquellError, config as configuration, csvout, datasheet, kit, liberty, playback, pulse, search,
+                     spice, states, table)
 from amquell.layout import Layout, fetch, merged_library, run_id
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
@@ -32,17 +32,20 @@ CHARGE_LINE = re.compile(rf"^amquell-charge value=({NUMBER}) delivered=({NUMBER}
 
 @dataclass
 class Finding:
+    """One item of a rule; a finding that is not judged neither passes nor misses, and its passed is None."""
     rule: str
     item: str
     figure: float | None
     bound: str
-    passed: bool
+    passed: bool | None
     note: str = ""
     listed: bool = False
+    judged: bool = True
 
     def line(self):
         figure = "-" if self.figure is None else f"{self.figure:.6g}"
-        verdict = "pass" if self.passed else "listed MISS" if self.listed else "MISS"
+        verdict = ("finding" if not self.judged else "pass" if self.passed else "listed MISS" if self.listed
+                   else "MISS")
         return f"{self.rule:<14} {self.item:<40} {figure:>12}  {self.bound:<22} {verdict}  {self.note}".rstrip()
 
 
@@ -221,7 +224,7 @@ def named_sweep(plan, state, net, strike, pulse_name):
 
 
 def refuse_misses(findings):
-    misses = [f for f in findings if not f.passed and not f.listed]
+    misses = [f for f in findings if f.judged and not f.passed and not f.listed]
     if misses:
         raise AmquellError("\n".join(f"{m.rule} missed: {m.item}: {m.note}" for m in misses))
 
@@ -229,13 +232,15 @@ def refuse_misses(findings):
 def write_report(folder, findings, run):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not findings:
+    judged = [f for f in findings if f.judged]
+    if not judged:
         raise AmquellError("QA ran no rule")
     (folder / "report.json").write_text(json.dumps({"run": run, "findings": [asdict(f) for f in findings]},
                                                    indent=1) + "\n")
-    missed = sum(1 for f in findings if not f.passed)
-    listed = sum(1 for f in findings if f.listed)
-    lines = [f"amquell QA, run {run}: {len(findings)} items, {missed} missed, {listed} of them listed in signoff/pending"]
+    missed = sum(1 for f in judged if not f.passed)
+    listed = sum(1 for f in judged if f.listed)
+    lines = [f"amquell QA, run {run}: {len(judged)} items, {missed} missed, {listed} of them listed in signoff/pending"
+             + (f"; {len(findings) - len(judged)} trend findings, not judged" if len(judged) < len(findings) else "")]
     lines += [f.line() for f in findings]
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
 
@@ -390,6 +395,7 @@ def run(cfg, build):
                 continue
             findings += named_findings(cfg, build, cell, corner)
             findings += playback_findings(cfg, build, cell, corner, pending)
+            findings += trend_findings(cfg, build, cell, corner)
     write_report(Path(build) / "qa", findings, run_id(cfg))
     print((Path(build) / "qa" / "summary.txt").read_text(), end="")
     if outside:
@@ -513,4 +519,106 @@ def cell_file_findings(cfg, build, cell_name, corner_name, pending):
         listed = f"liberty:{cell_name}/{corner_name}/present" in pending
         findings += least_value_findings(cell_name, corner_name, layout.output("lib"), layout.output("qcrit.csv"),
                                          listed)
+    return findings
+
+
+# trends, printed as findings and never judged
+
+# the signs of Analysis of Soft Error Rates for future technologies, sections 9.2 and 9.4: critical charge rises with
+# supply and with fanout
+TREND_BOUND = "thesis: rises"
+
+
+def trend_sign(first_fc, second_fc, resolution):
+    """+1 or -1 where the second charge is above or below the first by more than the search resolution, else 0.
+
+    Each charge is the upper end of a bracket no wider than the resolution, so a smaller change is not resolved.
+    """
+    ratio = second_fc / first_fc
+    if ratio > resolution:
+        return 1
+    if ratio < 1 / resolution:
+        return -1
+    return 0
+
+
+def intervals(points, resolution):
+    """Consecutive pairs of (x, charge) in rising x, each with its sign, or None where an end holds no charge."""
+    ordered = sorted(points, key=lambda point: point[0])
+    return [(x1, x2, q1, q2, trend_sign(q1, q2, resolution) if datasheet.is_number(q1) and datasheet.is_number(q2)
+             else None) for (x1, q1), (x2, q2) in zip(ordered, ordered[1:])]
+
+
+def trend_of(rule, item, series, quantity, unit, resolution):
+    """The trend of one output: a summary finding, one per interval against the thesis's sign, and one per sequence
+    with intervals left out for a point without a charge."""
+    counts = {1: 0, -1: 0, 0: 0}
+    against, skipped = [], []
+    for entry in series:
+        where = (f"{entry['pulse']} {entry['state']} node {entry['node']} {entry['strike']}, "
+                 f"constant {entry['tau_ps']:g} ps")
+        left = []
+        for x1, x2, q1, q2, sign in intervals(entry["points"], resolution):
+            span = f"{quantity} {x1:g} to {x2:g}{unit}"
+            if sign is None:
+                marks = ", ".join(f"{q} at {x:g}{unit}" for x, q in ((x1, q1), (x2, q2)) if not datasheet.is_number(q))
+                left.append(f"{span} ({marks})")
+                continue
+            counts[sign] += 1
+            if sign != 1:
+                trend = "falls" if sign < 0 else f"flat within {resolution:g}"
+                against.append(Finding(rule, item, q2 / q1, TREND_BOUND, None,
+                                       f"{where}: {span}, {q1:.4g} to {q2:.4g} fC, {trend}", judged=False))
+        if left:
+            skipped.append(Finding(rule, item, float(len(left)), TREND_BOUND, None,
+                                   f"{where}: left out {'; '.join(left)}", judged=False))
+    total = sum(counts.values())
+    left_out = sum(int(finding.figure) for finding in skipped)
+    note = (f"{total} intervals over {quantity}: {counts[1]} rise, {counts[-1]} fall, {counts[0]} flat within "
+            f"{resolution:g}; {left_out} left out for a point without a charge")
+    return [Finding(rule, item, float(counts[-1] + counts[0]), TREND_BOUND, None, note, judged=False)] + against + skipped
+
+
+def trend_findings(cfg, build, cell_name, corner_name):
+    """dQcrit/dfanout of every output over the grid, and dQcrit/dVDD over the supply record at the datasheet corner.
+
+    A cell file that cannot be read, or a garbled or missing supply record where the configuration asks for one, is a
+    miss.
+    """
+    layout = Layout(build, cell_name, corner_name)
+    item = f"{cell_name} {corner_name}"
+    resolution = cfg.search.resolution
+    try:
+        result = fetch(layout.result)
+        grid = datasheet.grid_series(result["rows"], str(layout.result))
+        outputs = result["outputs"]
+    except (AmquellError, KeyError, TypeError) as error:
+        return [Finding("fanout trend", item, None, TREND_BOUND, False, f"{layout.result}: {error}")]
+    findings = []
+    for output in outputs:
+        findings += trend_of("fanout trend", f"{item} {output}", [s for s in grid if s["output"] == output], "fanout",
+                             "", resolution)
+
+    corner, _ = datasheet.datasheet_corner(cfg)
+    if corner_name != corner:
+        return findings
+    record = result.get("supply")
+    if record is None:
+        if "datasheet" in cfg.raw:
+            return findings + [Finding("supply trend", item, None, TREND_BOUND, False,
+                                       f"{layout.result} holds no supply record")]
+        return findings + [Finding("supply trend", item, None, TREND_BOUND, None,
+                                   f"{cfg.path.name} has no [datasheet] table, so there is no supply sweep",
+                                   judged=False)]
+    try:
+        series, refused = datasheet.supply_series(record, str(layout.result))
+    except AmquellError as error:
+        return findings + [Finding("supply trend", item, None, TREND_BOUND, False, str(error))]
+    for output in outputs:
+        if output in refused:
+            findings.append(Finding("supply trend", f"{item} {output}", None, TREND_BOUND, None,
+                                    f"no supply sweep: {refused[output]}", judged=False))
+            continue
+        findings += trend_of("supply trend", f"{item} {output}", [s for s in series if s["output"] == output], "VDD",
+                             " V", resolution)
     return findings

@@ -129,7 +129,7 @@ def quality(build_folder):
         return ["QA was not run on this build.", ""]
     found = json.loads(path.read_text())
     rows = [[f["rule"], f["item"], "-" if f["figure"] is None else f"{f['figure']:.6f}", f["bound"],
-             "pass" if f["passed"] else "miss"] for f in found["findings"]]
+             "finding" if not f.get("judged", True) else "pass" if f["passed"] else "miss"] for f in found["findings"]]
     return [f"Run ``{found['run']}``.", ""] + _table(["rule", "item", "figure", "bound", "verdict"], rows)
 
 

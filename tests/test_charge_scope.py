@@ -136,7 +136,7 @@ def test_qa_judges_inside_only(tmp_path, monkeypatch, capsys):
     report = json.loads((tmp_path / "build" / "qa" / "report.json").read_text())
     items = {(f["rule"], f["item"]) for f in report["findings"] if f["rule"] not in ("file size", "temperature")}
     assert items == {("flip present", f"{INVERTER} tt"), ("fanout slope", f"{INVERTER} tt"),
-                     ("playback", f"{INVERTER} tt"), ("least value", f"{INVERTER} tt")}
+                     ("playback", f"{INVERTER} tt"), ("least value", f"{INVERTER} tt"), ("fanout trend", f"{INVERTER} tt")}
     assert not any(f["passed"] for f in report["findings"])
 
     # the file rules read every cell, inside or outside, and the build holds no file

@@ -475,3 +475,72 @@ def test_cell_files_of_the_case(cfg, tmp_path):
     (folder / f"{CELL}.ser.csv").unlink()
     missed = {(f.rule, f.item) for f in qa.cell_file_findings(cfg, tmp_path, CELL, "tt", set()) if not f.passed}
     assert missed == {("file size", f"{CELL} tt ser.csv"), ("temperature", f"{CELL} tt ser.csv")}
+
+
+# trends
+
+@pytest.mark.parametrize("second, sign", [(1.01, 0), (1.0102, 1), (1 / 1.01, 0), (1 / 1.0102, -1), (1.0, 0)])
+def test_trend_sign_just_past_the_resolution(second, sign):
+    assert qa.trend_sign(1.0, second, 1.01) == sign
+
+
+def sequence(charges, x=(1, 2, 4, 8)):
+    return {"pulse": "dexp", "state": "A=0", "node": "Y", "strike": "nmos_drain", "tau_ps": 5.0,
+            "points": list(zip(x, charges))}
+
+
+@pytest.mark.parametrize("charges, counts, against", [
+    ([1.0, 1.5, 2.0, 3.0], "3 rise, 0 fall, 0 flat", []),
+    ([3.0, 2.0, 1.5, 1.0], "0 rise, 3 fall, 0 flat", ["falls"] * 3),
+    ([2.0, 2.01, 2.0, 2.01], "0 rise, 0 fall, 3 flat", ["flat within 1.01"] * 3),
+])
+def test_trend_of_a_rising_falling_and_flat_sequence(charges, counts, against):
+    for points in (charges, charges[::-1]):
+        x = (1, 2, 4, 8) if points is charges else (8, 4, 2, 1)
+        summary, *rest = qa.trend_of("fanout trend", f"{CELL} tt Y", [sequence(points, x)], "fanout", "", 1.01)
+        assert f"3 intervals over fanout: {counts} within 1.01; 0 left out" in summary.note
+        assert [finding.note.rpartition(", ")[2] for finding in rest] == against
+        assert all(not finding.judged and finding.passed is None for finding in [summary, *rest])
+
+
+def test_trend_against_the_thesis_names_its_figures():
+    _, falls = qa.trend_of("supply trend", f"{CELL} tt Y", [sequence([1.2, 1.1], (0.6, 0.65))], "VDD", " V", 1.01)
+    assert falls.note == "dexp A=0 node Y nmos_drain, constant 5 ps: VDD 0.6 to 0.65 V, 1.2 to 1.1 fC, falls"
+    assert falls.figure == pytest.approx(1.1 / 1.2)
+
+
+def test_trend_leaves_out_an_interval_without_a_charge():
+    summary, skipped = qa.trend_of("supply trend", f"{CELL} tt Y",
+                                   [sequence([1.0, "failed", 1.3, 1.4], (0.5, 0.55, 0.6, 0.65))], "VDD", " V", 1.01)
+    assert "1 intervals over VDD: 1 rise" in summary.note and "2 left out" in summary.note
+    assert skipped.note.endswith("left out VDD 0.5 to 0.55 V (failed at 0.55 V); VDD 0.55 to 0.6 V (failed at 0.55 V)")
+
+
+def test_findings_are_counted_apart_and_fail_no_gate(tmp_path):
+    findings = [qa.Finding("least value", f"{CELL} tt Y", 1.0, "Liberty = CSV least", True),
+                *qa.trend_of("fanout trend", f"{CELL} tt Y", [sequence([2.0, 1.0])], "fanout", "", 1.01)]
+    qa.refuse_misses(findings)
+    qa.write_report(tmp_path, findings, "run0")
+    text = (tmp_path / "summary.txt").read_text()
+    assert "1 items, 0 missed, 0 of them listed in signoff/pending; 2 trend findings, not judged" in text
+    assert text.count(" finding  ") == 2
+    with pytest.raises(AmquellError, match="no rule"):
+        qa.write_report(tmp_path, findings[1:], "run0")
+
+
+def test_trend_findings_of_the_case(cfg, tmp_path):
+    folder = tmp_path / "cells" / "R" / "tt"
+    folder.mkdir(parents=True)
+    (folder / f"{CELL}.json").write_text((EXPECTED / f"{CELL}.json").read_text())
+    fanout, supply = qa.trend_findings(cfg, tmp_path, CELL, "tt")
+    assert fanout.note.startswith("96 intervals over fanout: 96 rise, 0 fall") and not fanout.judged
+    assert "no [datasheet] table" in supply.note and not supply.judged
+
+    # where the configuration asks for a supply sweep, a cell file without it is a miss
+    asked = dataclasses.replace(cfg, raw={**cfg.raw, "datasheet": {"corner": "tt"}})
+    *_, missing = qa.trend_findings(asked, tmp_path, CELL, "tt")
+    assert missing.judged and missing.passed is False and "holds no supply record" in missing.note
+
+    (folder / f"{CELL}.json").unlink()
+    (missed,) = qa.trend_findings(cfg, tmp_path, CELL, "tt")
+    assert missed.judged and missed.passed is False and f"{CELL}.json is missing" in missed.note
