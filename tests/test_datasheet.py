@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 
 import pytest
@@ -12,9 +13,10 @@ CELL = "INVx1_ASAP7_75t_R"
 
 
 def profile(tmp_path, corners, extra=""):
+    """The configuration without its [datasheet] table, with extra and a profile of the cell at the corners."""
+    text = re.sub(r"^\[datasheet\]\n(?:[^\[].*\n|\n)*", "", standalone((ROOT / "amquell.toml").read_text()), flags=re.M)
     path = tmp_path / "sheet.toml"
-    path.write_text(standalone((ROOT / "amquell.toml").read_text()) + extra
-                    + f'\n[profile.sheet]\ncells = ["{CELL}"]\ncorners = {json.dumps(corners)}\n')
+    path.write_text(text + extra + f'\n[profile.sheet]\ncells = ["{CELL}"]\ncorners = {json.dumps(corners)}\n')
     return config.load(path, "sheet")
 
 
@@ -107,10 +109,14 @@ def test_page_at_the_limit_is_refused(tmp_path):
 
 
 def case_build(tmp_path):
+    """The case's cell files at tt, without a supply record."""
     folder = tmp_path / "build" / "cells" / "R" / "tt"
     folder.mkdir(parents=True)
-    for suffix in ("json", "qcrit.csv", "ser.csv"):
+    for suffix in ("qcrit.csv", "ser.csv"):
         shutil.copy(CASE / f"{CELL}.{suffix}", folder)
+    result = json.loads((CASE / f"{CELL}.json").read_text())
+    result.pop("supply", None)
+    (folder / f"{CELL}.json").write_text(json.dumps(result))
     return tmp_path / "build"
 
 
@@ -124,6 +130,23 @@ def test_page_of_the_case_says_what_is_missing(tmp_path):
     assert "has no [datasheet] table, so the pulse and supply plots are drawn at tt" in " ".join(page.notes)
     assert page.pulse[0].title == "Y, least row: A=0, node Y, NMOS drain"
     assert {curve.colour for curve in page.pulse[0].curves} == {"1", "2", "4", "8", "16"}
+
+
+def test_page_with_a_supply_record_keeps_its_marks(tmp_path):
+    build = case_build(tmp_path)
+    path = build / "cells" / "R" / "tt" / f"{CELL}.json"
+    result = json.loads(path.read_text())
+    result["supply"] = {"run": "SUPPLY", "corner": "tt", "temp": 25.0, "fanout": 4, "supplies_v": [0.5, 0.7],
+                        "refused": {}, "rows": [{"output": "Y", "state": "A=0", "node": "Y", "strike": "nmos_drain",
+                                                 "pulse": "dexp", "axis": "tau_fall_ps",
+                                                 "points": [{"vdd": 0.7, "tau_ps": 5.0, "charge_fc": 1.7},
+                                                            {"vdd": 0.5, "tau_ps": 5.0, "charge_fc": "failed"}]}]}
+    path.write_text(json.dumps(result))
+    page = datasheet.page_of(profile(tmp_path, ["tt"], '\n[datasheet]\ncorner = "tt"\n'), build, CELL)
+    assert page.supply_heading == "Critical charge against supply at tt, fanout 4"
+    assert [(curve.colour, curve.style, curve.points) for curve in page.supply[0].curves] == [
+        ("5 ps", "dexp", [(0.5, "failed"), (0.7, 1.7)])]
+    assert page.lines[1].endswith("supply sweep SUPPLY") and not any("[datasheet]" in note for note in page.notes)
 
 
 def test_datasheet_corner_outside_the_profile_is_named(tmp_path):

@@ -531,7 +531,10 @@ def test_findings_are_counted_apart_and_fail_no_gate(tmp_path):
 def test_trend_findings_of_the_case(cfg, tmp_path):
     folder = tmp_path / "cells" / "R" / "tt"
     folder.mkdir(parents=True)
-    (folder / f"{CELL}.json").write_text((EXPECTED / f"{CELL}.json").read_text())
+    result = json.loads((EXPECTED / f"{CELL}.json").read_text())
+    result.pop("supply", None)
+    (folder / f"{CELL}.json").write_text(json.dumps(result))
+    cfg = dataclasses.replace(cfg, raw={key: value for key, value in cfg.raw.items() if key != "datasheet"})
     fanout, supply = qa.trend_findings(cfg, tmp_path, CELL, "tt")
     assert fanout.note.startswith("96 intervals over fanout: 96 rise, 0 fall") and not fanout.judged
     assert "no [datasheet] table" in supply.note and not supply.judged
