@@ -1,7 +1,7 @@
 import sys
 import time
 
-from amquell import AmquellError, config as configuration, kit, playback, search, table
+from amquell import AmquellError, config as configuration, kit, playback, search, states, table
 from amquell.layout import Layout, dump, fetch, planned, run_id
 
 
@@ -115,3 +115,48 @@ def point(cfg, build, cell_name, corner_name, number, fanout, tau):
     print(f"table {kind} {table_value}, fresh {value} (ceiling {found['ceiling_fc']:.4g} fC) "
           f"in {found['runs']} transients: error {figure}, {'agrees' if found['agrees'] else 'misses'}"
           + (f" ({found['note']})" if found.get("note") else ""))
+
+
+def cell_rows(layout, plan, failures=False, passed=None):
+    """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error.
+
+    A failed grid point keeps its charge as failed, and its lower bound and error go in the row's failed map. With
+    passed, the charges and playback of that pass, else those of the sweep alone.
+    """
+    rows = []
+    for n, entry in enumerate(plan["sweeps"]):
+        row = {"state": states.label(entry["state"]), "node": entry["net"], "strike": entry["strike"],
+               "device": entry["device"], "output": entry["output"], "pulse": entry["pulse"],
+               "status": entry["status"], "area_um2": entry["area_um2"], "charges": {}}
+        failed = layout.path(f"sweep_{n}.failed.json")
+        if failures and entry["status"] == "searched" and failed.is_file():
+            record = fetch(failed)
+            rows.append(dict(row, status="failed", error=record["error"].splitlines()[0], run=record["run"]))
+            continue
+        if entry["status"] == "searched":
+            done = fetch(layout.path(f"sweep_{n}.json") if passed is None else layout.playback(n, passed))
+            row["charges"] = {search.point_key(p["tau_ps"], p["fanout"]): p["charge_fc"] for p in done["points"]}
+            row["failed"] = {search.point_key(p["tau_ps"], p["fanout"]): {"lower_fc": p.get("lower_fc"),
+                                                                          "error": p.get("error")}
+                             for p in done["points"] if p["charge_fc"] == table.FAILED}
+            row["runs"] = [p["runs"] for p in done["points"]]
+            row["transients"] = done["transients"] if passed is None else done["spent"]["table"]
+            row["seconds"] = done.get("seconds")
+            row["run"] = done["run"]
+            if passed is not None:
+                row["playback"] = done["playback"]
+                row["playback_transients"] = done["spent"]["playback"]
+        rows.append(row)
+    return rows
+
+
+def least_per_output(plan, rows):
+    least = {}
+    for output in plan["outputs"]:
+        found = table.least_value(rows, output)
+        least[output] = {"charge_fc": found.charge_fc, "reason": found.reason, "refused": found.refused,
+                         "pulse": found.row["pulse"] if found.row else None,
+                         "state": found.row["state"] if found.row else None,
+                         "node": found.row["node"] if found.row else None,
+                         "strike": found.row["strike"] if found.row else None, "point": found.point}
+    return least

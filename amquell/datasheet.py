@@ -151,12 +151,8 @@ def least_rows(result):
 
 def datasheet_corner(cfg):
     """The [datasheet] corner, and a note where the configuration has none and the first charged corner serves."""
-    table = cfg.raw.get("datasheet")
-    if table is not None:
-        corner = table.get("corner") if isinstance(table, dict) else None
-        if not isinstance(corner, str) or not corner:
-            raise AmquellError(f"{cfg.path}: [datasheet] corner must name a corner")
-        return corner, ""
+    if cfg.datasheet is not None:
+        return cfg.datasheet.corner, ""
     charged = [name for name in cfg.corners if cfg.charge_corners is None or name in cfg.charge_corners]
     if not charged:
         return None, f"{cfg.path.name} has no [datasheet] table and the profile has no corner with critical charge."

@@ -468,7 +468,7 @@ def written_temperature(path):
     else:
         if not path.is_file():
             raise AmquellError(f"{path} is missing")
-        shared = csvout.read_comment(path.read_text().partition("\n")[0], path)
+        shared = csvout.read_comment(path.read_text().partition("\n")[0], path, ("temp", "extrapolated"))
         if shared["extrapolated"] not in ("yes", "no"):
             raise AmquellError(f"{path}: extrapolated={shared['extrapolated']} is neither yes nor no")
         temp, marked = shared["temp"], shared["extrapolated"] == "yes"
@@ -506,6 +506,8 @@ def cell_file_findings(cfg, build, cell_name, corner_name, pending):
     layout = Layout(build, cell_name, corner_name)
     charge = cfg.has_charge(cell_name, corner_name)
     suffixes = CHARGE_FILES if charge else ("lib",)
+    if cfg.has_supply(cell_name, corner_name):
+        suffixes += ("supply.csv",)
     findings = [judge_file_size(f"{cell_name} {corner_name} {suffix}", layout.output(suffix)) for suffix in suffixes]
     for suffix in suffixes:
         item = f"{cell_name} {corner_name} {suffix}"
@@ -604,7 +606,7 @@ def trend_findings(cfg, build, cell_name, corner_name):
         return findings
     record = result.get("supply")
     if record is None:
-        if "datasheet" in cfg.raw:
+        if cfg.datasheet is not None:
             return findings + [Finding("supply trend", item, None, TREND_BOUND, False,
                                        f"{layout.result} holds no supply record")]
         return findings + [Finding("supply trend", item, None, TREND_BOUND, None,

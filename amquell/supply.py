@@ -6,7 +6,7 @@ import math
 import sys
 import time
 
-from amquell import AmquellError, cell as assembly, charge, csvout, kit, search, states
+from amquell import AmquellError, charge, csvout, kit, search, states
 from amquell.layout import Layout, dump, fetch, run_id
 from amquell.table import FAILED, NO_FLIP
 
@@ -54,8 +54,8 @@ def run(cfg, build, cell_name, corner_name):
     failed.unlink(missing_ok=True)
 
     plan = fetch(layout.path("states.json"))
-    rows = assembly.cell_rows(layout, plan, passed=cfg.playback.passes)
-    chosen, refused = least_entries(plan, assembly.least_per_output(plan, rows), cfg.pulses,
+    rows = charge.cell_rows(layout, plan, passed=cfg.playback.passes)
+    chosen, refused = least_entries(plan, charge.least_per_output(plan, rows), cfg.pulses,
                                     layout.path("states.json"))
     corner, settings = cfg.corner(corner_name), cfg.datasheet
     netlist, load = kit.load_cell(cfg, cell_name), charge.inverter(cfg, layout)

@@ -143,7 +143,8 @@ def test_qa_judges_inside_only(tmp_path, monkeypatch, capsys):
     files = {(f["rule"], f["item"]) for f in report["findings"] if f["rule"] in ("file size", "temperature")}
     outside = {(rule, f"{cell} {corner} lib") for rule in ("file size", "temperature")
                for cell, corner in ((NAND, "tt"), (INVERTER, "ff"), (NAND, "ff"))}
-    inside = {(rule, f"{INVERTER} tt {suffix}") for rule in ("file size", "temperature") for suffix in qa.CHARGE_FILES}
+    inside = {(rule, f"{INVERTER} tt {suffix}") for rule in ("file size", "temperature")
+              for suffix in qa.CHARGE_FILES + ("supply.csv",)}
     assert files == outside | inside
     said = capsys.readouterr().out
     assert f"outside the charge scope of the profile: {NAND} tt, {INVERTER} ff, {NAND} ff" in said

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from amquell import AmquellError, cell, cli, config, kit, qa, search
+from amquell import AmquellError, charge, cli, config, kit, qa, search
 from amquell.layout import Layout
 
 ROOT_CONFIG = str(Path(__file__).resolve().parent.parent / "amquell.toml")
@@ -181,10 +181,10 @@ def test_failed_sweep_is_listed_only_when_asked(tmp_path):
         sweep.update(device="NM0", area_um2=0.0018)
     layout.path("sweep_1.json").unlink()
     layout.path("sweep_1.failed.json").write_text(json.dumps({"error": "transient aborted at 9.1 ps\nmore", "run": "r1"}))
-    rows = cell.cell_rows(layout, plan, failures=True)
+    rows = charge.cell_rows(layout, plan, failures=True)
     assert [r["status"] for r in rows] == ["searched", "failed"] and rows[1]["error"] == "transient aborted at 9.1 ps"
     with pytest.raises(AmquellError, match="sweep_1.json is missing"):
-        cell.cell_rows(layout, plan)
+        charge.cell_rows(layout, plan)
 
 
 # failed grid points
@@ -205,15 +205,15 @@ def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
     record["points"][1] = dict(FAILED_POINT)
     layout.path("sweep_1.json").write_text(json.dumps(record))
 
-    rows = cell.cell_rows(layout, plan)
+    rows = charge.cell_rows(layout, plan)
     assert rows[1]["charges"] == {"q_t5_f1": 2.006, "q_t5_f2": "failed"}
     assert rows[1]["failed"] == {"q_t5_f2": {"lower_fc": 3.2, "error": STOPPED}} and rows[0]["failed"] == {}
 
     # the bound lies above the least flip of Y, 1.047 fC, so the value stands; without the bound it is refused
-    least = cell.least_per_output(plan, rows)["Y"]
+    least = charge.least_per_output(plan, rows)["Y"]
     assert (least["charge_fc"], least["refused"], least["point"]) == (1.047, False, "q_t5_f1")
     rows[1]["failed"]["q_t5_f2"]["lower_fc"] = None
-    least = cell.least_per_output(plan, rows)["Y"]
+    least = charge.least_per_output(plan, rows)["Y"]
     assert (least["charge_fc"], least["refused"], least["pulse"], least["point"]) == (None, True, "physerd", "q_t5_f2")
     assert STOPPED in least["reason"]
 

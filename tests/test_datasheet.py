@@ -10,6 +10,7 @@ from conftest import ROOT, standalone
 
 CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt" / "expected"
 CELL = "INVx1_ASAP7_75t_R"
+DATASHEET = '\n[datasheet]\ncorner = "{corner}"\nsupplies_v = [0.5, 0.7]\nfanout = 4\n'
 
 
 def profile(tmp_path, corners, extra=""):
@@ -142,7 +143,7 @@ def test_page_with_a_supply_record_keeps_its_marks(tmp_path):
                                                  "points": [{"vdd": 0.7, "tau_ps": 5.0, "charge_fc": 1.7},
                                                             {"vdd": 0.5, "tau_ps": 5.0, "charge_fc": "failed"}]}]}
     path.write_text(json.dumps(result))
-    page = datasheet.page_of(profile(tmp_path, ["tt"], '\n[datasheet]\ncorner = "tt"\n'), build, CELL)
+    page = datasheet.page_of(profile(tmp_path, ["tt"], DATASHEET.format(corner="tt")), build, CELL)
     assert page.supply_heading == "Critical charge against supply at tt, fanout 4"
     assert [(curve.colour, curve.style, curve.points) for curve in page.supply[0].curves] == [
         ("5 ps", "dexp", [(0.5, "failed"), (0.7, 1.7)])]
@@ -150,7 +151,7 @@ def test_page_with_a_supply_record_keeps_its_marks(tmp_path):
 
 
 def test_datasheet_corner_outside_the_profile_is_named(tmp_path):
-    cfg = profile(tmp_path, ["tt"], '\n[datasheet]\ncorner = "ff"\n')
+    cfg = profile(tmp_path, ["tt"], DATASHEET.format(corner="ff"))
     page = datasheet.page_of(cfg, case_build(tmp_path), CELL)
     assert page.pulse == [] and page.supply == [] and page.strikes == []
     assert "No pulse, supply or strike figures: ff is not in the profile." in page.notes

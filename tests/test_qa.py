@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from amquell import AmquellError, qa, search
+from amquell import AmquellError, config, qa, search
 
 
 def lines(spec, delivered):
@@ -466,11 +466,14 @@ def test_written_temperature_of_a_garbled_csv_fails(tmp_path, edit, message):
 def test_cell_files_of_the_case(cfg, tmp_path):
     folder = tmp_path / "cells" / "R" / "tt"
     folder.mkdir(parents=True)
-    for suffix in qa.CHARGE_FILES:
+    # the default configuration sweeps the supply at tt, so the case has its supply CSV too
+    suffixes = qa.CHARGE_FILES + ("supply.csv",)
+    for suffix in suffixes:
         (folder / f"{CELL}.{suffix}").write_text((EXPECTED / f"{CELL}.{suffix}").read_text())
     found = qa.cell_file_findings(cfg, tmp_path, CELL, "tt", set())
-    assert [(f.rule, f.passed) for f in found] == [("file size", True)] * 4 + [("temperature", True)] * 4 + [
-        ("least value", True)]
+    assert [(f.rule, f.item.split()[-1], f.passed) for f in found] == (
+        [("file size", suffix, True) for suffix in suffixes] + [("temperature", suffix, True) for suffix in suffixes]
+        + [("least value", "Y", True)])
 
     (folder / f"{CELL}.ser.csv").unlink()
     missed = {(f.rule, f.item) for f in qa.cell_file_findings(cfg, tmp_path, CELL, "tt", set()) if not f.passed}
@@ -534,13 +537,13 @@ def test_trend_findings_of_the_case(cfg, tmp_path):
     result = json.loads((EXPECTED / f"{CELL}.json").read_text())
     result.pop("supply", None)
     (folder / f"{CELL}.json").write_text(json.dumps(result))
-    cfg = dataclasses.replace(cfg, raw={key: value for key, value in cfg.raw.items() if key != "datasheet"})
+    cfg = dataclasses.replace(cfg, datasheet=None)
     fanout, supply = qa.trend_findings(cfg, tmp_path, CELL, "tt")
     assert fanout.note.startswith("96 intervals over fanout: 96 rise, 0 fall") and not fanout.judged
     assert "no [datasheet] table" in supply.note and not supply.judged
 
     # where the configuration asks for a supply sweep, a cell file without it is a miss
-    asked = dataclasses.replace(cfg, raw={**cfg.raw, "datasheet": {"corner": "tt"}})
+    asked = dataclasses.replace(cfg, datasheet=config.DatasheetSettings("tt", (0.5, 0.7), 4))
     *_, missing = qa.trend_findings(asked, tmp_path, CELL, "tt")
     assert missing.judged and missing.passed is False and "holds no supply record" in missing.note
 
