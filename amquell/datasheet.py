@@ -617,9 +617,13 @@ def draw(page):
 
 # writing
 
+# the generator is named in every file; no date, so a page of the same build is the same bytes
+METADATA = {"CreationDate": None, "Creator": "amquell datasheet (amquell/datasheet.py)", "Producer": None}
+
+
 def pdf_bytes(figure):
     buffer = io.BytesIO()
-    figure.savefig(buffer, format="pdf", metadata={"CreationDate": None, "Creator": None, "Producer": None})
+    figure.savefig(buffer, format="pdf", metadata=METADATA)
     return buffer.getvalue()
 
 
@@ -669,7 +673,7 @@ def run(cfg, build):
             # a book without every page would stand for the whole profile
             book.unlink(missing_ok=True)
             raise AmquellError("datasheet pages not drawn, so no book is written:\n" + "\n".join(errors))
-        with PdfPages(book, metadata={"CreationDate": None, "Creator": None, "Producer": None}) as pdf:
+        with PdfPages(book, metadata=METADATA) as pdf:
             for figure in pages:
                 pdf.savefig(figure)
     print(f"{book}: {len(pages)} pages, {book.stat().st_size} bytes")

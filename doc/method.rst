@@ -404,6 +404,41 @@ Qs and F belong to the user's process and site. ``[ser]`` of ``amquell.toml`` ho
 
 The SER CSV of a cell (``<cell>.ser.csv``) opens with the shared fields of the critical-charge CSV, the two Qs, the flux and the example flag, then a unit line. Each row gives the pulse spec, the constant, the fanout, the NMOS and PMOS parts, the total, the bound and the number of bounded nodes, to four significant figures. ``make`` merges the files of the cells that stand in the merged library into ``build/ser.csv`` and refuses files whose Qs, flux or example flag differ. The Liberty cell carries ``relative_ser_<spec>``, the total at fanout 1 and the shortest constant of each spec, declared with ``define`` beside ``critical_charge_min``. The library strings ``relative_ser_unit`` and ``relative_ser_basis`` give the unit and the point, Qs and flux of the figures.
 
+Supply sweep
+------------
+
+The datasheet plots critical charge against supply. For every cell with critical charge at the corner of ``[datasheet]`` (tt), ``amquell supply`` takes the row of least critical charge of each output from the last playback pass, that is its input state, struck net and strike kind. It searches that node, watched at that output, at each supply of ``supplies_v`` (0.50 to 0.80 V in steps of 0.05 V) with every pulse spec at each of its constants and at the one fanout ``fanout`` (4). Only VDD is replaced, for the cell, its INVx1 loads and the input levels. The corner's model file and temperature stay, and the search and its limits are those of the table. The input states, levels and cones come from the operating points at the corner's own supply. An output whose least value is refused is not swept, and the record gives its reason. A sweep that ends in an error is kept as ``failed`` points that carry the error, the job writes ``supply.failed.json`` in place of ``supply.json``, and it fails.
+
+The cell command copies the record into the cell's JSON under ``supply`` and writes ``<cell>.supply.csv``. Its first line gives the shared fields (cell, flavour, corner, models, temp, extrapolated, fanout, the axis of each spec and the run), and its columns are output, state, node, strike, pulse, vdd, tau_ps and charge_fc, the charge printed to four significant figures or as ``no_flip`` or ``failed``. A record made with other ``[datasheet]`` settings or on another node than the least value is refused. These rows belong to the datasheet only and enter no Liberty file.
+
+Datasheet
+---------
+
+``amquell datasheet`` (``make datasheet``) draws one A4 page per cell and flavour with matplotlib into ``build/datasheet/<cell>.pdf``, a vector PDF in the PDF core fonts, and the book of all pages into ``build/datasheet/book.pdf``. A page at or over 51 200 bytes is refused. Each page holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - content
+   * - pulse plot
+     - critical charge against pulse constant at the ``[datasheet]`` corner, one curve per fanout and spec, on each output's least row
+   * - supply plot
+     - critical charge against VDD from the supply sweep, one curve per constant and spec; a ``no_flip`` or ``failed`` point is a hollow marker on the top edge with its own legend entry, never a value
+   * - fanout plot
+     - the least critical charge of each output over every searched row against fanout, at the shortest constant of each spec, one curve per corner of the build
+   * - strike kinds
+     - the least critical charge of ``nmos_drain`` and ``pmos_drain`` strikes apart, with state, node, pulse and fanout, and the relative SER parts beside them where they are built
+   * - corner table
+     - minimum, maximum and average critical charge per corner over every searched row and grid point of the cell's CSV as printed, with the counts of values, ``no_flip`` and ``failed`` points, laid out as the 6T cell table of the UPC thesis (Analysis of Soft Error Rates for future technologies, section 8.1, Table 8.1)
+
+Every corner of ``[corners]`` has a row, and one without a value says why (not in the profile, outside the charge scope, or not in the build). The page names its runs, and the example-value note where the SER used the example ``[ser]``.
+
+Trends
+------
+
+The thesis finds critical charge rising with supply and with fanout (Analysis of Soft Error Rates for future technologies, sections 9.2 and 9.4). ``make qa`` prints, for each output of each cell with critical charge, the sign of dQcrit/dVDD over the supply sweep and of dQcrit/dfanout over the grid as findings that neither pass nor miss. Each interval between neighbouring supplies or fanouts rises, falls, or is flat where the two charges lie within the search resolution (1.01) of each other, because each charge is the top of a bracket of that width. The summary finding counts the intervals of each kind. An interval whose sign is not the thesis's is a finding of its own that names the node, pulse, constant, both ends and both charges. An interval with a ``no_flip`` or ``failed`` end is left out and named. A cell at the ``[datasheet]`` corner without a supply record is a miss.
+
 Rules on the written files
 --------------------------
 

@@ -9,8 +9,10 @@ For each cell and corner it writes:
 | `build/cells/<flavour>/<corner>/<cell>.lib` | a complete Liberty library of one cell: function, pg_pins, pin capacitance, NLDM delay and slew, `critical_charge_min` with `critical_charge_pulse` on each output pin, and `relative_ser_<spec>` on the cell |
 | `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC, or `no_flip` or `failed` where the point has no value) |
 | `build/cells/<flavour>/<corner>/<cell>.ser.csv` | the relative SER in the Hazucha and Svensson form at every pulse spec, constant and fanout: NMOS-drain and PMOS-drain parts, their total, and the bound that takes each `no_flip` or `failed` node at the search floor |
+| `build/cells/<flavour>/<corner>/<cell>.supply.csv` | at the `[datasheet]` corner only: critical charge of each output's least row at every supply from 0.50 to 0.80 V, fanout 4, every pulse constant; datasheet rows, never a Liberty corner |
 | `build/cells/<flavour>/<corner>/<cell>.playback.csv` | the fresh critical charge of every searched row at each playback point off the grid, one column per point |
 | `build/cells/<flavour>/<corner>/<cell>.json` | every result with the run that made it, the playback figures and misses among them |
+| `build/datasheet/<cell>.pdf` | the datasheet page of the cell (`make datasheet`): critical charge against pulse constant, supply and fanout, the strike kinds with the relative SER, and the minimum, maximum and average per corner; `book.pdf` holds every page |
 
 `make` merges them into `build/lib/<corner>/amquell_asap7sc7p5t_<flavour>_<corner>.lib`, `build/qcrit.csv` and `build/ser.csv`. Before a cell is merged, each of its rows is searched afresh at points off the grid and compared with the table (playback, `doc/method.rst`). A miss refines the cell's grid, at most `[playback] passes` times, and a cell that still misses is left out of the merged files with a message that names its worst miss. A cell whose least value on a pin is refused, because a grid point whose transients stopped (`failed`) has no lower bound at or above that value, is left out in the same way.
 
@@ -23,17 +25,20 @@ On a fresh machine of this project's kind (ngspice 45 with its shared library `l
 | command | does |
 |---|---|
 | `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (24 cells at tt, ff and ss) and merges the results |
-| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`), mapping and the timed paths on the sample (`make paths-sample`) and `signoff run signoff/sample.toml` |
+| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`), its datasheet pages (`make datasheet-sample`), mapping and the timed paths on the sample (`make paths-sample`) and `signoff run signoff/sample.toml` |
 
 Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
+
+The supply sweep of the datasheet is set in `[datasheet]`: `corner` (a corner of `[corners]`, tt), `supplies_v` (positive and rising, 0.50 to 0.80 V) and `fanout` (4). A configuration without that table has no supply sweep.
 
 The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains and the relative neutron flux from `[ser]` of `amquell.toml` (`qs_fc = { nmos_drain = ..., pmos_drain = ... }` in fC, `relative_flux`). The values there are examples with `example = true`, and every SER output of a run on them says so. `relative_ser_<spec>` in the Liberty cell is the total at fanout 1 and the shortest constant of that spec (`doc/method.rst`, "Relative SER").
 
 | command | does |
 |---|---|
-| `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), playback on every searched row, and least value, file size and temperature on the written cell files |
+| `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), playback on every searched row, and least value, file size and temperature on the written cell files; it prints the sign of critical charge against supply and fanout as findings that neither pass nor miss |
 | `make mapping` | builds the configuration, then maps the design of `[paths]` (by default the 8-bit ripple-carry adder `tests/cases/designs/adder8.v`) with Yosys and ABC onto each merged library, and again with each of its cells left out in turn, into `build/mapping/` |
 | `make paths` | after `make mapping`, times the mapped design with OpenSTA at each corner, simulates its longest path and its longest three-stage path in ngspice from the kit netlists, and fails where the longest path's delay from OpenSTA is more than 10 % off ngspice's; the report is `build/paths/summary.txt` (`doc/method.rst`, "Timed paths") |
+| `make datasheet` | builds the configuration, then draws the datasheet pages and the book into `build/datasheet/` (`doc/method.rst`, "Datasheet") |
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/seven_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
 | `make edges` | records the pre-driver edges of every corner with ngspice into `edges/<corner>.csv`, which are committed |
