@@ -1122,3 +1122,84 @@ The NMOS part of NAND2xp33 is about five times its PMOS part at both specs. Four
 The bound equals the sum wherever every node flips. NAND2xp33 net 6 at A=0, B=1 is ``no_flip`` at ``dexp`` τf = 5 ps with fanouts 8 and 16, at 10 ps with fanout 16, and at ``physerd`` τ1 of 5 and 10 ps with fanout 16. At these five points the bound takes that node at the 0.01 fC floor and is 4 to 42 times the sum (at ``dexp`` 5 ps and fanout 8, a sum of 2.729·10⁻⁴ against a bound of 1.182·10⁻³). The bound is this loose because a node at the floor counts at nearly its whole weighted area. No point of the sample is ``failed``.
 
 The QA report of that run holds 88 items, none missed, among them the new rules on the written files: least value on Y of both cells (1.045 and 0.5392 fC in Liberty and CSV alike), and file size and temperature on every Liberty file of the 21 cells and corners and on the three CSVs of each critical-charge cell. The largest file is the AOI22xp5 Liberty file at ff, 32 017 bytes. Every corner of the sample lies inside −40 to 125 C, so the temperature rule met no extrapolated file in a real run; ``tests/test_qa.py`` holds the cases at 125, 126, −40 and −41 C.
+
+Datasheet
+---------
+
+The CI run of commit 12efd16 (run ``2026-12-20.12efd16.382c99dfc8``, ``bash .ci/run`` with an empty HOME in a clean clone under ``taskset -c 0,1``, 44 min 7 s of wall time) drew the datasheet pages of the sample and ran the supply sweep of both critical-charge cells at tt. ``doc/generated/datasheet_INVx1_ASAP7_75t_R.pdf`` is the INVx1 page of that run, as ``amquell datasheet`` (``amquell/datasheet.py``) wrote it; its PDF creator field names that generator. Each page of the two critical-charge cells is about 17 KB, and the book of the seven pages 44 575 bytes. The pages of the five timing-only cells (3 147 bytes each) say that the cell has no critical charge in the profile.
+
+The supply sweep searched the row of each output's least critical charge at fanout 4: Y at A=0 (``nmos_drain``) for INVx1 and Y at A=1, B=0 (``nmos_drain``) for NAND2xp33. INVx1 took 670 transients in 168 s of one core, and NAND2xp33 658 transients in 197 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - spec, constant
+     - 0.50 V
+     - 0.60 V
+     - 0.70 V
+     - 0.80 V
+   * - INVx1
+     - ``dexp``, 5 ps
+     - 0.8269 fC
+     - 1.244 fC
+     - 1.692 fC
+     - 2.144 fC
+   * - INVx1
+     - ``physerd``, 5 ps
+     - 1.354 fC
+     - 2.131 fC
+     - 2.956 fC
+     - 3.785 fC
+   * - NAND2xp33
+     - ``dexp``, 5 ps
+     - 0.5959 fC
+     - 0.855 fC
+     - 1.13 fC
+     - 1.404 fC
+   * - NAND2xp33
+     - ``physerd``, 5 ps
+     - 0.8519 fC
+     - 1.274 fC
+     - 1.729 fC
+     - 2.167 fC
+
+From 0.50 to 0.80 V the charge grows by a factor of 2.4 to 2.8 at 5 ps and 3.2 to 3.4 at 200 ps. At 0.70 V, the corner's own supply, every point of the sweep lies within 0.94 % (INVx1) and 0.75 % (NAND2xp33) of the fanout-4 point of the cell's own table, which the search found from other starts. ``tests/test_supply.py`` strikes the 0.70 V point of INVx1 again through ``amquell charges`` with the charge just below and at the sweep's value.
+
+The QA report of the run holds 92 items, none missed, and 8 trend findings. Every interval that has a charge at both ends rises, as the thesis finds (Analysis of Soft Error Rates for future technologies, sections 9.2 and 9.4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, output
+     - over
+     - intervals
+     - rise
+     - fall or flat
+     - left out
+   * - INVx1, Y
+     - fanout
+     - 96
+     - 96
+     - 0
+     - 0
+   * - INVx1, Y
+     - VDD
+     - 72
+     - 72
+     - 0
+     - 0
+   * - NAND2xp33, Y
+     - fanout
+     - 235
+     - 235
+     - 0
+     - 5
+   * - NAND2xp33, Y
+     - VDD
+     - 72
+     - 72
+     - 0
+     - 0
+
+The five intervals left out are those of net 6 at A=0, B=1 that end at a ``no_flip`` point: fanout 4 to 8 and 8 to 16 at ``dexp`` 5 ps, and 8 to 16 at ``dexp`` 10 ps and at ``physerd`` 5 and 10 ps.
