@@ -92,11 +92,12 @@ paths: mapping
 paths-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample paths
 
-# the named node of the planted faults, rerun on its own
+# the named node of the planted faults, rerun on its own with the pulse specs of the CI sample
 NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain
+NODE_PROFILE ?= sample
 
 node-check: $(VENV)/.done
-	$(AMQUELL) node $(NODE)
+	$(VENV)/bin/python -m amquell.cli --config $(CONFIG) --profile $(NODE_PROFILE) --build $(BUILD) node $(NODE)
 
 unit: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q -rx

@@ -128,6 +128,7 @@ class Config:
     timing_index: Path | None = None
     paths: PathSettings | None = None
     datasheet: DatasheetSettings | None = None
+    specs: list = field(default_factory=list)
 
     def corner(self, name):
         if name not in self.corners:
@@ -145,10 +146,12 @@ class Config:
                 and self.has_charge(cell, corner))
 
     def pulse(self, name):
-        for spec in self.pulses:
+        """A spec of [[pulse]] by name, whether or not the profile characterises with it."""
+        for spec in self.specs or self.pulses:
             if spec.name == name:
                 return spec
-        raise AmquellError(f"pulse '{name}' is not in {self.path} (known: {', '.join(p.name for p in self.pulses)})")
+        raise AmquellError(f"pulse '{name}' is not in {self.path} "
+                           f"(known: {', '.join(p.name for p in self.specs or self.pulses)})")
 
     def edges_path(self, corner_name):
         path = Path(self.timing.edges.format(corner=corner_name))
@@ -340,6 +343,16 @@ def _paths(table, config_path):
 PROFILE_KEYS = ("cells", "corners", "pulses", "charge", "timing_index", "edge")
 
 
+def _chosen_pulses(specs, names, where):
+    """The specs that a list of names chooses, in the order of [[pulse]]."""
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise AmquellError(f"{where}: pulses must be a list of names of [[pulse]] specs")
+    unknown = set(names) - {spec.name for spec in specs}
+    if unknown:
+        raise AmquellError(f"{where}: pulses must name specs of [[pulse]], not {', '.join(sorted(unknown))}")
+    return [spec for spec in specs if spec.name in names]
+
+
 def _names(value, where):
     if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
         raise AmquellError(f"{where} must be a list of names")
@@ -398,6 +411,12 @@ def load(path, profile=None):
     pulses = [_pulse(entry) for entry in _require(raw, "pulse", str(path))]
     if len({p.name for p in pulses}) != len(pulses):
         raise AmquellError(f"{path}: two pulse specs share a name")
+    specs = pulses
+    if "default" in raw:
+        default = raw["default"]
+        if not isinstance(default, dict) or set(default) != {"pulses"}:
+            raise AmquellError(f"{path}: [default] takes pulses alone")
+        pulses = _chosen_pulses(specs, default["pulses"], f"{path}: [default]")
 
     fanouts = tuple(int(f) for f in _require(_require(raw, "load", str(path)), "fanouts", "[load]"))
     if list(fanouts) != sorted(set(fanouts)) or fanouts[0] < 1:
@@ -449,11 +468,7 @@ def load(path, profile=None):
                 raise AmquellError(f"profile {profile}: corners not in [corners]: {', '.join(sorted(unknown))}")
             corners = {name: corners[name] for name in chosen["corners"]}
         if "pulses" in chosen:
-            unknown = set(chosen["pulses"]) - {p.name for p in pulses}
-            if unknown or not chosen["pulses"]:
-                raise AmquellError(f"profile {profile}: pulses must name specs of [[pulse]], not "
-                                   f"{', '.join(sorted(unknown)) or 'none'}")
-            pulses = [p for p in pulses if p.name in chosen["pulses"]]
+            pulses = _chosen_pulses(specs, chosen["pulses"], f"profile {profile}")
         if "charge" in chosen:
             charge_cells, charge_corners = _charge(chosen["charge"], cells, corners, f"profile {profile}")
         if "timing_index" in chosen:
@@ -463,7 +478,7 @@ def load(path, profile=None):
 
     # the index file and the recorded edges are inputs of the run, so their bytes enter the run id
     found = Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
-                   ser, named, "", raw, charge_cells, charge_corners, timing_index, paths, datasheet)
+                   ser, named, "", raw, charge_cells, charge_corners, timing_index, paths, datasheet, specs)
     edge_text = b""
     if timing.edge == "recorded":
         for name in corners:

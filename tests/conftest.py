@@ -36,7 +36,7 @@ def standalone(text):
 
 @pytest.fixture(scope="session")
 def cfg():
-    return config.load(ROOT / "amquell.toml")
+    return config.load(ROOT / "amquell.toml", "all_specs")
 
 
 @pytest.fixture(scope="session")

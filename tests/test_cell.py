@@ -27,7 +27,7 @@ def built(tmp_path, capsys):
     """The case's sweeps, playback passes, arc and pins, assembled by the cell, merge and summary commands."""
     config = tmp_path / "amquell.toml"
     config.write_text(standalone((ROOT / "amquell.toml").read_text())
-                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\n')
+                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     build = tmp_path / "build"
     work = build / "cells" / "R" / "tt" / CELL
     work.mkdir(parents=True)
@@ -68,7 +68,7 @@ def test_cell_outputs_are_those_of_the_case(tmp_path, capsys):
 def test_a_missing_sweep_is_named(tmp_path, capsys):
     config = tmp_path / "amquell.toml"
     config.write_text(standalone((ROOT / "amquell.toml").read_text())
-                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\n')
+                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     work = tmp_path / "build" / "cells" / "R" / "tt" / CELL
     work.mkdir(parents=True)
     for source in CASE.glob("*.json"):

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from amquell import AmquellError, config
@@ -26,7 +28,8 @@ def test_profile_chooses_corners_and_pulses(tmp_path):
 @pytest.mark.parametrize("corners, pulses, said", [
     ('["nocorner"]', '["dexp"]', "corners not in \\[corners\\]: nocorner"),
     ('["ff"]', '["square"]', "pulses must name specs of \\[\\[pulse\\]\\], not square"),
-    ('["ff"]', '[]', "not none"),
+    ('["ff"]', '[]', "pulses must be a list of names"),
+    ('["ff"]', '"dexp"', "pulses must be a list of names"),
 ])
 def test_profile_refuses_unknown_corners_and_pulses(tmp_path, corners, pulses, said):
     with pytest.raises(AmquellError, match=said):
@@ -70,3 +73,34 @@ def test_paths_take_a_transition_just_past_zero(tmp_path):
 def test_paths_refuse_bad_settings(tmp_path, field, said):
     with pytest.raises(AmquellError, match=said):
         with_paths(tmp_path, **field)
+
+
+# the default configuration characterises with one spec
+
+def test_default_configuration_chooses_dexp_alone():
+    cfg = config.load(ROOT / "amquell.toml")
+    assert [spec.name for spec in cfg.pulses] == ["dexp"]
+    assert cfg.pulse("physerd").form == "three_term"
+    assert [spec.name for spec in config.load(ROOT / "amquell.toml", "sample").pulses] == ["dexp", "physerd"]
+
+
+@pytest.mark.parametrize("table, said", [
+    ('pulses = ["square"]', "pulses must name specs of \\[\\[pulse\\]\\], not square"),
+    ("pulses = []", "pulses must be a list of names"),
+    ('pulses = ["dexp"]\nfanouts = [1]', "\\[default\\] takes pulses alone"),
+])
+def test_garbled_default_is_refused(tmp_path, table, said):
+    path = tmp_path / "default.toml"
+    path.write_text(standalone((ROOT / "amquell.toml").read_text()).replace('pulses = ["dexp"]', table, 1))
+    with pytest.raises(AmquellError, match=said):
+        config.load(path)
+
+
+@pytest.mark.ngspice
+def test_make_plans_dexp_alone_by_default(tmp_path):
+    from amquell.plan import cell_plan
+
+    cfg = config.load(ROOT / "amquell.toml")
+    cell_plan(cfg, tmp_path, "NAND2xp33_ASAP7_75t_R", "tt")
+    plan = json.loads((tmp_path / "cells" / "R" / "tt" / "NAND2xp33_ASAP7_75t_R" / "states.json").read_text())
+    assert plan["sweeps"] and {sweep["pulse"] for sweep in plan["sweeps"]} == {"dexp"}

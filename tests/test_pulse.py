@@ -129,7 +129,7 @@ def test_bracket_sign_by_hand():
 
 def write_config(tmp_path, **entry):
     """The default configuration with its pulse specs replaced by one."""
-    text = standalone(ROOT_CONFIG.read_text())
+    text = standalone(ROOT_CONFIG.read_text()).replace('pulses = ["dexp"]', f'pulses = ["{entry["name"]}"]', 1)
     lines = [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
     path = tmp_path / "pulse.toml"
     path.write_text(text.split("[[pulse]]")[0] + "[[pulse]]\n" + "\n".join(lines) + "\n\n[load]" + text.split("[load]")[1])

@@ -19,8 +19,9 @@ STOPPED = "transient stopped at 9.1 ps before its window end 155 ps: FAx1_ASAP7_
 
 
 def configuration(tmp_path, replace=(), extra=""):
-    """The default configuration, standalone, with whole lines replaced by key and a profile or table added."""
-    text = standalone((ROOT / "amquell.toml").read_text())
+    """The default configuration with both pulse specs, standalone, with whole lines replaced by key and a profile or
+    table added."""
+    text = standalone((ROOT / "amquell.toml").read_text()).replace('pulses = ["dexp"]', 'pulses = ["dexp", "physerd"]', 1)
     for key, value in replace:
         text = re.sub(rf"^{key} = .*$", "" if value is None else f"{key} = {value}", text, count=1, flags=re.M)
     path = tmp_path / "amquell.toml"
@@ -316,7 +317,8 @@ def test_garbled_table_is_refused_by_name(tmp_path, line, message):
 def case_build(tmp_path, config_text, leave_out=(), profile=""):
     """The INVx1 R tt case in a build of its own, without the files left out."""
     config_path = tmp_path / "amquell.toml"
-    config_path.write_text(config_text + f'\n[profile.case]\ncells = ["{INVERTER}"]\ncorners = ["tt"]\n{profile}')
+    config_path.write_text(config_text + f'\n[profile.case]\ncells = ["{INVERTER}"]\ncorners = ["tt"]\n'
+                           f'pulses = ["dexp", "physerd"]\n{profile}')
     layout = Layout(tmp_path / "build", INVERTER, "tt")
     layout.work.mkdir(parents=True)
     for source in CASE.glob("*.json"):
