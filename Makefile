@@ -11,7 +11,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 .PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check \
-	mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample clean
+	mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample histogram histogram-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -108,7 +108,17 @@ signoff-sample: sample
 signoff:
 	signoff run signoff/asap7.toml
 
-test: unit qa-sample datasheet-sample paths-sample signoff-sample
+# the kit error of one flavour from the models that its signoff run left, as a histogram and a table
+SIGNOFF_NAME ?= sample
+FLAVOUR ?= R
+
+histogram: $(VENV)/.done
+	$(AMQUELL) histogram --signoff build/signoff/$(SIGNOFF_NAME) --flavour $(FLAVOUR) --target $(BUILD)/histogram
+
+histogram-sample:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample SIGNOFF_NAME=sample FLAVOUR=R histogram
+
+test: unit qa-sample datasheet-sample paths-sample signoff-sample histogram-sample
 
 clean:
 	rm -rf build

@@ -2,13 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, index, mapping,
-                     paths, plan, probe, qa, report, supply)
+from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, histogram, index,
+                     mapping, paths, plan, probe, qa, report, supply)
 from amquell.layout import run_id
 
 # commands that take no cell and corner
 WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
-               "paths", "summary", "edges", "edge-study", "datasheet")
+               "paths", "summary", "edges", "edge-study", "datasheet",
+               "histogram")
 
 
 def numbers(text, kind=float):
@@ -65,6 +66,7 @@ COMMANDS = {
     "merge-ser": lambda cfg, args: cell.merge_rates(args.target, args.sources),
     "qa": lambda cfg, args: qa.run(cfg, args.build),
     "datasheet": lambda cfg, args: datasheet.run(cfg, args.build),
+    "histogram": lambda cfg, args: histogram.run(args.signoff, args.flavour, list(cfg.corners), args.target),
     "node": lambda cfg, args: probe.node(cfg, args.build, node_of(args)),
     "charges": lambda cfg, args: probe.charges(cfg, args.build, node_of(args), numbers(args.charges), **chosen(args)),
     "linear": lambda cfg, args: probe.linear(cfg, args.build, node_of(args), **chosen(args)),
@@ -138,6 +140,10 @@ def parser_of():
     sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
+    sub = commands.add_parser("histogram")
+    sub.add_argument("--signoff", required=True, help="the folder of a signoff run, build/signoff/NAME")
+    sub.add_argument("--flavour", required=True, choices=tuple(configuration.FLAVOURS))
+    sub.add_argument("--target", default="build/histogram", help="folder of the image and table")
     sub = commands.add_parser("edge-study")
     sub.add_argument("--edge", action="append", required=True, help="NAME=FOLDER, the models folder of a signoff run")
     for name in ("merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index"):

@@ -9,7 +9,7 @@ from amquell import AmquellError, kit, table
 CORNERS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
 
 
-def _table(header, rows):
+def rst_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
@@ -43,7 +43,7 @@ def critical_charge(result):
                f"{sum(r.get('transients', 0) for r in result['rows'])} transients, "
                f"median {statistics.median(runs):g} transients per point, {no_flip} ``no_flip`` points, "
                f"{failed} ``failed`` points.")
-    return _table(header, rows) + [summary, ""]
+    return rst_table(header, rows) + [summary, ""]
 
 
 def failed_points(rows, cell=None):
@@ -67,7 +67,7 @@ def least(result):
         else:
             rows.append([output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
                          found["point"]])
-    return _table(["output", "least fC", "state", "node", "pulse", "grid point"], rows)
+    return rst_table(["output", "least fC", "state", "node", "pulse", "grid point"], rows)
 
 
 def playback(result):
@@ -80,7 +80,7 @@ def playback(result):
     header = ["state", "node", "strike", "output", "pulse", "points", "worst error", "at", "misses", "transients"]
     grid = record["grid"]
     axes = "; ".join(f"{name} {', '.join(f'{t:.4g}' for t in axis)} ps" for name, axis in grid["axes"].items())
-    lines = _table(header, rows)
+    lines = rst_table(header, rows)
     lines += [f"Grid after {record['passes']} refinement passes at most: fanouts "
               f"{', '.join(str(f) for f in grid['fanouts'])}; {axes}. {len(record['misses'])} points still miss.", ""]
     return lines
@@ -102,7 +102,7 @@ def timing(result):
                      f"{last['worst_ps']['ps']:.2f} ps", "yes" if record["misses_left"] else "no"])
     pins = ", ".join(f"{pin} {values['capacitance']:.4f} fF" for pin, values in result["pins"].items())
     header = ["arc", "when", "grid", "worst interpolation error", "worst in ps", "misses left"]
-    return _table(header, rows) + [f"Pin capacitance: {pins}.", ""]
+    return rst_table(header, rows) + [f"Pin capacitance: {pins}.", ""]
 
 
 def signoff(report_path):
@@ -130,7 +130,7 @@ def quality(build_folder):
     found = json.loads(path.read_text())
     rows = [[f["rule"], f["item"], "-" if f["figure"] is None else f"{f['figure']:.6f}", f["bound"],
              "finding" if not f.get("judged", True) else "pass" if f["passed"] else "miss"] for f in found["findings"]]
-    return [f"Run ``{found['run']}``.", ""] + _table(["rule", "item", "figure", "bound", "verdict"], rows)
+    return [f"Run ``{found['run']}``.", ""] + rst_table(["rule", "item", "figure", "bound", "verdict"], rows)
 
 
 def _strike_range(rows, strike):
@@ -173,15 +173,15 @@ def summary(cells):
               "transients", "median per point", "job minutes", "CSV KB"]
     made = sorted({run for cell in cells for run in cell.get("runs", [])})
     lines += [f"Runs {', '.join(f'``{run}``' for run in made)}.", ""] if made else []
-    lines += _table(header, rows)
+    lines += rst_table(header, rows)
     if failed:
         lines += ["Rows whose sweep failed.", ""]
-        lines += _table(["cell", "state", "node", "strike", "output", "pulse", "error"], failed)
+        lines += rst_table(["cell", "state", "node", "strike", "output", "pulse", "error"], failed)
     if stopped:
         lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
-        lines += _table(["cell"] + FAILED_HEADER, stopped)
+        lines += rst_table(["cell"] + FAILED_HEADER, stopped)
     lines += ["Least critical charge per output pin, over the rows that finished.", ""]
-    lines += _table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
+    lines += rst_table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
     return "\n".join(lines)
 
 
@@ -199,7 +199,7 @@ def build(build_folder, report_path=None):
             stopped = failed_points(result["rows"])
             if stopped:
                 lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
-                lines += _table(FAILED_HEADER, stopped)
+                lines += rst_table(FAILED_HEADER, stopped)
             lines += ["Least critical charge per output pin.", ""] + least(result)
             lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
         else:
@@ -287,7 +287,7 @@ def edge_study(folders, corners, axes, named=None, worst=10):
                 continue
             rows.append([kind] + [f"{value:.2f} %" for name in edges
                                   for value in spread([found[name][key]["pct"] for key in chosen])])
-        lines += [f"Corner {corner}, {len(keys)} points:", ""] + _table(header, rows)
+        lines += [f"Corner {corner}, {len(keys)} points:", ""] + rst_table(header, rows)
 
         def labelled(key):
             return _point(key, *axes(corner, key[0], key[1]))
@@ -301,7 +301,7 @@ def edge_study(folders, corners, axes, named=None, worst=10):
         rows = [[labelled(key), f"{found[edges[0]][key]['kit_ps']:.4g}"]
                 + [f"{found[name][key]['own_ps']:.4g} ({found[name][key]['pct']:+.1f} %)" for name in edges]
                 for key in shown]
-        lines += [f"Worst points at {corner}, by the larger error of the edges:", ""] + _table(header, rows)
+        lines += [f"Worst points at {corner}, by the larger error of the edges:", ""] + rst_table(header, rows)
     return "\n".join(lines)
 
 
