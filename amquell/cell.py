@@ -127,3 +127,17 @@ def merge_tables(target, sources):
 
 def merge_rates(target, sources):
     merged(target, sources, lambda path, kept: ser.merge(kept))
+
+
+def corners_table(cfg, build):
+    """The least critical charge and relative SER of every output at each corner of the build, in RST."""
+    results = {}
+    for cell in cfg.cells:
+        for corner in cfg.corners:
+            layout = Layout(build, cell, corner)
+            if cfg.has_charge(cell, corner) and layout.result.is_file():
+                results[(cell, corner)] = fetch(layout.result)
+    if not results:
+        raise AmquellError(f"{build}: no cell with critical charge is built")
+    text, _ = report.across_corners(results, tuple(corner for corner in report.CORNER_ORDER if corner in cfg.corners))
+    return text

@@ -9,7 +9,7 @@ from amquell.layout import run_id
 # commands that take no cell and corner
 WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
                "paths", "summary", "edges", "edge-study", "datasheet",
-               "histogram")
+               "histogram", "corners")
 
 
 def numbers(text, kind=float):
@@ -66,6 +66,7 @@ COMMANDS = {
     "merge-ser": lambda cfg, args: cell.merge_rates(args.target, args.sources),
     "qa": lambda cfg, args: qa.run(cfg, args.build),
     "datasheet": lambda cfg, args: datasheet.run(cfg, args.build),
+    "corners": lambda cfg, args: print(cell.corners_table(cfg, args.build)),
     "histogram": lambda cfg, args: histogram.run(args.signoff, args.flavour, list(cfg.corners), args.target),
     "node": lambda cfg, args: probe.node(cfg, args.build, node_of(args)),
     "charges": lambda cfg, args: probe.charges(cfg, args.build, node_of(args), numbers(args.charges), **chosen(args)),
@@ -140,6 +141,7 @@ def parser_of():
     sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
+    commands.add_parser("corners")
     sub = commands.add_parser("histogram")
     sub.add_argument("--signoff", required=True, help="the folder of a signoff run, build/signoff/NAME")
     sub.add_argument("--flavour", required=True, choices=tuple(configuration.FLAVOURS))

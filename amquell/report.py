@@ -319,3 +319,49 @@ def edge_study_of(cfg, folders):
 
     named = {corner: [point for point in STUDY_POINTS if point[0] in cfg.cells] for corner in cfg.corners}
     return edge_study(folders, list(cfg.corners), axes, named)
+
+
+# critical charge across corners
+
+# more supply and faster devices give more restoring current, so more charge: ss below tt below ff
+CORNER_ORDER = ("ss", "tt", "ff")
+
+
+def across_corners(results, corners=CORNER_ORDER):
+    """Per cell and output, the least critical charge and the relative SER at each corner, and every order other than
+    ss below tt below ff as a finding that names the node and point.
+
+    results maps (cell, corner) to the cell JSON; a missing one is written as not built.
+    """
+    rows, findings = [], []
+    cells = list(dict.fromkeys(cell for cell, _ in results))
+    for cell in cells:
+        outputs = next(result["outputs"] for (name, _), result in results.items() if name == cell)
+        for output in outputs:
+            charges, row = {}, [cell.split("_ASAP7")[0], output]
+            for corner in corners:
+                result = results.get((cell, corner))
+                least = (result or {}).get("least", {}).get(output)
+                if not least or least.get("charge_fc") is None:
+                    why = "not built" if result is None else ("refused" if least and least.get("refused") else "none")
+                    row += [why, "-"]
+                    continue
+                charges[corner] = least
+                figures = (result.get("ser") or {}).get("figures", {})
+                rates = ", ".join(f"{spec} {entry['total']:.4g}" for spec, entry in figures.items())
+                row += [f"{least['charge_fc']:.4g}", rates or "-"]
+            present = [corner for corner in corners if corner in charges]
+            ordered = all(charges[low]["charge_fc"] < charges[high]["charge_fc"]
+                          for low, high in zip(present, present[1:]))
+            row.append(" < ".join(present) if ordered else "not " + " < ".join(present))
+            rows.append(row)
+            if not ordered:
+                where = "; ".join(f"{corner} {charges[corner]['charge_fc']:.4g} fC at {charges[corner]['state']} node "
+                                  f"{charges[corner]['node']} {charges[corner]['pulse']} {charges[corner]['point']}"
+                                  for corner in present)
+                findings.append(f"{cell} {output}: the least charge is not in the order {' < '.join(present)}: {where}")
+    header = ["cell", "output"] + [f"{corner} {part}" for corner in corners for part in ("least fC", "relative SER")]
+    lines = rst_table(header + ["order"], rows)
+    lines += ["Findings: " + (" ".join(findings) if findings else "none; every output is in the order "
+                              + " < ".join(corners) + "."), ""]
+    return "\n".join(lines), findings

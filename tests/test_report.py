@@ -123,3 +123,34 @@ def test_garbled_reference_table_fails(tmp_path, text, says):
         (tmp_path / "reference.tt.csv").write_text(text)
     with pytest.raises(AmquellError, match=says):
         report.kit_errors(tmp_path, "tt")
+
+
+# critical charge across corners
+
+def corner_result(charge, node="Y"):
+    least = {"charge_fc": charge, "state": "A=0", "node": node, "pulse": "dexp", "point": "q_t5_f1", "refused": False}
+    return {"outputs": ["Y"], "least": {"Y": least},
+            "ser": {"figures": {"dexp": {"total": 1e-3 / charge}}}}
+
+
+def test_corners_in_the_expected_order():
+    text, findings = report.across_corners({("INVx1_ASAP7_75t_R", corner): corner_result(charge) for corner, charge in
+                                            (("ss", 0.9), ("tt", 1.045), ("ff", 1.2))})
+    assert not findings and "ss < tt < ff" in text and "dexp 0.0009569" in text
+
+
+@pytest.mark.parametrize("tt, ff", [(1.2, 1.045), (1.045, 1.045)])
+def test_corners_out_of_order_name_the_node(tt, ff):
+    results = {("INVx1_ASAP7_75t_R", "ss"): corner_result(0.9), ("INVx1_ASAP7_75t_R", "tt"): corner_result(tt, "6"),
+               ("INVx1_ASAP7_75t_R", "ff"): corner_result(ff)}
+    text, (finding,) = report.across_corners(results)
+    assert "not ss < tt < ff" in text
+    assert f"tt {tt:.4g} fC at A=0 node 6 dexp q_t5_f1" in finding and f"ff {ff:.4g} fC" in finding
+
+
+def test_corners_with_one_missing_and_one_refused():
+    refused = corner_result(1.0)
+    refused["least"]["Y"] = {"charge_fc": None, "refused": True, "reason": "failed point"}
+    text, findings = report.across_corners({("INVx1_ASAP7_75t_R", "tt"): corner_result(1.045),
+                                            ("INVx1_ASAP7_75t_R", "ff"): refused})
+    assert not findings and "not built" in text and "refused" in text
