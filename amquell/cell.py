@@ -20,8 +20,11 @@ def summary(cfg, build):
             finished = [row for row in rows if row["status"] != "failed"]
             runs = sorted({row["run"] for row in rows if "run" in row})
             shared = csvout.shared_fields(cell, layout.flavour, cfg.corner(corner), runs[-1] if runs else "none")
+            # the playback of an assembled cell; a cell whose passes have not all run has none yet
+            played = fetch(layout.result).get("playback") if layout.result.is_file() else None
             cells.append({"cell": cell, "corner": corner, "rows": rows, "least": least_per_output(plan, finished),
-                          "runs": runs, "csv_bytes": len(csvout.cell_csv(shared, rows).encode())})
+                          "runs": runs, "csv_bytes": len(csvout.cell_csv(shared, rows).encode()),
+                          "playback": played["rows"] if played else None})
     return report.summary(cells)
 
 

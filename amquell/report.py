@@ -139,6 +139,14 @@ def _strike_range(rows, strike):
     return (f"{min(values):.3f}", f"{max(values):.3f}") if values else ("-", "-")
 
 
+def _playback_figures(rows):
+    """The worst playback figure over a cell's rows and the transients that playback spent, or '-' before assembly."""
+    if rows is None:
+        return ["-", "-"]
+    errors = [row["worst_error"] for row in rows if row["worst_error"] is not None]
+    return [f"{max(errors):.3g}" if errors else "none", sum(row["transients"] for row in rows)]
+
+
 def summary(cells):
     """Per cell and corner: nodes, searches, no_flip points, charge range per strike and search cost."""
     if not cells:
@@ -160,7 +168,7 @@ def summary(cells):
         rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip, len(stops),
                      *_strike_range(searched, "nmos_drain"), *_strike_range(searched, "pmos_drain"),
                      sum(r["transients"] for r in searched), f"{statistics.median(runs):g}" if runs else "-",
-                     f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}"])
+                     f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}", *_playback_figures(cell.get("playback"))])
         for output, found in cell["least"].items():
             if found["charge_fc"] is None:
                 pins.append([kind, output, "refused" if found.get("refused") else "none", found["reason"], "", "", ""])
@@ -170,7 +178,7 @@ def summary(cells):
     header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "failed rows", "no_flip points",
               "failed points",
               "least nmos_drain fC", "greatest nmos_drain fC", "least pmos_drain fC", "greatest pmos_drain fC",
-              "transients", "median per point", "job minutes", "CSV KB"]
+              "transients", "median per point", "job minutes", "CSV KB", "playback worst", "playback transients"]
     made = sorted({run for cell in cells for run in cell.get("runs", [])})
     lines += [f"Runs {', '.join(f'``{run}``' for run in made)}.", ""] if made else []
     lines += rst_table(header, rows)
