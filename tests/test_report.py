@@ -18,9 +18,9 @@ def test_summary_least_and_greatest_per_strike(order):
                             "runs": ["run0"], "csv_bytes": 2048}])
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.split("Least critical")[0].splitlines()
              if line.strip().startswith(("* - ", "- "))]
-    values = cells[16:32]
+    values = cells[18:36]
     assert values == ["INVx1", "tt", "3", "3", "1", "1", "1", "0", "0.900", "1.500", "2.000", "3.000", "63", "7", "3",
-                      "2.0"]
+                      "2.0", "-", "-"]
     assert "transient aborted at 9.1 ps" in text.split("Rows whose sweep failed")[1]
     assert "Runs ``run0``." in text
 
@@ -41,10 +41,21 @@ def test_summary_lists_each_failed_point_with_its_error():
                             "runs": ["run0"], "csv_bytes": 2048}])
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.splitlines()
              if line.strip().startswith(("* - ", "- "))]
-    assert cells[16:24] == ["INVx1", "tt", "2", "2", "0", "0", "0", "1"] and cells[24:26] == ["0.700", "1.500"]
+    assert cells[18:26] == ["INVx1", "tt", "2", "2", "0", "0", "0", "1"] and cells[26:28] == ["0.700", "1.500"]
     listed = text.split("Grid points whose transients stopped")[1].split("Least critical")[0]
     assert all(word in listed for word in ("13", "q_t5_f1", "0.420", stopped))
     assert "refused" in text.split("Least critical")[1]
+
+
+def test_summary_gives_the_playback_worst():
+    played = [{"worst_error": 0.48, "transients": 30}, {"worst_error": 0.97, "transients": 40},
+              {"worst_error": None, "transients": 0}]
+    for order in (played, played[::-1]):
+        text = report.summary([{"cell": "INVx1_ASAP7_75t_R", "corner": "tt", "least": {}, "runs": ["run0"],
+                                "rows": [row("nmos_drain", {"q_t5_f1": 1.5})], "csv_bytes": 2048, "playback": order}])
+        cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.splitlines()
+                 if line.strip().startswith(("* - ", "- "))]
+        assert cells[34:36] == ["0.97", "70"]
 
 
 # the input-edge study
