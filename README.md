@@ -24,10 +24,10 @@ On a fresh machine of this project's kind (ngspice 45 with its shared library `l
 
 | command | does |
 |---|---|
-| `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (24 cells at tt, ff and ss) and merges the results |
+| `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (24 cells at tt, ff and ss, with the pulse spec `dexp` alone) and merges the results |
 | `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`), its datasheet pages (`make datasheet-sample`), mapping and the timed paths on the sample (`make paths-sample`) and `signoff run signoff/sample.toml` |
 
-Each pulse spec of the configuration (the double exponential `dexp` and the three-term `physerd` by default) gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
+The specification's pulse input is one spec, so `[default]` of `amquell.toml` has `make` characterise with the double exponential `dexp` alone. The three-term `physerd` stays defined, and a profile that names both in `pulses` (the CI sample, `all_specs`) searches each. Each spec gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
 
 The supply sweep of the datasheet is set in `[datasheet]`: `corner` (a corner of `[corners]`, tt), `supplies_v` (positive and rising, 0.50 to 0.80 V) and `fanout` (4). A configuration without that table has no supply sweep.
 
@@ -39,6 +39,8 @@ The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains an
 | `make mapping` | builds the configuration, then maps the design of `[paths]` (by default the 8-bit ripple-carry adder `tests/cases/designs/adder8.v`) with Yosys and ABC onto each merged library, and again with each of its cells left out in turn, into `build/mapping/` |
 | `make paths` | after `make mapping`, times the mapped design with OpenSTA at each corner, simulates its longest path and its longest three-stage path in ngspice from the kit netlists, and fails where the longest path's delay from OpenSTA is more than 10 % off ngspice's; the report is `build/paths/summary.txt` (`doc/method.rst`, "Timed paths") |
 | `make datasheet` | builds the configuration, then draws the datasheet pages and the book into `build/datasheet/` (`doc/method.rst`, "Datasheet") |
+| `make histogram` | draws the kit error of one flavour (`FLAVOUR`) from the reference tables that the signoff run `SIGNOFF_NAME` left, `build/signoff/<name>/models/reference.<corner>.csv`, into `$(BUILD)/histogram/`, with a table of median, 90th percentile and worst per corner; each corner's median and furthest cell must equal signoff's own |
+| `amquell --profile P corners` | prints the least critical charge and relative SER of every output at ss, tt and ff, and names each output whose charge is not in that order |
 | `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/seven_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
 | `make edges` | records the pre-driver edges of every corner with ngspice into `edges/<corner>.csv`, which are committed |
@@ -65,7 +67,9 @@ The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains an
 
 | profile | cells and corners | build folder |
 |---|---|---|
-| `sample` | the CI sample: seven kinds in R at tt, ff and ss, critical charge of INVx1 and NAND2xp33 at tt, timing on `index/seven_r.json` | `build/sample` |
+| `sample` | the CI sample: seven kinds in R at tt, ff and ss, critical charge of INVx1 and NAND2xp33 at tt with `dexp` and `physerd`, timing on `index/seven_r.json` | `build/sample` |
+| `run_r`, `run_l`, `run_sl` | a flavour run: the six kinds other than FAx1 in one flavour at tt, ff and ss, timing with refinement, critical charge with `dexp`, playback, SER, the supply sweep and the datasheet pages; signed off by `signoff/run_r.toml` for R | chosen with `BUILD` |
+| `all_specs` | every cell and corner with both pulse specs | chosen with `BUILD` |
 | `typical_r` | the seven kinds in R at tt | chosen with `BUILD` |
 | `ceiling` | the seven kinds in R, L and SL at tt, ff and ss, for `make ceiling-study` | `build/ceiling` |
 | `seven_r` | the seven kinds of the sample in R at tt, ff and ss, with refinement, the run that `index/seven_r.json` comes from | chosen with `BUILD` |
