@@ -119,7 +119,7 @@ Two QA rules judge the named node. "Flip present" requires that every grid point
 
 The slope rule measures its two charges in transients of its own, because the 1 % resolution of the table moves the slope by about 2 % of Q(fanout 1) over C_in·VDD/2, which is ±0.64 for BUFx8. It starts from the table's bracket of each point, ``lower_fc``, which did not flip, and ``charge_fc``, which did, and runs both ends again. An end that disagrees with the table is a miss that names the fanout, and the rule does not search around it. The bracket is then bisected geometrically until its ends lie within 0.1 % (resolution 1.001), with at most 8 bisections. A 1 % bracket takes at most 4, so each point costs at most 6 transients. The measured charge is the upper end. The transients run on the named sweep at the first constant of the shortest pulse, with fanouts 1 and 2, in ``build/runs/qa/slope/<cell>/<corner>`` for ``amquell qa`` and in ``slope_<output>`` of the node's run folder for ``amquell node``. A missing or garbled bracket and a transient that stops early or prints an error are misses, the latter with the error text. The note of the finding gives both measured charges, the transients spent and the table's charges. The table and the CSV keep the charges of the search.
 
-``make qa`` runs both rules on every cell of the build. ``make node-check`` (``amquell node``) reruns one node with every spec at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec.
+``make qa`` runs both rules on every cell of the build. ``make node-check`` (``amquell node``) reruns one node with every spec of the CI sample's profile (``NODE_PROFILE``), both ``dexp`` and ``physerd``, at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec.
 
 Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively. In the sign-off of run ``2026-12-20.df3801c.154020a2e9`` (the CI run of commit df3801c) the clean copy gave 1.045 and 1.269 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.040. ``load_removed`` gave 0.8058 and 0.8062 fC, a slope of 0.002, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs.
 

@@ -41,7 +41,7 @@ The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains an
 | `make datasheet` | builds the configuration, then draws the datasheet pages and the book into `build/datasheet/` (`doc/method.rst`, "Datasheet") |
 | `make histogram` | draws the kit error of one flavour (`FLAVOUR`) from the reference tables that the signoff run `SIGNOFF_NAME` left, `build/signoff/<name>/models/reference.<corner>.csv`, into `$(BUILD)/histogram/`, with a table of median, 90th percentile and worst per corner; each corner's median and furthest cell must equal signoff's own |
 | `amquell --profile P corners` | prints the least critical charge and relative SER of every output at ss, tt and ff, and names each output whose charge is not in that order |
-| `make node-check` | reruns one node with every pulse spec at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
+| `make node-check` | reruns one node with each pulse spec of the CI sample (`NODE_PROFILE`, by default `sample`) at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/seven_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
 | `make edges` | records the pre-driver edges of every corner with ngspice into `edges/<corner>.csv`, which are committed |
 | `make edge-study` | builds the timing of six kinds of the CI sample (all but NOR2xp33) with each input edge (profiles `edge_ramp` and `edge_recorded`), runs `signoff` on both (`signoff/edge_ramp.toml`, `signoff/edge_recorded.toml`) and writes the kit error of both side by side to `build/edge_study.rst` |
