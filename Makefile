@@ -26,13 +26,8 @@ $(BUILD)/plan.mk: $(CONFIG) $(VENV)/.done
 	$(AMQUELL) plan > $@.partial
 	mv $@.partial $@
 
+# every job of plan.mk and the cell make files appends its start and end to $(BUILD)/jobs.log
 libraries: $(LIBS) $(QCRIT) $(SER)
-
-$(BUILD)/qcrit.csv: $(CELL_CSVS)
-	$(AMQUELL) merge-csv $@ $^
-
-$(BUILD)/ser.csv: $(CELL_SERS)
-	$(AMQUELL) merge-ser $@ $^
 
 # the ceiling transient of every row at fanout 1 and the shortest constants
 ceilings: $(VENV)/.done $(BUILD)/plan.mk

@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, index, mapping,
-                     paths, plan, probe, qa, report, supply)
+from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, index, jobs,
+                     mapping, paths, plan, probe, qa, report, supply)
 from amquell.layout import run_id
 
 # commands that take no cell and corner
 WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
-               "paths", "summary", "edges", "edge-study", "datasheet")
+               "paths", "summary", "edges", "edge-study", "datasheet", "job", "jobs")
 
 
 def numbers(text, kind=float):
@@ -39,6 +39,10 @@ def chosen(args):
     return {"output": args.output, "pulse": args.pulse,
             "taus": numbers(args.taus) if args.taus else None,
             "fanouts": numbers(args.fanouts, int) if args.fanouts else None}
+
+
+def options(args):
+    return ["--config", args.config] + (["--profile", args.profile] if args.profile else []) + ["--build", args.build]
 
 
 def paths_run(cfg, args):
@@ -76,6 +80,8 @@ COMMANDS = {
                                          qa.pending_rows(qa.PENDING)),
     "paths": paths_run,
     "report": lambda cfg, args: print(report.build(args.build, args.signoff)),
+    "job": lambda cfg, args: jobs.run(args.build, args.words, lambda: main(options(args) + args.words)),
+    "jobs": lambda cfg, args: print(jobs.report(args.log, args.cores)),
 }
 
 
@@ -140,6 +146,11 @@ def parser_of():
     sub.add_argument("--signoff", help="report.json of a signoff run")
     sub = commands.add_parser("edge-study")
     sub.add_argument("--edge", action="append", required=True, help="NAME=FOLDER, the models folder of a signoff run")
+    sub = commands.add_parser("job")
+    sub.add_argument("words", nargs="+", metavar="command", help="an amquell command and its arguments, after --")
+    sub = commands.add_parser("jobs")
+    sub.add_argument("log", help="a job log such as build/jobs.log")
+    sub.add_argument("--cores", type=int, help="default the most jobs open at once in the log")
     for name in ("merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index"):
         sub = commands.add_parser(name)
         sub.add_argument("target")

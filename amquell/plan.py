@@ -7,16 +7,17 @@ from amquell.layout import Layout, dump, merged_library
 def build_plan(cfg, build):
     """The make rules of every cell and corner: each cell's own rules come from its states job."""
     lines = []
-    if any(cfg.has_charge(cell, corner) for corner in cfg.corners for cell in cfg.cells):
-        lines.append(f"QCRIT = {Path(build) / 'qcrit.csv'}")
-        lines.append(f"SER = {Path(build) / 'ser.csv'}")
+    charged = any(cfg.has_charge(cell, corner) for corner in cfg.corners for cell in cfg.cells)
+    qcrit, rates = Path(build) / "qcrit.csv", Path(build) / "ser.csv"
+    if charged:
+        lines += [f"QCRIT = {qcrit}", f"SER = {rates}"]
     for corner in cfg.corners:
         for cell in cfg.cells:
             layout = Layout(build, cell, corner)
             lines += [f"CELL_MAKEFILES += {layout.makefile}",
                       f"CELL_LIBS_{layout.flavour}_{corner} += {layout.output('lib')}",
                       f"{layout.makefile}: $(CONFIG) decks/op.sp",
-                      f"\t$(SUBMIT) $(AMQUELL) states {cell} {corner}",
+                      f"\t$(SUBMIT) $(AMQUELL) job -- states {cell} {corner}",
                       f"-include {layout.makefile}"]
             if not cfg.has_charge(cell, corner):
                 continue
@@ -25,12 +26,17 @@ def build_plan(cfg, build):
             study = ceiling.study_file(build, cell, corner)
             lines += [f"CEILING_FILES += {study}",
                       f"{study}: $(CONFIG) decks/strike.sp",
-                      f"\t$(SUBMIT) $(AMQUELL) ceiling {cell} {corner}"]
+                      f"\t$(SUBMIT) $(AMQUELL) job -- ceiling {cell} {corner}"]
         for flavour in sorted({configuration.split_name(c)[1] for c in cfg.cells}):
             merged = merged_library(build, flavour, corner)
             lines += [f"LIBS += {merged}",
                       f"{merged}: $(CELL_LIBS_{flavour}_{corner})",
-                      f"\t$(AMQUELL) merge-lib {merged} $^"]
+                      f"\t$(AMQUELL) job -- merge-lib {merged} $^"]
+
+    # after every CELL_CSVS and CELL_SERS line, because make expands a prerequisite list where it reads it
+    if charged:
+        lines += [f"{qcrit}: $(CELL_CSVS)", f"\t$(AMQUELL) job -- merge-csv {qcrit} $^",
+                  f"{rates}: $(CELL_SERS)", f"\t$(AMQUELL) job -- merge-ser {rates} $^"]
     return "\n".join(lines)
 
 
@@ -72,7 +78,7 @@ def cell_plan(cfg, build, cell_name, corner_name):
     rules = []
     for n in searched:
         rules += [f"{layout.path(f'sweep_{n}.json')}: {layout.makefile} decks/strike.sp",
-                  f"\t$(SUBMIT) $(AMQUELL) sweep {cell_name} {corner_name} {n}"]
+                  f"\t$(SUBMIT) $(AMQUELL) job -- sweep {cell_name} {corner_name} {n}"]
 
     # playback and refinement: pass p plays back every row on grid p, and grid p + 1 answers its misses
     for passed in range(last + 1 if charge else 0):
@@ -80,29 +86,33 @@ def cell_plan(cfg, build, cell_name, corner_name):
             before = (layout.path(f"sweep_{n}.json") if passed == 0
                       else f"{layout.playback(n, passed - 1)} {layout.grid(passed)}")
             rules += [f"{layout.playback(n, passed)}: {before} decks/strike.sp",
-                      f"\t$(SUBMIT) $(AMQUELL) playback {cell_name} {corner_name} {n} {passed}"]
+                      f"\t$(SUBMIT) $(AMQUELL) job -- playback {cell_name} {corner_name} {n} {passed}"]
         if passed:
             rules += [f"{layout.grid(passed)}: {' '.join(str(layout.playback(n, passed - 1)) for n in searched)}",
-                      f"\t$(AMQUELL) grid {cell_name} {corner_name} {passed}"]
+                      f"\t$(AMQUELL) job -- grid {cell_name} {corner_name} {passed}"]
     given = f" {cfg.timing_index}" if cfg.timing_index else ""
     if cfg.timing.edge == "recorded":
         given += f" {cfg.edges_path(corner_name)}"
     for n in range(len(arcs)):
         rules += [f"ARC_FILES += {layout.path(f'arc_{n}.json')}",
                   f"{layout.path(f'arc_{n}.json')}: {layout.makefile} decks/arc.sp{given}",
-                  f"\t$(SUBMIT) $(AMQUELL) arc {cell_name} {corner_name} {n}"]
+                  f"\t$(SUBMIT) $(AMQUELL) job -- arc {cell_name} {corner_name} {n}"]
     rules += [f"{layout.path('pins.json')}: {layout.makefile} decks/cap.sp",
-              f"\t$(SUBMIT) $(AMQUELL) pins {cell_name} {corner_name}"]
+              f"\t$(SUBMIT) $(AMQUELL) job -- pins {cell_name} {corner_name}"]
     suffixes = ("json", "lib", "qcrit.csv", "playback.csv", "ser.csv") if charge else ("json", "lib")
 
     # the datasheet's supply sweep of each output's least node, from the last playback pass
     if cfg.has_supply(cell_name, corner_name):
         record = layout.path("supply.json")
         rules += [f"{record}: {' '.join(str(layout.playback(n, last)) for n in searched)} decks/strike.sp",
-                  f"\t$(SUBMIT) $(AMQUELL) supply {cell_name} {corner_name}"]
+                  f"\t$(SUBMIT) $(AMQUELL) job -- supply {cell_name} {corner_name}"]
         parts.append(record)
         suffixes += ("supply.csv",)
     outputs = [layout.output(suffix) for suffix in suffixes]
     rules += [f"{' '.join(map(str, outputs))} &: {' '.join(map(str, parts))}",
-              f"\t$(AMQUELL) cell {cell_name} {corner_name}"]
-    layout.makefile.write_text("\n".join(rules) + "\n")
+              f"\t$(AMQUELL) job -- cell {cell_name} {corner_name}"]
+
+    # whole or not at all, because the job recorder of another cell may count its recipes at any time
+    temporary = layout.makefile.with_suffix(".mk.partial")
+    temporary.write_text("\n".join(rules) + "\n")
+    temporary.replace(layout.makefile)

@@ -13,7 +13,8 @@ CELL = "INVx1_ASAP7_75t_R"
 
 # the build files of the case, with the run id and the machine's folders replaced: as the commands of commit 2489449
 # wrote them, since the relative SER with its CSV and Liberty attribute, and since the supply sweep of the datasheet
-# (the case's supply.json is the INVx1 R tt record of run 2026-12-20.dcf71de.382c99dfc8); regenerate with
+# (the case's supply.json is the INVx1 R tt record of run 2026-12-20.dcf71de.382c99dfc8), and since every recipe of
+# the plan runs through the job recorder; regenerate with
 # tests/cases/cell_inv1_r_tt/expected/regenerate.py when an output changes on purpose
 OUTPUTS = {"plan.txt": None, "summary.txt": None,
            f"{CELL}.json": f"cells/R/tt/{CELL}.json", f"{CELL}.lib": f"cells/R/tt/{CELL}.lib",

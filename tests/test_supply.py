@@ -368,7 +368,7 @@ def test_plan_of_the_supply_sweep(tmp_path):
     layout = Layout(tmp_path / "build", INVERTER, "tt")
     rules = layout.makefile.read_text().splitlines()
     record = layout.path("supply.json")
-    made = rules.index(f"\t$(SUBMIT) $(AMQUELL) supply {INVERTER} tt")
+    made = rules.index(f"\t$(SUBMIT) $(AMQUELL) job -- supply {INVERTER} tt")
     finals = " ".join(str(layout.playback(n, 2)) for n in range(4))
     assert rules[made - 1] == f"{record}: {finals} decks/strike.sp"
     outputs, _, parts = next(line for line in rules if " &: " in line).partition(" &: ")
