@@ -9,8 +9,8 @@ from pathlib import Path
 
 from amquell import AmquellError
 
-# one write() of an O_APPEND file is placed whole at the end, so jobs running at once never interleave their lines;
-# the line is kept under 4 KB (a page) by shortening the words of a long merge
+# one write() to a local file opened with O_APPEND lands whole at its end, so jobs running at once never interleave
+# their lines; a line is kept under 4 KB by shortening the words of a long merge
 LINE_BYTES = 4000
 LONGEST = 5
 

@@ -1,4 +1,5 @@
 import datetime
+import multiprocessing
 import os
 import time
 
@@ -365,3 +366,25 @@ def test_process_start_falls_back_to_now(monkeypatch):
         raise OSError("no boot clock")
     monkeypatch.setattr(jobs.time, "clock_gettime", unreadable)
     assert jobs.process_start(lambda: BEGIN) == BEGIN
+
+
+def appended(path, mark):
+    for number in range(200):
+        jobs.append(path, f"{mark}{number:04d} " + mark * (jobs.LINE_BYTES - 7))
+
+
+def test_lines_appended_at_once_stay_whole(tmp_path):
+    path = tmp_path / "jobs.log"
+    workers = [multiprocessing.get_context("fork").Process(target=appended, args=(path, mark)) for mark in "abcd"]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    assert [worker.exitcode for worker in workers] == [0] * 4
+    lines = path.read_text().splitlines()
+    assert len(lines) == 4 * 200
+    assert all(len(line) == jobs.LINE_BYTES - 1 and line == line[0] + line[1:5] + " " + line[0] * (len(line) - 6)
+               for line in lines)
+    with pytest.raises(AmquellError, match=f"a job line of {jobs.LINE_BYTES + 1} bytes is longer than"):
+        jobs.append(path, "e" * jobs.LINE_BYTES)
+    assert len(path.read_text().splitlines()) == 4 * 200
