@@ -11,7 +11,7 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 .PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check \
-	mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample clean
+	mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample histogram histogram-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -26,13 +26,8 @@ $(BUILD)/plan.mk: $(CONFIG) $(VENV)/.done
 	$(AMQUELL) plan > $@.partial
 	mv $@.partial $@
 
+# every job of plan.mk and the cell make files appends its start and end to $(BUILD)/jobs.log
 libraries: $(LIBS) $(QCRIT) $(SER)
-
-$(BUILD)/qcrit.csv: $(CELL_CSVS)
-	$(AMQUELL) merge-csv $@ $^
-
-$(BUILD)/ser.csv: $(CELL_SERS)
-	$(AMQUELL) merge-ser $@ $^
 
 # the ceiling transient of every row at fanout 1 and the shortest constants
 ceilings: $(VENV)/.done $(BUILD)/plan.mk
@@ -92,11 +87,12 @@ paths: mapping
 paths-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample paths
 
-# the named node of the planted faults, rerun on its own
+# the named node of the planted faults, rerun on its own with the pulse specs of the CI sample
 NODE ?= INVx1_ASAP7_75t_R tt --net Y --state A=0 --strike nmos_drain
+NODE_PROFILE ?= sample
 
 node-check: $(VENV)/.done
-	$(AMQUELL) node $(NODE)
+	$(VENV)/bin/python -m amquell.cli --config $(CONFIG) --profile $(NODE_PROFILE) --build $(BUILD) node $(NODE)
 
 unit: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q -rx
@@ -107,7 +103,17 @@ signoff-sample: sample
 signoff:
 	signoff run signoff/asap7.toml
 
-test: unit qa-sample datasheet-sample paths-sample signoff-sample
+# the kit error of one flavour from the models that its signoff run left, as a histogram and a table
+SIGNOFF_NAME ?= sample
+FLAVOUR ?= R
+
+histogram: $(VENV)/.done
+	$(AMQUELL) histogram --signoff build/signoff/$(SIGNOFF_NAME) --flavour $(FLAVOUR) --target $(BUILD)/histogram
+
+histogram-sample:
+	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample SIGNOFF_NAME=sample FLAVOUR=R histogram
+
+test: unit qa-sample datasheet-sample paths-sample signoff-sample histogram-sample
 
 clean:
 	rm -rf build

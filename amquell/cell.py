@@ -20,8 +20,11 @@ def summary(cfg, build):
             finished = [row for row in rows if row["status"] != "failed"]
             runs = sorted({row["run"] for row in rows if "run" in row})
             shared = csvout.shared_fields(cell, layout.flavour, cfg.corner(corner), runs[-1] if runs else "none")
+            # the playback of an assembled cell; a cell whose passes have not all run has none yet
+            played = fetch(layout.result).get("playback") if layout.result.is_file() else None
             cells.append({"cell": cell, "corner": corner, "rows": rows, "least": least_per_output(plan, finished),
-                          "runs": runs, "csv_bytes": len(csvout.cell_csv(shared, rows).encode())})
+                          "runs": runs, "csv_bytes": len(csvout.cell_csv(shared, rows).encode()),
+                          "playback": played["rows"] if played else None})
     return report.summary(cells)
 
 
@@ -127,3 +130,17 @@ def merge_tables(target, sources):
 
 def merge_rates(target, sources):
     merged(target, sources, lambda path, kept: ser.merge(kept))
+
+
+def corners_table(cfg, build):
+    """The least critical charge and relative SER of every output at each corner of the build, in RST."""
+    results = {}
+    for cell in cfg.cells:
+        for corner in cfg.corners:
+            layout = Layout(build, cell, corner)
+            if cfg.has_charge(cell, corner) and layout.result.is_file():
+                results[(cell, corner)] = fetch(layout.result)
+    if not results:
+        raise AmquellError(f"{build}: no cell with critical charge is built")
+    text, _ = report.across_corners(results, tuple(corner for corner in report.CORNER_ORDER if corner in cfg.corners))
+    return text

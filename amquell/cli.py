@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, index, mapping,
-                     paths, plan, probe, qa, report, supply)
+from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, histogram, index,
+                     jobs, mapping, paths, plan, probe, qa, report, supply)
 from amquell.layout import run_id
 
 # commands that take no cell and corner
 WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
-               "paths", "summary", "edges", "edge-study", "datasheet")
+               "paths", "summary", "edges", "edge-study", "datasheet", "histogram", "corners", "job", "jobs")
 
 
 def numbers(text, kind=float):
@@ -41,6 +41,10 @@ def chosen(args):
             "fanouts": numbers(args.fanouts, int) if args.fanouts else None}
 
 
+def options(args):
+    return ["--config", args.config] + (["--profile", args.profile] if args.profile else []) + ["--build", args.build]
+
+
 def paths_run(cfg, args):
     paths.run(cfg, args.build, run_id(cfg))
     print((Path(args.build) / "paths" / "summary.txt").read_text(), end="")
@@ -65,6 +69,8 @@ COMMANDS = {
     "merge-ser": lambda cfg, args: cell.merge_rates(args.target, args.sources),
     "qa": lambda cfg, args: qa.run(cfg, args.build),
     "datasheet": lambda cfg, args: datasheet.run(cfg, args.build),
+    "corners": lambda cfg, args: print(cell.corners_table(cfg, args.build)),
+    "histogram": lambda cfg, args: histogram.run(args.signoff, args.flavour, list(cfg.corners), args.target),
     "node": lambda cfg, args: probe.node(cfg, args.build, node_of(args)),
     "charges": lambda cfg, args: probe.charges(cfg, args.build, node_of(args), numbers(args.charges), **chosen(args)),
     "linear": lambda cfg, args: probe.linear(cfg, args.build, node_of(args), **chosen(args)),
@@ -76,6 +82,8 @@ COMMANDS = {
                                          qa.pending_rows(qa.PENDING)),
     "paths": paths_run,
     "report": lambda cfg, args: print(report.build(args.build, args.signoff)),
+    "job": lambda cfg, args: jobs.run(args.build, args.words, lambda: main(options(args) + args.words)),
+    "jobs": lambda cfg, args: print(jobs.report(args.log, args.cores)),
 }
 
 
@@ -138,8 +146,18 @@ def parser_of():
     sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
+    commands.add_parser("corners")
+    sub = commands.add_parser("histogram")
+    sub.add_argument("--signoff", required=True, help="the folder of a signoff run, build/signoff/NAME")
+    sub.add_argument("--flavour", required=True, choices=tuple(configuration.FLAVOURS))
+    sub.add_argument("--target", default="build/histogram", help="folder of the image and table")
     sub = commands.add_parser("edge-study")
     sub.add_argument("--edge", action="append", required=True, help="NAME=FOLDER, the models folder of a signoff run")
+    sub = commands.add_parser("job")
+    sub.add_argument("words", nargs="+", metavar="command", help="an amquell command and its arguments, after --")
+    sub = commands.add_parser("jobs")
+    sub.add_argument("log", help="a job log such as build/jobs.log")
+    sub.add_argument("--cores", type=int, help="default the most jobs open at once in the log")
     for name in ("merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index"):
         sub = commands.add_parser(name)
         sub.add_argument("target")

@@ -9,7 +9,7 @@ from amquell import AmquellError, kit, table
 CORNERS = ((0, 0), (0, -1), (-1, 0), (-1, -1))
 
 
-def _table(header, rows):
+def rst_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
@@ -43,7 +43,7 @@ def critical_charge(result):
                f"{sum(r.get('transients', 0) for r in result['rows'])} transients, "
                f"median {statistics.median(runs):g} transients per point, {no_flip} ``no_flip`` points, "
                f"{failed} ``failed`` points.")
-    return _table(header, rows) + [summary, ""]
+    return rst_table(header, rows) + [summary, ""]
 
 
 def failed_points(rows, cell=None):
@@ -67,7 +67,7 @@ def least(result):
         else:
             rows.append([output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
                          found["point"]])
-    return _table(["output", "least fC", "state", "node", "pulse", "grid point"], rows)
+    return rst_table(["output", "least fC", "state", "node", "pulse", "grid point"], rows)
 
 
 def playback(result):
@@ -80,7 +80,7 @@ def playback(result):
     header = ["state", "node", "strike", "output", "pulse", "points", "worst error", "at", "misses", "transients"]
     grid = record["grid"]
     axes = "; ".join(f"{name} {', '.join(f'{t:.4g}' for t in axis)} ps" for name, axis in grid["axes"].items())
-    lines = _table(header, rows)
+    lines = rst_table(header, rows)
     lines += [f"Grid after {record['passes']} refinement passes at most: fanouts "
               f"{', '.join(str(f) for f in grid['fanouts'])}; {axes}. {len(record['misses'])} points still miss.", ""]
     return lines
@@ -102,7 +102,7 @@ def timing(result):
                      f"{last['worst_ps']['ps']:.2f} ps", "yes" if record["misses_left"] else "no"])
     pins = ", ".join(f"{pin} {values['capacitance']:.4f} fF" for pin, values in result["pins"].items())
     header = ["arc", "when", "grid", "worst interpolation error", "worst in ps", "misses left"]
-    return _table(header, rows) + [f"Pin capacitance: {pins}.", ""]
+    return rst_table(header, rows) + [f"Pin capacitance: {pins}.", ""]
 
 
 def signoff(report_path):
@@ -130,13 +130,21 @@ def quality(build_folder):
     found = json.loads(path.read_text())
     rows = [[f["rule"], f["item"], "-" if f["figure"] is None else f"{f['figure']:.6f}", f["bound"],
              "finding" if not f.get("judged", True) else "pass" if f["passed"] else "miss"] for f in found["findings"]]
-    return [f"Run ``{found['run']}``.", ""] + _table(["rule", "item", "figure", "bound", "verdict"], rows)
+    return [f"Run ``{found['run']}``.", ""] + rst_table(["rule", "item", "figure", "bound", "verdict"], rows)
 
 
 def _strike_range(rows, strike):
     values = [v for r in rows if r["strike"] == strike and r["status"] == "searched"
               for v in r["charges"].values() if v not in ("no_flip", table.FAILED)]
     return (f"{min(values):.3f}", f"{max(values):.3f}") if values else ("-", "-")
+
+
+def _playback_figures(rows):
+    """The worst playback figure over a cell's rows and the transients that playback spent, or '-' before assembly."""
+    if rows is None:
+        return ["-", "-"]
+    errors = [row["worst_error"] for row in rows if row["worst_error"] is not None]
+    return [f"{max(errors):.3g}" if errors else "none", sum(row["transients"] for row in rows)]
 
 
 def summary(cells):
@@ -160,7 +168,7 @@ def summary(cells):
         rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip, len(stops),
                      *_strike_range(searched, "nmos_drain"), *_strike_range(searched, "pmos_drain"),
                      sum(r["transients"] for r in searched), f"{statistics.median(runs):g}" if runs else "-",
-                     f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}"])
+                     f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}", *_playback_figures(cell.get("playback"))])
         for output, found in cell["least"].items():
             if found["charge_fc"] is None:
                 pins.append([kind, output, "refused" if found.get("refused") else "none", found["reason"], "", "", ""])
@@ -170,18 +178,18 @@ def summary(cells):
     header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "failed rows", "no_flip points",
               "failed points",
               "least nmos_drain fC", "greatest nmos_drain fC", "least pmos_drain fC", "greatest pmos_drain fC",
-              "transients", "median per point", "job minutes", "CSV KB"]
+              "transients", "median per point", "job minutes", "CSV KB", "playback worst", "playback transients"]
     made = sorted({run for cell in cells for run in cell.get("runs", [])})
     lines += [f"Runs {', '.join(f'``{run}``' for run in made)}.", ""] if made else []
-    lines += _table(header, rows)
+    lines += rst_table(header, rows)
     if failed:
         lines += ["Rows whose sweep failed.", ""]
-        lines += _table(["cell", "state", "node", "strike", "output", "pulse", "error"], failed)
+        lines += rst_table(["cell", "state", "node", "strike", "output", "pulse", "error"], failed)
     if stopped:
         lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
-        lines += _table(["cell"] + FAILED_HEADER, stopped)
+        lines += rst_table(["cell"] + FAILED_HEADER, stopped)
     lines += ["Least critical charge per output pin, over the rows that finished.", ""]
-    lines += _table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
+    lines += rst_table(["cell", "output", "least fC", "state", "node", "pulse", "grid point"], pins)
     return "\n".join(lines)
 
 
@@ -199,7 +207,7 @@ def build(build_folder, report_path=None):
             stopped = failed_points(result["rows"])
             if stopped:
                 lines += ["Grid points whose transients stopped with no flip below the stop.", ""]
-                lines += _table(FAILED_HEADER, stopped)
+                lines += rst_table(FAILED_HEADER, stopped)
             lines += ["Least critical charge per output pin.", ""] + least(result)
             lines += ["Playback off the grid, the error over the larger of 5 % and 0.1 fC.", ""] + playback(result)
         else:
@@ -287,7 +295,7 @@ def edge_study(folders, corners, axes, named=None, worst=10):
                 continue
             rows.append([kind] + [f"{value:.2f} %" for name in edges
                                   for value in spread([found[name][key]["pct"] for key in chosen])])
-        lines += [f"Corner {corner}, {len(keys)} points:", ""] + _table(header, rows)
+        lines += [f"Corner {corner}, {len(keys)} points:", ""] + rst_table(header, rows)
 
         def labelled(key):
             return _point(key, *axes(corner, key[0], key[1]))
@@ -301,7 +309,7 @@ def edge_study(folders, corners, axes, named=None, worst=10):
         rows = [[labelled(key), f"{found[edges[0]][key]['kit_ps']:.4g}"]
                 + [f"{found[name][key]['own_ps']:.4g} ({found[name][key]['pct']:+.1f} %)" for name in edges]
                 for key in shown]
-        lines += [f"Worst points at {corner}, by the larger error of the edges:", ""] + _table(header, rows)
+        lines += [f"Worst points at {corner}, by the larger error of the edges:", ""] + rst_table(header, rows)
     return "\n".join(lines)
 
 
@@ -319,3 +327,49 @@ def edge_study_of(cfg, folders):
 
     named = {corner: [point for point in STUDY_POINTS if point[0] in cfg.cells] for corner in cfg.corners}
     return edge_study(folders, list(cfg.corners), axes, named)
+
+
+# critical charge across corners
+
+# more supply and faster devices give more restoring current, so more charge: ss below tt below ff
+CORNER_ORDER = ("ss", "tt", "ff")
+
+
+def across_corners(results, corners=CORNER_ORDER):
+    """Per cell and output, the least critical charge and the relative SER at each corner, and every order other than
+    ss below tt below ff as a finding that names the node and point.
+
+    results maps (cell, corner) to the cell JSON; a missing one is written as not built.
+    """
+    rows, findings = [], []
+    cells = list(dict.fromkeys(cell for cell, _ in results))
+    for cell in cells:
+        outputs = next(result["outputs"] for (name, _), result in results.items() if name == cell)
+        for output in outputs:
+            charges, row = {}, [cell.split("_ASAP7")[0], output]
+            for corner in corners:
+                result = results.get((cell, corner))
+                least = (result or {}).get("least", {}).get(output)
+                if not least or least.get("charge_fc") is None:
+                    why = "not built" if result is None else ("refused" if least and least.get("refused") else "none")
+                    row += [why, "-"]
+                    continue
+                charges[corner] = least
+                figures = (result.get("ser") or {}).get("figures", {})
+                rates = ", ".join(f"{spec} {entry['total']:.4g}" for spec, entry in figures.items())
+                row += [f"{least['charge_fc']:.4g}", rates or "-"]
+            present = [corner for corner in corners if corner in charges]
+            ordered = all(charges[low]["charge_fc"] < charges[high]["charge_fc"]
+                          for low, high in zip(present, present[1:]))
+            row.append(" < ".join(present) if ordered else "not " + " < ".join(present))
+            rows.append(row)
+            if not ordered:
+                where = "; ".join(f"{corner} {charges[corner]['charge_fc']:.4g} fC at {charges[corner]['state']} node "
+                                  f"{charges[corner]['node']} {charges[corner]['pulse']} {charges[corner]['point']}"
+                                  for corner in present)
+                findings.append(f"{cell} {output}: the least charge is not in the order {' < '.join(present)}: {where}")
+    header = ["cell", "output"] + [f"{corner} {part}" for corner in corners for part in ("least fC", "relative SER")]
+    lines = rst_table(header + ["order"], rows)
+    lines += ["Findings: " + (" ".join(findings) if findings else "none; every output is in the order "
+                              + " < ".join(corners) + "."), ""]
+    return "\n".join(lines), findings

@@ -13,7 +13,8 @@ CELL = "INVx1_ASAP7_75t_R"
 
 # the build files of the case, with the run id and the machine's folders replaced: as the commands of commit 2489449
 # wrote them, since the relative SER with its CSV and Liberty attribute, and since the supply sweep of the datasheet
-# (the case's supply.json is the INVx1 R tt record of run 2026-12-20.dcf71de.382c99dfc8); regenerate with
+# (the case's supply.json is the INVx1 R tt record of run 2026-12-20.dcf71de.382c99dfc8), and since every recipe of
+# the plan runs through the job recorder; regenerate with
 # tests/cases/cell_inv1_r_tt/expected/regenerate.py when an output changes on purpose
 OUTPUTS = {"plan.txt": None, "summary.txt": None,
            f"{CELL}.json": f"cells/R/tt/{CELL}.json", f"{CELL}.lib": f"cells/R/tt/{CELL}.lib",
@@ -27,7 +28,7 @@ def built(tmp_path, capsys):
     """The case's sweeps, playback passes, arc and pins, assembled by the cell, merge and summary commands."""
     config = tmp_path / "amquell.toml"
     config.write_text(standalone((ROOT / "amquell.toml").read_text())
-                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\n')
+                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     build = tmp_path / "build"
     work = build / "cells" / "R" / "tt" / CELL
     work.mkdir(parents=True)
@@ -68,7 +69,7 @@ def test_cell_outputs_are_those_of_the_case(tmp_path, capsys):
 def test_a_missing_sweep_is_named(tmp_path, capsys):
     config = tmp_path / "amquell.toml"
     config.write_text(standalone((ROOT / "amquell.toml").read_text())
-                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\n')
+                      + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     work = tmp_path / "build" / "cells" / "R" / "tt" / CELL
     work.mkdir(parents=True)
     for source in CASE.glob("*.json"):

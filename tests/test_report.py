@@ -18,9 +18,9 @@ def test_summary_least_and_greatest_per_strike(order):
                             "runs": ["run0"], "csv_bytes": 2048}])
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.split("Least critical")[0].splitlines()
              if line.strip().startswith(("* - ", "- "))]
-    values = cells[16:32]
+    values = cells[18:36]
     assert values == ["INVx1", "tt", "3", "3", "1", "1", "1", "0", "0.900", "1.500", "2.000", "3.000", "63", "7", "3",
-                      "2.0"]
+                      "2.0", "-", "-"]
     assert "transient aborted at 9.1 ps" in text.split("Rows whose sweep failed")[1]
     assert "Runs ``run0``." in text
 
@@ -41,10 +41,21 @@ def test_summary_lists_each_failed_point_with_its_error():
                             "runs": ["run0"], "csv_bytes": 2048}])
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.splitlines()
              if line.strip().startswith(("* - ", "- "))]
-    assert cells[16:24] == ["INVx1", "tt", "2", "2", "0", "0", "0", "1"] and cells[24:26] == ["0.700", "1.500"]
+    assert cells[18:26] == ["INVx1", "tt", "2", "2", "0", "0", "0", "1"] and cells[26:28] == ["0.700", "1.500"]
     listed = text.split("Grid points whose transients stopped")[1].split("Least critical")[0]
     assert all(word in listed for word in ("13", "q_t5_f1", "0.420", stopped))
     assert "refused" in text.split("Least critical")[1]
+
+
+def test_summary_gives_the_playback_worst():
+    played = [{"worst_error": 0.48, "transients": 30}, {"worst_error": 0.97, "transients": 40},
+              {"worst_error": None, "transients": 0}]
+    for order in (played, played[::-1]):
+        text = report.summary([{"cell": "INVx1_ASAP7_75t_R", "corner": "tt", "least": {}, "runs": ["run0"],
+                                "rows": [row("nmos_drain", {"q_t5_f1": 1.5})], "csv_bytes": 2048, "playback": order}])
+        cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.splitlines()
+                 if line.strip().startswith(("* - ", "- "))]
+        assert cells[34:36] == ["0.97", "70"]
 
 
 # the input-edge study
@@ -123,3 +134,34 @@ def test_garbled_reference_table_fails(tmp_path, text, says):
         (tmp_path / "reference.tt.csv").write_text(text)
     with pytest.raises(AmquellError, match=says):
         report.kit_errors(tmp_path, "tt")
+
+
+# critical charge across corners
+
+def corner_result(charge, node="Y"):
+    least = {"charge_fc": charge, "state": "A=0", "node": node, "pulse": "dexp", "point": "q_t5_f1", "refused": False}
+    return {"outputs": ["Y"], "least": {"Y": least},
+            "ser": {"figures": {"dexp": {"total": 1e-3 / charge}}}}
+
+
+def test_corners_in_the_expected_order():
+    text, findings = report.across_corners({("INVx1_ASAP7_75t_R", corner): corner_result(charge) for corner, charge in
+                                            (("ss", 0.9), ("tt", 1.045), ("ff", 1.2))})
+    assert not findings and "ss < tt < ff" in text and "dexp 0.0009569" in text
+
+
+@pytest.mark.parametrize("tt, ff", [(1.2, 1.045), (1.045, 1.045)])
+def test_corners_out_of_order_name_the_node(tt, ff):
+    results = {("INVx1_ASAP7_75t_R", "ss"): corner_result(0.9), ("INVx1_ASAP7_75t_R", "tt"): corner_result(tt, "6"),
+               ("INVx1_ASAP7_75t_R", "ff"): corner_result(ff)}
+    text, (finding,) = report.across_corners(results)
+    assert "not ss < tt < ff" in text
+    assert f"tt {tt:.4g} fC at A=0 node 6 dexp q_t5_f1" in finding and f"ff {ff:.4g} fC" in finding
+
+
+def test_corners_with_one_missing_and_one_refused():
+    refused = corner_result(1.0)
+    refused["least"]["Y"] = {"charge_fc": None, "refused": True, "reason": "failed point"}
+    text, findings = report.across_corners({("INVx1_ASAP7_75t_R", "tt"): corner_result(1.045),
+                                            ("INVx1_ASAP7_75t_R", "ff"): refused})
+    assert not findings and "not built" in text and "refused" in text
