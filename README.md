@@ -81,7 +81,9 @@ The input edge is a straight ramp unless `edge` in `[timing]` says `recorded`. E
 
 The index of the sample comes from a developer run of `seven_r`. `make PROFILE=seven_r BUILD=build/seven_r timing-index` makes every arc of the profile with refinement and then runs `amquell index index/seven_r.json` on the arc files, and the new index is committed with its run. The command refuses arc files that do not cover every planned arc of their cell, and arc files that were themselves made on an index file. `amquell arc` refuses an arc that the index file does not list, a garbled file and an index that leaves out a point of the kit's own index, with a message that names the arc. The bytes of the index file enter the run id, so a new index gives new run ids.
 
-`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. A critical-charge sweep runs in ngspice's shared library inside its `amquell` process, and `amquell` refuses to start it in a folder that holds a `.spiceinit`, which the library would read. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"`. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
+`make -j N` runs N workers, each in its own run folder under `build/runs/`, each ngspice run on one thread. A critical-charge sweep runs in ngspice's shared library inside its `amquell` process, and `amquell` refuses to start it in a folder that holds a `.spiceinit`, which the library would read. For a cluster, `SUBMIT` prefixes each sweep, arc and state recipe, for example `make SUBMIT="srun -n1 -c1"` (each recipe reads `$(SUBMIT) $(AMQUELL) job -- sweep CELL CORNER N`).
+
+Every job of the plan runs through `amquell job`, which appends its start and end (epoch seconds, host, process id, exit code and the job's words) to `$(BUILD)/jobs.log` and prints one progress line as it ends, for example `amquell: 153 of 412 jobs done, 0 failed, projected finish 23:41 (41 min from now, -j 6 from MAKEFLAGS)`. The planned count reads the plan's make files, and says "at least" while some cells are not planned yet. The projection is the mean time of the finished jobs times the jobs left, divided by the jobs that run at once; it does not know that the later playback passes are cheap, so a run's projection falls as it goes. `amquell jobs $(BUILD)/jobs.log --cores N` prints the jobs, failed jobs, the sum of the job times, the wall time, and the parallel efficiency, the sum of the job times over the wall time times the cores, with the five longest jobs. It fails on a job that never finished, a job that ends before it starts, and a garbled line. Remove `jobs.log` before a fresh run in the same build folder. A deck in a run folder can be run again with `ngspice -b <deck>.sp` in that folder, which holds its `.spiceinit` and `cell.sp`.
 
 ## Sign-off
 
