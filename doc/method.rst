@@ -458,6 +458,17 @@ Rules on the written files
 
 A pin without ``critical_charge_min`` misses the least-value rule. Where its cell is left out of the merged library for a refused least value and named in ``signoff/pending``, the miss is listed and fails no gate, as for playback.
 
+Flavour runs
+------------
+
+The first set is characterised and signed off one flavour at a time (profiles ``run_r``, ``run_l`` and ``run_sl``): the six kinds other than FAx1 at tt, ff and ss, timing with refinement on the ramp edge, pin capacitance, critical charge with ``dexp`` over the default grid with playback, the relative SER and the supply sweep. ``make PROFILE=run_r BUILD=build/run_r`` builds it, ``make PROFILE=run_r BUILD=build/run_r datasheet`` draws its pages, and ``signoff run signoff/run_r.toml`` judges its three libraries. That configuration lists all seven R cells, so FAx1, which is not characterised, stands open under its own pending rows.
+
+Every job runs through ``amquell job``, which keeps the job log and prints the progress line (README). The parallel efficiency of a run is the sum of its job times over its wall time times the cores, from that log (``amquell jobs``).
+
+``make histogram`` reads the reference tables that ``signoff`` leaves, ``models/reference.<corner>.csv``, with the error of every delay and slew point against the kit's own table of that corner. It draws the signed error of delay and of slew, the three corners overlaid, and writes a table of the median, the 90th percentile and the worst magnitude per corner, with the point of the worst. The median and the number of points of each corner, and the cell whose median error is greatest with that median, must equal those that ``signoff`` printed in its report, to the digits it printed. Otherwise the command fails.
+
+``amquell corners`` gives, per cell and output, the least critical charge and the relative SER at ss, tt and ff. More supply and faster devices give more restoring current, so the charge is expected to rise from ss to tt to ff. An output in another order is named with the state, node, pulse and grid point of its least charge at each corner, as a finding and not a miss.
+
 Mapping
 -------
 

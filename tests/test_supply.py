@@ -314,11 +314,11 @@ def test_garbled_table_is_refused_by_name(tmp_path, line, message):
 
 # the cell command
 
-def case_build(tmp_path, config_text, leave_out=(), profile=""):
-    """The INVx1 R tt case in a build of its own, without the files left out."""
+def case_build(tmp_path, config_text, leave_out=(), profile='pulses = ["dexp", "physerd"]\n'):
+    """The INVx1 R tt case in a build of its own, without the files left out; the case has both pulse specs unless
+    the profile's own lines choose."""
     config_path = tmp_path / "amquell.toml"
-    config_path.write_text(config_text + f'\n[profile.case]\ncells = ["{INVERTER}"]\ncorners = ["tt"]\n'
-                           f'pulses = ["dexp", "physerd"]\n{profile}')
+    config_path.write_text(config_text + f'\n[profile.case]\ncells = ["{INVERTER}"]\ncorners = ["tt"]\n{profile}')
     layout = Layout(tmp_path / "build", INVERTER, "tt")
     layout.work.mkdir(parents=True)
     for source in CASE.glob("*.json"):
