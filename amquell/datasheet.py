@@ -372,16 +372,17 @@ def rate_rows(cfg, build, result, corner):
 
 
 def runs_of(results):
-    lines = []
+    """One line per set of runs, naming the corners that share it, so three corners of one run take one line."""
+    corners = {}
     for corner, result in results.items():
         sweeps = sorted({row["run"] for row in result["rows"] if row.get("run")})
-        line = f"{corner}: cell files {result['run']}"
+        line = f"cell files {result['run']}"
         if sweeps and sweeps != [result["run"]]:
             line += f", sweeps {', '.join(sweeps)}"
         if isinstance(result.get("supply"), dict) and result["supply"].get("run"):
             line += f", supply sweep {result['supply']['run']}"
-        lines.append(line)
-    return lines
+        corners.setdefault(line, []).append(corner)
+    return [f"{', '.join(names)}: {line}" for line, names in corners.items()]
 
 
 def page_of(cfg, build, cell):

@@ -250,7 +250,7 @@ Found at three corners
 Fifth review
 ------------
 
-These findings were raised against the plan for mapping and timed paths, relative SER, the datasheet and the full run. Only the three that the mapping, path and SER stages answer are listed. G4 and G5 (the full run) belong to a later stage.
+These findings were raised against the plan for mapping and timed paths, relative SER, the datasheet and the full run. All five are listed, with the stage that answers each.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,11 @@ These findings were raised against the plan for mapping and timed paths, relativ
      - NAND2xp33 R tt net 6 at A=0, B=1 (``dexp``, τf = 10 ps, fanout 8) was ``no_flip`` in an earlier search and flips at 2.283 fC in the present one. Taken at its 18.7 fC ceiling with Qs = 1 fC, its SER term was 7.6·10⁻⁹·A against a true 0.10·A, so a bound at the ceiling understated it by seven orders of magnitude. The √2 confirmation scan can still step over a window narrower than √2.
      - A ``no_flip`` or ``failed`` point never enters the SER sum. The bound beside the sum takes its node at A·exp(−floor/Qs), and the number of such nodes is printed with it (``doc/method.rst``, "Relative SER").
      - ``tests/test_ser.py::test_no_flip_and_failed_go_into_the_bound_only`` (a ``no_flip`` and a ``failed`` point, one on each of INVx1's two nodes, go into the bound at the floor and never into the sum, and the count says two). In every CI run the SER CSV of NAND2xp33 R tt bounds net 6 at A=0, B=1 at its three ``dexp`` and two ``physerd`` ``no_flip`` points (``doc/results.rst``, "Relative SER").
+   * - G4
+     - The estimate of the full run left out playback and FAx1's arcs. Per flavour and corner the six kinds took 83 job-minutes of critical charge without playback (run ``2026-12-20.d495af5.abebde70f9``), playback adds about a fifth, and FAx1 needs 68 minutes of timing and at least 58 of critical charge with one spec, so the whole run is at least 37 core-hours.
+     - Each flavour run is measured from its own job log and its cost stated with it.
+     - The R flavour run ``2026-12-20.1b3de25.75746593d3`` (``doc/results.rst``, "The R flavour run"): 887 jobs, 7.86 h of job time in 1.34 h of wall time on six cores, an efficiency of 0.980, of which sweeps 288, playback 88, arcs 78 and supply sweeps 13 job-minutes. FAx1 and the L and SL flavours were not run.
+   * - G5
+     - The README's ``make`` planned every kind and every ``[[pulse]]``, so "the six kinds with ``dexp``" was not what it would run, and the progress and job records were to be built in the same stage as the run that needs them.
+     - ``[default]`` of ``amquell.toml`` chooses ``dexp`` alone; the six kinds are run one flavour at three corners at a time through the profiles ``run_r``, ``run_l`` and ``run_sl``; the job records and the progress line were built and tested before the R run.
+     - ``tests/test_profile.py::test_make_plans_dexp_alone_by_default`` and ``test_default_configuration_chooses_dexp_alone``; ``tests/test_jobs.py`` (the efficiency and progress line of ``tests/cases/jobs_small.log`` against a hand count); the R flavour run and its ``signoff run signoff/run_r.toml``, SIGNOFF OPEN with only FAx1's three items open.

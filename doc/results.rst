@@ -1203,3 +1203,131 @@ The QA report of the run holds 92 items, none missed, and 8 trend findings. Ever
      - 0
 
 The five intervals left out are those of net 6 at A=0, B=1 that end at a ``no_flip`` point: fanout 4 to 8 and 8 to 16 at ``dexp`` 5 ps, and 8 to 16 at ``dexp`` 10 ps and at ``physerd`` 5 and 10 ps.
+
+The R flavour run
+-----------------
+
+``make PROFILE=run_r BUILD=build/run_r JOBS=6`` ran in a clean clone of commit 1b3de25 under ``taskset -c 2-7``, on the six cores that the CI run beside it did not use (run ``2026-12-20.1b3de25.75746593d3``). It built the six kinds other than FAx1 in R at tt, ff and ss: timing with refinement on the ramp edge, pin capacitance, critical charge with ``dexp`` over the default grid with playback, the relative SER and the supply sweep at tt. Its job log holds 887 jobs, none failed, with 7.86 h of job time in 1.34 h of wall time, a parallel efficiency of 0.980 on six cores (``amquell jobs build/run_r/jobs.log --cores 6``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - jobs
+     - count
+     - job minutes
+   * - sweep
+     - 177
+     - 288
+   * - playback (three passes)
+     - 531
+     - 88
+   * - arc
+     - 78
+     - 78
+   * - supply
+     - 6
+     - 13
+   * - states, pins, grid, cell and merges
+     - 95
+     - 5
+
+The longest job was the sweep of BUFx8 at ff with a ``pmos_drain`` strike on Y at A=0 (923 s). The progress line projected a finish 2 h 13 min ahead after 26 min and fell to the true end only in the last quarter, because the mean job time of the early sweeps and arcs stood for the cheap later playback passes.
+
+Per cell and corner the search took 5 transients a point in median, 30 043 transients in the tables and 6 333 in playback. No playback point missed, so no grid was refined and every cell stands in the three merged libraries. The worst playback figure was 0.852, on NAND2xp33 at ff and on XOR2xp5 and MAJIxp5 at ss. The summary of every cell and corner, with its transients, median per point, sweep job minutes and playback worst, is ``doc/generated/run_r.rst``.
+
+``signoff run signoff/run_r.toml`` lists all seven R cells. It ended in SIGNOFF OPEN with 18 logic, 663 arcs and 3 reference items passed and the liberty check open only on the three items ``FAx1_ASAP7_75t_R/<corner>/present``, which ``signoff/pending`` names (``run_r:liberty:FAx1_ASAP7_75t_R/*/present``). The kit median error was 2.52 % at tt, 1.89 % at ff and 3.67 % at ss.
+
+``make PROFILE=run_r BUILD=build/run_r SIGNOFF_NAME=run_r FLAVOUR=R histogram`` drew ``doc/generated/histogram_R.png`` from that sign-off's reference tables, and its table (``doc/generated/histogram_R.rst``) held each corner's median and furthest cell to those that ``signoff`` printed. It was run again after the FAx1 row was copied into the clone's ``signoff/pending`` and the sign-off repeated, with the same figures.
+
+.. image:: generated/histogram_R.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points
+     - median
+     - 90th percentile
+     - worst
+     - worst at
+   * - tt
+     - 5096
+     - 2.52 %
+     - 5.75 %
+     - +29.34 %
+     - NAND2xp33 A to Y, ``cell_fall``, index 6 0
+   * - ff
+     - 5096
+     - 1.89 %
+     - 5.40 %
+     - +48.17 %
+     - NAND2xp33 A to Y, ``cell_fall``, index 6 0
+   * - ss
+     - 5096
+     - 3.67 %
+     - 7.43 %
+     - +24.91 %
+     - NAND2xp33 A to Y, ``cell_fall``, index 6 0
+
+The worst point of every corner is the NAND2xp33 A to Y fall delay at the slowest input slew (index 6) and the smallest load. Why the kit's table and this library differ most there was not studied. ``signoff`` bounds the median only, and its arcs check, which compares the library with ngspice, passed at every point it ran.
+
+The least critical charge of every output rises from ss to tt to ff, as more supply and faster devices give more restoring current, and the relative SER falls in the same order (``amquell --profile run_r --build build/run_r corners``, ``doc/generated/run_r_corners.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ss fC
+     - tt fC
+     - ff fC
+     - ss SER
+     - tt SER
+     - ff SER
+   * - INVx1
+     - 0.6759
+     - 1.045
+     - 1.565
+     - 1.395·10⁻³
+     - 9.731·10⁻⁴
+     - 5.946·10⁻⁴
+   * - BUFx8
+     - 2.336
+     - 3.258
+     - 4.451
+     - 6.277·10⁻⁴
+     - 1.851·10⁻⁴
+     - 5.839·10⁻⁵
+   * - NAND2xp33
+     - 0.3801
+     - 0.5392
+     - 0.7658
+     - 1.824·10⁻³
+     - 1.524·10⁻³
+     - 1.184·10⁻³
+   * - AOI22xp5
+     - 0.5384
+     - 0.7843
+     - 1.131
+     - 5.309·10⁻³
+     - 4.033·10⁻³
+     - 2.757·10⁻³
+   * - XOR2xp5
+     - 0.5746
+     - 0.8324
+     - 1.187
+     - 5.785·10⁻³
+     - 4.406·10⁻³
+     - 3.058·10⁻³
+   * - MAJIxp5
+     - 0.5472
+     - 0.8058
+     - 1.168
+     - 4.819·10⁻³
+     - 3.656·10⁻³
+     - 2.507·10⁻³
+
+The SER is that of ``dexp`` at τf = 5 ps and fanout 1 on the example ``[ser]``, in µm² times the relative flux.
+
+``amquell --profile run_r --build build/run_r qa`` judged 393 items of the run and missed one, flip present on the named node of BUFx8 at ff (Y at A=1), where 8 of 30 grid points are ``no_flip`` as in run ``2026-12-20.d495af5.abebde70f9``, which ``amquell:qa:flip_present`` lists. It printed 162 trend findings. No interval falls by more than the 1.01 resolution. The 63 intervals that are flat within it are all on BUFx8, on rows where each added INVx1 load moves the charge by less than 1 %, for example net 4 at A=0 (``nmos_drain``, 5.682 to 5.701 fC from fanout 1 to 2 at 20 ps at tt).
+
+The datasheet pages of the run (``make PROFILE=run_r BUILD=build/run_r datasheet``) are about 12.7 KB each and the book of six pages 71 KB. At three corners their run lines ran into the first heading, so the pages were drawn again with the change of the commit that adds this section, which puts the corners of one run on one line.

@@ -181,3 +181,9 @@ def test_garbled_cell_leaves_no_page_or_book(tmp_path, capsys):
     assert cli.main(argv) == 1
     assert f"{CELL}: {result} row 0, q_t5_f1: charge True" in capsys.readouterr().err
     assert not (build / "datasheet" / f"{CELL}.pdf").exists() and not (build / "datasheet" / "book.pdf").exists()
+
+
+def test_corners_of_one_run_share_a_line():
+    result = {"run": "RUN", "rows": [{"run": "RUN"}]}
+    lines = datasheet.runs_of({"tt": dict(result, supply={"run": "SUPPLY"}), "ff": result, "ss": result})
+    assert lines == ["tt: cell files RUN, supply sweep SUPPLY", "ff, ss: cell files RUN"]
