@@ -25,7 +25,7 @@ On a fresh machine of this project's kind (ngspice 45 with its shared library `l
 | command | does |
 |---|---|
 | `make` | creates `.venv`, then characterises the default configuration `amquell.toml` (24 cells at tt, ff and ss, with the pulse spec `dexp` alone) and merges the results |
-| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`), its datasheet pages (`make datasheet-sample`), mapping and the timed paths on the sample (`make paths-sample`) and `signoff run signoff/sample.toml` |
+| `make test` | unit tests, the fixed CI sample (`make sample`, below), the QA rules (`make qa-sample`), its datasheet pages (`make datasheet-sample`), mapping and the timed paths on the sample (`make paths-sample`), `signoff run signoff/sample.toml`, and the sample's kit-error histogram from that sign-off (`make histogram-sample`) |
 
 The specification's pulse input is one spec, so `[default]` of `amquell.toml` has `make` characterise with the double exponential `dexp` alone. The three-term `physerd` stays defined, and a profile that names both in `pulses` (the CI sample, `all_specs`) searches each. Each spec gives its own rows in the CSV, and `critical_charge_pulse` names the spec of a pin's least value.
 
