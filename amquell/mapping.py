@@ -2,11 +2,10 @@ import dataclasses
 import os
 import re
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
-from amquell import AmquellError, liberty, qa, spice, verilog
+from amquell import AmquellError, liberty, qa, spice, tools, verilog
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
 STAND_IN = "amquell_inverter_stand_in"
@@ -34,6 +33,13 @@ def yosys():
     found = shutil.which("yosys")
     if not found:
         raise AmquellError("yosys is not on PATH")
+    return found
+
+
+def abc():
+    found = shutil.which("yosys-abc")
+    if not found:
+        raise AmquellError("yosys-abc is not on PATH")
     return found
 
 
@@ -107,26 +113,28 @@ def stopped(log, errors):
     return " | ".join(lines) or "no output"
 
 
-def run_yosys(template, fields, folder, name):
+def run_yosys(template, fields, folder, name, bound_s=None):
     """Renders a script of sta/ into the folder and runs it there; the log text, or an error quoting it."""
+    program = yosys()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source = SCRIPTS / template
     try:
-        script = spice.DeckTemplate(source.read_text()).substitute(fields)
+        script = spice.DeckTemplate(source.read_text()).substitute({**fields, "abc": abc()})
     except KeyError as missing:
         raise AmquellError(f"{source}: no value for @{{{missing.args[0]}}}") from None
     (folder / f"{name}.ys").write_text(script)
     log = folder / f"{name}.log"
     log.unlink(missing_ok=True)
 
-    # ABC keeps its files and a cache of converted libraries under TMPDIR, so each run has its own
+    # ABC keeps its files and a cache of converted libraries under TMPDIR. The cache is keyed on the library's
+    # path and mtime in whole seconds, so each run starts with an empty one of its own.
     scratch = folder / "tmp"
-    scratch.mkdir(exist_ok=True)
+    shutil.rmtree(scratch, ignore_errors=True)
+    scratch.mkdir()
     environment = dict(os.environ, TMPDIR=str(scratch))
-    environment.setdefault("TERM", "dumb")
-    done = subprocess.run([yosys(), "-q", "-l", str(log), "-s", f"{name}.ys"], cwd=folder, env=environment,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    done = tools.run([program, "-q", "-l", log, "-s", f"{name}.ys"], "yosys", folder,
+                     tools.YOSYS_BOUND_S if bound_s is None else bound_s, env=environment)
     text = log.read_text(errors="replace") if log.is_file() else ""
     if done.returncode != 0 or not text:
         raise AmquellError(stopped(text, done.stderr + done.stdout) + f" (yosys exit {done.returncode}, {log})")
@@ -139,6 +147,8 @@ def equivalent(design, top, library, netlist, folder):
               "netlist": Path(netlist).resolve()}
     try:
         log = run_yosys("equiv.ys", fields, folder, "equiv")
+    except tools.Hung:
+        raise
     except AmquellError as error:
         raise AmquellError(f"{netlist} is not equivalent to {design} ({top}) on {library}: {error}") from None
     if SAT_PASSED not in log:
@@ -200,6 +210,8 @@ def map_design(design, top, library, folder):
         fields.update(abc_liberty=abc_library.resolve(), stand_in=f'techmap -map "{techmap.resolve()}"')
     try:
         log = run_yosys("map.ys", fields, folder, "map")
+    except tools.Hung:
+        raise
     except AmquellError as error:
         raise AmquellError(f"{design} ({top}) does not map on {library}: {error}") from None
 
@@ -211,6 +223,8 @@ def map_design(design, top, library, folder):
                            f"{total:.6f} um^2")
     try:
         equivalent(design, top, library, netlist, folder)
+    except tools.Hung:
+        raise
     except AmquellError as error:
         warned = list(dict.fromkeys(line.strip() for line in log.splitlines()
                                     if WARNED.match(line) and "combinational" not in line))
@@ -237,6 +251,8 @@ def removals(design, top, library, corner, folder, pending):
             stood = f", {found.stand_in} with its inputs tied as the inverter" if found.stand_in else ""
             finding = qa.Finding("mapping_removal", item, found.area_um2, "maps without the cell", True,
                                  f"{sum(found.counts.values())} cells{stood}")
+        except tools.Hung:
+            raise
         except AmquellError as error:
             finding = qa.Finding("mapping_removal", item, None, "maps without the cell", False, str(error))
         findings.append(listed_miss(finding, key, pending))
@@ -269,6 +285,8 @@ def run(build, corners, paths, run_id, pending):
                 shutil.copy(found.netlist, target / found.netlist.name)
                 counts = ", ".join(f"{count} {cell}" for cell, count in sorted(found.counts.items()))
                 finding = qa.Finding("mapping", item, found.area_um2, "maps, library cells only", True, counts)
+            except tools.Hung:
+                raise
             except AmquellError as error:
                 finding = qa.Finding("mapping", item, None, "maps, library cells only", False, str(error))
             for log in ("map.log", "equiv.log"):

@@ -3,11 +3,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from amquell import AmquellError, edge, kit, liberty, netlist, spice, verilog
+from amquell import AmquellError, edge, kit, liberty, netlist, spice, tools, verilog
 from amquell.config import split_name
 from amquell.index import side_of
 from amquell.timing import EDGES, MEASURE_ERRORS, START_PS, levels, read_measures
@@ -462,8 +461,8 @@ def run_sta(library_path, netlist_path, top, settings, endpoints, folder):
     script.write_text(f"set library {{{library_path}}}\nset netlist {{{netlist_path}}}\nset top {top}\n"
                       f"set transition {settings.input_transition_ps:g}\nset load {settings.output_load_ff:g}\n"
                       f"set endpoints {endpoints}\nsource {{{STA_SCRIPT}}}\n")
-    result = subprocess.run([found, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                            capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    result = tools.run([found, "-no_init", "-no_splash", "-exit", script.name], "OpenSTA", folder, tools.STA_BOUND_S,
+                       env=dict(os.environ, TMPDIR="/tmp"))
     text = result.stdout + result.stderr
     (folder / "sta.txt").write_text(text)
     said = [line for line in text.splitlines() if re.match(r"^(Error|Warning)\b", line)]

@@ -1,12 +1,11 @@
 import json
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from amquell import config, kit, netlist
+from amquell import config, kit, netlist, tools
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,8 +22,8 @@ def run_sta(path, tmp_path):
     """OpenSTA reading one library, with its exit code and everything it printed."""
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nputs amquell-read-ok\nexit\n")
-    done = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True)
+    done = tools.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", script], "OpenSTA", tmp_path,
+                     tools.STA_BOUND_S)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -1,11 +1,14 @@
 import json
+import os
 import re
 import shutil
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from amquell import AmquellError, cli, kit, mapping
+from amquell import AmquellError, cli, kit, mapping, paths, tools
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mapping"
@@ -17,6 +20,7 @@ AREAS = {"INVx1_ASAP7_75t_R": 0.04374, "NAND2xp33_ASAP7_75t_R": 0.05832, "NOR2xp
          "AOI22xp5_ASAP7_75t_R": 0.08748, "XOR2xp5_ASAP7_75t_R": 0.13122, "MAJIxp5_ASAP7_75t_R": 0.10206,
          "BUFx8_ASAP7_75t_R": 0.17496}
 SUPERGATE = "Please make sure that the supergate library has equivalents of AND2 or NAND2"
+RECORD = json.loads((CASES / "abc_pass.json").read_text())
 
 
 def hand_count(netlist):
@@ -200,6 +204,66 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
         mapping.map_design(DESIGN, "adder8", SEVEN, tmp_path / "run")
 
 
+def test_missing_abc_fails(tmp_path, monkeypatch, stand_in):
+    stand_in(["yosys"], 0)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(AmquellError, match="yosys-abc is not on PATH"):
+        mapping.map_design(DESIGN, "adder8", SEVEN, tmp_path / "run")
+
+
+# the flow against the record of Yosys's own abc pass
+
+def recorded(run):
+    return f"{run['library']} without {run['left_out']}" if run["left_out"] else run["library"]
+
+
+def test_record_holds_every_library_and_removal():
+    expected = [(name, cell) for name in ("seven_r.lib", "removal.lib", "no_two_input.lib")
+                for cell in (None, *mapping.library_cells(CASES / name))]
+    assert [(run["library"], run["left_out"]) for run in RECORD["runs"]] == expected
+    assert "record_abc_pass.py" in RECORD["generated_by"]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("run", RECORD["runs"], ids=recorded)
+def test_maps_as_the_abc_pass_did(tmp_path, run):
+    source = CASES / run["library"]
+    library = tmp_path / source.name
+    text = source.read_text()
+    library.write_text(mapping.without(text, source, run["left_out"]) if run["left_out"] else text)
+    if "error" in run:
+        with pytest.raises(AmquellError) as error:
+            mapping.map_design(DESIGN, "adder8", library, tmp_path / "run")
+        abc_lines = [line for line in run["error"].split(" | ") if line.startswith("ABC: ")]
+        assert abc_lines and all(line in str(error.value) for line in abc_lines)
+        return
+    found = mapping.map_design(DESIGN, "adder8", library, tmp_path / "run")
+    assert found.counts == run["counts"]
+    assert found.area_um2 == pytest.approx(run["area_um2"], abs=1e-6)
+    assert found.stand_in == run["stand_in"]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("term", [None, "dumb", "xterm"])
+def test_maps_into_a_long_folder_whatever_the_terminal(tmp_path, monkeypatch, term):
+    # Yosys's abc pass through ABC's prompt stalled here with TERM unset or dumb
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    folder = tmp_path / ("f" * max(1, 121 - len(str(tmp_path)))) / "m"
+    assert len(str(folder)) >= 120
+    found = mapping.map_design(DESIGN, "adder8", SEVEN, folder)
+    run = RECORD["runs"][0]
+    assert (run["library"], run["left_out"]) == ("seven_r.lib", None)
+    assert found.counts == run["counts"] and found.area_um2 == pytest.approx(run["area_um2"], abs=1e-6)
+
+    # each ABC run reads its script file in batch mode, and no ABC prompt appears in the log
+    log = (folder / "map.log").read_text()
+    assert log.count('ABC: ======== ABC command line "source ') == 2
+    assert "abc 01>" not in log
+
+
 # removal
 
 @pytest.mark.tools
@@ -317,3 +381,83 @@ def test_map_command_names_a_missing_library(tmp_path, capsys):
     argv = ["--config", str(ROOT / "amquell.toml"), "--build", str(tmp_path), "map"]
     assert cli.main(argv) == 1
     assert "no merged library in" in capsys.readouterr().err
+
+
+# bounds on the tools
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """The stand-in tool first on PATH under each name given, with a child that sleeps the given seconds."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    found = SimpleNamespace(calls=tmp_path / "calls", child=tmp_path / "child")
+
+    def install(names, seconds):
+        for name in names:
+            shutil.copy(CASES / "stand_in_tool.sh", folder / name)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+        monkeypatch.setenv("AMQUELL_STAND_IN_S", str(seconds))
+        monkeypatch.setenv("AMQUELL_STAND_IN_CALLS", str(found.calls))
+        monkeypatch.setenv("AMQUELL_STAND_IN_CHILD", str(found.child))
+        return found
+    return install
+
+
+def gone(pid):
+    """Whether the process has ended, waiting up to 5 s for it; a zombie has ended."""
+    for _ in range(50):
+        try:
+            if Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] in "ZX":
+                return True
+        except FileNotFoundError:
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def test_tool_inside_its_bound_passes_its_output(tmp_path, stand_in):
+    stand_in(["yosys"], 0.5)
+    done = tools.run(["yosys", "-q", "one two"], "yosys", tmp_path, 5)
+    assert done.returncode == 0 and done.stdout == "stand-in -q one two\n" and done.stderr == ""
+
+
+def test_tool_past_its_bound_is_stopped_with_its_children(tmp_path, stand_in):
+    found = stand_in(["yosys"], 30)
+    started = time.monotonic()
+    with pytest.raises(tools.Hung) as error:
+        tools.run(["yosys", "-s", "map.ys"], "yosys", tmp_path, 0.5)
+    assert time.monotonic() - started < 10
+    assert re.fullmatch(r"yosys was stopped after [0-9]+\.[0-9] s, past its bound of 0\.5 s: yosys -s map\.ys "
+                        rf"\(in {re.escape(str(tmp_path))}\)", str(error.value))
+    assert gone(int(found.calls.read_text())) and gone(int(found.child.read_text()))
+
+
+def test_hung_yosys_fails_the_mapping_job_without_a_retry(tmp_path, monkeypatch, stand_in):
+    found = stand_in(["yosys"], 30)
+    monkeypatch.setattr(tools, "YOSYS_BOUND_S", 0.5)
+    library = tmp_path / "build" / "lib" / "tt" / "seven_r.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copy(SEVEN, library)
+    with pytest.raises(tools.Hung, match=r"^yosys was stopped after .* past its bound of 0\.5 s: .*yosys -q -l "
+                                         r".*map\.log -s map\.ys \(in .*runs/mapping/tt/seven_r\)$"):
+        mapping.run(tmp_path / "build", ["tt"], SimpleNamespace(design=DESIGN, top="adder8"), "test", set())
+    assert len(found.calls.read_text().split()) == 1
+    assert gone(int(found.child.read_text()))
+    assert not (tmp_path / "build" / "mapping" / "report.json").exists()
+
+
+def test_hung_yosys_in_the_miter_is_not_a_difference(tmp_path, monkeypatch, stand_in):
+    stand_in(["yosys"], 30)
+    monkeypatch.setattr(tools, "YOSYS_BOUND_S", 0.5)
+    with pytest.raises(tools.Hung, match=r"^yosys was stopped .* -s equiv\.ys \(in .*/miter\)$"):
+        mapping.equivalent(DESIGN, "adder8", SEVEN, CASES / "adder8_seven_r.v", tmp_path / "miter")
+
+
+def test_hung_opensta_fails_by_name(tmp_path, monkeypatch, stand_in):
+    found = stand_in(["sta"], 30)
+    monkeypatch.setattr(tools, "STA_BOUND_S", 0.5)
+    settings = SimpleNamespace(input_transition_ps=20.0, output_load_ff=2.88)
+    with pytest.raises(tools.Hung, match=r"^OpenSTA was stopped after .* past its bound of 0\.5 s: .*/sta -no_init "
+                                         r"-no_splash -exit paths\.tcl \(in .*/sta\)$"):
+        paths.run_sta(SEVEN, CASES / "adder8_seven_r.v", "adder8", settings, 9, tmp_path / "sta")
+    assert gone(int(found.calls.read_text())) and gone(int(found.child.read_text()))
