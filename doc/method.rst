@@ -472,16 +472,40 @@ Every job runs through ``amquell job``, which keeps the job log and prints the p
 Mapping
 -------
 
-A written library must map a design. ``amquell map`` (``make mapping``) synthesises the design of ``[paths]`` in ``amquell.toml``, the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, with ``sta/map.ys`` onto each merged library of each corner: ``synth``, then ``abc -liberty`` with an explicit script, ``opt_clean``, ``check -assert``, ``stat -liberty`` and ``write_verilog -noattr -noexpr``. The mapped netlist goes to ``build/mapping/<corner>/<library>/adder8.v``. The run fails where Yosys or ABC stops, with their message and the design and library named, and where the netlist holds a cell that is not in the library, an internal Yosys cell or logic left in an ``assign``. The area that ``stat -liberty`` prints must equal the sum of the areas of the netlist's cells within 1e-6 µm², and ``sta/equiv.ys`` must prove the netlist equal to the design in a SAT miter that reads each cell as the function that the library gives it. The same is then done with each cell of the library left out in turn, as the design review (R9) asks. Each mapping is a finding in ``build/mapping/summary.txt``.
+A written library must map a design. ``amquell map`` (``make mapping``) synthesises the design of ``[paths]`` in ``amquell.toml``, the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, with ``sta/map.ys`` onto each merged library of each corner: ``synth -noabc``, then the generic ``abc`` step and ``opt -fast`` that ``synth`` itself would run, then ``abc -liberty`` with an explicit script, ``opt_clean``, ``check -assert``, ``stat -liberty`` and ``write_verilog -noattr -noexpr``. The mapped netlist goes to ``build/mapping/<corner>/<library>/adder8.v``. The run fails where Yosys or ABC stops, with their message and the design and library named, and where the netlist holds a cell that is not in the library, an internal Yosys cell or logic left in an ``assign``. The area that ``stat -liberty`` prints must equal the sum of the areas of the netlist's cells within 1e-6 µm², and ``sta/equiv.ys`` must prove the netlist equal to the design in a SAT miter that reads each cell as the function that the library gives it. The same is then done with each cell of the library left out in turn, as the design review (R9) asks. Each mapping is a finding in ``build/mapping/summary.txt``.
 
-Yosys 0.69's own ABC script ends in the ``&nf`` mapper. On this machine it mapped the whole libraries, but it stopped with "ABC failed with status B" (a segmentation fault) on the ff library of the six kinds without BUFx8 and without INVx1, and with "ABC failed with status 6" (a failed assertion in ``giaNf.c``) without NAND2xp33. ``sta/map.ys`` therefore gives ABC the script ``strash; &get -n; &fraig -x; &put; scorr; dc2; dretime; strash; dch -f; map``, which ends in the supergate mapper ``map``. That mapper stops with "Please make sure that the supergate library has equivalents of AND2 or NAND2" on a library with no two-input AND, NAND, OR or NOR, and it cannot use AOI22xp5 or MAJIxp5 for them. On a library without an inverter it warns that it "cannot detect the invertor gate" and writes a netlist that is not the design, which the miter finds (a 28-cell netlist of the seven kinds without INVx1, ``tests/cases/mapping/adder8_without_inverter.v``). Such a library is therefore given to ABC with a stand-in inverter of one input, ``amquell_inverter_stand_in``, which has the area of the least two-input cell that inverts when its inputs are tied together (NAND2xp33 or NOR2xp33). After ABC, ``techmap`` with ``sta/stand_in.v`` replaces each stand-in by that cell with both inputs on its net, so the netlist holds only cells of the library, and the area check and the miter run on it as on any other. ABC also refuses a library of fewer than three cells. A map with ``TERM`` and ``TMPDIR`` both unset and no terminal ran to its end, so neither is needed. ABC keeps its scratch files and a cache of converted libraries under ``TMPDIR``, and the cache failed once when two runs shared ``/tmp`` ("failed to rename ... falling back to liberty format"), so every run is given a ``TMPDIR`` of its own inside its run folder.
+Yosys 0.69's own ABC script ends in the ``&nf`` mapper. On this machine it mapped the whole libraries, but it stopped with "ABC failed with status B" (a segmentation fault) on the ff library of the six kinds without BUFx8 and without INVx1, and with "ABC failed with status 6" (a failed assertion in ``giaNf.c``) without NAND2xp33. ``sta/map.ys`` therefore gives ABC the script ``strash; &get -n; &fraig -x; &put; scorr; dc2; dretime; strash; dch -f; map``, which ends in the supergate mapper ``map``. That mapper stops with "Please make sure that the supergate library has equivalents of AND2 or NAND2" on a library with no two-input AND, NAND, OR or NOR, and it cannot use AOI22xp5 or MAJIxp5 for them. On a library without an inverter it warns that it "cannot detect the invertor gate" and writes a netlist that is not the design, which the miter finds (a 28-cell netlist of the seven kinds without INVx1, ``tests/cases/mapping/adder8_without_inverter.v``). Such a library is therefore given to ABC with a stand-in inverter of one input, ``amquell_inverter_stand_in``, which has the area of the least two-input cell that inverts when its inputs are tied together (NAND2xp33 or NOR2xp33). After ABC, ``techmap`` with ``sta/stand_in.v`` replaces each stand-in by that cell with both inputs on its net, so the netlist holds only cells of the library, and the area check and the miter run on it as on any other. ABC also refuses a library of fewer than three cells. ABC keeps its scratch files and a cache of converted libraries under ``TMPDIR``, and the cache failed once when two runs shared ``/tmp`` ("failed to rename ... falling back to liberty format"), so every run is given a ``TMPDIR`` of its own inside its run folder. That folder is emptied before each run, because the cache is keyed on the library's path and its modification time in whole seconds.
+
+Without ``-exe``, Yosys 0.69 starts one ``yosys-abc -s``, types ``source <script>`` into its readline prompt through a pipe and waits for the echo that ends the script. With ``TERM`` unset or ``dumb`` and a run folder of about 120 characters, the adder's map stalled there with both processes idle, in the clean-clone CI of commit c9c9f3a and on this machine (sixth review H2). Readline on a dumb terminal likely scrolls a command line that is longer than the screen instead of printing it, which was not traced in ABC's code. Both ``abc`` steps of ``sta/map.ys`` therefore name ABC with ``-exe``, and Yosys 0.69 then runs ``yosys-abc -s -f <script>`` as a process of its own on the script file, with its input from ``/dev/null``, so ABC shows no prompt and nothing is read back from one.
+
+ABC could also run wholly outside Yosys, on a BLIF netlist that Yosys writes after ``synth -noabc``. On ``tests/cases/mapping/seven_r.lib`` that gave 32 cells (8 INVx1, 8 MAJIxp5, 16 XOR2xp5, 3.26592 µm² by the library's areas) against 39 cells and 3.48462 µm² from Yosys's abc pass, and running the generic step as an ABC process of its own as well gave the same 32 cells. The likely cause is that ABC's result depends on the order in which the nodes reach it. The mapping therefore keeps the abc pass, which writes and reads back the netlists as before. ``tests/cases/mapping/abc_pass.json`` holds the cells and the area that the prompt-driven flow of commit c9c9f3a gave on each library of ``tests/cases/mapping``, whole and with each cell left out (21 maps, written by ``record_abc_pass.py`` in the same folder), and ``tests/test_mapping.py`` requires the same of the present flow, together with a map into a folder path of at least 120 characters with ``TERM`` unset, ``dumb`` and ``xterm``. All 21 agree: 14 map onto the same cells with the same area, and 7 stop with the same ABC message.
+
+Each Yosys and OpenSTA run that ``amquell`` starts (the map, the miter, the STA run of the timed paths and the OpenSTA reads of ``tests/conftest.py``) runs in a process group of its own under the bound of its tool. Past the bound the whole group, ABC included, is killed, and the run fails with an error that names the tool, its command line, its folder and how long it ran. A time-out fails the job. It is never a finding, so no listed miss can excuse it, and it is never retried. The R flavour run ran neither tool, and the CI run of commit ec94c9e records its mapping only as a whole, 48 Yosys runs in 16 s. The bounds therefore rest on runs timed on one core of this machine at commit 725c645:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tool
+     - bound
+     - longest run timed
+     - that run
+   * - Yosys
+     - 60 s
+     - 0.54 s
+     - the map of the adder onto the kit's SIMPLE RVT TT library (56 cells, 2.3 MB)
+   * - OpenSTA
+     - 60 s
+     - 0.24 s
+     - the 39-cell adder on the kit's INVBUF and SIMPLE RVT TT libraries
+
+A map onto ``seven_r.lib`` took 0.24 to 0.40 s (median 0.37 s over 20), as it did with the prompt-driven flow (median 0.33 s), and the OpenSTA run of ``tests/cases/paths`` took at most 0.07 s.
 
 Timed paths
 -----------
 
 A library is judged by a timer over whole paths as well as arc by arc. ``amquell paths`` (``make paths``) times the mapped design of ``[paths]`` with OpenSTA at each corner and simulates the same path in ngspice from the kit's cell netlists. The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, mapped as described under Mapping.
 
-OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the worst path to each endpoint with the slew and load of every pin. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. The longest path must have at least five stages, and the longest path of exactly three stages is reported beside it.
+OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``, under the bound given under Mapping. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the worst path to each endpoint with the slew and load of every pin. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. The longest path must have at least five stages, and the longest path of exactly three stages is reported beside it.
 
 The path deck (``decks/path.sp``) is written from the report and the netlist:
 
