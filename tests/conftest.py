@@ -27,6 +27,13 @@ def run_sta(path, tmp_path):
     return done.returncode, done.stdout + done.stderr
 
 
+def run_yosys_read(path, folder):
+    """Yosys reading one library, with its exit code and everything it printed."""
+    done = tools.run([shutil.which("yosys") or "yosys", "-q", "-p", f"read_liberty -lib {path}"], "Yosys", folder,
+                     tools.YOSYS_BOUND_S)
+    return done.returncode, done.stdout + done.stderr
+
+
 def standalone(text):
     """Configuration text that reads the committed pre-driver edges and design from anywhere it is written."""
     return (text.replace('edges = "edges/', f'edges = "{ROOT}/edges/')

@@ -1,6 +1,5 @@
 import dataclasses
 import re
-import subprocess
 from pathlib import Path
 
 import numpy
@@ -9,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, edge, kit, liberty, spice, timing
 from amquell.states import Arc
-from conftest import HEADER, standalone
+from conftest import HEADER, run_sta, standalone
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -214,10 +213,8 @@ def test_merged_library_gives_back_the_slew(recorded, tmp_path):
         assert str(pin["driver_waveform_rise"]).strip('"') == waves["rise"]["name"]
         assert str(pin["driver_waveform_fall"]).strip('"') == waves["fall"]["name"]
 
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {merged}\nexit\n")
-    said = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    assert said.returncode == 0 and not re.search(r"warning|error", said.stdout + said.stderr, re.I), said.stdout
+    code, text = run_sta(merged, tmp_path)
+    assert code == 0 and not re.search(r"warning|error", text, re.I), text
 
 
 # configuration

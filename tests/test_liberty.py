@@ -2,14 +2,13 @@ import dataclasses
 import gzip
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, csvout, kit, liberty
-from conftest import HEADER, run_sta
+from conftest import HEADER, run_sta, run_yosys_read
 
 CASES = Path(__file__).parent / "cases"
 
@@ -106,9 +105,9 @@ def test_opensta_reads_cell_file(tmp_path, temp):
 @pytest.mark.tools
 def test_yosys_reads_cell_file(tmp_path):
     path = written(tmp_path, result())
-    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "Warning" not in done.stdout + done.stderr
+    code, text = run_yosys_read(path, tmp_path)
+    assert code == 0, text
+    assert "Warning" not in text
 
 
 # driver waveforms
@@ -478,8 +477,8 @@ def test_tools_read_waveforms_in_cell_and_merged_files(tmp_path):
         code, text = run_sta(path, tmp_path)
         assert code == 0 and "amquell-read-ok" in text
         assert "Warning" not in text and "Error" not in text, text
-        done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-        assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
+        code, text = run_yosys_read(path, tmp_path)
+        assert code == 0 and "Warning" not in text, text
 
 
 @pytest.mark.parametrize("temp, marked", [(125.0, False), (126.0, True)])
@@ -528,8 +527,8 @@ def test_tools_read_a_refused_pin(tmp_path):
     code, text = run_sta(path, tmp_path)
     assert code == 0 and "amquell-read-ok" in text
     assert "Warning" not in text and "Error" not in text, text
-    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr, done.stdout + done.stderr
+    code, text = run_yosys_read(path, tmp_path)
+    assert code == 0 and "Warning" not in text, text
 
 
 # corner headers against the shipped file of the corner

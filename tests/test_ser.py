@@ -1,14 +1,13 @@
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
 from amquell import AmquellError, config, csvout, liberty, search, ser, states
-from conftest import HEADER, ROOT, run_sta
+from conftest import HEADER, ROOT, run_sta, run_yosys_read
 
 CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt"
 CELL = "INVx1_ASAP7_75t_R"
@@ -533,5 +532,5 @@ def test_tools_read_the_attribute_silently(tmp_path):
     for path in (first, second, merged):
         code, text = run_sta(path, tmp_path)
         assert code == 0 and text.strip() == "amquell-read-ok", text
-        done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-        assert done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+        code, text = run_yosys_read(path, tmp_path)
+        assert code == 0 and not text.strip(), text
