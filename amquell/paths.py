@@ -19,9 +19,10 @@ PATH_BOUND = 0.10
 LEAST_STAGES = 5
 SHORT_STAGES = 3
 
-# STA prints 4 decimals; a load rounded by 5e-5 fF moves a delay by well under 0.01 ps
+# STA prints delay, slew and load to 4 decimals: the printed delay is off by 5e-5 ps, and a lookup at the printed
+# slew and load by 5e-5 times the table's slopes, under 0.01 ps in all for load slopes under 190 ps/fF; nothing
+# in it grows with the delay, so the match has no relative part
 DELAY_MATCH_PS = 0.01
-DELAY_MATCH_SHARE = 1e-3
 
 # transient of a path deck
 STEP_PS = 0.25
@@ -155,8 +156,8 @@ def parse_path(text, where, library):
             raise AmquellError(f"{where}: no load on '{line.strip()}'")
         stages.append(Stage(instance, kind, pending[2], pin, pending[3], mark, pending[4], load, delay, arrived))
         pending = None
-    if start is None or end is None or not stages:
-        raise AmquellError(f"{where}: no path from an input port through a cell to an output port")
+    if start is None or end is None:
+        raise AmquellError(f"{where}: no path from an input port to an output port")
     if (start, end) != (fields["Startpoint"], fields["Endpoint"]):
         raise AmquellError(f"{where}: the table runs from {start} to {end}, the head names {fields['Startpoint']} "
                            f"and {fields['Endpoint']}")
@@ -245,7 +246,7 @@ def chosen_group(cell, stage):
     if not found:
         raise AmquellError(f"{where}: no timing group gives this arc")
     miss, value, timing = min(found, key=lambda item: item[0])
-    if miss > DELAY_MATCH_PS + DELAY_MATCH_SHARE * abs(stage.delay):
+    if miss > DELAY_MATCH_PS:
         raise AmquellError(f"{where}: no timing group gives STA's delay of {stage.delay:g} ps (nearest "
                            f"{value:g} ps)")
     return timing, value
@@ -284,22 +285,74 @@ def _ports(kit_cell, nodes, where):
     return " ".join(ports)
 
 
+def path_nets(path, design):
+    return [design.net(path.start)] + [design.pin_net(stage.instance, stage.output) for stage in path.stages]
+
+
+def from_path(path, design, sides):
+    """For each stage, its side inputs that a net of the path drives, with the number of that net (0 the start)."""
+    number_of_net = {net: number for number, net in enumerate(path_nets(path, design))}
+    found = []
+    for number, stage in enumerate(path.stages, 1):
+        moving = {}
+        for pin in sides[number - 1]:
+            net = design.pin_net(stage.instance, pin)
+            if net in number_of_net:
+                if number_of_net[net] >= number:
+                    raise AmquellError(f"{stage.instance} ({stage.cell}): side input {pin} is driven by stage "
+                                       f"{number_of_net[net]} of the path, not by one before it")
+                moving[pin] = number_of_net[net]
+        found.append(moving)
+    return found
+
+
+def check_moving(path, library, sides, moving):
+    """A stage whose side input the path drives must hold its output until its own input switches, and then see
+    the side levels of STA's group; otherwise the path is not sensitized there and has no edge to time."""
+    edges = [path.edge] + [stage.output_edge for stage in path.stages]
+    levels = [(0, 1) if edge == "rise" else (1, 0) for edge in edges]
+    for number, (stage, pins) in enumerate(zip(path.stages, moving), 1):
+        where = (f"{stage.instance} ({stage.cell}) {stage.input} {stage.input_edge} to {stage.output} "
+                 f"{stage.output_edge}")
+        for pin, net in pins.items():
+            if levels[net][1] != sides[number - 1][pin]:
+                raise AmquellError(f"{where}: side input {pin} from the path settles at {levels[net][1]} and STA's "
+                                   f"group holds {pin}={sides[number - 1][pin]}, so the path is not sensitized "
+                                   f"there and the deck has no edge to time")
+        function, before = library.cell(stage.cell).functions[stage.output], levels[number][0]
+        for bits in itertools.product((0, 1), repeat=len(pins)):
+            given = {**sides[number - 1], stage.input: levels[number - 1][0]}
+            given.update({pin: levels[net][bit] for (pin, net), bit in zip(pins.items(), bits)})
+            if liberty.function_value(function, given) == before:
+                continue
+            names = " and ".join(pin for (pin, _), bit in zip(pins.items(), bits) if not bit)
+            if not names:
+                raise AmquellError(f"{where}: at the side levels of STA's group, {stage.output} is not at {before} "
+                                   f"before {stage.input} switches")
+            raise AmquellError(f"{where}: side input {names} from the path, before its own edge, sets {stage.output} "
+                               f"at {1 - before} ahead of {stage.input}, so {stage.output} has no {stage.output_edge} "
+                               f"of its own at {stage.input}'s edge; the path is not sensitized there and the deck "
+                               f"has no edge to time")
+
+
 def circuit(path, design, library, kit_cells, sides, end_load_ff):
     """Instance lines of the path's stages and of every cell that a stage output drives, and the end load."""
     instances, loads, used = [], [], set()
-    path_nets = [design.net(path.start)] + [design.pin_net(s.instance, s.output) for s in path.stages]
-    nodes_of_net = {net: f"p{number}" for number, net in enumerate(path_nets)}
+    nets = path_nets(path, design)
     level = {0: "vss", 1: "vdd"}
+    moving = from_path(path, design, sides)
+    check_moving(path, library, sides, moving)
     on_path = {(s.instance, s.input) for s in path.stages}
+    on_path |= {(s.instance, pin) for s, pins in zip(path.stages, moving) for pin in pins}
 
     for number, stage in enumerate(path.stages, 1):
         cell, kit_cell = library.cell(stage.cell), kit_cells[stage.cell]
         used.add(stage.cell)
         nodes = {stage.input: f"p{number - 1}"}
+
+        # a side input that the path drives moves with it, as in the netlist; the others are held
         for pin, value in sides[number - 1].items():
-            if design.pin_net(stage.instance, pin) in nodes_of_net:
-                raise AmquellError(f"{stage.instance} ({stage.cell}): side input {pin} lies on the path itself")
-            nodes[pin] = level[value]
+            nodes[pin] = f"p{moving[number - 1][pin]}" if pin in moving[number - 1] else level[value]
         for output in cell.outputs:
             net = design.pin_net(stage.instance, output) if output in design.instance(stage.instance).pins else None
             nodes[output] = f"p{number}" if output == stage.output else f"out_s{number}_{output.lower()}"
@@ -312,7 +365,7 @@ def circuit(path, design, library, kit_cells, sides, end_load_ff):
                          f"{_number(net_load(design, library, net, end_load_ff))}f")
         instances.append(f"xs{number} {_ports(kit_cell, nodes, stage.instance)} {stage.cell}")
 
-    for number, net in enumerate(path_nets[1:], 1):
+    for number, net in enumerate(nets[1:], 1):
         loads += _readers(design, library, kit_cells, net, f"p{number}", on_path, used, f"p{number}", end_load_ff)
         if any(design.net(port) == net for port in design.outputs):
             loads.append(f"cport_p{number} p{number} 0 {_number(end_load_ff)}f")
@@ -423,16 +476,25 @@ def judge(whole_sta, whole_spice, bound=PATH_BOUND):
     return found, abs(found) <= bound
 
 
-def compared(path, sides, times, groups):
+def compared(path, design, sides, times, groups):
     rows = []
+    moving = from_path(path, design, sides)
     for number, stage in enumerate(path.stages, 1):
         measured = times[number] - times[number - 1]
-        rows.append({**asdict(stage), "side": sides[number - 1], "when": groups[number - 1].when,
-                     "spice_delay": measured, "error": error(stage.delay, measured)})
+        rows.append({**asdict(stage), "side": sides[number - 1], "from_path": moving[number - 1],
+                     "when": groups[number - 1].when, "spice_delay": measured, "error": error(stage.delay, measured)})
     whole = times[-1] - times[0]
     found, passed = judge(path.arrival, whole)
     return {"start": path.start, "end": path.end, "edge": path.edge, "transition": path.transition,
             "sta_delay": path.arrival, "spice_delay": whole, "error": found, "passed": passed, "stages": rows}
+
+
+def side_text(row):
+    moving = row["from_path"]
+    held = [f"{pin}={value}" for pin, value in row["side"].items() if pin not in moving]
+    parts = [" ".join(held)] if held else []
+    parts += [f"side input {pin} from the path (STA's group {pin}={row['side'][pin]})" for pin in moving]
+    return ", ".join(parts) or "-"
 
 
 def table_text(result):
@@ -441,7 +503,7 @@ def table_text(result):
     for number, row in enumerate(result["stages"], 1):
         arc = f"{row['input']}{'^' if row['input_edge'] == 'rise' else 'v'}>{row['output']}" \
               f"{'^' if row['output_edge'] == 'rise' else 'v'}"
-        side = " ".join(f"{pin}={value}" for pin, value in row["side"].items()) or "-"
+        side = side_text(row)
         lines.append(f"  {number:<6}{row['instance']:<10}{row['cell']:<24}{arc:<14}{row['slew']:>9.3f}"
                      f"{row['load']:>9.3f}{row['delay']:>9.3f}{row['spice_delay']:>12.3f}{row['error']:>+9.2%}  {side}")
     lines.append(f"  whole path{'':<58}{result['sta_delay']:>9.3f}{result['spice_delay']:>12.3f}"
@@ -474,14 +536,13 @@ def run_sta(library_path, netlist_path, top, settings, endpoints, folder):
 
 
 def pick(paths, where):
-    """The longest path, which must have at least LEAST_STAGES stages, and the longest of SHORT_STAGES stages."""
+    """The longest path, which must have at least LEAST_STAGES stages, and the longest of SHORT_STAGES stages or
+    None where no endpoint's worst path has that many."""
     longest = max(paths, key=lambda path: path.arrival)
     if len(longest.stages) < LEAST_STAGES:
         raise AmquellError(f"{where}: the longest path, {longest.label()}, has fewer than {LEAST_STAGES} stages")
     short = [path for path in paths if len(path.stages) == SHORT_STAGES]
-    if not short:
-        raise AmquellError(f"{where}: no endpoint's worst path has {SHORT_STAGES} stages")
-    return longest, max(short, key=lambda path: path.arrival)
+    return longest, max(short, key=lambda path: path.arrival) if short else None
 
 
 def corner_paths(config, corner_name, library_path, build):
@@ -505,14 +566,16 @@ def corner_paths(config, corner_name, library_path, build):
     kit_path = kit.netlist_path(config, flavours.pop())
     kit_cells = {name: netlist.read(kit_path, name) for name in library.cells}
 
-    results = {}
+    results = {"three": None}
     for name, path in (("long", longest), ("three", short)):
+        if path is None:
+            continue
         groups = [chosen_group(library.cell(stage.cell), stage)[0] for stage in path.stages]
         sides = [side_levels(library.cell(stage.cell), group) for stage, group in zip(path.stages, groups)]
         title = f"amquell timed path of {settings.top} at {corner_name}: {path.label()}"
         times = simulate(path, design, library, kit_cells, corner, config, sides, settings.output_load_ff,
                          folder / name, title)
-        results[name] = compared(path, sides, times, groups)
+        results[name] = compared(path, design, sides, times, groups)
     return {"corner": corner_name, "library": stem, "design": settings.top, **results}
 
 
@@ -540,8 +603,11 @@ def gate(results):
 
 
 def describe(result):
+    marked = [f"stage {number} side input {pin}" for number, row in enumerate(result["stages"], 1)
+              for pin in row["from_path"]]
     return (f"{result['start']} ({result['edge']}) to {result['end']}, {len(result['stages'])} stages: "
-            f"STA {result['sta_delay']:.3f} ps, ngspice {result['spice_delay']:.3f} ps, error {result['error']:+.2%}")
+            f"STA {result['sta_delay']:.3f} ps, ngspice {result['spice_delay']:.3f} ps, error {result['error']:+.2%}"
+            + (f" ({', '.join(marked)} from the path)" if marked else ""))
 
 
 def write(folder, results, run_id):
@@ -553,6 +619,9 @@ def write(folder, results, run_id):
     for result in results:
         verdict = "pass" if result["long"]["passed"] else "MISS"
         lines += ["", f"{result['design']} with {result['library']} at {result['corner']}",
-                  f"long path {verdict}: {describe(result['long'])}", table_text(result["long"]),
-                  f"three-stage path (a figure): {describe(result['three'])}", table_text(result["three"])]
+                  f"long path {verdict}: {describe(result['long'])}", table_text(result["long"])]
+        if result["three"] is None:
+            lines.append(f"three-stage path (a figure): none, no endpoint's worst path has {SHORT_STAGES} stages")
+        else:
+            lines += [f"three-stage path (a figure): {describe(result['three'])}", table_text(result["three"])]
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")

@@ -479,9 +479,9 @@ Yosys 0.69's own ABC script ends in the ``&nf`` mapper. On this machine it mappe
 Timed paths
 -----------
 
-A library is judged by a timer over whole paths as well as arc by arc. ``amquell paths`` (``make paths``) times the mapped design of ``[paths]`` with OpenSTA at each corner and simulates the same path in ngspice from the kit's cell netlists. The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, mapped as described under Mapping.
+A library is judged by a timer over whole paths as well as arc by arc. ``amquell paths`` (``make paths``) times the mapped design of ``[paths]`` with OpenSTA at each corner and simulates the same path in ngspice from the kit's cell netlists. The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, mapped as described under Mapping. Two more designs of the project's own in that folder are timed by the tests: the 8-bit magnitude comparator ``comparator8.v``, whose worst paths have six to eight stages, and the 4-bit multiplier ``multiplier4.v``, whose long path passes a MAJIxp5 with a side input driven from the path.
 
-OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the worst path to each endpoint with the slew and load of every pin. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. The longest path must have at least five stages, and the longest path of exactly three stages is reported beside it.
+OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the worst path to each endpoint with the slew and load of every pin. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. The longest path must have at least five stages, and the longest path of exactly three stages is reported beside it as a figure. Where no endpoint's worst path has three stages, the report and the summary say that there is none, and the gate runs on the long path alone. A path from an input port straight to an output port has no stage and is never the long path.
 
 The path deck (``decks/path.sp``) is written from the report and the netlist:
 
@@ -493,7 +493,7 @@ The path deck (``decks/path.sp``) is written from the report and the netlist:
    * - stage
      - the kit cell of the mapped instance, its input on the previous stage's output
    * - side inputs of a stage
-     - tied to VDD or VSS at the levels of the timing group that STA took
+     - tied to VDD or VSS at the levels of the timing group that STA took, or, where a net of the path drives the side input, connected to that net's node as in the mapped netlist
    * - readers of a stage output
      - every other input pin on that net in the mapped netlist, as a whole kit cell whose other inputs are tied at the levels of that pin's first timing group, the levels of its capacitance run, and whose output drives a capacitor of the load that STA gives its net (the library capacitance of every pin on it, and ``output_load_ff`` at a port)
    * - end of the path, and any path net that is also a port
@@ -503,6 +503,8 @@ The path deck (``decks/path.sp``) is written from the report and the netlist:
    * - measures
      - the time at which the input and each stage output cross their thresholds (``input_threshold_pct`` and ``output_threshold_pct``, 50 %)
 
-OpenSTA takes the greatest delay over the timing groups of an arc that give the stage's edges, and it does not report which group that was. The deck must hold the side inputs of that group, so each group whose sense allows the two edges is looked up at the stage's slew and load, bilinearly in its interval and carried on linearly past the table's ends as OpenSTA does, and the group whose delay equals STA's is taken. The match must be within 0.01 ps and 0.1 % of the delay, because STA prints four decimals. A group written without ``when`` has one set of side levels that sensitizes it, found from the pin's function. Where the nearest group misses by more, or where a group without ``when`` has more than one such set, the run fails.
+OpenSTA takes the greatest delay over the timing groups of an arc that give the stage's edges, and it does not report which group that was. The deck must hold the side inputs of that group, so each group whose sense allows the two edges is looked up at the stage's slew and load, bilinearly in its interval and carried on linearly past the table's ends as OpenSTA does, and the group whose delay equals STA's is taken. The match must be within 0.01 ps, with no part that grows with the delay, because STA prints delay, slew and load to four decimals: the printed delay is off by up to 5·10⁻⁵ ps, and the lookup at the printed slew and load by up to 5·10⁻⁵ times the table's slopes in ps/ps and ps/fF, which stays below 0.01 ps in all while the load slope is under 190 ps/fF. A group written without ``when`` has one set of side levels that sensitizes it, found from the pin's function. Where the nearest group misses by more, or where a group without ``when`` has more than one such set, the run fails.
 
-The gate compares the whole delay of the longest path, STA against ngspice, (STA − ngspice)/ngspice, and fails beyond ±10 % with the path, each stage and both figures. The error of each stage and the three-stage path are figures beside it. The input source is ideal, so readers of the start net are left out. A side input on the path itself, the start net included, fails.
+The gate compares the whole delay of the longest path, STA against ngspice, (STA − ngspice)/ngspice, and fails beyond ±10 % with the path, each stage and both figures. The error of each stage and the three-stage path are figures beside it. The input source is ideal, so readers of the start net are left out.
+
+A side input can be driven from the path itself, the start net included, where the path reconverges (as in the partial-product adders of a multiplier). The deck connects such a side input to the node of its net, so the side input moves during the path's transition, and the stage's delay in ngspice can then differ from STA's figure for the single arc, which holds the side input at its group's level. The whole-path 10 % gate still applies, and the report marks the stage ("side input B from the path") in its table and in the path's line. The stage must still make one edge of its own at its input's edge, so two conditions are checked from the cell's function before the deck runs. The side input must settle at its group's level, and at every level of the moving side inputs before and after their edges, with the input before its edge, the output must hold its level before the edge. Where either fails, STA's path is not sensitized at that stage (its output stays put or glitches), the deck has no edge to time, and the run fails with the stage and its side input. The multiplier's long path on the CI sample's tt library is such a path: the MAJIxp5's side input B rises from the path before its input C falls, so its output falls early and rises back (``tests/test_paths.py``, a listed miss).

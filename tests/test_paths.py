@@ -1,4 +1,6 @@
+import json
 import re
+import shutil
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,6 +13,8 @@ from amquell.table import Table2D
 CASES = Path(__file__).resolve().parent / "cases" / "paths"
 LIBRARY = CASES / "inv_nand.lib"
 DESIGN = CASES / "inv_nand.v"
+SAMPLE = CASES / "sample_r_tt.lib"
+DESIGNS = CASES.parent / "designs"
 SETTINGS = SimpleNamespace(input_transition_ps=20.0, output_load_ff=2.88)
 
 needs_sta = pytest.mark.tools
@@ -85,6 +89,17 @@ def test_bad_report_fails(report, library, change, message):
 
 
 @needs_sta
+def test_path_from_an_input_straight_to_an_output_has_no_stage(library, tmp_path):
+    text = DESIGN.read_text().replace("module inv_nand (a, b, y);\n", "module inv_nand (a, b, y, z);\n  output z;\n")
+    netlist_path = _written(tmp_path, text.replace("endmodule", "  assign z = a;\nendmodule"))
+    report = paths.run_sta(LIBRARY.resolve(), netlist_path.resolve(), "inv_nand", SETTINGS, 2, tmp_path / "sta")
+    found = paths.parse_report(report, "sta.txt", library)
+    assert sorted((path.end, len(path.stages)) for path in found) == [("y", 2), ("z", 0)]
+    for path in found:
+        paths.check_connected(path, verilog.read(netlist_path, "inv_nand"))
+
+
+@needs_sta
 def test_stage_missing_from_the_netlist_walk_fails(path, design):
     with pytest.raises(AmquellError, match="a stage is missing"):
         paths.check_connected(replace(path, stages=path.stages[1:]), design)
@@ -132,9 +147,10 @@ def test_pick_four_stages_fails():
         paths.pick([_path(4, 50.0), _path(3, 30.0)], "here")
 
 
-def test_pick_without_three_stages_fails():
-    with pytest.raises(AmquellError, match="3 stages"):
-        paths.pick([_path(6, 50.0), _path(2, 30.0)], "here")
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_without_three_stages_gives_the_long_path_alone(order):
+    longest, short = paths.pick([_path(6, 50.0), _path(2, 30.0), _path(4, 40.0)][::order], "here")
+    assert longest.arrival == 50.0 and short is None
 
 
 # the side state
@@ -179,6 +195,24 @@ def test_unequal_groups_pick_the_reported_one_of_a_non_unate_pair(order):
         assert paths.side_levels(cell, paths.chosen_group(cell, stage)[0]) == side
 
 
+def _inverter(offset):
+    return liberty.LibraryCell("INVx1_ASAP7_75t_R", 0.04374, {"A": 0.6}, ["Y"], {"Y": "!A"},
+                               [liberty.Timing("Y", "A", "negative_unate", "", {"cell_fall": _plane(offset)})])
+
+
+@pytest.mark.parametrize("shift, matched", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_group_matches_within_a_hundredth_of_a_ps_on_either_side(shift, matched):
+    """A delay of about 218 ps, where a share of the delay would widen the match tenfold."""
+    cell = _inverter(200.0)
+    delay = _plane(200.0).lookup_timer(33.0, 2.2)
+    stage = paths.Stage("u", cell.name, "A", "Y", "rise", "fall", 33.0, 2.2, delay + shift, 0.0)
+    if matched:
+        assert paths.chosen_group(cell, stage)[1] == pytest.approx(delay)
+    else:
+        with pytest.raises(AmquellError, match="no timing group gives STA's delay"):
+            paths.chosen_group(cell, stage)
+
+
 def test_a_delay_no_group_gives_fails():
     cell = _xor(1)
     stage = paths.Stage("u", cell.name, "A", "Y", "rise", "rise", 33.0, 2.2, 999.0, 0.0)
@@ -219,7 +253,7 @@ def test_just_past_ten_percent_fails(sta, spice_delay):
 def test_gate_names_the_path_its_stages_and_both_figures():
     stage = {"instance": "u1", "cell": "INVx1_ASAP7_75t_R", "input": "A", "output": "Y", "input_edge": "rise",
              "output_edge": "fall", "slew": 20.0, "load": 1.0, "delay": 11.0, "spice_delay": 10.0, "error": 0.1,
-             "side": {}}
+             "side": {}, "from_path": {}}
     result = {"start": "a", "end": "y", "edge": "rise", "sta_delay": 12.0, "spice_delay": 10.0, "error": 0.2,
               "passed": False, "stages": [stage]}
     with pytest.raises(AmquellError) as raised:
@@ -295,10 +329,75 @@ def test_deck_loads_every_reader_and_holds_the_sides(cfg, library, tmp_path):
     assert paths.net_load(design, library, "z", 2.88) == pytest.approx(2.88)
 
 
-def test_side_input_on_the_path_fails(library, tmp_path):
+def test_side_input_on_the_path_moves_with_it(library, tmp_path):
+    """u2/B on n1, which rises with u2/A, so B settles at the level of its group before A switches."""
     design = verilog.read(_written(tmp_path, DESIGN.read_text().replace(".B(b)", ".B(n1)")), "inv_nand")
-    with pytest.raises(AmquellError, match="side input B lies on the path"):
+    built = paths.circuit(TWO_STAGES, design, library, _ports_of(library), [{}, {"B": 1}], 2.88)
+    assert built.instances == ["xs1 vss vdd p0 p1 INVx1_ASAP7_75t_R", "xs2 vss vdd p1 p1 p2 NAND2xp33_ASAP7_75t_R"]
+    # u2/B is a pin of the stage itself, never a second load on its net
+    assert built.loads == ["cport_p2 p2 0 2.88f"]
+
+
+def test_side_input_from_the_path_is_marked(library, tmp_path):
+    design = verilog.read(_written(tmp_path, DESIGN.read_text().replace(".B(b)", ".B(n1)")), "inv_nand")
+    groups = [library.cell(stage.cell).arcs("A", "Y")[0] for stage in TWO_STAGES.stages]
+    result = paths.compared(TWO_STAGES, design, [{}, {"B": 1}], [5.0, 15.0, 35.0], groups)
+    assert [row["from_path"] for row in result["stages"]] == [{}, {"B": 1}]
+    assert "side input B from the path (STA's group B=1)" in paths.table_text(result).splitlines()[2]
+    assert paths.describe(result).endswith("error +0.00% (stage 2 side input B from the path)")
+
+
+RISING = paths.TimedPath("a", "y", "rise", 20.0, (
+    paths.Stage("u1", "INVx1_ASAP7_75t_R", "A", "Y", "rise", "fall", 20.0, 0.9, 10.0, 10.0),
+    paths.Stage("u2", "NAND2xp33_ASAP7_75t_R", "A", "Y", "fall", "rise", 12.0, 2.88, 20.0, 30.0)), 30.0)
+
+
+@pytest.mark.parametrize("path, net, level, message", [
+    (TWO_STAGES, "a", 1, r"u2 \(NAND2xp33_ASAP7_75t_R\) A rise to Y fall: side input B from the path settles at 0 "
+                         r"and STA's group holds B=1"),
+    (RISING, "a", 1, r"u2 \(NAND2xp33_ASAP7_75t_R\) A fall to Y rise: side input B from the path, before its own "
+                     r"edge, sets Y at 1 ahead of A, so Y has no rise of its own at A's edge"),
+    (RISING, "n1", 0, r"u2 \(NAND2xp33_ASAP7_75t_R\) A fall to Y rise: at the side levels of STA's group, Y is not "
+                      r"at 0 before A switches")])
+def test_side_input_from_the_path_that_leaves_no_edge_fails(library, tmp_path, path, net, level, message):
+    """u2/B on the start net: falling, it holds Y high; rising, it pulls Y low before A falls and lets it rise.
+    The last case gives B=0, a level that does not sensitize A."""
+    design = verilog.read(_written(tmp_path, DESIGN.read_text().replace(".B(b)", f".B({net})")), "inv_nand")
+    with pytest.raises(AmquellError, match=message):
+        paths.circuit(path, design, library, _ports_of(library), [{}, {"B": level}], 2.88)
+
+
+def test_side_input_driven_by_a_later_stage_fails(library, tmp_path):
+    design = verilog.read(_written(tmp_path, DESIGN.read_text().replace(".B(b)", ".B(y)")), "inv_nand")
+    with pytest.raises(AmquellError, match="u2 .*side input B is driven by stage 2 of the path"):
         paths.circuit(TWO_STAGES, design, library, _ports_of(library), [{}, {"B": 1}], 2.88)
+
+
+INV_INV_NAND = """module inv_inv_nand (a, y);
+  input a;
+  output y;
+  wire n1;
+  wire n2;
+  INVx1_ASAP7_75t_R u1 (.A(a), .Y(n1));
+  INVx1_ASAP7_75t_R u2 (.A(n1), .Y(n2));
+  NAND2xp33_ASAP7_75t_R u3 (.A(n2), .B(a), .Y(y));
+endmodule
+"""
+
+
+@pytest.mark.ngspice
+def test_deck_with_a_side_input_from_the_path_times_every_stage(cfg, cells, library, tmp_path):
+    """a rises through two inverters to u3/A, and u3/B, on a, rises before it: u3 falls once, at its A."""
+    design = verilog.read(_written(tmp_path, INV_INV_NAND), "inv_inv_nand")
+    path = paths.TimedPath("a", "y", "rise", 20.0, (
+        paths.Stage("u1", "INVx1_ASAP7_75t_R", "A", "Y", "rise", "fall", 20.0, 0.62, 8.0, 8.0),
+        paths.Stage("u2", "INVx1_ASAP7_75t_R", "A", "Y", "fall", "rise", 10.0, 0.62, 10.0, 18.0),
+        paths.Stage("u3", "NAND2xp33_ASAP7_75t_R", "A", "Y", "rise", "fall", 12.0, 2.88, 20.0, 38.0)), 38.0)
+    kit_cells = {name: cells(name) for name in library.cells}
+    times = paths.simulate(path, design, library, kit_cells, cfg.corner("tt"), cfg, [{}, {}, {"B": 1}],
+                           SETTINGS.output_load_ff, tmp_path / "deck", "inv_inv_nand")
+    assert "xs3 vss vdd p2 p0 p3 NAND2xp33_ASAP7_75t_R" in (tmp_path / "deck" / "path.sp").read_text()
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def test_source_is_the_library_waveform(library):
@@ -383,3 +482,94 @@ def test_function_value(text, levels, value):
 def test_function_refuses_garbled_text(text, message):
     with pytest.raises(AmquellError, match=message):
         liberty.function_value(text, {"A": 1, "B": 0, "C": 1})
+
+
+# designs of the project's own on the CI sample's library at tt
+
+def _sample_run(cfg, tmp_path, top):
+    """A build holding the sample library and the design mapped on it, and the configuration that names it."""
+    build = tmp_path / "build"
+    (build / "lib" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE, build / "lib" / "tt" / SAMPLE.name)
+    mapped = build / "mapping" / "tt" / SAMPLE.stem
+    mapped.mkdir(parents=True)
+    shutil.copy(CASES / f"{top}_sample_r_tt.v", mapped / f"{top}.v")
+    config = replace(cfg, corners={"tt": cfg.corner("tt")},
+                     paths=replace(cfg.paths, design=DESIGNS / f"{top}.v", top=top))
+    return config, build
+
+
+def _sample_paths(top, tmp_path):
+    library = liberty.read_library(SAMPLE)
+    design = verilog.read(CASES / f"{top}_sample_r_tt.v", top)
+    text = paths.run_sta(SAMPLE.resolve(), (CASES / f"{top}_sample_r_tt.v").resolve(), top, SETTINGS,
+                         len(design.outputs), tmp_path / "sta")
+    found = paths.parse_report(text, "sta.txt", library)
+    for path in found:
+        paths.check_connected(path, design)
+    return library, design, found
+
+
+@needs_sta
+def test_comparator_has_no_three_stage_worst_path(tmp_path):
+    _, _, found = _sample_paths("comparator8", tmp_path)
+    longest, short = paths.pick(found, "comparator8")
+    assert sorted(len(path.stages) for path in found) == [6, 7, 8]
+    assert (longest.start, longest.end, len(longest.stages)) == ("b[7]", "less", 7) and short is None
+
+
+@needs_sta
+@pytest.mark.parametrize("slower, passed", [(1.05, True), (1.2, False)])
+def test_design_without_a_three_stage_path_is_gated_on_its_long_path(cfg, tmp_path, monkeypatch, slower, passed):
+    """ngspice stands in as STA's stage delays divided by a factor, so the gate sees +5 % or +20 %."""
+    def simulated(path, *rest):
+        times = [0.0]
+        for stage in path.stages:
+            times.append(times[-1] + stage.delay / slower)
+        return times
+
+    monkeypatch.setattr(paths, "simulate", simulated)
+    config, build = _sample_run(cfg, tmp_path, "comparator8")
+    if passed:
+        paths.run(config, build, "test")
+    else:
+        with pytest.raises(AmquellError, match=r"missed the 10% bound:\nsample_r_tt at tt: b\[7\] \(fall\) to less"):
+            paths.run(config, build, "test")
+    summary = (build / "paths" / "summary.txt").read_text()
+    assert "three-stage path (a figure): none, no endpoint's worst path has 3 stages" in summary
+    assert f"long path {'pass' if passed else 'MISS'}: b[7] (fall) to less, 7 stages" in summary
+    report = json.loads((build / "paths" / "report.json").read_text())
+    assert report["paths"][0]["three"] is None
+    assert report["paths"][0]["long"]["error"] == pytest.approx(slower - 1)
+
+
+@needs_sta
+def test_multiplier_long_path_is_not_sensitized_past_its_reconvergent_stage(tmp_path):
+    """_104_/B rises from the path before _104_/C falls, so MAJIxp5's Y falls early and rises back: a glitch."""
+    library, design, found = _sample_paths("multiplier4", tmp_path)
+    longest, _ = paths.pick(found, "multiplier4")
+    groups = [paths.chosen_group(library.cell(stage.cell), stage)[0] for stage in longest.stages]
+    sides = [paths.side_levels(library.cell(stage.cell), group) for stage, group in zip(longest.stages, groups)]
+    moving = paths.from_path(longest, design, sides)
+    assert [(number, stage.instance, stage.input, moved)
+            for number, (stage, moved) in enumerate(zip(longest.stages, moving), 1) if moved] == [
+        (8, "_104_", "C", {"B": 4})]
+    assert sides[7] == {"A": 0, "B": 1}
+    with pytest.raises(AmquellError, match=r"_104_ \(MAJIxp5_ASAP7_75t_R\) C fall to Y rise: side input B from the "
+                                           r"path, before its own edge, sets Y at 1 ahead of C"):
+        paths.circuit(longest, design, library, _ports_of(library), sides, SETTINGS.output_load_ff)
+
+
+@pytest.mark.ngspice
+@needs_sta
+@pytest.mark.parametrize("top", [
+    "comparator8",
+    pytest.param("multiplier4", marks=pytest.mark.xfail(strict=True, raises=AmquellError, reason=(
+        "the long path, a[1] rising to product[7] (347.777 ps in STA), is not sensitized at MAJIxp5 _104_: its "
+        "side input B rises from the path before C falls, so Y falls early and rises back, no edge to time")))])
+def test_whole_flow_at_tt_on_a_design_of_our_own(cfg, tmp_path, top):
+    config, build = _sample_run(cfg, tmp_path, top)
+    result = paths.run(config, build, "test")[0]
+    assert result["long"]["passed"] and result["three"] is None
+    summary = (build / "paths" / "summary.txt").read_text()
+    assert f"{paths.describe(result['long'])}\n" in summary
