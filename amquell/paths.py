@@ -570,11 +570,15 @@ def corner_paths(config, corner_name, library_path, build):
     for name, path in (("long", longest), ("three", short)):
         if path is None:
             continue
-        groups = [chosen_group(library.cell(stage.cell), stage)[0] for stage in path.stages]
-        sides = [side_levels(library.cell(stage.cell), group) for stage, group in zip(path.stages, groups)]
-        title = f"amquell timed path of {settings.top} at {corner_name}: {path.label()}"
-        times = simulate(path, design, library, kit_cells, corner, config, sides, settings.output_load_ff,
-                         folder / name, title)
+        try:
+            groups = [chosen_group(library.cell(stage.cell), stage)[0] for stage in path.stages]
+            sides = [side_levels(library.cell(stage.cell), group) for stage, group in zip(path.stages, groups)]
+            title = f"amquell timed path of {settings.top} at {corner_name}: {path.label()}"
+            times = simulate(path, design, library, kit_cells, corner, config, sides, settings.output_load_ff,
+                             folder / name, title)
+        except AmquellError as error:
+            raise AmquellError(f"{settings.top} with {stem} at {corner_name}, {name} path {path.label()}: "
+                               f"{error}") from None
         results[name] = compared(path, design, sides, times, groups)
     return {"corner": corner_name, "library": stem, "design": settings.top, **results}
 

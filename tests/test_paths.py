@@ -569,7 +569,11 @@ def test_multiplier_long_path_is_not_sensitized_past_its_reconvergent_stage(tmp_
         "side input B rises from the path before C falls, so Y falls early and rises back, no edge to time")))])
 def test_whole_flow_at_tt_on_a_design_of_our_own(cfg, tmp_path, top):
     config, build = _sample_run(cfg, tmp_path, top)
-    result = paths.run(config, build, "test")[0]
+    try:
+        result = paths.run(config, build, "test")[0]
+    except AmquellError as error:
+        assert re.match(rf"{top} with sample_r_tt at tt, long path \S+ \((rise|fall)\) to ", str(error))
+        raise
     assert result["long"]["passed"] and result["three"] is None
     summary = (build / "paths" / "summary.txt").read_text()
     assert f"{paths.describe(result['long'])}\n" in summary
