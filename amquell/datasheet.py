@@ -1,4 +1,5 @@
 import io
+import json
 import logging
 import math
 import textwrap
@@ -6,7 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from amquell import AmquellError, config as configuration, csvout, ser
-from amquell.layout import Layout, fetch
+from amquell.layout import Layout
+from amquell.search import point_key
 from amquell.table import FAILED, NO_FLIP
 
 PAGE_LIMIT = 50 * 1024
@@ -51,6 +53,42 @@ class Page:
     notes: list
 
 
+# the cell JSON
+
+class Fields(dict):
+    """A table of a cell JSON whose missing key is refused with the file and the key's place in it."""
+
+    def __init__(self, items, source, place):
+        super().__init__(items)
+        self.source, self.place = source, place
+
+    def __missing__(self, key):
+        raise AmquellError(f"{self.source}: no key {self.place}.{key}" if self.place else
+                           f"{self.source}: no key {key}")
+
+
+def _fields(value, source, place=""):
+    if isinstance(value, dict):
+        return Fields({key: _fields(item, source, f"{place}.{key}" if place else key) for key, item in value.items()},
+                      source, place)
+    if isinstance(value, list):
+        return [_fields(item, source, f"{place}[{number}]") for number, item in enumerate(value)]
+    return value
+
+
+def cell_record(path):
+    """The cell JSON, each of its tables naming the file and place of a key that it lacks."""
+    if not path.is_file():
+        raise AmquellError(f"{path} is missing: run its make target first")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise AmquellError(f"{path}: not a JSON record ({error})") from None
+    if not isinstance(record, dict):
+        raise AmquellError(f"{path}: not a JSON table")
+    return _fields(record, path)
+
+
 # charges and series
 
 def charge_of(value, where):
@@ -86,9 +124,9 @@ def grid_series(rows, where):
     series = []
     for number, row in enumerate(rows):
         place = f"{where} row {number}"
-        if row.get("status") != "searched":
+        if row["status"] != "searched":
             continue
-        charges = row.get("charges")
+        charges = row["charges"]
         if not isinstance(charges, dict) or not charges:
             raise AmquellError(f"{place}: a searched row without charges")
         found = {}
@@ -129,13 +167,13 @@ def supply_series(record, where):
 def least_rows(result):
     """Each output's least row (state, node and strike of its least value), or why it has none."""
     found = {}
-    for output in result.get("outputs", []):
-        least = (result.get("least") or {}).get(output)
-        if not least or least.get("charge_fc") is None:
-            found[output] = (least or {}).get("reason") or "no least value"
+    for output in result["outputs"]:
+        least = result["least"][output]
+        if least["charge_fc"] is None:
+            found[output] = least["reason"] or "no least value"
             continue
         for row in result["rows"]:
-            if (row.get("status") == "searched" and row["output"] == output and row["state"] == least["state"]
+            if (row["status"] == "searched" and row["output"] == output and row["state"] == least["state"]
                     and row["node"] == least["node"] and row["pulse"] == least["pulse"]
                     and row["charges"].get(least["point"]) == least["charge_fc"]):
                 found[output] = {"state": row["state"], "node": row["node"], "strike": row["strike"],
@@ -174,14 +212,22 @@ def corner_state(cfg, build, cell, corner):
     layout = Layout(build, cell, corner)
     if not layout.result.is_file():
         return None, f"not in the build ({layout.result.name} is missing)"
-    result = fetch(layout.result)
-    if not result.get("charge"):
+    result = cell_record(layout.result)
+    if not result["charge"]:
         return None, f"not in the build ({layout.result.name} was assembled without critical charge)"
     return result, ""
 
 
 def _stat(value):
     return f"{value:.4g}"
+
+
+def row_grids(result):
+    """The grid point keys of each pulse spec at the cell's last playback pass: the spec's constants times the
+    fanouts."""
+    grid = result["playback"]["grid"]
+    return {spec: {point_key(tau, fanout) for tau in axis for fanout in grid["fanouts"]}
+            for spec, axis in grid["axes"].items()}
 
 
 def corner_table(cfg, build, cell):
@@ -201,23 +247,40 @@ def corner_table(cfg, build, cell):
             reason = "not in the profile"
         elif not cfg.has_charge(cell, corner):
             reason = "outside the charge scope"
-        path = Layout(build, cell, corner).output("qcrit.csv")
-        if reason is None and not path.is_file():
+        layout = Layout(build, cell, corner)
+        path = layout.output("qcrit.csv")
+        if reason is None and not (path.is_file() and layout.result.is_file()):
             reason = "not in the build"
         if reason is not None:
             rows.append(head + ["no value"] * 3 + ["-", "-", "-", reason])
             continue
 
-        _, points, table = csvout.read_cell(path)
+        # each spec has its own constants, and a refined spec adds columns that the other spec's rows leave empty
+        result = cell_record(layout.result)
+        shared, points, table = csvout.read_cell(path)
+        if shared["run"] != result["run"]:
+            raise AmquellError(f"{path} is of run {shared['run']} and {layout.result} of run {result['run']}: "
+                               f"assemble the cell again")
+        grids = row_grids(result)
         values, counts = [], {NO_FLIP: 0, FAILED: 0}
         for row in table:
             if row["status"] != "searched":
                 continue
+            where = f"{path}: searched row {row['state']} {row['node']} {row['strike']} {row['pulse']}"
+            if row["pulse"] not in grids:
+                raise AmquellError(f"{where}: {layout.result} holds no grid of pulse {row['pulse']}")
+            grid = grids[row["pulse"]]
+            absent = sorted(grid - set(points))
+            if absent:
+                raise AmquellError(f"{where} has no column {', '.join(absent)} of its grid")
             for point in points:
                 text = row[point]
+                if point not in grid:
+                    if text:
+                        raise AmquellError(f"{where} has a value at {point}, off its grid in {layout.result.name}")
+                    continue
                 if not text:
-                    raise AmquellError(f"{path}: searched row {row['state']} {row['node']} {row['strike']} "
-                                       f"{row['pulse']} has no value at {point}")
+                    raise AmquellError(f"{where} has no value at {point}")
                 if text in counts:
                     counts[text] += 1
                 else:
@@ -267,12 +330,12 @@ def pulse_panels(cfg, result, where):
 def supply_panels(result, corner, where):
     if result is None:
         return []
-    record = result.get("supply")
+    record = result["supply"]
     if record is None:
         return [Panel("no supply sweep", "VDD (V)", note=f"The cell JSON at {corner} has no supply record.")]
     series, refused = supply_series(record, where)
     panels = []
-    for output in result.get("outputs", []):
+    for output in result["outputs"]:
         if output in refused:
             panels.append(Panel(f"{output}: no supply sweep", "VDD (V)", note=f"{output}: {refused[output]}"))
             continue
@@ -338,14 +401,14 @@ def strike_rows(result, where):
 
 def rate_rows(cfg, build, result, corner):
     """Relative SER per strike kind and in total, at fanout 1 and each spec's shortest constant, and its caption."""
-    figures = result.get("ser")
+    figures = result["ser"]
     if not figures:
         return [], f"No relative SER: the cell JSON at {corner} holds no SER record."
     layout = Layout(build, result["cell"], corner)
     path = layout.output("ser.csv")
     caption = (f"Relative SER at {corner}, fanout 1 and the shortest constant of each spec, in {figures['unit']}, "
                f"Qs {figures['qs_fc']['nmos_drain']:g} and {figures['qs_fc']['pmos_drain']:g} fC")
-    if figures.get("example"):
+    if figures["example"]:
         caption += ", example Qs and flux values"
     caption += "."
     specs = list(figures["figures"])
@@ -365,7 +428,7 @@ def rate_rows(cfg, build, result, corner):
     for spec in specs:
         figure = figures["figures"][spec]
         text = f"{figure['total']:.3g}"
-        if figure.get("bounded_nodes"):
+        if figure["bounded_nodes"]:
             text += f" (bound {figure['bound']:.3g})"
         totals.append(text)
     return rows + [totals], caption
@@ -379,7 +442,7 @@ def runs_of(results):
         line = f"cell files {result['run']}"
         if sweeps and sweeps != [result["run"]]:
             line += f", sweeps {', '.join(sweeps)}"
-        if isinstance(result.get("supply"), dict) and result["supply"].get("run"):
+        if isinstance(result["supply"], dict):
             line += f", supply sweep {result['supply']['run']}"
         corners.setdefault(line, []).append(corner)
     return [f"{', '.join(names)}: {line}" for line, names in corners.items()]
@@ -421,8 +484,8 @@ def page_of(cfg, build, cell):
     lines += [f"Runs at {line}" for line in runs_of(results)] or ["No cell file of the build holds critical charge."]
     axes = ", ".join(f"{spec.name} {spec.axis}" for spec in cfg.pulses)
     shortest = ", ".join(f"{spec.name} {spec.axis_values[0]:g} ps" for spec in cfg.pulses)
-    record = chosen.get("supply") if chosen else None
-    fanout = f", fanout {record['fanout']}" if isinstance(record, dict) and "fanout" in record else ""
+    record = chosen["supply"] if chosen else None
+    fanout = f", fanout {record['fanout']}" if isinstance(record, dict) else ""
     legends = {"pulse": f"colour: fanout (INVx1 loads), line: pulse spec ({axes})",
                "supply": f"colour: pulse constant, line: pulse spec ({axes})",
                "fanout": f"colour: corner, line: pulse spec at its shortest constant ({shortest})"}

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from amquell import AmquellError, cli, config, csvout, datasheet
+from amquell import AmquellError, cli, config, csvout, datasheet, ser
 from amquell.layout import Layout
 from conftest import ROOT, standalone
 
@@ -27,9 +27,18 @@ def row(state, strike, charges):
 
 
 def write_csv(cfg, build, corner, rows):
+    """The CSV of the rows, and a cell JSON whose grid is the rows' own points."""
     layout = Layout(build, CELL, corner)
     layout.folder.mkdir(parents=True, exist_ok=True)
     csvout.write_cell(layout.output("qcrit.csv"), csvout.shared_fields(CELL, "R", cfg.corner(corner), "RUN"), rows)
+    axes, fanouts = {}, set()
+    for found in rows:
+        for key in found["charges"]:
+            tau, fanout = ser.parse_point(key, "case")
+            axes.setdefault(found["pulse"], set()).add(tau)
+            fanouts.add(fanout)
+    grid = {"fanouts": sorted(fanouts), "axes": {pulse: sorted(taus) for pulse, taus in axes.items()}}
+    layout.result.write_text(json.dumps({"run": "RUN", "playback": {"grid": grid}}))
 
 
 # the corner table
@@ -75,6 +84,117 @@ def test_garbled_csv_is_refused_by_name(tmp_path, edit, message):
         datasheet.corner_table(cfg, tmp_path, CELL)
 
 
+def refined(tmp_path, edit=None):
+    """The case build with dexp refined by one constant between 5 and 10 ps and physerd left on its grid, the CSV
+    written again from the rows and then edited where given."""
+    build = case_build(tmp_path)
+    folder = build / "cells" / "R" / "tt"
+    result = json.loads((folder / f"{CELL}.json").read_text())
+    grid = result["playback"]["grid"]
+    grid["axes"]["dexp"] = sorted(grid["axes"]["dexp"] + [REFINED])
+    for found in result["rows"]:
+        if found["status"] == "searched" and found["pulse"] == "dexp":
+            for fanout in grid["fanouts"]:
+                low, high = found["charges"][f"q_t5_f{fanout}"], found["charges"][f"q_t10_f{fanout}"]
+                found["charges"][f"q_t{REFINED:g}_f{fanout}"] = (low * high) ** 0.5
+    (folder / f"{CELL}.json").write_text(json.dumps(result))
+    path = folder / f"{CELL}.qcrit.csv"
+    csvout.write_cell(path, csvout.read_comment(path.read_text().splitlines()[0], path), result["rows"])
+    if edit:
+        path.write_text(edit(path.read_text()))
+    return build
+
+
+REFINED = 7.0710678
+
+
+def test_refined_axis_of_one_spec_draws_its_page(tmp_path, capsys):
+    build = refined(tmp_path)
+    cfg = profile(tmp_path, ["tt"])
+    text = (build / "cells" / "R" / "tt" / f"{CELL}.qcrit.csv").read_text().splitlines()
+    physerd = next(line for line in text if ",physerd,searched," in line)
+    assert "q_t7.07107_f1" in text[1] and ",," in physerd
+
+    # 4 rows of 30 points, and one constant more on each of the 2 dexp rows at 5 fanouts
+    assert datasheet.corner_table(cfg, build, CELL)[0][6] == str(4 * 30 + 2 * 5)
+    assert cli.main(["--config", str(tmp_path / "sheet.toml"), "--profile", "sheet", "--build", str(build),
+                     "datasheet"]) == 0, capsys.readouterr().err
+    assert (build / "datasheet" / f"{CELL}.pdf").stat().st_size < datasheet.PAGE_LIMIT
+
+
+def put(pulse, column, text=""):
+    """The first searched row of the pulse with the cell of one column replaced, by default emptied."""
+    def edit(table):
+        lines = table.splitlines()
+        columns = lines[1].split(",")
+        number = next(n for n, line in enumerate(lines) if f",{pulse},searched," in line)
+        cells = lines[number].split(",")
+        cells[columns.index(column)] = text
+        lines[number] = ",".join(cells)
+        return "\n".join(lines) + "\n"
+    return edit
+
+
+@pytest.mark.parametrize("pulse, column", [("dexp", "q_t7.07107_f4"), ("dexp", "q_t5_f1"), ("physerd", "q_t200_f16")])
+def test_empty_cell_on_its_own_grid_still_fails(tmp_path, pulse, column):
+    build = refined(tmp_path, put(pulse, column))
+    with pytest.raises(AmquellError, match=rf"{CELL}.qcrit.csv: searched row .* {pulse} has no value at {column}"):
+        datasheet.corner_table(profile(tmp_path, ["tt"]), build, CELL)
+
+
+def test_value_off_its_grid_fails(tmp_path):
+    build = refined(tmp_path, put("physerd", "q_t7.07107_f2", "1.5"))
+    with pytest.raises(AmquellError, match=r"physerd has a value at q_t7.07107_f2, off its grid"):
+        datasheet.corner_table(profile(tmp_path, ["tt"]), build, CELL)
+
+
+def test_csv_of_another_run_fails(tmp_path):
+    build = refined(tmp_path, lambda text: text.replace("run=RUN", "run=OTHER", 1))
+    with pytest.raises(AmquellError, match=r"qcrit.csv is of run OTHER and .*json of run RUN"):
+        datasheet.corner_table(profile(tmp_path, ["tt"]), build, CELL)
+
+
+# a cell JSON without a key
+
+def without(*place):
+    def edit(record):
+        for key in place[:-1]:
+            record = record[key]
+        del record[place[-1]]
+    return edit
+
+
+@pytest.mark.parametrize("place, named", [
+    (("least",), "no key least"),
+    (("outputs",), "no key outputs"),
+    (("supply",), "no key supply"),
+    (("ser",), "no key ser"),
+    (("playback",), "no key playback"),
+    (("least", "Y", "point"), "no key least.Y.point"),
+    (("rows", 1, "charges"), r"no key rows\[1\].charges"),
+    (("rows", 0, "status"), r"no key rows\[0\].status"),
+    (("ser", "qs_fc", "pmos_drain"), "no key ser.qs_fc.pmos_drain"),
+    (("ser", "figures", "physerd", "bounded_nodes"), "no key ser.figures.physerd.bounded_nodes"),
+    (("playback", "grid", "fanouts"), "no key playback.grid.fanouts"),
+])
+def test_cell_json_without_a_key_is_named(tmp_path, place, named):
+    build = case_build(tmp_path)
+    path = build / "cells" / "R" / "tt" / f"{CELL}.json"
+    record = json.loads(path.read_text())
+    without(*place)(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(AmquellError, match=rf"^{re.escape(str(path))}: {named}$"):
+        datasheet.page_of(profile(tmp_path, ["tt"]), build, CELL)
+
+
+def test_cell_json_that_is_not_json_is_named(tmp_path):
+    build = case_build(tmp_path)
+    path = build / "cells" / "R" / "tt" / f"{CELL}.json"
+    path.write_text('{"cell": ')
+    with pytest.raises(AmquellError, match=rf"^{re.escape(str(path))}: not a JSON record"):
+        datasheet.page_of(profile(tmp_path, ["tt"]), build, CELL)
+
+
 # the plots' data
 
 def test_supply_points_without_a_charge_stay_marks():
@@ -116,7 +236,7 @@ def case_build(tmp_path):
     for suffix in ("qcrit.csv", "ser.csv"):
         shutil.copy(CASE / f"{CELL}.{suffix}", folder)
     result = json.loads((CASE / f"{CELL}.json").read_text())
-    result.pop("supply", None)
+    result["supply"] = None
     (folder / f"{CELL}.json").write_text(json.dumps(result))
     return tmp_path / "build"
 
@@ -184,6 +304,6 @@ def test_garbled_cell_leaves_no_page_or_book(tmp_path, capsys):
 
 
 def test_corners_of_one_run_share_a_line():
-    result = {"run": "RUN", "rows": [{"run": "RUN"}]}
+    result = {"run": "RUN", "rows": [{"run": "RUN"}], "supply": None}
     lines = datasheet.runs_of({"tt": dict(result, supply={"run": "SUPPLY"}), "ff": result, "ss": result})
     assert lines == ["tt: cell files RUN, supply sweep SUPPLY", "ff, ss: cell files RUN"]
