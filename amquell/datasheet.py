@@ -6,7 +6,7 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from amquell import AmquellError, config as configuration, csvout, ser
+from amquell import AmquellError, config as configuration, csvout, ser, supply
 from amquell.layout import Layout
 from amquell.search import point_key
 from amquell.table import FAILED, NO_FLIP
@@ -140,13 +140,20 @@ def grid_series(rows, where):
 
 
 def supply_series(record, where):
-    """The supply record's points per row and pulse constant, over the supplies; and its refused outputs."""
+    """The supply record's points per row and pulse constant, over the supplies; and its refused outputs.
+
+    Every row holds one point at each supply of the record and each constant that the record holds for its spec, so
+    that no interval spans a missing point.
+    """
     if not isinstance(record, dict) or not isinstance(record.get("rows"), list):
         raise AmquellError(f"{where}: the supply record holds no rows")
-    refused = record.get("refused", {})
+    refused = record.get("refused")
     if not isinstance(refused, dict):
         raise AmquellError(f"{where}: the supply record's refused outputs are not a table")
-    series = []
+    supplies = record.get("supplies_v")
+    if not isinstance(supplies, list) or not supplies:
+        raise AmquellError(f"{where}: the supply record has no supplies_v")
+    series, constants = [], {}
     for number, row in enumerate(record["rows"]):
         place = f"{where} supply row {number}"
         names = {key: _text(row, key, place) for key in ("output", "state", "node", "strike", "pulse", "axis")}
@@ -156,11 +163,12 @@ def supply_series(record, where):
         for point in row["points"]:
             vdd, tau = _positive(point, "vdd", place), _positive(point, "tau_ps", place)
             found.setdefault(tau, []).append((vdd, charge_of(point.get("charge_fc"), f"{place}, {vdd:g} V")))
+        constants.setdefault(names["pulse"], set()).update(found)
         for tau, points in sorted(found.items()):
-            supplies = [vdd for vdd, _ in points]
-            if len(set(supplies)) != len(supplies):
-                raise AmquellError(f"{place}: two points at one supply and {tau:g} ps")
             series.append({**names, "tau_ps": tau, "points": sorted(points, key=lambda point: point[0])})
+    for number, row in enumerate(record["rows"]):
+        supply.check_grid(row["points"], supplies, sorted(constants[row["pulse"]]),
+                          f"{where} supply row {number} ({row['pulse']})")
     return series, {str(output): str(reason) for output, reason in refused.items()}
 
 

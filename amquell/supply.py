@@ -133,8 +133,29 @@ def _check_point(point, supplies, where):
         raise AmquellError(f"{where}: a failed point carries no error")
 
 
-def check(record, path):
-    """Every field of a supply record, so that a garbled one is refused with the file named."""
+def check_grid(points, supplies, constants, where):
+    """Exactly one point at each supply and pulse constant, and none elsewhere."""
+    counts = {}
+    for point in points:
+        key = (point["vdd"], point["tau_ps"])
+        counts[key] = counts.get(key, 0) + 1
+    for (vdd, tau), count in counts.items():
+        if tau not in constants:
+            raise AmquellError(f"{where}: a point at {vdd:g} V and {tau:g} ps, which is not one of the constants "
+                               f"{', '.join(f'{c:g}' for c in constants)} ps")
+        if count > 1:
+            raise AmquellError(f"{where}: {count} points at {vdd:g} V and {tau:g} ps")
+    missed = [f"{vdd:g} V and {tau:g} ps" for vdd in supplies for tau in constants if (vdd, tau) not in counts]
+    if missed:
+        raise AmquellError(f"{where}: no point at {'; '.join(missed)}")
+
+
+def check(record, path, constants):
+    """Every field of a supply record, so that a garbled one is refused with the file named.
+
+    Each row must hold exactly one point at every supply of supplies_v and every constant of its pulse spec
+    (constants, by spec name).
+    """
     if not isinstance(record, dict):
         raise AmquellError(f"{path}: the supply record is not a table")
     missing = [key for key in ("run", "corner", "temp", "fanout", "supplies_v", "rows", "refused") if key not in record]
@@ -166,29 +187,29 @@ def check(record, path):
                 raise AmquellError(f"{where}: {key} {row.get(key)!r} is not a name")
         if row["output"] in refused:
             raise AmquellError(f"{where}: output {row['output']} is both swept and refused")
+        if row["pulse"] not in constants:
+            raise AmquellError(f"{where}: pulse {row['pulse']} is not a spec of the configuration")
         if not isinstance(row.get("points"), list):
             raise AmquellError(f"{where}: points is not a list")
         for point in row["points"]:
             _check_point(point, supplies, where)
-        missed = [v for v in supplies if v not in {p["vdd"] for p in row["points"]}]
-        if missed:
-            raise AmquellError(f"{where}: no point at {', '.join(f'{v:g}' for v in missed)} V")
+        check_grid(row["points"], supplies, tuple(constants[row["pulse"]]), f"{where} ({row['pulse']})")
     return record
 
 
-def read(path):
+def read(path, constants):
     if not path.is_file():
         raise AmquellError(f"{path} is missing: run its make target first")
     try:
         record = json.loads(path.read_text())
     except ValueError as error:
         raise AmquellError(f"{path}: not a JSON record ({error})") from None
-    return check(record, path)
+    return check(record, path, constants)
 
 
 def agreed(path, cfg, corner_name, least):
     """The cell's supply record, made with the configuration's datasheet settings on the cell's least nodes."""
-    record = read(path)
+    record = read(path, {spec.name: spec.axis_values for spec in cfg.pulses})
     settings = cfg.datasheet
     made = (record["corner"], record["temp"], record["fanout"], tuple(record["supplies_v"]))
     if made != (corner_name, cfg.corner(corner_name).temp, settings.fanout, settings.supplies_v):

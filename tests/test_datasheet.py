@@ -201,7 +201,7 @@ def test_supply_points_without_a_charge_stay_marks():
     record = {"rows": [{"output": "Y", "state": "A=0", "node": "Y", "strike": "nmos_drain", "pulse": "dexp",
                         "axis": "tau_fall_ps", "points": [{"vdd": 0.6, "tau_ps": 5.0, "charge_fc": 1.2},
                                                           {"vdd": 0.5, "tau_ps": 5.0, "charge_fc": "no_flip"}]}],
-              "refused": {"Z": "failed point q_t5_f1"}}
+              "refused": {"Z": "failed point q_t5_f1"}, "supplies_v": [0.5, 0.6]}
     series, refused = datasheet.supply_series(record, "case.json")
     assert series[0]["points"] == [(0.5, "no_flip"), (0.6, 1.2)] and refused == {"Z": "failed point q_t5_f1"}
     record["rows"][0]["points"][0]["charge_fc"] = "none"

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from amquell import AmquellError, cli, config, kit, search, supply
+from amquell import AmquellError, cli, config, kit, qa, search, supply
 from amquell.layout import Layout
 from amquell.plan import cell_plan
 from conftest import ROOT, standalone
@@ -27,6 +27,11 @@ def configuration(tmp_path, replace=(), extra=""):
     path = tmp_path / "amquell.toml"
     path.write_text(text + extra)
     return path
+
+
+def constants(path, profile=None):
+    """The pulse constants of each spec of a configuration, as a supply record is read against them."""
+    return {spec.name: spec.axis_values for spec in config.load(path, profile).pulses}
 
 
 # the [datasheet] table
@@ -151,7 +156,7 @@ def searched(monkeypatch, fails=None):
 
 @pytest.mark.parametrize("nmos_fc, pmos_fc, chosen", [(1.2, 1.5, (HIGH, "nmos_drain", "A=1 B=0 CI=0")),
                                                       (1.5, 1.2, (LOW, "pmos_drain", "A=0 B=0 CI=0"))])
-def test_least_node_of_each_output_is_swept(adder, monkeypatch, capsys, nmos_fc, pmos_fc, chosen):
+def test_least_node_of_each_output_is_swept(adder, monkeypatch, capsys, tmp_path, nmos_fc, pmos_fc, chosen):
     layout, build = adder
     calls = searched(monkeypatch)
     assert cli.main(build(nmos_fc, pmos_fc)) == 0, capsys.readouterr().err
@@ -165,7 +170,7 @@ def test_least_node_of_each_output_is_swept(adder, monkeypatch, capsys, nmos_fc,
     assert len({c.folder for c in calls}) == len(calls)
     assert all(layout.runs / "supply" in c.folder.parents for c in calls)
 
-    record = supply.read(layout.path("supply.json"))
+    record = supply.read(layout.path("supply.json"), constants(configuration(tmp_path)))
     assert [(r["output"], r["state"], r["node"], r["strike"], r["pulse"]) for r in record["rows"]] \
         == [("CON", label, "CON", strike, "dexp"), ("CON", label, "CON", strike, "physerd")]
     assert list(record["refused"]) == ["SN"] and STOPPED in record["refused"]["SN"]
@@ -228,6 +233,10 @@ def point_of(record):
     return record["rows"][0]["points"][0]
 
 
+def gap(row, vdd, tau):
+    return next(point for point in row["points"] if (point["vdd"], point["tau_ps"]) == (vdd, tau))
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda r: r.pop("rows"), "has no rows"),
     (lambda r: r.update(fanout=0), "fanout 0 is not a whole number from 1"),
@@ -244,16 +253,26 @@ def point_of(record):
     (lambda r: point_of(r).pop("runs"), "a point has no runs"),
     (lambda r: point_of(r).update(runs=-1), "runs -1 is not a count"),
     (lambda r: r["rows"][0].update(points=[p for p in r["rows"][0]["points"] if p["vdd"] != 0.6]),
-     "row 0: no point at 0.6 V"),
+     "row 0 (dexp): no point at 0.6 V and 5 ps; 0.6 V and 10 ps; 0.6 V and 20 ps"),
+    (lambda r: r["rows"][0]["points"].remove(gap(r["rows"][0], 0.6, 10.0)), "row 0 (dexp): no point at 0.6 V and 10 ps"),
+    (lambda r: r["rows"][1]["points"].remove(gap(r["rows"][1], 0.8, 200.0)),
+     "row 1 (physerd): no point at 0.8 V and 200 ps"),
+    (lambda r: r["rows"][1].update(points=[p for p in r["rows"][1]["points"] if p["tau_ps"] != 20.0]),
+     "row 1 (physerd): no point at 0.5 V and 20 ps; 0.55 V and 20 ps"),
+    (lambda r: r["rows"][0]["points"].append(dict(gap(r["rows"][0], 0.65, 50.0))),
+     "row 0 (dexp): 2 points at 0.65 V and 50 ps"),
+    (lambda r: r["rows"][1]["points"].append(dict(gap(r["rows"][1], 0.5, 5.0), tau_ps=7.0)),
+     "row 1 (physerd): a point at 0.5 V and 7 ps, which is not one of the constants 5, 10, 20, 50, 100, 200 ps"),
+    (lambda r: r["rows"][1].update(pulse="square"), "row 1: pulse square is not a spec of the configuration"),
 ])
-def test_garbled_record_is_refused_by_name(adder, monkeypatch, change, message):
+def test_garbled_record_is_refused_by_name(adder, monkeypatch, tmp_path, change, message):
     layout, build = adder
     searched(monkeypatch)
     assert cli.main(build(1.2, 1.5)) == 0
     path = layout.path("supply.json")
     path.write_text(json.dumps(garbled(json.loads(path.read_text()), change)))
     with pytest.raises(AmquellError, match=re.escape(message)) as refused:
-        supply.read(path)
+        supply.read(path, constants(configuration(tmp_path)))
     assert str(path) in str(refused.value)
 
 
@@ -261,9 +280,9 @@ def test_unreadable_record_is_refused_by_name(tmp_path):
     path = tmp_path / "supply.json"
     path.write_text('{"run": "x", ')
     with pytest.raises(AmquellError, match=re.escape(f"{path}: not a JSON record")):
-        supply.read(path)
+        supply.read(path, {})
     with pytest.raises(AmquellError, match=re.escape(f"{tmp_path / 'none.json'} is missing")):
-        supply.read(tmp_path / "none.json")
+        supply.read(tmp_path / "none.json", {})
 
 
 @pytest.mark.parametrize("least, message", [
@@ -290,6 +309,21 @@ def test_record_of_other_settings_is_refused(adder, monkeypatch, tmp_path, repla
     cfg = config.load(configuration(tmp_path, replace))
     with pytest.raises(AmquellError, match="not with the \\[datasheet\\] settings: run its supply job again"):
         supply.agreed(layout.path("supply.json"), cfg, "tt", {})
+
+
+@pytest.mark.parametrize("axis, message", [
+    ("[5, 10, 20, 50, 100]", "row 0 (dexp): a point at 0.5 V and 200 ps, which is not one of the constants"),
+    ("[5, 10, 20, 50, 100, 200, 300]", "row 0 (dexp): no point at 0.5 V and 300 ps; 0.55 V and 300 ps"),
+])
+def test_record_of_other_constants_is_refused(adder, monkeypatch, tmp_path, axis, message):
+    layout, build = adder
+    searched(monkeypatch)
+    assert cli.main(build(1.2, 1.5)) == 0
+    cfg = config.load(configuration(tmp_path, [("tau_fall_ps", axis)]))
+    least = {"CON": {"charge_fc": 1.2, "state": "A=1 B=0 CI=0", "node": "CON", "strike": "nmos_drain"},
+             "SN": {"charge_fc": None}}
+    with pytest.raises(AmquellError, match=re.escape(message)):
+        supply.agreed(layout.path("supply.json"), cfg, "tt", least)
 
 
 @pytest.mark.parametrize("line, message", [
@@ -350,6 +384,23 @@ def test_cell_outside_the_datasheet_corner_removes_old_supply_files(tmp_path, ca
     assert written == (CASE / "expected" / f"{INVERTER}.lib").read_text()
 
 
+@pytest.mark.parametrize("gone, named", [((0.6, 10.0), "no point at 0.6 V and 10 ps"),
+                                         ((0.8, 200.0), "no point at 0.8 V and 200 ps")])
+def test_supply_trend_names_a_missing_point(tmp_path, capsys, gone, named):
+    base, layout = case_build(tmp_path, standalone((ROOT / "amquell.toml").read_text()))
+    assert cli.main(base + ["cell", INVERTER, "tt"]) == 0, capsys.readouterr().err
+    cfg = config.load(tmp_path / "amquell.toml", "case")
+    supplied = [f for f in qa.trend_findings(cfg, tmp_path / "build", INVERTER, "tt") if f.rule == "supply trend"]
+    assert supplied and all(f.passed is None for f in supplied)
+
+    result = json.loads(layout.result.read_text())
+    result["supply"]["rows"][0]["points"].remove(gap(result["supply"]["rows"][0], *gone))
+    layout.result.write_text(json.dumps(result))
+    (finding,) = [f for f in qa.trend_findings(cfg, tmp_path / "build", INVERTER, "tt") if f.rule == "supply trend"]
+    assert finding.passed is False and finding.judged
+    assert finding.note == f"{layout.result} supply row 0 (dexp): {named}"
+
+
 def test_cell_copies_the_record_and_writes_the_table(tmp_path, capsys):
     base, layout = case_build(tmp_path, standalone((ROOT / "amquell.toml").read_text()))
     assert cli.main(base + ["cell", INVERTER, "tt"]) == 0, capsys.readouterr().err
@@ -391,7 +442,7 @@ def test_sweep_agrees_with_fixed_charges_and_rises_with_supply(tmp_path, capsys)
     base, layout = case_build(tmp_path, text, ["supply.json"], 'pulses = ["dexp"]\n')
     assert cli.main(base + ["supply", INVERTER, "tt"]) == 0, capsys.readouterr().err
     capsys.readouterr()
-    record = supply.read(layout.path("supply.json"))
+    record = supply.read(layout.path("supply.json"), constants(tmp_path / "amquell.toml", "case"))
     (row,) = record["rows"]
     assert (row["output"], row["state"], row["node"], row["strike"], row["pulse"]) \
         == ("Y", "A=0", "Y", "nmos_drain", "dexp")
