@@ -620,21 +620,138 @@ def _group(figure, left, row, heading, panels, legend_title, empty):
         _legend(figure, (left + PLOT_WIDTH / 2, bottom - 0.04), colours, styles, marked, legend_title)
 
 
-def _table(figure, box, rows, header, widths, caption="", width=70):
+# tables: columns sized from their text, in points of the A4 page
+PAGE_POINTS = (8.27 * 72, 11.69 * 72)
+TABLE_SIZES = (6.5, 6.0, 5.5, 5.0)
+CELL_MARGIN = 2.0
+ROW_HEIGHT = 0.016
+LINE_SPACING = 1.25
+CORNER_TOP = 0.285
+STRIKE_HEADER = ["output", "strike", "least Qcrit (fC)", "state", "node", "pulse", "fanout"]
+
+
+class Measure:
+    """Text width in points, the greater of the PDF core font's and matplotlib's own raster font's.
+
+    The page is written with the core fonts, whose widths come from their AFM files, and a raster of the page
+    takes DejaVu Sans, which is wider in most letters and narrower in some, so a column must hold both.
+    """
+
+    def __init__(self):
+        from matplotlib.backends.backend_agg import RendererAgg
+        from matplotlib.backends.backend_pdf import PdfFile, RendererPdf
+
+        # the raster font at a fine resolution, so that hinting at a coarse one does not widen every column
+        self.raster = 288
+        self.renderers = [(RendererPdf(PdfFile(io.BytesIO()), 72, *PAGE_POINTS[::-1]), 1.0),
+                          (RendererAgg(*(round(side * self.raster / 72) for side in PAGE_POINTS), self.raster),
+                           72 / self.raster)]
+
+    def __call__(self, text, size, bold=False):
+        from matplotlib.font_manager import FontProperties
+
+        if not text:
+            return 0.0
+        font = FontProperties(size=size, weight="bold" if bold else "normal")
+        return max(renderer.get_text_width_height_descent(line, font, ismath=False)[0] * scale
+                   for renderer, scale in self.renderers for line in text.split("\n"))
+
+
+def wrapped(text, width, measure):
+    """Lines no wider than width, broken at spaces; a word wider than width alone is cut between letters."""
+    lines = []
+    for word in text.split():
+        joined = f"{lines[-1]} {word}" if lines else word
+        if lines and measure(joined) <= width:
+            lines[-1] = joined
+            continue
+        while len(word) > 1 and measure(word) > width:
+            cut = next((end for end in range(len(word) - 1, 0, -1) if measure(word[:end]) <= width), 1)
+            lines.append(word[:cut])
+            word = word[cut:]
+        lines.append(word)
+    return lines or [""]
+
+
+def _shared(natural, least, total):
+    """Column widths that fill total: each its natural width and the spare in proportion; where the natural widths do
+    not fit, the widest columns are narrowed to one cap, never below the least, and where the least do not fit, the
+    widest are narrowed below it."""
+    if sum(natural) <= total:
+        return [width * total / sum(natural) for width in natural]
+    if sum(least) >= total:
+        return _shared(least, [0.0] * len(least), total)
+    low, high = 0.0, max(natural)
+    for _ in range(60):
+        cap = (low + high) / 2
+        if sum(max(floor, min(width, cap)) for width, floor in zip(natural, least)) > total:
+            high = cap
+        else:
+            low = cap
+    return [max(floor, min(width, low)) for width, floor in zip(natural, least)]
+
+
+@dataclass
+class Fitted:
+    size: float
+    widths: list
+    header: list
+    rows: list
+
+    def lines(self):
+        return [max(text.count("\n") + 1 for text in row) for row in [self.header] + self.rows]
+
+
+def fit_table(header, rows, total, measure):
+    """Column widths in points and the text of every cell broken to its column.
+
+    The largest size of TABLE_SIZES is taken at which every cell stands on one line, else the largest at which only
+    headings are broken at spaces. At the least size the widest columns are narrowed further, and their cells broken.
+    """
+    columns = list(zip(header, *rows))
+    for size in TABLE_SIZES:
+        def width(text, bold, size=size):
+            return measure(text, size, bold) + 2 * CELL_MARGIN
+        body = [max([width(text, False) for text in column[1:]], default=0.0) for column in columns]
+        heading = [width(column[0], True) for column in columns]
+        word = [max(width(part, True) for part in column[0].split() or [""]) for column in columns]
+        fits = [natural for natural in ([max(pair) for pair in zip(body, heading)],
+                                        [max(pair) for pair in zip(body, word)]) if sum(natural) <= total]
+        if fits:
+            widths = _shared(fits[0], fits[0], total)
+            break
+    else:
+        least = [max(width(part, n == 0) for n, text in enumerate(column) for part in text.split() or [""])
+                 for column in columns]
+        widths = _shared([max(pair) for pair in zip(body, word)], least, total)
+
+    def broken(text, column, bold):
+        room = widths[column] - 2 * CELL_MARGIN
+        return "\n".join(wrapped(text, room, lambda line: measure(line, size, bold)))
+    return Fitted(size, widths, [broken(text, n, True) for n, text in enumerate(header)],
+                  [[broken(text, n, False) for n, text in enumerate(row)] for row in rows])
+
+
+def _table(figure, measure, box, rows, header, caption="", width=70):
     left, top, right = box
     if caption:
         figure.text(left, top, "\n".join(textwrap.wrap(caption, width)), fontsize=6.5, va="top", linespacing=1.3)
         top -= 0.012 * (len(textwrap.wrap(caption, width)) + 0.6)
     if not rows:
         return top
-    height = 0.016 * (len(rows) + 1)
+    fitted = fit_table(header, rows, (right - left) * PAGE_POINTS[0], measure)
+    heights = [ROW_HEIGHT + (count - 1) * fitted.size * LINE_SPACING / PAGE_POINTS[1] for count in fitted.lines()]
+    height = sum(heights)
     axes = figure.add_axes((left, top - height, right - left, height))
     axes.axis("off")
-    table = axes.table(cellText=rows, colLabels=header, bbox=(0, 0, 1, 1), cellLoc="center", colWidths=widths)
+    table = axes.table(cellText=fitted.rows, colLabels=fitted.header, bbox=(0, 0, 1, 1), cellLoc="center",
+                       colWidths=[column / sum(fitted.widths) for column in fitted.widths])
     table.auto_set_font_size(False)
-    table.set_fontsize(6.5)
+    table.set_fontsize(fitted.size)
     for (row, _), cell in table.get_celld().items():
+        cell.set_height(heights[row] / height)
         cell.set_linewidth(0.3)
+        cell.get_text().set_linespacing(LINE_SPACING)
         if row == 0:
             cell.set_text_props(weight="bold")
             cell.set_facecolor("#eeeeee")
@@ -646,6 +763,7 @@ def draw(page):
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(8.27, 11.69))
+    measure = Measure()
     figure.text(LEFT, 0.975, page.title, fontsize=13, weight="bold", va="top")
     figure.text(LEFT, 0.955, "\n".join(page.lines), fontsize=6.5, va="top", linespacing=1.4)
 
@@ -663,20 +781,19 @@ def draw(page):
         figure.text(right, 0.5, "No strike figures: the datasheet corner holds no critical charge of this cell.",
                     fontsize=7)
     else:
-        below = _table(figure, (right, below, RIGHT), page.strikes,
-                       ["output", "strike", "least Qcrit (fC)", "state", "node", "pulse", "fanout"],
-                       [0.1, 0.17, 0.22, 0.13, 0.09, 0.18, 0.11],
+        below = _table(figure, measure, (right, below, RIGHT), page.strikes, STRIKE_HEADER,
                        "Least critical charge of each strike kind over every searched row and grid point.")
     below = min(below - 0.02, 0.485)
     if page.rates:
-        _table(figure, (right, below, RIGHT), page.rates[1:], page.rates[0],
-               [0.3] + [0.7 / (len(page.rates[0]) - 1)] * (len(page.rates[0]) - 1), page.rates_caption)
+        below = _table(figure, measure, (right, below, RIGHT), page.rates[1:], page.rates[0], page.rates_caption)
     elif page.rates_caption:
         figure.text(right, below, "\n".join(textwrap.wrap(page.rates_caption, 70)), fontsize=6.5, va="top")
+    if below < CORNER_TOP:
+        raise AmquellError(f"the strike and SER tables of {page.cell} reach {below:.3f} of the page height, into the "
+                           f"corner table at {CORNER_TOP}")
 
     figure.text(LEFT, 0.27, "Critical charge over corners", fontsize=8, weight="bold")
-    _table(figure, (LEFT, 0.257, RIGHT), page.corners, CORNER_HEADER,
-           [0.07, 0.07, 0.07, 0.13, 0.13, 0.13, 0.07, 0.07, 0.07, 0.19],
+    _table(figure, measure, (LEFT, 0.257, RIGHT), page.corners, CORNER_HEADER,
            f"Over every searched row and grid point of the cell's critical-charge CSV, as it prints them. Laid "
            f"out as the 6T cell table of {THESIS}, section 8.1, with a row per corner.", 150)
 

@@ -1,7 +1,9 @@
+import io
 import json
 import re
 import shutil
 
+import matplotlib
 import pytest
 
 from amquell import AmquellError, cli, config, csvout, datasheet, ser
@@ -307,3 +309,73 @@ def test_corners_of_one_run_share_a_line():
     result = {"run": "RUN", "rows": [{"run": "RUN"}], "supply": None}
     lines = datasheet.runs_of({"tt": dict(result, supply={"run": "SUPPLY"}), "ff": result, "ss": result})
     assert lines == ["tt: cell files RUN, supply sweep SUPPLY", "ff, ss: cell files RUN"]
+
+
+# table layout
+
+def text_extents(figure, dpi=100):
+    """Every table cell of the figure drawn by Agg, as (cell box, text box) in pixels, and the same in points with
+    the text measured by the PDF renderer of the core fonts."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.backends.backend_pdf import PdfFile, RendererPdf
+    from matplotlib.table import Table
+
+    figure.set_dpi(dpi)
+    canvas = FigureCanvasAgg(figure)
+    canvas.draw()
+    raster = canvas.get_renderer()
+    vector = RendererPdf(PdfFile(io.BytesIO()), 72, *datasheet.PAGE_POINTS[::-1])
+    drawn, printed = [], []
+    for table in [child for axes in figure.axes for child in axes.get_children() if isinstance(child, Table)]:
+        for cell in table.get_celld().values():
+            box, text = cell.get_window_extent(raster), cell.get_text()
+            drawn.append((box, text.get_window_extent(raster), text.get_text()))
+            width = max(vector.get_text_width_height_descent(line, text.get_fontproperties(), ismath=False)[0]
+                        for line in text.get_text().split("\n"))
+            printed.append((box.width * 72 / dpi, width, text.get_text()))
+    return drawn, printed
+
+
+@pytest.mark.parametrize("state, node", [
+    ("A=1 B=1", "noxref_6"),
+    ("A1=1 A2=0 B1=1 B2=0 C=1", "PM_AOI22xp5_ASAP7_75t_SL%noxref_6"),
+    ("A=1 B=1", "n" * 90),
+])
+def test_every_table_cell_fits_its_column(tmp_path, state, node):
+    page = datasheet.page_of(profile(tmp_path, ["tt"]), case_build(tmp_path), CELL)
+    page.strikes = [row[:3] + [state, node, "physerd 200 ps"] + row[6:] for row in page.strikes]
+    with matplotlib.rc_context(datasheet.styled()):
+        figure = datasheet.draw(page)
+        assert len(datasheet.pdf_bytes(figure)) < datasheet.PAGE_LIMIT
+        drawn, printed = text_extents(figure)
+    assert len(drawn) == 3 * 7 + 4 * 3 + 4 * 10
+    for box, text, said in drawn:
+        assert box.x0 <= text.x0 and text.x1 <= box.x1 and box.y0 <= text.y0 and text.y1 <= box.y1, said
+    for column, width, said in printed:
+        assert width <= column, said
+    joined = [said.replace("\n", "") for _, _, said in drawn]
+    assert node in joined and state.replace(" ", "") in [said.replace(" ", "") for said in joined]
+
+
+def test_wrapping_breaks_at_spaces_then_between_letters():
+    def measure(text):
+        return len(text)
+    assert datasheet.wrapped("A=1 B=1 C=0", 7, measure) == ["A=1 B=1", "C=0"]
+    assert datasheet.wrapped("noxref_6 Y", 4, measure) == ["noxr", "ef_6", "Y"]
+    assert datasheet.wrapped("", 4, measure) == [""]
+
+
+def test_columns_take_their_text_width_and_share_the_rest():
+    assert datasheet._shared([10, 30], [10, 30], 80) == [20, 60]
+    # the widest column is narrowed first, never below its longest word
+    assert datasheet._shared([10, 50, 40], [10, 20, 30], 80) == pytest.approx([10, 35, 35])
+    assert datasheet._shared([10, 50, 40], [10, 20, 38], 80) == pytest.approx([10, 32, 38])
+    assert datasheet._shared([30, 60], [20, 60], 40) == pytest.approx([20, 20])
+
+
+def test_tables_that_reach_the_corner_table_are_refused(tmp_path):
+    page = datasheet.page_of(profile(tmp_path, ["tt"]), case_build(tmp_path), CELL)
+    page.strikes = [row[:4] + ["n" * 90] + row[5:] for row in page.strikes] * 4
+    with matplotlib.rc_context(datasheet.styled()):
+        with pytest.raises(AmquellError, match=f"strike and SER tables of {CELL} reach 0.[0-9]+ of the page height"):
+            datasheet.draw(page)
