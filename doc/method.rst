@@ -409,7 +409,7 @@ Supply sweep
 
 The datasheet plots critical charge against supply. For every cell with critical charge at the corner of ``[datasheet]`` (tt), ``amquell supply`` takes the row of least critical charge of each output from the last playback pass, that is its input state, struck net and strike kind. It searches that node, watched at that output, at each supply of ``supplies_v`` (0.50 to 0.80 V in steps of 0.05 V) with every pulse spec at each of its constants and at the one fanout ``fanout`` (4). Only VDD is replaced, for the cell, its INVx1 loads and the input levels. The corner's model file and temperature stay, and the search and its limits are those of the table. The input states, levels and cones come from the operating points at the corner's own supply. An output whose least value is refused is not swept, and the record gives its reason. A sweep that ends in an error is kept as ``failed`` points that carry the error, the job writes ``supply.failed.json`` in place of ``supply.json``, and it fails.
 
-The cell command copies the record into the cell's JSON under ``supply`` and writes ``<cell>.supply.csv``. Its first line gives the shared fields (cell, flavour, corner, models, temp, extrapolated, fanout, the axis of each spec and the run), and its columns are output, state, node, strike, pulse, vdd, tau_ps and charge_fc, the charge printed to four significant figures or as ``no_flip`` or ``failed``. A record made with other ``[datasheet]`` settings or on another node than the least value is refused. These rows belong to the datasheet only and enter no Liberty file.
+The cell command copies the record into the cell's JSON under ``supply`` and writes ``<cell>.supply.csv``. Its first line gives the shared fields (cell, flavour, corner, models, temp, extrapolated, fanout, the axis of each spec and the run), and its columns are output, state, node, strike, pulse, vdd, tau_ps and charge_fc, the charge printed to four significant figures or as ``no_flip`` or ``failed``. A record made with other ``[datasheet]`` settings or on another node than the least value is refused. Each row of the record must hold exactly one point at every supply of ``supplies_v`` and every constant of its spec, and a missing, doubled or extra point is refused with its supply and constant. These rows belong to the datasheet only and enter no Liberty file.
 
 Datasheet
 ---------
@@ -434,10 +434,14 @@ Datasheet
 
 Every corner of ``[corners]`` has a row, and one without a value says why (not in the profile, outside the charge scope, or not in the build). The page names its runs, and the example-value note where the SER used the example ``[ser]``.
 
+Each row of the corner table is read over the grid of its own pulse spec, the spec's constants times the fanouts of the last playback pass as the cell JSON gives them. Refinement adds constants to one spec only, so the CSV has columns that the rows of the other spec leave empty. An empty cell on a row's own grid, a value off it, and a CSV of another run than the cell JSON are refused. A cell JSON without a key that the page reads is refused with the file and the place of the key (``rows[1].charges``).
+
+The columns of every table are sized from their text. Each text is measured in the PDF core font and in matplotlib's raster font (DejaVu Sans), whichever is wider, because a rendering of the page may take either. A table is set at 6.5 pt where every cell fits on one line, else at the largest size down to 5 pt where only the headings must be broken at spaces. Below that the widest columns are narrowed and their cells broken at spaces, and a word wider than its column is cut between letters. Where the strike and SER tables would reach the corner table, the page is refused.
+
 Trends
 ------
 
-The thesis finds critical charge rising with supply and with fanout (Analysis of Soft Error Rates for future technologies, sections 9.2 and 9.4). ``make qa`` prints, for each output of each cell with critical charge, the sign of dQcrit/dVDD over the supply sweep and of dQcrit/dfanout over the grid as findings that neither pass nor miss. Each interval between neighbouring supplies or fanouts rises, falls, or is flat where the two charges lie within the search resolution (1.01) of each other, because each charge is the top of a bracket of that width. The summary finding counts the intervals of each kind. An interval whose sign is not the thesis's is a finding of its own that names the node, pulse, constant, both ends and both charges. An interval with a ``no_flip`` or ``failed`` end is left out and named. A cell at the ``[datasheet]`` corner without a supply record is a miss.
+The thesis finds critical charge rising with supply and with fanout (Analysis of Soft Error Rates for future technologies, sections 9.2 and 9.4). ``make qa`` prints, for each output of each cell with critical charge, the sign of dQcrit/dVDD over the supply sweep and of dQcrit/dfanout over the grid as findings that neither pass nor miss. Each interval between neighbouring supplies or fanouts rises, falls, or is flat where the two charges lie within the search resolution (1.01) of each other, because each charge is the top of a bracket of that width. The summary finding counts the intervals of each kind. An interval whose sign is not the thesis's is a finding of its own that names the node, pulse, constant, both ends and both charges. An interval with a ``no_flip`` or ``failed`` end is left out and named. A cell at the ``[datasheet]`` corner without a supply record is a miss, and so is a record that lacks a point at some supply and constant, with both named, so that no interval spans the gap.
 
 Rules on the written files
 --------------------------
