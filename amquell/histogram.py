@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import statistics
 from pathlib import Path
@@ -8,8 +9,41 @@ from amquell import AmquellError, report
 PARTS = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 IMAGE_LIMIT = 50 * 1024
 
+# signoff prints each delay and slew of its reference table to six significant figures
+PRINTED_FIGURES = 6
+
+# float arithmetic only: the same values summed in another order
+ARITHMETIC = 1e-9
+
 # the reference item of signoff: "2.5365 % (at most 25), the median of 5488 entries; CELL is furthest, at 2.79%"
 REFERENCE_TEXT = re.compile(r"the median of (\d+) entries; (\S+) is furthest, at ([0-9.]+)%")
+
+
+def reach(value):
+    """Half a unit in the last printed figure of a value of the reference table."""
+    if value == 0:
+        return 0.0
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - PRINTED_FIGURES + 1)
+
+
+def magnitude_range(entry):
+    """The least and greatest error magnitude in % of a point whose own and kit values each lie within their reach."""
+    own, kit = entry["own_ps"], entry["kit_ps"]
+    ends = [100 * (mine - theirs) / theirs for mine in (own - reach(own), own + reach(own))
+            for theirs in (kit - reach(kit), kit + reach(kit))]
+    low, high = min(ends), max(ends)
+    if low >= 0:
+        return low, high
+    if high <= 0:
+        return -high, -low
+    return 0.0, max(-low, high)
+
+
+def median_range(entries):
+    """The least and greatest median that the printed figures allow: each order statistic, and so the mean of the
+    two middle values of an even count, lies between that of the least magnitudes and that of the greatest."""
+    ranges = [magnitude_range(entry) for entry in entries]
+    return statistics.median(low for low, _ in ranges), statistics.median(high for _, high in ranges)
 
 
 def corner_figures(errors):
@@ -26,12 +60,14 @@ def corner_figures(errors):
         where = min((key for key, value in chosen.items() if abs(value) == worst))
         figures[part] = {"points": len(chosen), "median": median, "p90": p90, "worst": worst,
                          "worst_signed": chosen[where], "worst_at": where}
+    figures["median_range"] = median_range(errors.values())
     per_cell = {}
     for key, value in errors.items():
-        per_cell.setdefault(key[0], []).append(abs(value["pct"]))
-    medians = {cell: statistics.median(values) for cell, values in per_cell.items()}
+        per_cell.setdefault(key[0], []).append(value)
+    medians = {cell: statistics.median(abs(value["pct"]) for value in values) for cell, values in per_cell.items()}
     figures["furthest"] = max(sorted(medians), key=lambda cell: medians[cell])
     figures["furthest_median"] = medians[figures["furthest"]]
+    figures["furthest_range"] = median_range(per_cell[figures["furthest"]])
     return figures
 
 
@@ -54,15 +90,21 @@ def signoff_reference(report_path, corner):
 
 
 def against_signoff(figures, given, corner):
-    """The corner's figures against signoff's, each to the precision that signoff printed it."""
+    """The corner's figures against signoff's: the medians within what the printed figures of the reference table
+    allow, the furthest median also to the digits that signoff printed it with, and the counts and cell exactly."""
     misses = []
-    if abs(figures["all"]["median"] - given["median"]) > 1e-9 * max(1.0, given["median"]):
-        misses.append(f"median {figures['all']['median']:.6g} % against signoff's {given['median']:.6g} %")
+    low, high = figures["median_range"]
+    slack = ARITHMETIC * max(1.0, abs(given["median"]))
+    if not low - slack <= given["median"] <= high + slack:
+        misses.append(f"median {figures['all']['median']:.6g} % against signoff's {given['median']:.6g} %, outside "
+                      f"{low:.6g} to {high:.6g} % that the table's printed figures allow")
     if figures["points"] != given["points"]:
         misses.append(f"{figures['points']} points against signoff's {given['points']}")
     decimals = len(given["printed"].partition(".")[2])
+    half = 0.5 * 10 ** -decimals
+    low, high = figures["furthest_range"]
     if (figures["furthest"] != given["furthest"]
-            or round(figures["furthest_median"], decimals) != round(given["furthest_median"], decimals)):
+            or not low - half - slack <= given["furthest_median"] <= high + half + slack):
         misses.append(f"furthest cell {figures['furthest']} at {figures['furthest_median']:.{decimals}f} % against "
                       f"signoff's {given['furthest']} at {given['printed']} %")
     if misses:

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 
 import pytest
@@ -80,3 +81,46 @@ def test_image_over_the_limit_fails(tmp_path):
     with pytest.raises(AmquellError, match="over the 100-byte limit"):
         histogram.draw("R", errors, tmp_path / "histogram_R.png", limit=100)
     assert not (tmp_path / "histogram_R.png").exists()
+
+
+def with_median(value):
+    def given(data):
+        figures = {"kit_median_error_tt_plain_pct": {"value": value}}
+        return {**data, "checks": {"reference": {**data["checks"]["reference"], "figures": figures}}}
+    return given
+
+
+def with_furthest(printed):
+    def given(data):
+        return json.loads(json.dumps(data).replace("at 4%", f"at {printed}%"))
+    return given
+
+
+# The two middle points are 9.7 against 10 (3 %) and 10.4 against 10 (4 %). Each value stands for any value within
+# half a unit in its sixth figure (5e-6 for 9.7, 5e-5 for 10 and 10.4), so |error| lies in 2.999465 to 3.000535 and
+# in 3.998980 to 4.001020, and the median in 3.4992225 to 3.5007775. NAND2xp33's median, 4 % at points of 3, 4 and
+# 10 %, lies in 3.998980 to 4.001020, and a figure printed to three decimals may be 0.0005 off it.
+@pytest.mark.parametrize("given", [with_median(3.50077), with_median(3.49923), with_median(3.5),
+                                   with_furthest("4.001"), with_furthest("3.999")])
+def test_signoff_figure_inside_the_printed_reach_passes(tmp_path, given):
+    histogram.run(signoff_folder(tmp_path, given=given), "R", ["tt"], tmp_path / "out")
+
+
+@pytest.mark.parametrize("given, said", [
+    (with_median(3.50078), "median 3.5 % against signoff's 3.50078 %, outside 3.49922 to 3.50078 %"),
+    (with_median(3.49922), "median 3.5 % against signoff's 3.49922 %, outside 3.49922 to 3.50078 %"),
+    (with_furthest("4.002"), "furthest cell NAND2xp33_ASAP7_75t_R at 4.000 % against signoff's NAND2xp33_ASAP7_75t_R "
+                             "at 4.002 %"),
+    (with_furthest("3.998"), "against signoff's NAND2xp33_ASAP7_75t_R at 3.998 %"),
+])
+def test_signoff_figure_past_the_printed_reach_fails(tmp_path, given, said):
+    with pytest.raises(AmquellError, match=re.escape(said)):
+        histogram.run(signoff_folder(tmp_path, given=given), "R", ["tt"], tmp_path / "out")
+
+
+def test_reach_is_half_a_unit_in_the_sixth_figure():
+    assert histogram.reach(9.7) == pytest.approx(5e-6) and histogram.reach(10.0) == pytest.approx(5e-5)
+    assert histogram.reach(145.8) == pytest.approx(5e-4) and histogram.reach(0.0123456) == pytest.approx(5e-8)
+    assert histogram.magnitude_range({"own_ps": 10.4, "kit_ps": 10.0}) == pytest.approx((3.998980, 4.001020), abs=1e-6)
+    # an error whose range crosses zero reaches down to zero
+    assert histogram.magnitude_range({"own_ps": 10.0, "kit_ps": 10.0})[0] == 0.0
