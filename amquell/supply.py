@@ -140,6 +140,8 @@ def check_grid(points, supplies, constants, where):
         key = (point["vdd"], point["tau_ps"])
         counts[key] = counts.get(key, 0) + 1
     for (vdd, tau), count in counts.items():
+        if vdd not in supplies:
+            raise AmquellError(f"{where}: a point at {vdd:g} V, which is not one of supplies_v")
         if tau not in constants:
             raise AmquellError(f"{where}: a point at {vdd:g} V and {tau:g} ps, which is not one of the constants "
                                f"{', '.join(f'{c:g}' for c in constants)} ps")

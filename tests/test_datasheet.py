@@ -211,6 +211,36 @@ def test_supply_points_without_a_charge_stay_marks():
         datasheet.supply_series(record, "case.json")
 
 
+def supply_record(*taus):
+    """Two rows of dexp at 0.5 and 0.6 V, each at the constants given."""
+    row = {"state": "A=0", "node": "Y", "strike": "nmos_drain", "pulse": "dexp", "axis": "tau_fall_ps"}
+    return {"supplies_v": [0.5, 0.6], "refused": {},
+            "rows": [dict(row, output=output, points=[{"vdd": vdd, "tau_ps": tau, "charge_fc": vdd * tau}
+                                                      for vdd in (0.5, 0.6) for tau in taus])
+                     for output in ("Y", "Z")]}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda r: r["rows"][1]["points"].pop(3), r"supply row 1 \(dexp\): no point at 0.6 V and 10 ps"),
+    (lambda r: r["rows"][0]["points"].pop(0), r"supply row 0 \(dexp\): no point at 0.5 V and 5 ps"),
+    (lambda r: r["rows"][0]["points"].append(dict(r["rows"][0]["points"][1])),
+     r"supply row 0 \(dexp\): 2 points at 0.5 V and 10 ps"),
+    (lambda r: r["rows"][1]["points"].append({"vdd": 0.7, "tau_ps": 5.0, "charge_fc": 1.0}),
+     r"supply row 1 \(dexp\): a point at 0.7 V, which is not one of supplies_v"),
+    (lambda r: r["rows"][0]["points"].append({"vdd": 0.5, "tau_ps": 20.0, "charge_fc": 1.0}),
+     r"supply row 0 \(dexp\): no point at 0.6 V and 20 ps"),
+    (lambda r: r["rows"][1]["points"].append({"vdd": 0.5, "tau_ps": 20.0, "charge_fc": 1.0}),
+     r"supply row 0 \(dexp\): no point at 0.5 V and 20 ps; 0.6 V and 20 ps"),
+    (lambda r: r.pop("supplies_v"), "the supply record has no supplies_v"),
+])
+def test_supply_series_without_a_whole_grid_fails(edit, message):
+    record = supply_record(5.0, 10.0)
+    assert len(datasheet.supply_series(record, "case.json")[0]) == 4
+    edit(record)
+    with pytest.raises(AmquellError, match=f"^case.json.*{message}"):
+        datasheet.supply_series(record, "case.json")
+
+
 def test_least_rows_take_the_least_in_either_order():
     rows = [row("A=0", "nmos_drain", {"q_t5_f1": 1.5}), row("A=1", "pmos_drain", {"q_t5_f1": 1.2})]
     for ordered in (rows, rows[::-1]):
