@@ -9,7 +9,7 @@ from amquell import AmquellError, report
 PARTS = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 IMAGE_LIMIT = 50 * 1024
 
-# signoff prints each delay and slew of its reference table to six significant figures
+# no delay or slew of signoff's reference table is printed to more than six significant figures
 PRINTED_FIGURES = 6
 
 # float arithmetic only: the same values summed in another order

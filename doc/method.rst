@@ -469,7 +469,7 @@ The first set is characterised and signed off one flavour at a time (profiles ``
 
 Every job runs through ``amquell job``, which keeps the job log and prints the progress line (README). The parallel efficiency of a run is the sum of its job times over its wall time times the cores, from that log (``amquell jobs``).
 
-``make histogram`` reads the reference tables that ``signoff`` leaves, ``models/reference.<corner>.csv``, with the error of every delay and slew point against the kit's own table of that corner. It draws the signed error of delay and of slew, the three corners overlaid, and writes a table of the median, the 90th percentile and the worst magnitude per corner, with the point of the worst. The number of points of each corner and the cell whose median error is greatest must equal those that ``signoff`` reports. The table prints each own and kit value to six significant figures, so a value that ``signoff`` compared may differ from the printed one by up to half a unit in its sixth figure. Each point's error magnitude therefore lies in a range, and every order statistic of the magnitudes, the mean of the two middle values of an even count included, lies between that of the least and that of the greatest ends. The median of each corner that ``signoff`` reports must lie in that range of the median, and the median of the furthest cell in its own range widened by half a unit in the last decimal that ``signoff`` printed. Otherwise the command fails.
+``make histogram`` reads the reference tables that ``signoff`` leaves, ``models/reference.<corner>.csv``, with the error of every delay and slew point against the kit's own table of that corner. It draws the signed error of delay and of slew, the three corners overlaid, and writes a table of the median, the 90th percentile and the worst magnitude per corner, with the point of the worst. The number of points of each corner and the cell whose median error is greatest must equal those that ``signoff`` reports. No own or kit value in the tables of the CI sample's sign-off has more than six significant figures. A printed value is therefore taken to stand for any value within half a unit in its sixth figure, the most by which the value that ``signoff`` compared can differ from it. Each point's error magnitude therefore lies in a range, and every order statistic of the magnitudes, the mean of the two middle values of an even count included, lies between that of the least and that of the greatest ends. The median of each corner that ``signoff`` reports must lie in that range of the median, and the median of the furthest cell in its own range widened by half a unit in the last decimal that ``signoff`` printed. Otherwise the command fails.
 
 ``amquell corners`` gives, per cell and output, the least critical charge and the relative SER at ss, tt and ff. More supply and faster devices give more restoring current, so the charge is expected to rise from ss to tt to ff. An output in another order is named with the state, node, pulse and grid point of its least charge at each corner, as a finding and not a miss.
 
