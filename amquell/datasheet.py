@@ -1,12 +1,14 @@
 import io
+import json
 import logging
 import math
 import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from amquell import AmquellError, config as configuration, csvout, ser
-from amquell.layout import Layout, fetch
+from amquell import AmquellError, config as configuration, csvout, ser, supply
+from amquell.layout import Layout
+from amquell.search import point_key
 from amquell.table import FAILED, NO_FLIP
 
 PAGE_LIMIT = 50 * 1024
@@ -51,6 +53,42 @@ class Page:
     notes: list
 
 
+# the cell JSON
+
+class Fields(dict):
+    """A table of a cell JSON whose missing key is refused with the file and the key's place in it."""
+
+    def __init__(self, items, source, place):
+        super().__init__(items)
+        self.source, self.place = source, place
+
+    def __missing__(self, key):
+        raise AmquellError(f"{self.source}: no key {self.place}.{key}" if self.place else
+                           f"{self.source}: no key {key}")
+
+
+def _fields(value, source, place=""):
+    if isinstance(value, dict):
+        return Fields({key: _fields(item, source, f"{place}.{key}" if place else key) for key, item in value.items()},
+                      source, place)
+    if isinstance(value, list):
+        return [_fields(item, source, f"{place}[{number}]") for number, item in enumerate(value)]
+    return value
+
+
+def cell_record(path):
+    """The cell JSON, each of its tables naming the file and place of a key that it lacks."""
+    if not path.is_file():
+        raise AmquellError(f"{path} is missing: run its make target first")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise AmquellError(f"{path}: not a JSON record ({error})") from None
+    if not isinstance(record, dict):
+        raise AmquellError(f"{path}: not a JSON table")
+    return _fields(record, path)
+
+
 # charges and series
 
 def charge_of(value, where):
@@ -86,9 +124,9 @@ def grid_series(rows, where):
     series = []
     for number, row in enumerate(rows):
         place = f"{where} row {number}"
-        if row.get("status") != "searched":
+        if row["status"] != "searched":
             continue
-        charges = row.get("charges")
+        charges = row["charges"]
         if not isinstance(charges, dict) or not charges:
             raise AmquellError(f"{place}: a searched row without charges")
         found = {}
@@ -102,13 +140,20 @@ def grid_series(rows, where):
 
 
 def supply_series(record, where):
-    """The supply record's points per row and pulse constant, over the supplies; and its refused outputs."""
+    """The supply record's points per row and pulse constant, over the supplies; and its refused outputs.
+
+    Every row holds one point at each supply of the record and each constant that the record holds for its spec, so
+    that no interval spans a missing point.
+    """
     if not isinstance(record, dict) or not isinstance(record.get("rows"), list):
         raise AmquellError(f"{where}: the supply record holds no rows")
-    refused = record.get("refused", {})
+    refused = record.get("refused")
     if not isinstance(refused, dict):
         raise AmquellError(f"{where}: the supply record's refused outputs are not a table")
-    series = []
+    supplies = record.get("supplies_v")
+    if not isinstance(supplies, list) or not supplies:
+        raise AmquellError(f"{where}: the supply record has no supplies_v")
+    series, constants = [], {}
     for number, row in enumerate(record["rows"]):
         place = f"{where} supply row {number}"
         names = {key: _text(row, key, place) for key in ("output", "state", "node", "strike", "pulse", "axis")}
@@ -118,24 +163,25 @@ def supply_series(record, where):
         for point in row["points"]:
             vdd, tau = _positive(point, "vdd", place), _positive(point, "tau_ps", place)
             found.setdefault(tau, []).append((vdd, charge_of(point.get("charge_fc"), f"{place}, {vdd:g} V")))
+        constants.setdefault(names["pulse"], set()).update(found)
         for tau, points in sorted(found.items()):
-            supplies = [vdd for vdd, _ in points]
-            if len(set(supplies)) != len(supplies):
-                raise AmquellError(f"{place}: two points at one supply and {tau:g} ps")
             series.append({**names, "tau_ps": tau, "points": sorted(points, key=lambda point: point[0])})
+    for number, row in enumerate(record["rows"]):
+        supply.check_grid(row["points"], supplies, sorted(constants[row["pulse"]]),
+                          f"{where} supply row {number} ({row['pulse']})")
     return series, {str(output): str(reason) for output, reason in refused.items()}
 
 
 def least_rows(result):
     """Each output's least row (state, node and strike of its least value), or why it has none."""
     found = {}
-    for output in result.get("outputs", []):
-        least = (result.get("least") or {}).get(output)
-        if not least or least.get("charge_fc") is None:
-            found[output] = (least or {}).get("reason") or "no least value"
+    for output in result["outputs"]:
+        least = result["least"][output]
+        if least["charge_fc"] is None:
+            found[output] = least["reason"] or "no least value"
             continue
         for row in result["rows"]:
-            if (row.get("status") == "searched" and row["output"] == output and row["state"] == least["state"]
+            if (row["status"] == "searched" and row["output"] == output and row["state"] == least["state"]
                     and row["node"] == least["node"] and row["pulse"] == least["pulse"]
                     and row["charges"].get(least["point"]) == least["charge_fc"]):
                 found[output] = {"state": row["state"], "node": row["node"], "strike": row["strike"],
@@ -174,14 +220,22 @@ def corner_state(cfg, build, cell, corner):
     layout = Layout(build, cell, corner)
     if not layout.result.is_file():
         return None, f"not in the build ({layout.result.name} is missing)"
-    result = fetch(layout.result)
-    if not result.get("charge"):
+    result = cell_record(layout.result)
+    if not result["charge"]:
         return None, f"not in the build ({layout.result.name} was assembled without critical charge)"
     return result, ""
 
 
 def _stat(value):
     return f"{value:.4g}"
+
+
+def row_grids(result):
+    """The grid point keys of each pulse spec at the cell's last playback pass: the spec's constants times the
+    fanouts."""
+    grid = result["playback"]["grid"]
+    return {spec: {point_key(tau, fanout) for tau in axis for fanout in grid["fanouts"]}
+            for spec, axis in grid["axes"].items()}
 
 
 def corner_table(cfg, build, cell):
@@ -201,23 +255,40 @@ def corner_table(cfg, build, cell):
             reason = "not in the profile"
         elif not cfg.has_charge(cell, corner):
             reason = "outside the charge scope"
-        path = Layout(build, cell, corner).output("qcrit.csv")
-        if reason is None and not path.is_file():
+        layout = Layout(build, cell, corner)
+        path = layout.output("qcrit.csv")
+        if reason is None and not (path.is_file() and layout.result.is_file()):
             reason = "not in the build"
         if reason is not None:
             rows.append(head + ["no value"] * 3 + ["-", "-", "-", reason])
             continue
 
-        _, points, table = csvout.read_cell(path)
+        # each spec has its own constants, and a refined spec adds columns that the other spec's rows leave empty
+        result = cell_record(layout.result)
+        shared, points, table = csvout.read_cell(path)
+        if shared["run"] != result["run"]:
+            raise AmquellError(f"{path} is of run {shared['run']} and {layout.result} of run {result['run']}: "
+                               f"assemble the cell again")
+        grids = row_grids(result)
         values, counts = [], {NO_FLIP: 0, FAILED: 0}
         for row in table:
             if row["status"] != "searched":
                 continue
+            where = f"{path}: searched row {row['state']} {row['node']} {row['strike']} {row['pulse']}"
+            if row["pulse"] not in grids:
+                raise AmquellError(f"{where}: {layout.result} holds no grid of pulse {row['pulse']}")
+            grid = grids[row["pulse"]]
+            absent = sorted(grid - set(points))
+            if absent:
+                raise AmquellError(f"{where} has no column {', '.join(absent)} of its grid")
             for point in points:
                 text = row[point]
+                if point not in grid:
+                    if text:
+                        raise AmquellError(f"{where} has a value at {point}, off its grid in {layout.result.name}")
+                    continue
                 if not text:
-                    raise AmquellError(f"{path}: searched row {row['state']} {row['node']} {row['strike']} "
-                                       f"{row['pulse']} has no value at {point}")
+                    raise AmquellError(f"{where} has no value at {point}")
                 if text in counts:
                     counts[text] += 1
                 else:
@@ -267,12 +338,12 @@ def pulse_panels(cfg, result, where):
 def supply_panels(result, corner, where):
     if result is None:
         return []
-    record = result.get("supply")
+    record = result["supply"]
     if record is None:
         return [Panel("no supply sweep", "VDD (V)", note=f"The cell JSON at {corner} has no supply record.")]
     series, refused = supply_series(record, where)
     panels = []
-    for output in result.get("outputs", []):
+    for output in result["outputs"]:
         if output in refused:
             panels.append(Panel(f"{output}: no supply sweep", "VDD (V)", note=f"{output}: {refused[output]}"))
             continue
@@ -338,14 +409,14 @@ def strike_rows(result, where):
 
 def rate_rows(cfg, build, result, corner):
     """Relative SER per strike kind and in total, at fanout 1 and each spec's shortest constant, and its caption."""
-    figures = result.get("ser")
+    figures = result["ser"]
     if not figures:
         return [], f"No relative SER: the cell JSON at {corner} holds no SER record."
     layout = Layout(build, result["cell"], corner)
     path = layout.output("ser.csv")
     caption = (f"Relative SER at {corner}, fanout 1 and the shortest constant of each spec, in {figures['unit']}, "
                f"Qs {figures['qs_fc']['nmos_drain']:g} and {figures['qs_fc']['pmos_drain']:g} fC")
-    if figures.get("example"):
+    if figures["example"]:
         caption += ", example Qs and flux values"
     caption += "."
     specs = list(figures["figures"])
@@ -365,7 +436,7 @@ def rate_rows(cfg, build, result, corner):
     for spec in specs:
         figure = figures["figures"][spec]
         text = f"{figure['total']:.3g}"
-        if figure.get("bounded_nodes"):
+        if figure["bounded_nodes"]:
             text += f" (bound {figure['bound']:.3g})"
         totals.append(text)
     return rows + [totals], caption
@@ -379,7 +450,7 @@ def runs_of(results):
         line = f"cell files {result['run']}"
         if sweeps and sweeps != [result["run"]]:
             line += f", sweeps {', '.join(sweeps)}"
-        if isinstance(result.get("supply"), dict) and result["supply"].get("run"):
+        if isinstance(result["supply"], dict):
             line += f", supply sweep {result['supply']['run']}"
         corners.setdefault(line, []).append(corner)
     return [f"{', '.join(names)}: {line}" for line, names in corners.items()]
@@ -421,8 +492,8 @@ def page_of(cfg, build, cell):
     lines += [f"Runs at {line}" for line in runs_of(results)] or ["No cell file of the build holds critical charge."]
     axes = ", ".join(f"{spec.name} {spec.axis}" for spec in cfg.pulses)
     shortest = ", ".join(f"{spec.name} {spec.axis_values[0]:g} ps" for spec in cfg.pulses)
-    record = chosen.get("supply") if chosen else None
-    fanout = f", fanout {record['fanout']}" if isinstance(record, dict) and "fanout" in record else ""
+    record = chosen["supply"] if chosen else None
+    fanout = f", fanout {record['fanout']}" if isinstance(record, dict) else ""
     legends = {"pulse": f"colour: fanout (INVx1 loads), line: pulse spec ({axes})",
                "supply": f"colour: pulse constant, line: pulse spec ({axes})",
                "fanout": f"colour: corner, line: pulse spec at its shortest constant ({shortest})"}
@@ -549,21 +620,138 @@ def _group(figure, left, row, heading, panels, legend_title, empty):
         _legend(figure, (left + PLOT_WIDTH / 2, bottom - 0.04), colours, styles, marked, legend_title)
 
 
-def _table(figure, box, rows, header, widths, caption="", width=70):
+# tables: columns sized from their text, in points of the A4 page
+PAGE_POINTS = (8.27 * 72, 11.69 * 72)
+TABLE_SIZES = (6.5, 6.0, 5.5, 5.0)
+CELL_MARGIN = 2.0
+ROW_HEIGHT = 0.016
+LINE_SPACING = 1.25
+CORNER_TOP = 0.285
+STRIKE_HEADER = ["output", "strike", "least Qcrit (fC)", "state", "node", "pulse", "fanout"]
+
+
+class Measure:
+    """Text width in points, the greater of the PDF core font's and matplotlib's own raster font's.
+
+    The page is written with the core fonts, whose widths come from their AFM files, and a raster of the page
+    takes DejaVu Sans, which is wider in most letters and narrower in some, so a column must hold both.
+    """
+
+    def __init__(self):
+        from matplotlib.backends.backend_agg import RendererAgg
+        from matplotlib.backends.backend_pdf import PdfFile, RendererPdf
+
+        # the raster font at a fine resolution, so that hinting at a coarse one does not widen every column
+        self.raster = 288
+        self.renderers = [(RendererPdf(PdfFile(io.BytesIO()), 72, *PAGE_POINTS[::-1]), 1.0),
+                          (RendererAgg(*(round(side * self.raster / 72) for side in PAGE_POINTS), self.raster),
+                           72 / self.raster)]
+
+    def __call__(self, text, size, bold=False):
+        from matplotlib.font_manager import FontProperties
+
+        if not text:
+            return 0.0
+        font = FontProperties(size=size, weight="bold" if bold else "normal")
+        return max(renderer.get_text_width_height_descent(line, font, ismath=False)[0] * scale
+                   for renderer, scale in self.renderers for line in text.split("\n"))
+
+
+def wrapped(text, width, measure):
+    """Lines no wider than width, broken at spaces; a word wider than width alone is cut between letters."""
+    lines = []
+    for word in text.split():
+        joined = f"{lines[-1]} {word}" if lines else word
+        if lines and measure(joined) <= width:
+            lines[-1] = joined
+            continue
+        while len(word) > 1 and measure(word) > width:
+            cut = next((end for end in range(len(word) - 1, 0, -1) if measure(word[:end]) <= width), 1)
+            lines.append(word[:cut])
+            word = word[cut:]
+        lines.append(word)
+    return lines or [""]
+
+
+def _shared(natural, least, total):
+    """Column widths that fill total: each its natural width and the spare in proportion; where the natural widths do
+    not fit, the widest columns are narrowed to one cap, never below the least, and where the least do not fit, the
+    widest are narrowed below it."""
+    if sum(natural) <= total:
+        return [width * total / sum(natural) for width in natural]
+    if sum(least) >= total:
+        return _shared(least, [0.0] * len(least), total)
+    low, high = 0.0, max(natural)
+    for _ in range(60):
+        cap = (low + high) / 2
+        if sum(max(floor, min(width, cap)) for width, floor in zip(natural, least)) > total:
+            high = cap
+        else:
+            low = cap
+    return [max(floor, min(width, low)) for width, floor in zip(natural, least)]
+
+
+@dataclass
+class Fitted:
+    size: float
+    widths: list
+    header: list
+    rows: list
+
+    def lines(self):
+        return [max(text.count("\n") + 1 for text in row) for row in [self.header] + self.rows]
+
+
+def fit_table(header, rows, total, measure):
+    """Column widths in points and the text of every cell broken to its column.
+
+    The largest size of TABLE_SIZES is taken at which every cell stands on one line, else the largest at which only
+    headings are broken at spaces. At the least size the widest columns are narrowed further, and their cells broken.
+    """
+    columns = list(zip(header, *rows))
+    for size in TABLE_SIZES:
+        def width(text, bold, size=size):
+            return measure(text, size, bold) + 2 * CELL_MARGIN
+        body = [max([width(text, False) for text in column[1:]], default=0.0) for column in columns]
+        heading = [width(column[0], True) for column in columns]
+        word = [max(width(part, True) for part in column[0].split() or [""]) for column in columns]
+        fits = [natural for natural in ([max(pair) for pair in zip(body, heading)],
+                                        [max(pair) for pair in zip(body, word)]) if sum(natural) <= total]
+        if fits:
+            widths = _shared(fits[0], fits[0], total)
+            break
+    else:
+        least = [max(width(part, n == 0) for n, text in enumerate(column) for part in text.split() or [""])
+                 for column in columns]
+        widths = _shared([max(pair) for pair in zip(body, word)], least, total)
+
+    def broken(text, column, bold):
+        room = widths[column] - 2 * CELL_MARGIN
+        return "\n".join(wrapped(text, room, lambda line: measure(line, size, bold)))
+    return Fitted(size, widths, [broken(text, n, True) for n, text in enumerate(header)],
+                  [[broken(text, n, False) for n, text in enumerate(row)] for row in rows])
+
+
+def _table(figure, measure, box, rows, header, caption="", width=70):
     left, top, right = box
     if caption:
         figure.text(left, top, "\n".join(textwrap.wrap(caption, width)), fontsize=6.5, va="top", linespacing=1.3)
         top -= 0.012 * (len(textwrap.wrap(caption, width)) + 0.6)
     if not rows:
         return top
-    height = 0.016 * (len(rows) + 1)
+    fitted = fit_table(header, rows, (right - left) * PAGE_POINTS[0], measure)
+    heights = [ROW_HEIGHT + (count - 1) * fitted.size * LINE_SPACING / PAGE_POINTS[1] for count in fitted.lines()]
+    height = sum(heights)
     axes = figure.add_axes((left, top - height, right - left, height))
     axes.axis("off")
-    table = axes.table(cellText=rows, colLabels=header, bbox=(0, 0, 1, 1), cellLoc="center", colWidths=widths)
+    table = axes.table(cellText=fitted.rows, colLabels=fitted.header, bbox=(0, 0, 1, 1), cellLoc="center",
+                       colWidths=[column / sum(fitted.widths) for column in fitted.widths])
     table.auto_set_font_size(False)
-    table.set_fontsize(6.5)
+    table.set_fontsize(fitted.size)
     for (row, _), cell in table.get_celld().items():
+        cell.set_height(heights[row] / height)
         cell.set_linewidth(0.3)
+        cell.get_text().set_linespacing(LINE_SPACING)
         if row == 0:
             cell.set_text_props(weight="bold")
             cell.set_facecolor("#eeeeee")
@@ -575,6 +763,7 @@ def draw(page):
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(8.27, 11.69))
+    measure = Measure()
     figure.text(LEFT, 0.975, page.title, fontsize=13, weight="bold", va="top")
     figure.text(LEFT, 0.955, "\n".join(page.lines), fontsize=6.5, va="top", linespacing=1.4)
 
@@ -592,20 +781,19 @@ def draw(page):
         figure.text(right, 0.5, "No strike figures: the datasheet corner holds no critical charge of this cell.",
                     fontsize=7)
     else:
-        below = _table(figure, (right, below, RIGHT), page.strikes,
-                       ["output", "strike", "least Qcrit (fC)", "state", "node", "pulse", "fanout"],
-                       [0.1, 0.17, 0.22, 0.13, 0.09, 0.18, 0.11],
+        below = _table(figure, measure, (right, below, RIGHT), page.strikes, STRIKE_HEADER,
                        "Least critical charge of each strike kind over every searched row and grid point.")
     below = min(below - 0.02, 0.485)
     if page.rates:
-        _table(figure, (right, below, RIGHT), page.rates[1:], page.rates[0],
-               [0.3] + [0.7 / (len(page.rates[0]) - 1)] * (len(page.rates[0]) - 1), page.rates_caption)
+        below = _table(figure, measure, (right, below, RIGHT), page.rates[1:], page.rates[0], page.rates_caption)
     elif page.rates_caption:
         figure.text(right, below, "\n".join(textwrap.wrap(page.rates_caption, 70)), fontsize=6.5, va="top")
+    if below < CORNER_TOP:
+        raise AmquellError(f"the strike and SER tables of {page.cell} reach {below:.3f} of the page height, into the "
+                           f"corner table at {CORNER_TOP}")
 
     figure.text(LEFT, 0.27, "Critical charge over corners", fontsize=8, weight="bold")
-    _table(figure, (LEFT, 0.257, RIGHT), page.corners, CORNER_HEADER,
-           [0.07, 0.07, 0.07, 0.13, 0.13, 0.13, 0.07, 0.07, 0.07, 0.19],
+    _table(figure, measure, (LEFT, 0.257, RIGHT), page.corners, CORNER_HEADER,
            f"Over every searched row and grid point of the cell's critical-charge CSV, as it prints them. Laid "
            f"out as the 6T cell table of {THESIS}, section 8.1, with a row per corner.", 150)
 
