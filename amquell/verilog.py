@@ -7,11 +7,16 @@ from amquell import AmquellError
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 BIT = rf"{IDENTIFIER}(?:\s*\[\s*\d+\s*\])?"
 
-DECLARATION = re.compile(rf"^(input|output|inout|wire)\s+(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?({IDENTIFIER}(?:\s*,\s*{IDENTIFIER})*)$")
+# a sign changes nothing in a netlist of cells, so "signed" is read and dropped
+DECLARATION = re.compile(rf"^(input|output|inout|wire)\s+(?:signed\s+)?(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?"
+                         rf"({IDENTIFIER}(?:\s*,\s*{IDENTIFIER})*)$")
 ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+)$")
 SELECT = re.compile(rf"^({IDENTIFIER})(?:\[(\d+)(?::(\d+))?\])?$")
 INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
-CONNECTION = re.compile(rf"^\.({IDENTIFIER})\s*\(\s*({BIT}|\d*'[bhdo][0-9a-fA-F_]+)?\s*\)$")
+CONSTANT = re.compile(r"^(\d*)'([bhdo])([0-9a-fA-FxXzZ_]+)$")
+CONNECTION = re.compile(rf"^\.({IDENTIFIER})\s*\(\s*({BIT}|\d*'[bhdo][0-9a-fA-FxXzZ_]+)?\s*\)$")
+DIGIT_BITS = {"b": 1, "o": 3, "h": 4}
+UNSIZED_BITS = 32
 
 
 @dataclass
@@ -75,18 +80,51 @@ def _bit(text):
     return re.sub(r"\s+", "", text)
 
 
+def _constant(text, where):
+    """The bits of a constant, most significant first, as 1'b0, 1'b1, 1'bx or 1'bz."""
+    width, base, digits = CONSTANT.match(text).groups()
+    digits = digits.replace("_", "").lower()
+    if not digits:
+        raise AmquellError(f"{where}: constant '{text}' has no digits")
+    if base == "d":
+        if digits in ("x", "z"):
+            found = [digits]
+        elif digits.isdigit():
+            found = list(f"{int(digits):b}")
+        else:
+            raise AmquellError(f"{where}: '{text}' is not a decimal constant")
+    else:
+        found = []
+        for digit in digits:
+            if digit in "xz":
+                found += [digit] * DIGIT_BITS[base]
+                continue
+            value = int(digit, 16)
+            if value >= 2 ** DIGIT_BITS[base]:
+                raise AmquellError(f"{where}: digit {digit} of '{text}' does not fit base {base}")
+            found += list(f"{value:0{DIGIT_BITS[base]}b}")
+    width = int(width) if width else UNSIZED_BITS
+    if width == 0:
+        raise AmquellError(f"{where}: constant '{text}' has no width")
+
+    # Verilog pads a constant on the left with x or z where its first bit is one, and with 0 otherwise
+    pad = found[0] if found[0] in "xz" else "0"
+    found = ([pad] * (width - len(found)) + found)[-width:]
+    return [f"1'b{bit}" for bit in found]
+
+
+def _undriven(bit):
+    return bit in ("1'bx", "1'bz")
+
+
 def _side(text, widths, where):
     """The bits of one side of an assign: a name, a bit or part select, or a concatenation of them."""
     text = _bit(text)
     parts = text[1:-1].split(",") if text.startswith("{") and text.endswith("}") else [text]
     bits = []
     for part in parts:
-        constant = re.match(r"^(\d*)'([bhdo])([0-9a-fA-FxXzZ_]+)$", part)
-        if constant:
-            width, base, digits = constant.groups()
-            value = int(digits.replace("_", ""), {"b": 2, "o": 8, "d": 10, "h": 16}[base])
-            width = int(width) if width else 32
-            bits += [f"1'b{(value >> bit) & 1}" for bit in range(width - 1, -1, -1)]
+        if CONSTANT.match(part):
+            bits += _constant(part, where)
             continue
         match = SELECT.match(part)
         if not match:
@@ -120,7 +158,11 @@ def read(path, top):
             continue
         if match := DECLARATION.match(statement):
             kind, high, low, names = match.groups()
-            for name in (n.strip() for n in names.split(",")):
+            names = [name.strip() for name in names.split(",")]
+            if "signed" in names:
+                raise AmquellError(f"{path}: statement {number} of module {top} is a garbled declaration: "
+                                   f"'{statement[:80]}'")
+            for name in names:
                 widths[name] = _bits(name, high, low)
                 if kind == "inout":
                     raise AmquellError(f"{path}: inout port {name} of {top} is not a combinational port")
@@ -132,6 +174,10 @@ def read(path, top):
             targets, values = _side(match.group(1), widths, where), _side(match.group(2), widths, where)
             if len(targets) != len(values):
                 raise AmquellError(f"{where}: {len(targets)} bits are given {len(values)}")
+            undriven = [target for target, value in zip(targets, values) if _undriven(value)]
+            if undriven:
+                raise AmquellError(f"{where}: {'nets' if len(undriven) > 1 else 'net'} {', '.join(undriven)} of "
+                                   f"{top} {'are' if len(undriven) > 1 else 'is'} undriven (x or z)")
             design.aliases.update(zip(targets, values))
             continue
         if match := INSTANCE.match(statement):
@@ -143,6 +189,13 @@ def read(path, top):
                 if not connection:
                     raise AmquellError(f"{path}: instance {name}: '{part}' is not a named connection .PIN(net)")
                 pin, net = connection.groups()
+                if net is not None and CONSTANT.match(net):
+                    bits = _constant(net, f"{path}: instance {name} pin {pin}")
+                    if len(bits) != 1:
+                        raise AmquellError(f"{path}: instance {name} pin {pin} is given {len(bits)} bits, '{net}'")
+                    if _undriven(bits[0]):
+                        raise AmquellError(f"{path}: instance {name} pin {pin} is undriven ({net})")
+                    net = bits[0]
                 if net is not None:
                     pins[pin] = _bit(net)
             design.instances.append(Instance(name, cell, pins))
