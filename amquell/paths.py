@@ -3,7 +3,7 @@ import json
 import os
 import re
 import shutil
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from amquell import AmquellError, edge, kit, liberty, netlist, spice, tools, verilog
@@ -12,11 +12,16 @@ from amquell.index import side_of
 from amquell.timing import EDGES, MEASURE_ERRORS, START_PS, levels, read_measures
 
 STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
+SIGNED = re.compile(r"^(\s*(?:input|output|inout|wire))\s+signed\b", re.M)
 
 # the gate: whole-path delay of STA against ngspice, and the least length of the long path
 PATH_BOUND = 0.10
 LEAST_STAGES = 5
 SHORT_STAGES = 3
+
+# STA is topological, so its longest paths can be false; it reports this many to each endpoint, and the long path
+# is the longest of them that makes one edge at every stage
+PATHS_PER_ENDPOINT = 100
 
 # STA prints delay, slew and load to 4 decimals: the printed delay is off by 5e-5 ps, and a lookup at the printed
 # slew and load by 5e-5 times the table's slopes, under 0.01 ps in all for load slopes under 190 ps/fF; nothing
@@ -305,6 +310,19 @@ def from_path(path, design, sides):
     return found
 
 
+class NotSensitized(AmquellError):
+    """A stage of STA's path that makes no edge of its own at its input's edge, so the path is false there."""
+
+    def __init__(self, message, stage, pins, why):
+        super().__init__(message)
+        self.stage, self.pins, self.why = stage, pins, why
+
+
+def _from(pins):
+    named = [f"{pin} from {'the input' if net == 0 else f'stage {net}'}" for pin, net in pins.items()]
+    return f"side input{'s' if len(named) > 1 else ''} {' and '.join(named)}"
+
+
 def check_moving(path, library, sides, moving):
     """A stage whose side input the path drives must hold its output until its own input switches, and then see
     the side levels of STA's group; otherwise the path is not sensitized there and has no edge to time."""
@@ -315,23 +333,38 @@ def check_moving(path, library, sides, moving):
                  f"{stage.output_edge}")
         for pin, net in pins.items():
             if levels[net][1] != sides[number - 1][pin]:
-                raise AmquellError(f"{where}: side input {pin} from the path settles at {levels[net][1]} and STA's "
-                                   f"group holds {pin}={sides[number - 1][pin]}, so the path is not sensitized "
-                                   f"there and the deck has no edge to time")
+                raise NotSensitized(
+                    f"{where}: side input {pin} from the path settles at {levels[net][1]} and STA's group holds "
+                    f"{pin}={sides[number - 1][pin]}, so the path is not sensitized there and the deck has no edge "
+                    f"to time", number, {pin: net},
+                    f"{_from({pin: net})} settles at {levels[net][1]}, STA's group holds "
+                    f"{pin}={sides[number - 1][pin]}")
         function, before = library.cell(stage.cell).functions[stage.output], levels[number][0]
+
+        # at the group's own levels the output must wait for the input, or the group does not give this arc
+        if liberty.function_value(function, {**sides[number - 1], stage.input: levels[number - 1][0]}) != before:
+            raise AmquellError(f"{where}: at the side levels of STA's group, {stage.output} is not at {before} "
+                               f"before {stage.input} switches")
         for bits in itertools.product((0, 1), repeat=len(pins)):
             given = {**sides[number - 1], stage.input: levels[number - 1][0]}
             given.update({pin: levels[net][bit] for (pin, net), bit in zip(pins.items(), bits)})
             if liberty.function_value(function, given) == before:
                 continue
-            names = " and ".join(pin for (pin, _), bit in zip(pins.items(), bits) if not bit)
-            if not names:
-                raise AmquellError(f"{where}: at the side levels of STA's group, {stage.output} is not at {before} "
-                                   f"before {stage.input} switches")
-            raise AmquellError(f"{where}: side input {names} from the path, before its own edge, sets {stage.output} "
-                               f"at {1 - before} ahead of {stage.input}, so {stage.output} has no {stage.output_edge} "
-                               f"of its own at {stage.input}'s edge; the path is not sensitized there and the deck "
-                               f"has no edge to time")
+            early = {pin: net for (pin, net), bit in zip(pins.items(), bits) if not bit}
+            raise NotSensitized(
+                f"{where}: side input {' and '.join(early)} from the path, before its own edge, sets {stage.output} "
+                f"at {1 - before} ahead of {stage.input}, so {stage.output} has no {stage.output_edge} of its own at "
+                f"{stage.input}'s edge; the path is not sensitized there and the deck has no edge to time", number,
+                early, f"{_from(early)} {'set' if len(early) > 1 else 'sets'} {stage.output} at {1 - before} ahead "
+                       f"of {stage.input}")
+
+
+def sides_of(path, design, library):
+    """STA's timing group and the side levels of each stage, where every stage makes an edge of its own."""
+    groups = [chosen_group(library.cell(stage.cell), stage)[0] for stage in path.stages]
+    sides = [side_levels(library.cell(stage.cell), group) for stage, group in zip(path.stages, groups)]
+    check_moving(path, library, sides, from_path(path, design, sides))
+    return groups, sides
 
 
 def circuit(path, design, library, kit_cells, sides, end_load_ff):
@@ -512,17 +545,28 @@ def table_text(result):
 
 # one corner and library
 
-def run_sta(library_path, netlist_path, top, settings, endpoints, folder):
+def run_sta(library_path, netlist_path, top, settings, endpoints, folder, count=PATHS_PER_ENDPOINT):
     found = shutil.which("sta")
     if not found:
         raise AmquellError("OpenSTA (sta) is not on PATH")
     if not STA_SCRIPT.is_file():
         raise AmquellError(f"STA script {STA_SCRIPT} does not exist")
     folder.mkdir(parents=True, exist_ok=True)
+
+    # OpenSTA 3.1.0 stops with a syntax error on "input signed", so it reads a copy without the word, which means
+    # nothing to a netlist of cells
+    read = netlist_path
+    if not netlist_path.is_file():
+        raise AmquellError(f"mapped netlist {netlist_path} does not exist")
+    written = netlist_path.read_text()
+    if SIGNED.search(written):
+        read = folder / f"unsigned_{netlist_path.name}"
+        read.write_text(SIGNED.sub(r"\1", written))
+
     script = folder / "paths.tcl"
-    script.write_text(f"set library {{{library_path}}}\nset netlist {{{netlist_path}}}\nset top {top}\n"
+    script.write_text(f"set library {{{library_path}}}\nset netlist {{{read}}}\nset top {top}\n"
                       f"set transition {settings.input_transition_ps:g}\nset load {settings.output_load_ff:g}\n"
-                      f"set endpoints {endpoints}\nsource {{{STA_SCRIPT}}}\n")
+                      f"set endpoints {endpoints}\nset count {count}\nsource {{{STA_SCRIPT}}}\n")
     result = tools.run([found, "-no_init", "-no_splash", "-exit", script.name], "OpenSTA", folder, tools.STA_BOUND_S,
                        env=dict(os.environ, TMPDIR="/tmp"))
     text = result.stdout + result.stderr
@@ -534,20 +578,87 @@ def run_sta(library_path, netlist_path, top, settings, endpoints, folder):
     return text
 
 
-def pick(paths, where):
-    """The longest path, which must have at least LEAST_STAGES stages, and the longest of SHORT_STAGES stages or
-    None where no endpoint's worst path has that many."""
-    longest = max(paths, key=lambda path: path.arrival)
-    if len(longest.stages) < LEAST_STAGES:
-        raise AmquellError(f"{where}: the longest path, {longest.label()}, has fewer than {LEAST_STAGES} stages")
-    short = [path for path in paths if len(path.stages) == SHORT_STAGES]
-    return longest, max(short, key=lambda path: path.arrival) if short else None
+@dataclass
+class Choice:
+    """The longest path of a kind that makes one edge at every stage, its groups and sides, and the false paths
+    above it; unmet says why a long path cannot be taken."""
+
+    path: object = None
+    groups: list = None
+    sides: list = None
+    false: list = field(default_factory=list)
+    unmet: str = None
+
+
+def _longest_sensitized(paths, examine):
+    choice = Choice()
+    for path in paths:
+        try:
+            choice.groups, choice.sides = examine(path)
+        except NotSensitized as reason:
+            choice.false.append((path, reason))
+            continue
+        choice.path = path
+        break
+    return choice
+
+
+def _full_endpoints(paths, count, where):
+    """Each endpoint that STA gave the whole count of paths, with the least delay among them."""
+    by_end = {}
+    for path in paths:
+        by_end.setdefault(path.end, []).append(path.arrival)
+    over = [end for end, arrivals in by_end.items() if len(arrivals) > count]
+    if over:
+        raise AmquellError(f"{where}: STA reported more than the {count} paths asked for to {', '.join(over)}")
+    return {end: min(arrivals) for end, arrivals in by_end.items() if len(arrivals) == count}
+
+
+def pick(paths, count, examine, where):
+    """The long path and the three-stage path, each the longest that makes one edge at every stage. examine gives
+    a path's groups and sides or raises NotSensitized. The long path must have LEAST_STAGES stages or more, and
+    no endpoint may have its whole count of paths above it, where a longer one could be left unreported."""
+    ordered = sorted(paths, key=lambda path: -path.arrival)
+    long = _longest_sensitized(ordered, examine)
+    full = _full_endpoints(paths, count, where)
+    if long.path is None:
+        long.unmet = f"none of the {len(paths)} paths that STA reported makes one edge at every stage"
+        if full:
+            long.unmet += (f", and {', '.join(sorted(full))} reached the count of {count} paths, so such a path "
+                           f"can be left unreported")
+    elif len(long.path.stages) < LEAST_STAGES:
+        long.unmet = (f"the longest path that makes one edge at every stage, {long.path.label()}, has fewer than "
+                      f"{LEAST_STAGES} stages")
+    else:
+        above = sorted(end for end, least in full.items() if least > long.path.arrival)
+        if above:
+            long.unmet = (f"the {count} paths reported to {', '.join(above)} all take longer than "
+                          f"{long.path.label()} ({long.path.arrival:.3f} ps), so a longer path that makes one edge "
+                          f"at every stage can be left unreported")
+    three = _longest_sensitized([path for path in ordered if len(path.stages) == SHORT_STAGES], examine)
+    return long, three
+
+
+def false_record(path, reason):
+    stage = path.stages[reason.stage - 1]
+    return {"start": path.start, "end": path.end, "edge": path.edge, "stage_count": len(path.stages),
+            "sta_delay": path.arrival, "stage": reason.stage, "instance": stage.instance, "cell": stage.cell,
+            "input": stage.input, "input_edge": stage.input_edge, "output": stage.output,
+            "output_edge": stage.output_edge, "side_inputs": reason.pins, "why": reason.why}
+
+
+def false_text(record):
+    return (f"{record['sta_delay']:9.3f} ps  {record['start']} ({record['edge']}) to {record['end']}, "
+            f"{record['stage_count']} stages: stage {record['stage']} {record['instance']} ({record['cell']}) "
+            f"{record['input']} {record['input_edge']} to {record['output']} {record['output_edge']}, "
+            f"{record['why']}")
 
 
 def corner_paths(config, corner_name, library_path, build):
     settings = config.paths
     corner = config.corner(corner_name)
     stem = library_path.stem
+    where = f"{settings.top} with {stem} at {corner_name}"
     netlist_path = Path(build) / "mapping" / corner_name / stem / f"{settings.top}.v"
     folder = Path(build) / "runs" / "paths" / corner_name / stem
     library = liberty.read_library(library_path)
@@ -557,7 +668,16 @@ def corner_paths(config, corner_name, library_path, build):
     paths = parse_report(text, folder / "sta" / "sta.txt", library)
     for path in paths:
         check_connected(path, design)
-    longest, short = pick(paths, f"{stem} at {corner_name}")
+
+    def examine(path):
+        try:
+            return sides_of(path, design, library)
+        except NotSensitized:
+            raise
+        except AmquellError as error:
+            raise AmquellError(f"{where}, path {path.label()}: {error}") from None
+
+    long, three = pick(paths, PATHS_PER_ENDPOINT, examine, where)
 
     flavours = {split_name(cell)[1] for cell in library.cells}
     if len(flavours) != 1:
@@ -565,21 +685,21 @@ def corner_paths(config, corner_name, library_path, build):
     kit_path = kit.netlist_path(config, flavours.pop())
     kit_cells = {name: netlist.read(kit_path, name) for name in library.cells}
 
-    results = {"three": None}
-    for name, path in (("long", longest), ("three", short)):
-        if path is None:
+    result = {"corner": corner_name, "library": stem, "design": settings.top, "reported_paths": len(paths),
+              "long": None, "long_unmet": long.unmet, "long_false": [false_record(*item) for item in long.false],
+              "three": None, "three_false": [false_record(*item) for item in three.false]}
+    for name, choice in (("long", long), ("three", three)):
+        if choice.path is None or choice.unmet:
             continue
+        path = choice.path
         try:
-            groups = [chosen_group(library.cell(stage.cell), stage)[0] for stage in path.stages]
-            sides = [side_levels(library.cell(stage.cell), group) for stage, group in zip(path.stages, groups)]
             title = f"amquell timed path of {settings.top} at {corner_name}: {path.label()}"
-            times = simulate(path, design, library, kit_cells, corner, config, sides, settings.output_load_ff,
-                             folder / name, title)
+            times = simulate(path, design, library, kit_cells, corner, config, choice.sides,
+                             settings.output_load_ff, folder / name, title)
         except AmquellError as error:
-            raise AmquellError(f"{settings.top} with {stem} at {corner_name}, {name} path {path.label()}: "
-                               f"{error}") from None
-        results[name] = compared(path, design, sides, times, groups)
-    return {"corner": corner_name, "library": stem, "design": settings.top, **results}
+            raise AmquellError(f"{where}, {name} path {path.label()}: {error}") from None
+        result[name] = compared(path, design, choice.sides, times, choice.groups)
+    return result
 
 
 def run(config, build, run_id):
@@ -598,11 +718,20 @@ def run(config, build, run_id):
 
 
 def gate(results):
-    misses = [result for result in results if not result["long"]["passed"]]
+    misses = []
+    for result in results:
+        head = f"{result['library']} at {result['corner']}"
+        if result["long"] is None:
+            misses.append(f"{head}: no long path, {result['long_unmet']}")
+        elif not result["long"]["passed"]:
+            misses.append(f"{head}: {describe(result['long'])}, past the {PATH_BOUND:.0%} bound\n"
+                          f"{table_text(result['long'])}")
+        else:
+            continue
+        if result["long_false"]:
+            misses[-1] += f"\n  {len(result['long_false'])} longer paths are false, as listed in the summary"
     if misses:
-        raise AmquellError(f"timed path missed the {PATH_BOUND:.0%} bound:\n" + "\n".join(
-            f"{result['library']} at {result['corner']}: {describe(result['long'])}\n{table_text(result['long'])}"
-            for result in misses))
+        raise AmquellError("timed path gate failed:\n" + "\n".join(misses))
 
 
 def describe(result):
@@ -613,18 +742,36 @@ def describe(result):
             + (f" ({', '.join(marked)} from the path)" if marked else ""))
 
 
+def false_lines(records, kind):
+    if not records:
+        return [f"longer {kind} that are false: none"]
+    return ([f"longer {kind} that are false ({len(records)}), each at its first stage without an edge of its own:"]
+            + [f"  {false_text(record)}" for record in records])
+
+
 def write(folder, results, run_id):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.json").write_text(json.dumps({"run": run_id, "bound": PATH_BOUND, "paths": results},
+    (folder / "report.json").write_text(json.dumps({"run": run_id, "bound": PATH_BOUND,
+                                                    "paths_per_endpoint": PATHS_PER_ENDPOINT, "paths": results},
                                                    indent=1) + "\n")
     lines = [f"amquell timed paths, run {run_id}: the long path's whole delay, STA against ngspice, within "
-             f"{PATH_BOUND:.0%}"]
+             f"{PATH_BOUND:.0%}, on the longest path that makes one edge at every stage among the "
+             f"{PATHS_PER_ENDPOINT} longest that STA reports to each endpoint"]
     for result in results:
-        verdict = "pass" if result["long"]["passed"] else "MISS"
-        lines += ["", f"{result['design']} with {result['library']} at {result['corner']}",
-                  f"long path {verdict}: {describe(result['long'])}", table_text(result["long"])]
-        if result["three"] is None:
-            lines.append(f"three-stage path (a figure): none, no endpoint's worst path has {SHORT_STAGES} stages")
+        lines += ["", f"{result['design']} with {result['library']} at {result['corner']}, "
+                      f"{result['reported_paths']} paths reported"]
+        if result["long"] is None:
+            lines.append(f"long path MISS: none, {result['long_unmet']}")
         else:
+            verdict = "pass" if result["long"]["passed"] else "MISS"
+            lines += [f"long path {verdict}: {describe(result['long'])}", table_text(result["long"])]
+        lines += false_lines(result["long_false"], "paths")
+        if result["three"] is not None:
             lines += [f"three-stage path (a figure): {describe(result['three'])}", table_text(result["three"])]
+        elif result["three_false"]:
+            lines.append(f"three-stage path (a figure): none, no reported path of {SHORT_STAGES} stages makes one "
+                         f"edge at every stage")
+        else:
+            lines.append(f"three-stage path (a figure): none, no reported path has {SHORT_STAGES} stages")
+        lines += false_lines(result["three_false"], "three-stage paths")
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")

@@ -503,9 +503,15 @@ A map onto ``seven_r.lib`` took 0.24 to 0.40 s (median 0.37 s over 20), as it di
 Timed paths
 -----------
 
-A library is judged by a timer over whole paths as well as arc by arc. ``amquell paths`` (``make paths``) times the mapped design of ``[paths]`` with OpenSTA at each corner and simulates the same path in ngspice from the kit's cell netlists. The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, mapped as described under Mapping. Two more designs of the project's own in that folder are timed by the tests: the 8-bit magnitude comparator ``comparator8.v``, whose worst paths have six to eight stages, and the 4-bit multiplier ``multiplier4.v``, whose long path passes a MAJIxp5 with a side input driven from the path.
+A library is judged by a timer over whole paths as well as arc by arc. ``amquell paths`` (``make paths``) times the mapped design of ``[paths]`` with OpenSTA at each corner and simulates the same path in ngspice from the kit's cell netlists. The design is the 8-bit ripple-carry adder ``tests/cases/designs/adder8.v``, mapped as described under Mapping. Two more designs of the project's own in that folder are timed by the tests: the 8-bit magnitude comparator ``comparator8.v``, whose worst paths have six to eight stages, and the 4-bit multiplier ``multiplier4.v``, whose longest paths in STA are false. Its signed form ``multiplier4_signed.v`` is mapped for the tests of the netlist reader.
 
-OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``, under the bound given under Mapping. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the worst path to each endpoint with the slew and load of every pin. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. The longest path must have at least five stages, and the longest path of exactly three stages is reported beside it as a figure. Where no endpoint's worst path has three stages, the report and the summary say that there is none, and the gate runs on the long path alone. A path from an input port straight to an output port has no stage and is never the long path.
+OpenSTA reads the merged library and the mapped netlist with ``sta/paths.tcl``, under the bound given under Mapping. There are no wire parasitics. A virtual clock with zero input and output delays gives every path from an input to an output a start and an end, every input has a transition of ``input_transition_ps`` (20 ps) and every output a load of ``output_load_ff`` (2.88 fF). ``report_checks`` prints the 100 longest paths to each endpoint (``-endpoint_path_count``) with the slew and load of every pin. ``-unique_paths_to_endpoint`` is not given, so a path through the same pins with other edges is reported as a path of its own, because it can make an edge at every stage where the worst one does not. The report is read line by line, and a line that is neither a known clock line nor a port or pin line fails, as do a time that is not the sum of the one before and the line's delay, an input pin not followed by an output of the same instance, more paths to an endpoint than were asked for, and a report with no path. Each stage's input must lie on the net that the stage before it drives in the mapped netlist, so a stage missing from the report fails too. A path from an input port straight to an output port has no stage and is never the long path.
+
+Yosys writes the ports of a signed design as ``input signed`` and ``output signed``. The sign means nothing to a netlist of cells, so the netlist reader drops it. OpenSTA 3.1.0 stops with a syntax error on such a port, so it is given a copy of the netlist without the word. A netlist with an undriven bit (an ``x`` or ``z`` in a constant, which Yosys writes for an output bit that no cell drives) fails with the file and the net named.
+
+STA is topological. It adds up the arc delays along a path and never asks whether an input vector makes the path switch, so its longest path can be false. The long path is therefore the longest reported path that makes one edge at every stage, as checked below for side inputs driven from the path. Every reported path above it is false, and the summary and ``report.json`` list each one with its STA delay, the first stage at which it has no edge of its own and the side input that takes the edge away. A false path is never timed and never passes. The gate fails by name where no reported path makes one edge at every stage, where the longest that does has fewer than five stages, and where an endpoint has all 100 of its reported paths above the long path, because a longer path that makes an edge at every stage could then be left unreported. The longest three-stage path that makes one edge at every stage is reported beside the long path as a figure, with the false three-stage paths above it. Where the report holds no such path, the report and the summary say so, and the gate runs on the long path alone.
+
+On the CI sample's tt library (``tests/cases/paths/sample_r_tt.lib``), the multiplier's 156 longest reported paths, from 347.777 ps down, are all false at the MAJIxp5 ``_104_``, and its long path is b[2] falling to product[7], 11 stages and 311.907 ps in STA (``tests/test_paths.py``). At 50 paths to an endpoint, product[5] to product[7] have all of theirs above the longest path that makes an edge at every stage, and the gate fails.
 
 The path deck (``decks/path.sp``) is written from the report and the netlist:
 
@@ -529,6 +535,6 @@ The path deck (``decks/path.sp``) is written from the report and the netlist:
 
 OpenSTA takes the greatest delay over the timing groups of an arc that give the stage's edges, and it does not report which group that was. The deck must hold the side inputs of that group, so each group whose sense allows the two edges is looked up at the stage's slew and load, bilinearly in its interval and carried on linearly past the table's ends as OpenSTA does, and the group whose delay equals STA's is taken. The match must be within 0.01 ps, with no part that grows with the delay, because STA prints delay, slew and load to four decimals: the printed delay is off by up to 5·10⁻⁵ ps, and the lookup at the printed slew and load by up to 5·10⁻⁵ times the table's slopes in ps/ps and ps/fF, which stays below 0.01 ps in all while the load slope is under 190 ps/fF. A group written without ``when`` has one set of side levels that sensitizes it, found from the pin's function. Where the nearest group misses by more, or where a group without ``when`` has more than one such set, the run fails.
 
-The gate compares the whole delay of the longest path, STA against ngspice, (STA − ngspice)/ngspice, and fails beyond ±10 % with the path, each stage and both figures. The error of each stage and the three-stage path are figures beside it. The input source is ideal, so readers of the start net are left out.
+The gate compares the whole delay of the long path, STA against ngspice, (STA − ngspice)/ngspice, and fails beyond ±10 % with the path, each stage and both figures. The error of each stage and the three-stage path are figures beside it. The input source is ideal, so readers of the start net are left out.
 
-A side input can be driven from the path itself, the start net included, where the path reconverges (as in the partial-product adders of a multiplier). The deck connects such a side input to the node of its net, so the side input moves during the path's transition, and the stage's delay in ngspice can then differ from STA's figure for the single arc, which holds the side input at its group's level. The whole-path 10 % gate still applies, and the report marks the stage ("side input B from the path") in its table and in the path's line. The stage must still make one edge of its own at its input's edge, so two conditions are checked from the cell's function before the deck runs. The side input must settle at its group's level, and at every level of the moving side inputs before and after their edges, with the input before its edge, the output must hold its level before the edge. Where either fails, STA's path is not sensitized at that stage (its output stays put or glitches), the deck has no edge to time, and the run fails with the stage and its side input. The multiplier's long path on the CI sample's tt library is such a path: the MAJIxp5's side input B rises from the path before its input C falls, so its output falls early and rises back (``tests/test_paths.py``, a listed miss).
+A side input can be driven from the path itself, the start net included, where the path reconverges (as in the partial-product adders of a multiplier). The deck connects such a side input to the node of its net, so the side input moves during the path's transition, and the stage's delay in ngspice can then differ from STA's figure for the single arc, which holds the side input at its group's level. The whole-path 10 % gate still applies, and the report marks the stage ("side input B from the path") in its table and in the path's line. The stage must still make one edge of its own at its input's edge, so two conditions are checked from the cell's function before the deck runs. The side input must settle at its group's level, and at every level of the moving side inputs before and after their edges, with the input before its edge, the output must hold its level before the edge. Where either fails, STA's path is not sensitized at that stage (its output stays put or glitches), the deck has no edge to time, and the path is false. Where the output is not at its level before the edge even with every side input at its group's level, the group itself does not give the arc, and the run fails. The multiplier's longest path on the CI sample's tt library is such a path: the MAJIxp5's side input B rises from the path before its input C falls, so its output falls early and rises back. Only side inputs on a net of the path are checked in this way. A side input on another net that the start's edge can reach is held at its group's level in the deck, though in the design it may switch as well, and no check is made that one input vector gives every held level at once.

@@ -37,7 +37,7 @@ The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains an
 |---|---|
 | `make qa` | builds the configuration, then runs the QA rules that are built into `build/qa/`: pulse charge on every spec, flip present and fanout slope on each cell's named node (`[named]` in `amquell.toml`), playback on every searched row, and least value, file size and temperature on the written cell files; it prints the sign of critical charge against supply and fanout as findings that neither pass nor miss |
 | `make mapping` | builds the configuration, then maps the design of `[paths]` (by default the 8-bit ripple-carry adder `tests/cases/designs/adder8.v`) with Yosys and ABC onto each merged library, and again with each of its cells left out in turn, into `build/mapping/` |
-| `make paths` | after `make mapping`, times the mapped design with OpenSTA at each corner, simulates its longest path and its longest three-stage path, where there is one, in ngspice from the kit netlists, and fails where the longest path's delay from OpenSTA is more than 10 % off ngspice's; the report is `build/paths/summary.txt` (`doc/method.rst`, "Timed paths") |
+| `make paths` | after `make mapping`, times the mapped design with OpenSTA at each corner, simulates in ngspice from the kit netlists its longest path that makes one edge at every stage and the longest such three-stage path, where there is one, lists the longer paths of STA that are false, and fails where the long path's delay from OpenSTA is more than 10 % off ngspice's or where there is no long path; the report is `build/paths/summary.txt` (`doc/method.rst`, "Timed paths") |
 | `make datasheet` | builds the configuration, then draws the datasheet pages and the book into `build/datasheet/` (`doc/method.rst`, "Datasheet") |
 | `make histogram` | draws the kit error of one flavour (`FLAVOUR`) from the reference tables that the signoff run `SIGNOFF_NAME` left, `build/signoff/<name>/models/reference.<corner>.csv`, into `$(BUILD)/histogram/`, with a table of median, 90th percentile and worst per corner; each corner's median and furthest cell must equal signoff's own |
 | `amquell --profile P corners` | prints the least critical charge and relative SER of every output at ss, tt and ff, and names each output whose charge is not in that order |
