@@ -8,7 +8,7 @@ from amquell import AmquellError
 
 # A bound only stops a hung tool, so each is the longest run of that tool on record times about a hundred or more.
 # The longest Yosys run timed was a map of the adder onto the kit's SIMPLE library, 0.54 s, and the longest
-# OpenSTA run the adder on the kit's INVBUF and SIMPLE libraries, 0.24 s (doc/method.rst, Mapping).
+# OpenSTA run the 100 paths an endpoint of the 4-bit multiplier, 0.30 s (doc/method.rst, Mapping).
 YOSYS_BOUND_S = 60.0
 STA_BOUND_S = 60.0
 STOP_WAIT_S = 10.0

@@ -484,7 +484,7 @@ Without ``-exe``, Yosys 0.69 starts one ``yosys-abc -s``, types ``source <script
 
 ABC could also run wholly outside Yosys, on a BLIF netlist that Yosys writes after ``synth -noabc``. On ``tests/cases/mapping/seven_r.lib`` that gave 32 cells (8 INVx1, 8 MAJIxp5, 16 XOR2xp5, 3.26592 µm² by the library's areas) against 39 cells and 3.48462 µm² from Yosys's abc pass, and running the generic step as an ABC process of its own as well gave the same 32 cells. The likely cause is that ABC's result depends on the order in which the nodes reach it. The mapping therefore keeps the abc pass, which writes and reads back the netlists as before. ``tests/cases/mapping/abc_pass.json`` holds the cells and the area that the prompt-driven flow of commit c9c9f3a gave on each library of ``tests/cases/mapping``, whole and with each cell left out (21 maps, written by ``record_abc_pass.py`` in the same folder), and ``tests/test_mapping.py`` requires the same of the present flow, together with a map into a folder path of at least 120 characters with ``TERM`` unset, ``dumb`` and ``xterm``. All 21 agree: 14 map onto the same cells with the same area, and 7 stop with the same ABC message.
 
-Each Yosys and OpenSTA run that ``amquell`` starts (the map, the miter, the STA run of the timed paths and the OpenSTA reads of ``tests/conftest.py``) runs in a process group of its own under the bound of its tool. Past the bound the whole group, ABC included, is killed, and the run fails with an error that names the tool, its command line, its folder and how long it ran. A time-out fails the job. It is never a finding, so no listed miss can excuse it, and it is never retried. The R flavour run ran neither tool, and the CI run of commit ec94c9e records its mapping only as a whole, 48 Yosys runs in 16 s. The bounds therefore rest on runs timed on one core of this machine at commit 725c645:
+Each Yosys and OpenSTA run that ``amquell`` starts (the map, the miter, the STA run of the timed paths and the OpenSTA reads of ``tests/conftest.py``) runs in a process group of its own under the bound of its tool. Past the bound the whole group, ABC included, is killed, and the run fails with an error that names the tool, its command line, its folder and how long it ran. A time-out fails the job. It is never a finding, so no listed miss can excuse it, and it is never retried. The R flavour run ran neither tool, and the CI run of commit ec94c9e records its mapping only as a whole, 48 Yosys runs in 16 s. The bounds therefore rest on runs timed on this machine:
 
 .. list-table::
    :header-rows: 1
@@ -499,8 +499,8 @@ Each Yosys and OpenSTA run that ``amquell`` starts (the map, the miter, the STA 
      - the map of the adder onto the kit's SIMPLE RVT TT library (56 cells, 2.3 MB)
    * - OpenSTA
      - 60 s
-     - 0.24 s
-     - the 39-cell adder on the kit's INVBUF and SIMPLE RVT TT libraries
+     - 0.30 s
+     - the path run of ``tests/cases/designs/multiplier4.v`` on ``tests/cases/paths/sample_r_tt.lib``, 100 paths an endpoint (the longest of 21 runs at commit 943a751; the 39-cell adder on the kit's INVBUF and SIMPLE RVT TT libraries took 0.24 s)
 
 A map onto ``seven_r.lib`` took 0.24 to 0.40 s (median 0.37 s over 20), as it did with the prompt-driven flow (median 0.33 s), and the OpenSTA run of ``tests/cases/paths`` took at most 0.07 s.
 
