@@ -44,12 +44,12 @@ def fanout_points(fanouts, fraction):
     return found
 
 
-def _spread(k, count, size):
-    return 0 if count == 1 else int(k * (size - 1) / (count - 1) + 0.5)
-
-
 def targets(fanouts, taus, settings):
-    """The row's playback points: every interval of both axes that holds one is reached, the last two together."""
+    """The row's playback points: one in every cell of the grid, a pulse interval with a load interval.
+
+    Cells are taken load interval by load interval, each through the pulse intervals in order, so the last point
+    lies in the last interval of both axes.
+    """
     if len(taus) < 2 or len(fanouts) < 2:
         raise AmquellError(f"playback needs two grid points on each axis, got fanouts {list(fanouts)} and "
                            f"constants {list(taus)}")
@@ -57,12 +57,8 @@ def targets(fanouts, taus, settings):
 
     # where no load interval holds a whole fanout the load axis is exact, and the points take its last fanout
     loads = sorted(fanout_points(fanouts, settings.fanout_fraction).items()) or [(None, fanouts[-1])]
-    count = max(len(constants), len(loads))
-    chosen = []
-    for k in range(count):
-        ti = _spread(k, count, len(constants))
-        interval, fanout = loads[_spread(k, count, len(loads))]
-        chosen.append(Target(fanout, constants[ti], interval, ti))
+    chosen = [Target(fanout, constant, interval, ti) for interval, fanout in loads
+              for ti, constant in enumerate(constants)]
     for target in chosen:
         check_target(target.fanout, target.tau_ps, fanouts, taus)
     return chosen

@@ -259,6 +259,48 @@ def pending_rows(path):
     return keys
 
 
+# a named-node miss is listed only by the pending row of its rule, cell and corner, such as
+# qa:flip_present:BUFx8_ASAP7_75t_R/ff; a row of the rule alone would list the same miss of every cell and of every
+# planted fault
+ITEM_RULES = {"flip present": "flip_present", "fanout slope": "fanout_slope"}
+
+
+def item_key(rule, cell, corner):
+    return f"qa:{ITEM_RULES[rule]}:{cell}/{corner}"
+
+
+def listed_by_item(findings, cell, corner, pending):
+    """Each named-node miss whose own row stands in the pending list, as a listed miss."""
+    listed = []
+    for finding in findings:
+        key = item_key(finding.rule, cell, corner) if finding.rule in ITEM_RULES else None
+        if finding.judged and not finding.passed and key in pending:
+            note = f"{finding.note}; " if finding.note else ""
+            finding = replace(finding, listed=True, note=f"{note}listed in signoff/pending as {key}")
+        listed.append(finding)
+    return listed
+
+
+def pending_findings(pending):
+    """The QA rows of the pending list that can never list a miss: playback rows, and named-node rows not keyed to
+    one cell and corner."""
+    findings = []
+    # playback is an accuracy gate, which the pending list never holds
+    if any(key.startswith("qa:playback") for key in pending):
+        findings.append(Finding("playback", "signoff/pending", None, "no row", False,
+                                "the pending list holds a playback row"))
+    for key in sorted(pending):
+        kind, _, rest = key.partition(":")
+        rule, _, item = rest.partition(":")
+        if kind != "qa" or rule not in ITEM_RULES.values():
+            continue
+        cell, _, corner = item.partition("/")
+        if not cell or not corner or "/" in corner or ":" in item or "*" in item:
+            findings.append(Finding(rule.replace("_", " "), "signoff/pending", None, f"qa:{rule}:CELL/CORNER",
+                                    False, f"row {key} names no one cell and corner, so it lists nothing"))
+    return findings
+
+
 def judge_playback(cell, corner, rows, written, listed):
     """One finding per searched row: its worst playback error, at most 1.
 
@@ -382,10 +424,7 @@ def run(cfg, build):
     for spec in cfg.pulses:
         findings += pulse_charge(spec, Path(build) / "runs" / "qa" / f"charge_{spec.name}")
     pending = pending_rows(PENDING)
-    # playback is an accuracy gate, which the pending list never holds
-    if any(key.startswith("qa:playback") for key in pending):
-        findings.append(Finding("playback", "signoff/pending", None, "no row", False,
-                                "the pending list holds a playback row"))
+    findings += pending_findings(pending)
     outside = []
     for corner in cfg.corners:
         for cell in cfg.cells:
@@ -393,7 +432,7 @@ def run(cfg, build):
             if not cfg.has_charge(cell, corner):
                 outside.append(f"{cell} {corner}")
                 continue
-            findings += named_findings(cfg, build, cell, corner)
+            findings += listed_by_item(named_findings(cfg, build, cell, corner), cell, corner, pending)
             findings += playback_findings(cfg, build, cell, corner, pending)
             findings += trend_findings(cfg, build, cell, corner)
     write_report(Path(build) / "qa", findings, run_id(cfg))

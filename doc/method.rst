@@ -119,7 +119,7 @@ Two QA rules judge the named node. "Flip present" requires that every grid point
 
 The slope rule measures its two charges in transients of its own, because the 1 % resolution of the table moves the slope by about 2 % of Q(fanout 1) over C_in·VDD/2, which is ±0.64 for BUFx8. It starts from the table's bracket of each point, ``lower_fc``, which did not flip, and ``charge_fc``, which did, and runs both ends again. An end that disagrees with the table is a miss that names the fanout, and the rule does not search around it. The bracket is then bisected geometrically until its ends lie within 0.1 % (resolution 1.001), with at most 8 bisections. A 1 % bracket takes at most 4, so each point costs at most 6 transients. The measured charge is the upper end. The transients run on the named sweep at the first constant of the shortest pulse, with fanouts 1 and 2, in ``build/runs/qa/slope/<cell>/<corner>`` for ``amquell qa`` and in ``slope_<output>`` of the node's run folder for ``amquell node``. A missing or garbled bracket and a transient that stops early or prints an error are misses, the latter with the error text. The note of the finding gives both measured charges, the transients spent and the table's charges. The table and the CSV keep the charges of the search.
 
-``make qa`` runs both rules on every cell of the build. ``make node-check`` (``amquell node``) reruns one node with every spec of the CI sample's profile (``NODE_PROFILE``), both ``dexp`` and ``physerd``, at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec.
+``make qa`` runs both rules on every cell of the build. A miss of either rule is listed, and fails no gate, only where ``signoff/pending`` holds the row of that rule, cell and corner, for example ``amquell:qa:flip_present:BUFx8_ASAP7_75t_R/ff`` (``fanout_slope`` for the other rule). A row that names the rule alone, or not exactly one cell and one corner, lists nothing and is itself a miss of ``make qa``, because it would list the same miss on every cell, that of a planted fault on INVx1 among them. ``make node-check`` (``amquell node``) reruns one node with every spec of the CI sample's profile (``NODE_PROFILE``), both ``dexp`` and ``physerd``, at its shortest constant and fanouts 1 and 2, measures C_in of INVx1 again, and applies both rules when the struck net is the watched output. It also runs the pulse-charge rule on every spec. It reads no pending list, so a planted fault fails it whatever ``signoff/pending`` holds.
 
 Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively. In the sign-off of run ``2026-12-20.df3801c.154020a2e9`` (the CI run of commit df3801c) the clean copy gave 1.045 and 1.269 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.040. ``load_removed`` gave 0.8058 and 0.8062 fC, a slope of 0.002, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs.
 
@@ -275,7 +275,7 @@ and a point agrees when it is at most 1.
 
 Playback points follow a fixed rule of ``[playback]`` in ``amquell.toml``, so they are the same on every run of one grid. In the pulse constant each interval of a spec's axis holds one point, at 0.4 of the interval's length in log τ. That is off the log midpoint that refinement adds, and the configuration refuses a share within 0.01 of 0.5. In load each interval holds the whole fanout nearest its arithmetic middle, which is 3, 6 and 12 on the default fanouts 1, 2, 4, 8 and 16. The deck loads whole INVx1 cells, so a load between two whole fanouts is never simulated and never read from the table. An interval with no whole fanout inside it, such as (1, 2), is therefore exact at every load that the deck can make, and it takes no load playback. Where no load interval of a grid holds a whole fanout, the points take the grid's last fanout. A fanout that is not whole, a point on a grid value and a point outside the grid are refused.
 
-Each searched row is played back at max(T, F) points, where T and F are the numbers of pulse and load intervals that hold a point. Point k takes, in each of the two lists of intervals, the one at the share k/(max(T, F) − 1) along it, rounded half up, so every interval of both axes is reached, and the last point lies in the last interval of both. On the default grid these are fanouts 3, 6, 6, 12 and 12 at τ of 6.60, 13.2, 28.9, 66.0 and 132 ps.
+A cell of a row's grid is a pulse interval together with a load interval that holds a whole fanout. Each searched row is played back at one point in every cell, T × F points where T and F are the numbers of pulse and load intervals that hold a point, so a bend of the table inside any one cell is seen, the last cell of both axes included. The default grid has 15 cells, and its points are fanouts 3, 6 and 12, each at τ of 6.60, 13.2, 28.9, 66.0 and 132 ps. The points are ordered by load interval and then by pulse interval, which is the column order of ``<cell>.playback.csv``.
 
 The fresh search at a point whose four surrounding grid points flipped starts from the table value with the 10 % bracket of ``warm_start``, as a grid point starts from a flipping neighbour. Where a surrounding grid point is ``no_flip``, it starts from the capacitance estimate of a first grid point and runs its ceiling first.
 
@@ -323,7 +323,7 @@ A ``failed`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` p
 
 A point without a figure ranks above every figure and is never a value. Such a miss refines the grid as any other does, although the failed grid point stays in the refined grid.
 
-Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back at the points of the new grid, which lie inside the new intervals and never on a grid value. A point whose table value is unchanged from the pass before is the same search, and its result is carried over. A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
+Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back in every cell of the new grid. The points of the split cells lie inside the new intervals and never on a grid value. A cell that was not split keeps its point, and a point whose table value is unchanged from the pass before is the same search, so its result is carried over. A grid refined in every cell on both passes has 80 cells a row (fanouts 1, 2, 3, 4, 5, 7, 8, 10, 11, 14 and 16, and 21 constants). For the 80 searched rows of FAx1 with both pulse specs its playback CSV would take 60 700 bytes, over the 50 KB limit of the writers, and the cell command would fail (``tests/test_playback.py::test_widest_playback_file_stays_under_the_limit``, an expected failure). After one such pass, 30 cells a row, it stays under the limit. A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
 
 ``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. Where every cell of a merged file is left out, that file is not written, and an earlier one is removed. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate. A cell with a refused least value (Failed points) is judged the same way by the QA rule ``failed point``, one finding per refused pin, which prints the reason with the failed point's error.
 

@@ -1,6 +1,9 @@
 import dataclasses
 import json
 import math
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -550,3 +553,131 @@ def test_trend_findings_of_the_case(cfg, tmp_path):
     (folder / f"{CELL}.json").unlink()
     (missed,) = qa.trend_findings(cfg, tmp_path, CELL, "tt")
     assert missed.judged and missed.passed is False and f"{CELL}.json is missing" in missed.note
+
+
+# named-node misses on the pending list
+
+BUFFER = "BUFx8_ASAP7_75t_R"
+
+
+def named_miss(cell, corner, rule="flip present"):
+    return qa.Finding(rule, f"{cell} {corner} Y nmos_drain dexp", 8.0, "every point flips", False, "no_flip at q_t5_f8")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_miss_listed_by_its_item_row_alone(order):
+    pending = {f"qa:flip_present:{BUFFER}/ff"}
+    judged = [(BUFFER, "ff"), (CELL, "tt")][::order]
+    found = {(cell, corner): qa.listed_by_item([named_miss(cell, corner)], cell, corner, pending)[0]
+             for cell, corner in judged}
+    assert found[(BUFFER, "ff")].listed and found[(CELL, "tt")].listed is False
+    assert found[(BUFFER, "ff")].note.endswith(f"listed in signoff/pending as qa:flip_present:{BUFFER}/ff")
+    with pytest.raises(AmquellError) as raised:
+        qa.refuse_misses(list(found.values()))
+    assert str(raised.value) == f"flip present missed: {CELL} tt Y nmos_drain dexp: no_flip at q_t5_f8"
+
+
+@pytest.mark.parametrize("cell, corner, rule", [(BUFFER, "tt", "flip present"), ("BUFx8_ASAP7_75t_L", "ff",
+                                                                                   "flip present"),
+                                                (BUFFER, "ff", "fanout slope")])
+def test_item_row_lists_no_other_corner_flavour_or_rule(cell, corner, rule):
+    (found,) = qa.listed_by_item([named_miss(cell, corner, rule)], cell, corner, {f"qa:flip_present:{BUFFER}/ff"})
+    assert not found.listed
+
+
+def test_item_row_leaves_a_pass_as_it_was():
+    passed = qa.Finding("flip present", f"{BUFFER} ff", 0.0, "every point flips", True, "30 points")
+    assert qa.listed_by_item([passed], BUFFER, "ff", {f"qa:flip_present:{BUFFER}/ff"}) == [passed]
+
+
+@pytest.mark.parametrize("row", ["qa:flip_present", "qa:fanout_slope", f"qa:flip_present:{BUFFER}",
+                                 "qa:flip_present:*/ff", f"qa:flip_present:{BUFFER}/*", f"qa:flip_present:{BUFFER}/ff/x",
+                                 f"qa:flip_present:{BUFFER}/ff:dexp"])
+def test_row_of_no_one_item_lists_nothing_and_misses(row):
+    for cell, corner in ((BUFFER, "ff"), (CELL, "tt")):
+        (found,) = qa.listed_by_item([named_miss(cell, corner, row.split(":")[1].replace("_", " "))], cell, corner,
+                                     {row})
+        assert not found.listed
+    (found,) = qa.pending_findings({row, "liberty:FAx1_ASAP7_75t_R/*/present", "qa:mapping/tt/x"})
+    assert found.passed is False and found.item == "signoff/pending" and row in found.note
+
+
+def test_pending_list_of_item_rows_only():
+    assert qa.pending_findings({f"qa:flip_present:{BUFFER}/ff", f"qa:fanout_slope:{CELL}/tt",
+                                "liberty:FAx1_ASAP7_75t_R/*/present", "search:ideal_source"}) == []
+    (found,) = qa.pending_findings({"qa:playback"})
+    assert found.rule == "playback" and not found.passed
+
+
+def test_the_pending_list_keys_its_qa_miss_to_its_item():
+    pending = qa.pending_rows(qa.PENDING)
+    assert f"qa:flip_present:{BUFFER}/ff" in pending and "qa:flip_present" not in pending
+    assert qa.pending_findings(pending) == []
+    row = next(line for line in qa.PENDING.read_text().splitlines()
+               if line.startswith(f"amquell:qa:flip_present:{BUFFER}/ff "))
+    assert "8 of 30 grid points are no_flip" in row and "2026-12-20.1b3de25.75746593d3" in row
+
+
+def test_qa_run_lists_only_the_item_row(cfg, tmp_path, monkeypatch):
+    # the rules of a run_r build stubbed: BUFx8 at ff misses flip present, and INVx1 at tt too where planted
+    def named(cfg, build, cell, corner):
+        missing = (cell, corner) in planted
+        return [named_miss(cell, corner) if missing else
+                qa.Finding("flip present", f"{cell} {corner}", 0.0, "every point flips", True)]
+    for name in ("cell_file_findings", "playback_findings"):
+        monkeypatch.setattr(qa, name, lambda *args: [])
+    monkeypatch.setattr(qa, "trend_findings", lambda *args: [])
+    monkeypatch.setattr(qa, "pulse_charge", lambda spec, folder: [])
+    monkeypatch.setattr(qa, "named_findings", named)
+    run_r = config.load(cfg.path, "run_r")
+
+    planted = {(BUFFER, "ff")}
+    qa.run(run_r, tmp_path)
+    summary = (tmp_path / "qa" / "summary.txt").read_text()
+    assert "18 items, 1 missed, 1 of them listed in signoff/pending" in summary
+
+    planted = {(BUFFER, "ff"), (CELL, "tt")}
+    with pytest.raises(AmquellError, match=rf"^flip present missed: {CELL} tt Y nmos_drain dexp"):
+        qa.run(run_r, tmp_path)
+
+    # the row of the rule alone, as the pending list held it, lists neither and misses itself
+    pending = tmp_path / "pending"
+    pending.write_text(qa.PENDING.read_text().replace(f"amquell:qa:flip_present:{BUFFER}/ff ",
+                                                      "amquell:qa:flip_present "))
+    monkeypatch.setattr(qa, "PENDING", pending)
+    planted = {(BUFFER, "ff")}
+    with pytest.raises(AmquellError) as raised:
+        qa.run(run_r, tmp_path)
+    assert str(raised.value).splitlines() == [
+        "flip present missed: signoff/pending: row qa:flip_present names no one cell and corner, so it lists nothing",
+        f"flip present missed: {BUFFER} ff Y nmos_drain dexp: no_flip at q_t5_f8"]
+
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULT = "flip present missed: INVx1_ASAP7_75t_R tt Y A=0 nmos_drain dexp"
+
+
+@pytest.mark.ngspice
+def test_planted_sign_fault_fails_node_check_with_the_pending_list(tmp_path):
+    # the [[fault]] sign_wrong_state of signoff/sample.toml: the patch in a copy of the project, then make node-check
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info",
+                                                              ".pytest_cache"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / "tests" / "faults" / "sign_wrong_state.patch")],
+                   cwd=copy, check=True, timeout=60)
+    assert (copy / "signoff" / "pending").read_text() == qa.PENDING.read_text()
+
+    # a row keyed to the planted miss itself, which node-check must not read either
+    with (copy / "signoff" / "pending").open("a") as pending:
+        pending.write("amquell:qa:flip_present:INVx1_ASAP7_75t_R/tt    planted by this test\n"
+                      "amquell:qa:fanout_slope:INVx1_ASAP7_75t_R/tt    planted by this test\n")
+
+    # the copy's own amquell runs, because python -m puts the working folder first
+    venv = ROOT / ".venv"
+    environment = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "PYTHONPATH")}
+    done = subprocess.run(["make", "--no-print-directory", "node-check", f"VENV={venv}", "-o", f"{venv}/.done"],
+                          cwd=copy, capture_output=True, text=True, timeout=1800, env=environment)
+    printed = done.stdout + done.stderr
+    assert done.returncode != 0, printed
+    assert FAULT in printed, printed
+    assert "listed" not in printed
