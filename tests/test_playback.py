@@ -806,8 +806,8 @@ def test_refinement_pass_in_ngspice(tmp_path, capsys):
     figures = ", ".join("stopped" if e["error"] is None else f"{e['error']:.2f}"
                         for record in second for e in record["playback"])
     with capsys.disabled():
-        print(f"\ncoarse INVx1 R tt: pass 0 missed {len(missed)} of 4 points; grid 1 fanouts {grid['fanouts']}, "
-              f"tau_f {taus} ps; pass 1 figures {figures}")
+        print(f"\ncoarse INVx1 R tt: pass 0 missed {len(missed)} of {sum(len(r['playback']) for r in first)} points; "
+              f"grid 1 fanouts {grid['fanouts']}, tau_f {taus} ps; pass 1 figures {figures}")
     assert missed and len(grid["misses"]) == len(missed)
     assert len(grid["fanouts"]) > 3 and len(grid["axes"]["dexp"]) > 3
     for before, after in zip(first, second):
@@ -821,6 +821,10 @@ def test_refinement_pass_in_ngspice(tmp_path, capsys):
             sum(e["runs"] for e in after["playback"] if not e["carried"])
         for entry in after["playback"]:
             playback.check_target(entry["fanout"], entry["tau_ps"], grid["fanouts"], grid["axes"]["dexp"])
+        held = points_by_cell([playback.target_of(e) for e in after["playback"]], grid["fanouts"],
+                              grid["axes"]["dexp"])
+        assert sorted(held) == sorted(grid_cells(grid["fanouts"], grid["axes"]["dexp"]))
+        assert all(len(targets) == 1 for targets in held.values())
 
 
 @pytest.mark.ngspice
