@@ -658,7 +658,8 @@ FAULT = "flip present missed: INVx1_ASAP7_75t_R tt Y A=0 nmos_drain dexp"
 
 
 @pytest.mark.ngspice
-def test_planted_sign_fault_fails_node_check_with_the_pending_list(tmp_path):
+@pytest.mark.parametrize("keyed", [False, True])
+def test_planted_sign_fault_fails_node_check_with_the_pending_list(tmp_path, keyed):
     # the [[fault]] sign_wrong_state of signoff/sample.toml: the patch in a copy of the project, then make node-check
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info",
@@ -667,17 +668,18 @@ def test_planted_sign_fault_fails_node_check_with_the_pending_list(tmp_path):
                    cwd=copy, check=True, timeout=60)
     assert (copy / "signoff" / "pending").read_text() == qa.PENDING.read_text()
 
-    # a row keyed to the planted miss itself, which node-check must not read either
-    with (copy / "signoff" / "pending").open("a") as pending:
-        pending.write("amquell:qa:flip_present:INVx1_ASAP7_75t_R/tt    planted by this test\n"
-                      "amquell:qa:fanout_slope:INVx1_ASAP7_75t_R/tt    planted by this test\n")
+    # rows keyed to the planted miss itself, which node-check must not read either
+    if keyed:
+        with (copy / "signoff" / "pending").open("a") as pending:
+            pending.write(f"amquell:qa:flip_present:{CELL}/tt    planted by this test\n"
+                          f"amquell:qa:fanout_slope:{CELL}/tt    planted by this test\n")
 
     # the copy's own amquell runs, because python -m puts the working folder first
     venv = ROOT / ".venv"
     environment = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "PYTHONPATH")}
     done = subprocess.run(["make", "--no-print-directory", "node-check", f"VENV={venv}", "-o", f"{venv}/.done"],
-                          cwd=copy, capture_output=True, text=True, timeout=1800, env=environment)
+                          cwd=copy, capture_output=True, text=True, timeout=900, env=environment)
     printed = done.stdout + done.stderr
     assert done.returncode != 0, printed
-    assert FAULT in printed, printed
-    assert "listed" not in printed
+    assert FAULT in printed and "fanout slope missed" in printed, printed
+    assert "listed" not in printed, printed
