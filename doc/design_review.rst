@@ -280,3 +280,41 @@ These findings were raised against the plan for mapping and timed paths, relativ
      - The README's ``make`` planned every kind and every ``[[pulse]]``, so "the six kinds with ``dexp``" was not what it would run, and the progress and job records were to be built in the same stage as the run that needs them.
      - ``[default]`` of ``amquell.toml`` chooses ``dexp`` alone; the six kinds are run one flavour at three corners at a time through the profiles ``run_r``, ``run_l`` and ``run_sl``; the job records and the progress line were built and tested before the R run.
      - ``tests/test_profile.py::test_make_plans_dexp_alone_by_default`` and ``test_default_configuration_chooses_dexp_alone``; ``tests/test_jobs.py`` (the efficiency and progress line of ``tests/cases/jobs_small.log`` against a hand count); the R flavour run and its ``signoff run signoff/run_r.toml``, SIGNOFF OPEN with only FAx1's three items open.
+
+Sixth review
+------------
+
+These findings were raised against the plan for the repairs, FAx1 in R and the L and SL flavour runs, and against the code that landed with SER, the datasheet, the paths and the job records. H2 was found by a clean-clone CI that hung. The rows below are those that the repairs answer. H1, H3, H5, H6 and H7 belong to FAx1 and the flavour runs, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - H2
+     - The clean-clone CI of c9c9f3a, with no TERM, hung twice in ``test_seven_kinds_map_adder8_on_library_cells``. ``mapping.map_design`` of the adder into a folder of 115 characters with TERM unset was still running when ``timeout`` killed it after 60 s. Yosys drives ABC's readline prompt through a pipe, and ``run_yosys`` set ``TERM=dumb`` and had no bound.
+     - Both ``abc`` steps of ``sta/map.ys`` name ABC with ``-exe``, so Yosys 0.69 runs ``yosys-abc -s -f <script>`` on the script file with its input from ``/dev/null`` and reads nothing back from a prompt. Every Yosys and OpenSTA run goes through ``amquell/tools.py``, in a process group of its own under a bound of 60 s, and fails by name past it (``doc/method.rst``, "Mapping").
+     - ``tests/test_mapping.py::test_maps_into_a_long_folder_whatever_the_terminal`` (a folder path of at least 120 characters with TERM unset, ``dumb`` and ``xterm``), ``test_maps_as_the_abc_pass_did`` and ``test_record_holds_every_library_and_removal`` (the cells and area of all 21 maps recorded from the flow of c9c9f3a, ``tests/cases/mapping/abc_pass.json``), ``test_tool_past_its_bound_is_stopped_with_its_children``, ``test_tool_inside_its_bound_passes_its_output``, ``test_hung_yosys_fails_the_mapping_job_without_a_retry``, ``test_hung_yosys_in_the_miter_is_not_a_difference`` and ``test_hung_opensta_fails_by_name``. ``.ci/run`` no longer sets TERM.
+   * - H4
+     - ``amquell:qa:flip_present`` names no cell. Honoured rule-wide, it would list the ``sign_wrong_state`` fault's miss on INVx1 R tt and the BUFx8 L and SL misses to come under an R row. Honoured through the ``present`` rows alone, it let ``amquell qa`` on the R build exit 1 on a described miss.
+     - @H4_FIX@
+     - @H4_TESTS@
+   * - H8
+     - An 8-bit magnitude comparator and a 4-bit multiplier mapped on the sample's R libraries stopped ``amquell paths`` with "no endpoint's worst path has 3 stages".
+     - A design without a three-stage worst path reports that it has none, and the gate runs on its long path alone.
+     - ``tests/test_paths.py::test_pick_without_three_stages_gives_the_long_path_alone``, ``test_comparator_has_no_three_stage_worst_path`` and ``test_design_without_a_three_stage_path_is_gated_on_its_long_path`` on ``tests/cases/designs/comparator8.v``, which passes the gate at tt, ff and ss with +4.84, +5.60 and +4.09 % (``doc/results.rst``, "Paths on other designs").
+   * - H9
+     - On the 4-bit multiplier the deck stopped with "side input B lies on the path itself". Driving B from its own net then showed that STA's longest path is false there: at MAJIxp5 ``_104_`` B switches from the path before C switches the other way, so Y moves early and comes back and never makes the edge that STA times.
+     - A side input driven from the path is driven from its own net in the deck, and the report marks the stage. STA reports 100 paths an endpoint, and the gate takes the longest path that makes one edge at every stage, judged from the cell's logic, and lists every false path above it. A design with no such path of five stages fails by name (``doc/method.rst``, "Timed paths").
+     - ``tests/test_paths.py::test_side_input_from_the_path_is_marked``, ``test_side_input_from_the_path_that_leaves_no_edge_fails``, ``test_side_input_driven_by_a_later_stage_fails``, ``test_deck_with_a_side_input_from_the_path_times_every_stage`` and ``test_multiplier_long_path_is_not_sensitized_past_its_reconvergent_stage``; the flow on ``tests/cases/designs/multiplier4.v`` at tt, ff and ss (+4.75, +5.30 and +4.01 %, with 156, 166 and 158 false paths above the long path).
+   * - H10
+     - A row's playback points paired its pulse intervals with its load intervals, five points for the fifteen cells of the default grid. XOR2xp5 SL tt net 5 at A=0, B=0 was +14 % off at fanout 12 and τf 28.85 ps, in a cell that pass 0 did not check.
+     - @H10_FIX@
+     - @H10_TESTS@
+   * - H11
+     - ``make histogram`` on the SL review run stopped with "corner ss: median 2.63965 % against signoff's 2.63969 %".
+     - ``report.json`` holds ``signoff``'s median unrounded, and on the sample the recomputation agreed with it within 1.2·10⁻¹⁴ %, with the median of an even count taken as the mean of the two middle values in both. The reference tables print each value to six significant figures, which moves an error by up to about 5·10⁻⁵ percentage points. ``signoff``'s median must therefore lie between the medians of the low and high ends that the printed figures allow, and the furthest cell's median within the same reach and half a unit of its printed decimal (``doc/method.rst``).
+     - ``tests/test_histogram.py::test_signoff_figure_inside_the_printed_reach_passes``, ``test_signoff_figure_past_the_printed_reach_fails`` (3.50078 and 3.49922 % refused, 3.50077 and 3.49923 % taken against a median of 3.5 %) and ``test_reach_is_half_a_unit_in_the_sixth_figure``; ``make histogram-sample`` in every CI run.
