@@ -323,9 +323,9 @@ A ``failed`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` p
 
 A point without a figure ranks above every figure and is never a value. Such a miss refines the grid as any other does, although the failed grid point stays in the refined grid.
 
-Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back in every cell of the new grid. The points of the split cells lie inside the new intervals and never on a grid value. A cell that was not split keeps its point, and a point whose table value is unchanged from the pass before is the same search, so its result is carried over. A grid refined in every cell on both passes has 80 cells a row (fanouts 1, 2, 3, 4, 5, 7, 8, 10, 11, 14 and 16, and 21 constants). For the 80 searched rows of FAx1 with both pulse specs its playback CSV would take 60 700 bytes, over the 50 KB limit of the writers, and the cell command would fail (``tests/test_playback.py::test_widest_playback_file_stays_under_the_limit``, an expected failure). After one such pass, 30 cells a row, it stays under the limit. A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
+Each miss refines the cell's grid. The pulse interval of the missed point gains its log midpoint on that spec's axis, and its load interval gains the whole fanout nearest its log midpoint that is not the playback fanout. An interval whose only whole fanout is the playback fanout (3 in (2, 4)) takes that fanout into the grid, and its two halves need no load playback afterwards. The fanout axis is shared by the specs of a cell, so a new fanout is searched on every row. Each row is then searched at its new grid points, starting from the points it already holds with the warm start of the grid search, and played back in every cell of the new grid. The points of the split cells lie inside the new intervals and never on a grid value. A cell that was not split keeps its point, and a point whose table value is unchanged from the pass before is the same search, so its result is carried over. A grid refined in every cell once has 30 cells a row. Refined twice it would have 80 (fanouts 1, 2, 3, 4, 5, 7, 8, 10, 11, 14 and 16, and 21 constants), and for the 80 searched rows of FAx1 with both pulse specs its playback CSV would take 60 700 bytes, over the 50 KB limit of the writers, so the cell command would fail (``tests/test_playback.py::test_widest_playback_file_stays_under_the_limit``, an expected failure). A cell whose surrounding points are partly ``no_flip`` is not refined unless a point misses.
 
-``[playback] passes`` (2 by default) bounds the number of refinements. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. Where every cell of a merged file is left out, that file is not written, and an earlier one is removed. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate. A cell with a refused least value (Failed points) is judged the same way by the QA rule ``failed point``, one finding per refused pin, which prints the reason with the failed point's error.
+``[playback] passes`` bounds the number of refinements. It is 1. With a point in every cell, a second pass on the CI sample (run ``2026-12-21.28df701.da8547dffe``, two passes) took 3 527 s of job time, against 1 346 s for the first and 327 s for pass 0, and cleared no miss: NAND2xp33 R tt missed at 6, 7 and 10 of 150, 320 and 575 points after passes 0, 1 and 2, every miss on net 6 at A=0, B=1 (``amquell:search:ideal_source``), and was left out after the last. A row that still misses after the last pass is listed in the cell's JSON by node, state, strike, output, pulse and point with its figure, and ``merge-lib`` and ``merge-csv`` leave the cell out of the merged library and CSV with a message that names its worst miss. Where every cell of a merged file is left out, that file is not written, and an earlier one is removed. The QA rule fails a row that misses in a cell of its merged library, and a cell that is left out but not named in ``signoff/pending`` as ``NAME:liberty:CELL/CORNER/present``. A row of a left-out, listed cell is printed as a listed miss, which fails no gate. A cell with a refused least value (Failed points) is judged the same way by the QA rule ``failed point``, one finding per refused pin, which prints the reason with the failed point's error.
 
 ``make`` runs one job for each searched row and pass (``amquell playback CELL CORNER N PASS``) and one for each refinement of a cell (``amquell grid CELL CORNER PASS``). A pass whose grid did not change carries every point over without loading ngspice. The per-cell file ``<cell>.playback.csv`` holds a line per row and a column per playback point with the fresh value. The table values, figures and transient counts are in the cell's JSON. ``amquell point CELL CORNER N --fanout F --tau T`` plays back one row of a built cell at a point chosen by hand.
 
