@@ -26,8 +26,11 @@ OUTPUTS = {"plan.txt": None, "summary.txt": None,
 
 def built(tmp_path, capsys):
     """The case's sweeps, playback passes, arc and pins, assembled by the cell, merge and summary commands."""
+    # the case was built with two playback passes, and its files are those of the second
+    text = (ROOT / "amquell.toml").read_text()
+    assert text.count("\npasses = 1\n") == 1
     config = tmp_path / "amquell.toml"
-    config.write_text(standalone((ROOT / "amquell.toml").read_text())
+    config.write_text(standalone(text.replace("\npasses = 1\n", "\npasses = 2\n"))
                       + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     build = tmp_path / "build"
     work = build / "cells" / "R" / "tt" / CELL
@@ -67,8 +70,11 @@ def test_cell_outputs_are_those_of_the_case(tmp_path, capsys):
 
 
 def test_a_missing_sweep_is_named(tmp_path, capsys):
+    # the case was built with two playback passes, and its files are those of the second
+    text = (ROOT / "amquell.toml").read_text()
+    assert text.count("\npasses = 1\n") == 1
     config = tmp_path / "amquell.toml"
-    config.write_text(standalone((ROOT / "amquell.toml").read_text())
+    config.write_text(standalone(text.replace("\npasses = 1\n", "\npasses = 2\n"))
                       + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     work = tmp_path / "build" / "cells" / "R" / "tt" / CELL
     work.mkdir(parents=True)
