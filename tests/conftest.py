@@ -34,6 +34,12 @@ def run_yosys_read(path, folder):
     return done.returncode, done.stdout + done.stderr
 
 
+def two_passes(text):
+    """Configuration text with two playback passes, as the committed cell cases were built."""
+    assert text.count("\npasses = 1\n") == 1
+    return text.replace("\npasses = 1\n", "\npasses = 2\n")
+
+
 def standalone(text):
     """Configuration text that reads the committed pre-driver edges and design from anywhere it is written."""
     return (text.replace('edges = "edges/', f'edges = "{ROOT}/edges/')

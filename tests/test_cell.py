@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from amquell import cli
-from conftest import ROOT, standalone
+from conftest import ROOT, standalone, two_passes
 
 CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt"
 CELL = "INVx1_ASAP7_75t_R"
@@ -26,11 +26,8 @@ OUTPUTS = {"plan.txt": None, "summary.txt": None,
 
 def built(tmp_path, capsys):
     """The case's sweeps, playback passes, arc and pins, assembled by the cell, merge and summary commands."""
-    # the case was built with two playback passes, and its files are those of the second
-    text = (ROOT / "amquell.toml").read_text()
-    assert text.count("\npasses = 1\n") == 1
     config = tmp_path / "amquell.toml"
-    config.write_text(standalone(text.replace("\npasses = 1\n", "\npasses = 2\n"))
+    config.write_text(two_passes(standalone((ROOT / "amquell.toml").read_text()))
                       + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     build = tmp_path / "build"
     work = build / "cells" / "R" / "tt" / CELL
@@ -70,11 +67,8 @@ def test_cell_outputs_are_those_of_the_case(tmp_path, capsys):
 
 
 def test_a_missing_sweep_is_named(tmp_path, capsys):
-    # the case was built with two playback passes, and its files are those of the second
-    text = (ROOT / "amquell.toml").read_text()
-    assert text.count("\npasses = 1\n") == 1
     config = tmp_path / "amquell.toml"
-    config.write_text(standalone(text.replace("\npasses = 1\n", "\npasses = 2\n"))
+    config.write_text(two_passes(standalone((ROOT / "amquell.toml").read_text()))
                       + f'\n[profile.case]\ncells = ["{CELL}"]\ncorners = ["tt"]\npulses = ["dexp", "physerd"]\n')
     work = tmp_path / "build" / "cells" / "R" / "tt" / CELL
     work.mkdir(parents=True)

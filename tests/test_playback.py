@@ -638,10 +638,10 @@ def test_playback_file_of_a_grid_refined_once_stays_under_the_limit(cfg, tmp_pat
 
 
 @pytest.mark.xfail(strict=True, raises=AmquellError,
-                   reason="FAx1 R tt with both specs at the 80 points a row of a grid refined in every cell on both "
+                   reason="FAx1 R tt with both specs at the 80 points a row of a grid refined in every cell on two "
                           "passes: its playback CSV would be 60 700 bytes, over the 51 200-byte limit")
 def test_widest_playback_file_stays_under_the_limit(cfg, tmp_path, fax1_rows):
-    count, size = widest_playback_file(cfg, tmp_path, fax1_rows, cfg.playback.passes)
+    count, size = widest_playback_file(cfg, tmp_path, fax1_rows, 2)
     assert count == 80 and size < csvout.SIZE_LIMIT
 
 

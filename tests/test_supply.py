@@ -9,7 +9,7 @@ import pytest
 from amquell import AmquellError, cli, config, kit, qa, search, supply
 from amquell.layout import Layout
 from amquell.plan import cell_plan
-from conftest import ROOT, standalone
+from conftest import ROOT, standalone, two_passes
 
 CASE = ROOT / "tests" / "cases" / "cell_inv1_r_tt"
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -21,7 +21,8 @@ STOPPED = "transient stopped at 9.1 ps before its window end 155 ps: FAx1_ASAP7_
 def configuration(tmp_path, replace=(), extra=""):
     """The default configuration with both pulse specs, standalone, with whole lines replaced by key and a profile or
     table added."""
-    text = standalone((ROOT / "amquell.toml").read_text()).replace('pulses = ["dexp"]', 'pulses = ["dexp", "physerd"]', 1)
+    text = two_passes(standalone((ROOT / "amquell.toml").read_text())).replace('pulses = ["dexp"]',
+                                                                            'pulses = ["dexp", "physerd"]', 1)
     for key, value in replace:
         text = re.sub(rf"^{key} = .*$", "" if value is None else f"{key} = {value}", text, count=1, flags=re.M)
     path = tmp_path / "amquell.toml"
@@ -352,7 +353,7 @@ def case_build(tmp_path, config_text, leave_out=(), profile='pulses = ["dexp", "
     """The INVx1 R tt case in a build of its own, without the files left out; the case has both pulse specs unless
     the profile's own lines choose."""
     config_path = tmp_path / "amquell.toml"
-    config_path.write_text(config_text + f'\n[profile.case]\ncells = ["{INVERTER}"]\ncorners = ["tt"]\n{profile}')
+    config_path.write_text(two_passes(config_text) + f'\n[profile.case]\ncells = ["{INVERTER}"]\ncorners = ["tt"]\n{profile}')
     layout = Layout(tmp_path / "build", INVERTER, "tt")
     layout.work.mkdir(parents=True)
     for source in CASE.glob("*.json"):
