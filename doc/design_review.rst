@@ -300,8 +300,8 @@ These findings were raised against the plan for the repairs, FAx1 in R and the L
      - ``tests/test_mapping.py::test_maps_into_a_long_folder_whatever_the_terminal`` (a folder path of at least 120 characters with TERM unset, ``dumb`` and ``xterm``), ``test_maps_as_the_abc_pass_did`` and ``test_record_holds_every_library_and_removal`` (the cells and area of all 21 maps recorded from the flow of c9c9f3a, ``tests/cases/mapping/abc_pass.json``), ``test_tool_past_its_bound_is_stopped_with_its_children``, ``test_tool_inside_its_bound_passes_its_output``, ``test_hung_yosys_fails_the_mapping_job_without_a_retry``, ``test_hung_yosys_in_the_miter_is_not_a_difference`` and ``test_hung_opensta_fails_by_name``. ``.ci/run`` no longer sets TERM.
    * - H4
      - ``amquell:qa:flip_present`` names no cell. Honoured rule-wide, it would list the ``sign_wrong_state`` fault's miss on INVx1 R tt and the BUFx8 L and SL misses to come under an R row. Honoured through the ``present`` rows alone, it let ``amquell qa`` on the R build exit 1 on a described miss.
-     - @H4_FIX@
-     - @H4_TESTS@
+     - A miss of flip present or fanout slope is listed only by the row of its rule, cell and corner (``amquell:qa:flip_present:BUFx8_ASAP7_75t_R/ff``). A row that names the rule alone, or not exactly one cell and one corner, lists nothing and is itself a miss. ``make node-check``, which the planted faults run, reads no pending list.
+     - ``tests/test_qa.py::test_miss_listed_by_its_item_row_alone`` (one rule on two cells, one listed by its item row and one not, in both orders), ``test_item_row_lists_no_other_corner_flavour_or_rule``, ``test_row_of_no_one_item_lists_nothing_and_misses``, ``test_the_pending_list_keys_its_qa_miss_to_its_item``, ``test_qa_run_lists_only_the_item_row`` and ``test_planted_sign_fault_fails_node_check_with_the_pending_list`` (the ``sign_wrong_state`` patch on a copy with the real pending list, and again with rows keyed to INVx1 R tt itself, fails with "flip present missed").
    * - H8
      - An 8-bit magnitude comparator and a 4-bit multiplier mapped on the sample's R libraries stopped ``amquell paths`` with "no endpoint's worst path has 3 stages".
      - A design without a three-stage worst path reports that it has none, and the gate runs on its long path alone.
@@ -312,8 +312,8 @@ These findings were raised against the plan for the repairs, FAx1 in R and the L
      - ``tests/test_paths.py::test_side_input_from_the_path_is_marked``, ``test_side_input_from_the_path_that_leaves_no_edge_fails``, ``test_side_input_driven_by_a_later_stage_fails``, ``test_deck_with_a_side_input_from_the_path_times_every_stage`` and ``test_multiplier_long_path_is_not_sensitized_past_its_reconvergent_stage``; the flow on ``tests/cases/designs/multiplier4.v`` at tt, ff and ss (+4.75, +5.30 and +4.01 %, with 156, 166 and 158 false paths above the long path).
    * - H10
      - A row's playback points paired its pulse intervals with its load intervals, five points for the fifteen cells of the default grid. XOR2xp5 SL tt net 5 at A=0, B=0 was +14 % off at fanout 12 and τf 28.85 ps, in a cell that pass 0 did not check.
-     - @H10_FIX@
-     - @H10_TESTS@
+     - Every cell of a row's grid, a pulse interval with a load interval that holds a whole fanout, gets one point, 15 a row on the default grid and 30 after one refinement in every cell. A second refinement with a point in every cell cleared no miss on the CI sample at 2.6 times the cost of the first, so ``[playback] passes`` is 1 (``doc/method.rst``, "Playback and grid refinement").
+     - ``tests/test_playback.py::test_every_cell_of_a_refined_grid_holds_one_point`` (the default grid, a partly refined grid and grids refined once and twice, no point on a grid value), ``test_points_follow_the_fractions_of_the_configuration`` and ``test_bend_in_one_cell_is_caught`` (the XOR2xp5 SL table of H10 on a fake oracle: caught at fanout 12 and 28.85 ps, where the five points of the old pairing all agree). On the CI sample the new points found NAND2xp33 R tt off by a figure of 1.23 at fanout 12 and 28.85 ps, where every corner flips (``doc/results.rst``, "Playback in every grid cell").
    * - H11
      - ``make histogram`` on the SL review run stopped with "corner ss: median 2.63965 % against signoff's 2.63969 %".
      - ``report.json`` holds ``signoff``'s median unrounded, and on the sample the recomputation agreed with it within 1.2·10⁻¹⁴ %, with the median of an even count taken as the mean of the two middle values in both. The reference tables print each value to six significant figures, which moves an error by up to about 5·10⁻⁵ percentage points. ``signoff``'s median must therefore lie between the medians of the low and high ends that the printed figures allow, and the furthest cell's median within the same reach and half a unit of its printed decimal (``doc/method.rst``).

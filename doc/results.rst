@@ -267,7 +267,7 @@ Pass 2 of NAND2xp33 carried every point over without a transient. The miss of IN
 A bound beside ``no_flip`` corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No playback point of the default grid lies in a cell of the grid with a ``no_flip`` corner. NAND2xp33 net 6 at A=0, B=1 (``nmos_drain``, Y watched) has such cells at fanouts 8 to 16 and τ of 5 to 10 ps (``dexp``: ``no_flip`` at fanout 8 and 5 ps, and at fanout 16 and 5 and 10 ps). Its row was played back by hand at fanout 12 in them (``amquell point``, on the build of run ``2026-12-20.e943edd.e76fa9cf04``).
+Until playback took a point in every grid cell (sixth review H10), no playback point of the default grid lay in a cell of the grid with a ``no_flip`` corner. NAND2xp33 net 6 at A=0, B=1 (``nmos_drain``, Y watched) has such cells at fanouts 8 to 16 and τ of 5 to 10 ps (``dexp``: ``no_flip`` at fanout 8 and 5 ps, and at fanout 16 and 5 and 10 ps). Its row was played back by hand at fanout 12 in them (``amquell point``, on the build of run ``2026-12-20.e943edd.e76fa9cf04``).
 
 .. list-table::
    :header-rows: 1
@@ -565,7 +565,7 @@ The fanout-slope rule at 0.1 % was run on the named nodes of this build at commi
      - 1.038
      - 0.908
 
-Every slope lies inside 0.7 to 1.3. Flip present holds on every named node except BUFx8 at ff, where 8 of 30 points are ``no_flip`` after the confirmation scan: every fanout at τf = 200 ps under the 200 fC charge ceiling, and fanouts 8 and 16 at 5 ps and 16 at 10 ps under the current ceiling (11.5 and 18.7 fC). Its least charge at fanout 1 and 5 ps, 10.23 fC, lies close to that ceiling. This miss stands in ``signoff/pending`` as ``amquell:qa:flip_present``.
+Every slope lies inside 0.7 to 1.3. Flip present holds on every named node except BUFx8 at ff, where 8 of 30 points are ``no_flip`` after the confirmation scan: every fanout at τf = 200 ps under the 200 fC charge ceiling, and fanouts 8 and 16 at 5 ps and 16 at 10 ps under the current ceiling (11.5 and 18.7 fC). Its least charge at fanout 1 and 5 ps, 10.23 fC, lies close to that ceiling. This miss stands in ``signoff/pending`` as ``amquell:qa:flip_present:BUFx8_ASAP7_75t_R/ff``.
 
 The CI sample at three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1328,6 +1328,6 @@ The least critical charge of every output rises from ss to tt to ff, as more sup
 
 The SER is that of ``dexp`` at τf = 5 ps and fanout 1 on the example ``[ser]``, in µm² times the relative flux.
 
-``amquell --profile run_r --build build/run_r qa`` judged 393 items of the run and missed one, flip present on the named node of BUFx8 at ff (Y at A=1), where 8 of 30 grid points are ``no_flip`` as in run ``2026-12-20.d495af5.abebde70f9``, which ``amquell:qa:flip_present`` lists. It printed 162 trend findings. No interval falls by more than the 1.01 resolution. The 63 intervals that are flat within it are all on BUFx8, on rows where each added INVx1 load moves the charge by less than 1 %, for example net 4 at A=0 (``nmos_drain``, 5.682 to 5.701 fC from fanout 1 to 2 at 20 ps at tt).
+``amquell --profile run_r --build build/run_r qa`` judged 393 items of the run and missed one, flip present on the named node of BUFx8 at ff (Y at A=1), where 8 of 30 grid points are ``no_flip`` as in run ``2026-12-20.d495af5.abebde70f9``, which the row ``amquell:qa:flip_present`` described. QA then honoured a pending row only through a cell's ``present`` row, so that run's ``amquell qa`` exited 1 on it. The row is now keyed to its item, ``amquell:qa:flip_present:BUFx8_ASAP7_75t_R/ff`` (sixth review H4). It printed 162 trend findings. No interval falls by more than the 1.01 resolution. The 63 intervals that are flat within it are all on BUFx8, on rows where each added INVx1 load moves the charge by less than 1 %, for example net 4 at A=0 (``nmos_drain``, 5.682 to 5.701 fC from fanout 1 to 2 at 20 ps at tt).
 
 The datasheet pages of the run (``make PROFILE=run_r BUILD=build/run_r datasheet``) are about 12.7 KB each and the book of six pages 71 KB. At three corners their run lines ran into the first heading, so the pages were drawn again with the change of the commit that adds this section, which puts the corners of one run on one line.

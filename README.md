@@ -87,7 +87,7 @@ Every job of the plan runs through `amquell job`, which appends its start and en
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sample.toml` judges the CI sample and `make signoff` judges the full run with `signoff/asap7.toml`. Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+The project needs the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sample.toml` judges the CI sample and `make signoff` judges the full run with `signoff/asap7.toml`. Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. The CI sample ends in SIGNOFF OPEN today: NAND2xp33 R tt misses playback on one row and is left out of the sample's tt library, and its `present` item stands open on the row `sample:liberty:NAND2xp33_ASAP7_75t_R/tt/present`.
 
 ## Packages
 
