@@ -1,5 +1,4 @@
 import io
-import json
 import logging
 import math
 import textwrap
@@ -7,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from amquell import AmquellError, config as configuration, csvout, ser, supply
-from amquell.layout import Layout
+from amquell.layout import Layout, fetch
 from amquell.search import point_key
 from amquell.table import FAILED, NO_FLIP
 
@@ -78,12 +77,7 @@ def _fields(value, source, place=""):
 
 def cell_record(path):
     """The cell JSON, each of its tables naming the file and place of a key that it lacks."""
-    if not path.is_file():
-        raise AmquellError(f"{path} is missing: run its make target first")
-    try:
-        record = json.loads(path.read_text())
-    except ValueError as error:
-        raise AmquellError(f"{path}: not a JSON record ({error})") from None
+    record = fetch(path)
     if not isinstance(record, dict):
         raise AmquellError(f"{path}: not a JSON table")
     return _fields(record, path)

@@ -63,7 +63,10 @@ def dump(path, data):
 def fetch(path):
     if not path.is_file():
         raise AmquellError(f"{path} is missing: run its make target first")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise AmquellError(f"{path}: not a JSON record ({error})") from None
 
 
 def planned(cfg, build, cell_name, corner_name, kind, number):

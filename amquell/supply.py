@@ -1,7 +1,6 @@
 import csv
 import dataclasses
 import io
-import json
 import math
 import sys
 import time
@@ -200,13 +199,7 @@ def check(record, path, constants):
 
 
 def read(path, constants):
-    if not path.is_file():
-        raise AmquellError(f"{path} is missing: run its make target first")
-    try:
-        record = json.loads(path.read_text())
-    except ValueError as error:
-        raise AmquellError(f"{path}: not a JSON record ({error})") from None
-    return check(record, path, constants)
+    return check(fetch(path), path, constants)
 
 
 def agreed(path, cfg, corner_name, least):
