@@ -1331,3 +1331,104 @@ The SER is that of ``dexp`` at τf = 5 ps and fanout 1 on the example ``[ser]``,
 ``amquell --profile run_r --build build/run_r qa`` judged 393 items of the run and missed one, flip present on the named node of BUFx8 at ff (Y at A=1), where 8 of 30 grid points are ``no_flip`` as in run ``2026-12-20.d495af5.abebde70f9``, which the row ``amquell:qa:flip_present`` described. QA then honoured a pending row only through a cell's ``present`` row, so that run's ``amquell qa`` exited 1 on it. The row is now keyed to its item, ``amquell:qa:flip_present:BUFx8_ASAP7_75t_R/ff`` (sixth review H4). It printed 162 trend findings. No interval falls by more than the 1.01 resolution. The 63 intervals that are flat within it are all on BUFx8, on rows where each added INVx1 load moves the charge by less than 1 %, for example net 4 at A=0 (``nmos_drain``, 5.682 to 5.701 fC from fanout 1 to 2 at 20 ps at tt).
 
 The datasheet pages of the run (``make PROFILE=run_r BUILD=build/run_r datasheet``) are about 12.7 KB each and the book of six pages 71 KB. At three corners their run lines ran into the first heading, so the pages were drawn again with the change of the commit that adds this section, which puts the corners of one run on one line.
+
+Playback in every grid cell
+---------------------------
+
+A row's playback points used to pair its pulse intervals with its load intervals, five points for the fifteen cells of the default grid. They now take one point in every cell (sixth review H10), 15 a row on the default grid and up to 30 after one refinement in every cell. The CI sample was built three ways on two or four cores of this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - playback
+     - INVx1 points / transients
+     - NAND2xp33 points / transients
+     - NAND2xp33 misses after each pass
+     - sample job time
+   * - ``2026-12-21.c9c9f3a.da8547dffe``
+     - paired, two passes
+     - 20 / 140
+     - 50 / 350
+     - 0
+     - 2 443 s
+   * - ``2026-12-21.28df701.da8547dffe``
+     - every cell, two passes
+     - 60 / 420
+     - 1 045 / 7 410
+     - 6, 7, 10
+     - 7 588 s
+   * - ``2026-12-21.7eafd72.c4794cf352``
+     - every cell, one pass
+     - 60 / 420
+     - 470 / 3 297
+     - 6, 7
+     - 4 253 s
+
+The NAND2xp33 points and transients add up the passes. In the last run the table searches of NAND2xp33 grew from 1 698 to 3 271 transients with the refinement, and INVx1, with no miss, kept its grid. INVx1 passed with a worst figure of 0.976.
+
+Pass 0 found one miss of the kind that H10 describes, on NAND2xp33 net 6 at A=0, B=1 (``nmos_drain``, Y watched) at fanout 12 and 28.85 ps, a cell whose four corners all flip. There ``dexp`` reads 4.289 fC in the table against 4.041 fC fresh (a figure of 1.23), and ``physerd`` 4.197 against 3.884 fC (1.61). The paired points of the old rule never checked that cell. Refinement added fanouts 5 and 11 and the constants 7.07, 14.14 and 31.62 ps, and the halves of that cell then agreed. Every other miss lies on the same row, in cells with ``no_flip`` corners, where the ideal source flips Y in narrow windows below ceilings that do not flip (``amquell:search:ideal_source``), with figures from 8.35 to 29.65. These did not clear, and more cells of the refined grid missed in the same way, so a second pass gave 10 misses where the first had 7 (run 28df701) at more than twice its cost. The configuration therefore refines once. NAND2xp33 R tt is left out of the sample's tt library, CSV and SER, worst figure 21.7 (``physerd``, fanout 13, 11.49 ps), and stands in ``signoff/pending`` as ``sample:liberty:NAND2xp33_ASAP7_75t_R/tt/present``. The sample's tt library keeps NOR2xp33 as its only two-input NAND or NOR, so the adder still maps there, but not with NOR2xp33 left out as well (``amquell:qa:mapping_removal/tt/NOR2xp33_ASAP7_75t_R``). ``signoff run signoff/sample.toml`` now ends in SIGNOFF OPEN on that one ``present`` item.
+
+A confirmation scan in steps of 1.1 in place of √2 was tried on NAND2xp33 R tt alone (a one-off configuration, not kept). Pass 0 gave the same three misses on each spec of that row, so the windows are not what a finer scan finds at the grid points.
+
+The R flavour run (``2026-12-20.1b3de25.75746593d3``) spent 6 333 transients on 177 rows at five points each, 7.2 a point. At 15 points a row and the 7.1 transients a point of pass 0 above, the same rows would take about 18 960, and its 88 job-minutes of playback about 264, before any refinement. This is an estimate, not a run. NAND2xp33 R tt with ``dexp`` misses in the sample at pass 0 on the row above, so the R run's NAND2xp33 tt would likely be left out too.
+
+Paths on other designs
+----------------------
+
+Two designs of the project's own beside the adder, the 8-bit magnitude comparator ``tests/cases/designs/comparator8.v`` and the 4-bit multiplier ``tests/cases/designs/multiplier4.v``, were mapped and timed on the CI sample's libraries of run ``2026-12-21.7eafd72.c4794cf352`` (``make sample`` in a clean clone of commit 7eafd72 on four cores; paths runs ``2026-12-21.7eafd72.73c4b303c5`` and ``2026-12-21.7eafd72.90b708dc97``), each with a copy of ``amquell.toml`` whose ``[paths]`` names the design (``amquell --config <copy> --profile sample map``, then ``paths``). Neither has an endpoint whose worst path has three stages (sixth review H8), and the multiplier's longest STA paths are false (H9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - long path, stages
+     - STA (ps)
+     - ngspice (ps)
+     - error
+     - false paths above it
+   * - comparator8
+     - tt
+     - a[6] rising to ``less``, 10
+     - 196.611
+     - 179.214
+     - +9.71 %
+     - none
+   * - comparator8
+     - ff
+     - b[7] falling to ``less``, 7
+     - 106.073
+     - 100.452
+     - +5.60 %
+     - none
+   * - comparator8
+     - ss
+     - b[7] falling to ``less``, 7
+     - 229.765
+     - 220.727
+     - +4.09 %
+     - none
+   * - multiplier4
+     - tt
+     - b[2] rising to ``product[7]``, 12
+     - 312.130
+     - 297.866
+     - +4.79 %
+     - none
+   * - multiplier4
+     - ff
+     - b[2] falling to ``product[7]``, 11
+     - 223.310
+     - 212.069
+     - +5.30 %
+     - 166
+   * - multiplier4
+     - ss
+     - b[2] falling to ``product[7]``, 11
+     - 474.528
+     - 456.245
+     - +4.01 %
+     - 158
+
+Every path passes the 10 % gate. The comparator at tt passes by 0.29 of a point. The sample's tt library lacks NAND2xp33 in this run, so the comparator maps there onto NOR2xp33 and INVx1 chains, and STA is slower than ngspice on nine of the ten stages, by up to +22.37 % on the second (NOR2xp33 A to Y rising at 10.3 ps and 0.94 fF). At ff and ss, where the library holds NAND2xp33, its long path has seven stages. At ff and ss the multiplier's 166 and 158 longer paths are false at MAJIxp5 ``_104_``, whose side input B switches from the path so that Y moves early and comes back, and the gate runs on the longest path that makes an edge at every stage. At tt the library without NAND2xp33 maps the multiplier onto 75 cells (4 MAJIxp5 and 27 NOR2xp33 among them) against 65 at ff and ss, and no reported path above the long one is false. The path reports are ``build/<design>/paths/summary.txt`` of those runs, not kept.
