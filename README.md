@@ -39,7 +39,7 @@ The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains an
 | `make mapping` | builds the configuration, then maps the design of `[paths]` (by default the 8-bit ripple-carry adder `tests/cases/designs/adder8.v`) with Yosys and ABC onto each merged library, and again with each of its cells left out in turn, into `build/mapping/` |
 | `make paths` | after `make mapping`, times the mapped design with OpenSTA at each corner, simulates in ngspice from the kit netlists its longest path that makes one edge at every stage and the longest such three-stage path, where there is one, lists the longer paths of STA that are false, and fails where the long path's delay from OpenSTA is more than 10 % off ngspice's or where there is no long path; the report is `build/paths/summary.txt` (`doc/method.rst`, "Timed paths") |
 | `make datasheet` | builds the configuration, then draws the datasheet pages and the book into `build/datasheet/` (`doc/method.rst`, "Datasheet") |
-| `make histogram` | draws the kit error of one flavour (`FLAVOUR`) from the reference tables that the signoff run `SIGNOFF_NAME` left, `build/signoff/<name>/models/reference.<corner>.csv`, into `$(BUILD)/histogram/`, with a table of median, 90th percentile and worst per corner; each corner's median and furthest cell must equal signoff's own |
+| `make histogram` | draws the kit error of one flavour (`FLAVOUR`) from the reference tables that the signoff run `SIGNOFF_NAME` left, `build/signoff/<name>/models/reference.<corner>.csv`, into `$(BUILD)/histogram/`, with a table of median, 90th percentile and worst per corner; each corner's median and furthest cell must agree with signoff's own within what the six printed figures of the reference tables can move (`doc/method.rst`) |
 | `amquell --profile P corners` | prints the least critical charge and relative SER of every output at ss, tt and ff, and names each output whose charge is not in that order |
 | `make node-check` | reruns one node with each pulse spec of the CI sample (`NODE_PROFILE`, by default `sample`) at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/seven_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
