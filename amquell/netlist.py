@@ -1,3 +1,5 @@
+import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -6,6 +8,9 @@ from amquell import AmquellError
 
 RAILS = ("VDD", "VSS")
 MIN_RESISTANCE = 0.05
+POSITION = re.compile(r"\$([XY])=(\S*)")
+# fins of one row overlap by whole fins of 27 nm, so 1 nm keeps devices that only touch in rows of their own
+ROW_OVERLAP_UM = 0.001
 
 
 @dataclass
@@ -18,10 +23,21 @@ class Device:
     bulk: str
     model: str
     nfin: int
+    x_um: float = 0.0
+    y_um: float = 0.0
+    width_um: float = 0.0
     nets: dict = field(default_factory=dict)
 
     def diffusions(self):
         return [("drain", self.drain), ("source", self.source)]
+
+
+@dataclass(frozen=True)
+class Placement:
+    polarity: str
+    x_um: float
+    y_um: float
+    width_um: float
 
 
 @dataclass
@@ -33,6 +49,7 @@ class Netlist:
     devices: list
     nets: dict
     text: str
+    gate_pitch_um: float = None
 
     def probe(self, net, instance="x1"):
         """A node that stands for the net in .op and transient runs, from outside the instance."""
@@ -92,6 +109,67 @@ def _strip_comment(line):
     return line.split("$", 1)[0].rstrip() if "$" in line else line
 
 
+def _number(text, what, cell, device):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise AmquellError(f"{cell}: device {device} has a garbled {what} '{text}'")
+    return value
+
+
+def _placement(line, cell):
+    """Position and width of one device line in um."""
+    device = line.split()[0]
+    found = {}
+    for axis, text in POSITION.findall(line):
+        if axis in found:
+            raise AmquellError(f"{cell}: device {device} has two ${axis} positions")
+        found[axis] = _number(text, f"${axis} position", cell, device)
+    for axis in "XY":
+        if axis not in found:
+            raise AmquellError(f"{cell}: device {device} has no ${axis} position")
+    params = dict(w.split("=", 1) for w in _strip_comment(line).split()[6:] if "=" in w)
+    if "W" not in {key.upper() for key in params}:
+        raise AmquellError(f"{cell}: device {device} has no W")
+    width = next(value for key, value in params.items() if key.upper() == "W")
+    return found["X"], found["Y"], _number(width, "W", cell, device) * 1e6
+
+
+def rows(devices):
+    """Devices of one polarity whose fins overlap across the cell, each row sorted by $X."""
+    found = []
+    for polarity in sorted({device.polarity for device in devices}):
+        row, top = [], -math.inf
+        for device in sorted((d for d in devices if d.polarity == polarity), key=lambda d: d.y_um):
+            if row and device.y_um > top - ROW_OVERLAP_UM:
+                found.append(row)
+                row, top = [], -math.inf
+            row.append(device)
+            top = max(top, device.y_um + device.width_um)
+        found.append(row)
+    return [sorted(row, key=lambda d: d.x_um) for row in found]
+
+
+def _gate_pitch(blocks):
+    """The least spacing of two devices of one row over every cell of the file, or None where no row has two."""
+    least = None
+    for name, body in blocks.items():
+        placed = []
+        for line in body[1:-1]:
+            words = line.split()
+            if words and words[0][0] in "Mm" and len(words) > 5:
+                x, y, width = _placement(line, name)
+                placed.append(Placement(words[5][:4].lower(), x, y, width))
+        for row in rows(placed):
+            for left, right in itertools.pairwise(row):
+                spacing = right.x_um - left.x_um
+                if spacing > 0 and (least is None or spacing < least):
+                    least = spacing
+    return least
+
+
 def read(path, cell):
     path = Path(path)
     if not path.is_file():
@@ -116,8 +194,9 @@ def read(path, cell):
             polarity = "nmos" if model.lower().startswith("nmos") else "pmos" if model.lower().startswith("pmos") else None
             if polarity is None:
                 raise AmquellError(f"{cell}: device {head} has model {model}, neither nmos nor pmos")
+            x, y, width = _placement(line, cell)
             devices.append(Device("N" + head, polarity, words[1], words[2], words[3], words[4], model,
-                                  int(float(params["nfin"]))))
+                                  int(float(params["nfin"])), x_um=x, y_um=y, width_um=width))
         elif head.lower().startswith("x_pm_"):
             parasitic_instances.append(words)
         kept.append(_clean(line))
@@ -169,4 +248,4 @@ def read(path, cell):
         text += [_clean(line) if line.split()[0][0] in "RrMm" else _strip_comment(line)
                  for line in blocks[name] if line.split() and not line.lstrip().startswith("*")]
     text += [_strip_comment(body[0])] + [k for k in kept if k] + [".ends"]
-    return Netlist(cell, ports, inputs, outputs, devices, nets, "\n".join(text) + "\n")
+    return Netlist(cell, ports, inputs, outputs, devices, nets, "\n".join(text) + "\n", _gate_pitch(blocks))

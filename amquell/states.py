@@ -1,7 +1,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from amquell import AmquellError, spice
+from amquell import AmquellError, diffusion, spice
 
 # contacted diffusion length: the least gate spacing GATE.S.2, 34 nm, which is the 54 nm gate pitch GATE.S.1 less
 # the 20 nm gate width GATE.W.1 (ASAP7 PDK Design Rule Manual, Table 3.4.1)
@@ -191,6 +191,7 @@ def cones(netlist):
 
 def strikes(netlist, state, levels, fin_pitch_um, diffusion_um):
     """Reverse-biased junctions: NMOS diffusions on a high net, PMOS diffusions on a low net."""
+    diffusions = diffusion.find(netlist)
     found = []
     for net in sorted(netlist.nets):
         if net in netlist.inputs:
@@ -209,7 +210,8 @@ def strikes(netlist, state, levels, fin_pitch_um, diffusion_um):
                 continue
             gate_off = {d.name: levels[d.nets["gate"]] == (0 if polarity == "nmos" else 1) for d, _ in holders}
             device, node = max(holders, key=lambda h: (gate_off[h[0].name], h[0].nfin, h[0].name))
-            area = sum(d.nfin * fin_pitch_um * diffusion_um for d, _ in holders)
+            fins = sum(d.nfin for d in diffusions if d.polarity == polarity and d.net == net)
+            area = fins * fin_pitch_um * diffusion_um
             found.append(Strike(dict(state), net, kind, device.name, node, device.nfin, area))
     return found
 

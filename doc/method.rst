@@ -15,7 +15,13 @@ States and sensitive junctions
 
 One ngspice session runs ``.op`` at every input vector and reads each net through a device terminal. A net above VDD/2 is high. The truth table gives each output's function (the shorter of the sum of products and its complement) and every arc: for each input and output, each side-input vector in which toggling the input toggles the output, with its sense.
 
-A junction is reverse biased by the level of its net alone, so in every state each high net with an NMOS diffusion takes an ``nmos_drain`` strike and each low net with a PMOS diffusion takes a ``pmos_drain`` strike, whatever the gate levels. The pulse enters at the diffusion terminal of an off device where one exists, else at the device with the most fins. The drain area of the junction is the sum over every such diffusion of ``nfin × fpitch × d``. ``fpitch`` (27 nm) is read from the model card and equals the fin pitch FIN.S.1 of the ASAP7 PDK Design Rule Manual (Table 3.3.1). The contacted diffusion length ``d`` is 34 nm, the least gate spacing GATE.S.2 of the same manual (Table 3.4.1). It is the gate pitch GATE.S.1 (54 nm) less the gate width GATE.W.1 (20 nm), and the device placements of the kit netlist sit at that 54 nm pitch. A net can flip an output when a chain of channels and gates reaches the output from it. Outside that cone the row is ``no_path`` and is not searched.
+A junction is reverse biased by the level of its net alone, so in every state each high net with an NMOS diffusion takes an ``nmos_drain`` strike and each low net with a PMOS diffusion takes a ``pmos_drain`` strike, whatever the gate levels. The pulse enters at the diffusion terminal of an off device where one exists, else at the device with the most fins. The drain area of the junction is the sum of ``nfin × fpitch × d`` over the distinct diffusions of the strike's polarity on the net, each counted once. ``fpitch`` (27 nm) is read from the model card and equals the fin pitch FIN.S.1 of the ASAP7 PDK Design Rule Manual (Table 3.3.1). The contacted diffusion length ``d`` is 34 nm, the least gate spacing GATE.S.2 of the same manual (Table 3.4.1). It is the gate pitch GATE.S.1 (54 nm) less the gate width GATE.W.1 (20 nm), and the device placements of the kit netlist sit at that 54 nm pitch.
+
+The diffusions are found from the placements of the kit netlist. Each device line gives ``$X`` and ``$Y`` in µm, and a line without either, or with one that is not a finite number, fails with the cell and device named. Devices of one polarity whose fins, from ``$Y`` up by ``W``, overlap by more than 1 nm form a row, sorted by ``$X``. Every NMOS device of the kit starts at ``$Y`` = 27 nm and every PMOS device ends at 243 nm, so PMOS devices of two and three fins (BUFx8) differ in ``$Y`` and still share a row. Two devices of a row are neighbours when their spacing is within 2 nm of the gate pitch, which is taken as the least spacing of two devices of one row in the whole netlist file (54 nm). Neighbours share the diffusion between their gates, and its net is the one net that both devices hold. Where they hold the same two nets (parallel fingers), the row sets it, because a device's two diffusions hold its drain and source nets, so a known net on one side fixes the other. A run of parallel fingers with no fixed end has the rail at its end of least ``$X``, or the net first by name where neither net is a rail. The positions do not show which net the layout places there, so such a run can hold one diffusion more or less of the signal net than the layout. A device end without a neighbour is a diffusion of its own. A diffusion shared by devices of different fin counts takes the larger count. Neighbours with no net in common, and a run whose nets cannot alternate, fail with the devices named.
+
+For example, NAND2xp33 net 6 is one diffusion of two fins between M0 and M1, and its PMOS Y is one diffusion of one fin between M2 and M3. The NMOS row of BUFx8 R reads VSS, 4, VSS, Y, VSS, Y, VSS, Y, VSS, Y, VSS along ``$X``, so Y holds four diffusions of three fins (0.01102 µm²).
+
+A net can flip an output when a chain of channels and gates reaches the output from it. Outside that cone the row is ``no_path`` and is not searched.
 
 Pulse sources
 -------------

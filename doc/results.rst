@@ -1123,6 +1123,117 @@ The bound equals the sum wherever every node flips. NAND2xp33 net 6 at A=0, B=1 
 
 The QA report of that run holds 88 items, none missed, among them the new rules on the written files: least value on Y of both cells (1.045 and 0.5392 fC in Liberty and CSV alike), and file size and temperature on every Liberty file of the 21 cells and corners and on the three CSVs of each critical-charge cell. The largest file is the AOI22xp5 Liberty file at ff, 32 017 bytes. Every corner of the sample lies inside −40 to 125 C, so the temperature rule met no extrapolated file in a real run; ``tests/test_qa.py`` holds the cases at 125, 126, −40 and −41 C.
 
+Shared diffusions
+-----------------
+
+The drain areas above counted a diffusion once for each device terminal on it. With the distinct diffusions of ``doc/method.rst`` ("States and sensitive junctions"), ``amquell.states.strikes`` gives these areas on the R netlist of the kit (``tests/test_diffusions.py``). INVx1 Y, with one unshared drain of each polarity, keeps its 0.002754 µm².
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - net
+     - strike
+     - diffusions
+     - before (µm²)
+     - after (µm²)
+   * - NAND2xp33
+     - 6
+     - ``nmos_drain``
+     - 1 of 2 fins
+     - 0.003672
+     - 0.001836
+   * - NAND2xp33
+     - Y
+     - ``nmos_drain``
+     - 1 of 2 fins
+     - 0.001836
+     - 0.001836
+   * - NAND2xp33
+     - Y
+     - ``pmos_drain``
+     - 1 of 1 fin
+     - 0.001836
+     - 0.000918
+   * - BUFx8
+     - 4
+     - both
+     - 1 of 2 fins
+     - 0.003672
+     - 0.001836
+   * - BUFx8
+     - Y
+     - both
+     - 4 of 3 fins
+     - 0.02203
+     - 0.01102
+   * - FAx1
+     - 10
+     - ``nmos_drain``
+     - 2 of 3 fins
+     - 0.01102
+     - 0.005508
+   * - FAx1
+     - 11
+     - ``pmos_drain``
+     - 2 of 3 fins
+     - 0.01102
+     - 0.005508
+   * - INVx1
+     - Y
+     - both
+     - 1 of 3 fins
+     - 0.002754
+     - 0.002754
+
+The SER of the sample's critical-charge cells was not run again. The figures below are ``amquell.ser.cell_ser`` on the charges of run ``2026-12-20.ec94c9e.5265b06727`` at fanout 1 and the shortest constant of each spec, as ``doc/generated/sample.rst`` prints them to three decimals, with the example values of ``[ser]``. Before the change these charges give the table above within one unit of the fourth figure (1.523·10⁻³ against 1.524·10⁻³ for NAND2xp33 ``dexp``). The INVx1 rows are the committed case ``tests/cases/cell_inv1_r_tt``, whose areas do not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - spec
+     - NMOS drain before
+     - NMOS drain after
+     - PMOS drain before
+     - PMOS drain after
+     - total before
+     - total after
+   * - INVx1
+     - ``dexp``
+     - 4.843·10⁻⁴
+     - 4.843·10⁻⁴
+     - 4.888·10⁻⁴
+     - 4.888·10⁻⁴
+     - 9.731·10⁻⁴
+     - 9.731·10⁻⁴
+   * - INVx1
+     - ``physerd``
+     - 1.841·10⁻⁴
+     - 1.841·10⁻⁴
+     - 1.834·10⁻⁴
+     - 1.834·10⁻⁴
+     - 3.675·10⁻⁴
+     - 3.675·10⁻⁴
+   * - NAND2xp33
+     - ``dexp``
+     - 1.261·10⁻³
+     - 1.000·10⁻³
+     - 2.626·10⁻⁴
+     - 1.313·10⁻⁴
+     - 1.523·10⁻³
+     - 1.132·10⁻³
+   * - NAND2xp33
+     - ``physerd``
+     - 7.933·10⁻⁴
+     - 6.228·10⁻⁴
+     - 1.657·10⁻⁴
+     - 8.283·10⁻⁵
+     - 9.590·10⁻⁴
+     - 7.056·10⁻⁴
+
+The NAND2xp33 total falls by 26 % at both specs (25.7 % and 26.4 %). Its PMOS part halves, and net 6 at A=0, B=1 now weighs as much as Y. By hand, that node at ``dexp`` adds 0.25 · 0.001836 · e^(−0.567/1.0) = 2.604·10⁻⁴, as the module gives (``tests/test_diffusions.py::test_nand2_net_6_by_hand``). The bound of NAND2xp33 at the ``no_flip`` points of net 6 falls with that node's area, and Y of BUFx8, whose ``no_flip`` points set that cell's bound at ff, now enters it at half its former area.
+
 Datasheet
 ---------
 

@@ -47,8 +47,8 @@ def test_nand_low_output_pmos(analysed):
     found = analysed["NAND2xp33_ASAP7_75t_R"]
     strike = next(s for s in found.strikes if s.state == {"A": 1, "B": 1})
     assert (strike.net, strike.kind) == ("Y", "pmos_drain")
-    # both PMOS drains sit on Y: 1 fin each
-    assert strike.area_um2 == pytest.approx(2 * 0.027 * 0.034)
+    # both PMOS drains sit on the one diffusion of Y between the gates: 1 fin, counted once
+    assert strike.area_um2 == pytest.approx(0.027 * 0.034)
 
 
 @pytest.mark.parametrize("table, expected", [
