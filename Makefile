@@ -10,8 +10,9 @@ AMQUELL = $(VENV)/bin/python -m amquell.cli --config $(CONFIG) $(if $(PROFILE),-
 
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
-.PHONY: all libraries ceilings ceiling-study sample timing-index edges edge-study test unit qa qa-sample node-check \
-	mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample histogram histogram-sample clean
+.PHONY: all libraries ceilings ceiling-study sample timing-index edges ranges range-ramp edge-study test unit qa \
+	qa-sample node-check mapping paths paths-sample signoff signoff-sample datasheet datasheet-sample histogram \
+	histogram-sample clean
 
 all: $(VENV)/.done $(BUILD)/plan.mk
 	$(MAKE) -f $(BUILD)/plan.mk -f Makefile -j $(JOBS) CONFIG=$(CONFIG) PROFILE=$(PROFILE) BUILD=$(BUILD) libraries
@@ -52,6 +53,18 @@ index/$(PROFILE).json: $(ARC_FILES)
 # the pre-driver edges of every corner, to be committed; arcs read them where [timing] edge is "recorded"
 edges: $(VENV)/.done
 	$(AMQUELL) edges
+
+# the range of every flavour's cards at each corner and supply, to be committed, with its table for the results
+ranges: $(VENV)/.done
+	$(AMQUELL) ranges
+	$(AMQUELL) range-table > doc/generated/ranges.rst.partial
+	mv doc/generated/ranges.rst.partial doc/generated/ranges.rst
+
+# the DC sweep of one flavour and corner against a slow transient ramp, as a figure and table for the results
+RAMP_CORNER ?= tt
+
+range-ramp: $(VENV)/.done
+	$(AMQUELL) range-ramp $(FLAVOUR) $(RAMP_CORNER) --target doc/generated
 
 # the CI sample's timing with each input edge, judged by signoff, and the kit error of both side by side
 edge-study: $(VENV)/.done

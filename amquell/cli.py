@@ -3,12 +3,13 @@ import sys
 from pathlib import Path
 
 from amquell import (AmquellError, arcs, cell, ceiling, charge, config as configuration, datasheet, histogram, index,
-                     jobs, mapping, paths, plan, probe, qa, report, supply)
+                     jobs, mapping, paths, plan, probe, qa, ranges, report, supply)
 from amquell.layout import run_id
 
 # commands that take no cell and corner
 WHOLE_BUILD = ("plan", "merge-lib", "merge-csv", "merge-ser", "ceiling-report", "index", "report", "qa", "map",
-               "paths", "summary", "edges", "edge-study", "datasheet", "histogram", "corners", "job", "jobs")
+               "paths", "summary", "edges", "edge-study", "datasheet", "histogram", "corners", "job", "jobs",
+               "ranges", "range-ramp", "range-table")
 
 
 def numbers(text, kind=float):
@@ -61,6 +62,9 @@ COMMANDS = {
     "arc": lambda cfg, args: arcs.arc(cfg, args.build, args.cell, args.corner, args.number),
     "pins": lambda cfg, args: arcs.pins(cfg, args.build, args.cell, args.corner),
     "edges": lambda cfg, args: arcs.edges(cfg, args.build, args.corners),
+    "ranges": lambda cfg, args: ranges.run(cfg, args.build, args.flavours),
+    "range-ramp": lambda cfg, args: ranges.ramp_check(cfg, args.build, args.flavour, args.corner, args.target),
+    "range-table": lambda cfg, args: print(ranges.table(cfg), end=""),
     "supply": lambda cfg, args: supply.run(cfg, args.build, args.cell, args.corner),
     "cell": lambda cfg, args: cell.assemble(cfg, args.build, args.cell, args.corner),
     "summary": lambda cfg, args: print(cell.summary(cfg, args.build)),
@@ -144,6 +148,14 @@ def parser_of():
             sub.add_argument("--charges", required=True, help="comma-separated charges in fC")
     sub = commands.add_parser("edges")
     sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
+    sub = commands.add_parser("ranges")
+    sub.add_argument("flavours", nargs="*", choices=tuple(configuration.FLAVOURS),
+                     help="default every flavour of the configuration's cells")
+    sub = commands.add_parser("range-ramp")
+    sub.add_argument("flavour", choices=tuple(configuration.FLAVOURS))
+    sub.add_argument("corner")
+    sub.add_argument("--target", default="build/ranges", help="folder of the figure and table")
+    commands.add_parser("range-table")
     sub = commands.add_parser("report")
     sub.add_argument("--signoff", help="report.json of a signoff run")
     commands.add_parser("corners")

@@ -41,9 +41,10 @@ def two_passes(text):
 
 
 def standalone(text):
-    """Configuration text that reads the committed pre-driver edges and design from anywhere it is written."""
+    """Configuration text that reads the committed edges, ranges and design from anywhere it is written."""
     return (text.replace('edges = "edges/', f'edges = "{ROOT}/edges/')
-            .replace('design = "tests/', f'design = "{ROOT}/tests/'))
+            .replace('design = "tests/', f'design = "{ROOT}/tests/')
+            .replace('records = "ranges/', f'records = "{ROOT}/ranges/'))
 
 
 @pytest.fixture(scope="session")
