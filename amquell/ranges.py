@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from amquell import AmquellError, kit, netlist as netlists, report, spice
+from amquell import AmquellError, kit, report, spice
 from amquell.config import FLAVOURS, Corner, split_name
 from amquell.layout import run_id
 
@@ -16,7 +16,8 @@ STEP_MV = 1.0
 MIN_POINTS = 3
 MATCH_V = 1e-6
 
-# a ramp of 1 V/us keeps the displacement current near 0.1 nA, far under the current's fall of a step beside its peak
+# the ramp's displacement current, near 0.1 nA at 1 V/us, changes little across a peak, so it moves the peak far less
+# than a step
 RAMP_V_PER_US = 1.0
 RAMP_STEP_MV = 0.25
 IMAGE_LIMIT = 60 * 1024
@@ -430,6 +431,17 @@ def net_range(ranges_record, held, models, temp, vdd):
 
 # the ramp check and the tables
 
+def disagreement(swept, ramped, step_mv=STEP_MV):
+    """Why the ramp's peak misses the sweep's limit, or None where it lies within the sweep's step."""
+    if swept.turned != ramped.turned:
+        return f"the sweep {'turned' if swept.turned else 'did not turn'} and the ramp did not"
+    difference = abs(ramped.limit_v - swept.limit_v) * 1000
+    if difference > step_mv * (1 + 1e-9):
+        return (f"ramp peak {ramped.limit_v:.4f} V against the sweep's {swept.limit_v:.3f} V, "
+                f"{difference:.3f} mV apart, more than the {step_mv:g} mV step")
+    return None
+
+
 def ramp_check(cfg, build, flavour, corner_name, target):
     """DC sweep and slow ramp of every terminal at one corner, a table and a figure of both; misses fail."""
     corner = cfg.corner(corner_name)
@@ -448,8 +460,9 @@ def ramp_check(cfg, build, flavour, corner_name, target):
             pairs.append((card.name, kind, swept, ramped))
             rows.append([card.name, kind, f"{swept.limit_v:.3f}", "yes" if swept.turned else "no",
                          f"{ramped.limit_v:.4f}", f"{difference:+.2f}"])
-            if swept.turned != ramped.turned or abs(difference) > STEP_MV + 1e-9:
-                misses.append(f"{card.name} {kind}: ramp {ramped.limit_v:.4f} V against sweep {swept.limit_v:.3f} V")
+            miss = disagreement(swept, ramped)
+            if miss:
+                misses.append(f"{card.name} {kind}: {miss}")
 
     target = Path(target)
     target.mkdir(parents=True, exist_ok=True)
@@ -473,21 +486,30 @@ def draw(pairs, title, target, limit=IMAGE_LIMIT):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(1, len(pairs), figsize=(2.6 * len(pairs), 2.8))
+    columns = 2
+    rows = math.ceil(len(pairs) / columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(7.5, 2.6 * rows), squeeze=False)
+    axes = [axis for row in axes for axis in row]
     for axis, (card, kind, swept, ramped) in zip(axes, pairs):
-        axis.plot(swept.voltages, [1e6 * value for value in swept.currents], linewidth=1.4, label="DC sweep")
+        axis.plot(swept.voltages, [1e6 * value for value in swept.currents], linewidth=2.2, alpha=0.5,
+                  label="DC sweep")
         axis.plot(ramped.voltages, [1e6 * value for value in ramped.currents], linewidth=0.9, linestyle="--",
-                  label="ramp")
+                  color="black", label="ramp")
         axis.axvline(swept.limit_v, color="grey", linewidth=0.8)
-        axis.set_title(f"{card} {kind}", fontsize=8)
+
+        # the NMOS drain current reverses past a gate of about 3.4 V, so the axis stops at zero
+        axis.set_ylim(0, 1.1e6 * max(swept.currents))
+        axis.set_title(f"{card} {kind}, limit {swept.limit_v:.3f} V", fontsize=8)
         axis.set_xlabel(f"{KINDS[kind][1]} voltage (V)", fontsize=7)
+        axis.set_ylabel("on-current (µA)", fontsize=7)
         axis.tick_params(labelsize=6)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("on-current (µA)", fontsize=7)
+    for axis in axes[len(pairs):]:
+        axis.set_visible(False)
     axes[0].legend(fontsize=6, title=title, title_fontsize=6)
     figure.tight_layout()
     target = Path(target)
-    figure.savefig(target, format="png", dpi=80, metadata={"Software": GENERATOR})
+    figure.savefig(target, format="png", dpi=72, metadata={"Software": GENERATOR})
     pyplot.close(figure)
     size = target.stat().st_size
     if size >= limit:

@@ -125,6 +125,49 @@ Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (
 
 With the rule at 0.1 %, ``make node-check`` was run outside ``signoff`` in a scratch copy of commit c10c38b. The clean copy (run ``2026-12-20.c10c38b.281974b7b2``) gave 1.044 and 1.268 fC, a slope of 1.039 in 11 transients of the rule. With ``load_removed`` applied (run ``2026-12-20.c10c38b+.281974b7b2``) it gave 0.8058 and 0.8057 fC, a slope of −0.0007, and failed with "fanout slope missed: INVx1_ASAP7_75t_R tt Y A=0 nmos_drain dexp tau_fall_ps 5". ``sign_wrong_state`` was not run with the new rule.
 
+The card's range
+----------------
+
+The kit's BSIM-CMG cards carry no junction. The junction section of each card in ``7nm_TT.pm``, ``7nm_FF.pm`` and ``7nm_SS.pm`` is empty, and the netlists give no junction area, so ``ADEJ`` and ``ASEJ`` keep their default of zero and no diode ties a drain or source to its well. An ideal strike source therefore drives a struck net as far past a rail as its charge demands, into a region where the cards are not fitted. There a card's on-current stops rising and then falls. An ``nmos_rvt`` of two fins at tt, with gate and drain at 0.70 V, carries 71.7 µA with its source at 0 V, 133.1 µA at −0.517 V and 106.1 µA at −1.0 V, so past about half a volt below VSS it pulls less the harder it is driven. Flipping windows and stopped ceiling transients both come from this region, and a junction added beside the source would clamp the net on the falling branch (seventh review J2). A strike transient is therefore judged only while its struck net stays inside the cards' range.
+
+The range is swept by ``make ranges`` (``amquell ranges``, ``amquell/ranges.py``, ``decks/range.sp``). The cards of a flavour are the device models of its cells in the configuration, read from the kit netlist with their gate length (``nmos_rvt`` and ``pmos_rvt`` for R, ``_lvt`` for L, ``_slvt`` for SL, all at 20 nm). Each card is placed as a single two-fin device biased as an on device, and one terminal is swept from its rail outwards by 3.0 V in a DC sweep of 1 mV steps. The current read is the drain terminal's, in the sense in which the on device drives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - swept terminal
+     - swept from
+     - other terminals
+   * - ``nmos_diffusion``
+     - NMOS source
+     - VSS down to −3.0 V
+     - gate and drain at VDD, bulk at VSS
+   * - ``pmos_diffusion``
+     - PMOS source
+     - VDD up to VDD + 3.0 V
+     - gate and drain at VSS, bulk at VDD
+   * - ``nmos_gate``
+     - NMOS gate
+     - VDD up to VDD + 3.0 V
+     - source and bulk at VSS, drain at VDD
+   * - ``pmos_gate``
+     - PMOS gate
+     - VSS down to −3.0 V
+     - source and bulk at VDD, drain at VSS
+
+The limit of a terminal is the first swept voltage past which the current does not rise, so a flat top gives its least excursion. A current that still rises at the end of the span keeps the span's end as its limit, marked ``"turned": false``, so a limit is never looser than what was swept. A sweep whose current does not rise from the rail, that holds too few points, a point that is not a number or a line that does not parse, or that does not follow its steps, fails with the card, kind and point named. Limits are absolute node voltages with VSS at 0 and are known to the 1 mV step.
+
+The range is swept at every corner of ``[corners]`` at its own supply and temperature, and at every supply of ``[datasheet] supplies_v`` with the datasheet corner's model file and temperature, nine points in all. It is keyed by model file, temperature and supply, not by corner, because the NMOS turns over at a fixed Vgs = Vds (1.217 V for ``nmos_rvt`` at tt), so its source limit moves with the supply from −0.717 V at 0.50 V to −0.417 V at 0.80 V (seventh review K5). The PMOS source limit is an absolute voltage for the same reason (1.370 V for ``pmos_rvt`` at tt), because with gate and drain at VSS the swept source sets both Vsg and Vsd.
+
+Each flavour's record, ``ranges/<flavour>.json`` (``[ranges] records`` in ``amquell.toml``), is generated and committed. It names its generator, its run, the step in mV, the span and the flavour, and holds one entry for each point with every card and every kind of its polarity, each with ``limit_v`` and ``turned``. ``ranges.load`` refuses a missing file, a file that is not JSON, a missing key, a value of the wrong type, a point recorded twice and a limit on the wrong side of its rail (a lower limit at or above VSS, an upper one at or below VDD), and names the file. ``Ranges.limit`` refuses a point that the record lacks, with the file and the key named. The supply and the temperature are matched to within 10⁻⁶.
+
+A net's range follows from the terminals on it. A device's drain or source on the net gives its diffusion kind, and its gate gives its gate kind (``ranges.terminals``). The low end is the greatest of the lower limits (``nmos_diffusion``, ``pmos_gate``) and the high end the least of the upper limits (``pmos_diffusion``, ``nmos_gate``), so the range is set by the least excursion over every kind on the net. A side without a terminal is unbounded (``ranges.net_range``). Gates count because the NMOS gate turns over first: at R tt an NMOS gate peaks at 1.201 V, below the PMOS source limit of 1.370 V, so a ``pmos_drain`` net that gates an NMOS is bounded by the gate (seventh review K4).
+
+The drain current includes the gate current of the cards' tunnelling model (``igcmod = 1``), which matters at the far end of the gate sweeps. The NMOS drain current reverses past a gate of about 3.4 V, beyond its first peak, which is the one taken. The PMOS gate current stays within a few per cent of its peak from about −1 V to the span's end, so its limit is badly conditioned. At R tt it peaks at −2.951 V at 0.70 V, where the gate already carries 0.33 mA, and at −0.847 V at 0.80 V, and at 0.50 to 0.60 V it does not turn inside the span. The ``pmos_gate`` limit should therefore be read as the excursion to which the card was swept and found still rising, not as a fitted boundary.
+
+``make range-ramp`` (``amquell range-ramp FLAVOUR CORNER``) checks the sweep with a transient of another kind. It ramps the same terminal from its rail over the whole span at 1 V/µs and samples it every 0.25 mV (``linearize``), and the peak of the ramp is found by the same rule. The command fails where the ramp and the sweep differ on whether the current turned or where the ramp's peak lies more than the sweep's step from its limit. It writes a figure of both curves and a table into ``doc/generated/``.
+
 Critical-charge search
 ----------------------
 

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -61,6 +62,18 @@ def test_downward_sweep_of_a_pmos_gate():
 def test_bad_curve_fails_by_name(voltages, currents, message):
     with pytest.raises(AmquellError, match=rf"sweep X: .*{message}"):
         ranges.peak(voltages, currents, "sweep X")
+
+
+@pytest.mark.parametrize("swept, ramped, good", [((-0.517, True), (-0.516, True), True),
+                                                 ((-0.517, True), (-0.518, True), True),
+                                                 ((-0.517, True), (-0.5159999, True), False),
+                                                 ((-0.517, True), (-0.5180001, True), False),
+                                                 ((-3.0, False), (-3.0, False), True),
+                                                 ((-3.0, False), (-2.9995, True), False),
+                                                 ((-2.9995, True), (-3.0, False), False)])
+def test_ramp_within_the_step_of_the_sweep(swept, ramped, good):
+    found = ranges.disagreement(ranges.Curve((), (), *swept), ranges.Curve((), (), *ramped))
+    assert (found is None) == good, found
 
 
 # the wrdata file
@@ -250,6 +263,35 @@ def test_terminals_of_the_kit_netlist(cells):
                                                                   ("pmos_slvt", "pmos_diffusion")}
 
 
+# cards
+
+def test_cards_of_each_flavour_read_from_its_netlist(cfg):
+    for flavour, suffix in (("R", "rvt"), ("L", "lvt"), ("SL", "slvt")):
+        chosen = dataclasses.replace(cfg, cells=[f"INVx1_ASAP7_75t_{flavour}", f"NAND2xp33_ASAP7_75t_{flavour}"])
+        assert ranges.cards(chosen, flavour) == [ranges.Card(f"nmos_{suffix}", "nmos", "2e-08"),
+                                                 ranges.Card(f"pmos_{suffix}", "pmos", "2e-08")]
+    with pytest.raises(AmquellError, match="holds no cell of flavour L"):
+        ranges.cards(dataclasses.replace(cfg, cells=["INVx1_ASAP7_75t_R"]), "L")
+
+
+def made_up_cell(name, lines):
+    devices = [device(line.split()[0], line.split()[5][:4], "Y", "A", "VSS") for line in lines]
+    return netlist.Netlist(name, [], [], [], devices, {}, "\n".join(lines))
+
+
+def test_card_with_two_lengths_fails(cfg, monkeypatch):
+    given = {"INVx1_ASAP7_75t_R": ["NM0 a b VSS VSS nmos_rvt L=2e-08 nfin=3"],
+             "NAND2xp33_ASAP7_75t_R": ["NM0 a b VSS VSS nmos_rvt L=2e-08 nfin=2",
+                                       "NM1 a b c VSS nmos_rvt L=3e-08 nfin=2"]}
+    monkeypatch.setattr(ranges.kit, "load_cell", lambda config, name: made_up_cell(name, given[name]))
+    chosen = dataclasses.replace(cfg, cells=list(given))
+    with pytest.raises(AmquellError, match="NAND2xp33_ASAP7_75t_R: NM1 uses nmos_rvt with L=3e-08, where another"):
+        ranges.cards(chosen, "R")
+    given["NAND2xp33_ASAP7_75t_R"][1] = "NM1 a b c VSS nmos_rvt nfin=2"
+    with pytest.raises(AmquellError, match="NAND2xp33_ASAP7_75t_R: device NM1 gives no L"):
+        ranges.cards(chosen, "R")
+
+
 # the committed records
 
 def test_points_of_the_configuration(cfg):
@@ -294,7 +336,7 @@ def test_committed_record_holds_every_point_card_and_kind(cfg, cells, flavour):
 # ngspice
 
 @pytest.fixture(scope="module")
-def rvt(cfg):
+def rvt():
     return [ranges.Card("nmos_rvt", "nmos", "2e-08"), ranges.Card("pmos_rvt", "pmos", "2e-08")]
 
 
@@ -308,9 +350,11 @@ def test_nmos_diffusion_limit_at_tt(cfg, rvt, tmp_path):
 
 
 @pytest.mark.ngspice
-def test_ramp_peak_agrees_with_the_sweep_within_its_step(cfg, rvt, tmp_path):
-    point = ranges.Point(*TT)
-    limit = ranges.load_flavour(cfg, "R").limit("nmos_rvt", "nmos_diffusion", *TT)
-    ramped = ranges.ramp(cfg, "R", rvt[0], "nmos_diffusion", point, tmp_path, span_v=1.0)
-    print(f"ramp peak {ramped.limit_v:.5f} V against the recorded {limit:.3f} V")
-    assert ramped.turned and abs(ramped.limit_v - limit) <= ranges.STEP_MV / 1000
+@pytest.mark.parametrize("card, kind", [(0, "nmos_diffusion"), (0, "nmos_gate"), (1, "pmos_diffusion"),
+                                        (1, "pmos_gate")])
+def test_ramp_peak_agrees_with_the_sweep_within_its_step(cfg, rvt, tmp_path, card, kind):
+    recorded = ranges.load_flavour(cfg, "R")
+    swept = ranges.Curve((), (), recorded.limit(rvt[card].name, kind, *TT), True)
+    ramped = ranges.ramp(cfg, "R", rvt[card], kind, ranges.Point(*TT), tmp_path)
+    print(f"{kind}: ramp peak {ramped.limit_v:.5f} V against the recorded {swept.limit_v:.3f} V")
+    assert ranges.disagreement(swept, ramped) is None

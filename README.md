@@ -44,6 +44,8 @@ The relative SER takes the charge-collection slope Qs of NMOS and PMOS drains an
 | `make node-check` | reruns one node with each pulse spec of the CI sample (`NODE_PROFILE`, by default `sample`) at its shortest constant and fanouts 1 and 2, then the same rules on it; by default the named node of the planted faults, INVx1 R at tt, net Y at A=0, `nmos_drain` |
 | `make sample` | the CI sample: timing of INVx1, BUFx8, NAND2xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in R at tt, ff and ss on the committed index `index/seven_r.json`, and critical charge of INVx1 and NAND2xp33 at tt with both pulse specs, playback and the QA named-node rules; it writes `build/sample/` |
 | `make edges` | records the pre-driver edges of every corner with ngspice into `edges/<corner>.csv`, which are committed |
+| `make ranges` | sweeps every card of each flavour at every corner and every datasheet supply with ngspice, writes the limits of the cards' range into `ranges/<flavour>.json` (committed, `[ranges] records`) and their table into `doc/generated/ranges.rst` (`doc/method.rst`, "The card's range") |
+| `make range-ramp` | runs the DC sweep of one flavour (`FLAVOUR`) and corner (`RAMP_CORNER`, tt) against a slow transient ramp of each terminal, writes the figure and table into `doc/generated/`, and fails where a ramp's peak lies more than the 1 mV step from the sweep's limit |
 | `make edge-study` | builds the timing of six kinds of the CI sample (all but NOR2xp33) with each input edge (profiles `edge_ramp` and `edge_recorded`), runs `signoff` on both (`signoff/edge_ramp.toml`, `signoff/edge_recorded.toml`) and writes the kit error of both side by side to `build/edge_study.rst` |
 | `make ceiling-study` | runs the ceiling transient of every row of every kind in R, L and SL at tt, ff and ss, at fanout 1 and the shortest constant of each spec, and writes `build/ceiling/ceiling.txt` |
 | `amquell --profile P summary` | prints the critical-charge summary of a profile from its sweeps alone, as in `doc/generated/typical_r.rst` |
