@@ -149,8 +149,7 @@ def parser_of():
     sub = commands.add_parser("edges")
     sub.add_argument("corners", nargs="*", help="default every corner of the configuration")
     sub = commands.add_parser("ranges")
-    sub.add_argument("flavours", nargs="*", choices=tuple(configuration.FLAVOURS),
-                     help="default every flavour of the configuration's cells")
+    sub.add_argument("flavours", nargs="*", help="R, L or SL; default every flavour of the configuration's cells")
     sub = commands.add_parser("range-ramp")
     sub.add_argument("flavour", choices=tuple(configuration.FLAVOURS))
     sub.add_argument("corner")

@@ -293,8 +293,12 @@ def write(path, flavour, run, entries, step_mv=STEP_MV, span_v=SPAN_V):
 
 
 def run(cfg, build, chosen_flavours=None):
+    chosen_flavours = chosen_flavours or flavours(cfg)
+    unknown = [flavour for flavour in chosen_flavours if flavour not in FLAVOURS]
+    if unknown:
+        raise AmquellError(f"flavour {', '.join(unknown)} is not one of {', '.join(FLAVOURS)}")
     identifier = run_id(cfg)
-    for flavour in chosen_flavours or flavours(cfg):
+    for flavour in chosen_flavours:
         chosen = cards(cfg, flavour)
         entries = []
         for point in points(cfg):

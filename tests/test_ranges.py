@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from amquell import AmquellError, config, netlist, ranges
+from amquell import AmquellError, cli, config, netlist, ranges
 from conftest import ROOT
 
 TT = ("7nm_TT.pm", 25.0, 0.7)
@@ -331,6 +331,15 @@ def test_committed_record_holds_every_point_card_and_kind(cfg, cells, flavour):
         for card, polarity in models.items():
             for kind in ranges.kinds_of(polarity):
                 found.limit(card, kind, point.models, point.temp, point.vdd)
+
+
+def test_ranges_command_refuses_an_unknown_flavour(capsys):
+    assert cli.main(["--config", str(ROOT / "amquell.toml"), "ranges", "R", "nokit"]) == 1
+    assert "flavour nokit is not one of R, L, SL" in capsys.readouterr().err
+
+
+def test_ranges_command_parses_without_a_flavour():
+    assert cli.parser_of().parse_args(["ranges"]).flavours == []
 
 
 # ngspice
