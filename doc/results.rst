@@ -1432,3 +1432,20 @@ Two designs of the project's own beside the adder, the 8-bit magnitude comparato
      - 158
 
 Every path passes the 10 % gate. The comparator at tt passes by 0.29 of a point. The sample's tt library lacks NAND2xp33 in this run, so the comparator maps there onto NOR2xp33 and INVx1 chains, and STA is slower than ngspice on nine of the ten stages, by up to +22.37 % on the second (NOR2xp33 A to Y rising at 10.3 ps and 0.94 fF). At ff and ss, where the library holds NAND2xp33, its long path has seven stages. At ff and ss the multiplier's 166 and 158 longer paths are false at MAJIxp5 ``_104_``, whose side input B switches from the path so that Y moves early and comes back, and the gate runs on the longest path that makes an edge at every stage. At tt the library without NAND2xp33 maps the multiplier onto 75 cells (4 MAJIxp5 and 27 NOR2xp33 among them) against 65 at ff and ss, and no reported path above the long one is false. The path reports are ``build/<design>/paths/summary.txt`` of those runs, not kept.
+
+The card's range
+----------------
+
+``make ranges`` ran under ``taskset -c 0,1`` in the worktree at commit 6cf8fa5 with no edits (run ``2026-12-21.6cf8fa5.f2418d1c9f``) and took 23 s of wall time for the three flavours at nine points each, the table included. It swept 108 terminals of six cards, each over 3.0 V in 1 mV steps, and wrote ``ranges/R.json``, ``ranges/L.json`` and ``ranges/SL.json``. The table below is ``doc/generated/ranges.rst``.
+
+.. include:: generated/ranges.rst
+
+The NMOS source limit lies at a fixed Vgs = Vds at each corner's models and temperature: 1.217 V for ``nmos_rvt``, 1.185 V for ``nmos_lvt`` and 1.148 V for ``nmos_slvt`` at tt, at all seven supplies. The PMOS source limit at tt is the same absolute voltage at every supply (1.370, 1.348 and 1.318 V). In every sweep of the run the current has at most one local peak, and where it turned that peak is the greatest current of the span (a one-off script over the sweep files, not kept). The NMOS gate limit lies 0.32 to 0.76 V above VDD at tt, nearer the rail at the higher supplies, and below the PMOS source limit of its flavour at every point.
+
+The PMOS gate turns over late and far from where its neighbours do. Its current stays within a few per cent of the peak from about −1 V to −3 V. At R tt and 0.70 V it peaks at −2.951 V with 126.151 µA, only 0.013 µA above its value at −3.0 V, so a probe with coarser steps finds no turn-over there. At 0.80 V it peaks at −0.847 V (R), −0.887 V (L) and −0.965 V (SL), while at 0.75 V it still rises to −2.846 V (R). At R tt from 0.50 to 0.60 V it does not turn inside the span and stands at −3.000 V.
+
+``make range-ramp`` (run ``2026-12-21.07db90a.f2418d1c9f``, 8 s) ramped each terminal of R at tt from its rail over the whole span at 1 V/µs. Every ramp peak lies within 0.5 mV of the sweep's limit, inside the 1 mV step. ``tests/test_ranges.py`` repeats the four ramps and the R tt sweep in every run of the ngspice tests, in about 3 s. The ramp was not run for L and SL or at ff and ss.
+
+.. include:: generated/range_ramp_R_tt.rst
+
+.. image:: generated/range_ramp_R_tt.png
