@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from amquell import AmquellError, kit, report, spice
+from amquell import AmquellError, config as configuration, kit, report, spice
 from amquell.config import FLAVOURS, Corner, split_name
 from amquell.layout import run_id
 
@@ -293,6 +293,10 @@ def write(path, flavour, run, entries, step_mv=STEP_MV, span_v=SPAN_V):
 
 
 def run(cfg, build, chosen_flavours=None):
+    # a record narrowed by a profile would drop points that other profiles read, so it is refused
+    whole = configuration.load(cfg.path)
+    if set(cfg.cells) != set(whole.cells) or points(cfg) != points(whole):
+        raise AmquellError(f"the ranges cover every cell, corner and supply of {cfg.path}: run them without a profile")
     chosen_flavours = chosen_flavours or flavours(cfg)
     unknown = [flavour for flavour in chosen_flavours if flavour not in FLAVOURS]
     if unknown:

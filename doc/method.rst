@@ -160,7 +160,7 @@ The limit of a terminal is the first swept voltage past which the current does n
 
 The range is swept at every corner of ``[corners]`` at its own supply and temperature, and at every supply of ``[datasheet] supplies_v`` with the datasheet corner's model file and temperature, nine points in all. It is keyed by model file, temperature and supply, not by corner, because the NMOS turns over at a fixed Vgs = Vds (1.217 V for ``nmos_rvt`` at tt), so its source limit moves with the supply from −0.717 V at 0.50 V to −0.417 V at 0.80 V (seventh review K5). The PMOS source limit is an absolute voltage for the same reason (1.370 V for ``pmos_rvt`` at tt), because with gate and drain at VSS the swept source sets both Vsg and Vsd.
 
-Each flavour's record, ``ranges/<flavour>.json`` (``[ranges] records`` in ``amquell.toml``), is generated and committed. It names its generator, its run, the step in mV, the span and the flavour, and holds one entry for each point with every card and every kind of its polarity, each with ``limit_v`` and ``turned``. ``ranges.load`` refuses a missing file, a file that is not JSON, a missing key, a value of the wrong type, a point recorded twice and a limit on the wrong side of its rail (a lower limit at or above VSS, an upper one at or below VDD), and names the file. ``Ranges.limit`` refuses a point that the record lacks, with the file and the key named. The supply and the temperature are matched to within 10⁻⁶.
+Each flavour's record, ``ranges/<flavour>.json`` (``[ranges] records`` in ``amquell.toml``), is generated and committed. The command refuses a profile that narrows the cells, corners or supplies, because such a record would lack points that other profiles read. It names its generator, its run, the step in mV, the span and the flavour, and holds one entry for each point with every card and every kind of its polarity, each with ``limit_v`` and ``turned``. ``ranges.load`` refuses a missing file, a file that is not JSON, a missing key, a value of the wrong type, a point recorded twice and a limit on the wrong side of its rail (a lower limit at or above VSS, an upper one at or below VDD), and names the file. ``Ranges.limit`` refuses a point that the record lacks, with the file and the key named. The supply and the temperature are matched to within 10⁻⁶.
 
 A net's range follows from the terminals on it. A device's drain or source on the net gives its diffusion kind, and its gate gives its gate kind (``ranges.terminals``). The low end is the greatest of the lower limits (``nmos_diffusion``, ``pmos_gate``) and the high end the least of the upper limits (``pmos_diffusion``, ``nmos_gate``), so the range is set by the least excursion over every kind on the net. A side without a terminal is unbounded (``ranges.net_range``). Gates count because the NMOS gate turns over first: at R tt an NMOS gate peaks at 1.201 V, below the PMOS source limit of 1.370 V, so a ``pmos_drain`` net that gates an NMOS is bounded by the gate (seventh review K4).
 

@@ -338,6 +338,12 @@ def test_ranges_command_refuses_an_unknown_flavour(capsys):
     assert "flavour nokit is not one of R, L, SL" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("profile", ["typical_r", "sample"])
+def test_ranges_command_refuses_a_profile(capsys, profile):
+    assert cli.main(["--config", str(ROOT / "amquell.toml"), "--profile", profile, "ranges"]) == 1
+    assert "run them without a profile" in capsys.readouterr().err
+
+
 def test_ranges_command_parses_without_a_flavour():
     assert cli.parser_of().parse_args(["ranges"]).flavours == []
 
