@@ -241,7 +241,7 @@ def test_net_range_at_another_supply(written):
 
 def device(name, polarity, drain, gate, source):
     return netlist.Device(name, polarity, "d", "g", "s", "b", f"{polarity}_rvt", 2,
-                          {"drain": drain, "gate": gate, "source": source, "bulk": "VSS"})
+                          nets={"drain": drain, "gate": gate, "source": source, "bulk": "VSS"})
 
 
 def test_terminals_of_a_net():
