@@ -4,7 +4,7 @@ from pathlib import Path
 
 from amquell import AmquellError, ngspice, pulse, spice
 from amquell.states import label
-from amquell.table import FAILED, NO_FLIP
+from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
 # a met stop condition can leave the last point exactly at VDD/2, so transients stop a little past it
 STOP_MARGIN_V = 0.005
@@ -22,6 +22,9 @@ WIDEST_STEP = 2.0
 
 # the scan below a stopped transient and the confirmation of a no_flip point step up from the floor by this factor
 SCAN_STEP = math.sqrt(2.0)
+
+# under a range exit bisected to the resolution, the charge this share below the exit is run
+EXIT_MARGIN = 0.01
 
 
 @dataclass
@@ -48,17 +51,18 @@ class Point:
     bisections: int = 0
     error: str | None = None
     confirmation: str | None = None
+    exit_fc: float | None = None
 
     @property
     def flips(self):
-        return self.charge_fc not in (NO_FLIP, FAILED)
+        return self.charge_fc not in (NO_FLIP, FAILED, OUT_OF_RANGE)
 
 
 def point_record(point):
     record = {"fanout": point.fanout, "tau_ps": point.tau_ps, "charge_fc": point.charge_fc,
               "lower_fc": point.lower_fc, "ceiling_fc": point.ceiling_fc, "runs": point.runs,
               "bisections": point.bisections}
-    for key in ("error", "confirmation"):
+    for key in ("error", "confirmation", "exit_fc"):
         if getattr(point, key) is not None:
             record[key] = getattr(point, key)
     return record
@@ -66,7 +70,8 @@ def point_record(point):
 
 def point_of(record):
     return Point(record["fanout"], record["tau_ps"], record["charge_fc"], record["lower_fc"], record["ceiling_fc"],
-                 record["runs"], record.get("bisections", 0), record.get("error"), record.get("confirmation"))
+                 record["runs"], record.get("bisections", 0), record.get("error"), record.get("confirmation"),
+                 record.get("exit_fc"))
 
 
 def ceiling_at(spec, tau_ps, limits):
@@ -110,19 +115,20 @@ def strike_source(spec, strike):
     raise AmquellError(f"unknown strike '{strike}'")
 
 
-
-
 @dataclass
 class Transient:
+    """One strike; exited where the struck net passed the cards' range before the output crossed VDD/2."""
     charge_fc: float
     flipped: bool
     last_ps: float
     end_ps: float
     errors: tuple = ()
+    exited: bool = False
+    extreme_v: float | None = None
 
     @property
     def finished(self):
-        return self.flipped or self.last_ps >= self.end_ps * 0.999999
+        return self.flipped or self.exited or self.last_ps >= self.end_ps * 0.999999
 
 
 class TransientError(AmquellError):
@@ -133,8 +139,16 @@ class TransientError(AmquellError):
         self.charge_fc = charge_fc
 
 
+class RangeExit(AmquellError):
+    """A transient whose struck net left the cards' range before the output crossed, so the cards cannot judge it."""
+
+    def __init__(self, message, charge_fc):
+        super().__init__(message)
+        self.charge_fc = charge_fc
+
+
 def checked(transient, where):
-    """The transient, if it crossed VDD/2 or reached its window end and ngspice printed no error line."""
+    """The transient, if it crossed VDD/2 or reached its window end inside the range and ngspice printed no error."""
     lines = "".join(f"\n{line}" for line in transient.errors[:5])
     if not transient.finished:
         raise TransientError(f"transient stopped at {transient.last_ps:.4g} ps before its window end "
@@ -143,7 +157,42 @@ def checked(transient, where):
     if transient.errors:
         raise TransientError(f"ngspice reported errors: {where}, charge {transient.charge_fc:.4g} fC{lines}",
                              transient.charge_fc)
+    if transient.exited:
+        raise RangeExit(f"struck net left the range at {transient.extreme_v:.4g} V before the output crossed: "
+                        f"{where}, charge {transient.charge_fc:.4g} fC", transient.charge_fc)
     return transient
+
+
+def passing(time, values, level, rising):
+    """The first time that values pass level, interpolated in the step that passes it; None where they never do."""
+    for i, value in enumerate(values):
+        if value > level if rising else value < level:
+            if i == 0:
+                return i, time[0]
+            before = values[i - 1]
+            return i, time[i - 1] + (level - before) / (value - before) * (time[i] - time[i - 1])
+    return None, None
+
+
+def judge(time, output, struck, vdd, high, span):
+    """Flipped, exited and the struck net's extreme of one transient.
+
+    The output flips where it passes VDD/2 before the struck net passes either limit of span (low, high; None for a
+    side without one). Where one step passes both, the interpolated times decide, a tie going to the flip because the
+    net is then at its limit and not past it. The extreme is the struck net's sample farthest from its start up to
+    the sample that decides, or over the whole run.
+    """
+    crossed, crossed_ps = passing(time, output, vdd / 2, not high)
+    low_v, high_v = span
+    exits = [found for found in (passing(time, struck, low_v, False) if low_v is not None else (None, None),
+                                 passing(time, struck, high_v, True) if high_v is not None else (None, None))
+             if found[0] is not None]
+    left, left_ps = min(exits, key=lambda found: found[1]) if exits else (None, None)
+    flipped = crossed is not None and (left is None or crossed_ps <= left_ps)
+    exited = left is not None and not flipped
+    last = crossed if flipped else left if exited else len(struck) - 1
+    extreme = max(struck[:last + 1], key=lambda value: abs(value - struck[0]))
+    return flipped, exited, extreme
 
 
 @dataclass
@@ -158,21 +207,29 @@ def scan_steps(floor_fc, ceiling_fc):
     return math.ceil(math.log(ceiling_fc / floor_fc) / math.log(SCAN_STEP)) + 1
 
 
+def exit_steps(floor_fc, ceiling_fc, resolution):
+    """Transients of one bisection of a range exit from the floor to the ceiling, and the one under the exit."""
+    return max(math.ceil(math.log2(math.log(ceiling_fc / floor_fc) / math.log(resolution))), 0) + 1
+
+
 class Finder:
     """One grid point's search; run(charge_fc) is a Transient."""
 
     def __init__(self, run, fanout, tau_ps, ceiling_fc, limits, where):
         self.run, self.fanout, self.tau_ps, self.ceiling_fc = run, fanout, tau_ps, ceiling_fc
         self.limits, self.where = limits, f"{where}, fanout {fanout}, tau {tau_ps:g} ps"
-        self.finished = []
+        self.finished, self.exits = [], []
         self.ran = 0
-        # a scan below each stop and one confirmation scan, each at most a whole scan from the floor
+        # a scan below each stop and one confirmation scan, each at most a whole scan from the floor, and two
+        # bisections of a range exit from the floor
         self.limit = {"bracketing": limits.bracket_steps, "bisections": limits.bisection_steps,
-                      "scanning": 2 * scan_steps(limits.floor_fc, ceiling_fc)}
+                      "scanning": 2 * scan_steps(limits.floor_fc, ceiling_fc),
+                      "ranging": 2 * exit_steps(limits.floor_fc, ceiling_fc, limits.resolution)}
         self.counts = dict.fromkeys(self.limit, 0)
 
     def trial(self, charge, kind):
-        """True if the transient at charge flipped; a transient that stopped raises TransientError."""
+        """True if the transient at charge flipped; one that stopped raises TransientError, one that left the range
+        RangeExit."""
         if kind == "bracketing" and charge < self.limits.floor_fc:
             raise AmquellError(f"search went below its floor of {self.limits.floor_fc:g} fC: {self.where}, "
                                f"charge {charge:.4g} fC")
@@ -182,7 +239,11 @@ class Finder:
                                    f"charge {charge:.4g} fC")
             self.counts[kind] += 1
         self.ran += 1
-        result = checked(self.run(charge), self.where)
+        try:
+            result = checked(self.run(charge), self.where)
+        except RangeExit:
+            self.exits.append(charge)
+            raise
         self.finished.append(result)
         return result.flipped
 
@@ -227,12 +288,60 @@ class Finder:
     def highest_unflipped(self, below_fc):
         return max((t.charge_fc for t in self.finished if not t.flipped and t.charge_fc < below_fc), default=None)
 
-    def confirm(self):
-        """A no_flip point scanned once from the floor to the ceiling; a flip found there is bisected."""
-        found = self.scan(None, self.ceiling_fc)
-        if found is None:
+    def beyond(self):
+        """The point under the lowest range exit.
+
+        The exit is bisected against the highest charge that stayed inside, the floor where none did, and the charge
+        EXIT_MARGIN under the exit is run. A flip there is bisected down to the first flip. Otherwise the point is
+        confirmed as a no_flip point is, up to that charge, and where nothing flips it is out_of_range with that charge
+        as its lower bound.
+        """
+        while True:
+            top = min(self.exits)
+            low = max((t.charge_fc for t in self.finished if t.charge_fc < top), default=self.limits.floor_fc)
+            while top / low > self.limits.resolution:
+                charge = math.sqrt(low * top)
+                try:
+                    self.trial(charge, "ranging")
+                    low = charge
+                except RangeExit:
+                    top = charge
+            under = top * (1 - EXIT_MARGIN)
+            if under < self.limits.floor_fc:
+                return self.point(OUT_OF_RANGE, None, exit_fc=top)
+            try:
+                flipped = self.trial(under, "ranging")
+            except RangeExit:
+                continue
+            if not flipped:
+                return self.confirm(under, exit_fc=top)
+
+            # nothing under the flip may be known not to flip, and the floor is the last charge to try
+            low = self.highest_unflipped(under)
+            if low is None:
+                low = self.limits.floor_fc
+                if self.trial(low, "ranging"):
+                    raise AmquellError(f"search flipped at its floor of {low:g} fC: {self.where}")
+            high = min(t.charge_fc for t in self.finished if t.flipped and low < t.charge_fc <= under)
+            return self.point(*self.bisect(low, high))
+
+    def settle(self, event):
+        """The point after a transient that told nothing of its charge: searched under a stop or a range exit."""
+        while True:
+            try:
+                return self.beyond() if isinstance(event, RangeExit) else self.below(event)
+            except (TransientError, RangeExit) as later:
+                event = later
+
+    def confirm(self, top=None, exit_fc=None):
+        """A no_flip point scanned once from the floor to the ceiling, or an out_of_range point to top; a flip found
+        there is bisected."""
+        found = self.scan(None, self.ceiling_fc if top is None else top)
+        if found is not None:
+            return self.point(*found, confirmation="flip found")
+        if top is None:
             return self.point(NO_FLIP, None, confirmation="none found")
-        return self.point(*found, confirmation="flip found")
+        return self.point(OUT_OF_RANGE, top, confirmation="none found", exit_fc=exit_fc)
 
     def search(self, start):
         guess = start.guess_fc
@@ -288,18 +397,19 @@ class Finder:
 
 
 def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
-    """One grid point: a charge that flips within limits.resolution above its lower, no_flip or failed.
+    """One grid point: a charge that flips within limits.resolution above its lower, no_flip, failed or out_of_range.
 
     A transient that stops tells nothing about its charge, so the search goes on below it; where nothing below
-    flips the point is failed, with the highest finished charge that did not flip as its lower bound.
+    flips the point is failed, with the highest finished charge that did not flip as its lower bound. A transient
+    whose struck net leaves the cards' range tells nothing either, and the search goes on under the exit.
     """
     finder = Finder(run, fanout, tau_ps, ceiling_fc, limits, where)
     try:
         point = finder.search(start)
         if point.charge_fc == NO_FLIP:
             point = finder.confirm()
-    except TransientError as stop:
-        point = finder.below(stop)
+    except (TransientError, RangeExit) as event:
+        point = finder.settle(event)
     return point
 
 

@@ -9,6 +9,8 @@ from amquell import AmquellError
 NO_FLIP = "no_flip"
 # a point whose transients stopped before any flip below the stop; never a number
 FAILED = "failed"
+# a point whose struck net leaves the cards' range before any flip inside it; never a number
+OUT_OF_RANGE = "out_of_range"
 STATUSES = ("searched", "no_path")
 
 

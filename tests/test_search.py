@@ -220,6 +220,176 @@ def test_scan_limit(cfg, spare, passed):
             finder.below(search.TransientError("stopped", 11.5))
 
 
+# range exits: the search goes on under the exit
+
+class Ranged(Stalling):
+    """An oracle whose struck net leaves the range from exit_fc up, before any flip there."""
+
+    def __init__(self, flips, exit_fc, stops=lambda charge: False, end_ps=105.0):
+        super().__init__(flips, stops, end_ps)
+        self.exit_fc = exit_fc
+
+    def __call__(self, charge):
+        if charge >= self.exit_fc and not self.stops(charge):
+            self.charges.append(charge)
+            return search.Transient(charge, False, 8.0, self.end_ps, exited=True, extreme_v=-0.9)
+        return super().__call__(charge)
+
+
+@pytest.mark.parametrize("start", [search.Start(1.0, 0.1, False), search.Start(2.28 * 1.02, 0.1, True),
+                                   search.Start(2.5, 0.04, True)])
+def test_window_under_the_exit_narrower_than_the_scan_step(find, resolution, start):
+    # Y flips inside the range from 2.28 fC and the net leaves the range at 2.42 fC, a window that the scan steps of
+    # 1.28, 1.81 and 2.56 fC under a stop step over
+    oracle = Ranged(lambda charge: charge >= 2.28, 2.42)
+    point = find(oracle, start)
+    assert 2.28 <= point.charge_fc <= 2.28 * resolution and point.lower_fc < 2.28
+    assert point.exit_fc is None and point.runs == len(oracle.charges)
+    assert any(charge >= 2.42 for charge in oracle.charges)
+
+
+@pytest.mark.parametrize("settled", [False, True])
+def test_every_flip_outside_the_range(find, resolution, settled):
+    oracle = Ranged(lambda charge: False, 2.42)
+    point = find(oracle, search.Start(1.0, 0.1, settled))
+    assert point.charge_fc == "out_of_range" and point.confirmation == "none found"
+    assert 2.42 <= point.exit_fc <= 2.42 * resolution
+    assert point.lower_fc == pytest.approx(point.exit_fc * (1 - search.EXIT_MARGIN))
+    assert point.lower_fc in oracle.charges and not point.flips
+    assert point.runs == len(oracle.charges)
+
+
+def test_flips_inside_and_outside_the_range(find, resolution):
+    # the flips run from 2 fC past the exit at 2.42 fC, so the charge 1 % under the exit flips
+    oracle = Ranged(lambda charge: charge >= 2.0, 2.42)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 2.0 <= point.charge_fc <= 2.0 * resolution and point.exit_fc is None
+
+
+def test_window_far_under_the_exit_is_found_by_the_confirmation(find, resolution):
+    # the bisection of the exit steps over 1 to 1.5 fC, and the scan from the floor under the exit lands in it
+    oracle = Ranged(lambda charge: 1.0 <= charge < 1.5, 2.42)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 1.0 <= point.charge_fc <= 1.0 * resolution and point.confirmation == "flip found"
+
+
+def test_ceiling_that_leaves_the_range_is_not_no_flip(find):
+    oracle = Ranged(lambda charge: charge >= 12.0, 8.0)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert oracle.charges[0] == 11.5
+    assert point.charge_fc == "out_of_range" and 8.0 <= point.exit_fc <= 8.0 * 1.01
+    # a ceiling inside the range that does not flip stays no_flip
+    assert find(Ranged(lambda charge: charge >= 12.0, 12.0), search.Start(1.0, 0.1, False)).charge_fc == "no_flip"
+
+
+def test_exit_at_the_floor_has_no_lower_bound(find):
+    oracle = Ranged(lambda charge: False, 0.0)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert point.charge_fc == "out_of_range" and point.lower_fc is None
+    assert point.exit_fc <= 0.01 * 1.01 and min(oracle.charges) >= 0.01
+
+
+def test_exit_after_a_stop(find, resolution):
+    # the ceiling stops, the scan under it leaves the range at 4 fC, and the flip from 3 fC lies under the exit
+    oracle = Ranged(lambda charge: charge >= 3.0, 4.0, lambda charge: charge >= 11.5)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 3.0 <= point.charge_fc <= 3.0 * resolution and point.error is None
+
+
+def test_stop_under_an_exit(find):
+    # the ceiling leaves the range and every transient from 2 fC up to the exit at 5 fC stops
+    point = find(Ranged(lambda charge: False, 5.0, lambda charge: 2.0 <= charge < 5.0), search.Start(1.0, 0.1, False))
+    assert point.charge_fc == "failed" and point.lower_fc < 2.0 <= point.lower_fc * 2 ** 0.5 * 1.0001
+
+
+@pytest.mark.parametrize("spare, passed", [(0, True), (-1, False)])
+def test_ranging_limit(cfg, spare, passed):
+    # the ceiling leaves the range and nothing under it ever stays inside: a whole bisection from the floor, then
+    # the charge under the exit, which lies under the floor and is not run
+    needed = search.exit_steps(0.01, 11.5, cfg.search.resolution)
+    assert needed == math.ceil(math.log2(math.log(1150) / math.log(1.01))) + 1
+    finder = search.Finder(Ranged(lambda charge: False, 0.0), 1, 5.0, 11.5, cfg.search, WHERE)
+    assert finder.limit["ranging"] == 2 * needed
+    finder.limit["ranging"] = needed - 1 + spare
+    finder.exits.append(11.5)
+    if passed:
+        assert finder.beyond().charge_fc == "out_of_range"
+        assert finder.counts["ranging"] == needed - 1
+    else:
+        with pytest.raises(AmquellError, match=r"ranging limit of \d+: .*net Y"):
+            finder.beyond()
+
+
+def test_exit_recorded_in_the_point_record():
+    point = search.Point(4, 5.0, "out_of_range", 2.4, 11.5, 20, 3, confirmation="none found", exit_fc=2.43)
+    record = search.point_record(point)
+    assert record["exit_fc"] == 2.43 and search.point_of(record) == point
+    assert "exit_fc" not in search.point_record(search.Point(4, 5.0, 2.3, 2.28, 11.5, 9))
+
+
+# the transient's judgement: the output's crossing against the struck net's exit
+
+TIME = [0.0, 1.0, 2.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("struck, flipped, exited, extreme", [
+    # the output crosses 0.35 V at 2.5 ps; the net passes -0.5 V at 1.9 ps, at 3 ps, or never
+    ([0.7, 0.7, -0.6, -0.9, -1.0], False, True, -0.6),
+    ([0.7, 0.7, 0.0, -0.5, -1.0], True, False, -0.5),
+    ([0.7, 0.7, 0.0, -0.4, -0.45], True, False, -0.4),
+])
+def test_crossing_and_exit_in_both_orders(struck, flipped, exited, extreme):
+    output = [0.7, 0.7, 0.6, 0.1, 0.0]
+    assert search.judge(TIME, output, struck, 0.7, True, (-0.5, None)) == (flipped, exited, extreme)
+
+
+def test_crossing_and_exit_in_one_step_decided_by_time():
+    # both pass in the step from 2 to 3 ps: the output at 2.5 ps, the net at 2.2 ps or at 2.8 ps
+    output = [0.7, 0.7, 0.6, 0.1, 0.1]
+    early = [0.7, 0.7, 0.0, -2.5, -2.5]
+    late = [0.7, 0.7, 0.0, -0.625, -0.625]
+    assert search.judge(TIME, output, early, 0.7, True, (-0.5, None))[:2] == (False, True)
+    assert search.judge(TIME, output, late, 0.7, True, (-0.5, None))[:2] == (True, False)
+    # the same instant goes to the flip: the net is at its limit and not past it
+    even = [0.7, 0.7, 0.0, -1.0, -1.0]
+    assert search.judge(TIME, output, even, 0.7, True, (-0.5, None))[:2] == (True, False)
+
+
+@pytest.mark.parametrize("peak, exited", [(-0.519, False), (-0.521, True)])
+def test_excursion_just_inside_and_just_past_an_nmos_diffusion_limit(peak, exited):
+    output = [0.7] * 5
+    struck = [0.7, 0.3, peak, 0.2, 0.6]
+    assert search.judge(TIME, output, struck, 0.7, True, (-0.52, 1.35)) == (False, exited, peak)
+
+
+@pytest.mark.parametrize("peak, exited", [(1.349, False), (1.351, True)])
+def test_excursion_just_inside_and_just_past_a_pmos_diffusion_limit(peak, exited):
+    # a low output struck on its PMOS drain
+    output = [0.0] * 5
+    struck = [0.0, 0.6, peak, 0.5, 0.1]
+    assert search.judge(TIME, output, struck, 0.7, False, (-0.52, 1.35)) == (False, exited, peak)
+
+
+@pytest.mark.parametrize("peak, exited", [(1.19, False), (1.21, True)])
+def test_pmos_drain_net_limited_by_the_nmos_gate_it_drives(peak, exited):
+    # a pmos_drain net that gates NMOS devices turns the gate over at 1.20 V, before the PMOS diffusion at 1.35 V
+    struck = [0.0, 0.9, peak, 0.5, 0.1]
+    assert search.judge(TIME, [0.7] * 5, struck, 0.7, True, (-0.52, 1.20)) == (False, exited, peak)
+    assert not search.judge(TIME, [0.7] * 5, struck, 0.7, True, (-0.52, 1.35))[1]
+
+
+def test_net_without_a_limit_on_a_side():
+    struck = [0.7, 0.0, -3.0, -4.0, -2.0]
+    assert search.judge(TIME, [0.7] * 5, struck, 0.7, True, (None, 1.2)) == (False, False, -4.0)
+
+
+def test_exited_transient_raises_a_range_exit():
+    transient = search.Transient(2.5, False, 8.0, 105.0, exited=True, extreme_v=-0.914)
+    assert transient.finished
+    with pytest.raises(search.RangeExit, match=r"left the range at -0.914 V .*here, charge 2.5 fC"):
+        search.checked(transient, "here")
+
+
 # no_flip is confirmed by a scan from the floor
 
 def test_confirmation_finds_a_window_that_the_search_steps_over(find, resolution, cfg):
