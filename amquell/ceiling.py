@@ -6,7 +6,7 @@ from amquell import AmquellError, config as configuration, search
 from amquell.layout import dump, run_id
 from amquell.probe import Analysed
 from amquell.states import label
-from amquell.table import FAILED
+from amquell.table import FAILED, OUT_OF_RANGE
 
 # the study point: fanout 1 and each spec's shortest constant
 FANOUTS = (1,)
@@ -30,6 +30,8 @@ def study_point(strikes, tau_ps, vdd, limits, where):
         record["charge_fc"] = point.charge_fc
         if point.error:
             record.update(error=point.error.splitlines()[0], lower_fc=point.lower_fc)
+        if point.charge_fc == OUT_OF_RANGE:
+            record.update(lower_fc=point.lower_fc, exit_fc=point.exit_fc)
     except AmquellError as error:
         record["error"] = str(error).splitlines()[0]
     if not tried:
@@ -37,8 +39,8 @@ def study_point(strikes, tau_ps, vdd, limits, where):
     if abs(tried[0].charge_fc - ceiling_fc) > 1e-9 * ceiling_fc:
         raise AmquellError(f"the search of {where} did not start at its ceiling of {ceiling_fc:.4g} fC")
     first = tried[0]
-    record.update(flipped=first.flipped, last_ps=first.last_ps, end_ps=first.end_ps, finished=first.finished,
-                  transients=len(tried))
+    record.update(flipped=first.flipped, exited=first.exited, last_ps=first.last_ps, end_ps=first.end_ps,
+                  finished=first.finished, transients=len(tried))
     return record
 
 
@@ -63,9 +65,9 @@ def outcome(row):
     charge = row.get("charge_fc")
     if isinstance(charge, float):
         return f"{charge:.4g} fC"
-    if charge == FAILED:
+    if charge in (FAILED, OUT_OF_RANGE):
         bound = row.get("lower_fc")
-        return f"failed, bound {bound:.4g} fC" if bound is not None else "failed, no bound"
+        return f"{charge}, bound {bound:.4g} fC" if bound is not None else f"{charge}, no bound"
     return str(charge)
 
 

@@ -27,10 +27,12 @@ def sweep(cfg, build, cell_name, corner_name, number):
         raise
     points = [search.point_record(p) for p in result.points]
     for point in points:
-        if point["charge_fc"] == table.FAILED:
+        if point["charge_fc"] in (table.FAILED, table.OUT_OF_RANGE):
             bound = "no lower bound" if point["lower_fc"] is None else f"lower bound {point['lower_fc']:.4g} fC"
+            why = (point.get("error") if point["charge_fc"] == table.FAILED
+                   else f"the struck net leaves the range from {point['exit_fc']:.4g} fC")
             print(f"amquell: {search.describe(planned_sweep)}, fanout {point['fanout']}, {spec.axis} "
-                  f"{point['tau_ps']:g}: failed, {bound}: {point.get('error')}", file=sys.stderr)
+                  f"{point['tau_ps']:g}: {point['charge_fc']}, {bound}: {why}", file=sys.stderr)
     dump(layout.path(f"sweep_{number}.json"),
          dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
               seconds=round(time.monotonic() - started, 1)))
@@ -120,8 +122,9 @@ def point(cfg, build, cell_name, corner_name, number, fanout, tau):
 def cell_rows(layout, plan, failures=False, passed=None):
     """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error.
 
-    A failed grid point keeps its charge as failed, and its lower bound and error go in the row's failed map. With
-    passed, the charges and playback of that pass, else those of the sweep alone.
+    A failed grid point keeps its charge as failed, and its lower bound and error go in the row's failed map; an
+    out_of_range point's lower bound and exit charge go in the row's out_of_range map, which only a row with such a
+    point holds. With passed, the charges and playback of that pass, else those of the sweep alone.
     """
     rows = []
     for n, entry in enumerate(plan["sweeps"]):
@@ -139,6 +142,11 @@ def cell_rows(layout, plan, failures=False, passed=None):
             row["failed"] = {search.point_key(p["tau_ps"], p["fanout"]): {"lower_fc": p.get("lower_fc"),
                                                                           "error": p.get("error")}
                              for p in done["points"] if p["charge_fc"] == table.FAILED}
+            outside = {search.point_key(p["tau_ps"], p["fanout"]): {"lower_fc": p.get("lower_fc"),
+                                                                    "exit_fc": p.get("exit_fc")}
+                       for p in done["points"] if p["charge_fc"] == table.OUT_OF_RANGE}
+            if outside:
+                row[table.OUT_OF_RANGE] = outside
             row["runs"] = [p["runs"] for p in done["points"]]
             row["transients"] = done["transients"] if passed is None else done["spent"]["table"]
             row["seconds"] = done.get("seconds")

@@ -3,7 +3,7 @@ import io
 import math
 
 from amquell import AmquellError
-from amquell.table import FAILED, NO_FLIP
+from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
 SIZE_LIMIT = 50 * 1024
 ROW_COLUMNS = ("state", "node", "strike", "device", "output", "pulse", "status")
@@ -105,13 +105,14 @@ def read_cell(path):
 
 
 def charge(text, where):
-    """A charge cell read back: a number of fC, or no_flip or failed as they are, never a number."""
-    if text in (NO_FLIP, FAILED):
+    """A charge cell read back: a number of fC, or no_flip, failed or out_of_range as they are, never a number."""
+    if text in (NO_FLIP, FAILED, OUT_OF_RANGE):
         return text
     try:
         value = float(text)
     except ValueError:
-        raise AmquellError(f"{where}: '{text}' is neither a charge nor '{NO_FLIP}' or '{FAILED}'") from None
+        raise AmquellError(f"{where}: '{text}' is neither a charge nor '{NO_FLIP}', '{FAILED}' or "
+                           f"'{OUT_OF_RANGE}'") from None
     if not math.isfinite(value) or value <= 0:
         raise AmquellError(f"{where}: '{text}' is not a positive finite charge")
     return value

@@ -8,10 +8,10 @@ from pathlib import Path
 from amquell import AmquellError, config as configuration, csvout, ser, supply
 from amquell.layout import Layout, fetch
 from amquell.search import point_key
-from amquell.table import FAILED, NO_FLIP
+from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
 PAGE_LIMIT = 50 * 1024
-MARKS = (NO_FLIP, FAILED)
+MARKS = (NO_FLIP, FAILED, OUT_OF_RANGE)
 STRIKE_NAMES = {"nmos_drain": "NMOS drain", "pmos_drain": "PMOS drain"}
 THESIS = "Analysis of Soft Error Rates for future technologies"
 CORNER_HEADER = ["corner", "VDD (V)", "temp (C)", "minimum Qcrit (fC)", "maximum Qcrit (fC)", "average Qcrit (fC)",
@@ -86,12 +86,13 @@ def cell_record(path):
 # charges and series
 
 def charge_of(value, where):
-    """A charge as the cell JSON holds it: a positive number of fC, or no_flip or failed as they are."""
+    """A charge as the cell JSON holds it: a positive number of fC, or no_flip, failed or out_of_range as they are."""
     if value in MARKS:
         return value
     # bool is an int to python, and True would read as 1 fC
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
-        raise AmquellError(f"{where}: charge {value!r} is neither a positive number of fC nor '{NO_FLIP}' or '{FAILED}'")
+        raise AmquellError(f"{where}: charge {value!r} is neither a positive number of fC nor '{NO_FLIP}', '{FAILED}' "
+                           f"or '{OUT_OF_RANGE}'")
     return float(value)
 
 
@@ -264,7 +265,7 @@ def corner_table(cfg, build, cell):
             raise AmquellError(f"{path} is of run {shared['run']} and {layout.result} of run {result['run']}: "
                                f"assemble the cell again")
         grids = row_grids(result)
-        values, counts = [], {NO_FLIP: 0, FAILED: 0}
+        values, counts = [], dict.fromkeys(MARKS, 0)
         for row in table:
             if row["status"] != "searched":
                 continue
@@ -287,13 +288,15 @@ def corner_table(cfg, build, cell):
                     counts[text] += 1
                 else:
                     values.append(float(text))
-        note = ""
+        notes = []
         if values:
             numbers = [_stat(min(values)), _stat(max(values)), _stat(sum(values) / len(values))]
         else:
             numbers = [" and ".join(mark for mark in MARKS if counts[mark]) or "no value"] * 3
-            note = "no numeric charge"
-        rows.append(head + numbers + [str(len(values)), str(counts[NO_FLIP]), str(counts[FAILED]), note])
+            notes.append("no numeric charge")
+        if counts[OUT_OF_RANGE]:
+            notes.append(f"{counts[OUT_OF_RANGE]} {OUT_OF_RANGE}")
+        rows.append(head + numbers + [str(len(values)), str(counts[NO_FLIP]), str(counts[FAILED]), ", ".join(notes)])
     return rows
 
 
@@ -370,7 +373,8 @@ def fanout_panels(cfg, results, sources, outputs):
                 points = []
                 for fanout, values in sorted(found.items()):
                     numbers = [value for value in values if is_number(value)]
-                    points.append((fanout, min(numbers) if numbers else (FAILED if FAILED in values else NO_FLIP)))
+                    marks = [mark for mark in (FAILED, OUT_OF_RANGE, NO_FLIP) if mark in values]
+                    points.append((fanout, min(numbers) if numbers else marks[0]))
                 if points:
                     panel.curves.append(Curve(corner, spec, points))
         if not panel.curves:
@@ -505,7 +509,7 @@ def page_of(cfg, build, cell):
 
 COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b", "#17becf", "#7f7f7f")
 STYLES = ("-", "--", ":", "-.")
-MARKERS = {NO_FLIP: "^", FAILED: "X"}
+MARKERS = {NO_FLIP: "^", FAILED: "X", OUT_OF_RANGE: "v"}
 
 # page regions as fractions of A4 portrait: the left and right plot columns, and the two rows of plots
 LEFT, RIGHT, MIDDLE = 0.08, 0.97, 0.55

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from numbers import Integral, Real
 
 from amquell import AmquellError, search
-from amquell.table import FAILED, NO_FLIP, refine_axis
+from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE, refine_axis
 
 # a fresh value agrees with the table within the larger of these
 RELATIVE_BOUND = 0.05
@@ -96,18 +96,26 @@ def _weights(index, value, name):
 
 def _charge(value, where):
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-        raise AmquellError(f"{where}: {value!r} is neither a positive charge nor '{NO_FLIP}' or '{FAILED}'")
+        raise AmquellError(f"{where}: {value!r} is neither a positive charge nor '{NO_FLIP}', '{FAILED}' or "
+                           f"'{OUT_OF_RANGE}'")
     return float(value)
 
 
 def grid_value(point, where):
-    """One grid point of the table: its charge, its ceiling where no_flip, its lower bound where failed.
+    """One grid point of the table: its charge, its ceiling where no_flip, its lower bound where failed or
+    out_of_range.
 
-    A failed point without a lower bound has no value and carries the first line of its error.
+    A failed point without a lower bound has no value and carries the first line of its error, and an out_of_range
+    point without one a note of its exit.
     """
     charge = point["charge_fc"]
     if charge == NO_FLIP:
         return Expected(_charge(point["ceiling_fc"], f"{where}, ceiling"), True)
+    if charge == OUT_OF_RANGE:
+        exit_fc = _charge(point.get("exit_fc"), f"{where}, exit charge")
+        if point.get("lower_fc") is None:
+            return Expected(None, True, f"the struck net leaves the range from {exit_fc:.4g} fC, the floor included")
+        return Expected(_charge(point["lower_fc"], f"{where}, lower bound"), True)
     if charge != FAILED:
         return Expected(_charge(charge, where), False)
     error = point.get("error")
@@ -122,8 +130,8 @@ def grid_value(point, where):
 def expected(points, fanouts, taus, fanout, tau_ps, where):
     """The table at a point off the grid: log Q interpolated bilinearly in log fanout and log tau.
 
-    A no_flip corner enters at its ceiling and a failed one at its lower bound, and either makes the result a lower
-    bound. A failed corner without a lower bound leaves no value.
+    A no_flip corner enters at its ceiling and a failed or out_of_range one at its lower bound, and each makes the
+    result a lower bound. A failed or out_of_range corner without a lower bound leaves no value.
     """
     by_point = {(p["fanout"], p["tau_ps"]): p for p in points}
     grid = {}
@@ -153,12 +161,12 @@ def error(table, fresh_fc, fresh_ceiling_fc, where, fresh_lower_fc=None):
     """The playback figure, where at most 1 agrees: the distance to the table over the larger of 5 % and 0.1 fC.
 
     A no_flip, fresh or in the table, is a lower bound at its ceiling, so only a value below a bound counts. A failed
-    fresh search meets a table bound at its own lower bound. None is no figure, a miss: a table without a value, or
-    a failed fresh search against a table value or without a lower bound.
+    or out_of_range fresh search meets a table bound at its own lower bound. None is no figure, a miss: a table
+    without a value, or a failed or out_of_range fresh search against a table value or without a lower bound.
     """
     if table.value_fc is None:
         return None
-    if fresh_fc == FAILED:
+    if fresh_fc in (FAILED, OUT_OF_RANGE):
         if not table.bound or fresh_lower_fc is None:
             return None
         lower = _charge(fresh_lower_fc, f"{where}, fresh lower bound")
@@ -182,9 +190,11 @@ def worst(entries):
     def rank(entry):
         figure = entry.get("error")
         if figure is None:
-            failed = entry.get("fresh_fc") == FAILED or ("table_fc" in entry and entry["table_fc"] is None)
+            failed = (entry.get("fresh_fc") in (FAILED, OUT_OF_RANGE)
+                      or ("table_fc" in entry and entry["table_fc"] is None))
             if not failed:
-                raise AmquellError(f"playback point {entry!r} holds neither an error nor a failed search or table")
+                raise AmquellError(f"playback point {entry!r} holds neither an error nor a failed or out_of_range "
+                               f"search or a table")
             return math.inf
         return figure
 
@@ -286,6 +296,8 @@ def play_target(run, points, fanouts, taus, spec, vdd, limits, target, where):
         if not point.error or not point.error.strip():
             raise AmquellError(f"{here}: the fresh search failed without an error")
         notes.append(point.error.strip().splitlines()[0])
+    if point.charge_fc == OUT_OF_RANGE:
+        notes.append(f"the fresh search leaves the range from {point.exit_fc:.4g} fC")
     figure = error(table, point.charge_fc, ceiling, here, point.lower_fc)
     found = dict(entry, fresh_fc=point.charge_fc, lower_fc=point.lower_fc, runs=point.runs, error=figure,
                  agrees=figure is not None and figure <= 1.0)

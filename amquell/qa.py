@@ -199,15 +199,22 @@ def measured_fanout_slope(item, points, capacitance_ff, vdd, start):
 
 
 def judge_flip_present(item, charges):
-    """Every grid point of the named node flips below its ceiling; the figure counts the points that did not."""
+    """Every grid point of the named node flips below its ceiling and inside the cards' range; the figure counts the
+    points that did not."""
     if not charges:
         return Finding("flip present", item, None, "every point flips", False, "no grid point")
-    missed = [point for point, charge in charges.items() if charge == table.NO_FLIP]
-    garbled = [point for point, charge in charges.items() if charge != table.NO_FLIP and not _is_charge(charge)]
+    marks = (table.NO_FLIP, table.OUT_OF_RANGE)
+    missed = [point for point, charge in charges.items() if charge in marks]
+    garbled = [point for point, charge in charges.items() if charge not in marks and not _is_charge(charge)]
     if garbled:
         return Finding("flip present", item, None, "every point flips", False,
                        f"{garbled[0]} holds {charges[garbled[0]]!r}, not a charge")
-    note = f"no_flip at {', '.join(missed[:3])}" if missed else f"{len(charges)} points"
+    notes = []
+    for mark in marks:
+        points = [point for point in missed if charges[point] == mark]
+        if points:
+            notes.append(f"{mark} at {', '.join(points[:3])}")
+    note = "; ".join(notes) if missed else f"{len(charges)} points"
     return Finding("flip present", item, float(len(missed)), "every point flips", not missed, note)
 
 
@@ -459,7 +466,7 @@ def judge_least_value(item, written, charges):
     bound = "Liberty = CSV least"
     values = []
     for text in charges:
-        if text in (table.NO_FLIP, table.FAILED, ""):
+        if text in (table.NO_FLIP, table.FAILED, table.OUT_OF_RANGE, ""):
             continue
         try:
             values.append((float(text), text))

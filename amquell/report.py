@@ -39,10 +39,11 @@ def critical_charge(result):
     header.append("transients per point (median)")
     no_flip = sum(1 for row in result["rows"] for v in row["charges"].values() if v == "no_flip")
     failed = sum(1 for row in result["rows"] for v in row["charges"].values() if v == table.FAILED)
+    outside = sum(1 for row in result["rows"] for v in row["charges"].values() if v == table.OUT_OF_RANGE)
     summary = (f"{len([r for r in result['rows'] if r['status'] == 'searched'])} searched rows, "
                f"{sum(r.get('transients', 0) for r in result['rows'])} transients, "
                f"median {statistics.median(runs):g} transients per point, {no_flip} ``no_flip`` points, "
-               f"{failed} ``failed`` points.")
+               f"{failed} ``failed`` points" + (f", {outside} ``out_of_range`` points." if outside else "."))
     return rst_table(header, rows) + [summary, ""]
 
 
@@ -135,7 +136,7 @@ def quality(build_folder):
 
 def _strike_range(rows, strike):
     values = [v for r in rows if r["strike"] == strike and r["status"] == "searched"
-              for v in r["charges"].values() if v not in ("no_flip", table.FAILED)]
+              for v in r["charges"].values() if v not in ("no_flip", table.FAILED, table.OUT_OF_RANGE)]
     return (f"{min(values):.3f}", f"{max(values):.3f}") if values else ("-", "-")
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from amquell import AmquellError, csvout
 from amquell.config import STRIKES, SerSettings
-from amquell.table import FAILED, NO_FLIP
+from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
 SIZE_LIMIT = csvout.SIZE_LIMIT
 UNIT = "relative (um2 x relative flux)"
@@ -61,11 +61,12 @@ def _field(row, key, where):
 
 
 def _charge(value, where):
-    if value in (NO_FLIP, FAILED):
+    if value in (NO_FLIP, FAILED, OUT_OF_RANGE):
         return value
     # bool is an int to python, and True would read as 1 fC
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise AmquellError(f"{where}: charge {value!r} is neither a number nor '{NO_FLIP}' or '{FAILED}'")
+        raise AmquellError(f"{where}: charge {value!r} is neither a number nor '{NO_FLIP}', '{FAILED}' or "
+                           f"'{OUT_OF_RANGE}'")
     if not (math.isfinite(value) and value > 0):
         raise AmquellError(f"{where}: charge {value!r} fC is not a positive finite value")
     return float(value)
@@ -111,8 +112,8 @@ def _nodes(cell, rows):
 def cell_ser(cell, rows, states, settings, floor_fc):
     """Relative SER at every grid point: N = F * sum over states and nodes of w * A * exp(-Qcrit / Qs), w = 1 / states.
 
-    A node with two outputs counts once at the lesser of its charges. A no_flip or failed point stays out of the sum
-    and enters the bound at the search floor, with every other node as in the sum.
+    A node with two outputs counts once at the lesser of its charges. A no_flip, failed or out_of_range point stays
+    out of the sum and enters the bound at the search floor, with every other node as in the sum.
     """
     if isinstance(states, bool) or not isinstance(states, int) or states < 1:
         raise AmquellError(f"{cell}: the number of input states must be a whole count from 1, not {states!r}")

@@ -7,7 +7,7 @@ import time
 
 from amquell import AmquellError, charge, csvout, kit, search, states
 from amquell.layout import Layout, dump, fetch, run_id
-from amquell.table import FAILED, NO_FLIP
+from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
 COLUMNS = ("output", "state", "node", "strike", "pulse", "vdd", "tau_ps", "charge_fc")
 SHARED = ("cell", "flavour", "corner", "models", "temp", "extrapolated", "fanout", "axes", "run")
@@ -121,8 +121,9 @@ def _check_point(point, supplies, where):
         raise AmquellError(f"{where}: tau_ps {point['tau_ps']!r} is not a positive time")
     where = f"{where} at {point['vdd']:g} V, tau {point['tau_ps']:g} ps"
     value = point["charge_fc"]
-    if value not in (NO_FLIP, FAILED) and not _positive(value):
-        raise AmquellError(f"{where}: charge {value!r} is neither a positive charge nor '{NO_FLIP}' or '{FAILED}'")
+    if value not in (NO_FLIP, FAILED, OUT_OF_RANGE) and not _positive(value):
+        raise AmquellError(f"{where}: charge {value!r} is neither a positive charge nor '{NO_FLIP}', '{FAILED}' or "
+                           f"'{OUT_OF_RANGE}'")
     if point["lower_fc"] is not None and not _positive(point["lower_fc"]):
         raise AmquellError(f"{where}: lower bound {point['lower_fc']!r} is not a positive charge")
     runs = point["runs"]
@@ -130,6 +131,8 @@ def _check_point(point, supplies, where):
         raise AmquellError(f"{where}: runs {runs!r} is not a count")
     if value == FAILED and not point.get("error"):
         raise AmquellError(f"{where}: a failed point carries no error")
+    if value == OUT_OF_RANGE and not _positive(point.get("exit_fc")):
+        raise AmquellError(f"{where}: an out_of_range point carries no exit charge")
 
 
 def check_grid(points, supplies, constants, where):

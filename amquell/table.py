@@ -116,7 +116,7 @@ class Least:
 def least_value(rows, output):
     """Least critical charge of one output pin over the searched rows and their grid points.
 
-    A failed point of the pin refuses the value unless its lower bound lies at or above the least flip.
+    A failed or out_of_range point of the pin refuses the value unless its lower bound lies at or above the least flip.
     """
     best = None
     failures = []
@@ -138,15 +138,18 @@ def least_value(rows, output):
             if charge == NO_FLIP:
                 continue
             if charge == FAILED:
-                failures.append((row, point, *failure(row, point)))
+                failures.append((row, point, *failure(row, point), "failed"))
+                continue
+            if charge == OUT_OF_RANGE:
+                failures.append((row, point, *outside(row, point), OUT_OF_RANGE))
                 continue
             charge = _charge(charge, output, point)
             if best is None or charge < best.charge_fc:
                 best = Least(output, charge, row, point)
 
-    # the failed point of least bound, no bound lowest
+    # the failed or out_of_range point of least bound, no bound lowest
     if failures:
-        row, point, lower, error = min(failures, key=lambda found: -math.inf if found[2] is None else found[2])
+        row, point, lower, error, kind = min(failures, key=lambda found: -math.inf if found[2] is None else found[2])
         if best is None or lower is None or lower < best.charge_fc:
             if lower is None:
                 why = "no lower bound"
@@ -154,7 +157,7 @@ def least_value(rows, output):
                 why = f"lower bound {lower:.4g} fC and no flip elsewhere"
             else:
                 why = f"lower bound {lower:.4g} fC below the least flip {best.charge_fc:.4g} fC at {best.point}"
-            return Least(output, None, row, point, f"failed point {point}{_named(row)}: {why} ({error})", True)
+            return Least(output, None, row, point, f"{kind} point {point}{_named(row)}: {why} ({error})", True)
 
     if best is not None:
         return best
@@ -179,6 +182,19 @@ def failure(row, point):
     if lower is not None:
         lower = _charge(lower, _optional(row, "output"), f"{point}, lower bound of a failed point")
     return lower, error.strip().splitlines()[0]
+
+
+def outside(row, point):
+    """The lower bound (None where every charge down to the floor left the range) and a note of an out_of_range
+    grid point."""
+    entry = (_optional(row, OUT_OF_RANGE) or {}).get(point)
+    if not isinstance(entry, dict) or "lower_fc" not in entry:
+        raise AmquellError(f"{OUT_OF_RANGE} point {point}{_named(row)} carries no lower bound and exit charge")
+    exit_fc = _charge(entry.get("exit_fc"), _optional(row, "output"), f"{point}, exit charge of an out_of_range point")
+    lower = entry["lower_fc"]
+    if lower is not None:
+        lower = _charge(lower, _optional(row, "output"), f"{point}, lower bound of an out_of_range point")
+    return lower, f"the struck net leaves the cards' range from {exit_fc:.4g} fC"
 
 
 def failed_points(rows):
@@ -223,7 +239,7 @@ def _charge(charge, output, point):
     # bool is an int to python, and True would read as 1 fC
     if isinstance(charge, bool) or not isinstance(charge, Real):
         raise AmquellError(f"output {output} at {point}: charge {charge!r} is neither a number nor "
-                           f"'{NO_FLIP}' or '{FAILED}'")
+                           f"'{NO_FLIP}', '{FAILED}' or '{OUT_OF_RANGE}'")
     charge = float(charge)
     if not math.isfinite(charge) or charge <= 0:
         raise AmquellError(f"output {output} at {point}: charge {charge!r} fC is not a positive finite value")
