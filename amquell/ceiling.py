@@ -44,14 +44,15 @@ def study_point(strikes, tau_ps, vdd, limits, where):
     return record
 
 
-def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
+def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder, record):
     """The row at the configured current ceiling, then at half of it each time its ceiling transient stops early."""
     spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
     record = {"state": label(sweep.state), "net": sweep.net, "strike": sweep.strike, "output": sweep.output,
               "pulse": spec.name, spec.axis: spec.axis_values[0], "tries": []}
     for step in range(HALVINGS + 1):
         tried = dataclasses.replace(limits, current_ceiling_ma=limits.current_ceiling_ma / 2 ** step)
-        strikes = search.Strikes(sweep, cell, load, corner, models, osdi, spec, FANOUTS, tried, folder / f"try_{step}")
+        strikes = search.Strikes(sweep, cell, load, corner, models, osdi, spec, FANOUTS, tried, folder / f"try_{step}",
+                                 record)
         record["tries"].append(study_point(strikes, spec.axis_values[0], corner.vdd, tried, search.describe(sweep)))
         if record["tries"][-1]["finished"]:
             break
@@ -125,7 +126,8 @@ def study(cfg, build, cell_name, corner_name):
             for spec in cfg.pulses:
                 name = f"{len(rows)}_{strike.net}_{output}_{spec.name}"
                 record = study_row(analysed.sweep(strike, output, spec.name), analysed.cell, analysed.load,
-                                   analysed.corner, analysed.models, analysed.osdi, spec, cfg.search, folder / name)
+                                   analysed.corner, analysed.models, analysed.osdi, spec, cfg.search, folder / name,
+                                   analysed.ranges)
                 rows.append(dict(record, cell=cell_name, corner=corner_name))
     dump(study_file(build, cell_name, corner_name),
          {"cell": cell_name, "corner": corner_name, "current_ceiling_ma": cfg.search.current_ceiling_ma,

@@ -1,7 +1,7 @@
 import sys
 import time
 
-from amquell import AmquellError, config as configuration, kit, playback, search, states, table
+from amquell import AmquellError, config as configuration, kit, playback, ranges, search, states, table
 from amquell.layout import Layout, dump, fetch, planned, run_id
 
 
@@ -21,7 +21,8 @@ def sweep(cfg, build, cell_name, corner_name, number):
     failed.unlink(missing_ok=True)
     try:
         result = search.run_sweep(planned_sweep, cell, load, corner, kit.model_path(cfg, corner),
-                                  kit.osdi_path(cfg), spec, cfg.fanouts, cfg.search, layout.runs / f"sweep_{number}")
+                                  kit.osdi_path(cfg), spec, cfg.fanouts, cfg.search, layout.runs / f"sweep_{number}",
+                                  ranges.load_flavour(cfg, layout.flavour))
     except AmquellError as error:
         dump(failed, dict(entry, error=str(error), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
         raise
@@ -70,7 +71,7 @@ def play(cfg, build, cell_name, corner_name, number, passed):
     where = search.describe(planned_sweep)
     fresh = playback.Fresh(planned_sweep, cell, inverter(cfg, layout), corner, kit.model_path(cfg, corner),
                            kit.osdi_path(cfg), playback.replace_axis(spec, taus), fanouts, cfg.search,
-                           layout.runs / f"playback_{number}_{passed}")
+                           layout.runs / f"playback_{number}_{passed}", ranges.load_flavour(cfg, layout.flavour))
     points = playback.grow(fresh, previous["points"], fanouts, taus, spec, corner.vdd, cfg.search, where)
     grown = fresh.count
     entries = playback.play(fresh, points, fanouts, taus, spec, corner.vdd, cfg.search, cfg.playback, where, before)
@@ -107,7 +108,7 @@ def point(cfg, build, cell_name, corner_name, number, fanout, tau):
     name = f"point_{number}_f{fanout}_t{tau:g}"
     fresh = playback.Fresh(planned_sweep, cell, inverter(cfg, layout), corner, kit.model_path(cfg, corner),
                            kit.osdi_path(cfg), playback.replace_axis(spec, taus), fanouts, cfg.search,
-                           layout.runs / name)
+                           layout.runs / name, ranges.load_flavour(cfg, layout.flavour))
     found = playback.play_target(fresh, record["points"], fanouts, taus, spec, corner.vdd, cfg.search, target, where)
     kind = "bound" if found["bound"] else "value"
     table_value = "none" if found["table_fc"] is None else f"{found['table_fc']:.4g} fC"

@@ -476,7 +476,7 @@ def load(path, profile=None):
         if "edge" in chosen:
             timing = _timing(dict(_require(raw, "timing", str(path)), edge=chosen["edge"]), f"profile {profile}")
 
-    # the index file and the recorded edges are inputs of the run, so their bytes enter the run id
+    # the index file, the recorded edges and the range records are inputs of the run, so their bytes enter the run id
     found = Config(path, kit, cells, corners, pulses, fanouts, search, timing, playback,
                    ser, named, "", raw, charge_cells, charge_corners, timing_index, paths, datasheet, specs)
     edge_text = b""
@@ -484,5 +484,14 @@ def load(path, profile=None):
         for name in corners:
             edges = found.edges_path(name)
             edge_text += edges.read_bytes() if edges.is_file() else b"missing " + str(edges).encode()
-    found.digest = hashlib.sha256(text + (profile or "").encode() + index_text + edge_text).hexdigest()[:10]
+    range_text = b""
+    charged = cells if charge_cells is None else charge_cells
+    if charged and (charge_corners is None or charge_corners):
+        # imported here, because the range reader imports this module
+        from amquell import ranges
+        for flavour in sorted({split_name(cell)[1] for cell in charged}):
+            records = ranges.record_path(found, flavour)
+            range_text += records.read_bytes() if records.is_file() else b"missing " + str(records).encode()
+    found.digest = hashlib.sha256(text + (profile or "").encode() + index_text + edge_text
+                                  + range_text).hexdigest()[:10]
     return found

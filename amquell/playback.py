@@ -232,8 +232,8 @@ def refine(grid, misses):
 class Fresh:
     """One row's deck in ngspice, loaded at the first call, so that a row whose points all carry over loads nothing."""
 
-    def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
-        self.arguments = (sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder)
+    def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder, record):
+        self.arguments = (sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder, record)
         self.strikes = None
 
     def __call__(self, charge_fc, fanout, tau_ps):

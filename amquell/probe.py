@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from amquell import AmquellError, config as configuration, kit, qa, search, states
+from amquell import AmquellError, config as configuration, kit, qa, ranges, search, states
 from amquell.arcs import measure_pin
 from amquell.layout import run_id
 
@@ -22,6 +22,7 @@ class Analysed:
         self.load = kit.load_cell(cfg, configuration.full_name("INVx1", configuration.split_name(cell_name)[1]))
         self.models = kit.model_path(cfg, self.corner)
         self.osdi = kit.osdi_path(cfg)
+        self.ranges = ranges.load_flavour(cfg, configuration.split_name(cell_name)[1])
         self.found = states.analyse(self.cell, self.corner, self.models, Path(folder) / "op", self.osdi,
                                     kit.fin_pitch_um(self.models), states.DIFFUSION_UM)
 
@@ -32,7 +33,7 @@ class Analysed:
 
     def run(self, sweep, spec, fanouts, limits, folder):
         return search.run_sweep(sweep, self.cell, self.load, self.corner, self.models, self.osdi, spec, fanouts, limits,
-                                folder)
+                                folder, self.ranges)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -89,7 +90,8 @@ def node(cfg, build, given):
 
                 def start():
                     return qa.slope_strikes(sweep, analysed.cell, analysed.load, corner, analysed.models,
-                                            analysed.osdi, spec, cfg.search, folder / f"slope_{output}")
+                                            analysed.osdi, spec, cfg.search, folder / f"slope_{output}",
+                                            analysed.ranges)
 
                 findings.append(qa.measured_fanout_slope(f"{item} {spec.name} {spec.axis} {spec.axis_values[0]:g}",
                                                          points, capacitance, corner.vdd, start))
@@ -111,23 +113,30 @@ def fixed_strikes(cfg, build, given, purpose, output=None, pulse=None, taus=None
     fanouts = list(fanouts or cfg.fanouts)
     sweep = analysed.sweep(strike, output, spec.name)
     strikes = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi, spec,
-                             fanouts, cfg.search, folder / f"{output}_{spec.name}")
+                             fanouts, cfg.search, folder / f"{output}_{spec.name}", analysed.ranges)
     return strikes, sweep, spec, fanouts
 
 
 def charges(cfg, build, given, charges_fc, **chosen):
     """Each given charge struck at each grid point under its ceiling, flipped or not."""
     strikes, sweep, spec, fanouts = fixed_strikes(cfg, build, given, "charges", **chosen)
-    print(f"{search.describe(sweep)}, run {run_id(cfg)}: F flips, . does not")
+    low_v, high_v = strikes.span
+    span = " to ".join("none" if limit is None else f"{limit:g} V" for limit in (low_v, high_v))
+    print(f"{search.describe(sweep)}, run {run_id(cfg)}, range {span}: F flips, . does not, R leaves the range "
+          f"first, each with the struck net's extreme")
     for fanout in fanouts:
         for tau, ceiling in zip(spec.axis_values, strikes.ceilings):
             marks = []
             for charge in charges_fc:
                 if charge > ceiling * 1.0001:
                     continue
-                transient = search.checked(strikes(charge, fanout, tau),
-                                           f"{search.describe(sweep)}, fanout {fanout}, {spec.axis} {tau:g}")
-                marks.append(f"{charge:g}{'F' if transient.flipped else '.'}")
+                transient = strikes(charge, fanout, tau)
+                try:
+                    search.checked(transient, f"{search.describe(sweep)}, fanout {fanout}, {spec.axis} {tau:g}")
+                    mark = "F" if transient.flipped else "."
+                except search.RangeExit:
+                    mark = "R"
+                marks.append(f"{charge:g}{mark}({transient.extreme_v:.3g} V)")
             print(f"fanout {fanout} {spec.axis} {tau:g} (ceiling {ceiling:.4g} fC): {' '.join(marks)}")
 
 

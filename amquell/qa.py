@@ -4,8 +4,8 @@ import re
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from amquell import (AmquellError, config as configuration, csvout, datasheet, kit, liberty, playback, pulse, search,
-                     spice, states, table)
+from amquell import (AmquellError, config as configuration, csvout, datasheet, kit, liberty, playback, pulse, ranges,
+                     search, spice, states, table)
 from amquell.layout import Layout, fetch, merged_library, run_id
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
@@ -158,10 +158,10 @@ def bisect(flips, lower_fc, upper_fc, where, resolution=SLOPE_RESOLUTION, bisect
     return low, high
 
 
-def slope_strikes(sweep, cell, load, corner, models, osdi, spec, limits, folder):
+def slope_strikes(sweep, cell, load, corner, models, osdi, spec, limits, folder, record):
     """run(charge_fc, fanout) on the named sweep at the first constant of spec, loaded for fanouts 1 and 2."""
     first = replace(spec, axis_values=spec.axis_values[:1])
-    strikes = search.Strikes(sweep, cell, load, corner, models, osdi, first, SLOPE_FANOUTS, limits, folder)
+    strikes = search.Strikes(sweep, cell, load, corner, models, osdi, first, SLOPE_FANOUTS, limits, folder, record)
     return lambda charge, fanout: strikes(charge, fanout, first.axis_values[0])
 
 
@@ -396,7 +396,8 @@ def named_findings(cfg, build, cell_name, corner_name):
         return slope_strikes(search.planned_sweep(cell_name, plan["sweeps"][numbers[shortest.name]]),
                              kit.load_cell(cfg, cell_name), kit.load_cell(cfg, inverter_name), corner,
                              kit.model_path(cfg, corner), kit.osdi_path(cfg), shortest, cfg.search,
-                             Path(build) / "runs" / "qa" / "slope" / cell_name / corner_name)
+                             Path(build) / "runs" / "qa" / "slope" / cell_name / corner_name,
+                             ranges.load_flavour(cfg, flavour))
 
     slope = measured_fanout_slope(slope_item, points, capacitance, corner.vdd, start)
     return findings + [replace(slope, note=missing) if missing else slope]

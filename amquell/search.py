@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from amquell import AmquellError, ngspice, pulse, spice
+from amquell import AmquellError, ngspice, pulse, ranges, spice
 from amquell.states import label
 from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
@@ -105,6 +105,15 @@ def tapped_subckt(netlist, node):
 def describe(sweep):
     return (f"{sweep.cell} {sweep.strike} on net {sweep.net} (node {sweep.node}) at {label(sweep.state)}, "
             f"output {sweep.output}, pulse {sweep.pulse}")
+
+
+def struck_range(record, netlist, load_netlist, net, corner):
+    """(low, high) of the struck net at the corner's model file, temperature and supply, from the terminals that it
+    holds, and on an output from the gates of its INVx1 loads too."""
+    held = ranges.terminals(netlist, net)
+    if net in netlist.outputs:
+        held |= ranges.terminals(load_netlist, load_netlist.inputs[0])
+    return ranges.net_range(record, held, corner.models, corner.temp, corner.vdd)
 
 
 def strike_source(spec, strike):
@@ -514,10 +523,12 @@ def sweep_deck(sweep, netlist, load_cell, corner, models, spec, fanouts, charge_
 
 
 class Strikes:
-    """One sweep's deck, loaded once into ngspice; each call runs one transient."""
+    """One sweep's deck, loaded once into ngspice; each call runs one transient, judged against the struck net's range
+    from the range record."""
 
-    def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
+    def __init__(self, sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder, record):
         self.sweep, self.spec, self.vdd = sweep, spec, corner.vdd
+        self.span = struck_range(record, netlist, load_netlist, sweep.net, corner)
         self.ceilings = [ceiling_at(spec, tau, limits) for tau in spec.axis_values]
         cell_text = netlist.text + tapped_subckt(netlist, sweep.node)
         if load_netlist.cell != netlist.cell:
@@ -541,16 +552,24 @@ class Strikes:
             self.simulator.command(f"alterparam {name} = {value}")
         self.simulator.command("reset")
 
-        # a transient may stop once the output is a little past VDD/2
+        # a transient may stop once the output is a little past VDD/2, or once the struck net has left its range;
+        # separate stop commands act as either one, where one command with two conditions waits for both
         half = self.vdd / 2
-        crossing = f"< {half - STOP_MARGIN_V:g}" if high else f"> {half + STOP_MARGIN_V:g}"
-        self.simulator.command(f"stop when v({watched}) {crossing}")
+        stops = [f"v({watched}) < {half - STOP_MARGIN_V:g}" if high else f"v({watched}) > {half + STOP_MARGIN_V:g}"]
+        low_v, high_v = self.span
+        if low_v is not None:
+            stops.append(f"v(strike) < {low_v:.6g}")
+        if high_v is not None:
+            stops.append(f"v(strike) > {high_v:.6g}")
+        for stop in stops:
+            self.simulator.command(f"stop when {stop}")
         output, status = self.simulator.run(f"tran {step_ps(spec, tau_ps):g}e-12 {end:.9g}e-12")
         self.simulator.command("delete all")
         errors = spice.errors("\n".join(output)) + ([f"tran returned status {status}"] if status else [])
         self.count += 1
         try:
             time, values = self.simulator.vector("time"), self.simulator.vector(watched)
+            struck = self.simulator.vector("strike")
         except AmquellError as error:
             return Transient(charge_fc, False, 0.0, end, tuple(errors + [str(error)]))
         finally:
@@ -560,12 +579,12 @@ class Strikes:
         if not self.vdd - START_MARGIN * self.vdd <= start <= self.vdd + START_MARGIN * self.vdd:
             errors.append(f"output {watched} starts at {values[0]:.4g} V, not at its level of "
                           f"{self.vdd if high else 0:g} V")
-        flipped = min(values) < half if high else max(values) > half
-        return Transient(charge_fc, flipped, time[-1] * 1e12, end, tuple(errors))
+        flipped, exited, extreme = judge(time, values, struck, self.vdd, high, self.span)
+        return Transient(charge_fc, flipped, time[-1] * 1e12, end, tuple(errors), exited, extreme)
 
 
-def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder):
-    strikes = Strikes(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder)
+def run_sweep(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder, record):
+    strikes = Strikes(sweep, netlist, load_netlist, corner, models, osdi, spec, fanouts, limits, folder, record)
     points = search_grid(strikes, fanouts, list(spec.axis_values), strikes.ceilings, corner.vdd, limits,
                          describe(sweep))
     result = SweepResult(sweep, points, strikes.count)

@@ -5,7 +5,7 @@ import math
 import sys
 import time
 
-from amquell import AmquellError, charge, csvout, kit, search, states
+from amquell import AmquellError, charge, csvout, kit, ranges, search, states
 from amquell.layout import Layout, dump, fetch, run_id
 from amquell.table import FAILED, NO_FLIP, OUT_OF_RANGE
 
@@ -59,6 +59,7 @@ def run(cfg, build, cell_name, corner_name):
     corner, settings = cfg.corner(corner_name), cfg.datasheet
     netlist, load = kit.load_cell(cfg, cell_name), charge.inverter(cfg, layout)
     models, osdi = kit.model_path(cfg, corner), kit.osdi_path(cfg)
+    record = ranges.load_flavour(cfg, layout.flavour)
 
     # a sweep that fails is kept as failed points with its error, and the job fails once every sweep has run
     found, errors, transients = [], [], 0
@@ -72,7 +73,7 @@ def run(cfg, build, cell_name, corner_name):
                 try:
                     result = search.run_sweep(sweep, netlist, load, dataclasses.replace(corner, vdd=vdd), models,
                                               osdi, spec, [settings.fanout], cfg.search,
-                                              layout.runs / "supply" / f"{output}_{spec.name}_{vdd:g}V")
+                                              layout.runs / "supply" / f"{output}_{spec.name}_{vdd:g}V", record)
                 except AmquellError as error:
                     errors.append(f"{where}: {error}")
                     points += [{"vdd": vdd, "tau_ps": tau, "charge_fc": FAILED, "lower_fc": None, "runs": None,

@@ -110,8 +110,9 @@ class Loads(list):
         super().__init__()
         self.thresholds = thresholds
 
-    def __call__(self, sweep, cell, inverter, corner, models, osdi, spec, limits, folder):
-        self.append({"sweep": sweep, "cell": cell.cell, "load": inverter.cell, "spec": spec.name, "folder": folder})
+    def __call__(self, sweep, cell, inverter, corner, models, osdi, spec, limits, folder, record):
+        self.append({"sweep": sweep, "cell": cell.cell, "load": inverter.cell, "spec": spec.name, "folder": folder,
+                     "flavour": record.flavour})
 
         def run(charge, fanout):
             flipped = charge >= self.thresholds[fanout]

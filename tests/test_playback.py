@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from amquell import AmquellError, cell, cli, config, csvout, kit, playback, probe, qa, search
+from amquell import AmquellError, cell, cli, config, csvout, kit, playback, probe, qa, ranges, search
 from amquell.config import PlaybackSettings
 
 FANOUTS = [1, 2, 4, 8, 16]
@@ -751,7 +751,7 @@ def test_fresh_value_against_fixed_charges(cfg, cells, tmp_path, capsys):
     fanouts, taus = [2, 4], [5.0, 10.0]
     inverter = cells("INVx1_ASAP7_75t_R")
     run = playback.Fresh(SWEEP, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
-                         playback.replace_axis(spec, taus), fanouts, cfg.search, tmp_path)
+                         playback.replace_axis(spec, taus), fanouts, cfg.search, tmp_path, ranges.load_flavour(cfg, "R"))
     points = playback.grow(run, [], fanouts, taus, spec, corner.vdd, cfg.search, WHERE)
     target = playback.chosen_target(3, 5 * 2 ** 0.4, fanouts, taus)
     found = playback.play_target(run, points, fanouts, taus, spec, corner.vdd, cfg.search, target, WHERE)
@@ -839,7 +839,7 @@ def test_bound_beside_a_flipping_window(cfg, cells, tmp_path, capsys):
     sweep = analysed.sweep(strike, "Y", "dexp")
     spec, fanouts, taus = cfg.pulse("dexp"), [8, 16], [10.0, 20.0]
     run = playback.Fresh(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
-                         playback.replace_axis(spec, taus), fanouts, cfg.search, tmp_path / "sweep")
+                         playback.replace_axis(spec, taus), fanouts, cfg.search, tmp_path / "sweep", analysed.ranges)
     points = playback.grow(run, [], fanouts, taus, spec, 0.7, cfg.search, search.describe(sweep))
     target = playback.chosen_target(12, 10 * 2 ** 0.4, fanouts, taus)
     found = playback.play_target(run, points, fanouts, taus, spec, 0.7, cfg.search, target, search.describe(sweep))

@@ -324,7 +324,7 @@ def test_slope_charges_against_fixed_charges(cfg, tmp_path, capsys):
 
     def start():
         run = qa.slope_strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
-                               spec, cfg.search, tmp_path / "slope")
+                               spec, cfg.search, tmp_path / "slope", analysed.ranges)
 
         def recorded(charge, fanout):
             transient = run(charge, fanout)

@@ -5,7 +5,7 @@ import statistics
 
 import pytest
 
-from amquell import AmquellError, config, kit, probe, search, spice
+from amquell import AmquellError, config, kit, probe, ranges, search, spice
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 WHERE = search.describe(SWEEP)
@@ -518,7 +518,7 @@ def strikes(cfg, cells, folder, corner_name="tt", state=None, level=1, fanouts=(
     bounds = dataclasses.replace(cfg.search, **limits)
     sweep = dataclasses.replace(sweep, state=state or sweep.state, output_level=level)
     return search.Strikes(sweep, cells(cell), cells("INVx1_ASAP7_75t_R"), corner, kit.model_path(cfg, corner),
-                          kit.osdi_path(cfg), spec, fanouts, bounds, folder)
+                          kit.osdi_path(cfg), spec, fanouts, bounds, folder, ranges.load_flavour(cfg, "R"))
 
 
 @pytest.mark.ngspice
@@ -569,7 +569,7 @@ def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
     inverter = cells("INVx1_ASAP7_75t_R")
     spec = dataclasses.replace(cfg.pulses[0], axis_values=(cfg.pulses[0].axis_values[0],))
     result = search.run_sweep(SWEEP, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
-                              spec, (1, 2), cfg.search, tmp_path / "sweep")
+                              spec, (1, 2), cfg.search, tmp_path / "sweep", ranges.load_flavour(cfg, "R"))
     first, second = (p.charge_fc for p in result.points)
     capacitance = timing.pin_capacitance(inverter, "A", corner, cfg, tmp_path / "pin", 5.76, {})["capacitance"]
     slope = (second - first) / (capacitance * corner.vdd / 2)
@@ -587,7 +587,7 @@ def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
     sweep = analysed.sweep(strike, "Y", "dexp")
     spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(5.0,))
     oracle = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
-                            spec, (4,), cfg.search, tmp_path / "sweep")
+                            spec, (4,), cfg.search, tmp_path / "sweep", analysed.ranges)
     flips = {charge: oracle(charge, 4, 5.0).flipped for charge in (1.41, 2.0, 2.83, oracle.ceilings[0])}
     assert flips == {1.41: True, 2.0: True, 2.83: False, oracle.ceilings[0]: False}
     point = search.search_grid(oracle, (4,), [5.0], oracle.ceilings, 0.7, cfg.search, search.describe(sweep))[0]

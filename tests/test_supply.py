@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from amquell import AmquellError, cli, config, kit, qa, search, supply
+from amquell import AmquellError, cli, config, kit, qa, ranges, search, supply
 from amquell.layout import Layout
 from amquell.plan import cell_plan
 from conftest import ROOT, standalone, two_passes
@@ -113,9 +113,9 @@ LOW = {"A": 0, "B": 0, "CI": 0}
 
 
 @pytest.fixture
-def adder(tmp_path, monkeypatch):
+def adder(tmp_path, monkeypatch, cells):
     """A built FAx1 R tt: CON struck at two nodes of the given least charges and SN with a failed point."""
-    monkeypatch.setattr(kit, "load_cell", lambda cfg, cell: None)
+    monkeypatch.setattr(kit, "load_cell", lambda cfg, cell: cells(cell))
     monkeypatch.setattr(kit, "model_path", lambda cfg, corner: "models")
     monkeypatch.setattr(kit, "osdi_path", lambda cfg: "osdi")
     layout = Layout(tmp_path / "build", ADDER, "tt")
@@ -143,9 +143,10 @@ def searched(monkeypatch, fails=None):
     """run_sweep replaced: a charge of twice the supply at each constant, or an error at the supply fails gives."""
     calls = []
 
-    def run_sweep(sweep, netlist, load, corner, models, osdi, spec, fanouts, limits, folder):
+    def run_sweep(sweep, netlist, load, corner, models, osdi, spec, fanouts, limits, folder, record):
         calls.append(SimpleNamespace(sweep=sweep, vdd=corner.vdd, temp=corner.temp, models=corner.models,
-                                     pulse=spec.name, fanouts=fanouts, folder=folder))
+                                     pulse=spec.name, fanouts=fanouts, folder=folder,
+                                     span=search.struck_range(record, netlist, load, sweep.net, corner)))
         if fails and fails(spec.name, corner.vdd):
             raise AmquellError(f"search hit its bisections limit of 12: {search.describe(sweep)}")
         points = [search.Point(fanouts[0], tau, 2 * corner.vdd * (tau / 5) ** 0.5, 1.99 * corner.vdd, 50.0, 7)
@@ -176,6 +177,21 @@ def test_least_node_of_each_output_is_swept(adder, monkeypatch, capsys, tmp_path
         == [("CON", label, "CON", strike, "dexp"), ("CON", label, "CON", strike, "physerd")]
     assert list(record["refused"]) == ["SN"] and STOPPED in record["refused"]["SN"]
     assert record["transients"] == 7 * (6 + 6) * len(SUPPLIES)
+
+
+def test_each_supply_is_judged_against_the_range_at_that_supply(adder, monkeypatch, capsys):
+    # CON holds NMOS and PMOS diffusions and gates, so its low side is the NMOS diffusion limit at each supply
+    layout, build = adder
+    calls = searched(monkeypatch)
+    assert cli.main(build(1.2, 1.5)) == 0, capsys.readouterr().err
+    record = ranges.load(ROOT / "ranges" / "R.json")
+    spans = {c.vdd: c.span for c in calls if c.pulse == "dexp"}
+    assert sorted(spans) == sorted(SUPPLIES)
+    for vdd, (low, high) in spans.items():
+        assert low == record.limit("nmos_rvt", "nmos_diffusion", "7nm_TT.pm", 25.0, vdd)
+        assert high == min(record.limit("nmos_rvt", "nmos_gate", "7nm_TT.pm", 25.0, vdd),
+                           record.limit("pmos_rvt", "pmos_diffusion", "7nm_TT.pm", 25.0, vdd))
+    assert spans[0.5][0] < spans[0.7][0] < spans[0.8][0]
 
 
 def test_failed_sweep_is_recorded_and_fails_the_job(adder, monkeypatch, capsys):
