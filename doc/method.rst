@@ -115,7 +115,7 @@ Each kind has a named node in ``[named]`` of ``amquell.toml``: an ``nmos_drain``
      - CON
      - A=1, B=0, CI=0
 
-Two QA rules judge the named node. "Flip present" requires that every grid point of every pulse spec flips below its ceiling, and its figure is the number of ``no_flip`` points. "Fanout slope" is the hand calculation for critical charge, (Q(fanout 2) − Q(fanout 1)) / (C_in·VDD/2), which must lie from 0.7 to 1.3. C_in is the input capacitance of INVx1 A from the project's own pin run of the same flavour and corner. At the shortest pulse the restoring device has little time to act, so each added INVx1 costs about its input charge. The rule therefore takes the pulse spec whose slowest constant at its first axis point is least (``dexp`` at τf = 5 ps, against τ3 = 20 ps for ``physerd``). With ``physerd`` at τ1 = 5 ps INVx1 gave 2.012 and 2.366 fC in run ``2026-12-20.df3801c.154020a2e9``, a slope of 1.64, because its prompt term lasts 20 ps. A missing file, a missing named row, a ``no_flip`` at either fanout or a missing capacitance is a miss.
+Two QA rules judge the named node. "Flip present" requires that every grid point of every pulse spec flips below its ceiling and inside the range, and its figure is the number of ``no_flip`` and ``out_of_range`` points. "Fanout slope" is the hand calculation for critical charge, (Q(fanout 2) − Q(fanout 1)) / (C_in·VDD/2), which must lie from 0.7 to 1.3. C_in is the input capacitance of INVx1 A from the project's own pin run of the same flavour and corner. At the shortest pulse the restoring device has little time to act, so each added INVx1 costs about its input charge. The rule therefore takes the pulse spec whose slowest constant at its first axis point is least (``dexp`` at τf = 5 ps, against τ3 = 20 ps for ``physerd``). With ``physerd`` at τ1 = 5 ps INVx1 gave 2.012 and 2.366 fC in run ``2026-12-20.df3801c.154020a2e9``, a slope of 1.64, because its prompt term lasts 20 ps. A missing file, a missing named row, a ``no_flip`` at either fanout or a missing capacitance is a miss.
 
 The slope rule measures its two charges in transients of its own, because the 1 % resolution of the table moves the slope by about 2 % of Q(fanout 1) over C_in·VDD/2, which is ±0.64 for BUFx8. It starts from the table's bracket of each point, ``lower_fc``, which did not flip, and ``charge_fc``, which did, and runs both ends again. An end that disagrees with the table is a miss that names the fanout, and the rule does not search around it. The bracket is then bisected geometrically until its ends lie within 0.1 % (resolution 1.001), with at most 8 bisections. A 1 % bracket takes at most 4, so each point costs at most 6 transients. The measured charge is the upper end. The transients run on the named sweep at the first constant of the shortest pulse, with fanouts 1 and 2, in ``build/runs/qa/slope/<cell>/<corner>`` for ``amquell qa`` and in ``slope_<output>`` of the node's run folder for ``amquell node``. A missing or garbled bracket and a transient that stops early or prints an error are misses, the latter with the error text. The note of the finding gives both measured charges, the transients spent and the table's charges. The table and the CSV keep the charges of the search.
 
@@ -158,7 +158,7 @@ One ngspice session runs one node, state, output and pulse spec over the whole g
 
 The widths come from a replay of the charges of the seven-kind run ``2026-12-20.661b988.63b796d635`` (``doc/results.rst``) through ``search.search_grid`` with a threshold at each recorded charge. The script of that replay was a probe and is not kept. In that replay the median error of the start was 0.65 % for the corrected fanout line, 2.1 % for the plain fanout line, 3.0 % for the product of neighbours and 10 % along τ, and the median cost fell from 8 to 5 transients a point. A threshold flips monotonically, so the replay cannot show a point decided otherwise. The figures of a real run are in ``doc/results.rst``.
 
-A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. Both are taken from the whole output vector that the library hands back. A transient stops 5 mV past VDD/2 (``stop when``). A transient that neither crossed nor reached its window end, or that printed an error line, has stopped, and it tells nothing about its charge. The search then goes on below it. From the highest finished charge under the stop that did not flip, or from the floor where there is none, charges are stepped up by √2 while they stay under the stopped charge, and the first flip is bisected as in step 5. A transient that stops during this scan or its bisection becomes the new stop, and the scan starts again under it. Where nothing under the stop flips, the point is ``failed``. Its lower bound is the highest finished charge that did not flip, and its error names the cell, node, state, output, fanout, pulse constant and charge of the stop, with ngspice's error lines. The search brackets are at most a factor of 2 wide, so a stop inside a bracket leaves no step of √2 under it, and such a point is ``failed`` with the bracket's low end as its bound, although a charge above the stop flipped. A ``failed`` point is never a number. More than 16 bracketing steps, more than 12 bisection steps, more scan steps than two whole scans from the floor to the ceiling, or a bracketing charge below the 0.01 fC floor is an error naming the same, and fails the sweep. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
+A flip is a minimum of a high output below VDD/2, or a maximum of a low output above it. Both are taken from the whole output vector that the library hands back. A transient stops 5 mV past VDD/2 (``stop when``), or once the struck net has left its range (Range exits). A transient that neither crossed nor reached its window end, or that printed an error line, has stopped, and it tells nothing about its charge. The search then goes on below it. From the highest finished charge under the stop that did not flip, or from the floor where there is none, charges are stepped up by √2 while they stay under the stopped charge, and the first flip is bisected as in step 5. A transient that stops during this scan or its bisection becomes the new stop, and the scan starts again under it. Where nothing under the stop flips, the point is ``failed``. Its lower bound is the highest finished charge that did not flip, and its error names the cell, node, state, output, fanout, pulse constant and charge of the stop, with ngspice's error lines. The search brackets are at most a factor of 2 wide, so a stop inside a bracket leaves no step of √2 under it, and such a point is ``failed`` with the bracket's low end as its bound, although a charge above the stop flipped. A ``failed`` point is never a number. More than 16 bracketing steps, more than 12 bisection steps, more scan steps than two whole scans from the floor to the ceiling, more exit steps than two bisections from the floor to the ceiling with the run under each exit (22 at the default limits), or a bracketing charge below the 0.01 fC floor is an error naming the same, and fails the sweep. The time step is the axis constant over 50, but never longer than half the spec's fastest constant (1 ps for both default specs) and never shorter than 0.2 ps. Coarser steps stalled at the pulse onset with "Timestep too small": NAND2xp33 R tt at τf = 200 ps with a 4 ps step, and MAJIxp5 R tt (Y at A=0, B=1, C=0, 200 fC, τf = 100 ps) with a 2 ps step, at 4.56 ps.
 
 The run folder of each sweep holds ``strike.sp``, the circuit at the first grid point with the first fanout and the ceiling charge, its ``.tran`` and a ``.meas`` of the output's extreme. ``ngspice -b strike.sp`` in that folder runs that one charge, and ``q``, ``fanout`` and the axis constant can be changed on its ``.param`` line. The deck includes ``cell.sp`` by its whole path, because the shared library resolved a relative ``.include`` of a later deck against the folder of the first deck it loaded. The library also reads a ``.spiceinit`` of the working folder when it starts, and ``ngSpice_nospiceinit`` crashed ngspice 45, so ``amquell`` refuses to start the library in a folder that holds one.
 
@@ -192,7 +192,32 @@ The scan of step 3 is there because flipping is not monotonic in charge where th
      - none
      - 5.66 fC
 
-At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2. The search of commit 661b988 stepped over the ones at fanout 8, τf = 10 ps, and fanout 16, τf = 20 ps, and reported ``no_flip`` there, and the present search finds them (``doc/results.rst``). The confirmation of step 6 finds every window wider than √2 under a ceiling that does not flip, and a window narrower than √2 can still lie between two of its steps (``amquell:search:ideal_source``).
+At fanout 4 and τf = 5 ps Y flips at 1.41 and 2 fC but not from 2.83 fC up to the 11.5 fC ceiling, so a search that trusted the ceiling would call the point ``no_flip``. The windows at fanout 8 and 16 are narrower than a factor of 2. The search of commit 661b988 stepped over the ones at fanout 8, τf = 10 ps, and fanout 16, τf = 20 ps, and reported ``no_flip`` there, and the present search finds them (``doc/results.rst``). The confirmation of step 6 finds every window wider than √2 under a ceiling that does not flip, and a window narrower than √2 can still lie between two of its steps (``amquell:search:ideal_source``). These marks are those of the cards alone, taken before the range. Inside it, at fanout 4 and τf = 5 ps net 6 leaves the range from 1.6 fC, before Y crosses, so there 1.41 fC flips and 2 fC does not count (``tests/test_search.py``).
+
+Range exits
+~~~~~~~~~~~
+
+A strike transient counts only while the struck net stays inside the range of the cards on it (The card's range). The net's range is taken over every device terminal that it holds in the cell, and on an output net also over the NMOS and PMOS gates of its INVx1 loads. It is read from ``ranges/<flavour>.json`` at the model file, temperature and supply of the transient, so the supply sweep judges each supply against its own range. A missing record, or one without that point, card or kind of terminal, fails the sweep by name. The bytes of the record of every flavour with critical charge enter the run id.
+
+The transient watches the ``strike`` port of the tapped subcircuit. A second ``stop when`` on that port ends the run once it passes either limit. Separate ``stop`` commands of ngspice act as either one, whereas one command with two ``when`` conditions waits for both (``tests/test_ngspice.py``). The transient leaves the range when the net passes a limit before the output passes VDD/2. Where one time step passes both, the times interpolated within the step decide, and a tie counts as a flip. Each transient keeps the struck net's extreme, the sample farthest from its start up to the crossing, the exit or the window's end.
+
+A transient that leaves the range tells nothing about its charge, and it is never a ``no_flip``, the ceiling transient included. The search then bisects the exit charge geometrically to the search resolution, between the lowest exit and the highest charge that stayed inside (the floor where none did), whether that charge flipped or not. The charge 1 % under the exit is then run. If it flips, the first flip is bisected as in step 5, from the highest charge under it that did not flip. If it does not, the point is confirmed as a ``no_flip`` point is, by a √2 scan from the floor up to that charge. Where nothing flips, the point is ``out_of_range``, with that charge as its lower bound. A √2 scan under a stopped transient would step over the window in which a stack net flips the output before it leaves the range. On NAND2xp33 R tt net 6 at A=0, B=1 (``dexp``, fanout 8, τf = 10 ps) that window runs from 2.28 fC to the exit, and the ceiling transient leaves the range, so the point is found from the exit. A stop under an exit is searched under as above, and an exit under a stop is bisected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - value
+   * - ``charge_fc``
+     - ``out_of_range``
+   * - ``lower_fc``
+     - the charge 1 % under the exit, which stayed inside without a flip, or null where the exit lies within 1 % of the floor
+   * - ``exit_fc``
+     - the least charge that left the range
+   * - ``confirmation``
+     - ``none found``
+
+An ``out_of_range`` point is never a number. It is written as ``out_of_range`` in the critical-charge, playback and supply CSVs, and the row of the cell's JSON holds an ``out_of_range`` map from grid point to ``lower_fc`` and ``exit_fc``. The least value, the relative SER, playback and the datasheet take it as they take a ``failed`` point with its lower bound, and the flip-present rule counts it as not flipping.
 
 Failed points
 ~~~~~~~~~~~~~
@@ -300,7 +325,7 @@ A ``no_flip`` value is a lower bound at its own ceiling, in the table and in a f
      - ``no_flip``
      - 0
 
-A ``failed`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` point is at its ceiling. A failed point without a lower bound gives the table no value at the playback points whose interpolation weighs it. Such a point is a miss, noted with the failed grid point and its error, and the fresh search still runs there so that its result is kept. A fresh search that comes back ``failed`` with a lower bound L meets a table bound as a fresh flip at L would. A fresh search goes on under a stop as a grid point does, so it comes back with a value, ``no_flip`` or ``failed``.
+A ``failed`` or ``out_of_range`` grid point is a lower bound at its ``lower_fc``, as a ``no_flip`` point is at its ceiling, and a fresh ``out_of_range`` result is judged as a fresh ``failed`` one in the table below. A failed point without a lower bound gives the table no value at the playback points whose interpolation weighs it. Such a point is a miss, noted with the failed grid point and its error, and the fresh search still runs there so that its result is kept. A fresh search that comes back ``failed`` with a lower bound L meets a table bound as a fresh flip at L would. A fresh search goes on under a stop as a grid point does, so it comes back with a value, ``no_flip`` or ``failed``.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +423,7 @@ The figure is computed by ``amquell/ser.py`` at every pulse spec, pulse constant
    * - Qs
      - ``qs_fc.nmos_drain`` for an ``nmos_drain`` strike, ``qs_fc.pmos_drain`` for a ``pmos_drain`` strike
 
-The NMOS-drain and PMOS-drain parts are reported apart and summed. A ``no_flip`` or ``failed`` point never enters the sum. Because the ideal source can flip a node in a window narrower than the √2 steps of the confirmation scan (``amquell:search:ideal_source``), such a point bounds its node only at the search floor. The bound printed beside the sum takes each node with a ``no_flip`` or ``failed`` point at A · exp(−floor / Qs) and every other node as in the sum, and the number of nodes so taken is printed with it. With the 0.01 fC floor such a node counts at nearly its whole weighted area, so the bound is loose wherever it differs from the sum.
+The NMOS-drain and PMOS-drain parts are reported apart and summed. A ``no_flip``, ``failed`` or ``out_of_range`` point never enters the sum. Because the ideal source can flip a node in a window narrower than the √2 steps of the confirmation scan (``amquell:search:ideal_source``), such a point bounds its node only at the search floor. The bound printed beside the sum takes each node with a ``no_flip``, ``failed`` or ``out_of_range`` point at A · exp(−floor / Qs) and every other node as in the sum, and the number of nodes so taken is printed with it. With the 0.01 fC floor such a node counts at nearly its whole weighted area, so the bound is loose wherever it differs from the sum.
 
 Qs and F belong to the user's process and site. ``[ser]`` of ``amquell.toml`` holds example values (Qs of 1.0 fC for NMOS and 1.2 fC for PMOS drains, F = 1) with ``example = true``, and a run on them says so in the SER CSV and in the Liberty header. The configuration refuses a missing ``[ser]``, a Qs that is not a positive number, a missing or unknown strike kind and a flux that is not positive, each by its key.
 
@@ -407,9 +432,9 @@ The SER CSV of a cell (``<cell>.ser.csv``) opens with the shared fields of the c
 Supply sweep
 ------------
 
-The datasheet plots critical charge against supply. For every cell with critical charge at the corner of ``[datasheet]`` (tt), ``amquell supply`` takes the row of least critical charge of each output from the last playback pass, that is its input state, struck net and strike kind. It searches that node, watched at that output, at each supply of ``supplies_v`` (0.50 to 0.80 V in steps of 0.05 V) with every pulse spec at each of its constants and at the one fanout ``fanout`` (4). Only VDD is replaced, for the cell, its INVx1 loads and the input levels. The corner's model file and temperature stay, and the search and its limits are those of the table. The input states, levels and cones come from the operating points at the corner's own supply. An output whose least value is refused is not swept, and the record gives its reason. A sweep that ends in an error is kept as ``failed`` points that carry the error, the job writes ``supply.failed.json`` in place of ``supply.json``, and it fails.
+The datasheet plots critical charge against supply. For every cell with critical charge at the corner of ``[datasheet]`` (tt), ``amquell supply`` takes the row of least critical charge of each output from the last playback pass, that is its input state, struck net and strike kind. It searches that node, watched at that output, at each supply of ``supplies_v`` (0.50 to 0.80 V in steps of 0.05 V) with every pulse spec at each of its constants and at the one fanout ``fanout`` (4). Only VDD is replaced, for the cell, its INVx1 loads and the input levels. The corner's model file and temperature stay, and the search and its limits are those of the table. The struck net is judged against its range at each supply. The input states, levels and cones come from the operating points at the corner's own supply. An output whose least value is refused is not swept, and the record gives its reason. A sweep that ends in an error is kept as ``failed`` points that carry the error, the job writes ``supply.failed.json`` in place of ``supply.json``, and it fails.
 
-The cell command copies the record into the cell's JSON under ``supply`` and writes ``<cell>.supply.csv``. Its first line gives the shared fields (cell, flavour, corner, models, temp, extrapolated, fanout, the axis of each spec and the run), and its columns are output, state, node, strike, pulse, vdd, tau_ps and charge_fc, the charge printed to four significant figures or as ``no_flip`` or ``failed``. A record made with other ``[datasheet]`` settings or on another node than the least value is refused. Each row of the record must hold exactly one point at every supply of ``supplies_v`` and every constant of its spec, and a missing, doubled or extra point is refused with its supply and constant. These rows belong to the datasheet only and enter no Liberty file.
+The cell command copies the record into the cell's JSON under ``supply`` and writes ``<cell>.supply.csv``. Its first line gives the shared fields (cell, flavour, corner, models, temp, extrapolated, fanout, the axis of each spec and the run), and its columns are output, state, node, strike, pulse, vdd, tau_ps and charge_fc, the charge printed to four significant figures or as ``no_flip``, ``failed`` or ``out_of_range``. A record made with other ``[datasheet]`` settings or on another node than the least value is refused. Each row of the record must hold exactly one point at every supply of ``supplies_v`` and every constant of its spec, and a missing, doubled or extra point is refused with its supply and constant. These rows belong to the datasheet only and enter no Liberty file.
 
 Datasheet
 ---------
@@ -430,7 +455,7 @@ Datasheet
    * - strike kinds
      - the least critical charge of ``nmos_drain`` and ``pmos_drain`` strikes apart, with state, node, pulse and fanout, and the relative SER parts beside them where they are built
    * - corner table
-     - minimum, maximum and average critical charge per corner over every searched row and grid point of the cell's CSV as printed, with the counts of values, ``no_flip`` and ``failed`` points, laid out as the 6T cell table of the UPC thesis (Analysis of Soft Error Rates for future technologies, section 8.1, Table 8.1)
+     - minimum, maximum and average critical charge per corner over every searched row and grid point of the cell's CSV as printed, with the counts of values, ``no_flip`` and ``failed`` points and that of ``out_of_range`` points in the note, laid out as the 6T cell table of the UPC thesis (Analysis of Soft Error Rates for future technologies, section 8.1, Table 8.1)
 
 Every corner of ``[corners]`` has a row, and one without a value says why (not in the profile, outside the charge scope, or not in the build). The page names its runs, and the example-value note where the SER used the example ``[ser]``.
 

@@ -219,6 +219,34 @@ def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
     assert STOPPED in least["reason"]
 
 
+OUTSIDE_POINT = {"fanout": 2, "tau_ps": 5.0, "charge_fc": "out_of_range", "lower_fc": 2.4, "ceiling_fc": 11.51,
+                 "runs": 28, "bisections": 0, "confirmation": "none found", "exit_fc": 2.43}
+
+
+def test_out_of_range_point_keeps_its_mark_bound_and_exit(tmp_path):
+    build = named_build(tmp_path, GOOD)
+    layout = Layout(build, "INVx1_ASAP7_75t_R", "tt")
+    plan = json.loads(layout.path("states.json").read_text())
+    plan["outputs"] = ["Y"]
+    for sweep in plan["sweeps"]:
+        sweep.update(device="NM0", area_um2=0.0018)
+    record = json.loads(layout.path("sweep_1.json").read_text())
+    record["points"][1] = dict(OUTSIDE_POINT)
+    layout.path("sweep_1.json").write_text(json.dumps(record))
+
+    rows = charge.cell_rows(layout, plan)
+    assert rows[1]["charges"] == {"q_t5_f1": 2.006, "q_t5_f2": "out_of_range"}
+    assert rows[1]["out_of_range"] == {"q_t5_f2": {"lower_fc": 2.4, "exit_fc": 2.43}} and "out_of_range" not in rows[0]
+
+    # the bound lies above the least flip of Y, 1.047 fC, so the value stands; under it the value is refused
+    least = charge.least_per_output(plan, rows)["Y"]
+    assert (least["charge_fc"], least["refused"], least["point"]) == (1.047, False, "q_t5_f1")
+    rows[1]["out_of_range"]["q_t5_f2"]["lower_fc"] = 1.0
+    least = charge.least_per_output(plan, rows)["Y"]
+    assert (least["charge_fc"], least["refused"], least["point"]) == (None, True, "q_t5_f2")
+    assert "out_of_range point q_t5_f2" in least["reason"] and "from 2.43 fC" in least["reason"]
+
+
 @pytest.fixture
 def sweep_build(tmp_path, monkeypatch):
     """A build of INVx1 R tt with one planned sweep, whose search is replaced by what the test gives."""
@@ -252,6 +280,14 @@ def test_sweep_with_a_failed_point_finishes(sweep_build, capsys):
     assert [p["charge_fc"] for p in record["points"]] == [1.047, "failed"] and record["transients"] == 23
     assert record["points"][1]["error"] == STOPPED and not (folder / "sweep_0.failed.json").exists()
     assert f"fanout 2, tau_fall_ps 5: failed, lower bound 3.2 fC: {STOPPED}" in capsys.readouterr().err
+
+
+def test_sweep_with_an_out_of_range_point_names_it(sweep_build, capsys):
+    argv, folder = sweep_build([OUTSIDE_POINT])
+    assert cli.main(argv) == 0
+    assert json.loads((folder / "sweep_0.json").read_text())["points"][0]["exit_fc"] == 2.43
+    assert ("fanout 2, tau_fall_ps 5: out_of_range, lower bound 2.4 fC: the struck net leaves the range from 2.43 fC"
+            in capsys.readouterr().err)
 
 
 def test_sweep_that_hits_a_limit_fails_with_its_record(sweep_build, capsys):

@@ -89,7 +89,25 @@ def test_failed_point_reads_back_as_text(tmp_path):
     assert csvout.merge([path]).splitlines()[1].endswith(",1.047,failed")
 
 
-@pytest.mark.parametrize("text", ["Failed", "1.2x", "nan", "inf", "-1", "0", "fail"])
+def test_out_of_range_point_reads_back_as_text(tmp_path):
+    path = tmp_path / "cell.qcrit.csv"
+    written = rows({"q_t5_f1": 1.0471, "q_t5_f4": "out_of_range"})
+    csvout.write_cell(path, shared(), written)
+    assert path.read_text().splitlines()[2].endswith(",1.047,out_of_range")
+    _, columns, table = csvout.read_cell(path)
+    assert [csvout.charge(table[0][c], "test") for c in columns] == [1.047, "out_of_range"]
+    assert csvout.merge([path]).splitlines()[1].endswith(",1.047,out_of_range")
+
+
+def test_fax1_out_of_range_everywhere_stays_under_the_limit(cfg, tmp_path, fax1_rows):
+    # out_of_range is the widest text a charge cell holds
+    keys = [f"q_t{tau:g}_f{fanout}" for fanout in cfg.fanouts for tau in cfg.pulses[0].axis_values]
+    rows = fax1_rows(lambda number, searched: {"charges": dict.fromkeys(keys, "out_of_range") if searched else {}})
+    shared_line = dict(shared(), cell="FAx1_ASAP7_75t_R", run="2026-12-20.0123456+.0123456789")
+    assert csvout.write_cell(tmp_path / "fax1.qcrit.csv", shared_line, rows) < csvout.SIZE_LIMIT
+
+
+@pytest.mark.parametrize("text", ["Failed", "1.2x", "nan", "inf", "-1", "0", "fail", "out_of_Range"])
 def test_garbled_charge_cell_fails(tmp_path, text):
     path = tmp_path / "cell.qcrit.csv"
     csvout.write_cell(path, shared(), rows({"q_t5_f1": 1.0}))

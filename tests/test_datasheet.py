@@ -75,6 +75,17 @@ def test_corner_without_a_number_says_no_flip(tmp_path):
                                                               "2", "0", "no numeric charge"]
 
 
+def test_corner_with_out_of_range_points_counts_them_in_its_note(tmp_path):
+    cfg = profile(tmp_path, ["tt", "ff"])
+    write_csv(cfg, tmp_path, "tt", [row("A=0", "nmos_drain", {"q_t5_f1": 1.5, "q_t5_f2": "out_of_range"}),
+                                    row("A=1", "pmos_drain", {"q_t5_f1": "out_of_range", "q_t5_f2": "no_flip"})])
+    write_csv(cfg, tmp_path, "ff", [row("A=0", "nmos_drain", {"q_t5_f1": "out_of_range", "q_t5_f2": "failed"})])
+    rows = datasheet.corner_table(cfg, tmp_path, CELL)
+    assert rows[0] == ["tt", "0.7", "25", "1.5", "1.5", "1.5", "1", "1", "0", "2 out_of_range"]
+    assert rows[1] == ["ff", "0.77", "0", "failed and out_of_range", "failed and out_of_range",
+                       "failed and out_of_range", "0", "0", "1", "no numeric charge, 1 out_of_range"]
+
+
 @pytest.mark.parametrize("edit, message", [(("1.5", "abc"), "'abc' is neither a charge"),
                                            ((",1.5", ","), "has no value at q_t5_f1")])
 def test_garbled_csv_is_refused_by_name(tmp_path, edit, message):

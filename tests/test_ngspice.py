@@ -53,6 +53,24 @@ def test_divider_reads_back():
 
 
 @pytest.mark.ngspice
+@pytest.mark.parametrize("stops, node", [
+    (["stop when v(b) > 0.5", "stop when v(c) > 0.3"], "b"), (["stop when v(c) > 0.3", "stop when v(b) > 0.5"], "b"),
+    (["stop when v(b) > 0.9", "stop when v(c) > 0.3"], "c"), (["stop when v(b) > 0.5 when v(c) > 0.3"], "both")])
+def test_separate_stops_act_as_either_one(stops, node):
+    # the strike transient stops on the output's crossing or the struck net's exit, whichever comes first
+    simulator = ngspice.simulator()
+    simulator.load(CASES / "two_stops.sp")
+    simulator.command("reset")
+    for stop in stops:
+        simulator.command(stop)
+    simulator.command("tran 0.01n 10n")
+    simulator.command("delete all")
+    b, c = simulator.vector("b")[-1], simulator.vector("c")[-1]
+    simulator.command("destroy all")
+    assert {"b": b > 0.5 and c < 0.3, "c": c > 0.3 and b < 0.9, "both": b > 0.5 and c > 0.3}[node], (b, c)
+
+
+@pytest.mark.ngspice
 @pytest.mark.parametrize("expression, name, message", [
     ("let complex = sqrt(-1)", "complex", "holds no real values"),
     ("let infinite = log(0)", "infinite", "not finite"),

@@ -196,6 +196,40 @@ def test_fresh_failed_point_against_a_value_is_a_miss():
     assert playback.error(exact(4.0), "failed", 20.0, WHERE, 3.0) is None
 
 
+def outside_points(lower):
+    # fanout 4 at tau 5 ps left the range from 1.7 fC with no flip inside it
+    points = grid_points(truth)
+    for point in points:
+        if point["tau_ps"] == 5.0 and point["fanout"] == 4:
+            point.update(charge_fc="out_of_range", lower_fc=lower, exit_fc=1.7, confirmation="none found")
+    return points
+
+
+def test_out_of_range_corner_is_a_bound_at_its_lower_bound():
+    table = playback.expected(outside_points(1.5), FANOUTS, TAUS, 6, 6.6, WHERE)
+    assert table == playback.expected(failed_points(1.5), FANOUTS, TAUS, 6, 6.6, WHERE) and table.bound
+    missing = playback.expected(outside_points(None), FANOUTS, TAUS, 6, 6.6, WHERE)
+    assert missing.value_fc is None and "leaves the range from 1.7 fC" in missing.failed
+    points = outside_points(1.5)
+    next(p for p in points if p["charge_fc"] == "out_of_range").pop("exit_fc")
+    with pytest.raises(AmquellError, match="fanout 4, tau 5 ps, exit charge"):
+        playback.expected(points, FANOUTS, TAUS, 6, 6.6, WHERE)
+
+
+@pytest.mark.parametrize("lower, agrees", [(4.0, True), (4.0 / 1.0499, True), (4.0 / 1.0501, False), (None, False)])
+def test_fresh_out_of_range_point_meets_a_bound_at_its_lower_bound(lower, agrees):
+    figure = playback.error(playback.Expected(4.0, True), "out_of_range", 20.0, WHERE, lower)
+    assert (figure is not None and figure <= 1.0) is agrees
+    assert playback.error(exact(4.0), "out_of_range", 20.0, WHERE, lower) is None
+
+
+def test_fresh_out_of_range_entry_is_the_worst_in_either_order():
+    entries = [{"error": 3.0, "fresh_fc": 1.0, "table_fc": 1.0},
+               {"error": None, "fresh_fc": "out_of_range", "table_fc": 4.0, "agrees": False}]
+    assert playback.worst(entries)["fresh_fc"] == "out_of_range"
+    assert playback.worst(entries[::-1])["fresh_fc"] == "out_of_range"
+
+
 def test_entry_without_figure_is_the_worst_in_either_order():
     entries = [{"error": 3.0, "fresh_fc": 1.0, "table_fc": 1.0},
                {"error": None, "fresh_fc": 1.0, "table_fc": None, "agrees": False}]
@@ -243,6 +277,22 @@ def test_play_of_a_fresh_failed_point(cfg, limits, monkeypatch, bound, lower, ag
     found = playback.play_target(Oracle(truth), points, FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, target, WHERE)
     assert (found["fresh_fc"], found["lower_fc"], found["agrees"], found["note"]) == ("failed", lower, agrees, STOPPED)
     assert found["table_fc"] == pytest.approx(2.4 if bound else truth(3, target.tau_ps), rel=0.02)
+
+
+def test_play_of_a_fresh_out_of_range_point(cfg, limits, monkeypatch):
+    # the table is a bound at 2.4 fC beside out_of_range corners, and the fresh search leaves the range from 2.33 fC
+    def find(run, fanout, tau_ps, ceiling_fc, start, limits, where):
+        return search.Point(fanout, tau_ps, "out_of_range", 2.33 * 0.99, ceiling_fc, 20, exit_fc=2.33)
+    monkeypatch.setattr(search, "find", find)
+    points = grid_points(truth)
+    for point in points:
+        if point["fanout"] in (2, 4) and point["tau_ps"] in (5.0, 10.0):
+            point.update(charge_fc="out_of_range", lower_fc=2.4, exit_fc=2.42)
+    target = playback.Target(3, 5.0 * 2 ** 0.4, 1, 0)
+    found = playback.play_target(Oracle(truth), points, FANOUTS, TAUS, cfg.pulse("dexp"), 0.7, limits, target, WHERE)
+    assert found["fresh_fc"] == "out_of_range" and found["bound"] and found["agrees"]
+    assert found["error"] == pytest.approx((2.4 - 2.33 * 0.99) / (0.05 * 2.33 * 0.99))
+    assert found["note"] == "the fresh search leaves the range from 2.33 fC"
 
 
 def test_grow_keeps_every_record_as_it_was(cfg, limits):
@@ -828,12 +878,10 @@ def test_refinement_pass_in_ngspice(tmp_path, capsys):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss, signoff/pending amquell:search:ideal_source: the ideal source flips Y in a "
-                          "narrow window far below the bound that no_flip corners give")
 def test_bound_beside_a_flipping_window(cfg, cells, tmp_path, capsys):
-    # NAND2xp33 R tt, net 6 at A=0 B=1, dexp: fanout 16 at tau_f 10 ps gives no_flip, and fixed charges flip Y at
-    # fanout 12 and 13.2 ps only from 3.69 to 4.54 fC, so the fresh flip lies far below the bound of the ceilings
+    # NAND2xp33 R tt, net 6 at A=0 B=1, dexp: the cards alone flip Y at fanout 12 and 13.2 ps only from 3.69 to
+    # 4.54 fC, far below the bound of the no_flip ceilings; net 6 leaves the range before each of those flips, so the
+    # fresh search is out_of_range and its lower bound meets the table's
     analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
     strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
     sweep = analysed.sweep(strike, "Y", "dexp")
@@ -845,6 +893,6 @@ def test_bound_beside_a_flipping_window(cfg, cells, tmp_path, capsys):
     found = playback.play_target(run, points, fanouts, taus, spec, 0.7, cfg.search, target, search.describe(sweep))
     with capsys.disabled():
         print(f"\nNAND2xp33 R tt net 6 A=0 B=1 dexp fanout 12 tau_f {target.tau_ps:.4g} ps: table "
-              f"{'bound' if found['bound'] else 'value'} {found['table_fc']:.4g} fC, fresh {found['fresh_fc']} fC, "
-              f"error {found['error']}")
+              f"{'bound' if found['bound'] else 'value'} {found['table_fc']:.4g} fC, fresh {found['fresh_fc']} "
+              f"over {found['lower_fc']:.4g} fC, error {found['error']}")
     assert found["agrees"]

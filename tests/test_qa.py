@@ -129,8 +129,15 @@ def test_flip_present():
     assert not missed.passed and missed.figure == 1 and "q_t5_f2" in missed.note
 
 
+def test_flip_present_counts_out_of_range_as_not_flipping():
+    # the planted sign fault pushes INVx1 Y past the NMOS gate limit of its loads before any flip
+    missed = qa.judge_flip_present("node", {"q_t5_f1": "out_of_range", "q_t5_f2": "no_flip", "q_t10_f1": 1.2})
+    assert not missed.passed and missed.figure == 2
+    assert missed.note == "no_flip at q_t5_f2; out_of_range at q_t5_f1"
+
+
 @pytest.mark.parametrize("charges, note", [({}, "no grid point"), ({"q_t5_f1": "1.0x"}, "not a charge"),
-                                           ({"q_t5_f1": -1.0}, "not a charge")])
+                                           ({"q_t5_f1": -1.0}, "not a charge"), ({"q_t5_f1": "failed"}, "not a charge")])
 def test_flip_present_without_figures_fails(charges, note):
     finding = qa.judge_flip_present("node", charges)
     assert not finding.passed and note in finding.note
@@ -355,6 +362,7 @@ def test_slope_charges_against_fixed_charges(cfg, tmp_path, capsys):
 
 @pytest.mark.parametrize("written, charges, passed", [
     ("1.045", ["1.045", "1.532", "no_flip"], True),
+    ("1.045", ["out_of_range", "1.045", "1.532"], True),
     ("1.04493", ["1.532", "1.045"], True),
     ("1.045", ["1.532", "1.044"], False),
     ("1.045", ["1.044", "1.532"], False),
@@ -368,7 +376,7 @@ def test_least_value(written, charges, passed):
 
 @pytest.mark.parametrize("written, charges, note", [
     (None, ["1.045"], "no critical_charge_min"),
-    ("1.045", ["no_flip", "failed"], "no charge in the CSV"),
+    ("1.045", ["no_flip", "failed", "out_of_range"], "no charge in the CSV"),
     ("1.045", ["1.o45"], "is not a number"),
     ("one", ["1.045"], "is not a number"),
 ])

@@ -535,8 +535,11 @@ def test_sample_point_against_the_table(cfg, cells, tmp_path, capsys):
 @pytest.mark.ngspice
 def test_stopped_ceiling_with_no_flip_below(cfg, cells, tmp_path):
     # 200 fC pulled out of the low output stalls ngspice at ff before the window ends, and pulling a low output
-    # lower never flips it, so the scan under the stop ends in a failed point with its lower bound
+    # lower never flips it, so the scan under the stop ends in a failed point with its lower bound; the range is
+    # lifted, because with it the transient stops on the exit first
     oracle = strikes(cfg, cells, tmp_path, "ff", {"A": 1}, 0, charge_ceiling_fc=200.0, current_ceiling_ma=1000.0)
+    assert oracle(oracle.ceilings[0], 1, 5.0).exited
+    oracle.span, oracle.count = (None, None), 0
     point = search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.77, cfg.search,
                                search.describe(oracle.sweep))[0]
     assert point.charge_fc == "failed" and point.runs == oracle.count
@@ -578,8 +581,9 @@ def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
 
 @pytest.mark.ngspice
 def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
-    # NAND2xp33 R tt, net 6 at A=0 B=1, fanout 4, tau_f 5 ps: Y flips at 1.41 and 2 fC and not from 2.83 fC to the
-    # 11.5 fC ceiling, where net 6 is driven far below VSS; this is why a ceiling that does not flip is scanned
+    # NAND2xp33 R tt, net 6 at A=0 B=1, fanout 4, tau_f 5 ps: the cards alone flip Y at 1.41 and 2 fC and not from
+    # 2.83 fC to the 11.5 fC ceiling, where net 6 is driven far below VSS; inside the range only 1.41 fC flips, and
+    # from 2 fC up net 6 leaves the range first
     # an INVx1 deck is loaded first, so that the NAND2xp33 deck must find its own cell.sp
     strikes(cfg, cells, tmp_path / "inverter")
     analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
@@ -588,10 +592,82 @@ def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
     spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(5.0,))
     oracle = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
                             spec, (4,), cfg.search, tmp_path / "sweep", analysed.ranges)
-    flips = {charge: oracle(charge, 4, 5.0).flipped for charge in (1.41, 2.0, 2.83, oracle.ceilings[0])}
-    assert flips == {1.41: True, 2.0: True, 2.83: False, oracle.ceilings[0]: False}
+    charges = (1.41, 2.0, 2.83, oracle.ceilings[0])
+    judged = {charge: (found.flipped, found.exited) for charge in charges for found in [oracle(charge, 4, 5.0)]}
+    assert judged == {1.41: (True, False), 2.0: (False, True), 2.83: (False, True), oracle.ceilings[0]: (False, True)}
     point = search.search_grid(oracle, (4,), [5.0], oracle.ceilings, 0.7, cfg.search, search.describe(sweep))[0]
     assert point.charge_fc < 1.41
+
+    span, oracle.span = oracle.span, (None, None)
+    assert {charge: oracle(charge, 4, 5.0).flipped for charge in charges[:3]} == {1.41: True, 2.0: True, 2.83: False}
+    oracle.span = span
+
+
+@pytest.fixture(scope="module")
+def stack_net(cfg, tmp_path_factory):
+    """NAND2xp33 R tt, net 6 at A=0 B=1 struck on its NMOS diffusion and watched at Y with dexp; strikes(fanout, tau)
+    loads it for one grid point."""
+    folder = tmp_path_factory.mktemp("stack_net")
+    analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", folder / "cell")
+    strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
+    sweep = analysed.sweep(strike, "Y", "dexp")
+
+    def strikes(fanout, tau_ps):
+        spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(tau_ps,))
+        return search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
+                              spec, (fanout,), cfg.search, folder / f"f{fanout}_t{tau_ps:g}", analysed.ranges)
+    return strikes
+
+
+def grid_point(strikes, fanout, tau_ps, cfg):
+    return search.search_grid(strikes, (fanout,), [tau_ps], strikes.ceilings, 0.7, cfg.search,
+                              search.describe(strikes.sweep))[0]
+
+
+@pytest.mark.ngspice
+def test_stack_net_past_its_range_tells_nothing(stack_net, capsys):
+    # fanout 12, tau_f 13.2 ps: net 6 reaches -0.506 V at 3.0 fC without a flip, and at 4.3 fC it passes the NMOS
+    # diffusion limit before Y crosses, where the cards would have flipped Y
+    strikes = stack_net(12, 13.2)
+    assert strikes.span == (pytest.approx(-0.517, abs=0.02), None)
+    inside, outside = strikes(3.0, 12, 13.2), strikes(4.3, 12, 13.2)
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 fanout 12 tau_f 13.2 ps, range {strikes.span}: 3.0 fC to "
+              f"{inside.extreme_v:.4f} V, 4.3 fC to {outside.extreme_v:.4f} V at {outside.last_ps:.4g} ps")
+    assert not inside.exited and not inside.flipped and search.checked(inside, "3.0 fC") is inside
+    assert strikes.span[0] < inside.extreme_v < -0.45
+    assert outside.exited and not outside.flipped and outside.extreme_v < strikes.span[0]
+    assert outside.last_ps < outside.end_ps
+    with pytest.raises(search.RangeExit, match="left the range"):
+        search.checked(outside, "4.3 fC")
+
+
+@pytest.mark.ngspice
+def test_stack_net_flip_inside_its_range_stands(stack_net, cfg, capsys):
+    # fanout 1, tau_f 5 ps: Y flips at about 0.6 fC with net 6 still inside the range
+    strikes = stack_net(1, 5.0)
+    point = grid_point(strikes, 1, 5.0, cfg)
+    flip = strikes(point.charge_fc, 1, 5.0)
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 fanout 1 tau_f 5 ps: {point.charge_fc:.4g} fC in {point.runs} "
+              f"transients, net 6 at {flip.extreme_v:.4f} V when Y crosses")
+    assert point.charge_fc == pytest.approx(0.6, rel=0.1) and point.exit_fc is None
+    assert flip.flipped and strikes.span[0] < flip.extreme_v
+
+
+@pytest.mark.ngspice
+def test_stack_net_flip_just_under_its_exit_is_found(stack_net, cfg, capsys):
+    # fanout 8, tau_f 10 ps: Y flips inside the range from 2.28 fC, a window under the exit narrower than the scan
+    # step; the ceiling leaves the range, so the search starts with an exit
+    strikes = stack_net(8, 10.0)
+    point = grid_point(strikes, 8, 10.0, cfg)
+    first = strikes(strikes.ceilings[0], 8, 10.0)
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 fanout 8 tau_f 10 ps: {point.charge_fc:.4g} fC over "
+              f"{point.lower_fc:.4g} fC in {point.runs} transients; the ceiling {strikes.ceilings[0]:.4g} fC takes "
+              f"net 6 to {first.extreme_v:.4f} V")
+    assert first.exited
+    assert point.charge_fc == pytest.approx(2.28, rel=0.02) and point.lower_fc < point.charge_fc
 
 
 # linear scan of the bench

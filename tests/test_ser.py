@@ -125,7 +125,7 @@ def test_no_flip_and_failed_go_into_the_bound_only():
         [p for p in clean.points if (p.pulse, p.tau_ps, p.fanout) != ("dexp", 5.0, 1)]
 
 
-@pytest.mark.parametrize("mark", ["no_flip", "failed"])
+@pytest.mark.parametrize("mark", ["no_flip", "failed", "out_of_range"])
 def test_one_bounded_node_leaves_the_other_in_the_sum(mark):
     def spoil(rows):
         row_of(rows, "nmos_drain")["charges"]["q_t5_f1"] = mark

@@ -221,6 +221,8 @@ def test_record_and_table_read_back(adder, monkeypatch, tmp_path):
     record = json.loads(path.read_text())
     record["rows"][1]["points"][0].update(charge_fc="no_flip", lower_fc=None)
     record["rows"][1]["points"][1].update(charge_fc="failed", lower_fc=3.1, error=STOPPED)
+    record["rows"][1]["points"][2].update(charge_fc="out_of_range", lower_fc=2.4, exit_fc=2.43,
+                                          confirmation="none found")
     path.write_text(json.dumps(record))
 
     cfg = config.load(configuration(tmp_path))
@@ -238,6 +240,7 @@ def test_record_and_table_read_back(adder, monkeypatch, tmp_path):
     written = [(row["pulse"], row["vdd"], row["tau_ps"], row["charge_fc"]) for row in rows]
     assert written[0] == ("dexp", 0.5, 5.0, 1.0) and written[1] == ("dexp", 0.5, 10.0, 1.414)
     assert ("physerd", 0.5, 5.0, "no_flip") in written and ("physerd", 0.5, 10.0, "failed") in written
+    assert ("physerd", 0.5, 20.0, "out_of_range") in written
     assert table.read_text().splitlines()[1] == "output,state,node,strike,pulse,vdd,tau_ps,charge_fc"
 
 
@@ -266,6 +269,8 @@ def gap(row, vdd, tau):
     (lambda r: point_of(r).update(charge_fc=-1.0), "charge -1.0 is neither a positive charge"),
     (lambda r: point_of(r).update(charge_fc=float("nan")), "charge nan is neither a positive charge"),
     (lambda r: point_of(r).update(charge_fc="failed"), "a failed point carries no error"),
+    (lambda r: point_of(r).update(charge_fc="out_of_range"), "an out_of_range point carries no exit charge"),
+    (lambda r: point_of(r).update(charge_fc="out_of_range", exit_fc="2.4"), "an out_of_range point carries no exit"),
     (lambda r: point_of(r).update(vdd=0.9), "supply 0.9 is not one of supplies_v"),
     (lambda r: point_of(r).pop("runs"), "a point has no runs"),
     (lambda r: point_of(r).update(runs=-1), "runs -1 is not a count"),

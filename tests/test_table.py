@@ -293,6 +293,55 @@ def test_failed_points_are_listed_with_bound_and_error():
                                     "pulse": "physerd", "point": "q", "lower_fc": None, "error": STOPPED}]
 
 
+# out_of_range grid points
+
+def outside_row(output, charges, outside, name=""):
+    return dict(row(output, charges, name=name), node="6", state="A=0 B=1", pulse="dexp",
+                out_of_range={point: {"lower_fc": lower, "exit_fc": 2.45} for point, lower in outside.items()})
+
+
+@pytest.mark.parametrize("lower, written", [(3.1, True), (3.5, True), (3.0999, False), (1.2, False)])
+def test_out_of_range_bound_against_the_least_flip_in_either_order(lower, written):
+    rows = [row("Y", {"t5_f1": 4.2, "t5_f4": 3.1}, name="a"),
+            outside_row("Y", {"t5_f1": 5.0, "t10_f8": "out_of_range"}, {"t10_f8": lower}, name="b")]
+    for order in (rows, rows[::-1]):
+        least = least_value(order, "Y")
+        if written:
+            assert (least.charge_fc, least.row["name"], least.point, least.refused) == (3.1, "a", "t5_f4", False)
+        else:
+            assert (least.charge_fc, least.row["name"], least.point, least.refused) == (None, "b", "t10_f8", True)
+            assert "out_of_range point t10_f8 (node 6, state A=0 B=1, pulse dexp)" in least.reason
+            assert f"lower bound {lower:.4g} fC below the least flip 3.1 fC" in least.reason
+            assert "leaves the cards' range from 2.45 fC" in least.reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refusal_names_the_least_bound_of_failed_and_out_of_range_points(order):
+    rows = [row("Y", {"p": 3.0}), failed_row("Y", {"q": "failed"}, {"q": 2.0}, name="failed"),
+            outside_row("Y", {"r": "out_of_range"}, {"r": 1.0}, name="outside")][::order]
+    assert least_value(rows, "Y").row["name"] == "outside"
+    rows = [row("Y", {"p": 3.0}), failed_row("Y", {"q": "failed"}, {"q": 1.0}, name="failed"),
+            outside_row("Y", {"r": "out_of_range"}, {"r": 2.0}, name="outside")][::order]
+    assert least_value(rows, "Y").row["name"] == "failed"
+
+
+def test_out_of_range_without_bound_or_beside_no_flip_only_is_refused():
+    least = least_value([row("Y", {"p": 4.2}), outside_row("Y", {"q": "out_of_range"}, {"q": None})], "Y")
+    assert least.refused and "no lower bound" in least.reason
+    least = least_value([outside_row("Y", {"p": "no_flip", "q": "out_of_range"}, {"q": 40.0})], "Y")
+    assert least.refused and "lower bound 40 fC and no flip elsewhere" in least.reason
+
+
+@pytest.mark.parametrize("outside", [{}, {"q": {"exit_fc": 2.45}}, {"q": {"lower_fc": 1.0}},
+                                     {"q": {"lower_fc": 1.0, "exit_fc": "2.45"}},
+                                     {"q": {"lower_fc": -1.0, "exit_fc": 2.45}},
+                                     {"q": {"lower_fc": True, "exit_fc": 2.45}}])
+def test_out_of_range_point_with_a_missing_or_garbled_record_fails(outside):
+    rows = [row("Y", {"p": 3.0}), dict(row("Y", {"q": "out_of_range"}), out_of_range=outside)]
+    with pytest.raises(AmquellError, match="out_of_range point|exit charge|lower bound"):
+        least_value(rows, "Y")
+
+
 def test_refusals_of_a_result():
     least = {"Y": {"charge_fc": None, "refused": True, "reason": "failed point q"},
              "CON": {"charge_fc": None, "reason": "no flipping row"}, "SN": {"charge_fc": 2.0, "refused": False}}

@@ -28,6 +28,10 @@ models = "7nm_SS.pm"
 vdd = 0.63
 temp = 100
 
+# the committed range records of the repository
+[ranges]
+records = "../../ranges/{flavour}.json"
+
 # the table axis of a pulse spec is the constant given as a list
 [[pulse]]
 name = "dexp"
