@@ -123,7 +123,7 @@ The slope rule measures its two charges in transients of its own, because the 1 
 
 Two planted faults are caught on INVx1 R at tt, net Y at A=0. ``load_removed`` (``tests/faults/load_removed.patch``) leaves the fanout instances out of ``decks/strike.sp``. ``sign_wrong_state`` (``tests/faults/sign_wrong_state.patch``) gives each strike the current direction of the opposite net level, so a high net is pushed up. ``signoff`` plants each in a copy and runs ``make node-check``, which must fail with "fanout slope missed" and "flip present missed" respectively. In the sign-off of run ``2026-12-20.df3801c.154020a2e9`` (the CI run of commit df3801c) the clean copy gave 1.045 and 1.269 fC with C_in·VDD/2 = 0.2153 fC, a slope of 1.040. ``load_removed`` gave 0.8058 and 0.8062 fC, a slope of 0.002, and ``sign_wrong_state`` gave ``no_flip`` at both fanouts with both specs.
 
-With the rule at 0.1 %, ``make node-check`` was run outside ``signoff`` in a scratch copy of commit c10c38b. The clean copy (run ``2026-12-20.c10c38b.281974b7b2``) gave 1.044 and 1.268 fC, a slope of 1.039 in 11 transients of the rule. With ``load_removed`` applied (run ``2026-12-20.c10c38b+.281974b7b2``) it gave 0.8058 and 0.8057 fC, a slope of −0.0007, and failed with "fanout slope missed: INVx1_ASAP7_75t_R tt Y A=0 nmos_drain dexp tau_fall_ps 5". ``sign_wrong_state`` was not run with the new rule.
+With the rule at 0.1 %, ``make node-check`` was run outside ``signoff`` in a scratch copy of commit c10c38b. The clean copy (run ``2026-12-20.c10c38b.281974b7b2``) gave 1.044 and 1.268 fC, a slope of 1.039 in 11 transients of the rule. With ``load_removed`` applied (run ``2026-12-20.c10c38b+.281974b7b2``) it gave 0.8058 and 0.8057 fC, a slope of −0.0007, and failed with "fanout slope missed: INVx1_ASAP7_75t_R tt Y A=0 nmos_drain dexp tau_fall_ps 5". ``sign_wrong_state`` was not run with the new rule. With the range in place, the command of ``make node-check`` was run outside ``signoff`` in scratch copies of commit 6181a78. The clean copy gave 1.045 and 1.269 fC with ``dexp``, a slope of 1.039, as before. With ``sign_wrong_state`` applied, Y left the range above its loads' NMOS gate limit at every point, so every point was ``out_of_range`` (lower bound 1.89 fC at fanout 1 with ``dexp``), and the run failed with "flip present missed: INVx1_ASAP7_75t_R tt Y A=0 nmos_drain dexp".
 
 Critical-charge search
 ----------------------

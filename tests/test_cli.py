@@ -290,6 +290,14 @@ def test_sweep_with_an_out_of_range_point_names_it(sweep_build, capsys):
             in capsys.readouterr().err)
 
 
+def test_sweep_without_its_range_record_fails_by_name(sweep_build, config_with, capsys, tmp_path):
+    argv, folder = sweep_build([OUTSIDE_POINT])
+    argv[1] = str(config_with("records", '"nokit/{flavour}.json"'))
+    assert cli.main(argv) == 1
+    assert f"range record {tmp_path / 'nokit' / 'R.json'} does not exist" in capsys.readouterr().err
+    assert "does not exist" in json.loads((folder / "sweep_0.failed.json").read_text())["error"]
+
+
 def test_sweep_that_hits_a_limit_fails_with_its_record(sweep_build, capsys):
     argv, folder = sweep_build(AmquellError("search hit its bisections limit of 12: INVx1_ASAP7_75t_R"))
     assert cli.main(argv) == 1

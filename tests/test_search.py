@@ -6,6 +6,7 @@ import statistics
 import pytest
 
 from amquell import AmquellError, config, kit, probe, ranges, search, spice
+from conftest import ROOT
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 WHERE = search.describe(SWEEP)
@@ -424,6 +425,75 @@ def test_window_narrower_than_the_scan_step(find):
 def test_window_end(last_ps, finished):
     assert search.Transient(1.0, False, last_ps, 105.0).finished is finished
     assert search.Transient(1.0, True, 9.0, 105.0).finished
+
+
+# the struck net's range, from a made-up record
+
+MADE_UP = ROOT / "tests" / "cases" / "ranges" / "made_up_R.json"
+
+
+@pytest.fixture
+def made_up():
+    return ranges.load(MADE_UP)
+
+
+def test_stack_net_range_is_its_nmos_diffusion(cfg, cells, made_up):
+    nand = cells("NAND2xp33_ASAP7_75t_R")
+    assert search.struck_range(made_up, nand, cells("INVx1_ASAP7_75t_R"), "6", cfg.corner("tt")) == (-0.52, None)
+
+
+def test_output_range_takes_the_gates_of_its_loads(cfg, cells, made_up):
+    # Y of NAND2xp33 holds NMOS and PMOS diffusions; its INVx1 loads add the NMOS gate, which turns over first
+    nand, inverter, corner = cells("NAND2xp33_ASAP7_75t_R"), cells("INVx1_ASAP7_75t_R"), cfg.corner("tt")
+    assert search.struck_range(made_up, nand, inverter, "Y", corner) == (-0.52, 1.2)
+    alone = ranges.net_range(made_up, ranges.terminals(nand, "Y"), "7nm_TT.pm", 25.0, 0.7)
+    assert alone == (-0.52, 1.35)
+
+
+@pytest.mark.parametrize("peak, exited", [(1.19, False), (1.21, True)])
+def test_pmos_drain_net_that_gates_nmos_devices(cfg, cells, made_up, peak, exited):
+    # BUFx8 net 4 drives the gates of the output stage, so its NMOS gate limit comes before its PMOS diffusion limit
+    buffer = cells("BUFx8_ASAP7_75t_R")
+    span = search.struck_range(made_up, buffer, cells("INVx1_ASAP7_75t_R"), "4", cfg.corner("tt"))
+    assert span == (-0.52, 1.2)
+    struck = [0.0, 0.9, peak, 0.5, 0.1]
+    assert search.judge(TIME, [0.0] * 5, struck, 0.7, False, span) == (False, exited, peak)
+
+
+def test_range_at_each_supply(cfg, cells, made_up):
+    nand, inverter, corner = cells("NAND2xp33_ASAP7_75t_R"), cells("INVx1_ASAP7_75t_R"), cfg.corner("tt")
+    assert search.struck_range(made_up, nand, inverter, "Y", dataclasses.replace(corner, vdd=0.5)) == (-0.72, 1.15)
+    with pytest.raises(AmquellError, match=r"made_up_R.json: no range at 7nm_TT.pm, 25 C, 0.6 V"):
+        search.struck_range(made_up, nand, inverter, "Y", dataclasses.replace(corner, vdd=0.6))
+    with pytest.raises(AmquellError, match=r"no range at 7nm_FF.pm, 0 C, 0.77 V"):
+        search.struck_range(made_up, nand, inverter, "Y", cfg.corner("ff"))
+
+
+@pytest.mark.parametrize("text, message", [(None, "does not exist"),
+                                            ('{"generator": "x", "run": ', "not a JSON record"),
+                                            ('{"generator": "x"}', "no run")])
+def test_missing_or_garbled_record_fails_by_name(tmp_path, text, message):
+    path = tmp_path / "R.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(AmquellError, match=f"{re.escape(str(path))}.*{message}|{message}.*{re.escape(str(path))}"):
+        ranges.load(path)
+
+
+def test_record_bytes_enter_the_run_id(config_with, tmp_path):
+    records = tmp_path / "records"
+    records.mkdir()
+    for flavour in ("R", "L", "SL"):
+        (records / f"{flavour}.json").write_text((ROOT / "ranges" / f"{flavour}.json").read_text())
+    path = config_with("records", f'"{records}/{{flavour}}.json"')
+    path.write_text(path.read_text() + '\n[profile.timing]\ncharge = { cells = [] }\n')
+    before = {profile: config.load(path, profile).digest for profile in ("run_r", "timing")}
+    (records / "R.json").write_text((records / "R.json").read_text().replace("-0.517", "-0.518"))
+    after = {profile: config.load(path, profile).digest for profile in ("run_r", "timing")}
+    # a profile without critical charge runs no strike, so its run id does not hold the records
+    assert after["run_r"] != before["run_r"] and after["timing"] == before["timing"]
+    (records / "R.json").unlink()
+    assert config.load(path, "run_r").digest not in (before["run_r"], after["run_r"])
 
 
 # search limits in the configuration

@@ -7,8 +7,8 @@ For each cell and corner it writes:
 | file | holds |
 |---|---|
 | `build/cells/<flavour>/<corner>/<cell>.lib` | a complete Liberty library of one cell: function, pg_pins, pin capacitance, NLDM delay and slew, `critical_charge_min` with `critical_charge_pulse` on each output pin, and `relative_ser_<spec>` on the cell |
-| `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC, or `no_flip` or `failed` where the point has no value) |
-| `build/cells/<flavour>/<corner>/<cell>.ser.csv` | the relative SER in the Hazucha and Svensson form at every pulse spec, constant and fanout: NMOS-drain and PMOS-drain parts, their total, and the bound that takes each `no_flip` or `failed` node at the search floor |
+| `build/cells/<flavour>/<corner>/<cell>.qcrit.csv` | critical charge per sensitive node, input state, strike, output and pulse spec, one column per grid point (`q_t<tau>_f<fanout>`, fC, or `no_flip`, `failed` or `out_of_range` where the point has no value) |
+| `build/cells/<flavour>/<corner>/<cell>.ser.csv` | the relative SER in the Hazucha and Svensson form at every pulse spec, constant and fanout: NMOS-drain and PMOS-drain parts, their total, and the bound that takes each `no_flip`, `failed` or `out_of_range` node at the search floor |
 | `build/cells/<flavour>/<corner>/<cell>.supply.csv` | at the `[datasheet]` corner only: critical charge of each output's least row at every supply from 0.50 to 0.80 V, fanout 4, every pulse constant; datasheet rows, never a Liberty corner |
 | `build/cells/<flavour>/<corner>/<cell>.playback.csv` | the fresh critical charge of every searched row at each playback point off the grid, one column per point |
 | `build/cells/<flavour>/<corner>/<cell>.json` | every result with the run that made it, the playback figures and misses among them |
