@@ -325,7 +325,7 @@ class Finder:
             if not flipped:
                 return self.confirm(under, exit_fc=top)
 
-            # nothing under the flip may be known not to flip, and the floor is the last charge to try
+            # where no charge under the flip is known not to flip, the floor is run
             low = self.highest_unflipped(under)
             if low is None:
                 low = self.limits.floor_fc

@@ -298,7 +298,7 @@ Until playback took a point in every grid cell (sixth review H10), no playback p
      - 3.629
      - 17.4, misses
 
-Fixed charges from 3 to 9.5 fC in steps of 3 % (``amquell charges``, run ``2026-12-20.e943edd.32758c0310``) flip Y at fanout 12 and τf = 13.2 ps only from 3.69 to 4.54 fC, and not at all at fanout 12 with 10 ps or at fanout 16 with 10 and 13.2 ps. The ideal source flips the output in a window far below the bound that the ceilings of the ``no_flip`` corners give, so the bound is no bound there (``amquell:search:ideal_source``). A grid whose playback point fell in such a cell would leave NAND2xp33 out of the merged library. ``tests/test_playback.py::test_bound_beside_a_flipping_window`` plays back the ``dexp`` point at 13.2 ps in every CI run and stands as an expected failure, a listed miss.
+Fixed charges from 3 to 9.5 fC in steps of 3 % (``amquell charges``, run ``2026-12-20.e943edd.32758c0310``) flip Y at fanout 12 and τf = 13.2 ps only from 3.69 to 4.54 fC, and not at all at fanout 12 with 10 ps or at fanout 16 with 10 and 13.2 ps. The ideal source flips the output in a window far below the bound that the ceilings of the ``no_flip`` corners give, so the bound is no bound there (``amquell:search:ideal_source``). A grid whose playback point fell in such a cell would leave NAND2xp33 out of the merged library. ``tests/test_playback.py::test_bound_beside_a_flipping_window`` plays back the ``dexp`` point at 13.2 ps in every CI run. It stood as an expected failure until strikes were judged against the card's range. Net 6 now leaves the range before each of those flips, so the fresh search is ``out_of_range`` over 3.036 fC against a table bound of 2.79 fC, a figure of 0, and the test passes (run outside CI on commit 807e67d).
 
 .. include:: generated/sample.rst
 
