@@ -123,7 +123,7 @@ def charges(cfg, build, given, charges_fc, **chosen):
     low_v, high_v = strikes.span
     span = " to ".join("none" if limit is None else f"{limit:g} V" for limit in (low_v, high_v))
     print(f"{search.describe(sweep)}, run {run_id(cfg)}, range {span}: F flips, . does not, R leaves the range "
-          f"first, each with the struck net's extreme")
+          f"first")
     for fanout in fanouts:
         for tau, ceiling in zip(spec.axis_values, strikes.ceilings):
             marks = []
@@ -136,7 +136,7 @@ def charges(cfg, build, given, charges_fc, **chosen):
                     mark = "F" if transient.flipped else "."
                 except search.RangeExit:
                     mark = "R"
-                marks.append(f"{charge:g}{mark}({transient.extreme_v:.3g} V)")
+                marks.append(f"{charge:g}{mark}")
             print(f"fanout {fanout} {spec.axis} {tau:g} (ceiling {ceiling:.4g} fC): {' '.join(marks)}")
 
 
