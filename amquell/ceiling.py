@@ -6,7 +6,7 @@ from amquell import AmquellError, config as configuration, search
 from amquell.layout import dump, run_id
 from amquell.probe import Analysed
 from amquell.states import label
-from amquell.table import FAILED
+from amquell.table import FAILED, OUT_OF_RANGE
 
 # the study point: fanout 1 and each spec's shortest constant
 FANOUTS = (1,)
@@ -30,6 +30,8 @@ def study_point(strikes, tau_ps, vdd, limits, where):
         record["charge_fc"] = point.charge_fc
         if point.error:
             record.update(error=point.error.splitlines()[0], lower_fc=point.lower_fc)
+        if point.charge_fc == OUT_OF_RANGE:
+            record.update(lower_fc=point.lower_fc, exit_fc=point.exit_fc)
     except AmquellError as error:
         record["error"] = str(error).splitlines()[0]
     if not tried:
@@ -37,19 +39,20 @@ def study_point(strikes, tau_ps, vdd, limits, where):
     if abs(tried[0].charge_fc - ceiling_fc) > 1e-9 * ceiling_fc:
         raise AmquellError(f"the search of {where} did not start at its ceiling of {ceiling_fc:.4g} fC")
     first = tried[0]
-    record.update(flipped=first.flipped, last_ps=first.last_ps, end_ps=first.end_ps, finished=first.finished,
-                  transients=len(tried))
+    record.update(flipped=first.flipped, exited=first.exited, last_ps=first.last_ps, end_ps=first.end_ps,
+                  finished=first.finished, transients=len(tried))
     return record
 
 
-def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder):
+def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder, record):
     """The row at the configured current ceiling, then at half of it each time its ceiling transient stops early."""
     spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
     record = {"state": label(sweep.state), "net": sweep.net, "strike": sweep.strike, "output": sweep.output,
               "pulse": spec.name, spec.axis: spec.axis_values[0], "tries": []}
     for step in range(HALVINGS + 1):
         tried = dataclasses.replace(limits, current_ceiling_ma=limits.current_ceiling_ma / 2 ** step)
-        strikes = search.Strikes(sweep, cell, load, corner, models, osdi, spec, FANOUTS, tried, folder / f"try_{step}")
+        strikes = search.Strikes(sweep, cell, load, corner, models, osdi, spec, FANOUTS, tried, folder / f"try_{step}",
+                                 record)
         record["tries"].append(study_point(strikes, spec.axis_values[0], corner.vdd, tried, search.describe(sweep)))
         if record["tries"][-1]["finished"]:
             break
@@ -63,9 +66,9 @@ def outcome(row):
     charge = row.get("charge_fc")
     if isinstance(charge, float):
         return f"{charge:.4g} fC"
-    if charge == FAILED:
+    if charge in (FAILED, OUT_OF_RANGE):
         bound = row.get("lower_fc")
-        return f"failed, bound {bound:.4g} fC" if bound is not None else "failed, no bound"
+        return f"{charge}, bound {bound:.4g} fC" if bound is not None else f"{charge}, no bound"
     return str(charge)
 
 
@@ -123,7 +126,8 @@ def study(cfg, build, cell_name, corner_name):
             for spec in cfg.pulses:
                 name = f"{len(rows)}_{strike.net}_{output}_{spec.name}"
                 record = study_row(analysed.sweep(strike, output, spec.name), analysed.cell, analysed.load,
-                                   analysed.corner, analysed.models, analysed.osdi, spec, cfg.search, folder / name)
+                                   analysed.corner, analysed.models, analysed.osdi, spec, cfg.search, folder / name,
+                                   analysed.ranges)
                 rows.append(dict(record, cell=cell_name, corner=corner_name))
     dump(study_file(build, cell_name, corner_name),
          {"cell": cell_name, "corner": corner_name, "current_ceiling_ma": cfg.search.current_ceiling_ma,

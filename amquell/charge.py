@@ -1,7 +1,7 @@
 import sys
 import time
 
-from amquell import AmquellError, config as configuration, kit, playback, search, states, table
+from amquell import AmquellError, config as configuration, kit, playback, ranges, search, states, table
 from amquell.layout import Layout, dump, fetch, planned, run_id
 
 
@@ -21,16 +21,19 @@ def sweep(cfg, build, cell_name, corner_name, number):
     failed.unlink(missing_ok=True)
     try:
         result = search.run_sweep(planned_sweep, cell, load, corner, kit.model_path(cfg, corner),
-                                  kit.osdi_path(cfg), spec, cfg.fanouts, cfg.search, layout.runs / f"sweep_{number}")
+                                  kit.osdi_path(cfg), spec, cfg.fanouts, cfg.search, layout.runs / f"sweep_{number}",
+                                  ranges.load_flavour(cfg, layout.flavour))
     except AmquellError as error:
         dump(failed, dict(entry, error=str(error), run=run_id(cfg), seconds=round(time.monotonic() - started, 1)))
         raise
     points = [search.point_record(p) for p in result.points]
     for point in points:
-        if point["charge_fc"] == table.FAILED:
+        if point["charge_fc"] in (table.FAILED, table.OUT_OF_RANGE):
             bound = "no lower bound" if point["lower_fc"] is None else f"lower bound {point['lower_fc']:.4g} fC"
+            why = (point.get("error") if point["charge_fc"] == table.FAILED
+                   else f"the struck net leaves the range from {point['exit_fc']:.4g} fC")
             print(f"amquell: {search.describe(planned_sweep)}, fanout {point['fanout']}, {spec.axis} "
-                  f"{point['tau_ps']:g}: failed, {bound}: {point.get('error')}", file=sys.stderr)
+                  f"{point['tau_ps']:g}: {point['charge_fc']}, {bound}: {why}", file=sys.stderr)
     dump(layout.path(f"sweep_{number}.json"),
          dict(entry, points=points, axis=spec.axis, transients=result.transients, run=run_id(cfg),
               seconds=round(time.monotonic() - started, 1)))
@@ -68,7 +71,7 @@ def play(cfg, build, cell_name, corner_name, number, passed):
     where = search.describe(planned_sweep)
     fresh = playback.Fresh(planned_sweep, cell, inverter(cfg, layout), corner, kit.model_path(cfg, corner),
                            kit.osdi_path(cfg), playback.replace_axis(spec, taus), fanouts, cfg.search,
-                           layout.runs / f"playback_{number}_{passed}")
+                           layout.runs / f"playback_{number}_{passed}", ranges.load_flavour(cfg, layout.flavour))
     points = playback.grow(fresh, previous["points"], fanouts, taus, spec, corner.vdd, cfg.search, where)
     grown = fresh.count
     entries = playback.play(fresh, points, fanouts, taus, spec, corner.vdd, cfg.search, cfg.playback, where, before)
@@ -105,7 +108,7 @@ def point(cfg, build, cell_name, corner_name, number, fanout, tau):
     name = f"point_{number}_f{fanout}_t{tau:g}"
     fresh = playback.Fresh(planned_sweep, cell, inverter(cfg, layout), corner, kit.model_path(cfg, corner),
                            kit.osdi_path(cfg), playback.replace_axis(spec, taus), fanouts, cfg.search,
-                           layout.runs / name)
+                           layout.runs / name, ranges.load_flavour(cfg, layout.flavour))
     found = playback.play_target(fresh, record["points"], fanouts, taus, spec, corner.vdd, cfg.search, target, where)
     kind = "bound" if found["bound"] else "value"
     table_value = "none" if found["table_fc"] is None else f"{found['table_fc']:.4g} fC"
@@ -120,8 +123,9 @@ def point(cfg, build, cell_name, corner_name, number, fanout, tau):
 def cell_rows(layout, plan, failures=False, passed=None):
     """One row per planned sweep, with the charges of every searched one; with failures, a failed sweep's error.
 
-    A failed grid point keeps its charge as failed, and its lower bound and error go in the row's failed map. With
-    passed, the charges and playback of that pass, else those of the sweep alone.
+    A failed grid point keeps its charge as failed, and its lower bound and error go in the row's failed map; an
+    out_of_range point's lower bound and exit charge go in the row's out_of_range map, which only a row with such a
+    point holds. With passed, the charges and playback of that pass, else those of the sweep alone.
     """
     rows = []
     for n, entry in enumerate(plan["sweeps"]):
@@ -139,6 +143,11 @@ def cell_rows(layout, plan, failures=False, passed=None):
             row["failed"] = {search.point_key(p["tau_ps"], p["fanout"]): {"lower_fc": p.get("lower_fc"),
                                                                           "error": p.get("error")}
                              for p in done["points"] if p["charge_fc"] == table.FAILED}
+            outside = {search.point_key(p["tau_ps"], p["fanout"]): {"lower_fc": p.get("lower_fc"),
+                                                                    "exit_fc": p.get("exit_fc")}
+                       for p in done["points"] if p["charge_fc"] == table.OUT_OF_RANGE}
+            if outside:
+                row[table.OUT_OF_RANGE] = outside
             row["runs"] = [p["runs"] for p in done["points"]]
             row["transients"] = done["transients"] if passed is None else done["spent"]["table"]
             row["seconds"] = done.get("seconds")

@@ -5,7 +5,8 @@ import statistics
 
 import pytest
 
-from amquell import AmquellError, config, kit, probe, search, spice
+from amquell import AmquellError, config, kit, probe, ranges, search, spice
+from conftest import ROOT
 
 SWEEP = search.Sweep("INVx1_ASAP7_75t_R", {"A": 0}, "Y", "nmos_drain", "NM0", "N_M0_d", "Y", 1, "dexp")
 WHERE = search.describe(SWEEP)
@@ -220,6 +221,176 @@ def test_scan_limit(cfg, spare, passed):
             finder.below(search.TransientError("stopped", 11.5))
 
 
+# range exits: the search goes on under the exit
+
+class Ranged(Stalling):
+    """An oracle whose struck net leaves the range from exit_fc up, before any flip there."""
+
+    def __init__(self, flips, exit_fc, stops=lambda charge: False, end_ps=105.0):
+        super().__init__(flips, stops, end_ps)
+        self.exit_fc = exit_fc
+
+    def __call__(self, charge):
+        if charge >= self.exit_fc and not self.stops(charge):
+            self.charges.append(charge)
+            return search.Transient(charge, False, 8.0, self.end_ps, exited=True, extreme_v=-0.9)
+        return super().__call__(charge)
+
+
+@pytest.mark.parametrize("start", [search.Start(1.0, 0.1, False), search.Start(2.28 * 1.02, 0.1, True),
+                                   search.Start(2.5, 0.04, True)])
+def test_window_under_the_exit_narrower_than_the_scan_step(find, resolution, start):
+    # Y flips inside the range from 2.28 fC and the net leaves the range at 2.42 fC, a window that the scan steps of
+    # 1.28, 1.81 and 2.56 fC under a stop step over
+    oracle = Ranged(lambda charge: charge >= 2.28, 2.42)
+    point = find(oracle, start)
+    assert 2.28 <= point.charge_fc <= 2.28 * resolution and point.lower_fc < 2.28
+    assert point.exit_fc is None and point.runs == len(oracle.charges)
+    assert any(charge >= 2.42 for charge in oracle.charges)
+
+
+@pytest.mark.parametrize("settled", [False, True])
+def test_every_flip_outside_the_range(find, resolution, settled):
+    oracle = Ranged(lambda charge: False, 2.42)
+    point = find(oracle, search.Start(1.0, 0.1, settled))
+    assert point.charge_fc == "out_of_range" and point.confirmation == "none found"
+    assert 2.42 <= point.exit_fc <= 2.42 * resolution
+    assert point.lower_fc == pytest.approx(point.exit_fc * (1 - search.EXIT_MARGIN))
+    assert point.lower_fc in oracle.charges and not point.flips
+    assert point.runs == len(oracle.charges)
+
+
+def test_flips_inside_and_outside_the_range(find, resolution):
+    # the flips run from 2 fC past the exit at 2.42 fC, so the charge 1 % under the exit flips
+    oracle = Ranged(lambda charge: charge >= 2.0, 2.42)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 2.0 <= point.charge_fc <= 2.0 * resolution and point.exit_fc is None
+
+
+def test_window_far_under_the_exit_is_found_by_the_confirmation(find, resolution):
+    # the bisection of the exit steps over 1 to 1.5 fC, and the scan from the floor under the exit lands in it
+    oracle = Ranged(lambda charge: 1.0 <= charge < 1.5, 2.42)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 1.0 <= point.charge_fc <= 1.0 * resolution and point.confirmation == "flip found"
+
+
+def test_ceiling_that_leaves_the_range_is_not_no_flip(find):
+    oracle = Ranged(lambda charge: charge >= 12.0, 8.0)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert oracle.charges[0] == 11.5
+    assert point.charge_fc == "out_of_range" and 8.0 <= point.exit_fc <= 8.0 * 1.01
+    # a ceiling inside the range that does not flip stays no_flip
+    assert find(Ranged(lambda charge: charge >= 12.0, 12.0), search.Start(1.0, 0.1, False)).charge_fc == "no_flip"
+
+
+def test_exit_at_the_floor_has_no_lower_bound(find):
+    oracle = Ranged(lambda charge: False, 0.0)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert point.charge_fc == "out_of_range" and point.lower_fc is None
+    assert point.exit_fc <= 0.01 * 1.01 and min(oracle.charges) >= 0.01
+
+
+def test_exit_after_a_stop(find, resolution):
+    # the ceiling stops, the scan under it leaves the range at 4 fC, and the flip from 3 fC lies under the exit
+    oracle = Ranged(lambda charge: charge >= 3.0, 4.0, lambda charge: charge >= 11.5)
+    point = find(oracle, search.Start(1.0, 0.1, False))
+    assert 3.0 <= point.charge_fc <= 3.0 * resolution and point.error is None
+
+
+def test_stop_under_an_exit(find):
+    # the ceiling leaves the range and every transient from 2 fC up to the exit at 5 fC stops
+    point = find(Ranged(lambda charge: False, 5.0, lambda charge: 2.0 <= charge < 5.0), search.Start(1.0, 0.1, False))
+    assert point.charge_fc == "failed" and point.lower_fc < 2.0 <= point.lower_fc * 2 ** 0.5 * 1.0001
+
+
+@pytest.mark.parametrize("spare, passed", [(0, True), (-1, False)])
+def test_ranging_limit(cfg, spare, passed):
+    # the ceiling leaves the range and nothing under it ever stays inside: a whole bisection from the floor, then
+    # the charge under the exit, which lies under the floor and is not run
+    needed = search.exit_steps(0.01, 11.5, cfg.search.resolution)
+    assert needed == math.ceil(math.log2(math.log(1150) / math.log(1.01))) + 1
+    finder = search.Finder(Ranged(lambda charge: False, 0.0), 1, 5.0, 11.5, cfg.search, WHERE)
+    assert finder.limit["ranging"] == 2 * needed
+    finder.limit["ranging"] = needed - 1 + spare
+    finder.exits.append(11.5)
+    if passed:
+        assert finder.beyond().charge_fc == "out_of_range"
+        assert finder.counts["ranging"] == needed - 1
+    else:
+        with pytest.raises(AmquellError, match=r"ranging limit of \d+: .*net Y"):
+            finder.beyond()
+
+
+def test_exit_recorded_in_the_point_record():
+    point = search.Point(4, 5.0, "out_of_range", 2.4, 11.5, 20, 3, confirmation="none found", exit_fc=2.43)
+    record = search.point_record(point)
+    assert record["exit_fc"] == 2.43 and search.point_of(record) == point
+    assert "exit_fc" not in search.point_record(search.Point(4, 5.0, 2.3, 2.28, 11.5, 9))
+
+
+# the transient's judgement: the output's crossing against the struck net's exit
+
+TIME = [0.0, 1.0, 2.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("struck, flipped, exited, extreme", [
+    # the output crosses 0.35 V at 2.5 ps; the net passes -0.5 V at 1.9 ps, at 3 ps, or never
+    ([0.7, 0.7, -0.6, -0.9, -1.0], False, True, -0.6),
+    ([0.7, 0.7, 0.0, -0.5, -1.0], True, False, -0.5),
+    ([0.7, 0.7, 0.0, -0.4, -0.45], True, False, -0.4),
+])
+def test_crossing_and_exit_in_both_orders(struck, flipped, exited, extreme):
+    output = [0.7, 0.7, 0.6, 0.1, 0.0]
+    assert search.judge(TIME, output, struck, 0.7, True, (-0.5, None)) == (flipped, exited, extreme)
+
+
+def test_crossing_and_exit_in_one_step_decided_by_time():
+    # both pass in the step from 2 to 3 ps: the output at 2.5 ps, the net at 2.2 ps or at 2.8 ps
+    output = [0.7, 0.7, 0.6, 0.1, 0.1]
+    early = [0.7, 0.7, 0.0, -2.5, -2.5]
+    late = [0.7, 0.7, 0.0, -0.625, -0.625]
+    assert search.judge(TIME, output, early, 0.7, True, (-0.5, None))[:2] == (False, True)
+    assert search.judge(TIME, output, late, 0.7, True, (-0.5, None))[:2] == (True, False)
+    # the same instant goes to the flip: the net is at its limit and not past it
+    even = [0.7, 0.7, 0.0, -1.0, -1.0]
+    assert search.judge(TIME, output, even, 0.7, True, (-0.5, None))[:2] == (True, False)
+
+
+@pytest.mark.parametrize("peak, exited", [(-0.519, False), (-0.521, True)])
+def test_excursion_just_inside_and_just_past_an_nmos_diffusion_limit(peak, exited):
+    output = [0.7] * 5
+    struck = [0.7, 0.3, peak, 0.2, 0.6]
+    assert search.judge(TIME, output, struck, 0.7, True, (-0.52, 1.35)) == (False, exited, peak)
+
+
+@pytest.mark.parametrize("peak, exited", [(1.349, False), (1.351, True)])
+def test_excursion_just_inside_and_just_past_a_pmos_diffusion_limit(peak, exited):
+    # a low output struck on its PMOS drain
+    output = [0.0] * 5
+    struck = [0.0, 0.6, peak, 0.5, 0.1]
+    assert search.judge(TIME, output, struck, 0.7, False, (-0.52, 1.35)) == (False, exited, peak)
+
+
+@pytest.mark.parametrize("peak, exited", [(1.19, False), (1.21, True)])
+def test_pmos_drain_net_limited_by_the_nmos_gate_it_drives(peak, exited):
+    # a pmos_drain net that gates NMOS devices turns the gate over at 1.20 V, before the PMOS diffusion at 1.35 V
+    struck = [0.0, 0.9, peak, 0.5, 0.1]
+    assert search.judge(TIME, [0.7] * 5, struck, 0.7, True, (-0.52, 1.20)) == (False, exited, peak)
+    assert not search.judge(TIME, [0.7] * 5, struck, 0.7, True, (-0.52, 1.35))[1]
+
+
+def test_net_without_a_limit_on_a_side():
+    struck = [0.7, 0.0, -3.0, -4.0, -2.0]
+    assert search.judge(TIME, [0.7] * 5, struck, 0.7, True, (None, 1.2)) == (False, False, -4.0)
+
+
+def test_exited_transient_raises_a_range_exit():
+    transient = search.Transient(2.5, False, 8.0, 105.0, exited=True, extreme_v=-0.914)
+    assert transient.finished
+    with pytest.raises(search.RangeExit, match=r"left the range at -0.914 V .*here, charge 2.5 fC"):
+        search.checked(transient, "here")
+
+
 # no_flip is confirmed by a scan from the floor
 
 def test_confirmation_finds_a_window_that_the_search_steps_over(find, resolution, cfg):
@@ -254,6 +425,75 @@ def test_window_narrower_than_the_scan_step(find):
 def test_window_end(last_ps, finished):
     assert search.Transient(1.0, False, last_ps, 105.0).finished is finished
     assert search.Transient(1.0, True, 9.0, 105.0).finished
+
+
+# the struck net's range, from a made-up record
+
+MADE_UP = ROOT / "tests" / "cases" / "ranges" / "made_up_R.json"
+
+
+@pytest.fixture
+def made_up():
+    return ranges.load(MADE_UP)
+
+
+def test_stack_net_range_is_its_nmos_diffusion(cfg, cells, made_up):
+    nand = cells("NAND2xp33_ASAP7_75t_R")
+    assert search.struck_range(made_up, nand, cells("INVx1_ASAP7_75t_R"), "6", cfg.corner("tt")) == (-0.52, None)
+
+
+def test_output_range_takes_the_gates_of_its_loads(cfg, cells, made_up):
+    # Y of NAND2xp33 holds NMOS and PMOS diffusions; its INVx1 loads add the NMOS gate, which turns over first
+    nand, inverter, corner = cells("NAND2xp33_ASAP7_75t_R"), cells("INVx1_ASAP7_75t_R"), cfg.corner("tt")
+    assert search.struck_range(made_up, nand, inverter, "Y", corner) == (-0.52, 1.2)
+    alone = ranges.net_range(made_up, ranges.terminals(nand, "Y"), "7nm_TT.pm", 25.0, 0.7)
+    assert alone == (-0.52, 1.35)
+
+
+@pytest.mark.parametrize("peak, exited", [(1.19, False), (1.21, True)])
+def test_pmos_drain_net_that_gates_nmos_devices(cfg, cells, made_up, peak, exited):
+    # BUFx8 net 4 drives the gates of the output stage, so its NMOS gate limit comes before its PMOS diffusion limit
+    buffer = cells("BUFx8_ASAP7_75t_R")
+    span = search.struck_range(made_up, buffer, cells("INVx1_ASAP7_75t_R"), "4", cfg.corner("tt"))
+    assert span == (-0.52, 1.2)
+    struck = [0.0, 0.9, peak, 0.5, 0.1]
+    assert search.judge(TIME, [0.0] * 5, struck, 0.7, False, span) == (False, exited, peak)
+
+
+def test_range_at_each_supply(cfg, cells, made_up):
+    nand, inverter, corner = cells("NAND2xp33_ASAP7_75t_R"), cells("INVx1_ASAP7_75t_R"), cfg.corner("tt")
+    assert search.struck_range(made_up, nand, inverter, "Y", dataclasses.replace(corner, vdd=0.5)) == (-0.72, 1.15)
+    with pytest.raises(AmquellError, match=r"made_up_R.json: no range at 7nm_TT.pm, 25 C, 0.6 V"):
+        search.struck_range(made_up, nand, inverter, "Y", dataclasses.replace(corner, vdd=0.6))
+    with pytest.raises(AmquellError, match=r"no range at 7nm_FF.pm, 0 C, 0.77 V"):
+        search.struck_range(made_up, nand, inverter, "Y", cfg.corner("ff"))
+
+
+@pytest.mark.parametrize("text, message", [(None, "does not exist"),
+                                            ('{"generator": "x", "run": ', "not a JSON record"),
+                                            ('{"generator": "x"}', "no run")])
+def test_missing_or_garbled_record_fails_by_name(tmp_path, text, message):
+    path = tmp_path / "R.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(AmquellError, match=f"{re.escape(str(path))}.*{message}|{message}.*{re.escape(str(path))}"):
+        ranges.load(path)
+
+
+def test_record_bytes_enter_the_run_id(config_with, tmp_path):
+    records = tmp_path / "records"
+    records.mkdir()
+    for flavour in ("R", "L", "SL"):
+        (records / f"{flavour}.json").write_text((ROOT / "ranges" / f"{flavour}.json").read_text())
+    path = config_with("records", f'"{records}/{{flavour}}.json"')
+    path.write_text(path.read_text() + '\n[profile.timing]\ncharge = { cells = [] }\n')
+    before = {profile: config.load(path, profile).digest for profile in ("run_r", "timing")}
+    (records / "R.json").write_text((records / "R.json").read_text().replace("-0.517", "-0.518"))
+    after = {profile: config.load(path, profile).digest for profile in ("run_r", "timing")}
+    # a profile without critical charge runs no strike, so its run id does not hold the records
+    assert after["run_r"] != before["run_r"] and after["timing"] == before["timing"]
+    (records / "R.json").unlink()
+    assert config.load(path, "run_r").digest not in (before["run_r"], after["run_r"])
 
 
 # search limits in the configuration
@@ -348,7 +588,7 @@ def strikes(cfg, cells, folder, corner_name="tt", state=None, level=1, fanouts=(
     bounds = dataclasses.replace(cfg.search, **limits)
     sweep = dataclasses.replace(sweep, state=state or sweep.state, output_level=level)
     return search.Strikes(sweep, cells(cell), cells("INVx1_ASAP7_75t_R"), corner, kit.model_path(cfg, corner),
-                          kit.osdi_path(cfg), spec, fanouts, bounds, folder)
+                          kit.osdi_path(cfg), spec, fanouts, bounds, folder, ranges.load_flavour(cfg, "R"))
 
 
 @pytest.mark.ngspice
@@ -365,8 +605,11 @@ def test_sample_point_against_the_table(cfg, cells, tmp_path, capsys):
 @pytest.mark.ngspice
 def test_stopped_ceiling_with_no_flip_below(cfg, cells, tmp_path):
     # 200 fC pulled out of the low output stalls ngspice at ff before the window ends, and pulling a low output
-    # lower never flips it, so the scan under the stop ends in a failed point with its lower bound
+    # lower never flips it, so the scan under the stop ends in a failed point with its lower bound; the range is
+    # lifted, because with it the transient stops on the exit first
     oracle = strikes(cfg, cells, tmp_path, "ff", {"A": 1}, 0, charge_ceiling_fc=200.0, current_ceiling_ma=1000.0)
+    assert oracle(oracle.ceilings[0], 1, 5.0).exited
+    oracle.span, oracle.count = (None, None), 0
     point = search.search_grid(oracle, (1,), [5.0], oracle.ceilings, 0.77, cfg.search,
                                search.describe(oracle.sweep))[0]
     assert point.charge_fc == "failed" and point.runs == oracle.count
@@ -399,7 +642,7 @@ def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
     inverter = cells("INVx1_ASAP7_75t_R")
     spec = dataclasses.replace(cfg.pulses[0], axis_values=(cfg.pulses[0].axis_values[0],))
     result = search.run_sweep(SWEEP, inverter, inverter, corner, kit.model_path(cfg, corner), kit.osdi_path(cfg),
-                              spec, (1, 2), cfg.search, tmp_path / "sweep")
+                              spec, (1, 2), cfg.search, tmp_path / "sweep", ranges.load_flavour(cfg, "R"))
     first, second = (p.charge_fc for p in result.points)
     capacitance = timing.pin_capacitance(inverter, "A", corner, cfg, tmp_path / "pin", 5.76, {})["capacitance"]
     slope = (second - first) / (capacitance * corner.vdd / 2)
@@ -408,8 +651,9 @@ def test_fanout_slope_against_input_capacitance(cfg, cells, tmp_path):
 
 @pytest.mark.ngspice
 def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
-    # NAND2xp33 R tt, net 6 at A=0 B=1, fanout 4, tau_f 5 ps: Y flips at 1.41 and 2 fC and not from 2.83 fC to the
-    # 11.5 fC ceiling, where net 6 is driven far below VSS; this is why a ceiling that does not flip is scanned
+    # NAND2xp33 R tt, net 6 at A=0 B=1, fanout 4, tau_f 5 ps: the cards alone flip Y at 1.41 and 2 fC and not from
+    # 2.83 fC to the 11.5 fC ceiling, where net 6 is driven far below VSS; inside the range only 1.41 fC flips, and
+    # from 2 fC up net 6 leaves the range first
     # an INVx1 deck is loaded first, so that the NAND2xp33 deck must find its own cell.sp
     strikes(cfg, cells, tmp_path / "inverter")
     analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", tmp_path / "cell")
@@ -417,11 +661,83 @@ def test_ideal_source_flips_below_a_ceiling_that_does_not(cfg, cells, tmp_path):
     sweep = analysed.sweep(strike, "Y", "dexp")
     spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(5.0,))
     oracle = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
-                            spec, (4,), cfg.search, tmp_path / "sweep")
-    flips = {charge: oracle(charge, 4, 5.0).flipped for charge in (1.41, 2.0, 2.83, oracle.ceilings[0])}
-    assert flips == {1.41: True, 2.0: True, 2.83: False, oracle.ceilings[0]: False}
+                            spec, (4,), cfg.search, tmp_path / "sweep", analysed.ranges)
+    charges = (1.41, 2.0, 2.83, oracle.ceilings[0])
+    judged = {charge: (found.flipped, found.exited) for charge in charges for found in [oracle(charge, 4, 5.0)]}
+    assert judged == {1.41: (True, False), 2.0: (False, True), 2.83: (False, True), oracle.ceilings[0]: (False, True)}
     point = search.search_grid(oracle, (4,), [5.0], oracle.ceilings, 0.7, cfg.search, search.describe(sweep))[0]
     assert point.charge_fc < 1.41
+
+    span, oracle.span = oracle.span, (None, None)
+    assert {charge: oracle(charge, 4, 5.0).flipped for charge in charges[:3]} == {1.41: True, 2.0: True, 2.83: False}
+    oracle.span = span
+
+
+@pytest.fixture(scope="module")
+def stack_net(cfg, tmp_path_factory):
+    """NAND2xp33 R tt, net 6 at A=0 B=1 struck on its NMOS diffusion and watched at Y with dexp; strikes(fanout, tau)
+    loads it for one grid point."""
+    folder = tmp_path_factory.mktemp("stack_net")
+    analysed = probe.Analysed(cfg, "NAND2xp33_ASAP7_75t_R", "tt", folder / "cell")
+    strike = next(s for s in analysed.found.strikes if s.net == "6" and s.state == {"A": 0, "B": 1})
+    sweep = analysed.sweep(strike, "Y", "dexp")
+
+    def strikes(fanout, tau_ps):
+        spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(tau_ps,))
+        return search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
+                              spec, (fanout,), cfg.search, folder / f"f{fanout}_t{tau_ps:g}", analysed.ranges)
+    return strikes
+
+
+def grid_point(strikes, fanout, tau_ps, cfg):
+    return search.search_grid(strikes, (fanout,), [tau_ps], strikes.ceilings, 0.7, cfg.search,
+                              search.describe(strikes.sweep))[0]
+
+
+@pytest.mark.ngspice
+def test_stack_net_past_its_range_tells_nothing(stack_net, capsys):
+    # fanout 12, tau_f 13.2 ps: net 6 reaches -0.506 V at 3.0 fC without a flip, and at 4.3 fC it passes the NMOS
+    # diffusion limit before Y crosses, where the cards would have flipped Y
+    strikes = stack_net(12, 13.2)
+    assert strikes.span == (pytest.approx(-0.517, abs=0.02), None)
+    inside, outside = strikes(3.0, 12, 13.2), strikes(4.3, 12, 13.2)
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 fanout 12 tau_f 13.2 ps, range {strikes.span}: 3.0 fC to "
+              f"{inside.extreme_v:.4f} V, 4.3 fC to {outside.extreme_v:.4f} V at {outside.last_ps:.4g} ps")
+    assert not inside.exited and not inside.flipped and search.checked(inside, "3.0 fC") is inside
+    assert strikes.span[0] < inside.extreme_v < -0.45
+    assert outside.exited and not outside.flipped and outside.extreme_v < strikes.span[0]
+    assert outside.last_ps < outside.end_ps
+    with pytest.raises(search.RangeExit, match="left the range"):
+        search.checked(outside, "4.3 fC")
+
+
+@pytest.mark.ngspice
+def test_stack_net_flip_inside_its_range_stands(stack_net, cfg, capsys):
+    # fanout 1, tau_f 5 ps: Y flips at about 0.6 fC with net 6 still inside the range
+    strikes = stack_net(1, 5.0)
+    point = grid_point(strikes, 1, 5.0, cfg)
+    flip = strikes(point.charge_fc, 1, 5.0)
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 fanout 1 tau_f 5 ps: {point.charge_fc:.4g} fC in {point.runs} "
+              f"transients, net 6 at {flip.extreme_v:.4f} V when Y crosses")
+    assert point.charge_fc == pytest.approx(0.6, rel=0.1) and point.exit_fc is None
+    assert flip.flipped and strikes.span[0] < flip.extreme_v
+
+
+@pytest.mark.ngspice
+def test_stack_net_flip_just_under_its_exit_is_found(stack_net, cfg, capsys):
+    # fanout 8, tau_f 10 ps: Y flips inside the range from 2.28 fC, a window under the exit narrower than the scan
+    # step; the ceiling leaves the range, so the search starts with an exit
+    strikes = stack_net(8, 10.0)
+    point = grid_point(strikes, 8, 10.0, cfg)
+    first = strikes(strikes.ceilings[0], 8, 10.0)
+    with capsys.disabled():
+        print(f"\nNAND2xp33 R tt net 6 A=0 B=1 fanout 8 tau_f 10 ps: {point.charge_fc:.4g} fC over "
+              f"{point.lower_fc:.4g} fC in {point.runs} transients; the ceiling {strikes.ceilings[0]:.4g} fC takes "
+              f"net 6 to {first.extreme_v:.4f} V")
+    assert first.exited
+    assert point.charge_fc == pytest.approx(2.28, rel=0.02) and point.lower_fc < point.charge_fc
 
 
 # linear scan of the bench
