@@ -126,7 +126,10 @@ histogram: $(VENV)/.done
 histogram-sample:
 	$(MAKE) CONFIG=$(CONFIG) PROFILE=sample BUILD=build/sample SIGNOFF_NAME=sample FLAVOUR=R histogram
 
-test: unit qa-sample datasheet-sample paths-sample signoff-sample histogram-sample
+# unit tests beside the sample build, which would otherwise leave a core idle for their eight minutes
+test: $(VENV)/.done
+	$(MAKE) -j 2 unit sample
+	$(MAKE) qa-sample datasheet-sample paths-sample signoff-sample histogram-sample
 
 clean:
 	rm -rf build
