@@ -740,6 +740,25 @@ def test_stack_net_flip_just_under_its_exit_is_found(stack_net, cfg, capsys):
     assert point.charge_fc == pytest.approx(2.28, rel=0.02) and point.lower_fc < point.charge_fc
 
 
+@pytest.mark.ngspice
+def test_struck_output_leaves_its_range_before_the_other_output_flips(cfg, tmp_path, capsys):
+    # FAx1 R tt, CON struck at A=1 B=0 CI=0 and watched at SN, fanout 16, tau_f 5 ps: without the range SN first
+    # flips at 4.48 fC with CON at -0.721 V, past the NMOS diffusion limit of CON (seventh review K3)
+    analysed = probe.Analysed(cfg, "FAx1_ASAP7_75t_R", "tt", tmp_path / "cell")
+    state = {"A": 1, "B": 0, "CI": 0}
+    strike = next(s for s in analysed.found.strikes if s.net == "CON" and s.state == state and s.kind == "nmos_drain")
+    sweep = analysed.sweep(strike, "SN", "dexp")
+    spec = dataclasses.replace(cfg.pulse("dexp"), axis_values=(5.0,))
+    strikes = search.Strikes(sweep, analysed.cell, analysed.load, analysed.corner, analysed.models, analysed.osdi,
+                             spec, (16,), cfg.search, tmp_path / "strike", analysed.ranges)
+    transient = strikes(4.48, 16, 5.0)
+    with capsys.disabled():
+        print(f"\nFAx1 R tt CON A=1 B=0 CI=0 watched at SN, fanout 16, tau_f 5 ps, range {strikes.span}: 4.48 fC "
+              f"takes CON to {transient.extreme_v:.4f} V, exited {transient.exited}, flipped {transient.flipped}")
+    assert strikes.span[0] == pytest.approx(-0.517, abs=0.02)
+    assert transient.exited and not transient.flipped and transient.extreme_v < strikes.span[0]
+
+
 # linear scan of the bench
 
 def test_linear_scan_steps(cfg):
