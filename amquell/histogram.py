@@ -151,15 +151,7 @@ def draw(flavour, errors_by_corner, target, limit=IMAGE_LIMIT):
     axes[0].set_ylabel("table points", fontsize=8)
     axes[1].legend(fontsize=8, title=f"flavour {flavour}", title_fontsize=8)
     figure.tight_layout()
-    target = Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, format="png", dpi=90, metadata={"Software": "amquell histogram (amquell/histogram.py)"})
-    pyplot.close(figure)
-    size = target.stat().st_size
-    if size >= limit:
-        target.unlink()
-        raise AmquellError(f"{target} would be {size} bytes, over the {limit}-byte limit")
-    return size
+    return report.save_png(figure, target, "amquell histogram (amquell/histogram.py)", 90, limit)
 
 
 def run(signoff_folder, flavour, corners, target_folder):

@@ -516,14 +516,7 @@ def draw(pairs, title, target, limit=IMAGE_LIMIT):
         axis.set_visible(False)
     axes[0].legend(fontsize=6, title=title, title_fontsize=6)
     figure.tight_layout()
-    target = Path(target)
-    figure.savefig(target, format="png", dpi=72, metadata={"Software": GENERATOR})
-    pyplot.close(figure)
-    size = target.stat().st_size
-    if size >= limit:
-        target.unlink()
-        raise AmquellError(f"{target} would be {size} bytes, over the {limit}-byte limit")
-    return size
+    return report.save_png(figure, target, GENERATOR, 72, limit)
 
 
 def table(cfg):

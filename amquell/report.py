@@ -17,6 +17,21 @@ def rst_table(header, rows):
     return lines + [""]
 
 
+def save_png(figure, target, software, dpi, limit):
+    """The figure as a PNG of less than limit bytes, its size returned; a larger file is removed and refused."""
+    from matplotlib import pyplot
+
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, format="png", dpi=dpi, metadata={"Software": software})
+    pyplot.close(figure)
+    size = target.stat().st_size
+    if size >= limit:
+        target.unlink()
+        raise AmquellError(f"{target} would be {size} bytes, over the {limit}-byte limit")
+    return size
+
+
 def _charge(value):
     return f"{value:.3f}" if isinstance(value, float) else str(value)
 
