@@ -44,7 +44,7 @@ def study_point(strikes, tau_ps, vdd, limits, where):
     return record
 
 
-def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder, record):
+def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder, ranges_record):
     """The row at the configured current ceiling, then at half of it each time its ceiling transient stops early."""
     spec = dataclasses.replace(spec, axis_values=spec.axis_values[:1])
     record = {"state": label(sweep.state), "net": sweep.net, "strike": sweep.strike, "output": sweep.output,
@@ -52,7 +52,7 @@ def study_row(sweep, cell, load, corner, models, osdi, spec, limits, folder, rec
     for step in range(HALVINGS + 1):
         tried = dataclasses.replace(limits, current_ceiling_ma=limits.current_ceiling_ma / 2 ** step)
         strikes = search.Strikes(sweep, cell, load, corner, models, osdi, spec, FANOUTS, tried, folder / f"try_{step}",
-                                 record)
+                                 ranges_record)
         record["tries"].append(study_point(strikes, spec.axis_values[0], corner.vdd, tried, search.describe(sweep)))
         if record["tries"][-1]["finished"]:
             break

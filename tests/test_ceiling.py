@@ -1,6 +1,6 @@
 import pytest
 
-from amquell import AmquellError, ceiling, search
+from amquell import AmquellError, ceiling, probe, search
 
 
 class Strikes:
@@ -98,3 +98,15 @@ def test_summary_keeps_the_corners_of_a_cell_apart(order):
     assert lines[0].startswith("INVx1_ASAP7_75t_R ff: 2 rows, 1 ceiling transients finished")
     assert lines[0].endswith("1 stopped early, 0 searches failed") and lines[1].startswith("  stopped:")
     assert lines[2].startswith("INVx1_ASAP7_75t_R ss: 1 rows, 1 ceiling transients finished")
+
+
+@pytest.mark.ngspice
+def test_row_of_the_study_in_ngspice(cfg, tmp_path):
+    # INVx1 R tt, Y at A=0 struck on its NMOS drain with dexp at fanout 1 and 5 ps: the ceiling flips Y inside the range
+    analysed = probe.Analysed(cfg, "INVx1_ASAP7_75t_R", "tt", tmp_path / "cell")
+    strike = next(s for s in analysed.found.strikes if s.net == "Y" and s.state == {"A": 0})
+    row = ceiling.study_row(analysed.sweep(strike, "Y", "dexp"), analysed.cell, analysed.load, analysed.corner,
+                            analysed.models, analysed.osdi, cfg.pulse("dexp"), cfg.search, tmp_path / "row",
+                            analysed.ranges)
+    assert row["finished"] and row["flipped"] and not row["exited"] and row["finished_ma"] == 1.25
+    assert row["charge_fc"] == pytest.approx(1.045, rel=0.02)
