@@ -318,3 +318,57 @@ These findings were raised against the plan for the repairs, FAx1 in R and the L
      - ``make histogram`` on the SL review run stopped with "corner ss: median 2.63965 % against signoff's 2.63969 %".
      - ``report.json`` holds ``signoff``'s median unrounded, and on the sample the recomputation agreed with it within 1.2·10⁻¹⁴ %, with the median of an even count taken as the mean of the two middle values in both. The reference tables print each value to six significant figures, which moves an error by up to about 5·10⁻⁵ percentage points. ``signoff``'s median must therefore lie between the medians of the low and high ends that the printed figures allow, and the furthest cell's median within the same reach and half a unit of its printed decimal (``doc/method.rst``).
      - ``tests/test_histogram.py::test_signoff_figure_inside_the_printed_reach_passes``, ``test_signoff_figure_past_the_printed_reach_fails`` (3.50078 and 3.49922 % refused, 3.50077 and 3.49923 % taken against a median of 3.5 %) and ``test_reach_is_half_a_unit_in_the_sixth_figure``; ``make histogram-sample`` in every CI run.
+
+Seventh review
+--------------
+
+These findings were raised against the plan that first added the struck drain's missing junction and then replaced it by the cards' range. J1 to J3 come from ngspice probes of NAND2xp33 R tt net 6, J4 and K1 from the kit netlist, and K2 to K5 from probes of the cards and of the strike deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - J1
+     - A junction placed right moved the operating point of net 6 by +84 µV and a reversed one on INVx1 Y by only 96 µV, both inside the solver's tolerance, so no bound on a node voltage could tell them apart.
+     - No junction is added, so nothing is checked at the operating point.
+     - Nothing is added to the deck. The start-level check of the strike transient stays as it was.
+   * - J2
+     - A junction clamps net 6 near −0.9 V, past the card's turn-over at about −0.52 V, so the charges it gives follow the assumed saturation current (3.681, 3.257 and 2.899 fC for the current ÷100, ×1 and ×100).
+     - A strike transient is judged only while the struck net stays inside the cards' range, swept per flavour, model file, temperature and supply (``doc/method.rst``, "The card's range" and "Range exits").
+     - ``tests/test_ranges.py::test_nmos_diffusion_limit_at_tt`` (−0.517 V at R tt) and ``test_ramp_peak_agrees_with_the_sweep_within_its_step`` (a slow transient ramp of each terminal within 0.5 mV of the DC sweep); ``tests/test_search.py::test_stack_net_past_its_range_tells_nothing`` (4.3 fC at fanout 12, τf 13.2 ps judged outside) and ``test_stack_net_flip_inside_its_range_stands`` (0.569 fC at fanout 1, τf 5 ps).
+   * - J3
+     - With the junction the case row still missed playback, and a 10 mA ceiling turned a ``no_flip`` corner into 64.03 fC beside a miss of figure 9.7.
+     - NAND2xp33 R tt returns to the CI sample only where its playback passes at every grid cell, and the current ceiling is the highest at which no ceiling transient stops and the sample's playback misses no more than at 1.25 mA.
+     - The CI sample and the ceiling study of ``doc/results.rst``, "The card's range in the search".
+   * - J4
+     - NAND2xp33 net 6, one diffusion of two fins between M0 and M1, was counted as four fins, and so was each such shared diffusion.
+     - Each diffusion is counted once, found from the device placements of the kit netlist (``doc/method.rst``, "States and sensitive junctions").
+     - ``tests/test_diffusions.py::test_nand2_net_6_is_one_diffusion``, ``test_nand2_pmos_output_is_one_diffusion``, ``test_inverter_drain_is_unshared`` and ``test_nand2_net_6_by_hand`` (the SER term of net 6 against a hand figure).
+   * - J5
+     - The plan gave a 10 mA default current ceiling and a wrong peak current for 20 fC at 3 ps.
+     - The plan's paragraph gives 1.25 mA and drops the anchor.
+     - The plan's text. ``doc/method.rst``, "Ceiling study", gives the configured 1.25 mA.
+   * - K1
+     - A rule that merged every neighbouring pair on Y gave BUFx8 R one diffusion of Y (0.00275 µm²) where the row alternates VSS, Y, VSS and holds four (0.01102 µm²).
+     - Each boundary between neighbours of one row is one diffusion on the net they share, or on the net the row's alternation forces.
+     - ``tests/test_diffusions.py::test_bufx8_output_alternates_along_the_row``, ``test_fax1_nets_10_and_11_hold_two_diffusions``, ``test_free_fingers_put_the_rail_at_the_ends`` and ``test_a_fixed_end_sets_the_fingers``.
+   * - K2
+     - A √2 scan under a range exit stepped over the window in which NAND2xp33 R tt net 6 flips Y inside the range, from 2.28 fC to its exit at 2.42 fC (fanout 8, τf 10 ps).
+     - On an exit the search bisects the exit charge, runs it less 1 % and bisects down to the first flip where that flips; otherwise the point is confirmed from the floor and is ``out_of_range`` with that charge as its bound.
+     - ``tests/test_search.py::test_window_under_the_exit_narrower_than_the_scan_step``, ``test_every_flip_outside_the_range``, ``test_flips_inside_and_outside_the_range``, ``test_ceiling_that_leaves_the_range_is_not_no_flip`` and, in ngspice, ``test_stack_net_flip_just_under_its_exit_is_found`` (2.297 fC over 2.280 fC).
+   * - K3
+     - FAx1 R tt CON struck at A=1, B=0, CI=0 and watched at SN reaches −0.721 V before SN flips at 4.48 fC (fanout 16, τf 5 ps), and the planted sign fault pushes INVx1 Y past its range without a flip.
+     - Every struck net is judged, outputs too, with the gates of an output's loads among its terminals, and flip present counts ``out_of_range`` as not flipping.
+     - ``tests/test_search.py::test_struck_output_leaves_its_range_before_the_other_output_flips`` (4.48 fC takes CON to −0.570 V against its −0.517 V limit and ends there), ``test_output_range_takes_the_gates_of_its_loads``, ``tests/test_qa.py::test_flip_present_counts_out_of_range_as_not_flipping``; the ``sign_wrong_state`` fault of ``signoff/sample.toml`` in every CI run.
+   * - K4
+     - An NMOS gate turns over at about 1.20 V, before the PMOS source limit of about 1.37 V, so a ``pmos_drain`` net that gates NMOS devices was judged too loosely.
+     - The range is swept for each kind of terminal, gates included, and a net's limit is the least over its terminals.
+     - ``tests/test_search.py::test_pmos_drain_net_limited_by_the_nmos_gate_it_drives``, ``test_excursion_just_inside_and_just_past_an_nmos_diffusion_limit`` and ``test_excursion_just_inside_and_just_past_a_pmos_diffusion_limit``; ``tests/test_ranges.py::test_net_range_takes_the_least_excursion_on_each_side``.
+   * - K5
+     - The NMOS source limit moves with the supply (−0.717 V at 0.50 V, −0.417 V at 0.80 V), so a range keyed by corner is wrong across the supply sweep.
+     - The range is keyed by model file, temperature and supply and swept at every supply of the sweep.
+     - ``tests/test_ranges.py::test_net_range_at_another_supply`` and ``test_committed_record_holds_every_point_card_and_kind``; ``tests/test_supply.py::test_each_supply_is_judged_against_the_range_at_that_supply``.
