@@ -11,6 +11,8 @@ from amquell import AmquellError, pulse
 
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 TEMP_RANGE_C = (-40.0, 125.0)
+# the committed range record of each flavour, where [ranges] names none
+RANGE_RECORDS = "ranges/{flavour}.json"
 
 
 @dataclass(frozen=True)
@@ -155,6 +157,17 @@ class Config:
 
     def edges_path(self, corner_name):
         path = Path(self.timing.edges.format(corner=corner_name))
+        return path if path.is_absolute() else self.path.parent / path
+
+    def ranges_path(self, flavour):
+        """The range record of a flavour, from [ranges] records."""
+        if flavour not in FLAVOURS:
+            raise AmquellError(f"flavour '{flavour}' is not one of {', '.join(FLAVOURS)}")
+        table = self.raw.get("ranges", {})
+        pattern = table.get("records", RANGE_RECORDS) if isinstance(table, dict) else None
+        if not isinstance(pattern, str) or "{flavour}" not in pattern:
+            raise AmquellError(f"{self.path}: [ranges] records must be a path with {{flavour}}")
+        path = Path(pattern.format(flavour=flavour))
         return path if path.is_absolute() else self.path.parent / path
 
     def kit_path(self, key, **fields):
@@ -487,10 +500,8 @@ def load(path, profile=None):
     range_text = b""
     charged = cells if charge_cells is None else charge_cells
     if charged and (charge_corners is None or charge_corners):
-        # imported here, because the range reader imports this module
-        from amquell import ranges
         for flavour in sorted({split_name(cell)[1] for cell in charged}):
-            records = ranges.record_path(found, flavour)
+            records = found.ranges_path(flavour)
             range_text += records.read_bytes() if records.is_file() else b"missing " + str(records).encode()
     found.digest = hashlib.sha256(text + (profile or "").encode() + index_text + edge_text
                                   + range_text).hexdigest()[:10]

@@ -9,7 +9,6 @@ from amquell.config import FLAVOURS, Corner, split_name
 from amquell.layout import run_id
 
 GENERATOR = "amquell ranges (amquell/ranges.py)"
-RECORDS = "ranges/{flavour}.json"
 FINS = 2
 SPAN_V = 3.0
 STEP_MV = 1.0
@@ -264,14 +263,7 @@ def ramp(cfg, flavour, card, kind, point, folder, span_v=SPAN_V):
 # the record
 
 def record_path(cfg, flavour):
-    if flavour not in FLAVOURS:
-        raise AmquellError(f"flavour '{flavour}' is not one of {', '.join(FLAVOURS)}")
-    table = cfg.raw.get("ranges", {})
-    pattern = table.get("records", RECORDS) if isinstance(table, dict) else None
-    if not isinstance(pattern, str) or "{flavour}" not in pattern:
-        raise AmquellError(f"{cfg.path}: [ranges] records must be a path with {{flavour}}")
-    path = Path(pattern.format(flavour=flavour))
-    return path if path.is_absolute() else cfg.path.parent / path
+    return cfg.ranges_path(flavour)
 
 
 def entry(point, found):
