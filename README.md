@@ -1,6 +1,6 @@
 # Amquell
 
-Amquell characterises the combinational cells of the ASAP7 7.5-track library for single-event upsets and for timing. For every cell and corner it runs ngspice on the kit's own cell netlist (`asap7sc7p5t_28_<flavour>.sp`, the extracted one, never the `.cdl`), finds the critical charge of every sensitive node in every input state, and measures NLDM delay and slew over each cell's own kit index. Every number in its outputs comes from its own ngspice runs; no table value is copied from a shipped library.
+Amquell characterises the combinational cells of the ASAP7 7.5-track library for single-event upsets and for timing. For every cell and corner it runs ngspice on the kit's own cell netlist (`asap7sc7p5t_28_<flavour>.sp`, the extracted one, never the `.cdl`), finds the critical charge of every sensitive node in every input state, and measures NLDM delay and slew over each cell's own kit index. A strike transient counts only while its struck net stays inside the range in which the kit's device cards hold, which `make ranges` sweeps per flavour, model file, temperature and supply into the committed `ranges/<flavour>.json`. Every number in its outputs comes from its own ngspice runs; no table value is copied from a shipped library.
 
 For each cell and corner it writes:
 
@@ -89,7 +89,7 @@ Every job of the plan runs through `amquell job`, which appends its start and en
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sample.toml` judges the CI sample and `make signoff` judges the full run with `signoff/asap7.toml`. Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. The CI sample ends in SIGNOFF OPEN today: NAND2xp33 R tt misses playback on one row and is left out of the sample's tt library, and its `present` item stands open on the row `sample:liberty:NAND2xp33_ASAP7_75t_R/tt/present`.
+The project needs the sign-off command `signoff`, which is installed on the machine and not part of this repository. `signoff run signoff/sample.toml` judges the CI sample and `make signoff` judges the full run with `signoff/asap7.toml`. Only a last line of SIGNOFF PASS is signed off. What is not met or not built yet stands in `signoff/pending`, which CI prints. The CI sample is expected to end in SIGNOFF PASS, with every cell of the sample in its libraries (`doc/results.rst`, "The CI sample inside the range").
 
 ## Packages
 
