@@ -1599,3 +1599,97 @@ Every ``out_of_range`` point lies on net 6 at A=0, B=1 (``nmos_drain``, Y watche
 With NAND2xp33 in the tt library, the adder maps at tt with each cell left out in turn, NOR2xp33 included, and QA passed on 24 items with none missed. The relative SER at fanout 1 and the shortest constant of each spec is now a run figure: NAND2xp33 1.131·10⁻³ with ``dexp`` and 7.058·10⁻⁴ with ``physerd``, against the 1.132·10⁻³ and 7.056·10⁻⁴ that "Shared diffusions" computed from the older charges, and INVx1 9.731·10⁻⁴ and 3.675·10⁻⁴, unchanged. ``signoff run signoff/sample.toml`` passed every check but ``liberty``, which failed only because the pending row of NAND2xp33 R tt, which that commit still held, had nothing under it. The faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` were all caught. The pending row was removed in the next commit.
 
 The whole CI run took 46 min 3 s of wall time on the two cores, against 3 748 s (62 min 28 s) for commit 8bebfef. Two changes made the difference. NAND2xp33 R tt no longer misses playback, so its grid is not refined and its second playback pass carries every point, and ``make test`` now runs the unit tests beside the sample's build (``make -j 2 unit sample``) so that the second core is not idle for the unit tests' eight minutes. The unit tests took 915 s beside the build, against 474 s alone on one core, and the sample's job times are longer for the same reason (4 800 job-seconds in 2 452 s of wall time). No check was dropped or eased, so the budget costs no coverage. It does rest on NAND2xp33 passing playback in pass 0, and a sample cell that missed would add its refinement (about 2 000 job-seconds on NAND2xp33 in run 7eafd72) and could take CI past 60 minutes again.
+
+The current ceiling inside the range
+------------------------------------
+
+``make ceiling-study`` ran with strike transients judged inside the range in two clean clones of commit 19bf34b, each on three cores: at the configured 1.25 mA (run ``2026-12-21.19bf34b.0f32afaee9``, 4 410 s of wall time, 11 646 job-seconds) and with ``current_ceiling_ma`` set to 10 mA in the clone's ``amquell.toml`` (4 583 s, 12 205 job-seconds). Each ran the 1 782 rows of the seven kinds in R, L and SL at tt, ff and ss, at fanout 1 and the shortest constant of each spec, and halved the ceiling of a row whose ceiling transient stopped, down to 0.625 mA. The study's report is ``build/ceiling/ceiling.txt``, and the counts below come from a one-off script over its JSON files, which is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour, corner
+     - stops at 1.25 mA before the range
+     - stops at 1.25 mA
+     - stops at 10 mA
+     - ceiling transients that left the range at 1.25 mA
+     - ``out_of_range`` rows
+     - ``no_flip`` rows at 1.25 mA
+   * - R tt
+     - 1 (FAx1)
+     - 0
+     - 2
+     - 90
+     - 6
+     - 0
+   * - L tt
+     - 4 (FAx1)
+     - 0
+     - 3
+     - 90
+     - 6
+     - 0
+   * - SL tt
+     - 6 (FAx1)
+     - 0
+     - 4
+     - 90
+     - 6
+     - 0
+   * - R ff
+     - 9 (FAx1) and other kinds
+     - 0
+     - 2
+     - 90
+     - 6
+     - 2
+   * - L ff
+     - 11 (FAx1) and other kinds
+     - 1
+     - 13
+     - 89
+     - 6
+     - 2
+   * - SL ff
+     - 13 (FAx1) and other kinds
+     - 0
+     - 16
+     - 90
+     - 6
+     - 4
+   * - R, L and SL ss
+     - none
+     - 0
+     - 0
+     - 90 to 91
+     - 6
+     - 0
+
+"Before the range" are the counts of runs ``2026-12-20.82800e1.c7038242de`` and ``2026-12-20.086462c.7f55d3a5a2`` ("Three corners"). Inside the range one ceiling transient still stops at 1.25 mA: FAx1 L ff, net 14 at A=1, B=0, CI=1 (``nmos_drain``, watched at SN) with ``physerd``, at 4.856 ps, the onset of the strike. The search under the stop gives 2.616 fC, and the row finishes at 0.625 mA with 2.618 fC. The other stops of the earlier study now leave the range before ngspice stalls.
+
+The six ``out_of_range`` rows of each flavour-corner are XOR2xp5 net 5 at A=1, B=1 (``pmos_drain``, Y) and FAx1 CON at A=0, B=0, CI=0 (``nmos_drain``) and at A=1, B=1, CI=1 (``pmos_drain``), both watched at SN, each with both specs. Their lower bounds lie from 2.34 fC (XOR2xp5 R ss, ``dexp``) to 8.78 fC (FAx1 SL ff, ``physerd``). Every one of the 1 644 rows that has a value at both ceilings agrees within the 1 % resolution.
+
+Every stop at 10 mA is a ``physerd`` row and comes at the strike onset (4.86 to 4.93 ps), where the prompt term of the three-term pulse drives the node fastest; no ``dexp`` ceiling transient stopped at any ceiling tried. Of the 40 rows that stop at 10 mA, 33 finish at 5 mA and 7 at 2.5 mA (FAx1 L tt net 16, XOR2xp5 L ff ``noxref_8`` and ``noxref_6``, MAJIxp5 SL ff net 9 and three more at L and SL ff). The eight ``no_flip`` rows at 1.25 mA all flip under the 10 mA ceiling, just above the 1.25 mA ceiling of 11.51 fC for ``dexp`` and 23.81 fC for ``physerd``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row at ff, fanout 1, shortest constant
+     - ``dexp`` at 10 mA (fC)
+     - ``physerd`` at 10 mA (fC)
+   * - BUFx8 R, Y at A=0, ``pmos_drain``
+     - 12.06
+     - 24.77
+   * - BUFx8 L, Y at A=0, ``pmos_drain``
+     - 12.94
+     - 26.58
+   * - BUFx8 SL, Y at A=0, ``pmos_drain``
+     - 13.43
+     - 27.61
+   * - BUFx8 SL, Y at A=1, ``nmos_drain``
+     - 11.67
+     - 23.85
+
+The CI sample's critical-charge cells were also built at 2.5 mA (profile of the two cells at tt with both specs, in a clone of commit 8aca86a with the ceiling and the profile added to its ``amquell.toml``, 1 346 s on two cores). Their playback missed no point, as at 1.25 mA, with the same seven ``out_of_range`` points of NAND2xp33 net 6 and the same worst figure of 0.976.
+
+The ceiling of ``amquell.toml`` stays at 1.25 mA. 10 mA and 5 mA stop ``physerd`` ceiling transients. 2.5 mA meets the sample's playback, and every row that the 10 mA study halved down to 2.5 mA finished there. The rows that finished at 10 or 5 mA were not run at 2.5 mA, though, and a stop is not monotonic in the ceiling: FAx1 L ff net 14 stops at 1.25 mA and leaves the range without a stop at 10 mA. A whole study at 2.5 mA has not been run, so that ceiling is not shown to stop nowhere (``amquell:ceiling:current`` in ``signoff/pending``).
