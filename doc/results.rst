@@ -1669,7 +1669,7 @@ The current ceiling inside the range
 
 The six ``out_of_range`` rows of each flavour-corner are XOR2xp5 net 5 at A=1, B=1 (``pmos_drain``, Y) and FAx1 CON at A=0, B=0, CI=0 (``nmos_drain``) and at A=1, B=1, CI=1 (``pmos_drain``), both watched at SN, each with both specs. Their lower bounds lie from 2.34 fC (XOR2xp5 R ss, ``dexp``) to 8.78 fC (FAx1 SL ff, ``physerd``). Every one of the 1 644 rows that has a value at both ceilings agrees within the 1 % resolution.
 
-Every stop at 10 mA is a ``physerd`` row and comes at the strike onset (4.86 to 4.93 ps), where the prompt term of the three-term pulse drives the node fastest; no ``dexp`` ceiling transient stopped at any ceiling tried. Of the 40 rows that stop at 10 mA, 33 finish at 5 mA and 7 at 2.5 mA (FAx1 L tt net 16, XOR2xp5 L ff ``noxref_8`` and ``noxref_6``, MAJIxp5 SL ff net 9 and three more at L and SL ff). The eight ``no_flip`` rows at 1.25 mA all flip under the 10 mA ceiling, just above the 1.25 mA ceiling of 11.51 fC for ``dexp`` and 23.81 fC for ``physerd``:
+Every stop at 10 mA is a ``physerd`` row and comes at the strike onset (4.86 to 4.93 ps), where the prompt term of the three-term pulse drives the node fastest; no ``dexp`` ceiling transient stopped at any ceiling tried. Of the 40 rows that stop at 10 mA, 33 finish at 5 mA and 7 at 2.5 mA (FAx1 L tt net 16, XOR2xp5 L ff ``noxref_8`` and ``noxref_6``, MAJIxp5 SL ff net 9, and FAx1 SL ff nets 14, 15 and 17). The eight ``no_flip`` rows at 1.25 mA all flip under the 10 mA ceiling, just above the 1.25 mA ceiling of 11.51 fC for ``dexp`` and 23.81 fC for ``physerd``:
 
 .. list-table::
    :header-rows: 1
