@@ -338,6 +338,8 @@ Outside FAx1 every stop came at the strike onset, between 4.9 and 9.1 ps with th
 
 In FAx1 strikes on CON and on internal nets watched at SN also stopped later, up to 55 ps, with ngspice naming a gate node that the struck net drives (``x1.n_m0_g`` for CON at A=0, B=0, CI=1). Five FAx1 rows still stop at 1.25 mA: net 14 at A=0, B=1, CI=1 with ``physerd`` and net 13 at A=1, B=0, CI=1 with ``dexp`` (``nmos_drain``, watched at SN) at every ceiling down to 0.625 mA, and nets 16 and 17 at A=0, B=1, CI=0 and net 14 at A=1, B=0, CI=1, which finished at 0.625 mA. In two more rows (CON at A=0, B=0, CI=0, watched at SN) the ceiling finished at 10 mA and a transient below it stopped, at 18.2 fC with ``dexp`` and at 33.4 fC with ``physerd``. The study runs the shortest constants only. At tt six FAx1 sweeps stopped at constants up to 100 ps as well (``doc/results.rst``). FAx1 therefore stands in ``signoff/pending`` with these rows.
 
+With strike transients judged inside the cards' range, a ceiling transient that drives its net past the range ends there and is not a stop, so the study was run again at 1.25 and at 10 mA. At 1.25 mA one ceiling transient of the 1 782 rows still stops, and at 10 mA 40 do, all with ``physerd`` at the strike onset. The ceiling stays at 1.25 mA until a whole study at 2.5 mA, the highest ceiling that both the CI sample's playback and the halved rows allow, shows no stop (``doc/results.rst``, "The current ceiling inside the range").
+
 Playback and grid refinement
 ----------------------------
 
