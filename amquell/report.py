@@ -176,12 +176,13 @@ def summary(cells):
         searched = [r for r in cell["rows"] if r["status"] == "searched"]
         nodes = {(r["state"], r["node"], r["strike"]) for r in cell["rows"]}
         no_flip = sum(1 for r in searched for v in r["charges"].values() if v == "no_flip")
+        outside = sum(1 for r in searched for v in r["charges"].values() if v == table.OUT_OF_RANGE)
         runs = [n for r in searched for n in r["runs"]]
         seconds = sum(r["seconds"] for r in searched if r.get("seconds") is not None)
         kind = cell["cell"].split("_ASAP7")[0]
         no_path = sum(1 for r in cell["rows"] if r["status"] == "no_path")
         broken = sum(1 for r in cell["rows"] if r["status"] == "failed")
-        rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip, len(stops),
+        rows.append([kind, cell["corner"], len(nodes), len(searched), no_path, broken, no_flip, len(stops), outside,
                      *_strike_range(searched, "nmos_drain"), *_strike_range(searched, "pmos_drain"),
                      sum(r["transients"] for r in searched), f"{statistics.median(runs):g}" if runs else "-",
                      f"{seconds / 60:.0f}", f"{cell['csv_bytes'] / 1024:.1f}", *_playback_figures(cell.get("playback"))])
@@ -192,7 +193,7 @@ def summary(cells):
                 pins.append([kind, output, f"{found['charge_fc']:.3f}", found["state"], found["node"], found["pulse"],
                              found["point"]])
     header = ["cell", "corner", "sensitive nodes", "searched rows", "no_path rows", "failed rows", "no_flip points",
-              "failed points",
+              "failed points", "out_of_range points",
               "least nmos_drain fC", "greatest nmos_drain fC", "least pmos_drain fC", "greatest pmos_drain fC",
               "transients", "median per point", "job minutes", "CSV KB", "playback worst", "playback transients"]
     made = sorted({run for cell in cells for run in cell.get("runs", [])})

@@ -11,6 +11,7 @@ def row(strike, charges, status="searched"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_least_and_greatest_per_strike(order):
     rows = [row("nmos_drain", {"q_t5_f1": 1.5, "q_t5_f2": "no_flip"}), row("nmos_drain", {"q_t5_f1": 0.9}),
+            row("nmos_drain", {"q_t5_f1": 1.2, "q_t5_f2": "out_of_range", "q_t5_f4": "out_of_range"}),
             row("pmos_drain", {"q_t5_f1": 3.0, "q_t5_f2": 2.0}), row("pmos_drain", {}, status="no_path"),
             dict(row("pmos_drain", {}, status="failed"), node="7", error="transient aborted at 9.1 ps")][::order]
     least = {"Y": {"charge_fc": 0.9, "state": "A=0", "node": "Y", "pulse": "dexp", "point": "q_t5_f1"}}
@@ -18,9 +19,9 @@ def test_summary_least_and_greatest_per_strike(order):
                             "runs": ["run0"], "csv_bytes": 2048}])
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.split("Least critical")[0].splitlines()
              if line.strip().startswith(("* - ", "- "))]
-    values = cells[18:36]
-    assert values == ["INVx1", "tt", "3", "3", "1", "1", "1", "0", "0.900", "1.500", "2.000", "3.000", "63", "7", "3",
-                      "2.0", "-", "-"]
+    values = cells[19:38]
+    assert values == ["INVx1", "tt", "3", "4", "1", "1", "1", "0", "2", "0.900", "1.500", "2.000", "3.000", "84", "7",
+                      "4", "2.0", "-", "-"]
     assert "transient aborted at 9.1 ps" in text.split("Rows whose sweep failed")[1]
     assert "Runs ``run0``." in text
 
@@ -41,7 +42,7 @@ def test_summary_lists_each_failed_point_with_its_error():
                             "runs": ["run0"], "csv_bytes": 2048}])
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.splitlines()
              if line.strip().startswith(("* - ", "- "))]
-    assert cells[18:26] == ["INVx1", "tt", "2", "2", "0", "0", "0", "1"] and cells[26:28] == ["0.700", "1.500"]
+    assert cells[19:28] == ["INVx1", "tt", "2", "2", "0", "0", "0", "1", "0"] and cells[28:30] == ["0.700", "1.500"]
     listed = text.split("Grid points whose transients stopped")[1].split("Least critical")[0]
     assert all(word in listed for word in ("13", "q_t5_f1", "0.420", stopped))
     assert "refused" in text.split("Least critical")[1]
@@ -55,7 +56,7 @@ def test_summary_gives_the_playback_worst():
                                 "rows": [row("nmos_drain", {"q_t5_f1": 1.5})], "csv_bytes": 2048, "playback": order}])
         cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in text.splitlines()
                  if line.strip().startswith(("* - ", "- "))]
-        assert cells[34:36] == ["0.97", "70"]
+        assert cells[36:38] == ["0.97", "70"]
 
 
 # the input-edge study
