@@ -195,7 +195,8 @@ FAILED_POINT = {"fanout": 2, "tau_ps": 5.0, "charge_fc": "failed", "lower_fc": 3
                 "bisections": 0, "error": STOPPED, "confirmation": {"runs": 2}}
 
 
-def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
+def inverter_rows(tmp_path, point):
+    """The plan and rows of the named INVx1 build with point in place of the second grid point of sweep 1."""
     build = named_build(tmp_path, GOOD)
     layout = Layout(build, "INVx1_ASAP7_75t_R", "tt")
     plan = json.loads(layout.path("states.json").read_text())
@@ -203,10 +204,13 @@ def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
     for sweep in plan["sweeps"]:
         sweep.update(device="NM0", area_um2=0.0018)
     record = json.loads(layout.path("sweep_1.json").read_text())
-    record["points"][1] = dict(FAILED_POINT)
+    record["points"][1] = dict(point)
     layout.path("sweep_1.json").write_text(json.dumps(record))
+    return plan, charge.cell_rows(layout, plan)
 
-    rows = charge.cell_rows(layout, plan)
+
+def test_failed_point_keeps_its_mark_bound_and_error(tmp_path):
+    plan, rows = inverter_rows(tmp_path, FAILED_POINT)
     assert rows[1]["charges"] == {"q_t5_f1": 2.006, "q_t5_f2": "failed"}
     assert rows[1]["failed"] == {"q_t5_f2": {"lower_fc": 3.2, "error": STOPPED}} and rows[0]["failed"] == {}
 
@@ -224,17 +228,7 @@ OUTSIDE_POINT = {"fanout": 2, "tau_ps": 5.0, "charge_fc": "out_of_range", "lower
 
 
 def test_out_of_range_point_keeps_its_mark_bound_and_exit(tmp_path):
-    build = named_build(tmp_path, GOOD)
-    layout = Layout(build, "INVx1_ASAP7_75t_R", "tt")
-    plan = json.loads(layout.path("states.json").read_text())
-    plan["outputs"] = ["Y"]
-    for sweep in plan["sweeps"]:
-        sweep.update(device="NM0", area_um2=0.0018)
-    record = json.loads(layout.path("sweep_1.json").read_text())
-    record["points"][1] = dict(OUTSIDE_POINT)
-    layout.path("sweep_1.json").write_text(json.dumps(record))
-
-    rows = charge.cell_rows(layout, plan)
+    plan, rows = inverter_rows(tmp_path, OUTSIDE_POINT)
     assert rows[1]["charges"] == {"q_t5_f1": 2.006, "q_t5_f2": "out_of_range"}
     assert rows[1]["out_of_range"] == {"q_t5_f2": {"lower_fc": 2.4, "exit_fc": 2.43}} and "out_of_range" not in rows[0]
 
