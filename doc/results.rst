@@ -1596,7 +1596,7 @@ The CI sample was built with strike transients judged inside the cards' range (`
 
 Every ``out_of_range`` point lies on net 6 at A=0, B=1 (``nmos_drain``, Y watched): with ``dexp`` at fanout 8 and τf = 5 ps and at fanout 16 and τf of 5, 10 and 20 ps, and with ``physerd`` at fanout 16 and τ1 of 5, 10 and 20 ps. They hold the three ``dexp`` corners that were ``no_flip`` in the earlier samples (fanout 8 at 5 ps and fanout 16 at 5 and 10 ps), where the ideal source drove net 6 far below VSS. Each ``out_of_range`` point took about 29 transients, against about 5.3 for a point with a value. The earlier sample run ``2026-12-21.7eafd72.c4794cf352`` spent 3 271 table and 3 297 playback transients on NAND2xp33 with one refinement, and 7 of its points still missed. The least critical charge of NAND2xp33 Y is 0.5392 fC (Y at A=1, B=0, ``dexp``, fanout 1, τf = 5 ps), and that of INVx1 Y is 1.045 fC, as before.
 
-With NAND2xp33 in the tt library, the adder maps at tt with each cell left out in turn, NOR2xp33 included, and QA passed on 24 items with none missed. The relative SER at fanout 1 and the shortest constant of each spec is now a run figure: NAND2xp33 1.131·10⁻³ with ``dexp`` and 7.058·10⁻⁴ with ``physerd``, against the 1.132·10⁻³ and 7.056·10⁻⁴ that "Shared diffusions" computed from the older charges, and INVx1 9.731·10⁻⁴ and 3.675·10⁻⁴, unchanged. ``signoff run signoff/sample.toml`` passed every check but ``liberty``, which failed only because the pending row of NAND2xp33 R tt, which that commit still held, had nothing under it. The faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` were all caught. The pending row was removed in the next commit, and a clean-clone CI of commit 8aca86a with TERM unset and ``HOME`` empty (run ``2026-12-21.8aca86a.6dc4dab889``, same command and cores) ended in SIGNOFF PASS with 75 liberty, 21 logic, 717 arcs, 3 reference and 3 fault items, QA on 92 items with none missed, and 24 mappings, in 44 min 22 s.
+With NAND2xp33 in the tt library, the adder maps at tt with each cell left out in turn, NOR2xp33 included, and QA passed on 24 items with none missed. The relative SER at fanout 1 and the shortest constant of each spec is now a run figure: NAND2xp33 1.131·10⁻³ with ``dexp`` and 7.058·10⁻⁴ with ``physerd``, against the 1.132·10⁻³ and 7.056·10⁻⁴ that "Shared diffusions" computed from the older charges, and INVx1 9.731·10⁻⁴ and 3.675·10⁻⁴, unchanged. ``signoff run signoff/sample.toml`` passed every check but ``liberty``, which failed only because the pending row of NAND2xp33 R tt, which that commit still held, had nothing under it. The faults ``normalisation_dropped``, ``load_removed`` and ``sign_wrong_state`` were all caught. The pending row was removed in the next commit, and a clean-clone CI of commit 8aca86a with TERM unset and ``HOME`` empty (run ``2026-12-21.8aca86a.6dc4dab889``, same command and cores) ended in SIGNOFF PASS with 75 liberty, 21 logic, 717 arcs, 3 reference and 3 fault items, QA on 92 items with none missed, and 24 mappings, in 44 min 22 s. The same run of commit 14cdf29 (run ``2026-12-21.14cdf29.6dc4dab889``) ended the same way in 43 min 5 s, its unit stage passing 1 375 tests with the 2 listed expected failures.
 
 The whole CI run took 46 min 3 s of wall time on the two cores, against 3 748 s (62 min 28 s) for commit 8bebfef. Two changes made the difference. NAND2xp33 R tt no longer misses playback, so its grid is not refined and its second playback pass carries every point, and ``make test`` now runs the unit tests beside the sample's build (``make -j 2 unit sample``) so that the second core is not idle for the unit tests' eight minutes. The unit tests took 915 s beside the build, against 474 s alone on one core, and the sample's job times are longer for the same reason (4 800 job-seconds in 2 452 s of wall time). No check was dropped or eased, so the budget costs no coverage. It does rest on NAND2xp33 passing playback in pass 0, and a sample cell that missed would add its refinement (about 2 000 job-seconds on NAND2xp33 in run 7eafd72) and could take CI past 60 minutes again.
 
