@@ -1693,3 +1693,48 @@ Every stop at 10 mA is a ``physerd`` row and comes at the strike onset (4.86 to 
 The CI sample's critical-charge cells were also built at 2.5 mA (profile of the two cells at tt with both specs, in a clone of commit 8aca86a with the ceiling and the profile added to its ``amquell.toml``, 1 346 s on two cores). Their playback missed no point, as at 1.25 mA, with the same seven ``out_of_range`` points of NAND2xp33 net 6 and the same worst figure of 0.976.
 
 The ceiling of ``amquell.toml`` stays at 1.25 mA. 10 mA and 5 mA stop ``physerd`` ceiling transients. 2.5 mA meets the sample's playback, and every row that the 10 mA study halved down to 2.5 mA finished there. The rows that finished at 10 or 5 mA were not run at 2.5 mA, though, and a stop is not monotonic in the ceiling: FAx1 L ff net 14 stops at 1.25 mA and leaves the range without a stop at 10 mA. A whole study at 2.5 mA has not been run, so that ceiling is not shown to stop nowhere (``amquell:ceiling:current`` in ``signoff/pending``).
+
+The R flavour inside the range (unfinished)
+-------------------------------------------
+
+``make PROFILE=run_r BUILD=build/run_r JOBS=6`` was started in a clean clone of commit 8aca86a on six cores (run ``2026-12-21.8aca86a.26c0a4cbfb``), with the strike transients judged inside the range, the distinct drain diffusions and playback at every grid cell. Its first 15 minutes shared the cores with the ceiling study. The figures below were read from its job record and sweep files after 7 501 s of wall time, with 287 of its 354 playback jobs done, before any cell file, merged library, supply sweep, datasheet page, ``amquell qa`` or ``signoff run signoff/run_r.toml`` had run. The run was not finished in this session.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - searched rows
+     - grid points with a value
+     - ``no_flip``
+     - ``failed``
+     - ``out_of_range``
+     - table transients
+     - sweep job minutes
+   * - tt
+     - 59
+     - 1 696
+     - 1
+     - 0
+     - 73
+     - 11 087
+     - 135
+   * - ff
+     - 59
+     - 1 661
+     - 31
+     - 0
+     - 78
+     - 12 089
+     - 116
+   * - ss
+     - 59
+     - 1 709
+     - 0
+     - 0
+     - 61
+     - 10 866
+     - 86
+
+Against run ``2026-12-20.1b3de25.75746593d3`` the sweeps took 337 job-minutes in place of 288, and no point is ``failed`` where that run bounded two at ff. The grid points of that run are not kept, so the points that moved by more than the 1 % resolution could not be counted; that comparison waits for the finished run and a rerun of the old commit's sweeps.
+
+Pass 0 played back 2 655 points and missed 22, on MAJIxp5 (2 at tt, 2 at ff, 5 at ss), XOR2xp5 (3, 1 and 7), AOI22xp5 ff (1) and NAND2xp33 ss (1), so those cells' grids were refined for pass 1. The earlier run, with five points a row, missed none. BUFx8 R ff keeps 8 of 30 ``no_flip`` points on its named node (Y at A=1, ``nmos_drain``): every fanout at τf = 200 ps under the 200 fC charge ceiling, fanouts 8 and 16 at 5 ps and fanout 16 at 10 ps under the 1.25 mA ceiling, as before the range.
