@@ -1735,6 +1735,6 @@ The R flavour inside the range (unfinished)
      - 10 866
      - 86
 
-Against run ``2026-12-20.1b3de25.75746593d3`` the sweeps took 337 job-minutes in place of 288, and no point is ``failed`` where that run bounded two at ff. The grid points of that run are not kept, so the points that moved by more than the 1 % resolution could not be counted; that comparison waits for the finished run and a rerun of the old commit's sweeps.
+Against run ``2026-12-20.1b3de25.75746593d3`` (``doc/generated/run_r.rst``) the sweeps took 337 job-minutes in place of 288. That run had 26, 60 and 19 ``no_flip`` points at tt, ff and ss and two ``failed`` points (XOR2xp5 ``noxref_8`` at ff). Inside the range 1, 31 and 0 points are ``no_flip``, the 31 at ff all on BUFx8, and none is ``failed``. The grid points of that run are not kept, so the points that moved by more than the 1 % resolution could not be counted; that comparison waits for the finished run and a rerun of the old commit's sweeps.
 
 Pass 0 played back 2 655 points and missed 22, on MAJIxp5 (2 at tt, 2 at ff, 5 at ss), XOR2xp5 (3, 1 and 7), AOI22xp5 ff (1) and NAND2xp33 ss (1), so those cells' grids were refined for pass 1. The earlier run, with five points a row, missed none. BUFx8 R ff keeps 8 of 30 ``no_flip`` points on its named node (Y at A=1, ``nmos_drain``): every fanout at τf = 200 ps under the 200 fC charge ceiling, fanouts 8 and 16 at 5 ps and fanout 16 at 10 ps under the 1.25 mA ceiling, as before the range.
