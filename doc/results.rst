@@ -1694,10 +1694,10 @@ The CI sample's critical-charge cells were also built at 2.5 mA (profile of the 
 
 The ceiling of ``amquell.toml`` stays at 1.25 mA. 10 mA and 5 mA stop ``physerd`` ceiling transients. 2.5 mA meets the sample's playback, and every row that the 10 mA study halved down to 2.5 mA finished there. The rows that finished at 10 or 5 mA were not run at 2.5 mA, though, and a stop is not monotonic in the ceiling: FAx1 L ff net 14 stops at 1.25 mA and leaves the range without a stop at 10 mA. A whole study at 2.5 mA has not been run, so that ceiling is not shown to stop nowhere (``amquell:ceiling:current`` in ``signoff/pending``).
 
-The R flavour inside the range (unfinished)
--------------------------------------------
+The R flavour inside the range
+-----------------------------
 
-``make PROFILE=run_r BUILD=build/run_r JOBS=6`` was started in a clean clone of commit 8aca86a on six cores (run ``2026-12-21.8aca86a.26c0a4cbfb``), with the strike transients judged inside the range, the distinct drain diffusions and playback at every grid cell. Its first 15 minutes shared the cores with the ceiling study. The figures below were read from its job record and sweep files after 7 501 s of wall time, with 287 of its 354 playback jobs done, before any cell file, merged library, supply sweep, datasheet page, ``amquell qa`` or ``signoff run signoff/run_r.toml`` had run. The run was not finished in this session.
+``make PROFILE=run_r BUILD=build/run_r JOBS=6`` ran in a clean clone of commit 8aca86a on six cores (run ``2026-12-21.8aca86a.26c0a4cbfb``), with the strike transients judged inside the range, the distinct drain diffusions and playback at every grid cell. Its first 15 minutes shared the cores with the ceiling study. Its job log holds 692 jobs, none failed, with 14.91 h of job time in 2.54 h of wall time, a parallel efficiency of 0.977 (``amquell jobs``), against 7.86 h for run ``2026-12-20.1b3de25.75746593d3``. Playback took 27 439 job-seconds, the sweeps 20 629 and the arcs 4 469. The longest jobs were the refined playback passes of XOR2xp5 ss and tt row 8, at 1 092 and 1 083 s.
 
 .. list-table::
    :header-rows: 1
@@ -1735,6 +1735,6 @@ The R flavour inside the range (unfinished)
      - 10 866
      - 86
 
-Against run ``2026-12-20.1b3de25.75746593d3`` (``doc/generated/run_r.rst``) the sweeps took 337 job-minutes in place of 288. That run had 26, 60 and 19 ``no_flip`` points at tt, ff and ss and two ``failed`` points (XOR2xp5 ``noxref_8`` at ff). Inside the range 1, 31 and 0 points are ``no_flip``, the 31 at ff all on BUFx8, and none is ``failed``. The grid points of that run are not kept, so the points that moved by more than the 1 % resolution could not be counted; that comparison waits for the finished run and a rerun of the old commit's sweeps.
+Against run ``2026-12-20.1b3de25.75746593d3`` (``doc/generated/run_r.rst``) the sweeps took 337 job-minutes in place of 288. That run had 26, 60 and 19 ``no_flip`` points at tt, ff and ss and two ``failed`` points (XOR2xp5 ``noxref_8`` at ff). Inside the range 1, 31 and 0 points are ``no_flip``, the 31 at ff all on BUFx8, and none is ``failed``. The grid points of that run are not kept, so the points that moved by more than the 1 % resolution could not be counted; that comparison needs a rerun of the old commit's sweeps.
 
-Pass 0 played back 2 655 points and missed 22, on MAJIxp5 (2 at tt, 2 at ff, 5 at ss), XOR2xp5 (3, 1 and 7), AOI22xp5 ff (1) and NAND2xp33 ss (1), so those cells' grids were refined for pass 1. The earlier run, with five points a row, missed none. BUFx8 R ff keeps 8 of 30 ``no_flip`` points on its named node (Y at A=1, ``nmos_drain``): every fanout at τf = 200 ps under the 200 fC charge ceiling, fanouts 8 and 16 at 5 ps and fanout 16 at 10 ps under the 1.25 mA ceiling, as before the range.
+Pass 0 played back 2 655 points and missed 22, on MAJIxp5 (2 at tt, 2 at ff, 5 at ss), XOR2xp5 (3, 1 and 7), AOI22xp5 ff (1) and NAND2xp33 ss (1), so those cells' grids were refined for pass 1. The earlier run, with five points a row, missed none. After the refinement every cell passed but XOR2xp5 at ff and ss, which are left out of their libraries, CSVs and SER: at ff one point of net 9 at A=1, B=0 (``pmos_drain``, Y) missed at fanout 12 and τf = 8.123 ps with a figure of 1.48, and at ss one point of net 5 at A=0, B=0 (``nmos_drain``, Y) at fanout 13 and 16.25 ps with 1.1. Both stand in ``signoff/pending`` by their ``present`` rows. ``amquell qa`` on the build judged 393 items and missed 3: those two and BUFx8 ff flip present, which its item row lists. ``signoff run signoff/run_r.toml`` then ended in SIGNOFF OPEN, open only on the ``present`` items of FAx1 and of XOR2xp5 at ff and ss, with 16 logic, 595 arcs and 3 reference items passed. The datasheet pages were drawn (a book of 6 pages, 75 386 bytes) and not looked at. BUFx8 R ff keeps 8 of 30 ``no_flip`` points on its named node (Y at A=1, ``nmos_drain``): every fanout at τf = 200 ps under the 200 fC charge ceiling, fanouts 8 and 16 at 5 ps and fanout 16 at 10 ps under the 1.25 mA ceiling, as before the range.
