@@ -1382,7 +1382,7 @@ Per cell and corner the search took 5 transients a point in median, 30 043 trans
 
 The worst point of every corner is the NAND2xp33 A to Y fall delay at the slowest input slew (index 6) and the smallest load. Why the kit's table and this library differ most there was not studied. ``signoff`` bounds the median only, and its arcs check, which compares the library with ngspice, passed at every point it ran.
 
-The least critical charge of every output rises from ss to tt to ff, as more supply and faster devices give more restoring current, and the relative SER falls in the same order (``amquell --profile run_r --build build/run_r corners``, ``doc/generated/run_r_corners.rst``):
+The least critical charge of every output rises from ss to tt to ff, as more supply and faster devices give more restoring current (run ``2026-12-20.1b3de25.75746593d3``, printed by ``amquell --profile run_r --build build/run_r corners`` on its build). The relative SER of this run counted a shared diffusion once per device terminal and is withdrawn.
 
 .. list-table::
    :header-rows: 1
@@ -1391,53 +1391,30 @@ The least critical charge of every output rises from ss to tt to ff, as more sup
      - ss fC
      - tt fC
      - ff fC
-     - ss SER
-     - tt SER
-     - ff SER
    * - INVx1
      - 0.6759
      - 1.045
      - 1.565
-     - 1.395·10⁻³
-     - 9.731·10⁻⁴
-     - 5.946·10⁻⁴
    * - BUFx8
      - 2.336
      - 3.258
      - 4.451
-     - 6.277·10⁻⁴
-     - 1.851·10⁻⁴
-     - 5.839·10⁻⁵
    * - NAND2xp33
      - 0.3801
      - 0.5392
      - 0.7658
-     - 1.824·10⁻³
-     - 1.524·10⁻³
-     - 1.184·10⁻³
    * - AOI22xp5
      - 0.5384
      - 0.7843
      - 1.131
-     - 5.309·10⁻³
-     - 4.033·10⁻³
-     - 2.757·10⁻³
    * - XOR2xp5
      - 0.5746
      - 0.8324
      - 1.187
-     - 5.785·10⁻³
-     - 4.406·10⁻³
-     - 3.058·10⁻³
    * - MAJIxp5
      - 0.5472
      - 0.8058
      - 1.168
-     - 4.819·10⁻³
-     - 3.656·10⁻³
-     - 2.507·10⁻³
-
-The SER is that of ``dexp`` at τf = 5 ps and fanout 1 on the example ``[ser]``, in µm² times the relative flux.
 
 ``amquell --profile run_r --build build/run_r qa`` judged 393 items of the run and missed one, flip present on the named node of BUFx8 at ff (Y at A=1), where 8 of 30 grid points are ``no_flip`` as in run ``2026-12-20.d495af5.abebde70f9``, which the row ``amquell:qa:flip_present`` described. QA then honoured a pending row only through a cell's ``present`` row, so that run's ``amquell qa`` exited 1 on it. The row is now keyed to its item, ``amquell:qa:flip_present:BUFx8_ASAP7_75t_R/ff`` (sixth review H4). It printed 162 trend findings. No interval falls by more than the 1.01 resolution. The 63 intervals that are flat within it are all on BUFx8, on rows where each added INVx1 load moves the charge by less than 1 %, for example net 4 at A=0 (``nmos_drain``, 5.682 to 5.701 fC from fanout 1 to 2 at 20 ps at tt).
 
